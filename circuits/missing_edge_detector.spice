@@ -1,0 +1,121 @@
+* Missing-edge detector
+.subckt missing_edge_detector clk ibias los vdd vss
+
+* timer current
+XMNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.72 V at 10 uA, bias bench consumer
+XMNT timer ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, 10 uA discharges the timer
+
+* rising-edge pulse
+XMNE1 edge1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for delay, sets the pulse width
+XMPE1 edge1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs XMNE1
+XMNE2 edge2 edge1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for delay
+XMPE2 edge2 edge1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs XMNE2
+XMNE3 edge3 edge2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for delay
+XMPE3 edge3 edge2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs XMNE3
+XMNP1 pulse_b clk nand vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair drives the precharge gate
+XMNP2 nand edge3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair drives the precharge gate
+XMPP1 pulse_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores pulse_b within the pulse
+XMPP2 pulse_b edge3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores pulse_b within the pulse
+
+* edge request for the precharge drive
+XMNQ request pulse_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XMPQ request pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+
+* arbiter, timeout against a returning edge
+XMNA1 hold_time expired arb_x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall of hold_time starts los
+XMNA2 arb_x1 hold_edge vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall of hold_time starts los
+XMPA1 hold_time expired vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, arbiter
+XMPA2 hold_time hold_edge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, arbiter
+XMNB1 hold_edge clk arb_x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clk and edge3 make the edge request inside the arbiter
+XMNB2 arb_x2 edge3 arb_x3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clk and edge3 make the edge request inside the arbiter
+XMNB3 arb_x3 hold_time vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series, twice the time side
+XMPB1 hold_edge clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also sources grant_time through XMPG1
+XMPB2 hold_edge edge3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also sources grant_time through XMPG1
+XMPB3 hold_edge hold_time vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also sources grant_time through XMPG1
+
+* Each grant inverter takes its pull-up from the other side of the arbiter, so
+* neither grant rises while the two sides sit together in a metastable state.
+XMPG1 grant_time hold_time hold_edge vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off until the sides part by a threshold
+XMNG1 grant_time hold_time vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the grant low while undecided
+XMPG2 grant_edge hold_edge hold_time vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off until the sides part by a threshold
+XMNG2 grant_edge hold_edge vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the grant low while undecided
+
+* precharge drive
+* An edge recharges the timer only when it holds the arbiter, or once the counter
+* holds los, so the timeout can never be withdrawn half way through.
+XMNC1 charge_b grant_edge vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 8 um precharge gate
+XMNC2 charge_b request charge_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 8 um precharge gate
+XMNC3 charge_x count_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 8 um precharge gate
+XMPC1 charge_y grant_edge vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ releases the precharge gate
+XMPC2 charge_b request charge_y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ releases the precharge gate
+XMPC3 charge_b count_low charge_y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ releases the precharge gate
+
+* timing capacitor, precharged to vdd on every granted edge
+XMPT timer charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ recharges from 0 V inside the pulse
+XCT timer vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 10.6 ns timeout at tt, detector bench
+
+* comparator with hysteresis
+XMPS1 schmittp timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falling trip point with XMPS3
+XMPS2 expired timer schmittp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falling trip point with XMPS3
+XMPS3 schmittp expired vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback sets the hysteresis
+XMNS1 expired timer schmittn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ rising trip point
+XMNS2 schmittn timer vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ rising trip point
+XMNS3 schmittn expired vdd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback sets the hysteresis
+
+* reset release, slow to rise
+* The counter leaves reset well after the edge that recharged the timer, to keep
+* clear of the removal time, so that edge is never counted.
+XMPR release_b grant_time vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, removal margin
+XMNR release_b grant_time vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast reset assertion
+XMNR2 release release_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XMPR2 release release_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMNR3 reset_b release vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XMPR3 reset_b release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+
+* two rising edges after release end los
+XFFA clk vdd reset_b vss vss vdd vdd counta sky130_fd_sc_hd__dfrtp_1
+XFFB clk counta reset_b vss vss vdd vdd countb sky130_fd_sc_hd__dfrtp_1
+XMNK count_low countb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XMPK count_low countb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+
+* los, raised by the grant and held by the counter
+XMNL1 los_b grant_time vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast fall starts los
+XMNL2 los_b count_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds los after the grant ends
+XMPL1 los_x grant_time vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, slow side ends los
+XMPL2 los_b count_low los_x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, slow side ends los
+XMNL3 los los_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ los fall into the clear inputs
+XMPL3 los los_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ los rise into 60 fF of clear inputs and wire
+
+* wire loads
+CW1 ibias vss 20f
+CW2 timer vss 2f
+CW3 clk vss 2f
+CW4 edge1 vss 2f
+CW5 edge2 vss 2f
+CW6 edge3 vss 2f
+CW7 nand vss 2f
+CW8 pulse_b vss 2f
+CW9 schmittp vss 2f
+CW10 schmittn vss 2f
+CW11 expired vss 2f
+CW12 release_b vss 2f
+CW13 release vss 2f
+CW14 reset_b vss 2f
+CW15 counta vss 2f
+CW16 countb vss 2f
+CW17 los vss 2f
+CW18 request vss 2f
+CW19 hold_time vss 2f
+CW20 hold_edge vss 2f
+CW21 arb_x1 vss 2f
+CW22 arb_x2 vss 2f
+CW23 grant_time vss 2f
+CW24 grant_edge vss 2f
+CW25 charge_b vss 2f
+CW26 charge_x vss 2f
+CW27 charge_y vss 2f
+CW28 count_low vss 2f
+CW29 los_x vss 2f
+CW30 los_b vss 2f
+CW31 arb_x3 vss 2f
+.ends missing_edge_detector
