@@ -12,8 +12,8 @@ XMNE2 edge2 edge1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 
 XMPE2 edge2 edge1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs XMNE2
 XMNE3 edge3 edge2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for delay
 XMPE3 edge3 edge2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs XMNE3
-XMNP1 pulse_b clk nand vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair drives the precharge gate
-XMNP2 nand edge3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair drives the precharge gate
+XMNP1 pulse_b clk nand vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, precharge request
+XMNP2 nand edge3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, precharge request
 XMPP1 pulse_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores pulse_b within the pulse
 XMPP2 pulse_b edge3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores pulse_b within the pulse
 
@@ -52,7 +52,7 @@ XMPC3 charge_b count_low charge_y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16
 
 * timing capacitor, precharged to vdd on every granted edge
 XMPT timer charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ recharges from 0 V inside the pulse
-XCT timer vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 10.6 ns timeout at tt, detector bench
+XCT timer vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 10.9 ns timeout at tt, detector bench
 
 * comparator with hysteresis
 XMPS1 schmittp timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falling trip point with XMPS3
