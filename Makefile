@@ -38,8 +38,10 @@ check: all
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
+# Lock transient from the last make lock; RUN names that run in the title
+LOCK_DATA ?= build/signoff/bietap.sim.lock/spec/lock/tt/lock.data
 plots:
-	python3 doc/plots/lock_transient.py build/signoff/bietap/spec/lock/tt/lock.data doc/lock_transient_tt.png "$(RUN)" 2.5 1.8
+	python3 doc/plots/lock_transient.py $(LOCK_DATA) doc/lock_transient_tt.png "$(RUN)" 2.5 1.8
 
 clean:
 	$(MAKE) -C model clean

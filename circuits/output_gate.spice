@@ -1,4 +1,4 @@
-* Output gate, retimed enables into a balanced NAND-NAND
+* Output gate, retimed enables into a balanced NAND-NAND, reference delayed behind clear
 .subckt output_gate tap ref en_tap en_ref clear out vdd vss
 
 * clear inverter
@@ -7,7 +7,7 @@ XMP1 reset_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 
 * enable retiming on falling edges
 XFT tap en_tap reset_b vss vss vdd vdd tap_on sky130_fd_sc_hd__dfrtn_1
-XFR ref en_ref reset_b vss vss vdd vdd ref_on sky130_fd_sc_hd__dfrtn_1
+XFR ref_late en_ref reset_b vss vss vdd vdd ref_on sky130_fd_sc_hd__dfrtn_1
 
 * tap NAND, clock on the top device
 XMN2 tap_b tap tap_x vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series pair, gate rise 100 ps fall 104 ps, output_gate bench
@@ -15,11 +15,28 @@ XMN3 tap_x tap_on vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377
 XMP2 tap_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ tap pin 6.8 fF with the flip-flop, output_gate bench
 XMP3 tap_b tap_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ tap pin 6.8 fF with the flip-flop, output_gate bench
 
-* reference NAND
-XMN4 ref_b ref ref_x vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series pair, gate rise 100 ps fall 104 ps, output_gate bench
-XMN5 ref_x ref_on vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series pair, gate rise 100 ps fall 104 ps, output_gate bench
-XMP4 ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ tap pin 6.8 fF with the flip-flop, output_gate bench
-XMP5 ref_b ref_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ tap pin 6.8 fF with the flip-flop, output_gate bench
+* Reference delay, stopped unless en_ref or ref_on is high. The 0.8 ns lets a
+* los raised against a returning edge close the NAND before that edge arrives.
+XMN8 ref_gated ref ref_y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3.6 fF ref pin, output_gate bench
+XMN9 ref_y en_ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3.6 fF ref pin, output_gate bench
+XMN10 ref_y ref_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3.6 fF ref pin, output_gate bench
+XMP8 ref_gated ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3.6 fF ref pin, output_gate bench
+XMP9 ref_gated en_ref ref_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable pair, switches only with en_ref and ref_on
+XMP10 ref_z ref_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable pair, switches only with en_ref and ref_on
+XMN11 ref_slow ref_gated vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, bypass_rise 922 ps fall 924 ps, output_gate bench
+XMP11 ref_slow ref_gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ long channel, bypass_rise 922 ps fall 924 ps, output_gate bench
+XMN12 ref_slow_b ref_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, bypass_rise 922 ps fall 924 ps, output_gate bench
+XMP12 ref_slow_b ref_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.8 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ long channel, bypass_rise 922 ps fall 924 ps, output_gate bench
+XMN13 ref_late ref_slow_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ sharp edge into the NAND and the flip-flop clock
+XMP13 ref_late ref_slow_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ sharp edge into the NAND and the flip-flop clock
+
+* reference NAND, clear at the bottom so it closes without the flip-flop
+XMN4 ref_b ref_late ref_x vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series three, bypass duty distortion 1.6 ps, output_gate bench
+XMN5 ref_x ref_on ref_w vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series three, bypass duty distortion 1.6 ps, output_gate bench
+XMN14 ref_w reset_b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series three, bypass duty distortion 1.6 ps, output_gate bench
+XMP4 ref_b ref_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ pull-up as the tap NAND, output_gate bench
+XMP5 ref_b ref_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ pull-up as the tap NAND, output_gate bench
+XMP14 ref_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ clear lifts ref_b without the 165 ps flip-flop reset
 
 * output NAND
 XMN6 out tap_b out_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 37 ps fall at the buffer input, output_gate bench
@@ -42,4 +59,11 @@ CW11 ref_b vss 2f
 CW12 ref_x vss 2f
 CW13 out_x vss 2f
 CW14 out vss 2f
+CW15 ref_gated vss 2f
+CW16 ref_y vss 2f
+CW17 ref_z vss 2f
+CW18 ref_slow vss 2f
+CW19 ref_slow_b vss 2f
+CW20 ref_late vss 2f
+CW21 ref_w vss 2f
 .ends

@@ -30,13 +30,14 @@ Vtap_sense tap_drive tap 0
 Xtap_pfd tap_drive 0 vdd 0 0 vdd vdd tap_pfd_q sky130_fd_sc_hd__dfrtp_1
 Xtap_guard tap_drive 0 0 0 vdd vdd tap_guard_q sky130_fd_sc_hd__dfxtp_1
 
-* logic levels through 1 kOhm
+* Logic levels through 1 kOhm. The last clear comes while the delayed
+* reference output is low, 0.9 period after a ref rising edge.
 Ven_tap en_tap_src 0 pwl(0 {vdd} {10.3*period} {vdd} {10.3*period+100p} 0)
 Ven_ref en_ref_src 0 pwl(0 0 {14.6*period} 0 {14.6*period+100p} {vdd})
 Vclear clear_src 0 pwl(0 {vdd} 3n {vdd} {3n+100p} 0
 + {t_stop+8n} 0 {t_stop+8n+100p} {vdd}
 + {38.08*period} {vdd} {38.08*period+100p} 0
-+ {42.7*period} 0 {42.7*period+100p} {vdd}
++ {42.9*period} 0 {42.9*period+100p} {vdd}
 + {45.3*period} {vdd} {45.3*period+100p} 0)
 Ren_tap en_tap_src en_tap 1k
 Ren_ref en_ref_src en_ref 1k
@@ -75,9 +76,12 @@ let edge_start = 6*t - 300p
 let edge_end = 6*t + 600p
 meas tran ref_charge integ i(Vref_sense) from=$&edge_start to=$&edge_end
 
-* supply in tap mode
+* supply in tap mode and in bypass
 let window_end = 10*t
 meas tran gate_current avg i(Vgate) from=$&tap_window to=$&window_end
+let bypass_start = 16*t
+let bypass_end = 24*t
+meas tran bypass_current avg i(Vgate) from=$&bypass_start to=$&bypass_end
 
 * every whole pulse and gap at the output
 let high = v(out) gt 0.9
@@ -115,9 +119,11 @@ let path_fall_ps = path_fall*1e12
 let path_duty_distortion_ps = abs(path_rise - path_fall)*1e12
 let bypass_rise_ps = bypass_rise*1e12
 let bypass_fall_ps = bypass_fall*1e12
+let bypass_duty_distortion_ps = abs(bypass_rise - bypass_fall)*1e12
 let tap_input_ff = tap_charge/mean(v(vdd))*1e15
 let ref_input_ff = ref_charge/mean(v(vdd))*1e15
 let gate_power_mw = -gate_current*mean(v(vgate))*1e3
-print pulses min_pulse_pct gate_rise_ps gate_fall_ps gate_skew_ps path_rise_ps path_fall_ps path_duty_distortion_ps bypass_rise_ps bypass_fall_ps tap_input_ff ref_input_ff gate_power_mw
+let bypass_power_mw = -bypass_current*mean(v(vgate))*1e3
+print pulses min_pulse_pct gate_rise_ps gate_fall_ps gate_skew_ps path_rise_ps path_fall_ps path_duty_distortion_ps bypass_rise_ps bypass_fall_ps bypass_duty_distortion_ps tap_input_ff ref_input_ff gate_power_mw bypass_power_mw
 .endc
 .end

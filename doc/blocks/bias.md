@@ -48,6 +48,8 @@ vc_high rises 33.7 ns after a step to 50 mV above vout_high, and vc_low 24.6 ns 
 
 ## Missing-edge detector
 
+This section describes the detector before a returning edge was arbitrated against the timeout. The arbiter that now sits between the timer and the counter, and the figures after it, are in doc/blocks/los_return.md.
+
 The timing node is precharged to vdd by a pfet (W = 8 µm) during a short pulse after every rising edge of clk. The pulse comes from a NAND of clk and clk delayed through three long-channel inverters. A 10 µA nfet mirror of ibias discharges the node and a 56 fF MIM. A Schmitt trigger on the node is the comparator. When the node falls below its lower trip point, expired rises and resets two kit flip-flops (sky130_fd_sc_hd__dfrtp_1) asynchronously, and los, the inverse of the second flip-flop, goes high at once.
 
 The flip-flops' reset is released through an inverter with a weak pull-up, so that release comes well after the edge that recharged the node and outside the flip-flops' removal time (0.30 to 0.70 ns in the kit's typical Liberty). That edge is therefore never counted. The next two rising edges shift a one through the pair, so los falls on the second rising edge after the one that ends the timeout, and it is at least two periods wide whenever it is set.
@@ -66,9 +68,4 @@ The flip-flops' reset is released through an inverter with a weak pull-up, so th
 
 An edge that returns just as the timeout expires was swept at 250 MHz in steps down to 5 ps of the gap after the last edge (a scratch deck, not kept, at tt). For gaps up to 10.485 ns, expired makes a runt below 1.01 V that the release inverter does not pass, and los stays low. From 10.495 ns up, the flip-flops are fully reset and los is 1.96 to 2.04 periods wide from its own rising edge. At 10.49 ns the reset pulse was too short for the flip-flops, and los made a 0.02 period runt to 1.37 V. That is the known hazard, and it is not fixed yet. The cure is to arbitrate the returning edge against the timeout, for example by latching expired in a set-dominant latch that only the counting flip-flops can clear, so that a reset pulse of any width is stretched to a full one.
 
-## Design failures on the way
-
-1. The first reference core used pfets of W/L = 4/2. The kit's pfet needs about 1.4 V of Vsg at that density, so the nfet drain fell to 0.14 V and the nfet went into triode. Widening the pfets to W/L = 10/2 (1.19 V at 5 µA) fixed it.
-2. With a 40 µA ladder (11 kΩ at vmid), the preset through a gate of nfet 2/0.15 and pfet 4/0.15 took 20.9 ns from 0 V and 24.3 ns from vdd to come within 10 mV. A 50 µA ladder brought this to 17.0 and 20.1 ns for 18 µW more. Through the loop filter's own, narrower gate it is 17.6 and 23.1 ns.
-3. The detector's first timing capacitor (85 fF) gave a 14.2 ns timeout, because the precharge device and the Schmitt gates add about 35 fF. 56 fF gives 10.6 ns.
-4. Equal cross-coupled ratios (1.5) gave 21 mV of hysteresis on the nfet comparator and 52 mV on the pfet one. Ratios of 1.8 and 1.3 give 28 and 35 mV.
+The design failures met on the way are kept in doc/design_notes.md.

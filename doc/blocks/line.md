@@ -52,11 +52,4 @@ Nothing has been run at ss_hot or ff_cold, and no mismatch run has been made.
 
 The tuning pfet sits directly on vctrl. Over the 0.55 to 1.05 V window it moves from strong inversion towards subthreshold, so Kdl rises towards low vctrl and the line's gain changes with the corner. Supply noise reaches its gate-source voltage directly. A vctrl-to-gate converter like the one in "Delay-Locked Loop Offering a 112 GHz Phase Density for a Time-Interleaved Analog-to-Digital Converter", chapter 4 section 4.2.1, would linearise this and should be weighed in the next pass.
 
-## Design failures
-
-- Tuning pfets at twice minimum length barely tuned. With l=0.3 the measured pfet threshold is 0.88 to 0.94 V, so the device was nearly off from vctrl 0.8 V upwards and the delay changed by only 1.3 times over the window. The tuning pfets now use minimum length (threshold about 0.63 to 0.70 V), which gives a 2.2 times range in the final sizing.
-- A single self-biased amplifier in the tap receiver gave about -100 ps of duty distortion, because its rising and falling outputs have different strengths. Two mirrored amplifiers with a cross-coupled pair bring it to -8.3 ps.
-- The first reference receiver gave 26 ps of duty distortion on ip with 2:1 pfet to nfet inverters. Wider pfets in the chain, a stronger cross-coupled pair and 1 um output pfets bring it to 9.8 ps.
-- Slow points driven at 400 MHz read far too long (band 3 at vctrl 1.05 V read 10.2 ns), because the nodes cannot complete their swing in a half period. The line bench now reruns every point at its own rate 1/D.
-- With 9.2 fF and 18.5 fF band capacitors and 1.26 um tuning pfets the line locked 400 MHz at vctrl 0.68 V and drew 3.10 mW. Smaller capacitors (7.6 and 15.2 fF) and 1.68 um tuning pfets moved the lock to 0.78 V at 2.97 mW, with the fast end at 714 MHz.
-- The fast end was still short of 750 MHz. 2 um tuning pfets, and receiver input pairs cut from 1/0.5 um to 0.84/0.42 um to lighten the tap node, give 790 MHz with the lock at 0.82 V and 2.94 mW.
+The design failures met on the way are kept in doc/design_notes.md.

@@ -34,10 +34,4 @@ At vctrl = 1.05 V the pull-up sees |VGS| = 0.75 V, which is close to sub-thresho
 
 The CMOS inverter at Wn = 1 um and 10 fF gives 43.7 ps rise and 39.7 ps fall.
 
-## Problems met on the way
-
-- **Saves lost.** The first delay run wrote 712 columns instead of the 103 asked for, because `reset` clears the save list. The saves now follow the reset inside the width loop.
-- **Save names not expanded.** `save @m.$device[$quantity]` failed with "no such vector", because ngspice reads `$device[` as an index into a list variable. Writing `@m.{$device}[$quantity]` fixes it.
-- **ft too high.** The model's cgg excludes the overlap capacitances, which are 0.49 fF of the 1.20 fF gate capacitance of the nfet at L = 0.15 um and VGS = 0.8 V, so ft from cgg alone came out about 40% high. Cgg now adds cgso, cgdo and cgbo. The sum was checked against the gate current of a 100 MHz `.ac` run at |VGS| = 0.3, 0.6, 1.0 and 1.5 V for both device types and agrees within 3%.
-- **Time step too coarse.** With a 20 ps maximum step the driver's fast gate edge was under-resolved, so its kick through the pull-down's overlap onto the output came out at -0.136 V instead of -0.102 V, and slow rises moved by up to 130 ps. At a 5 ps maximum step every settled figure of the 1 um pull-up run is within 5.4 ps (1.4%) of a 1 ps run, and within 0.9 ps where the rise delay is under 1 ns.
-- **Unsettled rows accepted.** A first settling test allowed 1% of vdd of drift, which passed stages whose output barely rose (VOH = 0.03 V) and gave them meaningless delays. The test now allows 1% of the stage's own swing over the last 5 ns of each half period, and such rows are left empty.
+The design failures met on the way are kept in doc/design_notes.md.

@@ -64,8 +64,4 @@ Deliberate faults were put into the code one at a time to confirm that the tests
 
 The tool was also run on a real ngspice 45 wrdata file (pulse sources for c0 and c8 inside a subcircuit instance, out2 at 40%, a 1 kΩ load on vsupply, 62.5 ns at T = 2.5 ns with c8 at T + 7 ps). It printed `locked = 1`, `phase_error_ps = 7.00`, `duty2_pct = 40.00` and `power_mw = 3.240`, which is 1.8 V squared over 1 kΩ, with either column spelling. Reading a 400 000-row file of three columns takes about 0.15 s.
 
-## Problems met
-
-A row cut inside its last field still parses: `-2.00000000e-03` cut to `-2.000000` is a valid number, so a truncated file measured normally. ngspice ends every row with a line end, so the reader now rejects a final row without one.
-
-A supply that carries no current gave `power_mw = -0.000`, because −vdd times zero is negative zero. The power is now printed as its absolute value after the sign check.
+The design failures met on the way are kept in doc/design_notes.md.

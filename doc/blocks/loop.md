@@ -76,18 +76,6 @@ The drift points toward the middle of the window from both ends, and at mid-wind
 | Preset to within 5 mV of vmid, from 0 V | 5.4 ns |
 | Preset to within 5 mV of vmid, from vdd | 8.9 ns |
 
-## Design failures on the way
-
-The first PFD had a kit buffer between the NAND and the AND2. The overlap was 420 to 440 ps at tt, which would pass 500 ps at the slow corner. The AND2's two internal stages already keep RESET_B low for 318 ps, longer than a flip-flop needs to clear, so the buffer was removed and the overlap is now 334 ps.
-
-The first pump drove the steering switches directly from NANDs (PMOS side) and NORs (NMOS side). The PMOS switch only conducts when its gate is within about 0.15 V of ground, and the NMOS switch only above about 1.4 V, so both switches of a pair were off for tens of picoseconds during each transfer. The switch source nodes then dipped by 70 to 90 mV and refilled from vctrl, which gave 14 ps of net UP charge per cycle at zero lead. The fix was to add skewed inverters after the logic gates, so the pair always makes before it breaks.
-
-After that change the pump still delivered 10 ps of net DN charge per cycle, and the offset barely moved with gate strength. The PMOS switch wells had been tied to their common source node. Moving the wells to vdd removed the well capacitance from that node and brought the offset to within 3 ps over 0.55 to 1.05 V. Halving the PMOS switch width gave a similar result, which suggests that injection from the PMOS switches dominated the residual.
-
-The complement outputs of the PFD first had skews of -5 to -22 ps, the pass gate being faster than the inverter on the falling edge. A wider PMOS in the first inverter (1.26 um) and a narrower pass-gate PMOS (0.6 um) brought all four skews within 3 ps.
-
-In the first PFD testbench one reference driver fed every flip-flop under test, so ref carried four clock pins against one on each fb. That showed up as a false 10 ps lead. Each case now has its own reference driver.
-
 ## Open points
 
 - Only tt was run. The overlap at ss_hot is estimated at 450 to 480 ps from the kit's slower reset, which is close to the 500 ps limit, and it must be measured. The pump cascode headroom is 0.19 V on the NMOS units and 0.30 V on the PMOS units at tt, and both shrink at ss_hot.
@@ -96,3 +84,5 @@ In the first PFD testbench one reference driver fed every flip-flop under test, 
 - The preset figures use an ideal vmid. The bias ladder's output impedance adds to the 5.4 and 8.9 ns settling times.
 - The ibias input of the pump sits at 0.89 V, which the bias generator's PMOS output must tolerate.
 - The logic and clock inputs (ref, fb, retime, en, freeze, preset) and vmid carry no wire load here, since the block that drives each net carries it. The nets driven here (up, upb, dn, dnb, vctrl) carry theirs in the driving block, and the pump also loads its ibias net with 20 fF.
+
+The design failures met on the way are kept in doc/design_notes.md.

@@ -27,6 +27,8 @@ Note that the clock pin is 1.3 fF heavier than a data pin. A smaller first inver
 
 ## Output gate and output buffer
 
+The reference path of the gate has since been delayed by about 0.8 ns and its NAND cleared directly, so that a reference returning at the timeout can never be cut into a runt. That change and the gate figures after it are in doc/blocks/los_return.md. The tap path and the figures below for it are unchanged.
+
 Each enable is retimed by a falling-edge kit flip-flop (dfrtn_1) on its own clock, so qt and qr change only while tap or ref is low. The combining gate is a NAND-NAND made of our own devices, with the clock on the top device of each series pair. clear drives the flip-flop resets through an inverter. The buffer is two inverters into the external 100 fF.
 
 The gate testbench drives tap and ref from a 50 Ω source through two kit inverters, with tap a quarter period behind ref, and loads tap with a PFD-type and a guard flip-flop clock pin. The sequence is tap mode, en_tap falling, en_ref rising 4.3 periods later (bypass), then both clocks stopping high, clear asserted 8 ns after the stop as the missing-edge detector would, the clocks returning and clear released after the second rising edge of ref. Last, clear is asserted and released while ref runs, with the output low. The clocks stop and restart inside their common high phase, so the sources make no partial pulse. Every whole high pulse and low gap at the buffer output is measured.
@@ -64,14 +66,8 @@ Three TSPC toggle flip-flops, each with its inverted output fed back to its data
 | power_mw | 0.018 | 0.028 | 0.035 |
 | started_copies (of 4) | 4 | 4 | 4 |
 
-## Design failures on the way
-
-- The first guard buffer (0.42/0.84 then 0.84/1.68 µm inverters) gave 118 ps against a target near 46 ps, which left c5 with 130 ps less margin than c3. The sampling edge alone matters, so the inverters were skewed (1.3 µm pull-down, then 4.2 µm pull-up). That gives 52.8 ps against 54.9 ps and margins of 293 and 290 ps.
-- The guard testbench clocks came out of the kit inverters 13 ps short of a 50% duty, which moved both margins by about 16 ps. The bench now widens the source pulses until c1 is high for T/2.
-- With 1 µm series devices in the first NANDs the gate rose 10.6 ps later than it fell. 1.3 µm series devices and a 2.6 µm output pull-up bring that to 4.4 ps.
-- The buffer, balanced to 1.4 ps behind a kit inverter, gave 12.8 ps of path duty distortion behind the gate, because the gate's output edges differ from an inverter's. A 2.65 µm first pull-up gives 8.0 ps behind the gate and 3.3 ps behind the inverter.
-- In the testbenches, vectors made after one `tran` disappear when the next `tran` opens a new plot, which voided the first bisection. The control loops now copy each run's measurements into variables and return to the const plot.
-
 ## Not run
 
 No corner other than tt was run. The gate's duty distortion and the guard margins at ss_hot and ff_cold, and the divider's dynamic nodes at 125 °C, are still to be checked.
+
+The design failures met on the way are kept in doc/design_notes.md.

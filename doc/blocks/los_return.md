@@ -1,0 +1,139 @@
+# Reference returning at the timeout
+
+All figures are from the schematic at tt (1.8 V, 25 °C) with junction areas and estimated wire loads. They were printed by `benches/blocks/run los_return` and `benches/blocks/run missing_edge_detector` at tt.
+
+## The hazard
+
+In bypass the output gates pass refc, and in locked mode they pass the taps, which trail refc. When the reference stops low the timer expires about 11 ns after the last rising edge, and los clears every gate. If the reference comes back just after the timeout, its first edge can pass through a gate that is still open, and the clear that follows cuts that pulse short. The old detector also let a late edge start to recharge the timer while the comparator was switching, so los could make a runt of a few percent of a period.
+
+## Arbitrated detector
+
+The detector now orders the timeout and a returning edge in one arbiter (two cross-coupled NANDs with a metastability filter, as in a Seitz mutual-exclusion element). One side is requested by expired and the other by the edge pulse, which is clk AND edge3 taken straight into a three-input NAND to save two gate delays. Each grant inverter takes its pull-up from the other side of the arbiter, so no grant rises while the two sides are still together.
+
+| Winner | What follows |
+|---|---|
+| edge | grant_edge drives the precharge and the timer is recharged. expired falls without ever being granted, so los never moves. |
+| timeout | grant_time raises los through a NOR and an 8 µm inverter, and resets the two counting flip-flops. No edge can recharge the timer until the counter holds los (count_low), so the timeout request is never withdrawn half way. |
+
+Once the counter holds los, the next edge recharges the timer, grant_time falls and the counter leaves reset slowly as before. Two more rising edges then end los. Because the timeout request can only be withdrawn after it has been granted, los is either absent or held by the counter, and the partial reset that made the old los runt can no longer happen.
+
+## Timing of the residual window
+
+The arbiter decides at the timeout, so an edge that arrives just after the decision is the hard case. Its pulse is blocked only if the gate is cleared before the edge reaches the combining NAND. From one traced case (locked, 250 MHz, gap 11.1 ns) the chain is:
+
+| Step | Delay |
+|---|---|
+| expired at 0.9 V to hold_time falling | 66 ps |
+| hold_time to grant_time, near-simultaneous request | 180 ps |
+| grant_time to los at 0.9 V | 130 ps |
+| los to the gate's reset_b | 70 ps |
+| reset_b to tap_on (kit dfrtn_1 reset to Q) | 165 ps |
+| refc to tap at the gate in this testbench (T/8 minus the receiver's extra delay) | 346 ps |
+| tap to gate output | 95 ps |
+
+The gate alone needs about 235 ps from los to a closed NAND. In bypass refc reaches the gate at the same time as the detector, so any edge that loses the arbiter produces a cut pulse, and the window is the detector's own latency plus those 235 ps. In locked mode the tap's lead covers most of it at 250 MHz and less of it at 400 MHz. In the core, tap 1 trails refc by the receiver, stage 0 and a tap receiver as well as T/8, so its lead is larger than in this testbench. A clean bypass needs the gate's ref path to be slower than its clear path, for example about 0.6 ns of buffering between refc and the gates' ref pins, which the detector and the divider would not see.
+
+## Testbench
+
+`benches/blocks/los_return.spice` drives the reference receiver from a 50 Ω source with 50 ps edges. refc carries 43 fF for seven more gate ref pins and the divider, and los carries 60 fF for eight more clear inputs, the pump freeze and the logic reset. One output gate and one output buffer into 100 fF are measured. In bypass en_ref is high and the gate's ref input is refc. In locked mode en_tap is high and the tap input is a second source, the reference delayed by T/8 through 50 Ω and two kit inverters. Six cycles run, the reference stops low, and six cycles return after a gap measured from the last rising edge at the source. Each rate and mode runs a coarse sweep of the gap from 10.0 ns (33 steps of 50 ps at 250 MHz, 17 of 100 ps at 400 MHz), then five bisection steps for the smallest gap at which los rises.
+
+For every gap the bench times every whole high pulse and low gap at the buffer output, the los pulse at vdd/2, and counts part pulses (rises past 0.3 V that never reach 1.5 V). A los that rises past 0.3 V but not vdd/2 is counted as a width of zero. The log keeps one line per gap.
+
+## Results
+
+| Figure (los_return, tt) | Arbiter not fitted | Arbitrated detector |
+|---|---|---|
+| min_pulse_pct | 2.41 (locked, 250 MHz, gap 10.95 ns) | 2.52 (bypass, 250 MHz, gap 11.30 ns), fails |
+| los_min_width_periods | 0 (a los part pulse, bypass 250 MHz, gap 10.525 ns) | 1.89 (locked, 250 MHz, gap 10.9625 ns) |
+| part_pulses | not counted | 4 |
+| gaps_run | 120 | 120 |
+
+With the old detector the sweep ran from 9.7 ns. That run stopped on a testbench fault at its last gap (since fixed), and its figures were taken from the per-gap lines of its log. The decision sat at 10.52 ns, and runts appeared from there up to 11.25 ns in bypass and 10.95 ns in locked mode at 250 MHz, and up to 11.2 and 11.1 ns at 400 MHz. los made pulses of 0.036 and 0.064 periods near the decision.
+
+Per case, with the arbitrated detector:
+
+| Case | los rises from gap | gaps with a pulse under 40% | worst pulse | shortest los |
+|---|---|---|---|---|
+| bypass, 250 MHz | 10.964 ns | 10.964 to 11.30 ns | 2.52% at 11.30 ns | 2.05 periods |
+| locked, 250 MHz | 10.963 ns | 10.963 to 11.05 ns | 2.98% at 11.05 ns | 1.89 periods |
+| bypass, 400 MHz | 10.969 ns | 10.969 to 11.30 ns | 4.44% at 11.30 ns | 2.08 periods |
+| locked, 400 MHz | 10.969 ns | 10.969 to 11.20 ns | 4.45% at 11.20 ns | 2.08 periods |
+
+The window of bad gaps shrank from about 430 ps to 90 ps in locked mode at 250 MHz, and from about 560 ps to 230 ps at 400 MHz. In bypass at 250 MHz it went from about 730 ps to 340 ps, and what is left is set by the gate's clear path as explained above.
+
+The output runt is not fixed. The los runt is, but los can be a little under two periods from its own rise when the arbiter resolves late, because the edge that lost is still the one that recharges the timer (1.89 periods at gap 10.9625 ns, locked, 250 MHz).
+
+## Detector bench after the change
+
+`benches/blocks/run missing_edge_detector` at tt still passes. The timeout is about 0.4 ns longer because the precharge now goes through the arbiter, and power rose with the arbiter and the larger precharge drive.
+
+| Figure | Before | Now |
+|---|---|---|
+| timeout_ns | 10.55 | 10.94 |
+| los_flag_ns | 10.93 | 11.16 |
+| los_width_periods (from the first returning edge) | 2.07 | 2.13 |
+| false_flags | 0 | 0 |
+| timer_low_400_v, timer_low_250_v | 1.56, 1.34 | 1.57, 1.36 |
+| power_mw at 400 MHz | 0.111 | 0.198 |
+
+## Delaying the reference inside the output gate
+
+The arbitrated detector leaves a window because in bypass refc reaches a gate's ref pin as early as it reaches the detector. The gate now delays its own reference and lets clear close the reference NAND directly, so a los raised against a returning edge closes the gate before that edge gets through.
+
+| Part | What it does |
+|---|---|
+| Gated input stage | ref_gated = NOT(ref AND (en_ref OR ref_on)). The delay runs only in bypass or while ref_on is still high, so in locked mode it draws nothing. |
+| Two long-channel inverters (L = 0.8 µm) and a 0.65/1.3 µm inverter | About 0.8 ns of delay into ref_late, which feeds the reference NAND and the clock of the reference flip-flop. The flip-flop sees the same edge as the NAND, so ref_on still changes only while ref_late is low. |
+| Reference NAND with a third input | reset_b sits at the bottom of the series stack with its own pull-up, so clear lifts ref_b about 165 ps sooner than through the flip-flop reset. |
+
+The tap path is unchanged. Its NAND, flip-flop and pins are as before, so the tap pin is still 6.81 fF and the gate rise and fall on the tap path are unchanged.
+
+The timing reasons are these. Near the decision the clear (reset_b falling) came up to about 0.73 ns after the returning refc edge at the gate (the 18% pulse at gap 10.964 ns, bypass, 250 MHz, in the first attempt). Taking the flip-flop out of the clear path saves about 165 ps, so about 0.57 ns must be covered, and the 0.8 ns added delay leaves roughly 0.2 ns of margin at that point. An edge closer to the decision makes the arbiter slower still, so the margin shrinks without a hard bound there. The testbench prints it as clear_lead_ps, the smallest lead of reset_b over the edge at the NAND among the gaps where los rose.
+
+In locked mode the tap has to be later than the clear in the same way. In the core c1 trails refc by stage 0 (T/8) and a tap receiver (453 ps), plus the receiver's ip-to-refc offset. The first testbench made the tap from the source through two kit inverters, which gave a lead of only T/8 − 154 ps, shorter than in the core by more than a tap receiver. The tap source now runs T/8 + 0.58 ns behind the reference, which gives a lead of T/8 + 455 ps at the gate pins (955 ps at 250 MHz, 767 ps at 400 MHz), printed per case. That leaves out the ip-to-refc offset, so it is the earlier of the two.
+
+### Testbench changes
+
+refc now carries 28 fF for seven more ref pins (3.6 fF each) and the divider, since the gate's ref pin is lighter. The decision moved from 10.964 ns to 10.949 ns at 250 MHz because of that. The output gate testbench now asserts its last clear 0.9 period after a ref rising edge, where the delayed bypass output is low. At 0.7 period it fell inside the delayed high phase and cut that pulse to 45.6%. It also prints the bypass duty distortion and the supply power in bypass.
+
+### Results
+
+`benches/blocks/run los_return` at tt, from the schematic, with the same sweep as before (120 gaps):
+
+| Figure (los_return, tt) | Arbitrated detector, gate as before | Delayed reference in the gate |
+|---|---|---|
+| min_pulse_pct | 2.52 (bypass, 250 MHz, gap 11.30 ns), fails | 49.05 (bypass, 400 MHz, an ordinary pulse), passes |
+| los_min_width_periods | 1.89 | 2.07 |
+| part_pulses | 4 | 0 |
+| clear_lead_ps | not measured | 251 (locked, 400 MHz, gap 10.956 ns) |
+| gaps_run | 120 | 120 |
+
+| Case | los rises from gap | tap leads refc by | smallest clear lead |
+|---|---|---|---|
+| bypass, 250 MHz | 10.950 ns | | 291 ps at 10.950 ns |
+| locked, 250 MHz | 10.949 ns | 955 ps | 406 ps at 10.949 ns |
+| bypass, 400 MHz | 10.956 ns | | 296 ps at 10.956 ns |
+| locked, 400 MHz | 10.956 ns | 767 ps | 251 ps at 10.956 ns |
+
+No pulse under 49% of a period came out in any case. The smallest clear leads sit at the first gap where los rises, as expected from the slower arbiter there. A shorter sweep with the gap bisected a step closer (10.9547 ns at 400 MHz) and the earlier 0.7 ns version of the delay gave a lead of 59 ps in bypass, so the 0.8 ns delay leaves about 160 ps at that point.
+
+`benches/blocks/run output_gate` at tt, from the schematic:
+
+| Figure (output_gate) | Before | Now |
+|---|---|---|
+| min_pulse_pct | 49.75 | 49.65 |
+| gate_rise_ps, gate_fall_ps | 99.67, 104.05 | 99.67, 104.05 |
+| gate_skew_ps | 4.38 | 4.38 |
+| path_duty_distortion_ps | 8.05 | 8.04 |
+| bypass_rise_ps, bypass_fall_ps | 107.95, 109.71 | 922.1, 923.7 |
+| bypass_duty_distortion_ps | 1.76 | 1.57 |
+| tap_input_ff | 6.81 | 6.81 |
+| ref_input_ff | 5.76 | 3.56 |
+| gate_power_mw (tap mode, 400 MHz) | 0.046 | 0.039 |
+| bypass_power_mw (400 MHz) | 0.052 | 0.103 |
+
+In locked mode the eight gates draw about 0.055 mW less than before, because the reference flip-flop clock and the ref pins no longer switch, so the nine gate and buffer pairs come to about 1.97 mW against their 2.0 mW share. In bypass each gate takes 0.05 mW more for the delay, about 0.40 mW for the eight. Bypass moves every output about 0.81 ns later relative to refc.
+
+The long-channel stages make the bypass duty sensitive to sizing. With L = 0.8 µm a change of the first pfet from 1.2 to 1.1 µm moved the bypass duty distortion from 1.6 to 64 ps, because each stage's delay depends strongly on the slow edge it receives. The corners are likely to show tens of picoseconds of bypass duty distortion, and they have not been run.
+
+The design failures met on the way are kept in doc/design_notes.md.
