@@ -2,18 +2,20 @@
 .subckt output_gate tap ref en_tap en_ref clear out vdd vss
 
 * clear inverter
-XMN1 reset_b clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clear is a level
-XMP1 reset_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, clear is a level
+XMN1 reset_b clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset_b falls 70 ps after clear at ss_hot with both NANDs on it
+XMP1 reset_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, leaving clear is not timed
 
 * enable retiming on falling edges
 XFT tap en_tap reset_b vss vss vdd vdd tap_on sky130_fd_sc_hd__dfrtn_1
 XFR ref_late en_ref reset_b vss vss vdd vdd ref_on sky130_fd_sc_hd__dfrtn_1
 
-* tap NAND, clock on the top device
-XMN2 tap_b tap tap_x vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series pair, gate rise 100 ps fall 104 ps, output_gate bench
-XMN3 tap_x tap_on vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ series pair, gate rise 100 ps fall 104 ps, output_gate bench
+* tap NAND, clock on the top device, clear at the bottom as in the reference NAND
+XMN2 tap_b tap tap_x vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ tap pin 6.8 fF with the flip-flop, output_gate bench
+XMN3 tap_x tap_on tap_w vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ series three, gate skew 4.3 ps as with two, output_gate bench
+XMN15 tap_w reset_b vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ series three, gate skew 4.3 ps as with two, output_gate bench
 XMP2 tap_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ tap pin 6.8 fF with the flip-flop, output_gate bench
-XMP3 tap_b tap_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ tap pin 6.8 fF with the flip-flop, output_gate bench
+XMP3 tap_b tap_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ pull-up as XMP2, output_gate bench
+XMP15 tap_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ clear to gate fall 280 ps at ss_hot, 526 ps through the flip-flop
 
 * Reference delay, stopped unless en_ref or ref_on is high. The 0.8 ns lets a
 * los raised against a returning edge close the NAND before that edge arrives.
@@ -66,4 +68,5 @@ CW18 ref_slow vss 2f
 CW19 ref_slow_b vss 2f
 CW20 ref_late vss 2f
 CW21 ref_w vss 2f
+CW22 tap_w vss 2f
 .ends

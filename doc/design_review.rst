@@ -110,5 +110,5 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - B
      - A reference edge returning as the timeout expires can pass an open gate and be cut by clear into a pulse of 20% of a period.
      - Serious
-     - The missing-edge detector arbitrates a returning edge against the timeout, so los is either absent or held for two periods, and the output gate delays its reference path by about 0.8 ns and clears its reference NAND directly, so clear always reaches the gate before a returning edge does.
-     - Now: los_return bench (``benches/blocks/los_return.spice``), a row of the project's own configuration (los_return_pulse), sweeping the return time across the decision in bypass and locked modes at 250 and 400 MHz. At tt it gave 2.41% before either change, 2.52% with the arbiter alone and 49.05% with both (doc/blocks/los_return.md). Pending with the gate bench: the same sweep on the core's own taps.
+     - The missing-edge detector arbitrates a returning edge against the timeout, so los is either absent or held for two periods. The output gate delays its reference path by about 0.8 ns, and clear closes both of its NANDs directly rather than through the flip-flop resets, so clear reaches the gate before a returning edge does.
+     - Now: los_return bench (``benches/blocks/los_return.spice``), a row of the project's own configuration (los_return_pulse) at every corner, sweeping the return time across the detector's decision in bypass and locked modes at 250 and 400 MHz. The three attempts are recorded in doc/blocks/los_return.md. Pending with the gate bench: the same sweep on the core's own taps. The arbiter's resolution time has no fixed bound, so a return closer to the decision than the sweep reaches is not covered.

@@ -30,7 +30,7 @@ bietap_core holds 1765 MOSFETs (the kit flip-flops and gates counted by their tr
 | ss_hot | 442 | 54 | 16 to 23 | 9.7 |
 | ff_cold | 493 | 49 | 27 to 39 | 12.1 |
 
-These are from `signoff run signoff/bietap.toml` on the schematic (build/signoff/bietap/spec/lock/CORNER/cpu.txt), before the gate changes recorded below.
+These are from `signoff run signoff/bietap.toml` on the schematic (build/signoff/bietap/spec/lock/CORNER/cpu.txt), before the gate changes recorded below. The lock run of a later `make lock` at tt took 385 s of CPU, or 62 ns per CPU minute (runs/lock_tt.txt), so the rate moves by about 20% between runs.
 
 ## Design failures by block
 
@@ -77,6 +77,12 @@ In the first PFD testbench one reference driver fed every flip-flop under test, 
 1. The first version with 0.7 µm channels gave 0.72 ns of added delay but 19.5 ps of bypass duty distortion and, on a sweep bisected a step closer to the decision, only 59 ps of clear lead at 400 MHz. Channels of 0.8 µm and a 1.2 µm first pfet give 0.81 ns and 1.6 ps.
 2. With the delay in place the output gate testbench's last clear landed inside a delayed high phase and cut that pulse to 45.6% (a real cut pulse, as expected for an asynchronous clear). The testbench now asserts it where the delayed output is low.
 3. With the first tap stand-in (lead T/8 − 154 ps) locked mode is not expected to be clean from the reference side of the gate, since the tap path still clears through the flip-flop (about 235 ps) and that tap led refc by only 158 ps at 400 MHz. That stand-in was replaced by one with the core's lead, as described above. No run was made with the old stand-in and the new gate.
+
+*Corners of the return sweep*
+
+1. With the return gaps fixed at 10.0 to 11.6 ns, los never rose at ss_hot and rose at every gap at ff_cold, so neither corner tested the hazard, and the bisection at ss_hot wandered to gaps under one period and reported a 5.7% pulse made by the shortened input. The testbench now times los once with no return at each corner and sweeps around that time, and it fails when a case does not cross the decision.
+2. Crossing the decision at ss_hot showed a real runt (6.72% in locked mode at 400 MHz), because the tap NAND closed only through the tap flip-flop's reset, which is slow there. The tap NAND now takes reset_b as a third series device, as the reference NAND does.
+3. With its first 0.42 µm nfet, the clear inverter drove reset_b onto both NANDs 146 ps after clear at ss_hot, and the gate took 400 ps to close. A 1.0 µm nfet gives 70 ps and 280 ps.
 
 ### Lock guard, output gate, output buffer and divide-by-eight
 

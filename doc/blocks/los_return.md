@@ -35,7 +35,7 @@ The gate alone needs about 235 ps from los to a closed NAND. In bypass refc reac
 
 ## Testbench
 
-`benches/blocks/los_return.spice` drives the reference receiver from a 50 Ω source with 50 ps edges. refc carries 43 fF for seven more gate ref pins and the divider, and los carries 60 fF for eight more clear inputs, the pump freeze and the logic reset. One output gate and one output buffer into 100 fF are measured. In bypass en_ref is high and the gate's ref input is refc. In locked mode en_tap is high and the tap input is a second source, the reference delayed by T/8 through 50 Ω and two kit inverters. Six cycles run, the reference stops low, and six cycles return after a gap measured from the last rising edge at the source. Each rate and mode runs a coarse sweep of the gap from 10.0 ns (33 steps of 50 ps at 250 MHz, 17 of 100 ps at 400 MHz), then five bisection steps for the smallest gap at which los rises.
+`benches/blocks/los_return.spice` drives the reference receiver from a 50 Ω source with 50 ps edges. refc carries 28 fF for seven more gate ref pins (3.6 fF each) and the divider, and los carries 60 fF for eight more clear inputs, the pump freeze and the logic reset. One output gate and one output buffer into 100 fF are measured. In bypass en_ref is high and the gate's ref input is refc. In locked mode en_tap is high and the tap input is a second source, the reference delayed by T/8 through 50 Ω and two kit inverters. Six cycles run, the reference stops low, and six cycles return after a gap measured from the last rising edge at the source. Each rate and mode runs a coarse sweep of the gap, then five bisection steps for the smallest gap at which los rises. The sweep was first fixed to start at 10.0 ns and now follows the detector's timeout at each corner (see Corners).
 
 For every gap the bench times every whole high pulse and low gap at the buffer output, the los pulse at vdd/2, and counts part pulses (rises past 0.3 V that never reach 1.5 V). A los that rises past 0.3 V but not vdd/2 is counted as a width of zero. The log keeps one line per gap.
 
@@ -137,3 +137,101 @@ In locked mode the eight gates draw about 0.055 mW less than before, because the
 The long-channel stages make the bypass duty sensitive to sizing. With L = 0.8 µm a change of the first pfet from 1.2 to 1.1 µm moved the bypass duty distortion from 1.6 to 64 ps, because each stage's delay depends strongly on the slow edge it receives. The corners are likely to show tens of picoseconds of bypass duty distortion, and they have not been run.
 
 The design failures met on the way are kept in doc/design_notes.md.
+
+## Corners
+
+The timeout moves by more than a nanosecond across the corners, so a fixed range of gaps does not always reach the decision. With the sweep fixed at 10.0 to 11.6 ns, los never rose at ss_hot, and the bisection then worked down to gaps under one period and reported a 5.7% pulse made by the shortened input itself. At ff_cold los rose at every gap, so the decision lay below the range. Neither run tested the hazard.
+
+The testbench now finds the decision at each corner. Each case first runs once with no return and times los at vdd/2 from the last rising edge at the source. The coarse sweep then starts 0.9 ns before that time (33 steps of 50 ps at 250 MHz, 17 of 100 ps at 400 MHz), and the bisection starts from the last coarse gap with los low and the first with los set. If a case has no such pair, its bisection is skipped, no min_pulse_pct is printed, and the deck ends with an error so the run fails. Levels and thresholds follow the corner's vdd. The three corners were run with `signoff sim signoff/bietap.toml los_return --corner tt,ss_hot,ff_cold -j 3`, on the schematic, and took 5.4 to 5.8 minutes each.
+
+| Corner | los with no return | los low up to, set from (locked, 400 MHz) |
+|---|---|---|
+| tt | 11.42 to 11.43 ns | 10.9519, 10.9550 ns |
+| ss_hot | 12.26 to 12.27 ns | 11.6600, 11.6632 ns |
+| ff_cold | 10.35 to 10.37 ns | 9.9763, 9.9794 ns |
+
+The decision sits 0.39 to 0.59 ns before the los time, and every case crossed it at every corner.
+
+| Figure (los_return) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| min_pulse_pct | 49.05 | 6.72, fails | 49.42 |
+| worst case and gap | bypass, 400 MHz, an ordinary pulse | locked, 400 MHz, 11.6663 ns | locked, 400 MHz, an ordinary pulse |
+| los_min_width_periods | 2.04 | 2.06 | 2.04 |
+| part_pulses | 0 | 0 | 0 |
+| clear_lead_ps | 181 | −42 | 158 |
+| cases_crossed | 4 | 4 | 4 |
+| gaps_run | 120 | 120 | 120 |
+
+At ss_hot the failure is confined to locked mode at 400 MHz and to the last two bisection gaps. At 11.6663 ns reset_b falls 78 ps before the returning tap edge reaches the gate, yet a 168 ps pulse (6.7%) gets out. At 11.6632 ns the edge comes 42 ps before reset_b and a 329 ps pulse (13.2%) gets out, with los held for 3.05 periods. A lead of 136 ps at 11.6725 ns is still enough. The tap NAND has no clear input of its own and closes only when the tap flip-flop's reset brings tap_on low, so clear has to lead the tap edge by that reset time, which is longer at ss_hot. Close to the decision the arbiter takes longer to resolve, and the lead shrinks without a fixed bound. The tap leads refc by 738 ps at ss_hot and 400 MHz, against 927 ps at 250 MHz, where the smallest clear lead was 158 ps and every pulse stayed whole. In bypass the reference NAND is closed by reset_b directly, and its smallest lead at ss_hot was 367 ps.
+
+At ss_hot the bypass outputs at 400 MHz are 43.7% high at every gap, including the cycles before the stop. This is the bypass duty distortion of the long-channel reference delay, as expected above. It passes the 40% limit, but with little margin.
+
+At tt the figures differ slightly from the results table above because the bisection now starts from a different coarse range and lands on different gaps. The smallest clear lead at tt is 181 ps (bypass, 250 MHz, gap 10.9488 ns).
+
+## Direct clear on the tap NAND
+
+The ss_hot failure came from the tap NAND, which closed only when the tap flip-flop's reset brought tap_on low. The tap NAND now has reset_b as a third series nfet at the bottom of its stack and its own pull-up, in the same way as the reference NAND, so a clear lifts tap_b without waiting for the flip-flop.
+
+| Device | Size (W/L in µm) | Why |
+|---|---|---|
+| XMN2 (tap) | 1.3/0.15, as before | The tap pin stays at 6.81 fF, which is part of the equal load on every tap-receiver output. |
+| XMN3 (tap_on), XMN15 (reset_b) | 2.3/0.15 each | Three in series, widened below the tap device so the gate rise and the skew stay where they were with two. |
+| XMP15 (reset_b pull-up) | 1.3/0.15 | As XMP14 in the reference NAND. 0.84 µm saved 1 ps of gate fall but took 70 ps longer to close the gate at ss_hot. |
+| XMN1 (clear inverter nfet) | 1.0/0.15, was 0.42 | reset_b now drives both NANDs. With 0.42 µm it fell 146 ps after clear at ss_hot (109 ps before the change), and the gate took 400 ps to close against 280 ps now. |
+
+The widths of XMN3 and XMN15 were set with `benches/blocks/run output_gate` at tt. At 2.6 µm the gate rise is 101.0 ps, but the drain of XMP15 on tap_b slows the fall to 107.5 ps, and the skew grows to 6.5 ps. At 2.3 µm both edges move by about 3.5 ps and the skew and duty distortion are kept.
+
+The clear timing was measured with a short deck in which the tap is held high and clear rises through 1 kΩ, loaded with the output buffer, from the schematic.
+
+| Clear timing (tap held high) | Before, tt | Now, tt | Before, ss_hot | Now, ss_hot |
+|---|---|---|---|---|
+| clear to reset_b at vdd/2 | 77 ps | 55 ps | 109 ps | 70 ps |
+| clear to tap_on at vdd/2 | 250 ps | 220 ps | 360 ps | 301 ps |
+| clear to gate output falling at vdd/2 | 381 ps | 225 ps | 526 ps | 280 ps |
+| clear input capacitance | 3.61 fF | 4.48 fF | | |
+
+The clear pin grows by 0.87 fF, so eight more gates add about 7 fF to los. The los_return testbench still loads los with 60 fF, which does not include that. In the core los drives eight clear pins (36 fF at 4.48 fF each), the freeze gate (about 2 fF) and its 10 fF route, about 48 fF before the logic's reset input, while the testbench puts 60 fF on los besides its one real gate, so the testbench is still the heavier of the two.
+
+`benches/blocks/run output_gate` at tt, from the schematic:
+
+| Figure (output_gate) | Before | Now |
+|---|---|---|
+| min_pulse_pct | 49.65 | 49.66 |
+| gate_rise_ps, gate_fall_ps | 99.67, 104.05 | 103.22, 107.57 |
+| gate_skew_ps | 4.38 | 4.35 |
+| path_rise_ps, path_fall_ps | 250.36, 258.40 | 254.22, 262.24 |
+| path_duty_distortion_ps | 8.04 | 8.02 |
+| bypass_rise_ps, bypass_fall_ps | 922.1, 923.7 | 922.1, 923.7 |
+| bypass_duty_distortion_ps | 1.57 | 1.56 |
+| tap_input_ff | 6.808 | 6.803 |
+| ref_input_ff | 3.56 | 3.56 |
+| gate_power_mw (tap mode, 400 MHz) | 0.039 | 0.040 |
+| bypass_power_mw (400 MHz) | 0.103 | 0.103 |
+
+Every tap output moves about 3.8 ps later through the gate and buffer. The move is the same on all eight, so it is common to the loop and shifts no phase against another.
+
+`signoff sim signoff/bietap.toml los_return --corner tt,ss_hot,ff_cold -j 3`, from the schematic, with the same sweep as in Corners (120 gaps per corner, 5.8 minutes):
+
+| Figure (los_return) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| min_pulse_pct | 49.05 | 43.74 | 49.41 |
+| worst case and gap | bypass, 400 MHz, 10.53 ns, an ordinary pulse | bypass, 400 MHz, 11.36 ns, an ordinary pulse | locked, 400 MHz, 9.47 ns, an ordinary pulse |
+| los_min_width_periods | 2.04 | 2.06 | 2.04 |
+| part_pulses | 0 | 0 | 0 |
+| clear_lead_ps | 205.5 | 0.44 | 173.0 |
+| cases_crossed | 4 | 4 | 4 |
+| gaps_run | 120 | 120 | 120 |
+
+All three corners pass the 40% limit. At ss_hot the worst pulse is now the 43.7% bypass duty at 400 MHz, which is there at every gap and comes from the long-channel reference delay (see Corners), not from the return.
+
+In locked mode at ss_hot and 400 MHz the gaps that failed before now give whole pulses:
+
+| Gap (locked, 400 MHz, ss_hot) | Before: clear lead, pulse | Now: clear lead, pulse |
+|---|---|---|
+| 11.6632 ns | −42 ps, 13.2% | 0.44 ps, 49.6% (los 3.05 periods) |
+| 11.6663 ns | 78 ps, 6.7% | 121 ps, 49.6% |
+| 11.6725 ns | 136 ps, whole | 180 ps, 49.6% |
+
+The leads grew by about 43 ps because the wider clear inverter brings reset_b down sooner, and the pulse is whole even at a lead of 0.44 ps because reset_b now cuts the tap NAND's pull-down directly. The smallest leads at the other cases are 202 ps (locked, 250 MHz) and 409 ps (bypass, 250 MHz) at ss_hot, 245 ps (locked, 400 MHz) at tt, and 173 ps (bypass, 250 MHz) at ff_cold.
+
+The lead at the gap closest to the decision is still not bounded. The arbiter resolves more slowly as the gap approaches the decision, and at 11.6632 ns it held los for 3.05 periods. A gap bisected closer than 3 ps could make the tap edge arrive before the clear. How far before it may come without cutting a pulse has not been measured.
