@@ -10,27 +10,29 @@ The blocks were designed in parallel against the port orders and interface level
 |---|---|---|
 | The loop filter's first 0.3 pF gave an estimated bandwidth of 18 MHz at tt, well above the 10 MHz design point. | It was sized from a hand estimate of Kdl = 1.6 ns/V. The delay_line bench measured 4.24 ns/V at the 400 MHz lock point (band 1, vctrl 0.823 V). | C = Kdl·Icp·fref/(2π·10 MHz) = 0.54 pF, from the measured Kdl and Icp = 20 uA. |
 | The vctrl, band, bias, threshold, refc, ip, in, up and dn nets carried their estimated wire load twice. | bietap_core.spice added a route load to nets that the driving block already loads in its own file. | The core now loads only the tap-receiver outputs c0 to c8 (10 fF each for the route to the PFD, guard and gates), freeze and los. |
-| A 25 ns open-loop run of the core took 70 s of CPU, which would have put one lock bench near 20 CPU minutes a corner. | ngspice's default sparse solver on a circuit of about 1800 MOSFETs. | The lock decks use KLU for the transient (`.option klu`), which halved the time. KLU is not used for `.noise`. |
+| A 35 ns open-loop run of the core at a T/200 step took about 70 s of CPU, which would have put one lock bench near 20 CPU minutes a corner. | ngspice's default sparse solver on a circuit of about 1800 MOSFETs. | The lock decks use KLU for the transient (`.option klu`), and the same deck then took 36 s. KLU is not used for `.noise`. |
 
 The band is chosen as the search would choose it: four short open-loop runs at vmid (preset high, pump frozen, PFD off) give the line delay D of each band, followed tap by tap so that a D above T is not folded, and the band whose D/T lies inside the guard's window (0.8 to 1.33) and nearest to 1 is taken. Two more runs at the inner thresholds give the band's gain, and vctrl is preset for 14% of T of error. A last open-loop run at the preset confirms the error and gives the c5 edge on which pd_en is raised, which is the worst phase for the first retiming flip-flop.
 
-| Corner | Band | Preset error (ps) | locked | phase_error_ps | duty2_pct | power_mw | Run |
-|---|---|---|---|---|---|---|---|
-| tt | 1 | 464 | 1 | 2.48 | 50.32 | 6.542 | runs/lock_tt.txt |
-| ss_hot | 1 | 454 | 1 | 8.56 | 50.54 | 5.956 | `CORNER=ss_hot benches/lock/run` |
-| ff_cold | 3 | 450 | 1 | 2.25 | 50.15 | 8.380 | `CORNER=ff_cold benches/lock/run` |
+| Corner | Band | Preset error (ps) | locked | phase_error_ps | duty2_pct | power_mw |
+|---|---|---|---|---|---|---|
+| tt | 1 | 464 | 1 | 2.55 | 50.29 | 6.566 |
+| ss_hot | 1 | 454 | 1 | 8.63 | 50.52 | 5.901 |
+| ff_cold | 3 | 451 | 1 | 2.18 | 50.14 | 8.308 |
+
+These are from the CI run recorded in runs/ci.txt. At vmid the line is only about 4% slower at ss_hot than at tt (the band runs of the lock bench). vmid follows the supply, and the tuning pfet runs at low overdrive, where a falling threshold at high temperature can offset the loss of mobility. We have not separated the two, and the line bench at each corner will show the whole tuning range.
 
 ## Size and simulation rate
 
-bietap_core holds 1765 MOSFETs (the kit flip-flops and gates counted by their transistors), 39 res_high_po resistors and 44 MIM capacitors, counted from the netlist that the lock bench simulates. The rate below is ngspice 45 with one thread, KLU, trap integration and a maximum step of T/200 on the whole core, taken from the CPU times that the lock bench writes to cpu.txt in its run folder. The three corners ran side by side with one more ngspice job on the 8-core machine.
+bietap_core holds 1937 MOSFETs (the kit flip-flops and gates counted by their transistors), 39 res_high_po resistors and 44 MIM capacitors, counted from the netlist that the lock bench simulates. The rate below is ngspice 45 with one thread, KLU, trap integration and a maximum step of T/200 on the whole core, taken from the CPU times that the lock bench writes to cpu.txt in its run folder.
 
 | Corner | Lock run, 400 ns (CPU s) | Rate (ns per CPU minute) | Open-loop run, 25 ns at T/100 (CPU s) | Whole lock bench (CPU min) |
 |---|---|---|---|---|
-| tt | 462 | 52 | 16 to 23 | 10.0 |
-| ss_hot | 442 | 54 | 16 to 23 | 9.7 |
-| ff_cold | 493 | 49 | 27 to 39 | 12.1 |
+| tt | 396 | 61 | 16 to 20 | 8.7 |
+| ss_hot | 349 | 69 | 15 to 23 | 7.9 |
+| ff_cold | 395 | 61 | 21 to 31 | 9.6 |
 
-These are from `signoff run signoff/bietap.toml` on the schematic (build/signoff/bietap/spec/lock/CORNER/cpu.txt), before the gate changes recorded below. The lock run of a later `make lock` at tt took 385 s of CPU, or 62 ns per CPU minute (runs/lock_tt.txt), so the rate moves by about 20% between runs.
+These are from the CI run recorded in runs/ci.txt, whose lock benches ran side by side with the return sweeps on the 8-core machine. An earlier whole run with more jobs on the machine gave 462, 442 and 493 CPU seconds for the same lock runs, so the rate moves by about 20% between runs.
 
 ## Design failures by block
 

@@ -21,7 +21,7 @@ The threshold ladder is 36 equal 1.0 kΩ res_high_po units carrying 50 µA. Its 
 | vmid preset through the loop filter from vdd, to 10 mV | 23.1 ns |
 | vmid step when the gate closes, from 0 V and from vdd | −539 mV, +559 mV |
 
-The preset load in the bench is the loop filter block itself (0.3 pF MIM behind a transmission gate of nfet 1/0.15 and pfet 2/0.15), with preset driven through 1 kΩ. When the gate closes, charge sharing with the 0.3 pF pulls vmid about 0.55 V toward the old vctrl within a few hundred picoseconds. vmid and vctrl then recover together through the ladder's 8.9 kΩ Thevenin resistance plus the gate, a time constant of about 3 to 4 ns. The preset from vdd misses the 20 ns target by 3 ns. The gate's resistance is a large part of it, because with a gate twice as wide (nfet 2/0.15, pfet 4/0.15) the same bench gave 17.0 and 20.1 ns. Note that the other ladder taps move during this recovery too, so the monitor outputs should be ignored while preset is high.
+The preset load in the bench is the loop filter block itself (0.3 pF MIM behind a transmission gate of nfet 1/0.15 and pfet 2/0.15), with preset driven through 1 kΩ. When the gate closes, charge sharing with the 0.3 pF pulls vmid about 0.55 V toward the old vctrl within a few hundred picoseconds. vmid and vctrl then recover together through the ladder's 8.9 kΩ Thevenin resistance plus the gate, a time constant of about 3 to 4 ns. The preset from vdd misses the 20 ns target by 3 ns. The gate's resistance is a large part of it, because with a gate twice as wide (nfet 2/0.15, pfet 4/0.15) the same bench gave 17.0 and 20.1 ns. The loop filter has since grown to 0.54 pF, and the same bench then gives 29.5 ns from 0 V and 39.6 ns from vdd (`benches/blocks/run bias_generator` at tt, in the CI run recorded in runs/ci.txt). Note that the other ladder taps move during this recovery too, so the monitor outputs should be ignored while preset is high.
 
 ### Timer current and the timeout
 
