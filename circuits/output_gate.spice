@@ -20,8 +20,8 @@ XMP15 tap_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.3
 * Reference delay, stopped unless en_ref or ref_on is high. The 0.8 ns lets a
 * los raised against a returning edge close the NAND before that edge arrives.
 XMN8 ref_gated ref ref_y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3.6 fF ref pin, output_gate bench
-XMN9 ref_y en_ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3.6 fF ref pin, output_gate bench
-XMN10 ref_y ref_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3.6 fF ref pin, output_gate bench
+XMN9 ref_y en_ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable pair, as wide as XMN8 so the stack does not slow the ref edge
+XMN10 ref_y ref_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable pair, as XMN9
 XMP8 ref_gated ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3.6 fF ref pin, output_gate bench
 XMP9 ref_gated en_ref ref_z vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable pair, switches only with en_ref and ref_on
 XMP10 ref_z ref_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable pair, switches only with en_ref and ref_on

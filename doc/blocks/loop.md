@@ -12,7 +12,7 @@ The switch drives are built so that the switch that turns on always takes the cu
 
 The PMOS threshold in this kit is about 1.0 V, so neither a PMOS nor an NMOS input pair alone follows vctrl over 0.45 to 1.15 V. The amplifier therefore has an NMOS-input half and a PMOS-input half, each a five-transistor stage with its own 10 uA tail, whose outputs are summed at the dump node. A 0.2 pF MIM capacitor holds the dump node while single-sided pulses steer current through it.
 
-The loop filter is one 0.3 pF MIM capacitor from vctrl to vss. With a first estimate of Kdl = 1.6 ns/V and Icp = 20 uA, f_bw = Kdl·Icp·fref/(2π·C) gives about 6.8 MHz at 400 MHz. The capacitor is to be resized once the delay line's Kdl is measured. A transmission gate connects vctrl to vmid while preset is high, and the block makes its own inverted gate drive.
+The loop filter is one 0.3 pF MIM capacitor from vctrl to vss. With a first estimate of Kdl = 1.6 ns/V and Icp = 20 uA, f_bw = Kdl·Icp·fref/(2π·C) gives about 6.8 MHz at 400 MHz. The delay line bench then measured Kdl = 4.24 ns/V at the 400 MHz lock point, so the capacitor is now 0.54 pF for 10 MHz (doc/design_notes.md). The pump and PFD figures below were taken with the first 0.3 pF filter. A transmission gate connects vctrl to vmid while preset is high, and the block makes its own inverted gate drive.
 
 | Block | Ports |
 |---|---|
@@ -70,6 +70,8 @@ The drift points toward the middle of the window from both ends, and at mid-wind
 
 ### Loop filter (loop_filter bench, vmid from an ideal source)
 
+The table gives the first 0.3 pF filter. With the 0.54 pF capacitor the same bench gives 0.536 pF, and a preset to within 5 mV of vmid in 9.5 ns from 0 V and 15.7 ns from vdd (`benches/blocks/run loop_filter` at tt, in the CI run recorded in runs/ci.txt).
+
 | Figure | Value |
 |---|---|
 | Capacitance from a 10 uA step | 0.302 pF |
@@ -81,7 +83,7 @@ The drift points toward the middle of the window from both ends, and at mid-wind
 - Only tt was run. The overlap at ss_hot is estimated at 450 to 480 ps from the kit's slower reset, which is close to the 500 ps limit, and it must be measured. The pump cascode headroom is 0.19 V on the NMOS units and 0.30 V on the PMOS units at tt, and both shrink at ss_hot.
 - The pump offset was trimmed at tt by the switch sizes and the skew of the complement outputs. It is not matched by construction and will move with corner.
 - The replica amplifier cannot supply the full 20 uA net dump current, so with UP or DN held on alone the dump node leaves vctrl (in DC it runs to the rail). During lock only overlap pulses occur and the dump capacitor holds the node within 3 mV. During acquisition, long one-sided pulses will move the dump node and add some charge sharing at the next transfer.
-- The preset figures use an ideal vmid. The bias ladder's output impedance adds to the 5.4 and 8.9 ns settling times.
+- The preset figures use an ideal vmid. The bias ladder's output impedance adds to these settling times.
 - The ibias input of the pump sits at 0.89 V, which the bias generator's PMOS output must tolerate.
 - The logic and clock inputs (ref, fb, retime, en, freeze, preset) and vmid carry no wire load here, since the block that drives each net carries it. The nets driven here (up, upb, dn, dnb, vctrl) carry theirs in the driving block, and the pump also loads its ibias net with 20 fF.
 

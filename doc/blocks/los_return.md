@@ -1,6 +1,6 @@
 # Reference returning at the timeout
 
-All figures are from the schematic at tt (1.8 V, 25 °C) with junction areas and estimated wire loads. They were printed by `benches/blocks/run los_return` and `benches/blocks/run missing_edge_detector` at tt.
+All figures are from the schematic at tt (1.8 V, 25 °C) with junction areas and estimated wire loads. They were printed by `benches/blocks/run los_return` and `benches/blocks/run missing_edge_detector` at tt, except in the sections Corners and Direct clear on the tap NAND, which name their corners. The sections follow the three attempts in order, so the earlier ones describe states that the later ones changed.
 
 ## The hazard
 
@@ -61,7 +61,7 @@ Per case, with the arbitrated detector:
 
 The window of bad gaps shrank from about 430 ps to 90 ps in locked mode at 250 MHz, and from about 560 ps to 230 ps at 400 MHz. In bypass at 250 MHz it went from about 730 ps to 340 ps, and what is left is set by the gate's clear path as explained above.
 
-The output runt is not fixed. The los runt is, but los can be a little under two periods from its own rise when the arbiter resolves late, because the edge that lost is still the one that recharges the timer (1.89 periods at gap 10.9625 ns, locked, 250 MHz).
+After this first attempt the output runt was not fixed. The los runt was, but los can be a little under two periods from its own rise when the arbiter resolves late, because the edge that lost is still the one that recharges the timer (1.89 periods at gap 10.9625 ns, locked, 250 MHz).
 
 ## Detector bench after the change
 

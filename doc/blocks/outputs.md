@@ -27,7 +27,7 @@ Note that the clock pin is 1.3 fF heavier than a data pin. A smaller first inver
 
 ## Output gate and output buffer
 
-The reference path of the gate has since been delayed by about 0.8 ns and its NAND cleared directly, so that a reference returning at the timeout can never be cut into a runt. That change and the gate figures after it are in doc/blocks/los_return.md. The tap path and the figures below for it are unchanged.
+The reference path of the gate has since been delayed by about 0.8 ns and its NAND cleared directly, so that a reference returning at the timeout can never be cut into a runt. That change and the gate figures after it are in doc/blocks/los_return.md. The tap NAND has since gained a direct clear as well, which moved its rise and fall by about 3.5 ps and left its skew, duty distortion and pin load as they were. The figures below are from before both changes.
 
 Each enable is retimed by a falling-edge kit flip-flop (dfrtn_1) on its own clock, so qt and qr change only while tap or ref is low. The combining gate is a NAND-NAND made of our own devices, with the clock on the top device of each series pair. clear drives the flip-flop resets through an inverter. The buffer is two inverters into the external 100 fF.
 
