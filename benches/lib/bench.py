@@ -1,0 +1,157 @@
+"""Run folders, corner models, ngspice runs and waveforms for the command benches."""
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+
+class BenchError(Exception):
+    pass
+
+
+def fail(bench, message):
+    print(f"{bench} bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Run:
+    """One bench run at one corner: its folder, models, cells, supply and rate.
+
+    Under signoff the folder, header and netlist are signoff's. Run by hand,
+    CORNER names a corner of benches/corner and the cells come from circuits/.
+    """
+
+    def __init__(self, bench, cells, core=False):
+        self.bench = bench
+        if "SIGNOFF_DIR" in os.environ:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.corner = os.environ.get("SIGNOFF_CORNER", "signoff")
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ", "400"))
+            self.temp = float(os.environ.get("SIGNOFF_TEMP", "25"))
+        else:
+            self.corner = os.environ.get("CORNER", "tt")
+            self.folder = Path(os.environ.get("RUN_DIR", ROOT / "build" / bench / self.corner))
+            header = subprocess.run([str(ROOT / "benches" / "corner"), self.corner], check=True,
+                                    capture_output=True, text=True).stdout
+            netlist = "".join((ROOT / "circuits" / f"{name}.spice").read_text() for name in cells)
+            self.vdd = float(re.search(r"\.param vdd=(\S+)", header)[1])
+            self.temp = float(re.search(r"\.temp (\S+)", header)[1])
+            self.fref_mhz = float(os.environ.get("FREF_MHZ", "400"))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        netlist += f"\n.include {os.environ['PDK_ROOT']}/{KIT_CELLS}\n"
+        if core:
+            netlist += (ROOT / "circuits" / "bietap_core.spice").read_text()
+        (self.folder / "header.spice").write_text(header)
+        (self.folder / "cells.spice").write_text(netlist)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.cpu = {}
+
+    @property
+    def period(self):
+        return 1e-6 / self.fref_mhz
+
+    def params(self, name, **values):
+        """A parameter file that a deck includes, one .param a value."""
+        text = "".join(f".param {key}={value:.6g}\n" if isinstance(value, (int, float)) else
+                       f".param {key}={value}\n" for key, value in values.items())
+        (self.folder / name).write_text(text)
+
+    def simulate(self, deck, name=None, replace=None):
+        """Copies benches/BENCH/DECK into the run folder as NAME.spice and runs it.
+
+        replace maps text of the deck to what this run needs (file names of
+        its parameter and data files). The CPU time goes to cpu.txt.
+        """
+        source = ROOT / "benches" / deck if "/" in deck else ROOT / "benches" / self.bench / deck
+        text = source.read_text()
+        for old, new in (replace or {}).items():
+            if old not in text:
+                fail(self.bench, f"{deck} has no '{old}' to replace")
+            text = text.replace(old, new)
+        name = name or Path(deck).stem
+        (self.folder / f"{name}.spice").write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as out:
+            status = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=self.folder, stdout=out,
+                                    stderr=subprocess.STDOUT,
+                                    env=dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))).returncode
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        self.cpu[name] = seconds
+        with open(self.folder / "cpu.txt", "a") as out:
+            out.write(f"{name} {seconds:.1f} s\n")
+        words = log.read_text(errors="replace")
+        if status or re.search(r"(?im)^error|timestep too small|singular matrix|simulation interrupted|"
+                               r"no such vector|measure.*failed", words):
+            fail(self.bench, f"ngspice failed on {name}, see {log}")
+        return words
+
+
+def measures(log):
+    """name = value lines that a deck printed, as floats."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Rows must be whole and complete. Time may repeat where ngspice cut its
+    step below the printed precision, but never fall.
+    """
+    lines = Path(path).read_text().split("\n")
+    if len(lines) < 3 or lines[-1] != "":
+        raise BenchError(f"{path}: empty or cut short")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:-1], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise BenchError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number")
+        if len(rows) > 1 and rows[-1][0] < rows[-2][0]:
+            raise BenchError(f"{path}:{number}: time falls")
+    if not rows:
+        raise BenchError(f"{path}: no rows")
+    return {name: [row[k] for row in rows] for k, name in enumerate(names)}
+
+
+def column(data, node):
+    """The column of a node whatever wrdata made of its name (v(x.y), x.y)."""
+    wanted = node.lower()
+    for name in data:
+        bare = name.lower()
+        if bare.startswith("v(") and bare.endswith(")"):
+            bare = bare[2:-1]
+        if bare == wanted:
+            return data[name]
+    raise BenchError(f"no column for {node} (columns: {' '.join(data)})")
+
+
+def crossings(times, values, level, rising=True, after=0.0):
+    """Times at which values cross level in one direction, interpolated."""
+    found = []
+    for k in range(1, len(times)):
+        v0, v1 = values[k - 1], values[k]
+        if (rising and v0 < level <= v1) or (not rising and v0 > level >= v1):
+            if times[k] > after:
+                t0, t1 = times[k - 1], times[k]
+                found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1)
+    return found
