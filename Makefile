@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model tables test lock blocks $(BLOCK_BENCHES) check plots clean
+.PHONY: all model tables test lock blocks $(BLOCK_BENCHES) rtl reset check plots clean
 
 all: model tables
 
@@ -30,6 +30,7 @@ $(BLOCK_BENCHES):
 
 check: all
 	$(MAKE) test
+	$(MAKE) rtl
 	$(MAKE) -k -j4 blocks
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -37,6 +38,21 @@ check: all
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# Control logic: lint, synthesis without latches, and the sanity testbench
+RTL_BUILD ?= build/rtl
+LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+rtl:
+	mkdir -p $(RTL_BUILD)
+	verilator --lint-only -Wall --top-module bietap_control rtl/bietap_control.sv
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) RTL_BUILD=$(RTL_BUILD) yosys -q -l $(RTL_BUILD)/synth.log -c rtl/synth.tcl
+	iverilog -g2012 -Wall -o $(RTL_BUILD)/sanity.vvp benches/reset/sanity_tb.sv rtl/bietap_control.sv
+	vvp -n $(RTL_BUILD)/sanity.vvp
+
+# Icarus reset test of the logic, outside signoff (build/reset)
+reset:
+	benches/reset/run
 
 # Lock transient from the last make lock; RUN names that run in the title
 LOCK_DATA ?= build/signoff/bietap.sim.lock/spec/lock/tt/lock.data

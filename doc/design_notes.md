@@ -107,3 +107,9 @@ A supply that carries no current gave `power_mw = -0.000`, because −vdd times 
 - **ft too high.** The model's cgg excludes the overlap capacitances, which are 0.49 fF of the 1.20 fF gate capacitance of the nfet at L = 0.15 um and VGS = 0.8 V, so ft from cgg alone came out about 40% high. Cgg now adds cgso, cgdo and cgbo. The sum was checked against the gate current of a 100 MHz `.ac` run at |VGS| = 0.3, 0.6, 1.0 and 1.5 V for both device types and agrees within 3%.
 - **Time step too coarse.** With a 20 ps maximum step the driver's fast gate edge was under-resolved, so its kick through the pull-down's overlap onto the output came out at -0.136 V instead of -0.102 V, and slow rises moved by up to 130 ps. At a 5 ps maximum step every settled figure of the 1 um pull-up run is within 5.4 ps (1.4%) of a 1 ps run, and within 0.9 ps where the rise delay is under 1 ns.
 - **Unsettled rows accepted.** A first settling test allowed 1% of vdd of drift, which passed stages whose output barely rose (VOH = 0.03 V) and gave them meaningless delays. The test now allows 1% of the stage's own swing over the last 5 ns of each half period, and such rows are left empty.
+
+### Control logic
+
+- **A latch passed synthesis.** The first synthesis script looked for latch cells only, and a copy of bietap_control with one default missing from the sequencer's always_comb went through it. read_slang makes such a block a combinational loop rather than a latch, and once the loop is mapped to kit cells, which Yosys treats as black boxes, `check` no longer sees it. The script now runs `check -assert` straight after `synth`, and the same copy fails there (Verilator's LATCH warning fails the lint as well).
+- **A false combinational loop in Verilator.** The band and the blocked flag of a search move were first continuous assignments from a direction set inside the sequencer's always_comb, and read back in it. Verilator reported UNOPTFLAT. They are now worked out inside the block, after the state case.
+- **A synchronized reset in an asynchronous flag's data path.** los_pending first cleared itself through the register reset and a handshake, and Verilator flagged the register reset as used both synchronously and asynchronously (SYNCASYNCNET). los_pending now simply holds los until the first edge after los falls, where the los_seen synchronizer takes it.

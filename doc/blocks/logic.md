@@ -1,0 +1,147 @@
+# Control logic
+
+bietap_control (rtl/bietap_control.sv) is the DLL's sequencer and register block, clocked by clk_div8. From reset it presets vctrl to vmid and walks the bands from the CTRL start band, reading the lock guard at vmid in each. In the first band whose guard code lies in the window it releases the loop, lets it settle, and confirms lock on the guard and the vctrl monitor before it opens the output gates. Once locked it keeps watching both, and it drops the outputs and searches again when either reports a loss of lock. Nothing that changes the line (band, preset, pd_en) moves while an output gate may be open.
+
+Every figure here comes from RTL simulation in Icarus or from synthesis with Yosys. None comes from the model, the schematic or an extracted layout.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | clk_div8 |
+| rst_n | in | external reset, asserted asynchronously, released through a synchronizer |
+| los | in | loss of reference, asynchronous |
+| q1, q2, q3, q5, q6 | in | lock guard outputs, each through a two-flop synchronizer |
+| vc_low, vc_high | in | vctrl monitor outputs, each through a two-flop synchronizer |
+| band[1:0] | out | line band, 0 fastest and 3 slowest |
+| preset | out | vctrl preset to vmid |
+| pd_en | out | PFD enable |
+| hold | out | pump freeze |
+| inner | out | monitor thresholds, high for the inner pair |
+| en_tap, en_ref | out | output gate enables, never high together |
+| locked, cal_fail | out | status pins, also in STATUS |
+| reg_addr[1:0], reg_wdata[7:0], reg_write | in | register port in the clk_div8 domain, written on the rising edge |
+| reg_rdata[7:0] | out | read data of the register at reg_addr, combinational |
+
+The port order of the module is exactly the order of this table: clk, rst_n, los, q1, q2, q3, q5, q6, vc_low, vc_high, band, preset, pd_en, hold, inner, en_tap, en_ref, locked, cal_fail, reg_addr, reg_wdata, reg_write, reg_rdata. The module has one parameter, PRESET_WAIT (default 6), the preset wait in cycles.
+
+## Registers
+
+| Address | Register | Bits | Field | Reset | Access |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 | enable | 1 | read, write |
+| | | 2:1 | mode (0 locked, 1 bypass, 2 hold, 3 acts as locked) | 0 | read, write |
+| | | 3 | band_force | 0 | read, write |
+| | | 5:4 | band (start band, or the band when forced) | 1 | read, write |
+| | | 6 | relock | 0 | write 1 to restart, reads 1 while the restart is pending, self-clearing |
+| | | 7 | reserved | 0 | reads 0 |
+| 1 | STATUS | 0 | locked | 0 | read |
+| | | 1 | cal_fail | 0 | read |
+| | | 2 | los_seen | 0 | read, sticky, write 1 to clear |
+| | | 4:3 | band (the band pin) | 1 | read |
+| | | 7:5 | state (see States) | 0 | read |
+| 2 | SETTLE | 7:0 | cycles from release to the first check (values below 3 act as 3) | 12 | read, write |
+| 3 | LOCKCNT | 7:0 | consecutive good samples that declare lock (0 acts as 1) | 16 | read, write |
+
+CTRL reads 0x11 after reset. A CTRL write restarts the sequencer when it changes enable or band_force, changes band while band_force is set, or sets relock. Other CTRL writes (a new mode, or a new start band without band_force) take effect without a restart, and a new start band is used at the next search. Only rst_n clears the registers. los leaves them as they were.
+
+## States
+
+| Code | State | Pins | Leaves |
+|---|---|---|---|
+| 0 | IDLE | safe state | to PRESET when enable is high |
+| 1 | PRESET | preset high, pd_en low, inner high | to READ after PRESET_WAIT cycles |
+| 2 | READ | as PRESET | after four guard samples, to SETTLE (window), to PRESET in the next band (above or below), or to FAIL |
+| 3 | SETTLE | preset low, pd_en high, inner high | to CONFIRM after SETTLE cycles |
+| 4 | CONFIRM | as SETTLE | to LOCKED after LOCKCNT good samples, to PRESET in the next band, or to FAIL |
+| 5 | LOCKED | inner low, the mode's enable, hold in hold mode | to DISABLE on loss of lock |
+| 6 | FAIL | cal_fail, preset high, pd_en low, outputs off | only on a restart, rst_n or los |
+| 7 | DISABLE | enables low, the rest as they were | to PRESET (or IDLE when enable is low) once both enables have been low for two cycles |
+
+The safe state is outputs off, preset high, pd_en low, hold low, inner high and band 1. It is the reset value of every pin.
+
+## Search, release and lock
+
+The guard is read on two decodes. At vmid, during READ, a sample is above when any of q1, q2 and q3 is high, in the window when it is not above and both q5 and q6 are high, and below otherwise. Four samples are taken, and the band is released only if all four read the window. Any above sample moves the search to the next faster band (band − 1), and otherwise any below sample moves it to the next slower one (band + 1). A move presets vctrl again in the new band and starts a new read. The start band and every band moved to are marked as tried, and a move that would leave the range 0 to 3, reach a band already tried, or change a forced band ends the search in FAIL with cal_fail set.
+
+The release lowers preset and raises pd_en on the same edge, with inner still high. After SETTLE cycles the guard is judged on the lock decode (q1 and q2 low, q5 and q6 high). q3 is left out from here on, because at lock c3 falls only T/8 before the guard samples it. A sample is good when the guard is on the lock decode and both monitor outputs are low. In CONFIRM:
+
+- vc_high moves the search to the next slower band and vc_low to the next faster one, with the same checks as a move from READ. Both at once end in FAIL.
+- A guard sample off the lock decode restarts the count. A second such sample in the same confirmation ends the release, and the search moves by the search decode of that sample (above to the faster band, otherwise to the slower one).
+- LOCKCNT good samples set locked, take inner low for the outer thresholds and open the outputs, all on one edge.
+
+In LOCKED each sample is judged the same way. A monitor output, or two guard samples off the lock decode in a row, clear locked and the enables on one edge. Two cycles later the search starts again from the band the loop was locked in, with the tried marks cleared. A restart from CTRL (relock, enable, band_force) starts from the CTRL band instead.
+
+For example, with the start band reading below, band 2 reading the window but running out of range at the slow end, and band 3 locking, the sanity testbench sees band 2 preset 14 cycles after rst_n is released, its release at cycle 24, the preset of band 3 13 cycles later at cycle 37, and locked at cycle 75.
+
+## Modes and output gates
+
+An enable rises only after both enables have been low for two whole cycles. In LOCKED the target enable follows the mode, so entering bypass drops en_tap on the edge after the CTRL write and raises en_ref two edges after that, and leaving bypass runs the same steps the other way. The loop keeps tracking throughout, because pd_en and preset do not change. Outside LOCKED both enables stay low in every mode, so bypass carries refc only while the loop is locked.
+
+hold is high only in LOCKED with mode set to hold. Any path out of LOCKED drops it on the same edge as the enables, and a search or release always runs with hold low, whatever CTRL holds.
+
+## Reset and loss of reference
+
+Three synchronizers make the resets.
+
+| Chain | Cleared by | Clears | Released |
+|---|---|---|---|
+| halt_meta, gate_run_n | rst_n low or los high, at once | en_tap, en_ref, locked, cal_fail | second edge after both are released |
+| seq_meta, seq_run_n | los at once, rst_n through halt_meta | the sequencer, its pins (band, preset, pd_en, hold, inner) and the input synchronizers | third edge after both are released |
+| reg_meta, reg_run_n | rst_n low, at once | the registers and los_seen | second edge after rst_n is released |
+
+An external reset therefore drops the enables and the status pins at once. halt_meta captures even a pulse shorter than a cycle, and the sequencer takes its reset from it on the second rising edge after rst_n falls, so band, preset and pd_en move one to two cycles (8 to 16 reference periods) after the gates were told to close, depending on where in the cycle rst_n fell. A gate closes within one reference period. With the clock stopped at the time, the capture holds the reset until the clock returns, and the sequencer is then reset on the second edge and released on the third.
+
+los clears the enables and the sequencer at once, since the line has stopped and the gates are cleared by los as well. Because clk_div8 stops with the reference, los also sets los_pending asynchronously, which holds it until the first edge after los falls. From there los_seen is set through a two-flop synchronizer and stays set until a 1 is written to STATUS bit 2 or rst_n is asserted. When edges return, the sequencer leaves reset on the third edge after los falls and starts the search from the CTRL band.
+
+## Timing of a cold start
+
+The chosen values are PRESET_WAIT = 6 cycles, SETTLE = 12 and LOCKCNT = 16. The guard and monitor reach the state machine through two flip-flops, so the sample used on an edge was taken from the line two cycles earlier.
+
+- Preset wait. vmid settles to 10 mV within 39.6 ns after a preset from vdd at tt (bias_generator bench, 0.54 pF filter). The first guard sample that a read uses was taken 5 cycles after the band and preset changed, which is 80 ns at 500 MHz and 160 ns at 250 MHz. The settling at ss_hot and ff_cold has not been measured.
+- SETTLE. The first check uses the loop as it was 11 cycles (88 reference periods) after the release. With the specification's lowest loop bandwidth of 4 MHz at 400 MHz, the error shrinks by 2π·4/400 = 0.063 of itself every reference cycle (the ratio does not depend on the rate for a given Kdl, Icp and C), which is e^−5.5 over those 88 periods.
+- LOCKCNT. Sixteen good samples hold the guard in the lock decode and the monitor quiet for 128 reference periods before the outputs open.
+
+| Step | Cycles |
+|---|---|
+| rst_n release to the first preset (three synchronizer edges, then one to load the start band) | 4 |
+| Band read (preset wait and four samples) | 10 |
+| Failed release (SETTLE, then the first sample) | 13 |
+| Release to locked (SETTLE and LOCKCNT) | 28 |
+
+| Case | Cycles | 250 MHz | 400 MHz | 500 MHz |
+|---|---|---|---|---|
+| Start band in the window, locks at once | 42 | 1.34 µs | 0.84 µs | 0.67 µs |
+| Worst case with the designed band coverage: four reads and one failed release | 85 | 2.72 µs | 1.70 µs | 1.36 µs |
+| Bound of the logic: four reads, three failed releases and each release stretched by one bad guard sample | 220 | 7.04 µs | 4.40 µs | 3.52 µs |
+
+The second row is the case that the bands are designed for. Adjacent bands bracket every rate inside their inner ranges, so a second failed release in the same direction cannot happen, and the worst case is the start band at one end of the four and a failed release in the third band read. It is 6 cycles longer than the 79 cycles of the plan's budget, because the preset wait is 6 cycles where the budget counts 3 for it, and it stays within the specification's 5 µs. The third row is what the state machine itself allows, and it needs both a coverage hole and bad guard samples during confirmation. The specification's cold-start row is judged in the model, which is not built yet.
+
+## Design review findings
+
+| Finding | How the logic meets it | Covered by |
+|---|---|---|
+| 1, the logic's sequence outlasts the lock run | The best cold start is 42 cycles (0.84 µs at 400 MHz), so the closed-loop benches go on driving the logic pins. | Sanity testbench timing. The recorded `make startup` run is still to come. |
+| 6, the guard read a very slow line as fast | READ uses above = q1, q2 or q3, window = not above with q5 and q6, below otherwise, over four samples. | Sanity testbench (below, window and above codes in every direction). |
+| 7, no setup margin on q3 in lock | CONFIRM and LOCKED judge q1, q2, q5 and q6 only. | The sanity testbench's guard reads q3 high in lock, and a copy of the module with q3 in the lock decode failed it. |
+| 8, the PFD release raced tap 8 | pd_en rises only at a release, on the edge where preset falls, and never while preset is high. The retiming on c5 is in the PFD. | Sanity testbench (preset and pd_en never high together). t_en in the model bench is still to come. |
+| 10, a lock near a band edge fell over with drift | inner stays high through search, release and confirmation, and falls on the edge that sets locked. | Sanity testbench. The 5% drift case needs the model. |
+| 11, an external reset made runts | Every restart goes through DISABLE and waits two cycles with both enables low. rst_n drops the enables at once and the sequencer two edges later. | Sanity testbench (an invariant on every change of band, preset and pd_en, and a reset while locked in band 3, two above the reset band), the reset bench. |
+| 12, los had no minimum width | The logic needs none. los clears the gates and the sequencer asynchronously, los_pending captures it for los_seen, and the sequencer is released through its synchronizer. | Sanity testbench (los with the clock stopped), the reset bench. |
+| 13, hold survived a restart | hold is high only in LOCKED, and it is a sequencer pin, so los and rst_n clear it too. | Sanity testbench (hold stays low through a search with hold set in CTRL). The model case across a reference stop is still to come. |
+| 18, the cold start has four band reads | The budget above counts four reads and the failed release. | Timing table above. Model cold start is still to come. |
+
+## Checks
+
+| Check | Command | Result |
+|---|---|---|
+| Lint | `verilator --lint-only -Wall`, in `make rtl` | clean, no waiver |
+| Synthesis to sky130_fd_sc_hd (tt, 25 °C, 1.8 V Liberty) | `make rtl` (rtl/synth.tcl) | 385 cells, of which 86 flip-flops (76 dfrtp_1, 10 dfstp_1), 4040 µm², no latch |
+| Sanity testbench (benches/reset/sanity_tb.sv) | `make rtl` | 113 passed, 0 failed |
+| Reset test (benches/reset/reset_tb.sv) | `signoff sim signoff/bietap.toml reset --corner tt` | unknown_outputs = 0 over 120 scenarios |
+
+The synthesis fails on any latch cell, and it runs Yosys's `check -assert` before mapping, because read_slang turns an incompletely assigned always_comb into a combinational loop rather than a latch. The lpflow and probe cells are kept out, as in the kit's own flow.
+
+The reset test runs every order of the four events rst_n falling, rst_n rising, los rising and los falling (rst_n alone, los alone and the six interleavings), from power-up and from lock, with the clock running or stopped through the events, with the events half a nanosecond before a rising edge or mid-cycle, and with 16 ns or 96 ns between them. A power-up without rst_n is left out, which leaves 120 scenarios. While rst_n is low or los is high, en_tap, en_ref, locked and cal_fail are sampled every nanosecond. From the third rising edge after the last release every output is sampled half a nanosecond after each clock edge for 150 cycles, with reg_addr stepping through all four registers. Each output of a scenario that was ever X or Z counts once. The bench also fails when a scenario started from lock was not locked, or when any scenario did not lock again.
+
+The sanity testbench drives the guard and monitor by hand through a normal search, vc_high and vc_low after a release, three kinds of cal_fail, loss of lock by the guard and by the monitor, bypass and hold changes, relock, enable, forced bands, reset while locked (mid-cycle and just before an edge), and los with the clock stopped. It counts the edges of each step, and it checks at every change of band, preset or pd_en that both enables had been low for two cycles (one after a reset). Copies of the module with faults planted (no wait before a change, a reset synchronizer one stage short, hold outside lock, en_ref without the gap, q3 in the lock decode, one bad sample losing lock, no tried marks in either direction, SETTLE ignored, los_seen never set, registers cleared by los) each failed it.
