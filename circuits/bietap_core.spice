@@ -5,7 +5,8 @@
 * reference and line
 xrx ref refc ip in vdd vss reference_receiver
 xline ip in t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
-+ vctrl band0 band1 vdd vss delay_line
++ pbias band0 band1 vdd vss delay_line
+xlinebias vctrl ibias_amp pbias vdd vss line_bias
 
 * tap receivers
 xtap0 t0p t0n c0 vdd vss tap_receiver
@@ -26,14 +27,10 @@ xfilter vctrl vmid preset vdd vss loop_filter
 xbias ibias_cp ibias_amp ibias_timer ibias_monitor vout_low vin_low vmid vin_high vout_high
 + vdd vss bias_generator
 
-* The pump's replica amplifier runs from its own ibias, so the spare amplifier
-* current is sunk here rather than left to pull its mirror out of saturation.
-XMSPARE ibias_amp ibias_amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode, matches the consumers' termination
-
 * guard, monitor and loss of reference
 xguard c0 c1 c2 c3 c5 c6 q1 q2 q3 q5 q6 vdd vss lock_guard
 xmonitor vctrl vin_low vin_high vout_low vout_high inner ibias_monitor vc_low vc_high vdd vss vctrl_monitor
-xdetector refc ibias_timer los vdd vss missing_edge_detector
+xdetector refc ibias_timer vout_high los vdd vss missing_edge_detector
 xdivider refc clk_div8 vdd vss divide_by_8
 
 * output gates and buffers
@@ -56,6 +53,8 @@ xbuffer8 g8 out8 vdd vss output_buffer
 
 * Dummy pins: every receiver output carries one PFD-type clock pin, one guard
 * pin and one output-gate input pair, so no tap is loaded more than another.
+* The exception is c0, whose guard pin is the guard's clock buffer and carries
+* 1.3 fF more than a data pin (lock_guard bench).
 xgate0 c0 vss vss vss vss gdummy0 vdd vss output_gate
 xclock1 c1 vss vss vss vss vdd vdd nc1 sky130_fd_sc_hd__dfrtp_1
 xclock2 c2 vss vss vss vss vdd vdd nc2 sky130_fd_sc_hd__dfrtp_1

@@ -1,28 +1,50 @@
-* Delay line testbench: band coverage, gain at the 400 MHz lock point, duty and power
+* Delay line testbench: band tuning at the ladder taps, gain at the fref_mhz lock point, duty and power
 .include corner.spice
 .include cells.spice
 
-.param ftest=400 vc=0.8 code0=0 code1=0
+.csparam supply={vdd}
+.csparam fref={fref_mhz}
 
-* supplies, one each for the line, the tap receivers and the rest
+* supplies, one each for the line, its bias, the tap receivers and the rest
 Vdd vdd 0 {vdd}
 Vline vline 0 {vdd}
+Vlinebias vlinebias 0 {vdd}
 Vtap vtap 0 {vdd}
 
-* reference through 50 ohm, 50 ps edges
-Vsrc src 0 pulse(0 {vdd} 0.3n 50p 50p {0.5u/ftest-50p} {1u/ftest})
+* reference through 50 ohm, 50 ps edges, its rate set by the control block
+Vsrc src 0 pulse(0 {vdd} {0.25u/fref_mhz} 50p 50p {0.5u/fref_mhz-50p} {1u/fref_mhz})
 Rsrc src ref 50
 Xrefrx ref refc ip in vdd 0 reference_receiver
 Crefc refc 0 10f
 
-* control and band code, logic levels through 1 kohm
-Vctrl vctrl 0 {vc}
-Vband0 code0s 0 {code0*vdd}
+* bias generator, the pump, timer and monitor inputs as 2/1 diodes
+Xbias ibias_cp ibias_amp ibias_timer ibias_monitor vout_low vin_low vmid vin_high vout_high vdd 0 bias_generator
+XDCP ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDTIMER ibias_timer ibias_timer 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDMONITOR ibias_monitor ibias_monitor 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vctrl on the loop filter, tied to one ladder tap through 1 ohm or set
+* between two taps by a 10 Mohm divider
+Rvin_low vin_low vctrl_in 1e12
+Rvmid vmid vctrl_in 1
+Rvin_high vin_high vctrl_in 1e12
+Vac vctrl_in vctrl dc 0 ac 1
+Vpreset preset_drive 0 0
+Rpreset preset_drive preset 1k
+Xfilter vctrl vmid preset vdd 0 loop_filter
+
+* band code, logic levels through 1 kohm
+Vband0 code0s 0 0
 Rband0 code0s band0 1k
-Vband1 code1s 0 {code1*vdd}
+Vband1 code1s 0 0
 Rband1 code1s band1 1k
 
-Xline ip in t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vctrl band0 band1 vline 0 delay_line
+Xlinebias vctrl ibias_amp pbias vlinebias 0 line_bias
+
+* a copy of one pull-up with its drain held at vdd/2, for the current at each tap
+Xpullup pullup_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Vpullup pullup_d 0 {vdd/2}
+Xline ip in t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n pbias band0 band1 vline 0 delay_line
 
 * tap receivers
 Xrx0 t0p t0n c0 vtap 0 tap_receiver
@@ -73,218 +95,234 @@ Xgrd8 0 c8 vdd 0 0 vdd vdd grd_q8 sky130_fd_sc_hd__dfrtp_1
 Xgff8 c8 0 vdd 0 0 vdd vdd gff_q8 sky130_fd_sc_hd__dfrtn_1
 Xgnd8 c8 vdd 0 0 vdd vdd gnd_y8 sky130_fd_sc_hd__nand2_1
 
-.option method=trap
+.option method=trap klu
 
 .control
-setplot new
-set results = $curplot
+set wr_singlescale
+setplot const
+let vdd_v = supply
+let t_ref = 1e-6/fref
+let half_v = vdd_v/2
+let ladder = vector(3)
+let ladder[0] = vdd_v*11/36
+let ladder[1] = vdd_v*16/36
+let ladder[2] = vdd_v*21/36
 let delay_ps = vector(12)
+let vctrl_v = vector(12)
+
+* pull-up current at the three taps, and the bandwidth from vctrl to pbias at vmid
+foreach tap vin_low vin_high vmid
+  alter @rvin_low[resistance] = 1e12
+  alter @rvmid[resistance] = 1e12
+  alter @rvin_high[resistance] = 1e12
+  alter @r$tap[resistance] = 1
+  op
+  let pullup_ua_$tap = i(vpullup)*1e6
+  print pullup_ua_$tap
+end
+ac dec 20 1e4 1e9
+let gain = mag(v(pbias)/v(vctrl))
+let gain_low = gain[0]
+let gain_norm = gain/gain_low
+meas ac bias_bandwidth when gain_norm=0.7071 fall=1
+let bias_bandwidth_mhz = bias_bandwidth/1e6
+print bias_bandwidth_mhz
+setplot const
+
+* Every point runs once at a rate guessed from the points before it, and
+* again at its own rate 1/D when the guess was more than 10% off, because a
+* slow line driven faster than it can swing reads long.
+let guess = 2.2n
 let k = 0
-
-* Tuning curve of every band. Each point runs first at 400 MHz and again at
-* its own rate 1/D, because a slow line driven faster than it can swing reads long.
-foreach code1 0 1
-  foreach code0 0 1
-    foreach v 0.55 0.8 1.05
-      alterparam code0 = $code0
-      alterparam code1 = $code1
-      alterparam vc = $v
-      reset
-      tran 5p 18n 0 10p
-      meas tran r0 when v(t0p)=v(t0n) rise=3
-      meas tran r8 when v(t8p)=v(t8n) rise=3
-      let first = (r8 - r0) * 1e12
-      let rate = 1e6 / first
-      let stop = 3.2 * first * 1e-12 + 3e-9
-      set rate = $&rate
-      set stop = $&stop
-      alterparam ftest = $rate
-      reset
-      tran 5p $stop 0 10p
-      meas tran r0 when v(t0p)=v(t0n) rise=3
-      meas tran r8 when v(t8p)=v(t8n) rise=3
-      let value = (r8 - r0) * 1e12
-      set value = $&value
-      alterparam ftest = 400
-      setplot $results
-      let delay_ps[k] = $value
-      let k = k + 1
+foreach code 0 1 2 3
+  let code_now = $code
+  let bit0 = code_now - 2*floor(code_now/2)
+  let bit1 = floor(code_now/2)
+  let level0 = bit0*vdd_v
+  let level1 = bit1*vdd_v
+  alter @vband0[dc] = $&level0
+  alter @vband1[dc] = $&level1
+  foreach tap 1 0 2
+    let low_r = 1e12
+    let mid_r = 1e12
+    let high_r = 1e12
+    if $tap = 0
+      let low_r = 1
+      let point_guess = 0.78*guess
     end
+    if $tap = 1
+      let mid_r = 1
+      let point_guess = guess
+    end
+    if $tap = 2
+      let high_r = 1
+      let point_guess = 1.5*guess
+    end
+    alter @rvin_low[resistance] = $&low_r
+    alter @rvmid[resistance] = $&mid_r
+    alter @rvin_high[resistance] = $&high_r
+    let period = point_guess
+    let pass = 0
+    while pass < 2
+      let width = period/2 - 50p
+      let first = period/4
+      let start = 1.25*period
+      let stop = start + 1.4*point_guess + 0.6n
+      let step = period/50
+      alter @vsrc[pulse] = [ 0 $&vdd_v $&first 50p 50p $&width $&period ]
+      tran $&step $&stop 0 $&step
+      meas tran e0 when v(t0p)=v(t0n) rise=1 td=$&start
+      meas tran e1 when v(t1p)=v(t1n) rise=1 td=e0
+      meas tran e2 when v(t2p)=v(t2n) rise=1 td=e1
+      meas tran e3 when v(t3p)=v(t3n) rise=1 td=e2
+      meas tran e4 when v(t4p)=v(t4n) rise=1 td=e3
+      meas tran e5 when v(t5p)=v(t5n) rise=1 td=e4
+      meas tran e6 when v(t6p)=v(t6n) rise=1 td=e5
+      meas tran e7 when v(t7p)=v(t7n) rise=1 td=e6
+      meas tran e8 when v(t8p)=v(t8n) rise=1 td=e7
+      meas tran vc avg v(vctrl) from=$&start to=$&stop
+      set measured = ( $&e0 $&e8 $&vc )
+      setplot const
+      let delay = $measured[2] - $measured[1]
+      let vctrl_v[k] = $measured[3]
+      if abs(period/delay - 1) > 0.1
+        let period = delay
+        let point_guess = delay
+        let pass = pass + 1
+      else
+        let pass = 2
+      end
+    end
+    let delay_ps[k] = delay*1e12
+    if $tap = 1
+      let guess = delay
+    end
+    let k = k + 1
   end
+  let guess = 1.3*guess
 end
 
-* coverage, each band from vctrl 1.05 V (slow end) to 0.55 V (fast end)
-let band0_d055_ps = delay_ps[0]
-echo "band0_d055_ps = $&band0_d055_ps"
-let band0_d080_ps = delay_ps[1]
-echo "band0_d080_ps = $&band0_d080_ps"
-let band0_d105_ps = delay_ps[2]
-echo "band0_d105_ps = $&band0_d105_ps"
-let band0_f_low_mhz = 1e6 / delay_ps[2]
-let band0_f_high_mhz = 1e6 / delay_ps[0]
-echo "band0_f_low_mhz = $&band0_f_low_mhz"
-echo "band0_f_high_mhz = $&band0_f_high_mhz"
-let band1_d055_ps = delay_ps[3]
-echo "band1_d055_ps = $&band1_d055_ps"
-let band1_d080_ps = delay_ps[4]
-echo "band1_d080_ps = $&band1_d080_ps"
-let band1_d105_ps = delay_ps[5]
-echo "band1_d105_ps = $&band1_d105_ps"
-let band1_f_low_mhz = 1e6 / delay_ps[5]
-let band1_f_high_mhz = 1e6 / delay_ps[3]
-echo "band1_f_low_mhz = $&band1_f_low_mhz"
-echo "band1_f_high_mhz = $&band1_f_high_mhz"
-let band2_d055_ps = delay_ps[6]
-echo "band2_d055_ps = $&band2_d055_ps"
-let band2_d080_ps = delay_ps[7]
-echo "band2_d080_ps = $&band2_d080_ps"
-let band2_d105_ps = delay_ps[8]
-echo "band2_d105_ps = $&band2_d105_ps"
-let band2_f_low_mhz = 1e6 / delay_ps[8]
-let band2_f_high_mhz = 1e6 / delay_ps[6]
-echo "band2_f_low_mhz = $&band2_f_low_mhz"
-echo "band2_f_high_mhz = $&band2_f_high_mhz"
-let band3_d055_ps = delay_ps[9]
-echo "band3_d055_ps = $&band3_d055_ps"
-let band3_d080_ps = delay_ps[10]
-echo "band3_d080_ps = $&band3_d080_ps"
-let band3_d105_ps = delay_ps[11]
-echo "band3_d105_ps = $&band3_d105_ps"
-let band3_f_low_mhz = 1e6 / delay_ps[11]
-let band3_f_high_mhz = 1e6 / delay_ps[9]
-echo "band3_f_low_mhz = $&band3_f_low_mhz"
-echo "band3_f_high_mhz = $&band3_f_high_mhz"
+* points in the order vmid, vin_low, vin_high within each band
+let band0_d_vin_low_ps = delay_ps[1]
+let band0_d_vmid_ps = delay_ps[0]
+let band0_d_vin_high_ps = delay_ps[2]
+let band1_d_vin_low_ps = delay_ps[4]
+let band1_d_vmid_ps = delay_ps[3]
+let band1_d_vin_high_ps = delay_ps[5]
+let band2_d_vin_low_ps = delay_ps[7]
+let band2_d_vmid_ps = delay_ps[6]
+let band2_d_vin_high_ps = delay_ps[8]
+let band3_d_vin_low_ps = delay_ps[10]
+let band3_d_vmid_ps = delay_ps[9]
+let band3_d_vin_high_ps = delay_ps[11]
+print band0_d_vin_low_ps band0_d_vmid_ps band0_d_vin_high_ps
+print band1_d_vin_low_ps band1_d_vmid_ps band1_d_vin_high_ps
+print band2_d_vin_low_ps band2_d_vmid_ps band2_d_vin_high_ps
+print band3_d_vin_low_ps band3_d_vmid_ps band3_d_vin_high_ps
 
-let f_low_mhz = band3_f_low_mhz
-let f_high_mhz = band0_f_high_mhz
-echo "f_low_mhz = $&f_low_mhz"
-echo "f_high_mhz = $&f_high_mhz"
-
-* Overlap of two adjacent bands as a share of the narrower span. A gap
-* comes out negative.
-let span0 = band0_f_high_mhz - band0_f_low_mhz
-let span1 = band1_f_high_mhz - band1_f_low_mhz
-let span2 = band2_f_high_mhz - band2_f_low_mhz
-let span3 = band3_f_high_mhz - band3_f_low_mhz
-let overlap01_pct = 100 * (band1_f_high_mhz - band0_f_low_mhz) / min(span0, span1)
-let overlap12_pct = 100 * (band2_f_high_mhz - band1_f_low_mhz) / min(span1, span2)
-let overlap23_pct = 100 * (band3_f_high_mhz - band2_f_low_mhz) / min(span2, span3)
-let overlap_pct = min(overlap01_pct, min(overlap12_pct, overlap23_pct))
-echo "overlap01_pct = $&overlap01_pct"
-echo "overlap12_pct = $&overlap12_pct"
-echo "overlap23_pct = $&overlap23_pct"
-echo "overlap_pct = $&overlap_pct"
-
-* band that holds 400 MHz, band 1 first
-let target = 2500
+* Lock band as the search picks it: D(vmid)/T inside the guard window
+* (0.8 to 1.33 here, the line bench measures it), nearest 1
+let target_ps = t_ref*1e12
 let lock_band = -1
-if delay_ps[3] <= target & delay_ps[5] >= target
-  let lock_band = 1
-else
-  if delay_ps[6] <= target & delay_ps[8] >= target
-    let lock_band = 2
+let best = 1
+let b = 0
+while b < 4
+  let ratio = delay_ps[3*b]/target_ps
+  if ratio > 0.8 & ratio < 4/3 & abs(ratio - 1) < best
+    let best = abs(ratio - 1)
+    let lock_band = b
   end
+  let b = b + 1
 end
-echo "lock_band = $&lock_band"
+print lock_band
 if lock_band < 0
-  echo "error: no middle band holds 400 MHz"
+  echo "error: no band puts D(vmid)/T inside the guard window"
   quit 1
 end
-let base = 3 * lock_band
-let d1 = delay_ps[base]
-let d2 = delay_ps[base + 1]
-let d3 = delay_ps[base + 2]
-let v1 = 0.55
-let v2 = 0.8
-let v3 = 1.05
-if d2 > target
-  let vlock = v1 + (target - d1) * (v2 - v1) / (d2 - d1)
-else
-  let vlock = v2 + (target - d2) * (v3 - v2) / (d3 - d2)
-end
-if lock_band = 1
-  alterparam code0 = 1
-  alterparam code1 = 0
-else
-  alterparam code0 = 0
-  alterparam code1 = 1
-end
 
-* secant refinement of the lock vctrl, three steps
-let slope = (d3 - d1) / (v3 - v1)
-let vprev = 0
-let dprev = 0
-let step = 0
-while step < 3
-  set value = $&vlock
-  alterparam vc = $value
-  reset
-  tran 5p 18n 0 10p
-  meas tran r0 when v(t0p)=v(t0n) rise=3
-  meas tran r8 when v(t8p)=v(t8n) rise=3
-  let value = (r8 - r0) * 1e12
-  set value = $&value
-  setplot $results
-  let dnow = $value
-  if step > 0
-    let slope = (dnow - dprev) / (vlock - vprev)
-  end
-  let vprev = vlock
-  let dprev = dnow
-  let vlock = vlock + (target - dnow) / slope
-  let step = step + 1
+* lock vctrl, linear in ln D between the two taps that bracket T
+let base = 3*lock_band
+if delay_ps[base] > target_ps
+  let d_a = delay_ps[base + 1]
+  let d_b = delay_ps[base]
+  let v_a = vctrl_v[base + 1]
+  let v_b = vctrl_v[base]
+else
+  let d_a = delay_ps[base]
+  let d_b = delay_ps[base + 2]
+  let v_a = vctrl_v[base]
+  let v_b = vctrl_v[base + 2]
 end
-let vctrl_lock_400 = vlock
-echo "vctrl_lock_400 = $&vctrl_lock_400"
+let vlock = v_a + (ln(target_ps) - ln(d_a))*(v_b - v_a)/(ln(d_b) - ln(d_a))
+let vctrl_lock_mv = vlock*1e3
+print vctrl_lock_mv
+let level0 = (lock_band - 2*floor(lock_band/2))*vdd_v
+let level1 = floor(lock_band/2)*vdd_v
+alter @vband0[dc] = $&level0
+alter @vband1[dc] = $&level1
 
-* gain, duty and power around the lock point
+* Gain over vlock +-20 mV. Each point sits on a 10 Mohm divider between the
+* two ladder taps around it.
+let width = t_ref/2 - 50p
+let first = t_ref/4
+let start = 1.25*t_ref
+let stop = start + 2.4*t_ref + 0.6n
+let step = t_ref/50
+alter @vsrc[pulse] = [ 0 $&vdd_v $&first 50p 50p $&width $&t_ref ]
 let kdl_delay = vector(2)
+let kdl_vctrl = vector(2)
 let j = 0
-foreach offset -0.025 0.025
-  let vrun = vctrl_lock_400 + $offset
-  set value = $&vrun
-  alterparam vc = $value
-  reset
-  tran 5p 18n 0 10p
-  meas tran r0 when v(t0p)=v(t0n) rise=3
-  meas tran r8 when v(t8p)=v(t8n) rise=3
-  let value = (r8 - r0) * 1e12
-  set value = $&value
-  setplot $results
-  let kdl_delay[j] = $value
+foreach offset -0.02 0.02
+  let v_point = vlock + $offset
+  if v_point < ladder[1]
+    let share = (v_point - ladder[0])/(ladder[1] - ladder[0])
+    let low_r = share*10e6
+    let mid_r = (1 - share)*10e6
+    let high_r = 1e12
+  else
+    let share = (v_point - ladder[1])/(ladder[2] - ladder[1])
+    let low_r = 1e12
+    let mid_r = share*10e6
+    let high_r = (1 - share)*10e6
+  end
+  alter @rvin_low[resistance] = $&low_r
+  alter @rvmid[resistance] = $&mid_r
+  alter @rvin_high[resistance] = $&high_r
+  tran $&step $&stop 0 $&step
+  meas tran e0 when v(t0p)=v(t0n) rise=1 td=$&start
+  meas tran e1 when v(t1p)=v(t1n) rise=1 td=e0
+  meas tran e2 when v(t2p)=v(t2n) rise=1 td=e1
+  meas tran e3 when v(t3p)=v(t3n) rise=1 td=e2
+  meas tran e4 when v(t4p)=v(t4n) rise=1 td=e3
+  meas tran e5 when v(t5p)=v(t5n) rise=1 td=e4
+  meas tran e6 when v(t6p)=v(t6n) rise=1 td=e5
+  meas tran e7 when v(t7p)=v(t7n) rise=1 td=e6
+  meas tran e8 when v(t8p)=v(t8n) rise=1 td=e7
+  meas tran f0 when v(t0p)=v(t0n) fall=1 td=e0
+  meas tran f8 when v(t8p)=v(t8n) fall=1 td=e8
+  meas tran cr8 when v(c8)=$&half_v rise=1 td=e7
+  meas tran cf8 when v(c8)=$&half_v fall=1 td=cr8
+  let next = start + t_ref
+  meas tran vc avg v(vctrl) from=$&start to=$&next
+  meas tran iline avg i(vline) from=$&start to=$&next
+  meas tran ibias avg i(vlinebias) from=$&start to=$&next
+  meas tran itap avg i(vtap) from=$&start to=$&next
+  set measured = ( $&e0 $&e8 $&vc $&f0 $&f8 $&cr8 $&cf8 $&iline $&ibias $&itap )
+  setplot const
+  let kdl_delay[j] = $measured[2] - $measured[1]
+  let kdl_vctrl[j] = $measured[3]
+  let line_duty_ps = (($measured[5] - $measured[2]) - ($measured[4] - $measured[1]))*1e12
+  let receiver_duty_ps = (($measured[7] - $measured[6]) - ($measured[5] - $measured[2]))*1e12
+  let receiver_delay_ps = ($measured[6] - $measured[2])*1e12
+  let line_power_mw = -$measured[8]*vdd_v*1e3
+  let line_bias_power_mw = -$measured[9]*vdd_v*1e3
+  let receiver_power_mw = -$measured[10]*vdd_v*1e3/9
   let j = j + 1
 end
-let kdl_ps_per_v = (kdl_delay[1] - kdl_delay[0]) / 0.05
-echo "kdl_ps_per_v = $&kdl_ps_per_v"
-
-set value = $&vctrl_lock_400
-alterparam vc = $value
-reset
-tran 5p 18n 0 10p
-let period = 2.5e-9
-meas tran vsupply avg v(vdd)
-let mid = vsupply / 2
-meas tran r0 when v(t0p)=v(t0n) rise=3
-meas tran f0 when v(t0p)=v(t0n) fall=3
-meas tran r8 when v(t8p)=v(t8n) rise=3
-meas tran f8 when v(t8p)=v(t8n) fall=3
-meas tran cr8 when v(c8)=$&mid rise=3
-meas tran cf8 when v(c8)=$&mid fall=3
-meas tran iline avg i(vline) from=r8 to=r8+period
-meas tran itap avg i(vtap) from=r8 to=r8+period
-let lock_delay_ps = (r8 - r0) * 1e12
-let line_duty_ps = ((f8 - r8) - (f0 - r0)) * 1e12
-let receiver_duty_ps = ((cf8 - cr8) - (f8 - r8)) * 1e12
-let receiver_delay_ps = (cr8 - r8) * 1e12
-let line_power_mw = -iline * vsupply * 1e3
-let receivers_power_mw = -itap * vsupply * 1e3
-let receiver_power_mw = receivers_power_mw / 9
-echo "lock_delay_ps = $&lock_delay_ps"
-echo "line_duty_ps = $&line_duty_ps"
-echo "receiver_duty_ps = $&receiver_duty_ps"
-echo "receiver_delay_ps = $&receiver_delay_ps"
-echo "line_power_mw = $&line_power_mw"
-echo "receivers_power_mw = $&receivers_power_mw"
-echo "receiver_power_mw = $&receiver_power_mw"
+let kdl_ps_per_v = (kdl_delay[1] - kdl_delay[0])/(kdl_vctrl[1] - kdl_vctrl[0])*1e12
+let lock_delay_ps = (kdl_delay[0] + kdl_delay[1])/2*1e12
+print kdl_ps_per_v lock_delay_ps
+print line_duty_ps receiver_duty_ps receiver_delay_ps
+print line_power_mw line_bias_power_mw receiver_power_mw
 .endc
 .end

@@ -2,9 +2,6 @@
 .include corner.spice
 .include cells.spice
 
-* band 1 at its 400 MHz lock vctrl from the delay_line bench
-.param vlock=0.823
-
 * supplies, the receiver under test on its own
 Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
@@ -15,12 +12,24 @@ Rsrc src ref 50
 Xrefrx ref refc ip in vdd 0 reference_receiver
 Crefc refc 0 10f
 
-* line drives the receiver, every other tap carries its own receiver
-Vctrl vctrl 0 {vlock}
+* bias generator, the pump, timer and monitor inputs as 2/1 diodes
+Xbias ibias_cp ibias_amp ibias_timer ibias_monitor vout_low vin_low vmid vin_high vout_high vdd 0 bias_generator
+XDCP ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDTIMER ibias_timer ibias_timer 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDMONITOR ibias_monitor ibias_monitor 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vctrl on the loop filter at vmid, band 1, the band that holds 400 MHz at tt
+Rvmid vmid vctrl 1
+Vpreset preset_drive 0 0
+Rpreset preset_drive preset 1k
+Xfilter vctrl vmid preset vdd 0 loop_filter
 Vband0 code0s 0 {vdd}
 Rband0 code0s band0 1k
 Vband1 band1 0 0
-Xline ip in t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vctrl band0 band1 vdd 0 delay_line
+Xlinebias vctrl ibias_amp pbias vdd 0 line_bias
+
+* line drives the receiver, every other tap carries its own receiver
+Xline ip in t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n pbias band0 band1 vdd 0 delay_line
 Xrx0 t0p t0n c0 vdd 0 tap_receiver
 Xrx1 t1p t1n c1 vdd 0 tap_receiver
 Xrx2 t2p t2n c2 vdd 0 tap_receiver

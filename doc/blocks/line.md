@@ -1,55 +1,191 @@
-# Delay line, reference receiver and tap receivers
+# Delay line, line bias, reference receiver and tap receivers
 
-## Design
+## Delay line
 
-The line is ten identical pseudo-differential stages. Each side of a stage is a pseudo-NMOS inverter: a 0.74/0.15 nfet pull-down, a fixed 1/0.3 pfet with its gate at vss, and a 2/0.15 pfet on vctrl in parallel with it. The stage is the subcircuit delay_line_stage in the same file, placed ten times. A cross-coupled nfet pair (0.42/0.15, about half the pull-down) sits between the two outputs, as in "Delay-Locked Loop Offering a 112 GHz Phase Density for a Time-Interleaved Analog-to-Digital Converter", chapter 3 section 3.1.5 and chapter 4 sections 4.2, 4.2.1 and 4.3. With pseudo-NMOS inverters a cross-coupled inverter pair would share the pull-ups already on those nodes, so only its nfets are drawn. Each side feeds the opposite side of the next stage, so yp follows ap and the stage does not invert. A higher vctrl weakens the tuning pfet and lengthens the line.
+The line is ten identical pseudo-differential stages. Each side of a stage is a pseudo-NMOS inverter: a 1.48/0.3 nfet pull-down and a pfet_01v8_lvt 3/0.35 pull-up whose gate is pbias. A cross-coupled nfet pair (0.84/0.3, about half the pull-down) sits between the two outputs, as in "Delay-Locked Loop Offering a 112 GHz Phase Density for a Time-Interleaved Analog-to-Digital Converter", chapter 3 section 3.1.5 and chapter 4 sections 4.2 and 4.3. Each side feeds the opposite side of the next stage, so yp follows ap and the stage does not invert. Stage 9 loads tap 8, and its own outputs carry dummy gates equal to one tap receiver's input inverter.
 
-Every tap node carries the next stage, one tap receiver, 10 fF of wire and two MIM capacitors (7.6 fF and 15.2 fF) that an nfet switches to vss on band0 and band1. Stage 9 loads tap 8. Its own outputs are not ports, so the line gives them dummy gates with the input area of one tap receiver. From the band-to-band delay ratios at vctrl 0.55 V (1.25 for band 1 and 1.82 for band 3 against band 0) the effective tap-node capacitance is about 28 to 30 fF in band 0, 10 fF of it wire, and about 51 to 53 fF in band 3. This is an estimate from delay ratios, not a direct measurement.
+All twenty pull-ups are 1:1 mirrors of one diode in line_bias, so the line's speed is set by a current rather than by a pfet's overdrive on vctrl. In the first line the tuning pfet sat on vctrl at low overdrive and a fixed pull-up followed vdd, and a band's delay at vmid spread 2.55 times over process, supply and temperature. With a fixed pull-up current the line's own delay hardly moves with process and temperature, so what is left is the spread of the current and of the capacitors.
 
-The reference receiver squares the 50 ohm reference in one inverter, buffers it to refc, and splits it into ip and in through a three-inverter path and a pass-gate-plus-two-inverter path. A weak cross-coupled inverter pair ties the two paths together before the output inverters.
+The pull-downs and the cross-coupled pair are twice the minimum length and width. At minimum size their threshold spread moved single tap spacings by 11 and 14 ps sigma, where the plan's tap spacing budget allows 4.5 ps sigma a spacing (see Matching below). The larger devices load the tap nodes more, and line_bias gives the pull-ups about 1.5 times the current of the minimum-size line to keep the same speed.
 
-The tap receiver has two self-biased complementary amplifiers with swapped inputs. Each output edge is then made by one amplifier rising and the other falling, and a weak cross-coupled pair averages the two, so duty does not depend on the rise and fall asymmetry of either amplifier or on the pseudo-NMOS swing. The second path drives a dummy inverter so both internal nodes are loaded alike.
+Every tap node carries the next stage, one tap receiver, 10 fF of wire and two MIM capacitors that an nfet switches to vss on band0 and band1. The capacitors are 2.41 and 3.7 um squares (13.1 and 29.7 fF at tt). They are not binary. With binary steps the band delays step linearly, so the first step is the largest and the last the smallest. We size the second capacitor about 2.3 times the first, so that bands 1 and 2 step by the same ratio as bands 0 and 1 at the slow corners, and band 3 still reaches far enough at the fast ones. The steps are not the same at every corner. The kit's MIM model adds 0.15 ± 0.095 um to each side, which moves a small capacitor by about ±17% against ±12% for a large one, and the switch's junction in series with it moves the step further.
+
+## Line bias
+
+line_bias turns vctrl into the pull-up current. Two equal nfet_01v8_lvt followers (40/1) drive equal 40 kohm res_high_po resistors, one from vctrl and one from vtop, 24/36 of vdd from a divider of three equal units. A pfet mirror folds the vctrl follower's current onto the drain of the vtop follower, so the diode there carries the difference
+
+I = (vtop − vctrl)/R,
+
+in which the two thresholds cancel. An nfet mirror scales it by 12.25 into the pull-up diode XPB, the same 3/0.35 device as each pull-up. A higher vctrl lowers the current and lengthens the line, as the loop expects, and vctrl drives only the follower's gate.
+
+At vmid the difference is 8/36 of vdd, so the current goes as vdd/R. The line's delay goes as I^-0.92 and, at a fixed current, as vdd^+0.65 (runs at tt on the minimum-size line with an ideal current in place of the bias, made outside the benches), so a current in proportion to vdd leaves it almost free of vdd, and the resistor's corner then sets most of the spread. res_high_po moves ±14% with its corner and +9% from −40 to 125 °C. The bias generator's spare amplifier current (ibias_amp, 10 uA at tt) is mirrored into the diode as a floor of 46 uA, about 30% of the pull-up current at vmid. It keeps the line running at the top of vctrl, where the converter's part goes to zero, and because it rises with temperature it takes out part of the resistor's temperature coefficient. ibias_amp is 7.3 uA at ss_cold and 14.3 uA at ff_hot_low (bias_generator bench).
+
+vtop is filtered to vss by 200 kohm and 1 pF (a pole at 0.67 MHz), so supply ripple above the loop bandwidth does not move the reference while vctrl, held on the loop filter, does not move either. pbias has 0.5 pF to vdd, so the pull-up gates follow supply ripple, and with the diode's 1/gm this is the converter's dominant pole, 47 MHz from vctrl to pbias at tt (delay_line bench).
+
+The followers need headroom at both ends of the pump's vctrl window (about 0.45 V to vdd − 0.6 V). At ss_cold the lvt follower on vctrl turns off near 0.5 V, which flattens the fast end of each band below vin_low but keeps the tuning monotonic. The pfet mirrors are lvt and wide, so the followers keep their drains above their sources at ss_cold. The pull-ups are 3 um wide so that, with the raised current, pbias stays high enough for the output mirror to stay in saturation at vin_low. With 2 um pull-ups the tuning compressed at ss_hot and the fast end there fell to 487 MHz.
 
 | Block | Ports |
 |---|---|
+| delay_line | ip in t0p t0n ... t8p t8n pbias band0 band1 vdd vss |
+| line_bias | vctrl ibias pbias vdd vss |
 | reference_receiver | ref refc ip in vdd vss |
-| delay_line | ip in t0p t0n ... t8p t8n vctrl band0 band1 vdd vss |
 | tap_receiver | inp inn out vdd vss |
 
-## Results at tt
+In bietap_core, line_bias takes vctrl from the loop filter and ibias_amp from the bias generator.
 
-All figures are from the schematic with estimated wire loads, tt, 1.8 V, 25 C. The line bench drives the line from the reference receiver and a 50 ohm source, with a tap receiver on every tap and each receiver loaded by a dfrtp_1 clock, a dfrtp_1 data pin, a dfrtn_1 clock and a nand2_1 input. Each tuning point is run at 400 MHz and then again at its own rate 1/D.
+## Reference receiver and tap receiver
 
-Measured with `benches/blocks/run delay_line` at tt (about 5 minutes):
+The reference receiver squares the 50 ohm reference in one inverter, buffers it to refc, and splits it into ip and in through a three-inverter path and a pass-gate-plus-two-inverter path. A weak cross-coupled inverter pair ties the two paths together before the output inverters.
 
-| Band | D at 0.55 V (ps) | D at 0.80 V (ps) | D at 1.05 V (ps) | Range (MHz) |
+The taps swing from about 0.1 V to vdd, so the tap receiver needs no amplifier. Each side of the tap drives an inverter at twice minimum length (2.52/0.3 and 1.26/0.3). The taps rise slowly through the pull-up and fall fast through the pull-down, so one inverter switches late and the other early on every edge. A cross-coupled inverter pair between the two inverter outputs averages them, so each output edge is set by one rising and one falling side, the same for both edges. The first output drives the clock and the second an equal dummy driver. An earlier receiver used two self-biased amplifiers with minimum-size pairs and took about 450 ps from tap to clock, and its offsets alone spread the tap spacings by 31 ps sigma.
+
+With `benches/blocks/run tap_receiver tt` (tap 4 of the present line in band 1 at vmid, every other tap with its own receiver, the receiver under test loaded with the core's flip-flop and NAND pins) the receiver gives 237 ps of delay (232 rising, 243 falling), +11.2 ps of duty distortion and 0.062 mW, against 453 ps, −7.6 ps and 0.078 mW for the amplifier receiver on the first line. The reference receiver's figures were measured with the first line and have not been run again: with `benches/blocks/run reference_receiver` at tt, ip to in skew 1.9 ps, duty distortion 9.8 ps on ip, 8.0 ps on in and 3.5 ps on refc, delay 198 ps to ip and 105 ps to refc, power 0.10 mW.
+
+## Results
+
+Every figure below is from the schematic with junction areas and estimated wire loads, made by the line bench at each corner and crossing:
+
+    signoff sim signoff/bietap.toml line --corner CORNER
+    CORNER=CORNER RUN_DIR=build/line/k-CORNER python3 benches/line/run
+
+The second form was used for every row here, the crossings included, and runs/line_crossings.txt keeps what it printed. The bench drives the reference receiver from 50 ohm with 50 ps edges. It puts a tap receiver on every tap and loads every receiver output as bietap_core does, with the PFD, the guard, an output gate and the dummy flip-flop pins, and 10 fF of wire. vctrl sits on the loop filter and is tied through 1 ohm to one ladder tap of the bias generator (vin_low, vmid, vin_high), or to a point between two taps through a 10 Mohm divider. The band pins are driven through 1 kohm. Each tuning point runs at its own rate 1/D, to within 10%, and D is taken on the second reference edge, followed tap by tap.
+
+The same bench measures the guard's window. It drives lock_guard through kit inverters with taps placed at kD/8 after c0, widens the pulses until a tap is high for half a period, and bisects D/T in five steps for each edge of the window at 250 and 500 MHz. Each band's rates are its inner range, [D(vin_high), D(vin_low)] in period, clipped to the rates at which D(vmid)/T lies inside that window, as the search sees them. f_low_mhz and f_high_mhz are the ends of the union, and overlap_pct the smallest overlap of adjacent bands as a share of the narrower one. window_margin_pct is, over every rate from 250 to 500 MHz in 1 MHz steps, the least distance of D(vmid)/T from the nearer edge of the window for the best band that holds the rate in its inner range, and window_margin_500mhz_pct the same at 500 MHz.
+
+### Delay at the ladder taps (ps)
+
+| Corner | band 0 vin_low | band 0 vmid | band 0 vin_high | band 1 vin_low | band 1 vmid | band 1 vin_high | band 2 vin_low | band 2 vmid | band 2 vin_high | band 3 vin_low | band 3 vmid | band 3 vin_high |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1688 | 2138 | 3180 | 2224 | 2823 | 4214 | 3006 | 3824 | 5718 | 3552 | 4513 | 6759 |
+| ss_hot | 1934 | 2375 | 3345 | 2658 | 3276 | 4626 | 3654 | 4508 | 6390 | 4387 | 5438 | 7696 |
+| ff_cold | 1464 | 1863 | 2798 | 1843 | 2357 | 3544 | 2437 | 3117 | 4718 | 2818 | 3617 | 5468 |
+| ss_cold | 1919 | 2452 | 3762 | 2690 | 3444 | 5329 | 3733 | 4798 | 7440 | 4511 | 5808 | 8998 |
+| ff_hot_low | 1542 | 1880 | 2504 | 1924 | 2352 | 3136 | 2517 | 3084 | 4129 | 2904 | 3556 | 4774 |
+| tt_passive_high | 1862 | 2367 | 3522 | 2596 | 3304 | 4940 | 3585 | 4586 | 6882 | 4328 | 5540 | 8334 |
+| tt_passive_low | 1502 | 1885 | 2784 | 1881 | 2367 | 3508 | 2474 | 3112 | 4633 | 2856 | 3602 | 5371 |
+
+### D(vmid), band steps and spread
+
+| Corner | band 0 | band 1 | band 2 | band 3 | 1/0 | 2/1 | 3/2 |
+|---|---|---|---|---|---|---|---|
+| tt | 2138 | 2823 | 3824 | 4513 | 1.320 | 1.355 | 1.180 |
+| ss_hot | 2375 | 3276 | 4508 | 5438 | 1.379 | 1.376 | 1.206 |
+| ff_cold | 1863 | 2357 | 3117 | 3617 | 1.266 | 1.322 | 1.160 |
+| ss_cold | 2452 | 3444 | 4798 | 5808 | 1.405 | 1.393 | 1.211 |
+| ff_hot_low | 1880 | 2352 | 3084 | 3556 | 1.251 | 1.311 | 1.153 |
+| tt_passive_high | 2367 | 3304 | 4586 | 5540 | 1.396 | 1.388 | 1.208 |
+| tt_passive_low | 1885 | 2367 | 3112 | 3602 | 1.256 | 1.315 | 1.157 |
+
+| Spread of D(vmid) | band 0 | band 1 | band 2 | band 3 |
 |---|---|---|---|---|
-| 0 | 1266 | 1919 | 2738 | 365 to 790 |
-| 1 | 1585 | 2405 | 3431 | 291 to 631 |
-| 2 | 1981 | 3009 | 4289 | 233 to 505 |
-| 3 | 2304 | 3501 | 4989 | 200 to 434 |
+| five points (tt, ss_hot, ff_cold, ss_cold, ff_hot_low) | 1.316 | 1.465 | 1.556 | 1.633 |
+| seven points | 1.316 | 1.465 | 1.556 | 1.633 |
 
-| Figure | Value |
-|---|---|
-| Coverage on the inner vctrl range | 200 to 790 MHz |
-| Smallest band overlap | 78% (bands 0 and 1) |
-| 400 MHz lock point | band 1, vctrl 0.823 V |
-| Kdl at the lock point (vctrl 0.798 to 0.848 V) | 4237 ps/V |
-| Line duty distortion, tap 8 against tap 0 | 8.5 ps |
-| Tap 8 receiver duty distortion and delay | -8.0 ps, 457 ps |
-| Line power at lock | 2.94 mW |
-| Nine tap receivers at lock | 0.71 mW (0.079 mW each) |
+The spread of band 0 is close to the resistor's own corner spread (1.26 times between tt_passive_high and tt_passive_low at 25 °C). The higher bands add the MIM's spread. Band 3 is over the plan's 1.6 and under its 1.8 (`benches/line/spread` on the seven runs).
 
-Measured with `benches/blocks/run tap_receiver` at tt (tap 4 of the line in band 1 at vctrl 0.823 V, every other tap with its own receiver): delay 453 ps (457 rising, 449 falling), duty distortion -7.6 ps, power 0.078 mW.
+### Coverage as the search sees it
 
-Measured with `benches/blocks/run reference_receiver` at tt (400 MHz, the line as load, refc loaded by 10 fF and two kit inverters): ip to in skew 1.9 ps, duty distortion 9.8 ps on ip, 8.0 ps on in and 3.5 ps on refc, delay 198 ps to ip and 105 ps to refc, power 0.10 mW.
+| Corner | guard window 250 | guard window 500 | f_low_mhz | f_high_mhz | overlap_pct | window_margin_pct | window_margin_500mhz_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 0.806 to 1.327 | 0.806 to 1.327 | 179 | 593 | 38.6 | 10.3 | 24.1 |
+| ss_hot | 0.806 to 1.342 | 0.794 to 1.342 | 148 | 517 | 29.0 | 10.2 | 13.0 |
+| ff_cold | 0.806 to 1.327 | 0.806 to 1.327 | 223 | 683 | 45.0 | 11.7 | 15.5 |
+| ss_cold | 0.781 to 1.327 | 0.781 to 1.311 | 135 | 521 | 36.6 | 6.9 | 6.9 |
+| ff_hot_low | 0.806 to 1.342 | 0.806 to 1.342 | 227 | 649 | 40.1 | 10.3 | 16.6 |
+| tt_passive_high | 0.806 to 1.327 | 0.806 to 1.327 | 146 | 537 | 31.6 | 8.6 | 12.1 |
+| tt_passive_low | 0.806 to 1.327 | 0.806 to 1.327 | 224 | 666 | 43.8 | 11.7 | 16.9 |
+
+| Corner | band 0 (MHz) | band 1 (MHz) | band 2 (MHz) | band 3 (MHz) | overlaps 0-1, 1-2, 2-3 (%) |
+|---|---|---|---|---|---|
+| tt | 377 to 593 | 286 to 450 | 211 to 333 | 179 to 282 | 44 39 69 |
+| ss_hot | 338 to 517 | 246 to 376 | 179 to 274 | 148 to 228 | 30 29 62 |
+| ff_cold | 433 to 683 | 342 to 543 | 259 to 410 | 223 to 355 | 55 45 73 |
+| ss_cold | 319 to 521 | 227 to 372 | 163 to 268 | 135 to 222 | 37 39 68 |
+| ff_hot_low | 429 to 649 | 343 to 520 | 261 to 397 | 227 to 344 | 51 40 70 |
+| tt_passive_high | 341 to 537 | 244 to 385 | 176 to 279 | 146 to 231 | 32 34 65 |
+| tt_passive_low | 428 to 666 | 341 to 532 | 259 to 404 | 224 to 350 | 54 44 72 |
+
+Every point covers 250 to 500 MHz with at least 29% of overlap (ss_hot, bands 0 and 1 and bands 1 and 2). The margin at 500 MHz is 6.9 to 24%, the least at ss_cold, where band 0 at vmid reads 1.226 T at 500 MHz against a window edge of 1.311. Away from 500 MHz the margin drops to 8.6% at tt_passive_high, where bands hand over. The 10% that the plan keeps at each edge of the window is met at tt, ss_hot, ff_cold, ff_hot_low and tt_passive_low (10.2 to 11.7%), and missed at ss_cold and tt_passive_high.
+
+### Lock point, gain, power and supply
+
+At fref (400 MHz) the bench fits ln D through the three ladder points of every band that holds the rate, and runs that band at vlock ± 20 mV on the divider for Kdl. The band is the one the search picks as the lock bench does, D(vmid)/T inside the window and nearest 1. Power is over one period at the lock point, the line and line_bias each on its own source. The supply figure is the shift of tap 2 for a static step of ±25 mV on every supply but the bias generator's, so vctrl stays where the loop filter would hold it. It includes vtop following the step, which the 0.67 MHz filter removes for ripple.
+
+| Corner | lock_band | vctrl_lock_mv | Kdl band 0 (ps/V) | band 1 | band 2 | band 3 | line_power_mw | line_bias_power_mw | supply_ps_per_mv | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 693 | 3842 | 2423 |  |  | 4.71 | 0.426 | -0.71 | 433 |
+| ss_hot | 0 | 802 | 2928 |  |  |  | 3.20 | 0.300 | -0.85 | 339 |
+| ff_cold | 1 | 885 |  | 3036 | 2120 |  | 5.06 | 0.449 | -0.82 | 1127 |
+| ss_cold | 0 | 774 | 3596 |  |  |  | 3.26 | 0.296 | -1.05 | 469 |
+| ff_hot_low | 1 | 817 |  | 2811 |  |  | 4.03 | 0.380 | -0.69 | 441 |
+| tt_passive_high | 0 | 842 | 3300 |  |  |  | 3.60 | 0.320 | -0.89 | 424 |
+| tt_passive_low | 1 | 842 |  | 3266 | 1720 |  | 4.49 | 0.421 | -0.88 | 441 |
+
+The line takes 4.71 mW at the tt lock point (band 1 at vctrl 0.69 V, below vmid, where the pull-up current is higher) and line_bias 0.43 mW, against the 3.0 mW that the plan's power budget gives the line. The matched sizes load every tap node more, and the line needs about 1.5 times the current of the minimum-size line for the same speed. That is the cost of the tap spacing row. The whole core's power at tt is the lock bench's figure below.
+
+The loop filter is 0.34 pF (a 12.9 um MIM square), sized as C = Kdl·Icp·fref/(2π·10 MHz) with Kdl = 2.66 ns/V and Icp = 20 uA. The present line gives Kdl = 2.42 ns/V in band 1 at the tt lock point, for which the same formula asks 0.31 pF, and we have kept 0.34 pF. With the pump's current taken as twice the bias generator's ibias_cp at each corner (bias_generator bench, 14.6 uA at ss_cold to 28.6 uA at ff_hot_low) and the MIM's corner value of that capacitor, f_bw = Kdl·Icp·fref/(2π·C) comes to:
+
+| Corner | Icp (uA) | C (pF) | f_bw of each band that holds 400 MHz (MHz) |
+|---|---|---|---|
+| tt | 20.0 | 0.341 | band 0 14.3, band 1 9.0 |
+| ss_hot | 21.2 | 0.385 | band 0 10.3 |
+| ff_cold | 20.5 | 0.299 | band 1 13.3, band 2 9.3 |
+| ss_cold | 14.6 | 0.385 | band 0 8.7 |
+| ff_hot_low | 28.6 | 0.299 | band 1 17.1 |
+| tt_passive_high | 17.4 | 0.385 | band 0 9.5 |
+| tt_passive_low | 23.8 | 0.299 | band 1 16.5, band 2 8.7 |
+
+These are estimates from the line bench's Kdl, not the model's figure, which the specification's bandwidth row asks for.
+
+### Tap map and guard reading at vmid
+
+For every band at 250 and 500 MHz the bench counts the receiver outputs that swing rail to rail and rise in each of two periods, in a window that opens a period after the first edge would reach tap 8. A band that swallows the clock at one rate swallows it at every faster one, so the two ends of the rate range bound the map. The bench also reads the guard's q1 q2 q3 q5 q6 behind a leading 1 at the end of the run, and prints 0 where c0 itself does not toggle, since the guard is then not clocked and keeps whatever it held. Each cell lists bands 0 to 3, taps toggling and then the guard code.
+
+| Corner | 250 MHz | 500 MHz |
+|---|---|---|
+| tt | 9 9 9 9 / 100000 100001 100011 100011 | 9 9 9 8 / 100011 100110 100100 101101 |
+| ss_hot | 9 9 9 9 / 100000 100011 100011 100110 | 9 9 5 1 / 100011 100110 101100 100000 |
+| ff_cold | 9 9 9 9 / 100000 100000 100001 100011 | 9 9 9 9 / 100011 100011 100110 100100 |
+| ss_cold | 9 9 9 9 / 100000 100011 100011 100110 | 9 9 4 2 / 100011 100100 101111 100000 |
+| ff_hot_low | 9 9 9 9 / 100000 100000 100001 100011 | 9 9 9 9 / 100011 100011 100110 100100 |
+| tt_passive_high | 9 9 9 9 / 100000 100011 100011 100110 | 9 9 9 2 / 100011 100100 101101 100000 |
+| tt_passive_low | 9 9 9 9 / 100000 100000 100011 100011 | 9 9 9 9 / 100011 100011 100110 100100 |
+
+Where a slow band swallows the clock the guard does not always read above. At ss_hot and ss_cold, band 3 at 500 MHz toggles only one or two taps and the guard reads below (100000), while band 2 toggles four or five taps and reads above. A search that starts in band 0 at 500 MHz reads window there and never meets these cases, but a search started in band 3 at 500 MHz at these corners would read below and end in cal_fail.
+
+### Closed loop
+
+On this line the closed loop on transistors locks at tt and ss_hot (`signoff sim signoff/bietap.toml lock --corner CORNER`, 12.6 and 12.4 CPU minutes). The lock bench picks the band at vmid as the search would, presets vctrl for at least T/8 of error and raises pd_en at the worst phase. It has not been run at ff_cold on this line.
+
+| Corner | Band | Preset error (ps) | locked | phase_error_ps | duty2_pct | power_mw |
+|---|---|---|---|---|---|---|
+| tt | 1 | 366 | 1 | 1.83 | 51.35 | 8.69 |
+| ss_hot | 0 | 392 | 1 | 3.20 | 51.73 | 6.72 |
+
+The core's power at tt rose from 7.04 to 8.69 mW with the matched line, still under the specification's 10 mW but over the plan's 7.2 mW design target. duty2_pct moved from 50.40 to 51.35%, about 24 ps, of which the new receiver's +11 ps is a part.
+
+### Block bench
+
+The line's block bench (`benches/blocks/run delay_line tt`, 2.8 CPU minutes) runs the same line with kit-cell receiver loads, every band at the ladder taps, and the lock point at fref_mhz found by interpolating ln D between the two taps around T. At tt it gives a pull-up current of 202, 155 and 99 uA at vin_low, vmid and vin_high, 47 MHz from vctrl to pbias, band 1 at vctrl 691 mV with Kdl 2.32 ns/V, 12.1 ps of line duty distortion from tap 0 to tap 8, and on tap 8's receiver +16.0 ps of duty distortion and 214 ps of delay. The line takes 4.72 mW there, line_bias 0.43 mW and each receiver 0.062 mW.
+
+## Matching
+
+The tap spacing row depends on how evenly the line and the receivers place their edges under mismatch. The spacing bench gives the figure (see the tap spacing bench's own page). The spread of single spacings was traced to its devices with a small deck of four line copies, each with its receivers, in which the kit's mismatch acted on one group of devices at a time. The design notes keep that table. In short, the former tap receivers gave 31 ps sigma a spacing, the line's cross-coupled pair 14 ps, its pull-downs 11 ps and its pull-ups 5 ps. With the present device sizes, and 20% less pull-up current than the present line, the same deck gives 6.6 to 8.7 ps over three seeds. The spacing bench on the present line reads 10.4 and 18.3 ps in the first two samples of the tap_spacing row.
 
 ## Open points
 
-The fast end of band 0 is 790 MHz. At ss_hot, 1.4 to 1.6 times slower, that leaves about 490 to 560 MHz, so the 500 MHz coverage limit is not certain there before extraction. The overlap of 78% is far more than the 20% target, so part of the tuning range can later be traded for a lower Kdl. The line is at 2.94 mW of its 3.0 mW budget, and ten receivers come to about 0.79 mW of their 0.8 mW. The reference receiver's ip duty distortion of 9.8 ps is just inside its 10 ps budget.
+The guard-window margin is 6.9 to 11.7% over the seven points, short of the plan's 10% at ss_cold (6.9%, at 500 MHz in band 0) and tt_passive_high (8.6%). Band 0 spreads 1.32 times over the corners, mostly the resistor's ±14%, and at 500 MHz its slowest point sits close to the top of the window, while band 3's fastest point must stay under 250 MHz at the bottom of it. A faster line would move the shortfall to ff_cold's low end.
 
-Nothing has been run at ss_hot or ff_cold, and no mismatch run has been made.
+The line takes 4.71 mW at the tt lock point, over the plan's 3.0 mW for the line, because the matched sizes need about 1.5 times the current.
 
-The tuning pfet sits directly on vctrl. Over the 0.55 to 1.05 V window it moves from strong inversion towards subthreshold, so Kdl rises towards low vctrl and the line's gain changes with the corner. Supply noise reaches its gate-source voltage directly. A vctrl-to-gate converter like the one in "Delay-Locked Loop Offering a 112 GHz Phase Density for a Time-Interleaved Analog-to-Digital Converter", chapter 4 section 4.2.1, would linearise this and should be weighed in the next pass.
+The tap spacing row is met in the first two mismatch samples (10.4 and 18.3 ps) and in two more draws run by hand (10.0 and 15.2 ps), and sample 2 leaves only 0.7 ps. The 20-sample run has not been made.
 
-The design failures met on the way are kept in doc/design_notes.md.
+The extracted line will be slower, by a factor that the drawn line will give. Coverage is re-measured there with the same bench. ss_hot keeps only 3% beyond 500 MHz in band 0's inner range (517 MHz).
+
+The supply figure of -0.69 to -1.05 ps of tap 2 per mV is a static step. The stretch row on supply ripple needs a ripple run, which has not been made.
+
+The line bench takes 5.7 to 8 CPU minutes a corner on this host, and 19 at ff_cold, whose sharp edges cut the time step, against the 3 minutes that the plan allots it. The map now runs at 250 and 500 MHz only. The core's receiver loads are most of the rest. They move D by 0.02% (runs at tt with and without them, made outside the benches), but the bench keeps them because the map reads the receiver outputs and the guard.
+
+On tap 8 the receiver's duty distortion is +16.0 ps (delay_line bench), over the plan's 15 ps for the tap receiver, and +11.2 ps on tap 4 (tap_receiver bench).
+
+The design notes keep the failures met on the way, under the delay line.
