@@ -26,13 +26,28 @@ XMOCPA ibias_cp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20
 XMOCPB ibias_cp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XMP2, two make 10 uA
 XMOAMPA ibias_amp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XMP2, two make 10 uA
 XMOAMPB ibias_amp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XMP2, two make 10 uA
-XMOTIMERA ibias_timer vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XMP2, two make 10 uA
-XMOTIMERB ibias_timer vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XMP2, two make 10 uA
 XMOMONITORA ibias_monitor vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XMP2, two make 10 uA
 XMOMONITORB ibias_monitor vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XMP2, two make 10 uA
 
+* timer current, a fraction of vdd over a res_high_po
+* The amplifier holds ladder6 (6/36 of vdd) across XRT, so the timer current goes as
+* vdd/R. The detector trips at a ladder fraction of vdd too, and only R*C is left.
+XMTTAIL timer_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half a reference unit, 2.5 uA tail
+XMTINA timer_mirror ladder6 timer_tail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet pair for a 0.3 V input
+XMTINB timer_gate timer_source timer_tail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMTINA
+XMTLA timer_mirror timer_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load, long for low offset
+XMTLB timer_gate timer_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMTLA
+XCTC timer_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF dominant pole on the amplifier output
+XMTF timer_drain timer_gate timer_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower inside the loop
+XRT timer_source vss vss sky130_fd_pr__res_high_po w=1.41 l=518 $ 120 kohm, 2.5 uA at tt
+XMTD timer_drain timer_drain vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference of the four output units
+XMOTIMERA ibias_timer timer_drain vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XMTD, four make 10 uA at tt
+XMOTIMERB ibias_timer timer_drain vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XMTD, four make 10 uA at tt
+XMOTIMERC ibias_timer timer_drain vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XMTD, four make 10 uA at tt
+XMOTIMERD ibias_timer timer_drain vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XMTD, four make 10 uA at tt
+
 * threshold ladder, 36 equal units of 1.0 kohm, 50 uA
-* Equal units keep each tap an exact fraction of vdd (9, 11, 16, 21 and 23 of 36).
+* Equal units keep each tap an exact fraction of vdd (6, 9, 11, 16, 21 and 23 of 36).
 XRL1 ladder1 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1.0 kohm unit, 8.9 kohm at vmid for the preset
 XRL2 ladder2 ladder1 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1.0 kohm unit, 8.9 kohm at vmid for the preset
 XRL3 ladder3 ladder2 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 $ 1.0 kohm unit, 8.9 kohm at vmid for the preset
@@ -115,4 +130,9 @@ CW41 ladder32 vss 2f
 CW42 ladder33 vss 2f
 CW43 ladder34 vss 2f
 CW44 ladder35 vss 2f
+CW45 timer_tail vss 2f
+CW46 timer_mirror vss 2f
+CW47 timer_gate vss 2f
+CW48 timer_source vss 2f
+CW49 timer_drain vss 20f
 .ends bias_generator

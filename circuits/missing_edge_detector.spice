@@ -1,9 +1,12 @@
 * Missing-edge detector
-.subckt missing_edge_detector clk ibias los vdd vss
+.subckt missing_edge_detector clk ibias vtrip los vdd vss
 
-* timer current
-XMNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.72 V at 10 uA, bias bench consumer
-XMNT timer ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, 10 uA discharges the timer
+* timer and comparator currents
+XMNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA at tt, long against channel-length modulation
+XMNT timer ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, its drain swings only from vdd to vtrip
+XMNVT compare_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA comparator tail
+XMNVA compare_a ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA keeps the diode on, so the load node never slews from vdd
+XMNVB compare_b ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNVA
 
 * rising-edge pulse
 XMNE1 edge1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for delay, sets the pulse width
@@ -52,15 +55,39 @@ XMPC3 charge_b count_low charge_y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16
 
 * timing capacitor, precharged to vdd on every granted edge
 XMPT timer charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ recharges from 0 V inside the pulse
-XCT timer vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 10.9 ns timeout at tt, detector bench
+XCT timer vss sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 $ 11 ns timeout at tt, about 10 fF of device and wire beside it
 
 * comparator with hysteresis
-XMPS1 schmittp timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falling trip point with XMPS3
-XMPS2 expired timer schmittp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falling trip point with XMPS3
-XMPS3 schmittp expired vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback sets the hysteresis
-XMNS1 expired timer schmittn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ rising trip point
-XMNS2 schmittn timer vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ rising trip point
-XMNS3 schmittn expired vdd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback sets the hysteresis
+* timer falls from vdd at I/C and trips at vtrip (23/36 of vdd), so the timeout is
+* C*(13/36)*vdd over a current that goes as vdd/R.
+XMNV1 compare_a timer compare_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 fF on the timer node, keeps the tail above 0.3 V
+XMNV2 compare_b vtrip compare_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMNV1
+XMPV1 compare_a compare_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode load, minimum length for 0.8 V at 5 uA so the pair stays saturated
+XMPV2 compare_b compare_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMPV1
+XMPV5 compare_out compare_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the timer side, pulls up
+XMPV6 compare_m compare_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the vtrip side
+XMNV6 compare_m compare_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output mirror diode
+XMNV7 compare_out compare_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls down, no static current once switched
+
+* Hysteresis: 1 uA more is drawn from whichever side holds the present state, so
+* the input must pass vtrip by about 15 mV to flip it.
+XMNHA hysteresis_a ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA
+XMNSA compare_a expired_b hysteresis_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while the timer is above vtrip
+XMNHB hysteresis_b ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA
+XMNSB compare_b compare_inv hysteresis_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on once expired
+
+* The precharge also resets the comparator, so expired falls while the edge
+* that won the arbiter still holds its request. Left to the ramp, it would
+* fall only after that request ended, and the timeout would then be granted.
+XMPVR compare_out charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overrides the 44 uA pull-down within the precharge
+
+* output inverters, expired to the arbiter
+XMNX1 compare_inv compare_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XMPX1 compare_inv compare_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMNX2 expired_b compare_inv vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XMPX2 expired_b compare_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMNX3 expired expired_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the arbiter request
+XMPX3 expired expired_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the arbiter request
 
 * reset release, slow to rise
 * The counter leaves reset well after the edge that recharged the timer, to keep
@@ -95,8 +122,8 @@ CW5 edge2 vss 2f
 CW6 edge3 vss 2f
 CW7 nand vss 2f
 CW8 pulse_b vss 2f
-CW9 schmittp vss 2f
-CW10 schmittn vss 2f
+CW9 compare_a vss 2f
+CW10 compare_b vss 2f
 CW11 expired vss 2f
 CW12 release_b vss 2f
 CW13 release vss 2f
@@ -118,4 +145,12 @@ CW28 count_low vss 2f
 CW29 los_x vss 2f
 CW30 los_b vss 2f
 CW31 arb_x3 vss 2f
+CW32 vtrip vss 20f
+CW33 compare_tail vss 2f
+CW34 compare_out vss 2f
+CW35 compare_inv vss 2f
+CW36 expired_b vss 2f
+CW37 compare_m vss 2f
+CW38 hysteresis_a vss 2f
+CW39 hysteresis_b vss 2f
 .ends missing_edge_detector

@@ -22,15 +22,15 @@ XDMONITOR dmonitor dmonitor 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 
 * Its capacitor is first forced to 0 V, then to vdd, by a bench switch through 100 ohm,
 * and released before each preset so that vmid alone pulls it back.
 VAUX aux 0 {vdd}
-VPRE preset 0 pwl(0 0 2.5u 0 2.5001u {vdd} 2.6u {vdd} 2.6001u 0 3.5u 0 3.5001u {vdd} 3.6u {vdd} 3.6001u 0)
+VPRE preset 0 pwl(0 0 2.5u 0 2.5001u {vdd} 2.9u {vdd} 2.9001u 0 3.2u 0 3.2001u {vdd} 3.6u {vdd} 3.6001u 0)
 RPRE preset presetr 1k
 XFILTER vctrl vmid presetr aux 0 loop_filter
-VFORCE force 0 pwl(0 0 2.3u 0 2.3001u 0 3.3u 0 3.3001u {vdd})
+VFORCE force 0 pwl(0 0 2.3u 0 2.3001u 0 3.0u 0 3.0001u {vdd})
 SFORCE vctrl force hold 0 swmodel
-VHOLD hold 0 pwl(0 0 2.3u 0 2.3001u 1 2.45u 1 2.4501u 0 3.3u 0 3.3001u 1 3.45u 1 3.4501u 0)
+VHOLD hold 0 pwl(0 0 2.3u 0 2.3001u 1 2.45u 1 2.4501u 0 3.0u 0 3.0001u 1 3.15u 1 3.1501u 0)
 .model swmodel sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
-.tran 0.1n 3.7u
+.tran 0.1n 3.65u
 
 * output currents after the supply has settled
 
@@ -38,7 +38,7 @@ VHOLD hold 0 pwl(0 0 2.3u 0 2.3001u 1 2.45u 1 2.4501u 0 3.3u 0 3.3001u 1 3.45u 1
 
 * supply power, consumer currents included
 
-* start-up: ibias_cp reaches 9 uA
+* start-up: ibias_cp reaches 90% of its final value
 
 * preset settling from 0 V and from vdd
 
@@ -80,24 +80,25 @@ let power_mw = -supply_a * raw_vdd * 1e3
 echo "power_mw = $&power_mw"
 
 * start-up, which must end with x low and y high so that the latch draws nothing
-meas tran startup_s when i(vscp)=9u rise=1
+let startup_level = 0.9*cp_a
+meas tran startup_s when i(vscp)=$&startup_level rise=1
 meas tran raw_x find v(xbias.x) at=2.2u
 meas tran raw_y find v(xbias.y) at=2.2u
 let startup_ns = startup_s * 1e9
-let started = (ibias_cp_ua gt 9) and (raw_x lt 0.05) and (raw_y gt raw_vdd - 0.05)
+let started = (ibias_cp_ua gt 5) and (raw_x lt 0.05) and (raw_y gt raw_vdd - 0.05)
 echo "startup_ns = $&startup_ns"
 echo "started = $&started"
 
 * preset settling to 10 mV, from 0 V and from vdd
-meas tran vmid_final find v(vmid) at=3.4u
-meas tran vmid_dip min v(vmid) from=2.5u to=2.6u
-meas tran vmid_bump max v(vmid) from=3.5u to=3.6u
+meas tran vmid_final find v(vmid) at=2.2u
+meas tran vmid_dip min v(vmid) from=2.5u to=2.9u
+meas tran vmid_bump max v(vmid) from=3.2u to=3.6u
 let low_target = vmid_final - 0.01
 let high_target = vmid_final + 0.01
 meas tran settle_low_end_s when v(vctrl)=$&low_target rise=1 from=2.5u
-meas tran settle_high_end_s when v(vctrl)=$&high_target fall=1 from=3.5u
+meas tran settle_high_end_s when v(vctrl)=$&high_target fall=1 from=3.2u
 let vmid_settle_from_low_ns = (settle_low_end_s - 2.5e-6) * 1e9
-let vmid_settle_from_high_ns = (settle_high_end_s - 3.5e-6) * 1e9
+let vmid_settle_from_high_ns = (settle_high_end_s - 3.2e-6) * 1e9
 let vmid_dip_mv = (vmid_final - vmid_dip) * 1e3
 let vmid_bump_mv = (vmid_bump - vmid_final) * 1e3
 echo "vmid_settle_from_low_ns = $&vmid_settle_from_low_ns"

@@ -32,8 +32,13 @@ Ven_ref en_ref_source 0 dc {vdd}
 Ren_tap en_tap_source en_tap 1k
 Ren_ref en_ref_source en_ref 1k
 
-IBIAS vdd ibias 10u
-Xdetector refc ibias los vdd 0 missing_edge_detector
+* timer current and trip point from the bias generator, its unused outputs
+* ending in diodes
+XBIAS ibias_cp ibias_amp ibias vmon vout_low vin_low vmid vin_high vout_high vdd 0 bias_generator
+XTCP ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTAMP ibias_amp ibias_amp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTMON vmon vmon 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdetector refc ibias vout_high los vdd 0 missing_edge_detector
 
 * eight more clear inputs, pump freeze, logic reset and their wiring on los
 Clos los 0 60f

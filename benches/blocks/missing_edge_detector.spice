@@ -48,9 +48,15 @@ RSRC clksource clkin 50
 XDRV1 clkin 0 0 vdrv vdrv clkmid sky130_fd_sc_hd__inv_1
 XDRV2 clkmid 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_2
 * the second inverter restores the polarity of the source
-IBIAS vdd ibias 10u
+* Timer current and trip point from the bias generator, on its own supply so
+* that power_mw is the detector's alone. The unused outputs end in diodes.
+VBIAS vbias 0 {vdd}
+XBIAS ibias_cp ibias_amp ibias vmon vout_low vin_low vmid vin_high vout_high vbias 0 bias_generator
+XTCP ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTAMP ibias_amp ibias_amp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTMON vmon vmon 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XDUT clk ibias los vdd 0 missing_edge_detector
+XDUT clk ibias vout_high los vdd 0 missing_edge_detector
 CLOAD los 0 10f
 
 .tran 5p 255n

@@ -17,9 +17,14 @@ Bref ref_src 0 v = (time > t_stop && time < t_restart) ? vdd : v(ref_pulse)
 Btap tap_src 0 v = (time > t_stop && time < t_restart) ? vdd : v(tap_pulse)
 
 * clock drivers
+* ref comes from the reference receiver, whose refc also carries seven more
+* gate ref pins, the detector and the divider, so its edges are as slow as in
+* the core. The bypass duty depends on them.
 Rref ref_src ref_in 50
-Xref1 ref_in 0 0 vdd vdd ref_mid sky130_fd_sc_hd__inv_2
-Xref2 ref_mid 0 0 vdd vdd ref_drive sky130_fd_sc_hd__inv_2
+Xreceiver ref_in ref_drive receiver_ip receiver_in vdd 0 reference_receiver
+Creceiver_ip receiver_ip 0 5f
+Creceiver_in receiver_in 0 5f
+Crefc ref_drive 0 50f
 Vref_sense ref_drive ref 0
 Rtap tap_src tap_in 50
 Xtap1 tap_in 0 0 vdd vdd tap_mid sky130_fd_sc_hd__inv_2
@@ -31,13 +36,14 @@ Xtap_pfd tap_drive 0 vdd 0 0 vdd vdd tap_pfd_q sky130_fd_sc_hd__dfrtp_1
 Xtap_guard tap_drive 0 0 0 vdd vdd tap_guard_q sky130_fd_sc_hd__dfxtp_1
 
 * Logic levels through 1 kOhm. The last clear comes while the delayed
-* reference output is low, 0.9 period after a ref rising edge.
+* reference output is low, 0.15 period after a ref rising edge, since the
+* reference delay in the gate lies between a quarter and half a period.
 Ven_tap en_tap_src 0 pwl(0 {vdd} {10.3*period} {vdd} {10.3*period+100p} 0)
 Ven_ref en_ref_src 0 pwl(0 0 {14.6*period} 0 {14.6*period+100p} {vdd})
 Vclear clear_src 0 pwl(0 {vdd} 3n {vdd} {3n+100p} 0
 + {t_stop+8n} 0 {t_stop+8n+100p} {vdd}
 + {38.08*period} {vdd} {38.08*period+100p} 0
-+ {42.9*period} 0 {42.9*period+100p} {vdd}
++ {43.15*period} 0 {43.15*period+100p} {vdd}
 + {45.3*period} {vdd} {45.3*period+100p} 0)
 Ren_tap en_tap_src en_tap 1k
 Ren_ref en_ref_src en_ref 1k
@@ -47,26 +53,39 @@ Xdut tap ref en_tap en_ref clear gate vgate 0 output_gate
 Xbuffer gate out vbuf 0 output_buffer
 Cload out 0 100f
 
+.csparam tperiod={period}
 .option method=trap
 .tran {period/200} {49.7*period}
 
 .control
 run
-let t = 2.5e-9
+let t = tperiod
+let mid = @vdd[dc]/2
+let low20 = @vdd[dc]*0.2
+let high80 = @vdd[dc]*0.8
 let tap_window = 5*t
 let bypass_window = 18*t
 
 * gate and path delays in tap mode
-meas tran gate_rise trig v(tap) val=0.9 rise=1 td=$&tap_window targ v(gate) val=0.9 rise=1 td=$&tap_window
-meas tran gate_fall trig v(tap) val=0.9 fall=1 td=$&tap_window targ v(gate) val=0.9 fall=1 td=$&tap_window
-meas tran gate_rise_time trig v(gate) val=0.36 rise=1 td=$&tap_window targ v(gate) val=1.44 rise=1 td=$&tap_window
-meas tran gate_fall_time trig v(gate) val=1.44 fall=1 td=$&tap_window targ v(gate) val=0.36 fall=1 td=$&tap_window
-meas tran path_rise trig v(tap) val=0.9 rise=1 td=$&tap_window targ v(out) val=0.9 rise=1 td=$&tap_window
-meas tran path_fall trig v(tap) val=0.9 fall=1 td=$&tap_window targ v(out) val=0.9 fall=1 td=$&tap_window
+meas tran gate_rise trig v(tap) val=$&mid rise=1 td=$&tap_window targ v(gate) val=$&mid rise=1 td=$&tap_window
+meas tran gate_fall trig v(tap) val=$&mid fall=1 td=$&tap_window targ v(gate) val=$&mid fall=1 td=$&tap_window
+meas tran gate_rise_time trig v(gate) val=$&low20 rise=1 td=$&tap_window targ v(gate) val=$&high80 rise=1 td=$&tap_window
+meas tran gate_fall_time trig v(gate) val=$&high80 fall=1 td=$&tap_window targ v(gate) val=$&low20 fall=1 td=$&tap_window
+meas tran path_rise trig v(tap) val=$&mid rise=1 td=$&tap_window targ v(out) val=$&mid rise=1 td=$&tap_window
+meas tran path_fall trig v(tap) val=$&mid fall=1 td=$&tap_window targ v(out) val=$&mid fall=1 td=$&tap_window
 
-* same in bypass
-meas tran bypass_rise trig v(ref) val=0.9 rise=1 td=$&bypass_window targ v(gate) val=0.9 rise=1 td=$&bypass_window
-meas tran bypass_fall trig v(ref) val=0.9 fall=1 td=$&bypass_window targ v(gate) val=0.9 fall=1 td=$&bypass_window
+* Same in bypass. The reference delay can pass half a period at ss_hot, so each
+* gate edge is taken as the first after its own ref edge.
+meas tran ref_up when v(ref)=$&mid rise=1 from=$&bypass_window
+meas tran bypass_up when v(gate)=$&mid rise=1 from=$&ref_up
+meas tran ref_down when v(ref)=$&mid fall=1 from=$&ref_up
+meas tran bypass_down when v(gate)=$&mid fall=1 from=$&ref_down
+meas tran out_up when v(out)=$&mid rise=1 from=$&bypass_up
+meas tran out_down when v(out)=$&mid fall=1 from=$&out_up
+let bypass_rise = bypass_up - ref_up
+let bypass_fall = bypass_down - ref_down
+let bypass_out_high = out_down - out_up
+let ref_high = ref_down - ref_up
 
 * input charge over one rising edge
 let edge_start = 6.25*t - 300p
@@ -84,7 +103,7 @@ let bypass_end = 24*t
 meas tran bypass_current avg i(Vgate) from=$&bypass_start to=$&bypass_end
 
 * every whole pulse and gap at the output
-let high = v(out) gt 0.9
+let high = v(out) gt mid
 let points = length(high)
 let before = high[0,points-2]
 let after = high[1,points-1]
@@ -94,14 +113,14 @@ let shortest = 100
 let k = 1
 while k <= rises
   if k <= falls
-    meas tran width trig v(out) val=0.9 rise=$&k targ v(out) val=0.9 fall=$&k
+    meas tran width trig v(out) val=$&mid rise=$&k targ v(out) val=$&mid fall=$&k
     if width < shortest
       let shortest = width
     end
   end
   if k < rises
     let next = k + 1
-    meas tran gap trig v(out) val=0.9 fall=$&k targ v(out) val=0.9 rise=$&next
+    meas tran gap trig v(out) val=$&mid fall=$&k targ v(out) val=$&mid rise=$&next
     if gap < shortest
       let shortest = gap
     end
@@ -120,10 +139,12 @@ let path_duty_distortion_ps = abs(path_rise - path_fall)*1e12
 let bypass_rise_ps = bypass_rise*1e12
 let bypass_fall_ps = bypass_fall*1e12
 let bypass_duty_distortion_ps = abs(bypass_rise - bypass_fall)*1e12
+let bypass_path_distortion_ps = abs(bypass_out_high - ref_high)*1e12
+let bypass_duty_pct = 100*bypass_out_high/t
 let tap_input_ff = tap_charge/mean(v(vdd))*1e15
 let ref_input_ff = ref_charge/mean(v(vdd))*1e15
 let gate_power_mw = -gate_current*mean(v(vgate))*1e3
 let bypass_power_mw = -bypass_current*mean(v(vgate))*1e3
-print pulses min_pulse_pct gate_rise_ps gate_fall_ps gate_skew_ps path_rise_ps path_fall_ps path_duty_distortion_ps bypass_rise_ps bypass_fall_ps bypass_duty_distortion_ps tap_input_ff ref_input_ff gate_power_mw bypass_power_mw
+print pulses min_pulse_pct gate_rise_ps gate_fall_ps gate_skew_ps path_rise_ps path_fall_ps path_duty_distortion_ps bypass_rise_ps bypass_fall_ps bypass_duty_distortion_ps bypass_path_distortion_ps bypass_duty_pct tap_input_ff ref_input_ff gate_power_mw bypass_power_mw
 .endc
 .end

@@ -1,0 +1,117 @@
+Bietap gates bench: reference, bias, detector, line at its lock vctrl, receivers, gates and buffers
+.include header.spice
+.include cells.spice
+.include gates.param
+.include gates.sources
+
+* supply, and the reference and logic pins through their source resistances
+vsupply vdd 0 {vdd}
+rref ref_drive ref 50
+rband0 band0_drive band0 1k
+rband1 band1_drive band1 1k
+rpreset preset_drive preset 1k
+ren_tap en_tap_drive en_tap 1k
+ren_ref en_ref_drive en_ref 1k
+
+* A run may end once los rises after the time arm
+varm arm 0 pwl(0 0 {arm} 0 {arm + 1e-12} 1)
+
+* reference, line and bias
+xrx ref refc ip in vdd 0 reference_receiver
+xline ip in t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n
++ pbias band0 band1 vdd 0 delay_line
+xlinebias vctrl ibias_amp pbias vdd 0 line_bias
+xbias ibias_cp ibias_amp ibias_timer ibias_monitor vout_low vin_low vmid vin_high vout_high
++ vdd 0 bias_generator
+
+* The pump is left out, so vctrl keeps its .ic on the filter until the logic
+* raises preset.
+xfilter vctrl vmid preset vdd 0 loop_filter
+
+* tap receivers
+xtap0 t0p t0n c0 vdd 0 tap_receiver
+xtap1 t1p t1n c1 vdd 0 tap_receiver
+xtap2 t2p t2n c2 vdd 0 tap_receiver
+xtap3 t3p t3n c3 vdd 0 tap_receiver
+xtap4 t4p t4n c4 vdd 0 tap_receiver
+xtap5 t5p t5n c5 vdd 0 tap_receiver
+xtap6 t6p t6n c6 vdd 0 tap_receiver
+xtap7 t7p t7n c7 vdd 0 tap_receiver
+xtap8 t8p t8n c8 vdd 0 tap_receiver
+
+* detector and divider
+xdetector refc ibias_timer vout_high los vdd 0 missing_edge_detector
+xdivider refc clk_div8 vdd 0 divide_by_8
+
+* output gates and buffers
+xgate1 c1 refc en_tap en_ref los g1 vdd 0 output_gate
+xgate2 c2 refc en_tap en_ref los g2 vdd 0 output_gate
+xgate3 c3 refc en_tap en_ref los g3 vdd 0 output_gate
+xgate4 c4 refc en_tap en_ref los g4 vdd 0 output_gate
+xgate5 c5 refc en_tap en_ref los g5 vdd 0 output_gate
+xgate6 c6 refc en_tap en_ref los g6 vdd 0 output_gate
+xgate7 c7 refc en_tap en_ref los g7 vdd 0 output_gate
+xgate8 c8 refc en_tap en_ref los g8 vdd 0 output_gate
+xbuffer1 g1 out1 vdd 0 output_buffer
+xbuffer2 g2 out2 vdd 0 output_buffer
+xbuffer3 g3 out3 vdd 0 output_buffer
+xbuffer4 g4 out4 vdd 0 output_buffer
+xbuffer5 g5 out5 vdd 0 output_buffer
+xbuffer6 g6 out6 vdd 0 output_buffer
+xbuffer7 g7 out7 vdd 0 output_buffer
+xbuffer8 g8 out8 vdd 0 output_buffer
+
+* PFD and guard pins
+* The PFD and guard are left out. Every receiver output carries the kit's
+* figures for one flip-flop clock pin and one data pin in their place (dfrtp_1
+* CLK 1.79 fF and dfxtp_1 D 1.68 fF), because 18 flip-flops would cost a quarter
+* of the run time. c0 keeps its real dummy gate.
+xgate0 c0 0 0 0 0 gdummy0 vdd 0 output_gate
+cpin_c0 c0 0 3.47f
+cpin_c1 c1 0 3.47f
+cpin_c2 c2 0 3.47f
+cpin_c3 c3 0 3.47f
+cpin_c4 c4 0 3.47f
+cpin_c5 c5 0 3.47f
+cpin_c6 c6 0 3.47f
+cpin_c7 c7 0 3.47f
+cpin_c8 c8 0 3.47f
+
+* routes, as in the core
+cw_c0 c0 0 10f
+cw_c1 c1 0 10f
+cw_c2 c2 0 10f
+cw_c3 c3 0 10f
+cw_c4 c4 0 10f
+cw_c5 c5 0 10f
+cw_c6 c6 0 10f
+cw_c7 c7 0 10f
+cw_c8 c8 0 10f
+cw_los los 0 10f
+cw_clock clk_div8 0 5f
+
+* output pins
+cload1 out1 0 100f
+cload2 out2 0 100f
+cload3 out3 0 100f
+cload4 out4 0 100f
+cload5 out5 0 100f
+cload6 out6 0 100f
+cload7 out7 0 100f
+cload8 out8 0 100f
+
+.ic v(vctrl)={vctrl_start}
+.option method=trap klu
+.save v(ref) v(clk_div8) v(los) v(vctrl) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8)
++ v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(arm)
+.tran {step} {stop} 0 {step}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+stop when v(arm) gt 0.5 when v(los) gt los_level
+run
+wrdata gates.data v(ref) v(clk_div8) v(los) v(vctrl) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8)
+.endc
+.end

@@ -1,6 +1,6 @@
 # Bias generator, vctrl monitor and missing-edge detector
 
-All figures below are from the schematic at the typical corner (tt, 1.8 V, 25 °C), with junction areas and estimated wire loads, measured with `benches/blocks/run NAME` at tt.
+All figures below are from the schematic with junction areas and estimated wire loads, measured with `benches/blocks/run NAME CORNER` at the typical corner (tt, 1.8 V, 25 °C) unless a table names others.
 
 ## Bias generator
 
@@ -8,28 +8,47 @@ The reference is a beta multiplier with 5 µA in each branch. The nfet pair (one
 
 The start-up circuit is a small latch. At power-up a 50 fF MIM holds y low, so XMS3 pulls x high and XMS1 pulls the pfet gate line down. Once current flows, XMS2 pulls x low and XMS4 pulls y to vdd. In that state every start-up device has either zero Vgs or zero Vds, so it draws nothing. The bench checks that x and y end at the rails.
 
-The threshold ladder is 36 equal 1.0 kΩ res_high_po units carrying 50 µA. Its taps are 9, 11, 16, 21 and 23 units up, so every threshold is an exact fraction of vdd whatever the sheet resistance.
+The threshold ladder is 36 equal 1.0 kΩ res_high_po units carrying 50 µA. Its taps are 9, 11, 16, 21 and 23 units up, so every threshold is an exact fraction of vdd whatever the sheet resistance. The timer branch takes a sixth tap, 6 units up.
 
 | Figure (benches/blocks/run bias_generator, tt) | Value |
 |---|---|
-| ibias_cp, ibias_amp, ibias_timer, ibias_monitor into a W/L = 4/1 diode | 10.005 µA each |
+| ibias_cp, ibias_amp, ibias_monitor into a W/L = 4/1 diode | 10.005 µA each |
+| ibias_timer into a W/L = 4/1 diode | 9.947 µA |
 | consumer diode voltage | 0.719 V |
 | vout_low, vin_low, vmid, vin_high, vout_high | 0.450, 0.550, 0.800, 1.050, 1.150 V |
-| supply power, consumer diodes included | 0.180 mW |
-| start-up, ramp start to 9 µA, 1 µs vdd ramp | 681 ns (vdd is then 1.23 V), started = 1 |
-| vmid preset through the loop filter from 0 V, to 10 mV | 17.6 ns |
-| vmid preset through the loop filter from vdd, to 10 mV | 23.1 ns |
-| vmid step when the gate closes, from 0 V and from vdd | −539 mV, +559 mV |
+| supply power, consumer diodes included | 0.189 mW |
+| start-up, ramp start to 90% of ibias_cp, 1 µs vdd ramp | 679 ns (vdd is then 1.22 V), started = 1 |
 
-The preset load in the bench is the loop filter block itself (0.3 pF MIM behind a transmission gate of nfet 1/0.15 and pfet 2/0.15), with preset driven through 1 kΩ. When the gate closes, charge sharing with the 0.3 pF pulls vmid about 0.55 V toward the old vctrl within a few hundred picoseconds. vmid and vctrl then recover together through the ladder's 8.9 kΩ Thevenin resistance plus the gate, a time constant of about 3 to 4 ns. The preset from vdd misses the 20 ns target by 3 ns. The gate's resistance is a large part of it, because with a gate twice as wide (nfet 2/0.15, pfet 4/0.15) the same bench gave 17.0 and 20.1 ns. The loop filter has since grown to 0.54 pF, and the same bench then gives 29.5 ns from 0 V and 39.6 ns from vdd (`benches/blocks/run bias_generator` at tt, in the CI run recorded in runs/ci.txt). Note that the other ladder taps move during this recovery too, so the monitor outputs should be ignored while preset is high.
+### vmid preset
 
-### Timer current and the timeout
+The preset load in the bench is the loop filter block itself, 0.34 pF behind a transmission gate of low-threshold devices (nfet 2/0.15, pfet 2/0.35), with preset driven through 1 kΩ. A bench switch first forces the capacitor to 0 V or to vdd and lets go, then preset is held high for 400 ns, and the settling time runs from preset rising until vctrl comes within 10 mV of vmid. When the gate closes, charge sharing pulls vmid 0.44 to 0.65 V toward the old vctrl within a few hundred picoseconds, and vmid and vctrl then recover together through the ladder's 8.9 kΩ Thevenin resistance and the gate. Note that the other ladder taps move during this recovery too, so the monitor outputs should be ignored while preset is high.
 
-ibias_timer is 2·ΔVgs/R, with ΔVgs close to n·(kT/q)·ln 4. The detector discharges its timing capacitor with this current from vdd to the comparator's falling trip point, so
+| Figure (`benches/blocks/run bias_generator CORNER`, schematic) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt, passives high | tt, passives low |
+|---|---|---|---|---|---|---|---|
+| vmid_settle_from_low_ns | 17.0 | 22.8 | 12.8 | 20.8 | 13.8 | 21.4 | 13.2 |
+| vmid_settle_from_high_ns | 19.6 | 26.8 | 14.4 | 26.4 | 15.4 | 24.5 | 15.4 |
+| vmid step when the gate closes, from 0 V and from vdd (mV) | −619, +553 | −575, +513 | −648, +586 | −606, +537 | −557, +439 | −636, +584 | −597, +516 |
+| supply power, consumer diodes included (mW) | 0.189 | 0.163 | 0.230 | 0.146 | 0.216 | 0.166 | 0.223 |
 
-    timeout = C·(vdd − Vtrip) / I_timer ≈ R·C·(vdd − Vtrip) / (2·n·(kT/q)·ln 4)
+The logic holds preset for PRESET_WAIT clk_div8 cycles (6 by default) before it reads the guard, and the guard's code passes a two-flop synchronizer, so its first sample reflects the line about five cycles after preset rose, 80 ns at 500 MHz and 160 ns at 250 MHz. The slowest preset, 26.8 ns from vdd at ss_hot, takes a third of the shortest of these. With the earlier regular-threshold switches the preset from vdd took 88.5 ns at ss_cold and missed the 80 ns. The power is under 0.2 mW at tt, ss_hot, ss_cold and with high passives, and up to 0.230 mW at ff_cold, where the ladder carries more current through the low-corner resistors.
 
-The resistor does not cancel. The timeout follows R·C of the kit's passives directly, because both the current and the capacitor come from them. What the current does cancel is the temperature part, since I_timer rises with absolute temperature. The corners pair hot with high R and C (ss_hot, where R·C is about 1.37 times typical) and cold with low R and C (ff_cold, about 0.72 times). By hand, the PTAT factor is 1.34 at 125 °C and 0.78 at −40 °C, so the timeout would move by about 1.03 and 0.92 before the transistors' share. The crossings that pair cold with high passives (or hot with low) get the full R·C spread plus the PTAT factor, about 1.15·1.15/0.78 ≈ 1.7 in the worst case, which would put a 10.6 ns typical timeout near 18 ns. These are estimates and were not simulated, because only tt has been run. The crossing runs will decide whether the timer needs a part of its current that does not depend on R.
+### Timer current
+
+The timer current goes as vdd over a res_high_po, so that together with a trip point at a fraction of vdd only R·C is left in the timeout. A pfet-input amplifier (2.5 µA tail, half a reference unit) holds the ladder tap six units up, 6/36 of vdd, across XRT (120 kΩ, 518 µm of res_high_po) through the follower XMTF. The current in XRT flows through the pfet diode XMTD, and four copies of it make ibias_timer, 10 µA at tt. The pfet pair suits the 0.3 V input, and the low fraction leaves room for the diode and the follower at ss_cold. The other three outputs still come from the beta multiplier.
+
+    I_timer = 4 · (6/36) · vdd / R_T
+
+| Corner | vdd/R against tt, by hand | ibias_timer (µA) | against tt |
+|---|---|---|---|
+| tt | 1 | 9.95 | 1 |
+| ss_hot | 0.792 | 7.87 | 0.791 |
+| ff_cold | 1.255 | 12.50 | 1.257 |
+| ss_cold | 0.864 | 8.58 | 0.863 |
+| ff_hot_low | 1.041 | 10.35 | 1.040 |
+| tt, res and cap high | 0.878 | 8.74 | 0.879 |
+| tt, res and cap low | 1.173 | 11.67 | 1.173 |
+
+The figures are from `benches/blocks/run bias_generator CORNER` on the schematic, and the hand column uses the res_high_po values of the 44 µm reference resistor at each corner. The mirror and the amplifier add under 0.2% anywhere. The branch costs 5 µA more than the two reference units it replaces, about 9 µW at tt.
 
 ## vctrl monitor
 
@@ -48,24 +67,37 @@ vc_high rises 33.7 ns after a step to 50 mV above vout_high, and vc_low 24.6 ns 
 
 ## Missing-edge detector
 
-This section describes the detector before a returning edge was arbitrated against the timeout. The arbiter that now sits between the timer and the counter, and the figures after it, are in doc/blocks/los_return.md.
+The timing node is precharged to vdd by an 8 µm pfet during a short pulse after every rising edge of clk that wins the arbiter, and a 1:1 nfet mirror of ibias_timer discharges it together with a 7.7 µm square MIM (about 120 fF). A differential comparator trips when the node falls below vtrip, which the core takes from vout_high, 23/36 of vdd. The timeout is then
 
-The timing node is precharged to vdd by a pfet (W = 8 µm) during a short pulse after every rising edge of clk. The pulse comes from a NAND of clk and clk delayed through three long-channel inverters. A 10 µA nfet mirror of ibias discharges the node and a 56 fF MIM. A Schmitt trigger on the node is the comparator. When the node falls below its lower trip point, expired rises and resets two kit flip-flops (sky130_fd_sc_hd__dfrtp_1) asynchronously, and los, the inverse of the second flip-flop, goes high at once.
+    timeout = C · (13/36) · vdd / I_timer = (13/24) · R_T · C
 
-The flip-flops' reset is released through an inverter with a weak pull-up, so that release comes well after the edge that recharged the node and outside the flip-flops' removal time (0.30 to 0.70 ns in the kit's typical Liberty). That edge is therefore never counted. The next two rising edges shift a one through the pair, so los falls on the second rising edge after the one that ends the timeout, and it is at least two periods wide whenever it is set.
+so vdd and the transistor thresholds cancel and R·C of the kit's passives is left. Beside it there are the width of the precharge pulse, the comparator's delay and about 10 fF of device and wire capacitance on the timing node, together about 2 ns of the 11 ns at tt. The arbiter, the two-edge counter and los are described in doc/blocks/los_return.md.
 
-| Figure (benches/blocks/run missing_edge_detector, tt) | Value |
-|---|---|
-| timeout_ns, last rising edge to expired | 10.55 ns |
-| los_flag_ns, last rising edge to los, worst of stop high and stop low at 400 MHz and stop high at 250 MHz | 10.93 ns |
-| flag after stop high 400 MHz, stop low 400 MHz, stop high 250 MHz | 10.93, 10.93, 10.92 ns |
-| los width from the first returning edge, 400 MHz, 250 MHz after stop low, 250 MHz after stop high | 2.12, 2.07, 2.07 periods |
-| false_flags while clocking at 400 and 250 MHz | 0 |
-| lowest timing node voltage while clocking, 400 and 250 MHz | 1.56, 1.34 V |
-| power at 400 MHz, bias included | 0.111 mW |
+The comparator is an nfet pair (2/0.5) with a 10 µA tail from the same mirror, minimum-length pfet diode loads and an output stage that compares four times the timer side against four times the vtrip side through an nfet mirror, so it draws no current once it has switched. A 1 µA bleed keeps each diode on, so a load node never slews back from vdd before the comparator can turn. Hysteresis is a further 1 µA drawn from whichever side holds the present state, about 15 mV at the input. The precharge also pulls the comparator output high, so that expired falls while the edge that recharged the timer still holds the arbiter. Three inverters make expired.
 
-### Returning edge near the timeout
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | refc |
+| ibias | in | timer current, sourced by the bias generator into an nfet diode |
+| vtrip | in | trip point, a ladder fraction of vdd (vout_high in the core), gate load only |
+| los | out | loss of reference |
+| vdd, vss | supply | |
 
-An edge that returns just as the timeout expires was swept at 250 MHz in steps down to 5 ps of the gap after the last edge (a scratch deck, not kept, at tt). For gaps up to 10.485 ns, expired makes a runt below 1.01 V that the release inverter does not pass, and los stays low. From 10.495 ns up, the flip-flops are fully reset and los is 1.96 to 2.04 periods wide from its own rising edge. At 10.49 ns the reset pulse was too short for the flip-flops, and los made a 0.02 period runt to 1.37 V. That is the known hazard, and it is not fixed yet. The cure is to arbitrate the returning edge against the timeout, for example by latching expired in a set-dominant latch that only the counting flip-flops can clear, so that a reset pulse of any width is stretched to a full one.
+vtrip is new against the plan's port list (clk ibias los vdd vss). The trip point has to be a fraction of vdd for vdd to cancel, and the bias generator's ladder already makes exact fractions, so the port takes one of them rather than a second divider inside the detector. The other ports keep their order.
+
+The detector bench (`benches/blocks/run missing_edge_detector CORNER`) drives clk from a 50 Ω source through two kit inverters and takes ibias and vtrip from a bias generator on its own supply, so power_mw is the detector's alone. It stops the clock high and low at 400 MHz and high at 250 MHz, and restarts it after each stop.
+
+timeout_ns runs from the last rising clk edge to expired, los_flag_ns to los and is the longest of the three stops, los_width_periods is the shortest los after a return, and timer_low_400_v is the lowest point of the timing node while clk runs at 400 MHz, which must stay above vtrip. The ss_cold, ff_hot_low and passive runs are the crossings, kept with their commands in runs/gates_crossings.txt.
+
+| Figure (`benches/blocks/run missing_edge_detector CORNER`, schematic) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt, passives high | tt, passives low |
+|---|---|---|---|---|---|---|---|
+| timeout_ns | 11.08 | 15.18 | 8.06 | 14.02 | 9.30 | 13.66 | 8.80 |
+| los_flag_ns | 11.26 | 15.41 | 8.20 | 14.24 | 9.47 | 13.83 | 8.97 |
+| los_width_periods | 2.13 | 2.17 | 2.10 | 2.18 | 2.11 | 2.13 | 2.13 |
+| false_flags | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| timer_low_400_v (vtrip is 23/36 of vdd) | 1.683 | 1.643 | 1.698 | 1.623 | 1.579 | 1.710 | 1.642 |
+| power_mw | 0.222 | 0.195 | 0.267 | 0.178 | 0.240 | 0.215 | 0.231 |
+
+The flag stays inside the 7 to 17 ns design window at every corner and crossing. Its spread, 8.20 to 15.41 ns, is the spread of R·C in the kit's passives (about ×0.72 to ×1.37) with the timeout's fixed part of about 2 ns, and the flag runs 0.14 to 0.23 ns behind expired. On the gates bench, with the reference receiver and the real loads on refc and los, the flag reads 11.5 to 11.7 ns at tt and 8.2 to 8.6 ns at ff_cold (see Lock guard, output gate, output buffer and divide-by-eight, section Gates bench).
 
 The design failures met on the way are kept in doc/design_notes.md.

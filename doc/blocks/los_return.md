@@ -1,6 +1,6 @@
 # Reference returning at the timeout
 
-All figures are from the schematic at tt (1.8 V, 25 °C) with junction areas and estimated wire loads. They were printed by `benches/blocks/run los_return` and `benches/blocks/run missing_edge_detector` at tt, except in the sections Corners and Direct clear on the tap NAND, which name their corners. The sections follow the three attempts in order, so the earlier ones describe states that the later ones changed.
+All figures are from the schematic with junction areas and estimated wire loads. Up to the section Direct clear on the tap NAND they were printed by `benches/blocks/run los_return` and `benches/blocks/run missing_edge_detector` at tt (1.8 V, 25 °C) unless a section names its corners, and they follow the attempts in order, so the earlier sections describe states that the later ones changed. Since then the timer takes its current and trip point from the bias generator (see Bias generator, vctrl monitor and missing-edge detector), the gate's reference delay is built from stacked minimum-length stages (see Lock guard, output gate, output buffer and divide-by-eight), and the gates bench runs the reference, detector, line, gates and buffers through loss of reference and the mode changes (same document, section Gates bench). The arbiter's resolution time and MTBF come last.
 
 ## The hazard
 
@@ -235,3 +235,33 @@ In locked mode at ss_hot and 400 MHz the gaps that failed before now give whole 
 The leads grew by about 43 ps because the wider clear inverter brings reset_b down sooner, and the pulse is whole even at a lead of 0.44 ps because reset_b now cuts the tap NAND's pull-down directly. The smallest leads at the other cases are 202 ps (locked, 250 MHz) and 409 ps (bypass, 250 MHz) at ss_hot, 245 ps (locked, 400 MHz) at tt, and 173 ps (bypass, 250 MHz) at ff_cold.
 
 The lead at the gap closest to the decision is still not bounded. The arbiter resolves more slowly as the gap approaches the decision, and at 11.6632 ns it held los for 3.05 periods. A gap bisected closer than 3 ps could make the tap edge arrive before the clear. How far before it may come without cutting a pulse has not been measured.
+
+## Arbiter resolution and MTBF
+
+The arbiter has no bounded resolution time. When the returning edge and the timeout request come almost together, the two NANDs start near their balance point and part only as fast as their own loop gain lets them, so a grant comes later by about τ·ln(T_w/Δ), where Δ is the edge's distance from the decision and T_w the window inside which the arbiter is slowed at all. For one loss of reference a second with a 400 MHz reference the usual estimate is
+
+    MTBF = exp(t_a / τ) / (T_w · f_ref · f_loss),  f_ref = 400 MHz, f_loss = 1 per second
+
+where t_a is the time the arbiter may take beyond its usual grant before the decision matters, here before the clear (reset_b falling) no longer leads the returning edge at the gate.
+
+`CORNER=NAME benches/gates/arbiter` measures this on the schematic, run by hand outside signoff. Its deck drives the reference receiver through 50 Ω at 400 MHz, feeds the detector from the bias generator, and holds one gate in bypass with its buffer into 100 fF, the case where refc reaches the gate as early as the detector. The reference stops low after three cycles and returns after a gap. The bench times los with no return, sweeps the gap in 100 ps steps from 1 ns before that until los rises, and then bisects the gap onto the decision 16 times with the tolerances tightened to reltol = 1e−5, because trajectories this close to balance part at the scale of the numerical error. Only tt was run. It was stopped after 31 CPU minutes, in its sixteenth bisection, so the bench printed no figures, and the numbers below were read from the 22 runs in its log (build/gates/arbiter/tt/arbiter.log). ss_hot and ff_cold were not run.
+
+| Gap beyond the first sweep point, 10.49 ns (ps) | Winner | Grant after its request (ns) | Clear lead over the edge at the gate (ps) |
+|---|---|---|---|
+| 400.000 | edge | 0.200 | |
+| 500.000 | edge | 0.250 | |
+| 546.875 | edge | 0.400 | |
+| 548.828 | edge | 0.499 | |
+| 549.023 to 549.048 | edge | 0.545 | |
+| 549.051 to 549.121 | edge, then timeout | 0.615, then 0.860 | −235 |
+| 549.219 | timeout | 0.453 | 164 |
+| 550.000 | timeout | 0.319 | 297 |
+| 600.000 | timeout | 0.152 | 512 |
+
+On the edge side the grant grows by τ = 37 ps per factor of e closer to the decision (a fit over the five runs from 5.3 to 0.03 ps from it), and it starts to slow between 150 and 50 ps from the decision. On the timeout side the clear lead plus the run's extra resolution time is 465 to 512 ps, so t_a would be about 465 ps, and with T_w taken where the fit meets the usual grant the formula would give an MTBF of the order of weeks.
+
+That is not what limits the design. The edge request is a pulse (clk AND edge3). When the arbiter is still balanced as it ends, as it is for gaps from 549.051 to 549.121 ps, grant_edge rises late at 0.615 ns and the timeout is then granted as well, 0.86 ns after expired, most likely because the precharge, started late, has not yet brought expired down. los then reaches the gate 235 ps after the returning edge, and the bypass pulse in flight is cut. Every run in that band gave the same times, so the band is not a numerical effect of the bisection. It is between 0.07 and 0.17 ps wide (the runs on either side, at 549.048 and 549.219 ps, resolved cleanly), so with a returning edge at any phase
+
+    MTBF = 1 / (band · f_ref · f_loss) = 1 / (0.07 to 0.17 ps · 400 MHz · 1 per second) = 4 to 10 hours
+
+at tt in bypass. Locked mode was not run. There the tap skips the gate's reference delay but trails refc by the line and T/8, so its lead is different, and whether it covers the 235 ps is not known. The fix belongs in the detector: the edge request has to be held until the arbiter has granted one side (for example latched by the edge pulse and cleared by grant_edge or grant_time), so that a withdrawn request can never hand the timeout a late grant.

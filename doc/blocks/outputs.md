@@ -1,6 +1,6 @@
 # Lock guard, output gate, output buffer and divide-by-eight
 
-Every figure below is from the schematic with estimated wire loads, at tt (1.8 V, 25 °C), and was printed by `benches/blocks/run NAME` at tt.
+Every figure below is from the schematic with estimated wire loads, at tt (1.8 V, 25 °C) unless a table names other corners, and was printed by `benches/blocks/run NAME` at that corner.
 
 ## Lock guard
 
@@ -8,43 +8,48 @@ Five kit flip-flops (dfxtp_1) sample c1, c2, c3, c5 and c6 on the rising edge of
 
 The testbench first characterises a flip-flop inside a second guard instance, with the clock slew of the real buffer. Setup is the earliest falling D edge before the clock for which Q falls within 110% of its nominal clock-to-Q, and hold is the earliest falling D edge after the clock for which Q still rises within 110% of nominal. Each is found by ten bisection steps. The taps are then made from pulse sources through 10 Ω and a kit inverter, with the source pulses widened until c1 is high for exactly T/2.
 
-| Figure (lock_guard bench) | Value |
-|---|---|
-| setup_ps (falling D) | 75.95 |
-| hold_ps (falling D) | −33.93 |
-| setup_steps, hold_steps | 10, 10 |
-| buffer_target_ps | 54.94 |
-| buffer_delay_ps | 52.80 |
-| q_code_lock (1, then q1 q2 q3 q5 q6), D = T | 100011 |
-| q_code_short, D = 0.7T | 100001 (below) |
-| q_code_long, D = 1.5T | 100110 (above) |
-| c3_setup_margin_ps at 400 MHz | 293.15 |
-| c5_hold_margin_ps at 400 MHz | 289.63 |
-| clk_input_ff (c0 pin, with 2 fF wire) | 4.23 |
-| data_input_ff (c3 pin, with 2 fF wire) | 2.92 |
+The bench takes its period from fref_mhz and its levels from vdd, so it runs unchanged at every corner. The figures below are from `benches/blocks/run lock_guard CORNER` at 400 MHz.
 
-Note that the clock pin is 1.3 fF heavier than a data pin. A smaller first inverter matched the pins (2.94 fF) but gave 98 ps of buffer delay.
+| Figure (lock_guard bench) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| setup_ps (falling D) | 75.39 | 111.44 | 54.17 |
+| hold_ps (falling D) | −32.99 | −40.28 | −29.99 |
+| setup_steps, hold_steps | 10, 10 | 10, 10 | 10, 10 |
+| buffer_target_ps | 54.19 | 75.86 | 42.08 |
+| buffer_delay_ps | 49.00 | 62.40 | 39.40 |
+| q_code_lock (1, then q1 q2 q3 q5 q6), D = T | 100011 | 100011 | 100011 |
+| q_code_short, D = 0.7T | 100001 (below) | 100001 | 100001 |
+| q_code_long, D = 1.5T | 100110 (above) | 100110 | 100110 |
+| c3_setup_margin_ps | 289.81 | 267.96 | 301.13 |
+| c5_hold_margin_ps | 293.29 | 285.58 | 297.59 |
+| clk_input_ff (c0 pin) | 2.32 | 2.29 | 2.37 |
+| data_input_ff (c3 pin) | 1.00 | 0.99 | 1.02 |
+
+The input figures carry no wire, because the guard leaves the wire of its inputs to the core's tap routes. Note that the clock pin is 1.3 fF heavier than a data pin. A smaller first inverter matched the pins but gave 98 ps of buffer delay. At ss_hot the buffer falls 13 ps short of its target, so c3 keeps 18 ps less margin than c5. Both margins stay above 265 ps at 400 MHz.
 
 ## Output gate and output buffer
 
-The reference path of the gate has since been delayed by about 0.8 ns and its NAND cleared directly, so that a reference returning at the timeout can never be cut into a runt. That change and the gate figures after it are in doc/blocks/los_return.md. The tap NAND has since gained a direct clear as well, which moved its rise and fall by about 3.5 ps and left its skew, duty distortion and pin load as they were. The figures below are from before both changes.
+Each enable is retimed by a falling-edge kit flip-flop (dfrtn_1) on its own clock, so the tap and reference NANDs only change their enable while their clock is low. The combining gate is a NAND-NAND of our own devices, with the clock on the top device of each series stack and reset_b at the bottom, so clear closes both NANDs directly as well as through the flip-flop resets. The buffer is two inverters into the external 100 fF.
 
-Each enable is retimed by a falling-edge kit flip-flop (dfrtn_1) on its own clock, so qt and qr change only while tap or ref is low. The combining gate is a NAND-NAND made of our own devices, with the clock on the top device of each series pair. clear drives the flip-flop resets through an inverter. The buffer is two inverters into the external 100 fF.
+The reference is delayed inside the gate by about 0.85 ns at tt, so that a los raised against a returning edge closes the reference NAND before that edge arrives (doc/blocks/los_return.md). A gated input stage passes refc only while en_ref or the retimed ref_on is high, so the delay draws nothing in locked mode. Six equal stacked stages follow it, each with two 0.42 µm nfets and two 1.2 µm pfets in series at minimum length, then a 0.65/1.3 µm inverter makes ref_late, which clocks the reference flip-flop and feeds the reference NAND. The stacked stages replace two long-channel inverters whose delay depended on the slow edges they passed to one another, which left the bypass output at 43.7% duty at ss_hot. In an even chain of equal stages every edge sees the same rising and falling stages, so only the input stage and the last inverter can set the duty. The input stage's pfet (1.32 µm) puts its threshold near vdd/2, because refc arrives with slow edges from the reference receiver, which drives eight gate pins, the detector and the divider.
 
-The gate testbench drives tap and ref from a 50 Ω source through two kit inverters, with tap a quarter period behind ref, and loads tap with a PFD-type and a guard flip-flop clock pin. The sequence is tap mode, en_tap falling, en_ref rising 4.3 periods later (bypass), then both clocks stopping high, clear asserted 8 ns after the stop as the missing-edge detector would, the clocks returning and clear released after the second rising edge of ref. Last, clear is asserted and released while ref runs, with the output low. The clocks stop and restart inside their common high phase, so the sources make no partial pulse. Every whole high pulse and low gap at the buffer output is measured.
+The gate testbench drives tap from a 50 Ω source through two kit inverters, with a PFD-type and a guard flip-flop clock pin on it, as a tap receiver output carries. ref comes from the reference receiver fed through 50 Ω, and refc also carries 50 fF for seven more gate ref pins, the detector and the divider. The sequence is tap mode, en_tap falling, en_ref rising 4.3 periods later (bypass), both clocks stopping high, clear asserted 8 ns after the stop as the missing-edge detector would, the clocks returning and clear released after the second rising edge of ref. Last, clear is asserted and released while ref runs, 0.15 period after a ref rising edge, where the delayed bypass output is low for any delay between a quarter and half a period. Every whole high pulse and low gap at the buffer output is measured. Bypass delays take each gate edge as the first after its own ref edge, because the delay passes half a period at ss_hot.
 
-| Figure (output_gate bench) | Value |
-|---|---|
-| pulses | 26 |
-| min_pulse_pct | 49.75 |
-| gate_rise_ps, gate_fall_ps (tap to gate output) | 99.67, 104.05 |
-| gate_skew_ps | 4.38 |
-| path_rise_ps, path_fall_ps (tap to buffer output, 100 fF) | 250.36, 258.41 |
-| path_duty_distortion_ps (gate and buffer) | 8.05 |
-| bypass_rise_ps, bypass_fall_ps (ref to gate output) | 107.95, 109.71 |
-| tap_input_ff (with 2 fF wire) | 6.81 |
-| ref_input_ff (with 2 fF wire) | 5.76 |
-| gate_power_mw | 0.046 |
+| Figure (`benches/blocks/run output_gate`, schematic, 400 MHz) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pulses | 26 | 26 | 26 |
+| min_pulse_pct | 49.32 | 48.67 | 49.69 |
+| gate_rise_ps, gate_fall_ps (tap to gate output) | 103.2, 107.6 | 136.8, 138.6 | 80.5, 87.3 |
+| gate_skew_ps | 4.35 | 1.84 | 6.83 |
+| path_duty_distortion_ps (tap to buffer output, gate and buffer) | 8.02 | 2.26 | 9.06 |
+| bypass_rise_ps, bypass_fall_ps (ref to gate output) | 955.3, 956.7 | 1333, 1327 | 721.9, 728.1 |
+| bypass_duty_distortion_ps (ref to gate output) | 1.39 | 5.72 | 6.25 |
+| bypass_path_distortion_ps (ref to buffer output, gate and buffer) | 1.03 | 10.36 | 5.27 |
+| bypass_duty_pct (buffer output, receiver included) | 50.68 | 51.33 | 50.31 |
+| tap_input_ff, ref_input_ff (with 2 fF wire) | 6.80, 4.07 | 6.82, 4.03 | 6.84, 4.10 |
+| gate_power_mw (tap mode), bypass_power_mw | 0.040, 0.132 | 0.037, 0.121 | 0.044, 0.143 |
+
+Gate and buffer stay under their 15 ps share of the duty budget on both paths. The bypass duty at the output also carries the reference receiver's own distortion of refc, which with this load is 8.7 ps at tt and 48 ps at ss_hot (a scratch deck with the receiver, eight gates, the detector and the divider, not kept). That is beyond the receiver's 10 ps share and is the larger part of the bypass duty error in the core. The crossings are in runs/gates_crossings.txt.
 
 | Figure (output_buffer bench, kit inv_2 driver, 100 fF) | Value |
 |---|---|
@@ -53,7 +58,7 @@ The gate testbench drives tap and ref from a 50 Ω source through two kit invert
 | rise_time_ps, fall_time_ps (20 to 80%) | 82.3, 76.0 |
 | power_mw at 400 MHz | 0.180 |
 
-clear is asynchronous. Asserted while tap or ref is high in an open gate, it cuts that pulse short. The design relies on los rising only after the 7 to 17 ns timeout, when the line has stopped, and the bench covers only that case and a clear while the output is low. A gate and buffer pair takes 0.23 mW at 400 MHz, so nine of them take 2.03 mW, just over the 2.0 mW that the power budget gives gates and buffers.
+clear is asynchronous. Asserted while tap or ref is high in an open gate, it cuts that pulse short. The design relies on los rising only after the 7 to 17 ns timeout, when the line has stopped, and the bench covers only that case and a clear while the output is low. A gate and buffer pair takes 0.23 mW at 400 MHz in locked mode, so nine of them take 2.03 mW, just over the 2.0 mW that the power budget gives gates and buffers. In bypass the reference delay runs, and each gate takes 0.13 mW at tt, about 1.06 mW for the eight.
 
 ## Divide-by-eight
 
@@ -66,8 +71,60 @@ Three TSPC toggle flip-flops, each with its inverted output fed back to its data
 | power_mw | 0.018 | 0.028 | 0.035 |
 | started_copies (of 4) | 4 | 4 | 4 |
 
+## Gates bench
+
+The gates bench (`benches/gates/run`) checks that a loss of reference, the mode changes and a reset never leave a short pulse on out1 to out8, and times the los flag. Its deck holds the reference receiver, the bias generator, the missing-edge detector, the divide-by-eight, the line and its bias, the loop filter, the nine tap receivers, gate 0 as the dummy on c0, and gates 1 to 8 with their buffers into 100 fF. The PFD, pump, guard and monitor are left out. The logic pins they would read (pd_en, hold, inner) drive nothing here, and on each receiver output their two flip-flop pins are replaced by the kit's pin capacitances (dfrtp_1 CLK 1.79 fF and dfxtp_1 D 1.68 fF). With the pump gone, the filter holds vctrl at its initial value until preset rises, which is also what hold does, so hold needs no case of its own in this deck.
+
+The line is placed at its lock vctrl by two short runs on a lighter deck (`benches/gates/line.spice`) without the gates and buffers, where each receiver output carries 20.27 fF (the gate's 6.80 fF tap pin with its wire, the two flip-flop pins and the 10 fF route). The band run measures D at vmid in every band, 3.5 periods a band, and the band is the one the search would pick (D/T inside the guard window, nearest 1). The search run drives vctrl through 100 Ω to 0.05·vdd from vmid towards T in that band, and the lock vctrl is the straight line through the two points. At tt and 400 MHz the light deck read D at vmid within 6 ps of a band run on the gate deck itself (a scratch run, not kept) in every band. Every case run then measures c8 − c0 − T itself, and the worst is printed as line_error_ps.
+
+Each case run starts from the operating point, where los is high until the second reference edge, and the logic's changes land 0.3 ns after a clk_div8 edge of the run itself. The divider's phase is taken from the band run, and the modes run checks that the divider rose where each change was placed. At ss_hot the divider started one reference edge later on the gate deck than on the line deck, so when the check fails the modes run takes the phase from its own data and runs once more.
+
+| Run | Sequence | What it shows |
+|---|---|---|
+| modes | Starts in bypass. en_ref falls on a clk_div8 edge after at least four whole bypass periods, en_tap rises two clk_div8 edges later, and a reset drops en_tap three periods after that. On the second clk_div8 edge after the reset, band goes to the reset band (1) and preset rises. The reference then stops low and the run ends when los rises. | bypass duty, the bypass exit and the reset in the logic's order, no los while the reference runs, the flag of a low stop |
+| stop_high | Locked from the start. The reference stops high after its fifth edge for the low-stop flag plus 3 ns, then returns. 1 ns after los the logic drops en_tap and takes its reset band and preset. | the last pulse cut by the clear, the flag of a high stop, the los width |
+| stop_timeout | As stop_high, with a low stop exactly as long as the low-stop flag, so the returning edge meets the timeout. | pulses around a return at the decision, the los width |
+
+The modes run is made in band 3, two above the reset band, wherever band 3 holds T inside the guard window at vmid, and otherwise in the lock band. Bypass entry is not run as a sequence of its own. Its first half, en_tap falling while the taps run, is the reset's, and its second half, the reference path opening from the cleared state, is the start in bypass.
+
+min_pulse_pct is the shortest whole high pulse or low gap on any output from the first fall of los to the end of each run, as a share of T, and it is 0 if any output leaves a rail by vdd/6 and turns back (a part pulse). los_flag_ns is the longest time from the last reference edge to los among the three stops. Neither figure is printed if a stop high gave no los, if a los never cleared, or if los rose while the reference ran.
+
+The figures below are from `signoff sim signoff/bietap.toml gates --corner CORNER -j 1 --out build/gates/CORNER` (or build/gates/CORNER_RATE), with `--at fref_mhz=...` where only some rates were run in one call, on the schematic with estimated wire loads. tt at 400 MHz was run by hand (`CORNER=tt FREF_MHZ=400 RUN_DIR=build/gates/exp/new_tt400 benches/gates/run`) with the same bench, before the loop filter's preset switches became low-threshold devices, which act only after the reset and los in this bench. The ff_cold runs were made before the modes run learnt to take the divider's phase from its own data, which changes nothing where the check passes, as it did there. band is the lock band and, in brackets, the band of the modes run.
+
+| Corner, rate | band (modes run) | vctrl_mv | line_error_ps | los_low_ns | los_high_ns | los_timeout_ns | los_min_periods | bypass_duty_pct | part_pulses, false_flags | los_flag_ns | min_pulse_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 250 MHz | not run | | | | | | | | | | |
+| tt, 400 MHz | 1 (1) | 716.4 | 10.7 | 11.673 | 11.520 | 11.521 | 2.371 | 50.23 | 0, 0 | 11.673 | 48.97 |
+| tt, 500 MHz | not run | | | | | | | | | | |
+| ss_hot, 250 MHz | not run | | | | | | | | | | |
+| ss_hot, 400 MHz | 0 (0) | 805.1 | -0.6 | 15.586 | 15.695 | 15.693 | 2.363 | 51.32 | 0, 0 | 15.695 | 47.49 |
+| ss_hot, 500 MHz | 0 (0) | 596.5 | 40.2 | 16.068 | 15.633 | 15.612 | 2.730 | 52.24 | 0, 0 | 16.068 | 46.12 |
+| ff_cold, 250 MHz | 3 (3) | 939.3 | 13.1 | 8.246 | 8.398 | 8.399 | 2.116 | 50.03 | 0, 0 | 8.399 | 49.39 |
+| ff_cold, 400 MHz | 1 (1) | 929.2 | 16.2 | 8.249 | 8.411 | 8.395 | 2.184 | 49.84 | 0, 0 | 8.411 | 49.38 |
+| ff_cold, 500 MHz | 1 (1) | 745.1 | 7.7 | 8.573 | 8.410 | 8.402 | 2.392 | 50.00 | 0, 0 | 8.573 | 49.25 |
+
+tt at 250 and 500 MHz and ss_hot at 250 MHz were not run with this bench for want of time, and ss_hot at 500 MHz stopped at the modes check before the divider fix (see the design notes) and passed after it. The earlier bench on bietap_core, with the circuits of that time, gave flags of 11.54 and 11.51 ns and shortest pulses of 49.29 and 48.51% at tt at 250 and 500 MHz, and 15.75 ns and 49.02% at ss_hot at 250 MHz.
+
+Every case gave whole pulses only, the shortest being the ordinary half period less the output's duty error. No part pulse and no los while the reference ran were seen. The three stops of a run time los within 0.5 ns of each other, and the flag follows the detector's own timeout at each corner (about 11.5 ns at tt, 15.6 ns at ss_hot and 8.4 ns at ff_cold).
+
+CPU seconds of each ngspice run, from the run folder's cpu.txt, with the 8-core machine running other jobs at the same time:
+
+| Corner, rate | bands | search | modes | stop_high | stop_timeout | whole run (CPU min) |
+|---|---|---|---|---|---|---|
+| tt, 250 MHz | not run | | | | | |
+| tt, 400 MHz | 21.1 | 10.7 | 224.5 | 67.3 | 66.4 | 6.5 |
+| tt, 500 MHz | not run | | | | | |
+| ss_hot, 250 MHz | not run | | | | | |
+| ss_hot, 400 MHz | 17.0 | 7.7 | 184.8 + 211.3 | 54.5 | 49.8 | 8.8 |
+| ss_hot, 500 MHz | 14.2 | 7.3 | 184.4 + 172.2 | 48.1 | 55.1 | 8.0 |
+| ff_cold, 250 MHz | 78.2 | 31.2 | 873.9 | 210.0 | 197.5 | 23.2 |
+| ff_cold, 400 MHz | 43.5 | 27.7 | 447.4 | 151.7 | 144.4 | 13.6 |
+| ff_cold, 500 MHz | 44.8 | 20.2 | 330.2 | 125.9 | 125.9 | 10.8 |
+
+A run takes 6.5 to 23 CPU minutes here (8.8 and 8.0 at ss_hot, with their second modes runs), against the 4 minutes a rate of the budget, so the budget is not met. The modes run is 50 to 65% of it, and its length is set by the logic: the lead-in to the first usable clk_div8 edge and four clk_div8 cycles of waiting come to about 42 periods at every rate. ngspice's step follows the edges in nanoseconds rather than the period, so a period costs more at 250 MHz than at 500 MHz, and ff_cold costs about twice tt. The bench's minutes is set to 120, five times the slowest run.
+
 ## Not run
 
-No corner other than tt was run. The gate's duty distortion and the guard margins at ss_hot and ff_cold, and the divider's dynamic nodes at 125 °C, are still to be checked.
+The lock guard and the output gate were run at tt, ss_hot and ff_cold, and the output gate also at the crossings (runs/gates_crossings.txt). The buffer and the divider were run at tt only, so the buffer on its own and the divider's dynamic nodes at 125 °C are still to be checked. The gates bench was not run at the crossings.
 
 The design failures met on the way are kept in doc/design_notes.md.
