@@ -10,8 +10,12 @@ XBOTH up_q dn_q vss vss vdd vdd both_b sky130_fd_sc_hd__nand2_1 $ with the AND g
 XRESET both_b enable_q vss vss vdd vdd reset_b sky130_fd_sc_hd__and2_1 $ its two stages are the reset delay, 334 ps overlap
 
 * enable retiming on falling retime edges
-XEN1 retime en en vss vss vdd vdd enable_d sky130_fd_sc_hd__dfrtn_1 $ first retiming stage
-XEN2 retime enable_d en vss vss vdd vdd enable_q sky130_fd_sc_hd__dfrtn_1 $ resolves the first stage for a period, t_en 0.14 T
+* Both retiming clocks hang on one inverter, so retime (c5) carries one flip-flop
+* clock pin as every other receiver output does.
+XMRN retime_b retime vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the kit flip-flop's own clock inverter, 1.33 fF at tt as one clock pin, pfd bench
+XMRP retime_b retime vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XMRN
+XEN1 retime_b en en vss vss vdd vdd enable_d sky130_fd_sc_hd__dfrtp_1 $ first retiming stage, rising retime_b is falling c5
+XEN2 retime_b enable_d en vss vss vdd vdd enable_q sky130_fd_sc_hd__dfrtp_1 $ resolves the first stage for a period, t_en 0.17 T at tt, pfd bench
 
 * UP complement pair
 XMN1 up_i up_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ first inverter, complement skew within 3 ps
@@ -40,6 +44,7 @@ CW3 both_b vss 2f
 CW5 reset_b vss 2f
 CW6 enable_d vss 2f
 CW7 enable_q vss 2f
+CW16 retime_b vss 2f
 CW8 up_i vss 2f
 CW9 up_t vss 2f
 CW10 dn_i vss 2f

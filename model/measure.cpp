@@ -107,9 +107,11 @@ Table read_wrdata(const std::string& path) {
                 throw MeasureError(where() + "'" + fields[k] + "' is not finite");
             table.columns[k].push_back(value);
         }
+        // Where ngspice cuts its step below the printed precision, two rows
+        // carry the same time stamp. That is sound output, so only a fall fails.
         const auto& time = table.columns[0];
-        if (time.size() > 1 && time.back() <= time[time.size() - 2])
-            throw MeasureError(where() + "time does not increase");
+        if (time.size() > 1 && time.back() < time[time.size() - 2])
+            throw MeasureError(where() + "time falls");
     }
     if (file.bad()) throw MeasureError(path + ": read error");
     if (table.columns[0].size() < 2) throw MeasureError(path + ": fewer than two rows");

@@ -169,6 +169,7 @@ void file_tests() {
     check_figures("offset -31 ps", run_case("offset_minus31"), 0, 31, 50, 3.6);
     check_figures("drift, earlier half larger", run_case("drift_early"), 0, 15, NAN, NAN);
     check_figures("drift, later half larger", run_case("drift_late"), 0, 15, NAN, NAN);
+    check_figures("repeated time stamps", run_case("repeated_time"), 1, 7, 40, 3.744);
 
     Run basic = run_case("basic");
     check("figure lines in order",
@@ -193,7 +194,7 @@ void file_tests() {
     check_fails("garbled number", run_case("garbled_number"), "'1.8e+0.0' is not a number");
     check_fails("wrong field count", run_case("garbled_fields"), "4 fields, header has 5");
     check_fails("non-finite value", run_case("not_finite"), "is not finite");
-    check_fails("time not increasing", run_case("time_backwards"), "time does not increase");
+    check_fails("time falling", run_case("time_backwards"), "time falls");
     check_fails("missing column", run(cases + "/basic.txt --period-ns 2.5 --vdd 1.8 --ref 'v(xcore.c0)'"
                                       " --fb 'v(xcore.c9)' --out 'v(out2)' --supply 'i(vsupply)'"),
                 "no column 'v(xcore.c9)'");

@@ -1,4 +1,4 @@
-* Lock guard testbench, kit flip-flop setup and hold, guard codes and margins at 400 MHz
+* Lock guard testbench, kit flip-flop setup and hold, guard codes and margins at fref_mhz
 .include corner.spice
 .include cells.spice
 
@@ -47,24 +47,27 @@ Xs3 0 q3 0 0 vdd vdd s3 sky130_fd_sc_hd__dfxtp_1
 Xs5 0 q5 0 0 vdd vdd s5 sky130_fd_sc_hd__dfxtp_1
 Xs6 0 q6 0 0 vdd vdd s6 sky130_fd_sc_hd__dfxtp_1
 
+.csparam supply={vdd}
+.csparam tperiod={period}
 .option method=trap
 .tran 5p 4n
 
 .control
 set width=200
+let mid = supply/2
 
 * nominal clock-to-Q, data far from the clock
-alter @vchar_data[pwl] = [ 0 0 1.9n 0 1.95n 1.8 ]
+alter @vchar_data[pwl] = [ 0 0 1.9n 0 1.95n $&supply ]
 tran 4p 4n
-meas tran clock_edge when v(xchar.sample)=0.9 rise=2
-meas tran q_fall when v(char_q3)=0.9 fall=1 td=$&clock_edge
+meas tran clock_edge when v(xchar.sample)=$&mid rise=2
+meas tran q_fall when v(char_q3)=$&mid fall=1 td=$&clock_edge
 set measured = ( $&clock_edge $&q_fall )
 setplot const
 let fall_limit = $measured[1] + 1.1*($measured[2] - $measured[1])
-alter @vchar_data[pwl] = [ 0 1.8 1.5n 1.8 1.55n 0 3.9n 0 3.95n 1.8 ]
+alter @vchar_data[pwl] = [ 0 $&supply 1.5n $&supply 1.55n 0 3.9n 0 3.95n $&supply ]
 tran 4p 4n
-meas tran clock_edge when v(xchar.sample)=0.9 rise=2
-meas tran q_rise when v(char_q3)=0.9 rise=1 td=$&clock_edge
+meas tran clock_edge when v(xchar.sample)=$&mid rise=2
+meas tran q_rise when v(char_q3)=$&mid rise=1 td=$&clock_edge
 set measured = ( $&clock_edge $&q_rise )
 setplot const
 let rise_limit = $measured[1] + 1.1*($measured[2] - $measured[1])
@@ -78,16 +81,16 @@ while setup_steps < 10
   let offset = (fail + pass)/2
   let edge = 3n - offset
   let edge_end = edge + 50p
-  alter @vchar_data[pwl] = [ 0 0 $&edge 0 $&edge_end 1.8 ]
+  alter @vchar_data[pwl] = [ 0 0 $&edge 0 $&edge_end $&supply ]
   tran 4p 4n
   meas tran q_late find v(char_q3) at=$&fall_limit
   meas tran q_end find v(char_q3) at=3.95n
-  meas tran clock_edge when v(xchar.sample)=0.9 rise=2
-  meas tran data_edge when v(char_d)=0.9 fall=1
+  meas tran clock_edge when v(xchar.sample)=$&mid rise=2
+  meas tran data_edge when v(char_d)=$&mid fall=1
   set measured = ( $&q_late $&q_end $&clock_edge $&data_edge )
   setplot const
-  if $measured[1] lt 0.9
-    if $measured[2] lt 0.9
+  if $measured[1] lt $&mid
+    if $measured[2] lt $&mid
       let pass = offset
       let setup = $measured[3] - $measured[4]
     else
@@ -108,16 +111,16 @@ while hold_steps < 10
   let offset = (fail + pass)/2
   let edge = 3n + offset
   let edge_end = edge + 50p
-  alter @vchar_data[pwl] = [ 0 1.8 1.5n 1.8 1.55n 0 $&edge 0 $&edge_end 1.8 ]
+  alter @vchar_data[pwl] = [ 0 $&supply 1.5n $&supply 1.55n 0 $&edge 0 $&edge_end $&supply ]
   tran 4p 4n
   meas tran q_late find v(char_q3) at=$&rise_limit
   meas tran q_end find v(char_q3) at=3.95n
-  meas tran clock_edge when v(xchar.sample)=0.9 rise=2
-  meas tran data_edge when v(char_d)=0.9 fall=1
+  meas tran clock_edge when v(xchar.sample)=$&mid rise=2
+  meas tran data_edge when v(char_d)=$&mid fall=1
   set measured = ( $&q_late $&q_end $&clock_edge $&data_edge )
   setplot const
-  if $measured[1] gt 0.9
-    if $measured[2] gt 0.9
+  if $measured[1] gt $&mid
+    if $measured[2] gt $&mid
       let pass = offset
       let hold = $measured[4] - $measured[3]
     else
@@ -130,7 +133,7 @@ while hold_steps < 10
 end
 
 * guard codes for line delays of T, 0.7T and 1.5T
-let t = 1e-6/400
+let t = tperiod
 let half = t/2 - 50p
 let stop = 14*t
 let read = stop - 0.1n
@@ -145,12 +148,12 @@ let codes = vector(3)
 * The kit inverters rise and fall at different speeds, so the source pulses
 * are widened until c1 is high for exactly half a period, as a tap is in lock.
 tran $&step $&stop
-meas tran c1_rise when v(c1)=0.9 rise=1 td=$&early
-meas tran c1_fall when v(c1)=0.9 fall=1 td=$&c1_rise
+meas tran c1_rise when v(c1)=$&mid rise=1 td=$&early
+meas tran c1_fall when v(c1)=$&mid fall=1 td=$&c1_rise
 set measured = ( $&c1_rise $&c1_fall )
 setplot const
 let half = half + t/2 - ($measured[2] - $measured[1])
-alter @vc0[pulse] = [ 1.8 0 $&t 50p 50p $&half $&t ]
+alter @vc0[pulse] = [ $&supply 0 $&t 50p 50p $&half $&t ]
 
 let i = 0
 while i < 3
@@ -160,11 +163,11 @@ while i < 3
   let start3 = t + 3*d/8
   let start5 = t + 5*d/8
   let start6 = t + 6*d/8
-  alter @vc1[pulse] = [ 1.8 0 $&start1 50p 50p $&half $&t ]
-  alter @vc2[pulse] = [ 1.8 0 $&start2 50p 50p $&half $&t ]
-  alter @vc3[pulse] = [ 1.8 0 $&start3 50p 50p $&half $&t ]
-  alter @vc5[pulse] = [ 1.8 0 $&start5 50p 50p $&half $&t ]
-  alter @vc6[pulse] = [ 1.8 0 $&start6 50p 50p $&half $&t ]
+  alter @vc1[pulse] = [ $&supply 0 $&start1 50p 50p $&half $&t ]
+  alter @vc2[pulse] = [ $&supply 0 $&start2 50p 50p $&half $&t ]
+  alter @vc3[pulse] = [ $&supply 0 $&start3 50p 50p $&half $&t ]
+  alter @vc5[pulse] = [ $&supply 0 $&start5 50p 50p $&half $&t ]
+  alter @vc6[pulse] = [ $&supply 0 $&start6 50p 50p $&half $&t ]
   tran $&step $&stop
   meas tran level1 find v(q1) at=$&read
   meas tran level2 find v(q2) at=$&read
@@ -174,15 +177,15 @@ while i < 3
   set levels = ( $&level1 $&level2 $&level3 $&level5 $&level6 )
   if i = 0
     * margins on the tenth c0 edge, input charge over one rising edge
-    meas tran c0_edge when v(c0)=0.9 rise=1 td=$&early
-    meas tran sample_edge when v(xdut.sample)=0.9 rise=1 td=$&early
+    meas tran c0_edge when v(c0)=$&mid rise=1 td=$&early
+    meas tran sample_edge when v(xdut.sample)=$&mid rise=1 td=$&early
     let before = c0_edge - t/4
-    meas tran c3_fall when v(c3)=0.9 fall=1 td=$&before
-    meas tran c5_fall when v(c5)=0.9 fall=1 td=$&c0_edge
+    meas tran c3_fall when v(c3)=$&mid fall=1 td=$&before
+    meas tran c5_fall when v(c5)=$&mid fall=1 td=$&c0_edge
     let from = c0_edge - 0.3n
     let to = c0_edge + 0.6n
     meas tran clk_charge integ i(Vc0_sense) from=$&from to=$&to
-    meas tran c3_rise when v(c3)=0.9 rise=1 td=$&early
+    meas tran c3_rise when v(c3)=$&mid rise=1 td=$&early
     let from = c3_rise - 0.3n
     let to = c3_rise + 0.6n
     meas tran data_charge integ i(Vc3_sense) from=$&from to=$&to
@@ -192,7 +195,7 @@ while i < 3
   let code = 100000
   let bit = 10000
   foreach level $levels
-    if $level gt 0.9
+    if $level gt $&mid
       let code = code + bit
     end
     let bit = bit/10
@@ -211,8 +214,8 @@ let buffer_target_ps = (setup - hold)/2*1e12
 let buffer_delay_ps = ($lock[2] - $lock[1])*1e12
 let c3_setup_margin_ps = ($lock[2] - $lock[3] - setup)*1e12
 let c5_hold_margin_ps = ($lock[4] - $lock[2] - hold)*1e12
-let clk_input_ff = $lock[5]/1.8*1e15
-let data_input_ff = $lock[6]/1.8*1e15
+let clk_input_ff = $lock[5]/supply*1e15
+let data_input_ff = $lock[6]/supply*1e15
 print setup_ps hold_ps setup_steps hold_steps buffer_target_ps buffer_delay_ps
 echo "q_code_lock = $&q_code_lock"
 echo "q_code_short = $&q_code_short"

@@ -47,11 +47,19 @@ Ren en_src en 1k
 Venq enq_src 0 pwl(0 0 5.3n 0 5.4n {vdd} 18.5n {vdd} 18.6n 0)
 Renq enq_src enq 1k
 
-* bias stand-ins for the pump loads, the first one counted in the pump power
-I0 vdd_pump ibias0 10u
-Ip vdd ibiasp 10u
-Im vdd ibiasm 10u
-Iq vdd ibiasq 10u
+* A bias generator of the core's for each pump load, its unused outputs ended
+* in 10 uA diodes. The first pump's bias current is metered into its power.
+.subckt pump_bias ibias vdd vss
+XBIAS ibias amp timer monitor vout_low vin_low vmid vin_high vout_high vdd vss bias_generator
+XNA amp amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNT timer timer vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNM monitor monitor vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+XB0 ibias0_source vdd vss pump_bias
+Vbias0_meter ibias0_source ibias0 0
+XBP ibiasp vdd vss pump_bias
+XBM ibiasm vdd vss pump_bias
+XBQ ibiasq vdd vss pump_bias
 
 * lead 0, +50 ps and -50 ps, each loaded by a pump
 XPFD0 ref0 fb0 retime en up0 upb0 dn0 dnb0 vdd_pfd vss pfd
@@ -65,12 +73,20 @@ XCPM upm upbm dnm dnbm vss ibiasm vctrl vdd vss charge_pump
 XPFDQ refq fbq retime enq upq upbq dnq dnbq vdd vss pfd
 XCPQ upq upbq dnq dnbq vss ibiasq vctrl vdd vss charge_pump
 
+* retime pin against one kit flip-flop clock pin, each from its own driver
+Xretpin retpin_drive vdd vss clock_source delay={edge}
+Xclkpin clkpin_drive vdd vss clock_source delay={edge}
+Vretpin_sense retpin_drive retpin 0
+Vclkpin_sense clkpin_drive clkpin 0
+XPFDL 0 0 retpin 0 upl upbl dnl dnbl vdd vss pfd
+XCLKPIN clkpin vss vss vss vss vdd vdd clkpin_q sky130_fd_sc_hd__dfrtp_1
+
+.csparam tperiod={period}
 .option method=trap
 
 .control
 tran 2p 30n
 let half = v(vdd)[0]/2
-let tperiod = 2.5e-9
 
 * widths and lead, the first compared edge after the enable
 meas tran m_lead0 trig v(fb0) val=$&half rise=3 targ v(ref0) val=$&half rise=3
@@ -106,7 +122,20 @@ meas tran t_cleared when v(upq)=$&half fall=4
 meas tran up_after_clear max v(upq) from=19.5n to=30n
 meas tran dn_after_clear max v(dnq) from=19.5n to=30n
 meas tran i_pfd avg i(vpfd) from=12n to=22n
+
+* pin charge over the fourth rising and falling clock edges
+meas tran pin_rise when v(clkpin)=$&half rise=4
+meas tran pin_fall when v(clkpin)=$&half fall=4
+let from = pin_rise - 0.3n
+let to = pin_rise + 0.6n
+meas tran retime_rise_charge integ i(vretpin_sense) from=$&from to=$&to
+meas tran clock_rise_charge integ i(vclkpin_sense) from=$&from to=$&to
+let from = pin_fall - 0.3n
+let to = pin_fall + 0.6n
+meas tran retime_fall_charge integ i(vretpin_sense) from=$&from to=$&to
+meas tran clock_fall_charge integ i(vclkpin_sense) from=$&from to=$&to
 meas tran i_pump avg i(vpump) from=12n to=22n
+meas tran i_bias0 avg i(vbias0_meter) from=12n to=22n
 
 let up_width_lead0_ps = m_up0*1e12
 let dn_width_lead0_ps = m_dn0*1e12
@@ -135,9 +164,13 @@ if dn_after_clear > up_after_clear
   let cleared_max_v = dn_after_clear
 end
 let pfd_power_uw = -i_pfd*v(vdd)[0]*1e6
-let pump_power_uw = -i_pump*v(vdd)[0]*1e6
+let pump_power_uw = (i_bias0-i_pump)*v(vdd)[0]*1e6
 let loop_power_mw = (pfd_power_uw+pump_power_uw)*1e-3
-foreach name lead0_ps up_width_lead0_ps dn_width_lead0_ps up_minus_dn_lead0_ps lead50_ps up_width_lead50_ps dn_width_lead50_ps up_minus_dn_lead50_ps lag50_ps up_width_lag50_ps dn_width_lag50_ps up_minus_dn_lag50_ps overlap_ps reset_pulse_ps width_drift_ps skew_up_on_ps skew_up_off_ps skew_dn_on_ps skew_dn_off_ps t_en_fraction en_to_first_up_periods en_clear_ps cleared_max_v pfd_power_uw pump_power_uw loop_power_mw
+let retime_input_ff = retime_rise_charge/v(vdd)[0]*1e15
+let clock_pin_ff = clock_rise_charge/v(vdd)[0]*1e15
+let retime_fall_ff = -retime_fall_charge/v(vdd)[0]*1e15
+let clock_pin_fall_ff = -clock_fall_charge/v(vdd)[0]*1e15
+foreach name lead0_ps up_width_lead0_ps dn_width_lead0_ps up_minus_dn_lead0_ps lead50_ps up_width_lead50_ps dn_width_lead50_ps up_minus_dn_lead50_ps lag50_ps up_width_lag50_ps dn_width_lag50_ps up_minus_dn_lag50_ps overlap_ps reset_pulse_ps width_drift_ps skew_up_on_ps skew_up_off_ps skew_dn_on_ps skew_dn_off_ps t_en_fraction en_to_first_up_periods en_clear_ps cleared_max_v pfd_power_uw pump_power_uw loop_power_mw retime_input_ff clock_pin_ff retime_fall_ff clock_pin_fall_ff
   print $name
 end
 .endc

@@ -16,14 +16,35 @@ Rsrc src ref 50
 * receiver under test on its own supply
 Xrx ref refc ip in vrx 0 reference_receiver
 
-* next stages: the line on ip/in, detector and divider inputs on refc
-Vctrl vctrl 0 0.8
-Vb0 band0 0 {vdd}
-Vb1 band1 0 0
-Xline ip in t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vctrl band0 band1 vdd 0 delay_line
-Xdet refc 0 0 vdd vdd detector sky130_fd_sc_hd__inv_2
-Xdiv refc 0 0 vdd vdd divider sky130_fd_sc_hd__inv_2
+* bias generator, the line's bias converter and the logic pins, as in the core
+Vbias vbias 0 {vdd}
+Xbias ibias_cp ibias_amp ibias_timer ibias_monitor vout_low vin_low vmid vin_high vout_high vbias 0 bias_generator
+Xcp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmon ibias_monitor ibias_monitor 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlinebias vmid ibias_amp pbias vdd 0 line_bias
+Vb0 band0_drive 0 {vdd}
+Vb1 band1_drive 0 0
+Vtap en_tap_drive 0 {vdd}
+Rb0 band0_drive band0 1k
+Rb1 band1_drive band1 1k
+Rtap en_tap_drive en_tap 1k
 
+* next stages: the line on ip and in, and on refc the eight output gates'
+* reference pins, the missing-edge detector and the divider
+Xline ip in t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n pbias band0 band1 vdd 0 delay_line
+Xgate1 0 refc en_tap 0 los g1 vdd 0 output_gate
+Xgate2 0 refc en_tap 0 los g2 vdd 0 output_gate
+Xgate3 0 refc en_tap 0 los g3 vdd 0 output_gate
+Xgate4 0 refc en_tap 0 los g4 vdd 0 output_gate
+Xgate5 0 refc en_tap 0 los g5 vdd 0 output_gate
+Xgate6 0 refc en_tap 0 los g6 vdd 0 output_gate
+Xgate7 0 refc en_tap 0 los g7 vdd 0 output_gate
+Xgate8 0 refc en_tap 0 los g8 vdd 0 output_gate
+Xdetector refc ibias_timer vout_high los vdd 0 missing_edge_detector
+Xdivider refc clk_div8 vdd 0 divide_by_8
+Cos los 0 10f
+
+.csparam tperiod={period}
 .option method=trap
 .tran 2p 8n
 
@@ -31,7 +52,7 @@ Xdiv refc 0 0 vdd vdd divider sky130_fd_sc_hd__inv_2
 run
 meas tran vsupply avg v(vdd)
 let mid = vsupply / 2
-let period = 1u / 400
+let period = tperiod
 meas tran ref_rise when v(ref)=$&mid rise=2
 meas tran ref_fall when v(ref)=$&mid fall=2
 meas tran ip_rise when v(ip)=$&mid rise=2

@@ -65,11 +65,13 @@ class Run:
                        f".param {key}={value}\n" for key, value in values.items())
         (self.folder / name).write_text(text)
 
-    def simulate(self, deck, name=None, replace=None):
+    def simulate(self, deck, name=None, replace=None, pauses=False):
         """Copies benches/BENCH/DECK into the run folder as NAME.spice and runs it.
 
         replace maps text of the deck to what this run needs (file names of
-        its parameter and data files). The CPU time goes to cpu.txt.
+        its parameter and data files). The CPU time goes to cpu.txt. pauses
+        says that the deck stops itself with `stop when`, so each interruption
+        that follows one of its own conditions is no failure.
         """
         source = ROOT / "benches" / deck if "/" in deck else ROOT / "benches" / self.bench / deck
         text = source.read_text()
@@ -91,6 +93,11 @@ class Run:
         with open(self.folder / "cpu.txt", "a") as out:
             out.write(f"{name} {seconds:.1f} s\n")
         words = log.read_text(errors="replace")
+        if pauses:
+            stops = len(re.findall(r"condition met: stop", words))
+            if len(re.findall(r"simulation interrupted", words)) != stops:
+                fail(self.bench, f"ngspice was interrupted on {name} other than at its own stops, see {log}")
+            words = re.sub(r"(?m)^.*simulation interrupted.*$", "", words)
         if status or re.search(r"(?im)^error|timestep too small|singular matrix|simulation interrupted|"
                                r"no such vector|measure.*failed", words):
             fail(self.bench, f"ngspice failed on {name}, see {log}")
@@ -155,3 +162,23 @@ def crossings(times, values, level, rising=True, after=0.0):
                 t0, t1 = times[k - 1], times[k]
                 found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1)
     return found
+
+
+# Bias generator ladder taps as fractions of vdd (9, 11, 16, 21 and 23 units of 36)
+LADDER = {"vout_low": 9 / 36, "vin_low": 11 / 36, "vmid": 16 / 36, "vin_high": 21 / 36, "vout_high": 23 / 36}
+
+# Guard window on D/T
+GUARD_WINDOW = (0.8, 4.0 / 3.0)
+
+
+def search_band(delays, period):
+    """The band that the search settles in: D(vmid)/T inside the guard window, nearest 1.
+
+    delays maps each band to its line delay at vmid, or to None where the
+    clock did not reach tap 8, which the guard reads as above the window.
+    """
+    inside = [band for band, delay in delays.items()
+              if delay is not None and GUARD_WINDOW[0] < delay / period < GUARD_WINDOW[1]]
+    if not inside:
+        raise BenchError("no band puts D/T inside the guard window at vmid")
+    return min(inside, key=lambda band: abs(delays[band] / period - 1))

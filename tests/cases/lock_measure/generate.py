@@ -86,14 +86,32 @@ def out_rises(last=PERIODS - 1):
     return [1.0e-9 + k * T for k in range(last + 1)]
 
 
-def lock_run(fb_error, out_width=0.5 * T, out_last=PERIODS - 1, ref_last=PERIODS - 1,
-             fb_last=PERIODS - 1, current=supply(-2e-3), periods=PERIODS, ringing=False):
-    end = periods * T
-    signals = [square(ref_rises(ref_last), T / 2),
-               square(fb_rises(fb_error, fb_last), T / 2, ringing),
-               square(out_rises(out_last), out_width),
-               current]
-    return rows(signals, end)
+def lock_signals(fb_error, out_width=0.5 * T, out_last=PERIODS - 1, ref_last=PERIODS - 1,
+                 fb_last=PERIODS - 1, current=supply(-2e-3), ringing=False):
+    return [square(ref_rises(ref_last), T / 2),
+            square(fb_rises(fb_error, fb_last), T / 2, ringing),
+            square(out_rises(out_last), out_width),
+            current]
+
+
+def lock_run(fb_error, periods=PERIODS, **options):
+    return rows(lock_signals(fb_error, **options), periods * T)
+
+
+def repeated_stamps(signals, end, column, times, step=1e-6):
+    """Rows of signals with two rows of one time stamp at each of times, column
+    step below and above its waveform there, as ngspice prints a time step cut
+    below the printed precision. Every other row is printed twice."""
+    table = []
+    for row in rows(signals, end):
+        table += [row, row] if len(table) % 20 == 0 else [row]
+    for t in times:
+        below = [t] + [value(corners, t) for corners in signals]
+        above = list(below)
+        below[column + 1] -= step
+        above[column + 1] += step
+        table += [below, above]
+    return sorted(table, key=lambda row: row[0])
 
 
 def main():
@@ -125,6 +143,11 @@ def main():
     write("truncated", "the basic run with its last row cut inside the last field (must fail)",
           lock_run(lambda k: 7 * ps, out_width=0.4 * T, current=supply(-2e-3, pulses)),
           cut_last_row=True)
+
+    basic = lock_signals(lambda k: 7 * ps, out_width=0.4 * T, current=supply(-2e-3, pulses), ringing=True)
+    write("repeated_time", "the basic run with every fb rise at vdd/2 printed as two rows of one time stamp, "
+          "and some rows repeated whole (locked 1, phase_error_ps 7, duty2_pct 40, power_mw 3.744)",
+          repeated_stamps(basic, PERIODS * T, 1, fb_rises(lambda k: 7 * ps)))
 
     start = lock_run(lambda k: 7 * ps)[:12]
     write_garbled("garbled_number", "row 6 holds 1.8e+0.0 (must fail)", start, 5, 2, "1.8e+0.0")

@@ -2,9 +2,11 @@
 
 ## Design
 
-The PFD uses two kit flip-flops with D tied high. The one clocked by fb (c8) makes UP and the one clocked by ref (c0) makes DN. A kit NAND of the two outputs feeds a kit AND2 whose output is the flip-flops' RESET_B, so the reset delay is the two stages inside the AND2 and no extra buffer is needed. The AND2's second input is the retimed enable. en clears two kit falling-edge flip-flops on retime (c5) at once, and its rise passes both of them before it releases the reset, so the PFD starts on the second falling edge of c5 after en rises.
+The PFD uses two kit flip-flops with D tied high. The one clocked by fb (c8) makes UP and the one clocked by ref (c0) makes DN. A kit NAND of the two outputs feeds a kit AND2 whose output is the flip-flops' RESET_B, so the reset delay is the two stages inside the AND2 and no extra buffer is needed. The AND2's second input is the retimed enable. en clears two kit flip-flops at once, and its rise passes both of them before it releases the reset, so the PFD starts on the second falling edge of c5 after en rises.
 
-Each flip-flop output is split into a true and a complement signal with matched timing. The true side goes through two inverters, and the complement side through a pass gate that stands in for the first inverter and then one inverter. The first inverter's PMOS and the pass gate's PMOS set the skew, which is within 3 ps on both edges.
+The two retiming flip-flops hang on one inverter on retime (c5), built from the same devices as a kit flip-flop's clock input (nfet 0.42/0.15, hvt pfet 0.64/0.15), and they are rising-edge flip-flops on its output. c5 therefore carries exactly one flip-flop clock pin, as every other receiver output does in the core, and the flip-flops still capture on the falling edge of c5.
+
+Each flip-flop output is split into a true and a complement signal with matched timing. The true side goes through two inverters, and the complement side through a pass gate that stands in for the first inverter and then one inverter. The first inverter's PMOS and the pass gate's PMOS set the skew, which is within 3 ps on both edges at tt and opens to about 11 ps at ss_hot and ff_cold.
 
 The charge pump is a current-steering design. A 20 uA PMOS source and a 20 uA NMOS sink run all the time and are steered either into vctrl or into a dump node. A replica amplifier in follower connection holds the dump node at vctrl, so steering does not share charge with vctrl. Both mirrors are long-channel units (L = 2 um) with low-voltage cascodes. The cascode bias comes from a res_high_po resistor in series with each reference diode, so the input branches need no extra current. The NMOS reference takes ibias (10 uA) directly, and one NMOS unit feeds the PMOS reference, so UP and DN come from the same current.
 
@@ -12,7 +14,7 @@ The switch drives are built so that the switch that turns on always takes the cu
 
 The PMOS threshold in this kit is about 1.0 V, so neither a PMOS nor an NMOS input pair alone follows vctrl over 0.45 to 1.15 V. The amplifier therefore has an NMOS-input half and a PMOS-input half, each a five-transistor stage with its own 10 uA tail, whose outputs are summed at the dump node. A 0.2 pF MIM capacitor holds the dump node while single-sided pulses steer current through it.
 
-The loop filter is one 0.3 pF MIM capacitor from vctrl to vss. With a first estimate of Kdl = 1.6 ns/V and Icp = 20 uA, f_bw = Kdl·Icp·fref/(2π·C) gives about 6.8 MHz at 400 MHz. The delay line bench then measured Kdl = 4.24 ns/V at the 400 MHz lock point, so the capacitor is now 0.54 pF for 10 MHz (doc/design_notes.md). The pump and PFD figures below were taken with the first 0.3 pF filter. A transmission gate connects vctrl to vmid while preset is high, and the block makes its own inverted gate drive.
+The loop filter is one MIM capacitor from vctrl to vss, sized from f_bw = Kdl·Icp·fref/(2π·C). With Kdl = 2.66 ns/V at the 400 MHz lock point (line bench, band 1 as the search picks it, tt) and Icp = 20 uA, 10 MHz needs 0.34 pF. A transmission gate of lvt devices connects vctrl to vmid while preset is high, and the block makes its own inverted gate drive.
 
 | Block | Ports |
 |---|---|
@@ -22,69 +24,100 @@ The loop filter is one 0.3 pF MIM capacitor from vctrl to vss. With a first esti
 
 ## Measured figures
 
-All figures are from the schematic at tt (1.8 V, 25 C, 400 MHz). They were measured with `benches/blocks/run pfd`, `benches/blocks/run charge_pump` and `benches/blocks/run loop_filter`.
+Every figure below is from the schematic at 400 MHz, made with `benches/blocks/run NAME CORNER` at tt, ss_hot and ff_cold.
 
-### Pump currents (charge_pump bench, vctrl held by a source)
+### Charge pump
 
-| vctrl (V) | I_up (uA) | I_dn (uA) | Mismatch (%) |
+The charge_pump bench gives the pump its ibias from a copy of the core's bias generator, holds its logic pins through 1 kOhm, forces vctrl with a source and sweeps it from vout_low to vout_high in steps of vdd/144, so the five ladder taps are sweep points. The same pump is swept five times: UP alone, DN alone, idle, frozen with UP asserted and frozen with DN asserted. Mismatch is 2(I_up − I_dn)/(I_up + I_dn). A margin is vds − vdsat of the device, the smallest over the sweep, so a positive margin means that the device stays in saturation over the whole window.
+
+| Figure (charge_pump bench) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0.45 | 19.956 | 19.970 | -0.07 |
-| 0.55 | 19.956 | 19.983 | -0.14 |
-| 0.80 | 19.955 | 20.003 | -0.24 |
-| 1.05 | 19.954 | 20.008 | -0.27 |
-| 1.15 | 19.952 | 20.009 | -0.28 |
+| I_up, I_dn at vout_low (uA) | 19.922, 19.935 | 21.074, 21.090 | 20.474, 20.486 |
+| I_up, I_dn at vin_low (uA) | 19.921, 19.948 | 21.074, 21.117 | 20.474, 20.498 |
+| I_up, I_dn at vmid (uA) | 19.921, 19.968 | 21.073, 21.141 | 20.473, 20.520 |
+| I_up, I_dn at vin_high (uA) | 19.919, 19.974 | 21.070, 21.146 | 20.472, 20.528 |
+| I_up, I_dn at vout_high (uA) | 19.918, 19.974 | 21.066, 21.147 | 20.470, 20.529 |
+| Mismatch at vout_low, vin_low, vmid, vin_high, vout_high (%) | −0.07, −0.14, −0.24, −0.27, −0.28 | −0.08, −0.21, −0.32, −0.36, −0.38 | −0.06, −0.12, −0.23, −0.27, −0.29 |
+| Worst mismatch, vin_low to vin_high (%) | 0.27 | 0.36 | 0.27 |
+| Worst mismatch, vout_low to vout_high (%) | 0.28 | 0.38 | 0.29 |
+| Dump tracking error when idle, inner and whole window (mV) | 5.8, 7.7 | 5.6, 7.5 | 5.9, 7.8 |
+| Current into vctrl when frozen, UP or DN asserted (pA) | 0.93, 0.93 | 6.53, 6.53 | 1.01, 1.01 |
+| ibias from the bias generator (uA) | 9.98 | 10.57 | 10.26 |
+| ibias pin (mV) | 892 | 917 | 887 |
+| Margin, source unit and cascode (mV) | 118, 157 | 143, 31 | 106, 248 |
+| Margin, sink unit and cascode (mV) | 52, 156 | 51, 39 | 56, 228 |
+| Margin, NMOS and PMOS reference units (mV) | 55, 123 | 57, 151 | 58, 110 |
+| Margin, bias generator output (mV) | 750 | 602 | 865 |
+| vctrl drift a cycle at vin_low, vmid, vin_high (mV) | 0.158, 0.002, −0.144 | 0.300, 0.203, −0.026 | 0.084, −0.243, −0.456 |
+| UP excess at vin_low, vmid, vin_high (ps) | 2.69, 0.04, −2.45 | 5.09, 3.44, −0.45 | 1.43, −4.14, −7.75 |
+| Dump swing during the vmid run (mV) | 3.1 | 6.0 | 7.2 |
 
-| Figure | Value |
-|---|---|
-| Worst mismatch, 0.55 to 1.05 V | 0.27% |
-| Worst mismatch, 0.45 to 1.15 V | 0.28% |
-| Dump tracking error, idle, 0.55 to 1.05 V | 5.8 mV |
-| Dump tracking error, idle, 0.45 to 1.15 V | 7.7 mV |
-| Current into vctrl with freeze high and UP or DN asserted | 0.93 pA |
-| Drift per cycle, PFD at zero lead onto the filter, vctrl at 0.55 / 0.80 / 1.05 V | +0.175 / +0.002 / -0.161 mV |
-| Same drift as UP excess at 0.3 pF and 20 uA | +2.6 / +0.03 / -2.4 ps |
-| Dump node swing during that run (vctrl at 0.80 V) | 3.0 mV |
+Every locked vctrl lies between the inner thresholds (vin_low to vin_high), where the mismatch stays within 0.36% at every corner against the 2% that the static phase error budget allows. Every mirror unit, cascode and the bias generator's output device stays in saturation from vout_low to vout_high.
 
-The drift points toward the middle of the window from both ends, and at mid-window it is 0.03 ps of equivalent phase offset. Mismatch times overlap is 0.27% of 334 ps, which is 0.9 ps.
+The last rows come from a second part of the same bench, in which three PFDs run at zero lead, each onto a pump and a filter preset to vin_low, vmid and vin_high. The drift of vctrl over 16 cycles is the net charge of the overlap pulses, and the UP excess converts it to ps at the filter's 0.34 pF and 20 uA. The tt run still converted with the first 0.54 pF filter, so its UP excess above is recomputed from its printed drift. At tt the drift points toward the middle of the window from both ends. At ss_hot the pump leans to UP (3.4 ps at vmid, 5.1 ps at vin_low) and at ff_cold to DN (4.1 ps at vmid, 7.7 ps at vin_high). Every point stays inside the 10 ps that the static phase error budget gives the pump and the overlap, with the least room at ff_cold near vin_high.
 
-### PFD (pfd bench, clocks from CMOS drivers, each output pair loaded by a pump)
+### PFD
 
-| Case | UP width (ps) | DN width (ps) | UP minus DN (ps) |
+The pfd bench drives every flip-flop clock pin from its own two-inverter driver of tap receiver strength, and loads each output pair with a pump fed from its own bias generator.
+
+| Figure (pfd bench) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| fb with ref | 330.2 | 333.5 | -3.4 |
-| fb leads by 50 ps | 371.0 | 319.4 | 51.6 |
-| fb lags by 50 ps | 315.9 | 372.8 | -56.8 |
+| UP width, fb with ref (ps) | 330.2 | 462.4 | 242.4 |
+| DN width, fb with ref (ps) | 333.5 | 466.4 | 245.5 |
+| UP minus DN, fb with ref (ps) | −3.4 | −3.9 | −3.1 |
+| UP minus DN, fb leads by 50 ps (ps) | 51.6 | 50.3 | 52.3 |
+| UP minus DN, fb lags by 50 ps (ps) | −56.8 | −57.0 | −57.1 |
+| UP and DN overlap at zero lead (ps) | 334 | 467 | 246 |
+| Reset pulse, RESET_B low (ps) | 318 | 442 | 243 |
+| up/upb skew, on and off (ps) | −2.9, 2.6 | −7.8, 10.8 | −10.0, −0.2 |
+| dn/dnb skew, on and off (ps) | 0.3, −1.7 | −4.2, 5.4 | −7.0, −3.9 |
+| t_en, capturing c5 fall to reset release (T) | 0.170 | 0.238 | 0.129 |
+| en rise to first UP (T) | 2.16 | 2.25 | 2.11 |
+| en fall to UP cleared (ps) | 540 | 734 | 393 |
+| Largest UP or DN after the clear (mV) | 0.013 | 4.8 | 0.006 |
+| PFD power (uW) | 165 | 151 | 181 |
+| Pump power with its 10 uA bias (uW) | 189 | 189 | 198 |
+| retime pin charge over a rising and a falling c5 edge (fF) | 1.331, 1.331 | 1.322, 1.323 | 1.356, 1.356 |
+| dfrtp_1 clock pin, the same edges (fF) | 1.332, 1.331 | 1.323, 1.323 | 1.356, 1.356 |
 
-| Figure | Value |
-|---|---|
-| UP and DN overlap at zero lead | 334 ps |
-| Reset pulse (RESET_B low) | 318 ps |
-| Complement skew, up/upb on and off | -2.9 / +2.6 ps |
-| Complement skew, dn/dnb on and off | +0.3 / -1.7 ps |
-| t_en, capturing c5 fall to reset release | 0.144 T (360 ps) |
-| en rise to first UP | 2.16 T |
-| en fall to UP cleared | 540 ps, both outputs stay below 13 uV afterwards |
-| PFD power at 400 MHz | 157 uW |
-| Pump power with its 10 uA bias | 189 uW |
-| PFD plus pump | 0.346 mW |
+The overlap stays inside its 150 to 500 ps window at all three corners, with 33 ps to spare at ss_hot. The worst inner mismatch times the overlap is 0.9 ps at tt, 1.7 ps at ss_hot and 0.7 ps at ff_cold. t_en lies well inside the 0.05T to 0.55T for which the retimed enable lands between the right c8 and c0 edges. The retime pin matches a flip-flop clock pin within 0.1% on both edges, so c5 carries the same load as the other receiver outputs.
 
-### Loop filter (loop_filter bench, vmid from an ideal source)
+### Reference receiver
 
-The table gives the first 0.3 pF filter. With the 0.54 pF capacitor the same bench gives 0.536 pF, and a preset to within 5 mV of vmid in 9.5 ns from 0 V and 15.7 ns from vdd (`benches/blocks/run loop_filter` at tt, in the CI run recorded in runs/ci.txt).
+The reference_receiver bench drives ref through 50 ohm with 50 ps edges and loads the receiver as the core does. ip and in drive the line on its own bias converter, fed from a bias generator at vmid in band 1, and refc carries the reference pins of the eight output gates, the missing-edge detector with its timer current and the divider.
 
-| Figure | Value |
-|---|---|
-| Capacitance from a 10 uA step | 0.302 pF |
-| Preset to within 5 mV of vmid, from 0 V | 5.4 ns |
-| Preset to within 5 mV of vmid, from vdd | 8.9 ns |
+| Figure (reference_receiver bench) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ip to in skew, worse edge (ps) | 8.0 | 15.5 | 3.3 |
+| Duty distortion on ip, in and refc (ps) | 16.0, 1.5, −3.4 | 18.8, −10.0, 31.6 | 11.1, 5.4, −14.5 |
+| Delay to ip and to refc (ps) | 208, 197 | 281, 243 | 165, 167 |
+| Receiver power (mW) | 0.164 | 0.153 | 0.180 |
+
+The receiver's budget is 10 ps of skew and of duty distortion. With the core's loads it meets that on in at every corner (10.0 ps at ss_hot), on the skew at tt and ff_cold, and on refc at tt only. ip carries 11 to 19 ps of duty distortion at the three corners, the skew reaches 15.5 ps at ss_hot, and refc 31.6 ps of duty distortion there. The same bench gave 9.6 ps on ip and 1.7 ps of skew at tt before the latest changes to the line and its bias, and the failure is kept in the design notes with the line and the receivers. The receiver circuit has not been changed for it yet.
+
+### Loop filter
+
+The loop_filter bench presets the filter to vmid from an ideal source, then measures the capacitance from a 10 uA step and the preset from both rails.
+
+| Figure (loop_filter bench) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Capacitance from a 10 uA step (pF) | 0.343 | 0.388 | 0.301 |
+| Preset to within 5 mV of vmid, from 0 V (ns) | 1.57 | 2.93 | 0.88 |
+| Preset to within 5 mV of vmid, from vdd (ns) | 2.36 | 4.42 | 1.30 |
+
+The capacitance follows the kit's MIM corners (cap high at ss_hot, low at ff_cold), so the loop bandwidth moves with it.
+
+### Lock guard
+
+The lock guard's figures at the three corners (setup and hold, codes at 0.7T, T and 1.5T, margins and pin charges) are kept with its description beside the output gate. Note that the guard's clock pin on c0 is 1.3 fF heavier than a data pin, so c0 is the one receiver output that is not loaded exactly like the others.
 
 ## Open points
 
-- Only tt was run. The overlap at ss_hot is estimated at 450 to 480 ps from the kit's slower reset, which is close to the 500 ps limit, and it must be measured. The pump cascode headroom is 0.19 V on the NMOS units and 0.30 V on the PMOS units at tt, and both shrink at ss_hot.
-- The pump offset was trimmed at tt by the switch sizes and the skew of the complement outputs. It is not matched by construction and will move with corner.
-- The replica amplifier cannot supply the full 20 uA net dump current, so with UP or DN held on alone the dump node leaves vctrl (in DC it runs to the rail). During lock only overlap pulses occur and the dump capacitor holds the node within 3 mV. During acquisition, long one-sided pulses will move the dump node and add some charge sharing at the next transfer.
-- The preset figures use an ideal vmid. The bias ladder's output impedance adds to these settling times.
-- The ibias input of the pump sits at 0.89 V, which the bias generator's PMOS output must tolerate.
+- The pump offset was trimmed at tt by the switch sizes and the skew of the complement outputs. It is not matched by construction. The PFD's complement skews open to about 11 ps at ss_hot and ff_cold, and the UP excess at vmid moves from 0.04 ps at tt to 3.4 ps at ss_hot and −4.1 ps at ff_cold.
+- The replica amplifier cannot supply the full 20 uA net dump current, so with UP or DN held on alone the dump node leaves vctrl (in DC it runs to the rail). During lock only overlap pulses occur and the dump capacitor holds the node within the swing shown above. During acquisition, long one-sided pulses move the dump node and add some charge sharing at the next transfer.
+- The loop filter's preset figures use an ideal vmid. The bias ladder's output impedance adds to these settling times.
+- The ibias input of the pump sits near 0.89 V, which the bias generator's PMOS output tolerates with the margin shown above.
 - The logic and clock inputs (ref, fb, retime, en, freeze, preset) and vmid carry no wire load here, since the block that drives each net carries it. The nets driven here (up, upb, dn, dnb, vctrl) carry theirs in the driving block, and the pump also loads its ibias net with 20 fF.
+- The pump and PFD were run at the three corners only, not at the crossings.
 
-The design failures met on the way are kept in doc/design_notes.md.
+The design failures met on the way are kept in the design notes, under the PFD, charge pump and loop filter.
