@@ -4,8 +4,8 @@
 // From reset we preset vctrl to vmid and walk the bands from the CTRL start band on the
 // lock guard's code, release the loop in the first band that reads inside the window, and
 // confirm lock on the guard and the vctrl monitor before the output gates open. Band, preset
-// and pd_en only ever change after both gate enables have been low for two cycles, and once
-// locked the guard and monitor are watched for loss of lock.
+// and pd_en only change after both gate enables have been low for two cycles, los aside, and
+// once locked the guard and monitor are watched for loss of lock.
 module bietap_control #(
   parameter int PRESET_WAIT = 6
 ) (
@@ -63,24 +63,33 @@ module bietap_control #(
 
   // Reset synchronizers
   //
-  // halt_meta captures rst_n and los at once and clears the gate enables and status pins
-  // through gate_run_n. The sequencer takes the same capture two edges later, so band,
-  // preset and pd_en never move while a gate may still be open. los clears the sequencer
-  // directly, because the line has stopped and the gates are already cleared by it.
-  logic halt;
-  logic halt_meta, gate_run_n;
-  logic seq_meta, seq_run_n;
-  logic reg_meta, reg_run_n;
+  // rst_n and los clear the gate enables and status pins at once. The sequencer takes
+  // the reset from halt_meta through two more flops, so band, preset and pd_en move on
+  // the third edge, which is at least two whole cycles after the enables dropped however
+  // close to an edge rst_n fell. los clears the sequencer directly, because the line has
+  // stopped and the gates are already cleared by it.
+  //
+  // The gates are released through a chain as long as the sequencer's, because at power-up
+  // with the clock stopped under rst_n the sequencer sees its reset only on the third edge
+  // after the clock starts, and the gates must not act on its state before that.
+  logic       halt;
+  logic [3:0] gate_sync;
+  logic       halt_meta, gate_run_n;
+  logic       seq_meta, seq_wait, seq_run_n;
+  logic       reg_meta, reg_run_n;
 
   assign halt = !rst_n || los;
 
   always_ff @(posedge clk or posedge halt)
-    if (halt) {gate_run_n, halt_meta} <= 2'b00;
-    else      {gate_run_n, halt_meta} <= {halt_meta, 1'b1};
+    if (halt) gate_sync <= 4'b0000;
+    else      gate_sync <= {gate_sync[2:0], 1'b1};
+
+  assign halt_meta  = gate_sync[0];
+  assign gate_run_n = gate_sync[3];
 
   always_ff @(posedge clk or posedge los)
-    if (los) {seq_run_n, seq_meta} <= 2'b00;
-    else     {seq_run_n, seq_meta} <= {seq_meta, halt_meta};
+    if (los) {seq_run_n, seq_wait, seq_meta} <= 3'b000;
+    else     {seq_run_n, seq_wait, seq_meta} <= {seq_wait, seq_meta, halt_meta};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) {reg_run_n, reg_meta} <= 2'b00;

@@ -79,7 +79,7 @@ module reset_scenario #(
   //
   // During reset (rst_n low or los high) the enables and status pins are sampled every
   // nanosecond. Every output is sampled half a nanosecond after each clock edge from the
-  // third rising edge after the last release, when the sequencer's synchronizer lets go.
+  // third rising edge after the last release, one edge before the synchronizers let go.
   logic [9:0] unknown = '0;
   logic       checking = 1'b0;
 

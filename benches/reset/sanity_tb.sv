@@ -80,7 +80,6 @@ module sanity_tb;
 
   // Invariants, counted only when broken
   realtime quiet_since = 0.0;
-  realtime reset_fall = -1.0e9;
   logic [3:0] last_analog = 4'bxxxx;
 
   always @(en_tap or en_ref) begin
@@ -89,19 +88,12 @@ module sanity_tb;
     else quiet_since = 1.0e12;
   end
 
-  always @(negedge rst_n) reset_fall = $realtime;
-
   // Disable first: band, preset and pd_en move only after two cycles with both gates shut,
-  // or from the synchronized reset at least one whole cycle after rst_n fell, or under los
+  // whether a search, a register write or rst_n moved them. los is the one exception.
   always @(band or preset or pd_en) begin
-    if (!$isunknown(last_analog) && !los) begin
-      if ($realtime - reset_fall <= 2 * PERIOD)
-        check(!en_tap && !en_ref && $realtime - quiet_since > PERIOD,
-              "band, preset or pd_en moved within a cycle of the reset");
-      else
-        check(!en_tap && !en_ref && $realtime - quiet_since >= 2 * PERIOD - 0.001,
-              "band, preset or pd_en moved without two closed cycles");
-    end
+    if (!$isunknown(last_analog) && !los)
+      check(!en_tap && !en_ref && $realtime - quiet_since >= 2 * PERIOD - 0.001,
+            $sformatf("band, preset or pd_en moved %0.1f ns after the gates shut", $realtime - quiet_since));
     last_analog = {band, preset, pd_en};
   end
 
@@ -176,7 +168,7 @@ module sanity_tb;
     // Reset values
     #1;
     rst_n = 1'b0;
-    tick(2);
+    tick(3);
     check(!en_tap && !en_ref && !locked && !cal_fail, "enables and status low in reset");
     read_reg(2'd0, value); check(value == 8'h11, $sformatf("CTRL reset value %02h", value));
     read_reg(2'd2, value); check(value == 8'd12, $sformatf("SETTLE reset value %0d", value));
@@ -188,18 +180,18 @@ module sanity_tb;
     rst_n = 1'b1;
     mark = edges;
     wait (preset && band == 2'd2);
-    check(edges - mark == 14, $sformatf("first band read took %0d edges", edges - mark));
+    check(edges - mark == 15, $sformatf("first band read took %0d edges", edges - mark));
     wait (!preset);
     release_edge = edges;
     check(band == 2'd2 && pd_en && inner, "band 2 released with inner thresholds");
-    check(edges - mark == 24, $sformatf("second band read ended at edge %0d", edges - mark));
+    check(edges - mark == 25, $sformatf("second band read ended at edge %0d", edges - mark));
     wait (preset);
     check(band == 2'd3 && !pd_en, "vc_high moved the search to band 3");
     check(edges - release_edge == 13, $sformatf("failed release took %0d edges", edges - release_edge));
     wait_locked(200, taken);
     check(locked && en_tap && !en_ref && !inner && !hold && !preset && pd_en && band == 2'd3,
           "locked in band 3 with the taps enabled and outer thresholds");
-    check(edges - mark == 75, $sformatf("cold start took %0d edges", edges - mark));
+    check(edges - mark == 76, $sformatf("cold start took %0d edges", edges - mark));
     read_reg(2'd1, value);
     check(value == {3'd5, 2'd3, 1'b0, 1'b0, 1'b1}, $sformatf("STATUS in lock %02h", value));
 
@@ -283,7 +275,7 @@ module sanity_tb;
     check(band == 2'd3 && !preset && pd_en, "band, preset and pd_en held at the reset");
     mark = edges;
     wait (preset);
-    check(edges - mark == 2 && band == 2'd1 && !pd_en && !hold,
+    check(edges - mark == 3 && band == 2'd1 && !pd_en && !hold,
           $sformatf("reset reached band, preset and pd_en %0d edges later", edges - mark));
     tick(2);
     @(negedge clk);
@@ -297,7 +289,7 @@ module sanity_tb;
     rst_n = 1'b0;
     mark = edges;
     wait (preset);
-    check(edges - mark == 2, "reset near an edge still waits two edges");
+    check(edges - mark == 3, "reset 1 ns before an edge reaches the sequencer on the third");
     @(negedge clk);
     rst_n = 1'b1;
     wait_locked(200, taken);

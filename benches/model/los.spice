@@ -1,0 +1,34 @@
+Bietap model bench: detector timeout, release, divider and output gate delays at 250, 400 and 500 MHz
+.include header.spice
+.include cells.spice
+.include parts.spice
+.include drivers.spice
+.include los_stimulus.spice
+
+vsupply vdd 0 {vdd}
+rref ref_drive ref 50
+ren_tap en_tap_drive en_tap 1k
+ren_ref en_ref_drive en_ref 1k
+
+* receiver, detector, divider and the first output gate and buffer of the core;
+* c1 carries a tap stand-in one nanosecond behind the reference
+xtap tap_raw c1 vdd 0 clock_buffer
+xlos ref refc ip in los clk_div8 c1 en_tap en_ref out1 vdd 0 los_part
+cout1 out1 0 100f
+
+* stage 0 on ip and in, the seven other gates' ref pins on refc, and their
+* clear pins, the freeze gate and the logic's reset on los
+cip ip 0 5f
+cin in 0 5f
+crefc refc 0 26f
+clos los 0 50f
+
+.option method=trap klu
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+run
+wrdata los.data v(ref) v(refc) v(c1) v(los) v(xlos.xdetector.expired) v(clk_div8) v(out1)
+.endc
+.end

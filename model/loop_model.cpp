@@ -1,0 +1,517 @@
+// Event-driven loop model of Bietap around its control logic
+#include "loop_model.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+
+namespace bietap {
+
+namespace {
+
+constexpr double unset = -std::numeric_limits<double>::infinity();
+
+// Largest vctrl change in one step of the pump integration
+constexpr double max_step_v = 0.005;
+
+void remember(std::array<double, 4>& edges, double time) {
+    std::rotate(edges.rbegin(), edges.rbegin() + 1, edges.rend());
+    edges[0] = time;
+}
+
+// Latest of the remembered edges at or before time
+double latest(const std::array<double, 4>& edges, double time) {
+    for (double edge : edges)
+        if (edge <= time) return edge;
+    return unset;
+}
+
+}  // namespace
+
+// Reference
+
+Reference& Reference::run(double rate_mhz, long cycles) {
+    double period = 1e-6 / rate_mhz;
+    if (stopped_high_) {
+        edges_.push_back({next_ - period / 2, false});
+        stopped_high_ = false;
+    }
+    for (long cycle = 0; cycle < cycles; ++cycle) {
+        edges_.push_back({next_, true});
+        edges_.push_back({next_ + period / 2, false});
+        next_ += period;
+    }
+    return *this;
+}
+
+Reference& Reference::stop(bool high, double gap) {
+    if (edges_.size() < 2) throw std::logic_error("the reference stops before it has run");
+    double last_rise = edges_[edges_.size() - 2].time;
+    if (high) {
+        edges_.pop_back();
+        stopped_high_ = true;
+    }
+    next_ = last_rise + gap;
+    return *this;
+}
+
+Reference& Reference::shift(double delay) {
+    next_ += delay;
+    return *this;
+}
+
+// Model
+
+Model::Model(const Parameters& parameters, Logic& logic, double vctrl)
+    : p_(parameters), logic_(logic), v_(vctrl), v_bias_(vctrl), v_line_(vctrl) {
+    for (auto& edges : rises_) edges.fill(unset);
+    for (auto& edges : falls_) edges.fill(unset);
+    out_rise_.fill(unset);
+    out_fall_.fill(unset);
+    pins_ = logic_.pins();
+    for (const auto& g : p_.guard) guard_wait_ = std::max({guard_wait_, g.rise, g.fall});
+    guard_wait_ += 1e-15;
+    history_.push_back({0, v_, v_line_});
+}
+
+void Model::set_reference(const std::vector<ReferenceEdge>& edges) {
+    reference_ = edges;
+    if (!reference_.empty()) schedule(reference_[0].time, Kind::reference, 0, reference_[0].level);
+}
+
+void Model::at(double time, std::function<void()> action) {
+    actions_.push_back(std::move(action));
+    schedule(time, Kind::action, static_cast<int>(actions_.size() - 1));
+}
+
+void Model::write(int address, int data) { writes_.push_back({address, data}); }
+
+void Model::reset(bool asserted) {
+    rst_n_ = !asserted;
+    logic_.asynchronous(rst_n_, los_);
+    apply_pins();
+}
+
+void Model::pins_changed() { apply_pins(); }
+
+void Model::schedule(double time, Kind kind, int index, bool level, std::uint64_t tag, double value) {
+    queue_.push({std::max(time, now_), order_++, kind, index, level, tag, value});
+}
+
+void Model::run(double until) {
+    while (!queue_.empty() && queue_.top().time <= until) {
+        Event event = queue_.top();
+        queue_.pop();
+        now_ = event.time;
+        ++events;
+        handle(event);
+    }
+    now_ = until;
+    advance(until);
+}
+
+double Model::line_delay() const { return p_.delay(pins_.band, rate_mhz_, v_line_); }
+
+void Model::handle(const Event& e) {
+    switch (e.kind) {
+        case Kind::reference:
+            on_reference(e.level, static_cast<std::size_t>(e.index));
+            break;
+        case Kind::refc:
+            on_refc(e.level);
+            break;
+        case Kind::ref_late:
+            ref_late_ = e.level;
+            for (int k = 1; k <= 8; ++k) {
+                if (!ref_late_ && !clear_) ref_on_[static_cast<std::size_t>(k)] = pins_.en_ref;
+                update_output(k);
+            }
+            break;
+        case Kind::tap:
+            on_tap(e.index, e.level);
+            break;
+        case Kind::stage:
+            advance(now_);
+            stage(e.index, e.level, e.value, v_line_);
+            break;
+        case Kind::guard:
+            guard_sample(e.value);
+            break;
+        case Kind::up_on:
+        case Kind::dn_on:
+            if (e.tag == pfd_generation_) {
+                advance(now_);
+                (e.kind == Kind::up_on ? up_ : dn_) = true;
+            }
+            break;
+        case Kind::up_off:
+        case Kind::dn_off:
+            advance(now_);
+            (e.kind == Kind::up_off ? up_ : dn_) = false;
+            correction_ = 0;
+            break;
+        case Kind::rearm:
+            if (e.tag == pfd_generation_) {
+                up_clocked_ = dn_clocked_ = false;
+            }
+            break;
+        case Kind::enable:
+            if (e.tag == pfd_generation_) {
+                enable_q_ = true;
+                up_clocked_ = dn_clocked_ = false;
+                blind_until_ = now_;
+            }
+            break;
+        case Kind::disable:
+            advance(now_);
+            up_ = dn_ = false;
+            correction_ = 0;
+            break;
+        case Kind::clock:
+            logic_clock();
+            break;
+        case Kind::timeout:
+            if (e.tag == timer_generation_ && !los_decided_) {
+                los_decided_ = true;
+                returning_ = 0;
+                schedule(last_refc_ + p_.detector_at(rate_mhz_).flag, Kind::los_rise);
+            }
+            break;
+        case Kind::los_rise:
+            advance(now_);
+            los_ = true;
+            los_flags.push_back({last_ref_rise_, now_});
+            logic_.asynchronous(rst_n_, los_);
+            apply_pins();
+            schedule(now_ + std::max(0.0, p_.gate_clear - p_.gate_tap), Kind::gate_clear);
+            break;
+        case Kind::los_fall:
+            advance(now_);
+            los_ = false;
+            los_decided_ = false;
+            clear_ = false;
+            logic_.asynchronous(rst_n_, los_);
+            apply_pins();
+            last_refc_ = now_ - p_.detector_at(rate_mhz_).release_delay;
+            schedule(last_refc_ + p_.detector_at(rate_mhz_).timeout, Kind::timeout, 0, false, ++timer_generation_);
+            break;
+        case Kind::gate_clear:
+            if (los_) {
+                clear_ = true;
+                for (int k = 1; k <= 8; ++k) {
+                    tap_on_[static_cast<std::size_t>(k)] = ref_on_[static_cast<std::size_t>(k)] = false;
+                    update_output(k);
+                }
+            }
+            break;
+        case Kind::out:
+            output_edge(e.index, e.level);
+            break;
+        case Kind::action:
+            actions_[static_cast<std::size_t>(e.index)]();
+            break;
+    }
+}
+
+// vctrl: the pump integrates (I_up - I_dn)/C, preset pulls it to vmid
+
+namespace {
+
+// A first-order lag after one step whose input ran straight from start to end
+double lag(double output, double start, double end, double step, double tau) {
+    if (tau <= 0) return end;
+    double ramp = (end - start) / step * tau;
+    return end - ramp + (output - start + ramp) * std::exp(-step / tau);
+}
+
+}  // namespace
+
+void Model::advance(double time) {
+    double shortest = 1.0;
+    for (double tau : {p_.line_bias, p_.line_bias2, p_.line_bias_delay})
+        if (tau > 0) shortest = std::min(shortest, tau);
+    while (t_v_ < time) {
+        double step = std::min(time - t_v_, shortest / 10);
+        if (pins_.preset) {
+            double tau = p_.preset_tau(v_ < p_.vmid);
+            step = std::min(step, tau / 20);
+            v_ = p_.vmid + (v_ - p_.vmid) * std::exp(-step / tau);
+        } else if (!frozen() && (up_ || dn_)) {
+            double current = (up_ ? p_.pump_up(v_) : 0) - (dn_ ? p_.pump_dn(v_) : 0);
+            if (up_ && dn_) current += correction_;
+            double slope = p_.pump_polarity * current / p_.capacitance;
+            if (std::fabs(slope) * step > max_step_v) step = max_step_v / std::fabs(slope);
+            v_ = std::clamp(v_ + slope * step, 0.0, p_.vdd);
+        }
+        history_.push_back({t_v_ + step, v_, v_line_});
+
+        // The line follows vctrl through the bias block's delay and two poles
+        double start = vctrl_at(t_v_ - p_.line_bias_delay, false);
+        double end = vctrl_at(t_v_ + step - p_.line_bias_delay, false);
+        double bias_start = v_bias_;
+        v_bias_ = lag(v_bias_, start, end, step, p_.line_bias);
+        v_line_ = lag(v_line_, bias_start, v_bias_, step, p_.line_bias2);
+        history_.back().line = v_line_;
+        t_v_ += step;
+    }
+    t_v_ = std::max(t_v_, time);
+    if (history_.back().time < t_v_) history_.push_back({t_v_, v_, v_line_});
+    while (history_.size() > 2 && history_[1].time < time - p_.monitor_delay - p_.line_bias_delay - 20e-9)
+        history_.pop_front();
+}
+
+double Model::vctrl_at(double time, bool line) const {
+    auto value = [line](const Sample& s) { return line ? s.line : s.vctrl; };
+    if (time >= history_.back().time) return value(history_.back());
+    if (time <= history_.front().time) return value(history_.front());
+    auto after = std::lower_bound(history_.begin(), history_.end(), time,
+                                  [](const Sample& s, double t) { return s.time < t; });
+    auto before = after - 1;
+    double w = (time - before->time) / (after->time - before->time);
+    return value(*before) + w * (value(*after) - value(*before));
+}
+
+// Reference, receiver and line
+
+void Model::on_reference(bool level, std::size_t index) {
+    double t = now_;
+    if (level) {
+        // The line's tables are read at the median period of the last eight
+        // cycles, so a phase step or a single stop does not read as a new rate.
+        // A gap longer than 1.5 periods is a stop, unless the next cycle repeats it.
+        std::vector<double> next;
+        for (std::size_t k = index + 1; k < reference_.size() && next.size() < 2; ++k)
+            if (reference_[k].level) next.push_back(reference_[k].time);
+        if (!next.empty()) {
+            double gap = next[0] - t;
+            bool steady = next.size() == 2 && std::fabs(next[1] - next[0] - gap) < 0.01 * gap;
+            if (steady && gap > 1.5 * period_) gaps_.clear();
+            if (gap < 1.5 * period_ || steady || gaps_.empty()) {
+                gaps_.push_back(gap);
+                if (gaps_.size() > 8) gaps_.pop_front();
+            }
+            std::vector<double> sorted(gaps_.begin(), gaps_.end());
+            std::nth_element(sorted.begin(), sorted.begin() + static_cast<std::ptrdiff_t>(sorted.size() / 2), sorted.end());
+            period_ = sorted[sorted.size() / 2];
+        }
+        rate_mhz_ = 1e-6 / period_;
+        last_ref_rise_ = t;
+    }
+    advance(t);
+    schedule(t + p_.refc_delay, Kind::refc, 0, level);
+    schedule(t + p_.c0_delay(pins_.band, rate_mhz_, v_line_), Kind::tap, 0, level);
+    if (index + 1 < reference_.size())
+        schedule(reference_[index + 1].time, Kind::reference, static_cast<int>(index + 1), reference_[index + 1].level);
+}
+
+void Model::on_refc(bool level) {
+    refc_ = level;
+    schedule(now_ + p_.gate_ref - p_.gate_tap, Kind::ref_late, 0, level);
+    if (!level) return;
+
+    if (++divider_ % 8 == 0) schedule(now_ + p_.divider_delay, Kind::clock);
+
+    // missing-edge detector: each edge restarts the timer until a timeout is decided
+    if (!los_decided_) {
+        last_refc_ = now_;
+        schedule(now_ + p_.detector_at(rate_mhz_).timeout, Kind::timeout, 0, false, ++timer_generation_);
+    } else if (++returning_ == p_.detector_at(rate_mhz_).release_edges) {
+        schedule(now_ + p_.detector_at(rate_mhz_).release_delay, Kind::los_fall);
+    }
+}
+
+void Model::on_tap(int tap, bool level) {
+    advance(now_);
+    if (tap > 0 && p_.tap_state(pins_.band, rate_mhz_, v_line_, tap) != 'T') {
+        // A swallowing line stops the edge here, and the far taps sit at their measured levels
+        for (int k = tap; k <= 8; ++k) {
+            char state = p_.tap_state(pins_.band, rate_mhz_, v_line_, k);
+            if (state != 'T') set_tap(k, state == 'H');
+        }
+        return;
+    }
+    set_tap(tap, level);
+    if (tap == 8) return;
+
+    // The edge left the tap node a receiver delay before ck, and the next stage
+    // takes the vctrl of its own midpoint, which may still lie ahead
+    double node = now_ - p_.receiver_delay(pins_.band, rate_mhz_, v_line_);
+    double middle = node + p_.delay(pins_.band, rate_mhz_, v_line_) / 16;
+    if (middle <= now_)
+        stage(tap, level, node, vctrl_at(middle, true));
+    else
+        schedule(middle, Kind::stage, tap, level, 0, node);
+}
+
+void Model::stage(int tap, bool level, double node, double vctrl) {
+    double arrival = node + p_.delay(pins_.band, rate_mhz_, vctrl) / 8 + p_.receiver_delay(pins_.band, rate_mhz_, vctrl);
+    schedule(arrival, Kind::tap, tap + 1, level);
+}
+
+void Model::set_tap(int tap, bool level) {
+    auto k = static_cast<std::size_t>(tap);
+    if (tap_[k] == level) return;
+    tap_[k] = level;
+    remember(level ? rises_[k] : falls_[k], now_);
+
+    if (tap == 0 && level) {
+        c0_rises.push_back(now_);
+        pfd_clock(false, now_);
+        schedule(now_ + guard_wait_, Kind::guard, 0, false, 0, now_);
+    }
+    if (tap == 8 && level) {
+        c8_rises.push_back(now_);
+        pfd_clock(true, now_);
+    }
+    if (tap == 5 && !level) retime(now_);
+    if (tap >= 1) gate_input(tap);
+}
+
+// PFD: UP set by c8, DN by c0, both cleared once both are set
+
+void Model::pfd_clock(bool up, double time) {
+    if (!enable_q_ || time < blind_until_) return;
+    bool& clocked = up ? up_clocked_ : dn_clocked_;
+    if (clocked) return;
+    clocked = true;
+    (up ? up_clock_ : dn_clock_) = time;
+    schedule(time + (up ? p_.pfd_up_tcq : p_.pfd_dn_tcq), up ? Kind::up_on : Kind::dn_on, 0, false, pfd_generation_);
+    if (up_clocked_ && dn_clocked_) {
+        // The pump's current steering delivers less than I*lead on the lone
+        // pulse (measured pulse charge), so the difference is taken back while
+        // UP and DN overlap, where the PFD clears both pulses together.
+        double lead = dn_clock_ - up_clock_;
+        double current = lead > 0 ? p_.pump_up(v_) : p_.pump_dn(v_);
+        double overlap = std::min(time + p_.pfd_up_clear, time + p_.pfd_dn_clear) -
+                         std::max(up_clock_ + p_.pfd_up_tcq, dn_clock_ + p_.pfd_dn_tcq);
+        correction_ = overlap > 0 ? (p_.pulse_efficiency(lead) - 1) * current * lead / overlap : 0;
+        blind_until_ = time + p_.pfd_release;
+        schedule(time + p_.pfd_up_clear, Kind::up_off);
+        schedule(time + p_.pfd_dn_clear, Kind::dn_off);
+        schedule(blind_until_, Kind::rearm, 0, false, pfd_generation_);
+    }
+}
+
+// pd_en passes two flip-flops on falling c5 edges, then the reset releases t_en later
+void Model::retime(double time) {
+    if (!pins_.pd_en) return;
+    bool first = retime1_;
+    retime1_ = true;
+    if (first && !retime2_) {
+        retime2_ = true;
+        schedule(time + p_.t_en, Kind::enable, 0, false, pfd_generation_);
+    }
+}
+
+// Guard: a tap reads high if its last rise before the rise offset is later
+// than its last fall before the fall offset
+
+void Model::guard_sample(double c0) {
+    auto offsets = p_.guard_at(rate_mhz_);
+    auto read = [&](int tap) {
+        auto k = static_cast<std::size_t>(tap);
+        double rise = latest(rises_[k], c0 + offsets.rise);
+        double fall = latest(falls_[k], c0 + offsets.fall);
+        if (rise == unset && fall == unset) return tap_[k];
+        return rise > fall;
+    };
+    sense_.q1 = read(1);
+    sense_.q2 = read(2);
+    sense_.q3 = read(3);
+    sense_.q5 = read(5);
+    sense_.q6 = read(6);
+}
+
+// Monitor comparators with hysteresis, read through their response delay
+
+void Model::update_monitor() {
+    double v = vctrl_at(now_ - p_.monitor_delay, false);
+    const Trip& low = pins_.inner ? p_.vin_low : p_.vout_low;
+    const Trip& high = pins_.inner ? p_.vin_high : p_.vout_high;
+    if (!sense_.vc_high && v > high.up) sense_.vc_high = true;
+    if (sense_.vc_high && v < high.down) sense_.vc_high = false;
+    if (!sense_.vc_low && v < low.down) sense_.vc_low = true;
+    if (sense_.vc_low && v > low.up) sense_.vc_low = false;
+}
+
+void Model::logic_clock() {
+    advance(now_);
+    update_monitor();
+    if (writes_.empty()) {
+        logic_.clock(sense_, nullptr);
+    } else {
+        RegisterWrite write = writes_.front();
+        writes_.erase(writes_.begin());
+        logic_.clock(sense_, &write);
+    }
+    apply_pins();
+}
+
+void Model::apply_pins() {
+    advance(now_);
+    Pins next = logic_.pins();
+    if (next.pd_en != pins_.pd_en && !next.pd_en) {
+        retime1_ = retime2_ = false;
+        enable_q_ = false;
+        up_clocked_ = dn_clocked_ = false;
+        ++pfd_generation_;
+        schedule(now_ + p_.pfd_disable, Kind::disable);
+    }
+    if (next.locked != pins_.locked) locked_changes.push_back({now_, next.locked});
+    pins_ = next;
+}
+
+// Output gates: out = tap*qt + ref*qr, each enable retimed on a falling edge of its own input
+
+void Model::gate_input(int output) {
+    auto k = static_cast<std::size_t>(output);
+    if (!tap_[k] && !clear_) tap_on_[k] = pins_.en_tap;
+    update_output(output);
+}
+
+void Model::update_output(int output) {
+    auto k = static_cast<std::size_t>(output);
+    bool value = (tap_[k] && tap_on_[k]) || (ref_late_ && ref_on_[k]);
+    if (value == gate_[k]) return;
+    gate_[k] = value;
+    schedule(now_ + p_.gate_tap, Kind::out, output, value);
+}
+
+void Model::output_edge(int output, bool level) {
+    auto k = static_cast<std::size_t>(output);
+    if (out_[k] == level) return;
+    out_[k] = level;
+    double width = unset;
+    if (level) {
+        if (out_fall_[k] != unset && out_rise_[k] != unset) width = now_ - out_fall_[k];
+        out_rise_[k] = now_;
+    } else {
+        if (out_rise_[k] != unset) width = now_ - out_rise_[k];
+        out_fall_[k] = now_;
+    }
+    if (width != unset && width / period_ < shortest_.fraction)
+        shortest_ = {width / period_, now_, output, !level};
+}
+
+// Phase error per cycle
+
+std::vector<double> step_errors(const std::vector<double>& c0, const std::vector<double>& c8, double from,
+                                std::size_t count) {
+    auto first = std::lower_bound(c0.begin(), c0.end(), from);
+    if (static_cast<std::size_t>(c0.end() - first) < count)
+        throw std::runtime_error("too few c0 edges after the step: " + std::to_string(c0.end() - first) +
+                                 " of " + std::to_string(count));
+    if (c8.empty()) throw std::runtime_error("no c8 edge");
+    std::vector<double> errors;
+    for (auto edge = first; edge != first + static_cast<std::ptrdiff_t>(count); ++edge) {
+        auto after = std::lower_bound(c8.begin(), c8.end(), *edge);
+        double best = std::numeric_limits<double>::infinity();
+        if (after != c8.end()) best = *after - *edge;
+        if (after != c8.begin() && std::fabs(*(after - 1) - *edge) < std::fabs(best)) best = *(after - 1) - *edge;
+        errors.push_back(best);
+    }
+    return errors;
+}
+
+}  // namespace bietap

@@ -1,0 +1,296 @@
+// Unit tests of the loop model and the agreement metric: test_model CASES
+#include "agreement.hpp"
+#include "scenarios.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+
+using namespace bietap;
+
+namespace {
+
+int passed = 0, failed = 0;
+std::string cases;
+
+void check(const std::string& name, bool good, const std::string& detail = "") {
+    if (good) {
+        ++passed;
+        std::cout << "pass  " << name << "\n";
+    } else {
+        ++failed;
+        std::cout << "FAIL  " << name << (detail.empty() ? "" : ": " + detail) << "\n";
+    }
+}
+
+std::string show(double value) {
+    std::ostringstream text;
+    text << value;
+    return text.str();
+}
+
+void check_near(const std::string& name, double value, double expected, double tolerance) {
+    check(name, std::fabs(value - expected) <= tolerance,
+          "got " + show(value) + ", expected " + show(expected) + " +- " + show(tolerance));
+}
+
+// The error message when body throws, or "" when it does not
+std::string error_of(const std::function<void()>& body) {
+    try {
+        body();
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    return "";
+}
+
+void check_throws(const std::string& name, const std::function<void()>& body, const std::string& reason) {
+    std::string message = error_of(body);
+    check(name, !message.empty() && message.find(reason) != std::string::npos,
+          message.empty() ? "did not throw" : "message: " + message);
+}
+
+Parameters first_order() { return read_parameters(cases + "/first_order.txt"); }
+
+StepSetup lock_step(const Parameters& p) {
+    StepSetup setup;
+    setup.band = 1;
+    setup.rate_mhz = 400;
+    setup.vctrl = lock_vctrl(p, 1, 400);
+    setup.pd_en_at = 1e-9 + 4.3 * 2.5e-9;
+    setup.step_cycle = 40;
+    setup.step = 2.5e-9 / 8;
+    setup.cycles_after = 70;
+    return setup;
+}
+
+void parameter_tests() {
+    Parameters p = first_order();
+    check("first_order.txt reads", p.corner == "test" && p.line.size() == 12);
+    check_near("line delay interpolates in vctrl", p.delay(1, 400, 0.85) * 1e12, 2700, 1e-6);
+    check_near("line delay between measured rates", p.delay(2, 450, 0.8) * 1e12, 3100, 1e-6);
+    check_near("Kdl of the linear line", p.kdl(1, 400, 0.8) * 1e9, 4, 1e-9);
+    check_near("lock vctrl of band 1 at 400 MHz", lock_vctrl(p, 1, 400), 0.8, 1e-9);
+    check_near("lock vctrl of band 2 at 400 MHz", lock_vctrl(p, 2, 400), 0.65, 1e-9);
+    check("band 3 holds 400 MHz only below the inner range", std::isnan(lock_vctrl(p, 3, 400)));
+    check_near("preset time constant from below", p.preset_tau(true) * 1e9, 30 / std::log(80.0), 1e-9);
+
+    std::ostringstream written;
+    write_parameters(written, p);
+    std::istringstream again(written.str());
+    Parameters copy = parse_parameters(again, "copy");
+    check_near("written file reads back", copy.delay(3, 300, 0.61) * 1e12, p.delay(3, 300, 0.61) * 1e12, 1e-3);
+
+    check_throws("missing file fails", [] { read_parameters(cases + "/no_such_file.txt"); }, "cannot open");
+    check_throws("garbled number fails", [] { read_parameters(cases + "/garbled_number.txt"); },
+                 "filter_pf: field 1 '0.5e' is not a number");
+    check_throws("unknown parameter fails", [] { read_parameters(cases + "/unknown_keyword.txt"); },
+                 "unknown parameter 'filter_nf'");
+    check_throws("missing parameter fails", [] { read_parameters(cases + "/missing_line.txt"); },
+                 "no 'filter_pf' line");
+    check_throws("wrong field count fails", [] { read_parameters(cases + "/field_count.txt"); },
+                 "pump takes 3 fields, not 2");
+    check_throws("bad tap map fails", [] { read_parameters(cases + "/bad_taps.txt"); }, "taps 'TTTTXTTTT'");
+    check_throws("missing tuning curve fails", [] { read_parameters(cases + "/missing_band.txt"); },
+                 "band 3 at 500 MHz has no line rows");
+    check_throws("truncated file fails", [] { read_parameters(cases + "/truncated.txt"); }, "no '");
+}
+
+// A step of reference phase reaches c8 a period later, so the PFD sees it
+// for one cycle. The correction it made, Kdl*Icp/C = 4 ns/V * 20 uA / 0.5 pF
+// = 0.16 of the step, is then the error, and it shrinks by 0.84 each cycle.
+void first_order_tests() {
+    Parameters p = first_order();
+    StepResponse response = step_response(p, lock_step(p));
+    const auto& e = response.errors;
+    check_near("first error is the T/8 step", e[0] * 1e12, -312.5, 0.5);
+    check_near("the correction overshoots by Kdl*Icp/C of the step", e[1] / e[0], -0.16, 0.002);
+    for (std::size_t k = 2; k <= 8; ++k)
+        check_near("decay from cycle " + std::to_string(k - 1), e[k] / e[k - 1], 0.84, 0.002);
+    check_near("settled error", e.back() * 1e12, 0, 0.01);
+    check("the first-order loop converges", !response.diverged);
+    check_near("bandwidth is -ln(0.84)*400 MHz/2pi", bandwidth_mhz(p, 1, 400), -std::log(0.84) * 400 / (2 * M_PI),
+               0.05);
+
+    // A pump mismatch leaves an offset of mismatch times overlap
+    Parameters uneven = p;
+    for (auto& point : uneven.pump) point.up *= 1.02;
+    StepResponse offset = step_response(uneven, lock_step(uneven));
+    check_near("2% UP excess over a 50 ps overlap settles at +0.98 ps", offset.errors.back() * 1e12, 50 * 0.02 / 1.02,
+               0.02);
+}
+
+// The line follows vctrl through the bias block's poles, so the correction
+// reaches the line later and the first cycles after the step see less of it
+void bias_lag_tests() {
+    Parameters p = first_order();
+    StepResponse plain = step_response(p, lock_step(p));
+    Parameters lagging = p;
+    lagging.line_bias_delay = 1e-9;
+    lagging.line_bias = 10e-9;
+    lagging.line_bias2 = 3e-9;
+    StepResponse slow = step_response(lagging, lock_step(lagging));
+    check("a bias lag shrinks the first correction", slow.errors[1] > 0 && slow.errors[1] < 0.5 * plain.errors[1],
+          "with the lag " + show(slow.errors[1]) + ", without " + show(plain.errors[1]));
+    check("the lagging loop still converges", !slow.diverged && std::fabs(slow.errors.back()) < 1e-12);
+}
+
+// Pulses that deliver 75% of I*lead at T/8 and 90% at T/32 and below: the
+// step's correction is 0.75*0.16 of it, and the small errors after it shrink
+// by 1 - 0.9*0.16 a cycle
+void pulse_charge_tests() {
+    Parameters p = first_order();
+    p.pulse.clear();
+    for (double sign : {1.0, -1.0}) {
+        p.pulse.push_back({0.8, sign * 312.5e-12, sign * 0.75 * 20e-6 * 312.5e-12});
+        p.pulse.push_back({0.8, sign * 78.125e-12, sign * 0.9 * 20e-6 * 78.125e-12});
+    }
+    check_near("efficiency halfway between the rows", p.pulse_efficiency(-195.3125e-12), 0.825, 1e-9);
+    check_near("efficiency below the shortest row", p.pulse_efficiency(1e-12), 0.9, 1e-9);
+    check_near("efficiency beyond the longest row", p.pulse_efficiency(600e-12), 0.75, 1e-9);
+    StepResponse response = step_response(p, lock_step(p));
+    const auto& e = response.errors;
+    check_near("a 75% pulse makes 0.75 of the correction", e[1] / e[0], -0.75 * 0.16, 0.002);
+    for (std::size_t k = 3; k <= 6; ++k)
+        check_near("small errors decay by 1 - 0.9*0.16 from cycle " + std::to_string(k - 1), e[k] / e[k - 1],
+                   1 - 0.9 * 0.16, 0.002);
+    check_near("bandwidth takes the short pulses' charge", bandwidth_mhz(p, 1, 400),
+               -std::log(1 - 0.9 * 0.16) * 400 / (2 * M_PI), 0.05);
+
+    std::ifstream file(cases + "/first_order.txt");
+    std::stringstream text;
+    text << file.rdbuf();
+    std::string edited = text.str();
+    edited.replace(edited.find("pulse 0.8 78.125 1.5625"), 23, "pulse 0.8 78.125 -1.5625");
+    std::istringstream wrong_sign(edited);
+    check_throws("a pulse charge against its lead fails", [&] { parse_parameters(wrong_sign, "wrong_sign"); },
+                 "charge of its sign");
+}
+
+void agreement_model_tests() {
+    Parameters p = first_order();
+    StepResponse base = step_response(p, lock_step(p));
+    check_near("a model against itself scores 0%", agreement_pct(base.errors, base.errors), 0, 1e-12);
+
+    Parameters twice = p;
+    twice.capacitance /= 2;
+    StepResponse fast = step_response(twice, lock_step(twice));
+    double score = agreement_pct(fast.errors, base.errors);
+    check("twice the bandwidth scores over 20%", score > 20, "scored " + show(score) + "%");
+
+    Parameters swapped = p;
+    swapped.pump_polarity = -1;
+    StepResponse wrong = step_response(swapped, lock_step(swapped));
+    check("a swapped pump sign diverges", wrong.diverged);
+    check("the swapped loop's error grows", std::fabs(wrong.errors[20]) > std::fabs(wrong.errors[2]),
+          "cycle 2 " + show(wrong.errors[2]) + ", cycle 20 " + show(wrong.errors[20]));
+}
+
+// With zero offsets the guard decodes the window between D = 0.8 T and 4/3 T
+void guard_tests() {
+    Parameters p = first_order();
+    auto code_at = [&](double ratio) {
+        Pins pins;
+        pins.band = 1;
+        pins.preset = false;
+        HeldLogic logic(pins);
+        double v = 0.8 + (ratio - 1) * 2.5 / 4;
+        Model model(p, logic, v);
+        Reference reference(1e-9);
+        reference.run(400, 30);
+        model.set_reference(reference.edges());
+        model.run(60e-9);
+        const Sense& s = model.sense();
+        bool above = s.q1 || s.q2 || s.q3;
+        return above ? 'a' : (s.q5 && s.q6 ? 'w' : 'b');
+    };
+    check("D = 0.79 T reads below", code_at(0.79) == 'b');
+    check("D = 0.81 T reads the window", code_at(0.81) == 'w');
+    check("D = T reads the window", code_at(1.0) == 'w');
+    check("D = 1.32 T reads the window", code_at(1.32) == 'w');
+    check("D = 1.34 T reads above", code_at(1.34) == 'a');
+}
+
+void metric_tests() {
+    std::vector<double> transistor(61), model(61);
+    for (std::size_t k = 0; k < 61; ++k) transistor[k] = model[k] = -300 * std::pow(0.8, static_cast<double>(k));
+
+    // known answer: the largest transistor error in cycles 2 to 60 is cycle 2's
+    auto worse = model;
+    worse[10] += 0.1 * std::fabs(transistor[2]);
+    check_near("one cycle off by 10% of cycle 2", agreement_pct(worse, transistor), 10, 1e-9);
+    check_near("cycles 0 and 1 are left out", agreement_pct(
+        [&] { auto m = model; m[0] += 1000; m[1] -= 1000; return m; }(), transistor), 0, 1e-12);
+
+    // both orders: the worse difference early or late, model above or below
+    auto early = model, late = model;
+    early[3] += 0.05 * std::fabs(transistor[2]);
+    early[50] -= 0.02 * std::fabs(transistor[2]);
+    late[3] -= 0.02 * std::fabs(transistor[2]);
+    late[50] += 0.05 * std::fabs(transistor[2]);
+    check_near("worst difference early", agreement_pct(early, transistor), 5, 1e-9);
+    check_near("worst difference late", agreement_pct(late, transistor), 5, 1e-9);
+
+    // both orders of the largest transistor error
+    std::vector<double> rising(61, 0), falling(61, 0), zero(61, 0);
+    for (std::size_t k = 2; k <= 60; ++k) {
+        rising[k] = static_cast<double>(k);
+        falling[k] = static_cast<double>(62 - k);
+    }
+    check_near("largest transistor error last", agreement_pct(zero, rising), 100, 1e-9);
+    check_near("largest transistor error first", agreement_pct(zero, falling), 100, 1e-9);
+
+    // a static offset is no difference in the response, and the raw figure sees it
+    auto offset = model;
+    for (double& e : offset) e += 0.2 * std::fabs(transistor[2]);
+    check_near("a static offset alone scores 0% on the response",
+               response_agreement_pct(offset, 0.2 * std::fabs(transistor[2]), transistor, 0), 0, 1e-9);
+    check_near("the raw figure counts the offset", agreement_pct(offset, transistor), 20, 1e-9);
+
+    check_throws("too few cycles fails", [&] { agreement_pct(std::vector<double>(60), transistor); }, "need 61");
+    check_throws("zero transistor error fails", [&] { agreement_pct(zero, zero); }, "zero in every compared cycle");
+    check_throws("non-finite error fails", [&] {
+        auto m = model;
+        m[30] = NAN;
+        agreement_pct(m, transistor);
+    }, "cycle 30 has no finite error");
+
+    // error files
+    auto good = read_errors(cases + "/errors_good.txt");
+    check("error file reads", good.size() == 70);
+    check_near("error file in ps", good[1] * 1e12, -252, 1e-9);
+    check_throws("garbled error file fails", [] { read_errors(cases + "/errors_garbled.txt"); },
+                 "'-2.1.5' is not a number");
+    check_throws("error file with a missing cycle fails", [] { read_errors(cases + "/errors_gap.txt"); },
+                 "cycle '13' where 12 comes next");
+    check_throws("missing error file fails", [] { read_errors(cases + "/no_such_errors.txt"); }, "cannot open");
+    check_throws("short error file fails the metric",
+                 [] { agreement_pct(read_errors(cases + "/errors_short.txt"), read_errors(cases + "/errors_good.txt")); },
+                 "need 61");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::cerr << "usage: test_model CASES\n";
+        return 2;
+    }
+    cases = argv[1];
+    try {
+        parameter_tests();
+        first_order_tests();
+        bias_lag_tests();
+        pulse_charge_tests();
+        agreement_model_tests();
+        guard_tests();
+        metric_tests();
+    } catch (const std::exception& error) {
+        check("tests ran to the end", false, error.what());
+    }
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed ? 1 : 0;
+}

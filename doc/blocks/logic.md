@@ -2,7 +2,7 @@
 
 bietap_control (rtl/bietap_control.sv) is the DLL's sequencer and register block, clocked by clk_div8. From reset it presets vctrl to vmid and walks the bands from the CTRL start band, reading the lock guard at vmid in each. In the first band whose guard code lies in the window it releases the loop, lets it settle, and confirms lock on the guard and the vctrl monitor before it opens the output gates. Once locked it keeps watching both, and it drops the outputs and searches again when either reports a loss of lock. Nothing that changes the line (band, preset, pd_en) moves while an output gate may be open.
 
-Every figure here comes from RTL simulation in Icarus or from synthesis with Yosys. None comes from the model, the schematic or an extracted layout.
+The figures here come from RTL simulation in Icarus, from synthesis with Yosys, and from the logic bench, where the Verilated logic runs inside the loop model with parameters measured on the schematic. None comes from an extracted layout.
 
 ## Ports
 
@@ -72,7 +72,7 @@ The release lowers preset and raises pd_en on the same edge, with inner still hi
 
 In LOCKED each sample is judged the same way. A monitor output, or two guard samples off the lock decode in a row, clear locked and the enables on one edge. Two cycles later the search starts again from the band the loop was locked in, with the tried marks cleared. A restart from CTRL (relock, enable, band_force) starts from the CTRL band instead.
 
-For example, with the start band reading below, band 2 reading the window but running out of range at the slow end, and band 3 locking, the sanity testbench sees band 2 preset 14 cycles after rst_n is released, its release at cycle 24, the preset of band 3 13 cycles later at cycle 37, and locked at cycle 75.
+For example, with the start band reading below, band 2 reading the window but running out of range at the slow end, and band 3 locking, the sanity testbench sees band 2 preset 15 cycles after rst_n is released, its release at cycle 25, the preset of band 3 13 cycles later at cycle 38, and locked at cycle 76.
 
 ## Modes and output gates
 
@@ -86,13 +86,15 @@ Three synchronizers make the resets.
 
 | Chain | Cleared by | Clears | Released |
 |---|---|---|---|
-| halt_meta, gate_run_n | rst_n low or los high, at once | en_tap, en_ref, locked, cal_fail | second edge after both are released |
-| seq_meta, seq_run_n | los at once, rst_n through halt_meta | the sequencer, its pins (band, preset, pd_en, hold, inner) and the input synchronizers | third edge after both are released |
+| gate_sync, four flops, of which halt_meta is the first and gate_run_n the last | rst_n low or los high, at once | en_tap, en_ref, locked, cal_fail and the closed-gate count | fourth edge after both are released |
+| seq_meta, seq_wait, seq_run_n | los at once, rst_n through halt_meta | the sequencer, its pins (band, preset, pd_en, hold, inner) and the input synchronizers | fourth edge after both are released |
 | reg_meta, reg_run_n | rst_n low, at once | the registers and los_seen | second edge after rst_n is released |
 
-An external reset therefore drops the enables and the status pins at once. halt_meta captures even a pulse shorter than a cycle, and the sequencer takes its reset from it on the second rising edge after rst_n falls, so band, preset and pd_en move one to two cycles (8 to 16 reference periods) after the gates were told to close, depending on where in the cycle rst_n fell. A gate closes within one reference period. With the clock stopped at the time, the capture holds the reset until the clock returns, and the sequencer is then reset on the second edge and released on the third.
+An external reset drops the enables and the status pins at once. halt_meta captures even a pulse shorter than a cycle, and the sequencer takes its reset from it through seq_meta and seq_wait, so band, preset and pd_en move on the third rising edge after rst_n falls. That is at least two whole cycles (16 reference periods) after the gates were told to close, which is more than any gate needs. With rst_n falling just before an edge the wait is 2.0 cycles, and with rst_n falling mid-cycle it is 2.5. For example, in the logic bench at 258.9 MHz at tt (a 30.9 ns clk_div8 period), a reset 0.1 ns before an edge moves the line 61.9 ns after the enables dropped, and a reset mid-cycle 77.2 ns after. The first version took the reset one flop earlier and moved the line after only one to two cycles (see the design notes, Control logic).
 
-los clears the enables and the sequencer at once, since the line has stopped and the gates are cleared by los as well. Because clk_div8 stops with the reference, los also sets los_pending asynchronously, which holds it until the first edge after los falls. From there los_seen is set through a two-flop synchronizer and stays set until a 1 is written to STATUS bit 2 or rst_n is asserted. When edges return, the sequencer leaves reset on the third edge after los falls and starts the search from the CTRL band.
+With the clock stopped at the time, halt_meta holds the reset until the clock returns, and the sequencer is then reset on the third edge. The gate chain is one flop longer than the sequencer's for this case, so that the gate domain never clocks the sequencer's state into locked or the enables before the sequencer has seen its reset. Both leave reset on the fourth edge.
+
+los clears the enables and the sequencer at once, since the line has stopped and the gates are cleared by los as well. Because clk_div8 stops with the reference, los also sets los_pending asynchronously, which holds it until the first edge after los falls. From there los_seen is set through a two-flop synchronizer and stays set until a 1 is written to STATUS bit 2 or rst_n is asserted. When edges return, the sequencer leaves reset on the fourth edge after los falls and starts the search from the CTRL band.
 
 ## Timing of a cold start
 
@@ -104,44 +106,116 @@ The chosen values are PRESET_WAIT = 6 cycles, SETTLE = 12 and LOCKCNT = 16. The 
 
 | Step | Cycles |
 |---|---|
-| rst_n release to the first preset (three synchronizer edges, then one to load the start band) | 4 |
+| rst_n release to the first preset (four synchronizer edges, then one to load the start band) | 5 |
 | Band read (preset wait and four samples) | 10 |
 | Failed release (SETTLE, then the first sample) | 13 |
 | Release to locked (SETTLE and LOCKCNT) | 28 |
 
 | Case | Cycles | 250 MHz | 400 MHz | 500 MHz |
 |---|---|---|---|---|
-| Start band in the window, locks at once | 42 | 1.34 µs | 0.84 µs | 0.67 µs |
-| Worst case with the designed band coverage: four reads and one failed release | 85 | 2.72 µs | 1.70 µs | 1.36 µs |
-| Bound of the logic: four reads, three failed releases and each release stretched by one bad guard sample | 220 | 7.04 µs | 4.40 µs | 3.52 µs |
+| Start band in the window, locks at once | 43 | 1.38 µs | 0.86 µs | 0.69 µs |
+| Worst case with the designed band coverage: four reads and one failed release | 86 | 2.75 µs | 1.72 µs | 1.38 µs |
+| Bound of the logic: four reads, three failed releases and each release stretched by one bad guard sample | 221 | 7.07 µs | 4.42 µs | 3.54 µs |
 
-The second row is the case that the bands are designed for. Adjacent bands bracket every rate inside their inner ranges, so a second failed release in the same direction cannot happen, and the worst case is the start band at one end of the four and a failed release in the third band read. It is 6 cycles longer than the 79 cycles of the plan's budget, because the preset wait is 6 cycles where the budget counts 3 for it, and it stays within the specification's 5 µs. The third row is what the state machine itself allows, and it needs both a coverage hole and bad guard samples during confirmation. The specification's cold-start row is judged in the model, which is not built yet.
+The second row is the case that the bands are designed for. Adjacent bands bracket every rate inside their inner ranges, so a second failed release in the same direction cannot happen, and the worst case is the start band at one end of the four and a failed release in the third band read. It is 7 cycles longer than the 79 cycles of the cold-start budget, because the preset wait is 6 cycles where the budget counts 3 for it and the reset synchronizers take one edge more, and it stays within the specification's 5 µs. The third row is what the state machine itself allows, and it needs both a coverage hole and bad guard samples during confirmation. The specification's cold-start row is judged in the model bench, and the logic bench checks that every one of its cold starts locks within 5 µs of the release.
+
+## Logic bench
+
+The logic bench closes the logic's loops around the loop model. model/logic_bench.cpp builds the Verilated bietap_control into the event-driven model (the same model as the model bench, with the same tuning tables, pump, PFD, guard, monitor, detector and gates) and runs a set of cases at tt, ss_hot and ff_cold, each from the parameter file that the model bench wrote at that corner. The three files are committed in tests/cases/logic/ as generated copies. Every case starts from rst_n, runs a reference into the model and plays its steps (register writes, stops of the reference, rst_n, a drift of the line) against the running loop. A case is a miss when any of its checks fails, and every miss is listed by case and check on stderr and in logic.log.
+
+The bench prints two figures.
+
+| Figure | Meaning | Limit |
+|---|---|---|
+| logic.failures | failed checks over all cases and corners, each check counted once a case | 0 |
+| logic.cases | cases run | at least 10 |
+
+### Checks in every case
+
+These are checked after every clk_div8 edge and every asynchronous event (rst_n and los), from the third clock of the first reset on. Before that the sequencer has not seen a reset and its state is only the simulator's.
+
+- en_tap and en_ref are never high together, and neither is high unless locked is.
+- An enable rises only after both have been low for two clk_div8 cycles.
+- band, preset and pd_en change only while both enables are low and have been for two clk_div8 cycles (16 reference periods), whether a search, a register write or rst_n moves them. A change under los is allowed, because los clears the gates itself.
+- preset and pd_en are never high together.
+- hold is low whenever STATUS shows a search state (PRESET, READ, SETTLE or CONFIRM), and it rises only while locked.
+- cal_fail keeps locked and both enables low.
+- Whenever locked is high, the model's phase error is under 30 ps. This one is checked on every reference cycle, on c8 minus c0 with each c0 paired to its nearest c8.
+
+### Cases
+
+Each case runs at every corner. The model's cold-start rates are 250 and 500 MHz and, for every band, the rates at which its inner thresholds or the ends of the guard window (0.8T and 4T/3 at vmid) hold the period, each taken 0.5% to either side.
+
+| Case | Runs at each corner | Checked besides the above |
+|---|---|---|
+| Cold start | the model's cold-start rates and 400 MHz, from each start band 0 to 3 (68 to 84 runs) | the search starts in the CTRL band, locked within 5 µs of the release, still locked 1 µs later, and D/T within 0.1 of 1 (no harmonic) |
+| Unreachable reference | a rate where band 0 at vmid is 1.6T and one where band 3 at vmid is 0.7T, each from band 0 and band 3 | cal_fail set and held with preset high and pd_en low, STATUS in FAIL, never locked, the enables never high and no output pulse at all |
+| Loss and return | 250, 400 and 500 MHz, the reference stopped high or low for 200 ns after lock | los raised within 20 ns of the last edge, locked and the enables low under los, relocked within 5 µs of the return, los_seen in STATUS |
+| Hold across a stop | 400 MHz | hold rises in lock, vctrl does not move in 1 µs of hold, hold falls with los, the loop relocks after the return, and hold returns once it is locked |
+| Hold during a search | 400 MHz, hold written while the search runs, then a relock with hold set | hold stays low until locked and rises after, the relock drops lock and hold and locks again |
+| Reset while locked | the rate at which band 3, 2 or 0 holds T at vmid, the first of them between 250 and 500 MHz, searching from that band (band 3 at tt and ff_cold, band 0 at ss_hot), with rst_n mid-cycle or 0.1 ns before an edge | locked away from the reset band, the enables and locked fall at once, band, preset and pd_en keep their values at that instant, CTRL and SETTLE read their reset values at once, the reset values reach band, preset, pd_en and hold within four clocks, and the loop locks again after the release |
+| Bypass | 250, 400 and 500 MHz | en_ref rises in bypass and en_tap again after it, locked stays high throughout, and no output pulse is shorter than 40% of a period |
+| Drift | 250, 400 and 500 MHz, every line delay scaled to 1.05 or 0.95 over 4 µs after lock, then 4 µs more | locked never falls and en_tap stays on |
+| Band at 5.45T | band 3 stretched until its delay at vmid is 5.45T, at 500 MHz and at the rate where band 2 at vmid holds T (clipped to 250 to 500 MHz) | the search starts in band 3 and moves to band 2, locks in a faster band, and not on a harmonic |
+| Release at the window edges | each band at the rate where its vmid delay lies 0.005T inside the bottom or the top of the guard window, as the guard's measured offsets place it, wherever that rate is between 250 and 500 MHz (five runs at tt and ff_cold, three at ss_hot) | the release happens in the start band, vctrl has moved from vmid in the direction that brings D to T by the end of SETTLE, and the loop locks within 5 µs and not on a harmonic |
+| Registers | 400 MHz | reset values of CTRL, SETTLE and LOCKCNT, STATUS in lock, SETTLE and LOCKCNT written and read back, relock reading back while pending and clearing itself, the lock confirmed no sooner than SETTLE plus LOCKCNT cycles after the release, enable low parking the loop in IDLE with preset high and the outputs off, a forced band restarting the search and locking in that band, SETTLE and LOCKCNT kept through los, and los_seen kept on a write of 0 and cleared by a write of 1 |
+
+The window edges depend on the rate through the guard's offsets, because the flip-flops take their data 30 to 42 ps before c0 at tt. The release points at tt come out at 0.788T to 0.791T near the bottom and 1.288T to 1.301T near the top, where the nominal window is 0.8T to 4T/3.
+
+### Results
+
+`benches/logic/run`, through `signoff sim signoff/bietap.toml logic --corner tt` (the bench has no corners of its own, and the corner given is only a label), with the parameter files now in tests/cases/logic/, which the model bench wrote at each corner on the present circuits:
+
+| Corner | Cases | Failed checks |
+|---|---|---|
+| tt | 115 | 0 |
+| ss_hot | 97 | 0 |
+| ff_cold | 115 | 0 |
+| Total | 327 | 0 |
+
+ss_hot runs fewer cases because more of its band-edge rates lie outside 250 to 500 MHz. The whole run takes 14 CPU seconds on the development host. `make -C model logic` builds the bench and runs it the same way.
+
+The bench refuses to run when model/build/logic_bench is older than the RTL or any model source it is built from, so it never judges a stale build. Because it does not build anything itself, the logic fault's entry rebuilds it (`make -C model build/logic_bench`).
+
+### Logic fault
+
+tests/faults/logic_reset_wait.patch takes seq_wait out of the sequencer's reset chain, as the sequencer was first written. On a copy of the tree, built with `make -C model build/logic_bench` and run with `benches/logic/run`, the clean copy gave failures = 0 over 327 cases and the patched copy failures = 6. The six are the two reset-while-locked cases at each corner. At tt (258.9 MHz) band, preset and pd_en moved 46.3 ns (mid-cycle) and 31.0 ns (0.1 ns before an edge) after the enables dropped, against the 61.8 ns that two cycles take.
+
+Four more copies of the module, built the same way but not kept as faults, were each caught. They ran on an earlier set of the three corners' parameter files, to which two neutral pulse rows were added so that the current parser reads them (332 cases):
+
+| Copy | Failed checks | Caught by |
+|---|---|---|
+| hold high in every state when CTRL asks for it | 24 | hold during a search, hold only in lock, and the phase error while locked after a search with the pump frozen |
+| the closed-gate wait cut to one cycle | 15 | the enable and band order checks |
+| q1 left out of the search decode | 12 | band at 5.45T, read as below from band 3 |
+| the search direction reversed | 178 | cold starts, losses, drifts and band at 5.45T that never lock |
 
 ## Design review findings
 
 | Finding | How the logic meets it | Covered by |
 |---|---|---|
-| 1, the logic's sequence outlasts the lock run | The best cold start is 42 cycles (0.84 µs at 400 MHz), so the closed-loop benches go on driving the logic pins. | Sanity testbench timing. The recorded `make startup` run is still to come. |
-| 6, the guard read a very slow line as fast | READ uses above = q1, q2 or q3, window = not above with q5 and q6, below otherwise, over four samples. | Sanity testbench (below, window and above codes in every direction). |
+| 1, the logic's sequence outlasts the lock run | The best cold start is 43 cycles (0.86 µs at 400 MHz), so the closed-loop benches go on driving the logic pins. | Sanity testbench timing. The recorded `make startup` run is still to come. |
+| 6, the guard read a very slow line as fast | READ uses above = q1, q2 or q3, window = not above with q5 and q6, below otherwise, over four samples. | Sanity testbench (below, window and above codes in every direction), the logic bench's band at 5.45T. |
 | 7, no setup margin on q3 in lock | CONFIRM and LOCKED judge q1, q2, q5 and q6 only. | The sanity testbench's guard reads q3 high in lock, and a copy of the module with q3 in the lock decode failed it. |
-| 8, the PFD release raced tap 8 | pd_en rises only at a release, on the edge where preset falls, and never while preset is high. The retiming on c5 is in the PFD. | Sanity testbench (preset and pd_en never high together). t_en in the model bench is still to come. |
-| 10, a lock near a band edge fell over with drift | inner stays high through search, release and confirmation, and falls on the edge that sets locked. | Sanity testbench. The 5% drift case needs the model. |
-| 11, an external reset made runts | Every restart goes through DISABLE and waits two cycles with both enables low. rst_n drops the enables at once and the sequencer two edges later. | Sanity testbench (an invariant on every change of band, preset and pd_en, and a reset while locked in band 3, two above the reset band), the reset bench. |
-| 12, los had no minimum width | The logic needs none. los clears the gates and the sequencer asynchronously, los_pending captures it for los_seen, and the sequencer is released through its synchronizer. | Sanity testbench (los with the clock stopped), the reset bench. |
-| 13, hold survived a restart | hold is high only in LOCKED, and it is a sequencer pin, so los and rst_n clear it too. | Sanity testbench (hold stays low through a search with hold set in CTRL). The model case across a reference stop is still to come. |
-| 18, the cold start has four band reads | The budget above counts four reads and the failed release. | Timing table above. Model cold start is still to come. |
+| 8, the PFD release raced tap 8 | pd_en rises only at a release, on the edge where preset falls, and never while preset is high. The retiming on c5 is in the PFD, and t_en is in the model. | Sanity testbench, the logic bench's releases at both ends of the guard window and its cold starts at 500 MHz. |
+| 10, a lock near a band edge fell over with drift | inner stays high through search, release and confirmation, and falls on the edge that sets locked. | The logic bench's 5% drift either way at 250, 400 and 500 MHz. |
+| 11, an external reset made runts | Every restart goes through DISABLE and waits two cycles with both enables low. rst_n drops the enables at once and the sequencer on the third edge after. | The logic bench's order check on every clock and its reset-while-locked cases, the sanity testbench, the reset bench, and the logic fault. |
+| 12, los had no minimum width | The logic needs none. los clears the gates and the sequencer asynchronously, los_pending captures it for los_seen, and the sequencer is released through its synchronizer. | Sanity testbench (los with the clock stopped), the reset bench, the logic bench's loss cases. |
+| 13, hold survived a restart | hold is high only in LOCKED, and it is a sequencer pin, so los and rst_n clear it too. | The logic bench's hold across a stop and hold during a search, under the phase-error invariant. |
+| 18, the cold start has four band reads | The budget above counts four reads and the failed release. | Timing table above, and the logic bench's cold starts from every band. |
 
 ## Checks
 
 | Check | Command | Result |
 |---|---|---|
 | Lint | `verilator --lint-only -Wall`, in `make rtl` | clean, no waiver |
-| Synthesis to sky130_fd_sc_hd (tt, 25 °C, 1.8 V Liberty) | `make rtl` (rtl/synth.tcl) | 385 cells, of which 86 flip-flops (76 dfrtp_1, 10 dfstp_1), 4040 µm², no latch |
+| Synthesis to sky130_fd_sc_hd (tt, 25 °C, 1.8 V Liberty) | `make rtl` (rtl/synth.tcl) | 398 cells, of which 89 flip-flops (79 dfrtp_1, 10 dfstp_1), 4161 µm², no latch |
 | Sanity testbench (benches/reset/sanity_tb.sv) | `make rtl` | 113 passed, 0 failed |
 | Reset test (benches/reset/reset_tb.sv) | `signoff sim signoff/bietap.toml reset --corner tt` | unknown_outputs = 0 over 120 scenarios |
+| Logic bench | `signoff sim signoff/bietap.toml logic --corner tt` | failures = 0, cases = 327 |
 
 The synthesis fails on any latch cell, and it runs Yosys's `check -assert` before mapping, because read_slang turns an incompletely assigned always_comb into a combinational loop rather than a latch. The lpflow and probe cells are kept out, as in the kit's own flow.
 
 The reset test runs every order of the four events rst_n falling, rst_n rising, los rising and los falling (rst_n alone, los alone and the six interleavings), from power-up and from lock, with the clock running or stopped through the events, with the events half a nanosecond before a rising edge or mid-cycle, and with 16 ns or 96 ns between them. A power-up without rst_n is left out, which leaves 120 scenarios. While rst_n is low or los is high, en_tap, en_ref, locked and cal_fail are sampled every nanosecond. From the third rising edge after the last release every output is sampled half a nanosecond after each clock edge for 150 cycles, with reg_addr stepping through all four registers. Each output of a scenario that was ever X or Z counts once. The bench also fails when a scenario started from lock was not locked, or when any scenario did not lock again.
 
-The sanity testbench drives the guard and monitor by hand through a normal search, vc_high and vc_low after a release, three kinds of cal_fail, loss of lock by the guard and by the monitor, bypass and hold changes, relock, enable, forced bands, reset while locked (mid-cycle and just before an edge), and los with the clock stopped. It counts the edges of each step, and it checks at every change of band, preset or pd_en that both enables had been low for two cycles (one after a reset). Copies of the module with faults planted (no wait before a change, a reset synchronizer one stage short, hold outside lock, en_ref without the gap, q3 in the lock decode, one bad sample losing lock, no tried marks in either direction, SETTLE ignored, los_seen never set, registers cleared by los) each failed it.
+The sanity testbench drives the guard and monitor by hand through a normal search, vc_high and vc_low after a release, three kinds of cal_fail, loss of lock by the guard and by the monitor, bypass and hold changes, relock, enable, forced bands, reset while locked (mid-cycle and just before an edge), and los with the clock stopped. It counts the edges of each step, and it checks at every change of band, preset or pd_en that both enables had been low for two cycles, after a reset as after any other restart. Copies of the module as first written, with faults planted (no wait before a change, a reset synchronizer one stage short, hold outside lock, en_ref without the gap, q3 in the lock decode, one bad sample losing lock, no tried marks in either direction, SETTLE ignored, los_seen never set, registers cleared by los), each failed it. They have not been run again since the reset chains changed.

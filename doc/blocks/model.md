@@ -1,0 +1,145 @@
+# Loop model
+
+The loop model is an event-driven C++ simulation of Bietap built around the control logic itself: rtl/bietap_control.sv is Verilated and compiled into it, so the logic's search, lock detection, modes and registers are the real ones. The model steps from one signal edge to the next rather than through time, and a 10 µs cold start runs in a few milliseconds. Every number it uses is measured on the blocks at the same corner by the `model` bench, a few minutes before the model runs, so the model follows the circuits as they change. `make -C model` builds it (it fails with a message when Verilator or rtl/bietap_control.sv is missing), and `make test` runs its unit tests with those of the lock measurement.
+
+Two benches use it. `model` measures the blocks, writes the parameter file, runs the model and prints the specification's model rows. `agreement` does the same measurements, then runs bietap_core on a phase step and compares the two.
+
+## How the model steps
+
+Everything starts at a reference edge at the ref pin. The edge reaches refc after the receiver delay and c0 after the measured reference-to-c0 delay, which holds the reference receiver, stage 0 and a tap receiver. From c0 the edge walks the line one stage at a time, each stage taking D/8, with D read from the band's tuning table at the present rate and at the vctrl that the stage saw. In a steady state this puts tap k at kD/8 after c0. A stage reads vctrl at its own midpoint, a tap-receiver delay before ck plus D/16, so when a pump pulse lands while an edge is in flight, only the stages the edge has not yet passed see it. This matters on the transistors, where the receiver delay (about 0.5 ns) is longer than a stage.
+
+The line's control now comes from the line bias block, so the line does not see vctrl directly. The model passes vctrl through a delay and two first-order lags fitted to the block's measured step response before the line tables are read. With the present block they are about 2.2 ns, 2.7 ns and 2.1 ns at tt, so a correction reaches the line about a cycle after the pump pulse that made it, and the loop's step response overshoots a little.
+
+| Block | What the model does | Measured parameters |
+|---|---|---|
+| Line and receivers | D from the band's tuning table, a monotone cubic in vctrl through the table's points and linear in the period between the tables at 250, 400 and 500 MHz. A tap that the table marks as stuck stops the edge, and the taps beyond it sit at their measured level. | D, reference-to-c0 delay, tap-receiver delay and the map of taps that toggle, at every point of each table |
+| Line bias | The line reads vctrl through a delay and two first-order lags | Static map of the line's control against vctrl, step response |
+| PFD | UP is set by c8 and DN by c0, each its own clock-to-output time after the clock edge. Once both are set they clear at their own measured times after the later clock, and neither flip-flop takes a clock until the reset is released. | UP and DN clock-to-output, UP and DN clear, reset release |
+| PFD enable | pd_en passes two flip-flops on falling c5 edges, and the reset releases t_en after the second. pd_en low clears UP and DN after the disable delay. | t_en, disable delay |
+| Pump and filter | While UP or DN is on, vctrl moves at (I_up(v) - I_dn(v))/C. The pulse pair of a lead L then carries e(L)·I·L on top of a zero-lead pair, with e(L) the measured pulse efficiency, and the shortfall is taken out while UP and DN overlap. hold or los freezes it. | I_up and I_dn over vctrl, pulse charge at four leads, C on vctrl |
+| Preset | vctrl relaxes to vmid with one time constant for each direction, fitted so that the measured start settles to within 10 mV in the measured time | vmid, settling from 0 V and from vdd |
+| Guard | On each c0 rise, tap k reads high when its last rise before c0 + t_rise is later than its last fall before c0 + t_fall | t_rise and t_fall at 250 and 500 MHz |
+| Monitor | Two comparators with the measured trip points on rising and falling vctrl, inner or outer set as the logic selects, read through the response time | Eight trip points, response time |
+| Missing-edge detector | Each refc rise restarts the timer. A timeout decides los, which rises at the measured flag time after the last edge and falls after the measured number of returning edges. los freezes the pump, clears the gates and goes to the logic at once. | Timeout, flag, release count and delay at 250, 400 and 500 MHz |
+| Divider | clk_div8 rises on every eighth refc rise | Divider delay |
+| Output gates | out = tap·qt + ref·qr, with qt and qr retimed on falling edges of their own inputs and cleared by los | Tap to out, refc to out, los to out |
+| Logic | bietap_control, clocked on clk_div8 with the guard and monitor outputs. rst_n and los act without a clock. | |
+
+Phase error in the model and on transistors is taken the way the PFD pairs edges: for each c0 rise, e = c8 - c0 with the nearest c8 rise.
+
+### Pulse charge
+
+The pump does not give its DC current on a lone pulse. In the charge deck at tt, the current into vctrl during the lone part of a long UP pulse starts near 10 µA and is only 13 µA after 250 ps, where the DC sweep gives 19.9 µA. At zero lead UP and DN go through the same start and it cancels, but every picosecond of lead carries less than I·1 ps. We have not separated how much of this comes from the steering pair's handover and how much from the source node recharging.
+
+The charge deck measures the net charge of single leads at vmid. At tt a lead of T/8 gives 5.22 fC against 6.23 fC for I·L, and a lead of T/32 gives 1.44 fC against 1.56 fC, so the efficiency e(L) = Q(L)/(I·L) is 0.84 and 0.92. The model reads e(L) for the sign of the lead, linear in |L| between the rows and flat beyond them, and takes the shortfall out of the overlap of that cycle's UP and DN pulses. The bandwidth figure uses e at the shortest measured lead, because the loop's corrections near lock are shorter still. About 4% of a T/8 pulse's charge reaches vctrl in the following cycle, after the pulses have cleared. It is counted in the row but lands within the overlap in the model.
+
+## Parameter file
+
+The bench writes `model_parameters.txt` in its run folder, one keyword a line with its fields, `#` for comments. Lines marked as rows repeat, the others appear exactly once. The reader fails on an unknown keyword, a wrong field count, a field that is not a number, a missing line, and rows that leave a band, rate or threshold out, and it names the file, line and field.
+
+| Keyword | Fields | Meaning |
+|---|---|---|
+| corner | name | Corner of the measurements |
+| vdd_v, vmid_v | V | Supply and the measured vmid |
+| filter_pf | pF | Capacitance on vctrl, filter and every load on it |
+| line_bias_ns | delay, two time constants | The line's control behind vctrl (0 0 0 without a bias block) |
+| pump (rows) | vctrl V, I_up µA, I_dn µA | Pump currents over vctrl |
+| pulse (rows) | vctrl V, lead ps, charge fC | Net charge on vctrl of one cycle in which c8 leads c0 by lead (negative when it lags), less the charge of a zero-lead cycle. At least one row of each sign. |
+| line (rows) | band, rate MHz, vctrl V, D ps, c0 ps, receiver ps, taps | One cycle of a tuning curve. D runs from c0 to c8, or is 8/k of c0 to ck for the last tap k that toggles. taps holds T (toggles), H or L (stuck high or low) for taps 0 to 8. |
+| refc_ps | ps | ref pin to refc |
+| pfd_ps | UP tcq, DN tcq, UP clear, DN clear, release, ps | Clock to UP and to DN, then the clears and the reset release after the later clock edge |
+| pfd_t_en_ps, pfd_disable_ps | ps | Capturing c5 fall to the reset release, pd_en fall to UP cleared |
+| guard (rows) | rate MHz, t_rise ps, t_fall ps | Data edge times against c0 at which the guard's flip-flops change their reading |
+| monitor (rows) | name, trip on rising vctrl mV, trip on falling vctrl mV | vin_low, vin_high, vout_low, vout_high |
+| monitor_delay_ns | ns | Response to a 50 mV step past a threshold |
+| preset (rows) | start V, settling ns | Time to within 10 mV of vmid |
+| detector (rows) | rate MHz, timeout ns, flag ns, release edges, release ps | From the last refc rise, and the returning edge after which los falls |
+| divider_ps | ps | refc to clk_div8 |
+| gate_ps | tap, ref, clear, ps | Tap to out, refc to out (bypass), los to out |
+
+## Measurements
+
+Each deck simulates a part of bietap_core that the bench cuts out of circuits/bietap_core.spice, keeping the blocks it needs with the core's own connections, so a block whose ports change is followed without an edit to the bench. A block that the bench does not know (the line bias block, for example) is kept wherever the bias generator is. Currents come from the bias generator in every deck, the reference comes through 50 Ω with 50 ps edges, and logic pins through 1 kΩ.
+
+| Deck | Circuit and run | Gives |
+|---|---|---|
+| bias | Line with receivers, bias generator and bias block. DC sweep of vctrl from 0.1 to 0.9 of vdd, then a 30 mV step at vmid. | Static map of the line's control, its delay and two time constants |
+| line (one per band) | Reference receiver, line and tap receivers, each receiver output loaded by the first stages of its pins and 10 fF. The line's control is ramped through its range at 500, 400 and 250 MHz in one transient, one table point a cycle. | Tuning tables with the toggle map, c0 and tap-receiver delays |
+| filter | Pump with UP held on into the filter, the monitor and the bias block on vctrl, the current read on its way in. Two more copies preset from 0 V and from vdd with the pump frozen. | C, vmid, preset settling |
+| pump | Two pumps, UP on and DN on, each with its own bias generator, vctrl swept | I_up and I_dn over vctrl |
+| charge | PFD, pump, filter, monitor and bias block on vctrl as in the core, clocks through receiver-strength drivers, vctrl preset to vmid. One cycle at each of +T/8, -T/8, +T/32 and -T/32, five cycles apart, and the pump current read on its way to vctrl. Each lead's charge is summed over its cycle and the two after it, less the three cycles before it. | Pulse charge |
+| pfd | PFD with its pump at zero lead, clocks through receiver-strength drivers; a second PFD with fb alone holds UP until pd_en falls | tcq, clears, reset release, t_en, disable |
+| monitor | Monitor with the bias generator's thresholds, vctrl ramped at 0.1 V/µs near each threshold, inner then outer, then 50 mV steps | Trip points, response time |
+| guard (250 and 500 MHz) | Guard with the logic's synchronizers as load, taps from sources through kit inverters, D swept over 4T ± 0.06T | t_rise, t_fall |
+| los | Reference receiver, detector, divider, bias generator and the first output gate and buffer, the other gates' pins as capacitors. Stops high and low at 250, 400 and 500 MHz, the gate passing a tap at 400 MHz and refc at 250 MHz. | Detector timing, release, divider, gate delays, ref to refc |
+
+Near D = 4T the nearest edge of every guard tap passes the sampling instant at once, k(D - 4T)/8 from it, a rise for taps 2 and 6 and a fall for taps 1, 3 and 5. A sweep of 25 cycles there brackets both boundaries to a few picoseconds, where a sweep of D from 0.6T to 8.6T took ten times as long. The five samplers are one kit cell on one clock, so the model uses the same two boundaries for all of them. The window the bench prints from them is the decode's: the lower edge where tap 5's fall passes the sampling point, 0.8T + 1.6·t_fall, and the upper edge where tap 3's does, 4T/3 + 8/3·t_fall.
+
+The tuning tables drive the line's control directly. A ramp of vctrl through the bias block would lag by τ times its slope, about 290 mV in the first version of this bench, so every point is placed instead at the vctrl that holds the control where the ramp had it, through the static map of the bias deck.
+
+The table points lie 60 to 90 mV apart, and the line's gain changes by a third from one interval to the next. The model therefore reads D through a monotone cubic, whose slope is continuous. With straight lines between points the lock vctrl at tt sat on a table point, the gain read 1719 ps/V below it and 2543 ps/V above it, and the model's step response came out 35% too large.
+
+## Figures
+
+The `model` bench prints these at the corner's rate (400 MHz). bandwidth_mhz is printed once for each band that can lock at 400 MHz with vctrl inside its inner thresholds, and every one is judged. Cold starts run from rst_n with the start band written to CTRL (relock) in the third clk_div8 cycle, from every band, at 250 and 500 MHz and just either side of each band's inner-range ends and guard-window ends between them. A cold start ends at the later of the locked flag and the cycle from which the phase error stays under 30 ps, and one that ends locked with D/T outside 0.5 to 1.5 counts as a harmonic lock. los_flag_ns and min_pulse_pct come from one run at each of 250, 400 and 500 MHz: lock, bypass, hold and locked again by register writes, stops high and low of 30 ns, stops of 5 ps, 50 ps, 200 ps and T/2 beyond the timeout, both levels, and rst_n while locked, with a relock after each. drift_unlocks counts how often locked fell while the line's delay drifted by 5% either way over 4 µs after lock (finding 10), and pump_mismatch_pct is (I_up - I_dn) over their mean at the vctrl where the search locks.
+
+All from the schematic through the model, with `signoff sim signoff/bietap.toml model --corner CORNER --out build/model/mod3-CORNER`:
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bandwidth_mhz, one for each band that locks 400 MHz | 4 to 25 MHz | 9.62 (band 0), 6.25 (band 1) | 7.39 (band 0) | 14.44 (band 0), 9.08 (band 1), 5.45 (band 2) |
+| coldstart_us, worst of all starts | under 5 µs | 2.01 (80 starts) | 2.22 (64 starts) | 2.33 (80 starts) |
+| harmonic_locks | 0 | 0 | 0 | 0 |
+| los_flag_ns | under 20 ns | 11.72 | 15.96 | 8.59 |
+| min_pulse_pct | at least 40% | 50.0 | 50.0 | 50.0 |
+| drift_unlocks | | 0 | 0 | 0 |
+| Search band at 400 MHz and its lock vctrl | | 1, 0.738 V | 0, 0.794 V | 1, 0.889 V |
+| pump_mismatch_pct at that vctrl | | -0.22 | -0.33 | -0.24 |
+| Pulse efficiency of UP at T/32 and T/8 | | 0.92, 0.84 | 0.96, 0.86 | 0.88, 0.81 |
+| C on vctrl | | 0.474 pF | 0.521 pF | 0.431 pF |
+| Line bias delay and time constants | | 2.2, 2.7, 2.1 ns | 2.8, 3.2, 2.7 ns | 1.8, 2.1, 1.3 ns |
+| Bench CPU (ngspice and model) | about 4 min | 274 s | 271 s | 534 s |
+
+The number of cold starts differs between corners because rates closer than 0.1 MHz are run once. The CPU times were taken while the development host ran seven to nine other ngspice jobs on its eight cores, where bietap_core runs about six times slower than in the CI run. The four line decks and the los deck take about half of it. At ff_cold every point of the bias deck's DC sweep needs gmin stepping (45 s against 8 s at tt), and the line decks take twice as long as at the other corners.
+
+With the pump drawn with one source and one sink unit (tests/faults/pump_one_unit.patch, applied to a copy of the tree) the same command at tt gives 3.20 MHz for band 1 and 4.87 MHz for band 0, so the bandwidth row fails. Cold start stays at 2.01 µs.
+
+The bandwidth is f_bw = -ln(1 - Kdl·Icp/C)·fref/(2π) at the lock vctrl, with Kdl from the tuning table, Icp the mean of the two pump currents there, each times its pulse efficiency at T/32, and C from the filter deck. It is the -3 dB bandwidth of the first-order loop, and Kdl·Icp·fref/(2π·C) while Kdl·Icp/C is small. The second pole of the line bias block is not in it. The model's outputs have no duty distortion of their own, so min_pulse_pct reads 50% wherever every pulse is whole; a pulse cut by the gates' clear would show.
+
+## Agreement with transistors
+
+The `agreement` bench runs the measurements, asks the model's search for the band and lock vctrl at the corner's rate (a cold start from the reset band), and runs bietap_core from that vctrl with the logic's pins held as in a release (preset low, inner high, hold low, outputs off). pd_en rises midway between two falling c5 edges, found from the tuning table, so neither side sees a retiming race. The loop settles for 48 cycles, the reference then steps T/8 later, and 62 more cycles follow. The model runs the same reference, pins and pd_en. The core deck saves only c0, c8, vctrl and los, uses KLU and a maximum step of T/200.
+
+The step reaches c8 a period after c0, so the PFD sees it for one cycle only, and from then on the error is the loop's own correction decaying. The figure step_error_pct is the largest difference between the model's response and the transistors' over cycles 2 to 60 after the step, over the largest transistor response in those cycles, where each response is the error less that side's own settled error over the ten cycles before the step. A static phase error is no part of the response, and it has its own row on transistors (static_phase_error), so it is kept out of the comparison. The raw comparison of the errors themselves is printed as step_error_raw_pct, and both settled errors beside it. The C++ code that computes the figure has its own tests: a known answer, the worse difference early and late and of either sign, the largest transistor error first and last, a static offset that scores 0% on the response and 20% raw, and garbled, short and missing inputs.
+
+All from the schematic, with `signoff sim signoff/bietap.toml agreement --corner CORNER --out build/model/agrN-CORNER` (agr4 at tt, agr3 at the others):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| step_error_pct (limit 20%) | 8.12 | 5.23 | 5.63 |
+| step_error_raw_pct | 28.69 | 35.91 | 6.67 |
+| Settled error, model and transistors (ps) | -4.79, 2.51 | -5.14, 6.60 | -4.00, -2.93 |
+| Search band and start vctrl | 1, 0.681 V | 0, 0.794 V | 1, 0.798 V |
+| cpu_model_s (the step) | 0.0044 | 0.0025 | 0.0048 |
+| cpu_transistor_s (the core run) | 1703 | 1538 | 1824 |
+| Whole bench CPU | 1982 s | 1823 s | 2255 s |
+
+Before the pulse charge was modelled, the stored core runs of the previous circuits scored 20.9% at tt, 8.0% at ss_hot and 24.4% at ff_cold, with the model's error decaying faster than the transistors' after the peak. The line and its bias block changed in this tree while these runs were made, so each corner's run holds the circuits of its own start time. An earlier tt run on older circuits gave 6.01%.
+
+The model runs the step in 2.5 to 4.8 ms, against 1540 to 1820 s for the core run, a ratio of about 400,000. At the CI run's simulation rate the core run would take about 270 s, which still leaves a ratio of about 60,000. The CPU times were taken on a loaded host (see Figures), and the core run is about four fifths of the bench. The remaining difference between the settled errors (7 ps at tt) is the static phase error, which the model does not predict closely because it holds no charge injection or switch timing inside the pump.
+
+## What the model leaves out
+
+- Noise and jitter. Every edge is exact, so the model says nothing about the jitter rows.
+- Duty distortion in the line, the receivers and the gates. Outputs are whole half periods.
+- Mismatch between stages. Every stage takes D/8, so the tap spacing row is not the model's.
+- Memory in a stage. A stage's delay depends on the vctrl it reads at its midpoint and not on how long ago it last switched.
+- Large-signal behaviour of the line bias block. Its delay and two poles come from a 30 mV step at vmid and are used at every vctrl.
+- The pulse efficiency away from vmid and beyond T/8 of lead. The rows are measured at vmid and held flat beyond the longest lead, which covers a T/8 step but not the long first pulses of a release far from lock.
+- Charge injection and switch timing inside the pump at zero lead. The settled error differs from the transistors' by 1 to 12 ps (agreement bench), so static phase error is a transistor row only.
+- The timing of charge that reaches vctrl after the pulses clear (about 4% of a T/8 pulse), which the model puts inside the overlap.
+- Supply and temperature changes during a run, other than the drift case that scales the tuning tables.
+
+## Tests
+
+`make test` runs test_model on the parameter files in tests/cases/loop_model/ (written by generate.py there). A first-order loop with a linear line, Kdl = 4 ns/V, 20 µA and 0.5 pF shows the step for one cycle, then a correction of Kdl·Icp/C = 0.16 of it, shrinking by 0.84 a cycle to within 0.002. Its bandwidth reads -ln(0.84)·400 MHz/2π. A 2% UP excess settles at 2% of the overlap. A model of twice the bandwidth scores over 20% against it on the agreement figure, and the same model against itself 0%. A swapped pump sign diverges and is reported so. A bias lag halves the first correction and the loop still converges. Pulses that deliver 75% of I·L at T/8 and 90% at T/32 give a first correction of 0.75·0.16 of the step, small errors that shrink by 1 - 0.9·0.16 a cycle, and a bandwidth from the 90% figure, and a pulse row whose charge has the wrong sign fails. The guard with zero offsets reads below at D = 0.79T, the window from 0.81T to 1.32T and above at 1.34T. Missing, garbled, short and truncated parameter files fail with the line and field named.
