@@ -3,9 +3,10 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# signoff/outside_ci.toml holds the benches whose CPU does not fit CI
+CONFIGS := $(filter-out %.limits.toml signoff/outside_ci.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model tables test lock blocks $(BLOCK_BENCHES) rtl reset check plots clean
+.PHONY: all model tables test spacing-test lock blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
 
 all: model tables
 
@@ -15,8 +16,12 @@ model:
 tables:
 	$(MAKE) -C tables tables
 
-test:
+test: spacing-test
 	$(MAKE) -C model test
+
+# Spacing measurement on known waveforms
+spacing-test:
+	python3 tests/cases/spacing/test_spacing.py
 
 # Main command: the closed loop on transistors at one corner
 lock: model
@@ -28,14 +33,32 @@ blocks: $(BLOCK_BENCHES)
 $(BLOCK_BENCHES):
 	benches/blocks/run $@ $(CORNER)
 
+# Every block testbench at the four crossings, outside CI; figures go to
+# runs/crossings/CROSSING.txt, and a failed bench is written there as one
+CROSSINGS := ss_cold ff_hot_low tt_passive_high tt_passive_low
+crossings:
+	mkdir -p runs/crossings
+	@for crossing in $(CROSSINGS); do \
+	  out=runs/crossings/$$crossing.txt; \
+	  echo "# make crossings: every benches/blocks deck at $$crossing (schematic)" > $$out; \
+	  for bench in $(BLOCK_BENCHES); do \
+	    echo "## $$bench" >> $$out; \
+	    benches/blocks/run $$bench $$crossing >> $$out 2>&1 || echo "FAILED: $$bench at $$crossing" >> $$out; \
+	  done; \
+	done
+
+# The block testbenches run beside signoff, so that both share the cores
 check: all
 	$(MAKE) test
 	$(MAKE) rtl
-	$(MAKE) -k -j4 blocks
-	@status=0; \
+	@mkdir -p build; \
+	$(MAKE) -k -j4 blocks > build/blocks.log 2>&1 & blocks=$$!; \
+	status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
+	wait $$blocks || { echo "a block testbench failed (build/blocks.log)"; status=1; }; \
+	echo; echo "Block testbenches at $(CORNER):"; cat build/blocks.log; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Stop-and-relock cases on the whole core with the logic cost about 160 CPU minutes a corner.
      - Serious
      - A small gate deck with five short cases per rate, a 200 CPU-minute budget and a measured ngspice rate table.
-     - Now: the ngspice rate on bietap_core at tt in the design notes. Pending with the gate bench: its run time.
+     - Now: the ngspice rate on bietap_core at tt in the design notes, and the gates bench (``benches/gates/run``) on its small deck with three case runs a rate, 6.5 to 23 CPU minutes a run on the development host (doc/blocks/outputs.md). That is over the 4 minutes a rate that the budget gives.
    * - 4
      - Extraction can slow a 600 MHz schematic to 420 MHz at ss_hot, losing coverage.
      - Serious
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - With c2, c3, c5 and c6 alone the guard reads a line at 5.33T to 5.6T as fast, and the search ends in cal_fail.
      - Serious
      - c1 joins the guard, with a decode that is exact below 8T, and every band's vmid delay stays under 8T.
-     - Now: c1 is sampled in lock_guard, and its block bench prints the code at 0.7T, T and 1.5T. Pending with the model bench: the boundary sweep and cold start from every band.
+     - Now: c1 is sampled in lock_guard, and its block bench prints the code at 0.7T, T and 1.5T. The logic bench stretches band 3 to 5.45T at vmid and checks that the search leaves it for band 2 (``benches/logic/run``). Pending with the model bench: the boundary sweep and cold start from every band.
    * - 7
      - At D = T, c3 falls T/8 before the sampling edge, inside the kit setup time at slow corners, so lock reads as above.
      - Serious
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - A PFD enable retimed on c0 lands after c8 for D below 0.88T, pairing each reference edge with its own tap 8.
      - Serious
      - Two retiming flip-flops on the falling edge of c5, and the measured t_en in the model.
-     - Now: pfd bench prints t_en, and the lock bench raises pd_en on a falling edge of c5. Pending with the model: cold start at 500 MHz.
+     - Now: pfd bench prints t_en, and the lock bench raises pd_en on a falling edge of c5. The logic bench releases each band at the bottom and at the top of the guard window, wherever that rate lies between 250 and 500 MHz, and checks that vctrl moves toward lock (``benches/logic/run``). Pending with the model: cold start at 500 MHz.
    * - 9
      - c0 carried about 10.8 fF against 3.8 to 5.6 fF elsewhere, putting 13 to 27 ps on the out8-to-out1 spacing.
      - Serious
@@ -61,22 +61,22 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The guard window is wider than a band, so a search can lock just inside a monitor threshold and drop out after a few degrees of warm-up.
      - Serious
      - Inner thresholds while searching and outer ones once locked.
-     - Now: vctrl_monitor bench prints both threshold sets. Pending with the model: a 5% drift of the tuning table after lock.
+     - Now: vctrl_monitor bench prints both threshold sets, and the logic bench drifts the tuning table by 5% either way after lock at 250, 400 and 500 MHz with the outputs kept on (``benches/logic/run``).
    * - 11
      - An asynchronous reset switched band and preset while the gates were open, shortening pulses to about 0.32T.
      - Serious
      - Reset, enable, band_force and relock drop the enables first and change band, preset and pd_en two clk_div8 cycles later.
-     - Pending with the logic and the gate bench.
+     - Now: the logic bench's order check on every clock and its reset-while-locked cases (``benches/logic/run``), the sanity testbench, and the reset case in the gate bench (``benches/gates/run``).
    * - 12
      - A reference returning just after the timeout gave a los pulse too short to reset the gate flip-flops.
      - Serious
      - los is latched, clears on the second returning edge, and the comparator has hysteresis.
-     - Now: missing_edge_detector bench prints the los width after the reference returns. Pending with the gate bench: a stop just longer than the timeout and a single missing pulse.
+     - Now: missing_edge_detector bench prints the los width after the reference returns, and the gates bench's stop just longer than the timeout gives whole pulses and a los of at least 2.1 periods. Pending: a single missing pulse.
    * - 13
      - hold survived a restart, so a search with a frozen pump declared lock up to 830 ps from T.
      - Serious
      - hold acts only in the locked state.
-     - Pending with the logic bench.
+     - Now: the logic bench's cases with hold across a reference stop and hold written during a search, under the invariant that locked implies under 30 ps of model phase error (``benches/logic/run``).
    * - 14
      - 5% pump mismatch over a 250 ps overlap is 12.5 ps, and kit flip-flops at ss_hot push the overlap past 0.4 ns.
      - Serious
@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The R.C spread of the timer leaves 5% of an 8 to 16 ns window.
      - Minor
      - A 7 to 17 ns window and a timer current that cancels part of the spread.
-     - Now: missing_edge_detector bench prints the timeout at tt. Pending with the gate bench and the crossings.
+     - Now: missing_edge_detector bench at tt, ss_hot, ff_cold and the four crossings puts los 8.2 to 15.4 ns after the last edge (doc/blocks/bias.md, runs/gates_crossings.txt), and the gates bench reads 8.2 to 8.6 ns at ff_cold and 11.5 to 11.7 ns at tt.
    * - 18
      - Cold start counted three band reads where the worst is four.
      - Minor

@@ -23,14 +23,10 @@ Xhigh clk_start q_high vdd 0 divide_by_8
 Xmid clk_start q_mid vdd 0 divide_by_8
 Xodd clk_start q_odd vdd 0 divide_by_8
 Xeven clk_start q_even vdd 0 divide_by_8
-.ic v(xhigh.a1)=1.8 v(xhigh.b1)=1.8 v(xhigh.div1)=1.8 v(xhigh.a2)=1.8 v(xhigh.b2)=1.8 v(xhigh.div2)=1.8
-+ v(xhigh.a3)=1.8 v(xhigh.b3)=1.8 v(xhigh.div3)=1.8
-.ic v(xmid.a1)=0.9 v(xmid.b1)=0.9 v(xmid.div1)=0.9 v(xmid.a2)=0.9 v(xmid.b2)=0.9 v(xmid.div2)=0.9
-+ v(xmid.a3)=0.9 v(xmid.b3)=0.9 v(xmid.div3)=0.9
-.ic v(xodd.a1)=1.8 v(xodd.b1)=0 v(xodd.div1)=1.8 v(xodd.a2)=0 v(xodd.b2)=1.8 v(xodd.div2)=0
-+ v(xodd.a3)=1.8 v(xodd.b3)=0 v(xodd.div3)=1.8
-.ic v(xeven.a1)=0 v(xeven.b1)=1.8 v(xeven.div1)=0 v(xeven.a2)=1.8 v(xeven.b2)=0 v(xeven.div2)=1.8
-+ v(xeven.a3)=0 v(xeven.b3)=1.8 v(xeven.div3)=0
+.ic v(xhigh.q1)=1.8 v(xhigh.q1n)=0 v(xhigh.q2)=1.8 v(xhigh.q2n)=0 v(xhigh.q3)=1.8 v(xhigh.q3n)=0
+.ic v(xmid.q1)=0.9 v(xmid.q1n)=0.9 v(xmid.q2)=0.9 v(xmid.q2n)=0.9 v(xmid.q3)=0.9 v(xmid.q3n)=0.9
+.ic v(xodd.q1)=1.8 v(xodd.q1n)=0 v(xodd.q2)=0 v(xodd.q2n)=1.8 v(xodd.q3)=1.8 v(xodd.q3n)=0
+.ic v(xeven.q1)=0 v(xeven.q1n)=1.8 v(xeven.q2)=1.8 v(xeven.q2n)=0 v(xeven.q3)=0 v(xeven.q3n)=1.8
 
 .option method=trap
 .tran {period/200} {64*period} uic

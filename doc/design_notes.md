@@ -11,8 +11,13 @@ The blocks were designed in parallel against the port orders and interface level
 | The loop filter's first 0.3 pF gave an estimated bandwidth of 18 MHz at tt, well above the 10 MHz design point. | It was sized from a hand estimate of Kdl = 1.6 ns/V. The delay_line bench measured 4.24 ns/V at the 400 MHz lock point (band 1, vctrl 0.823 V). | C = Kdl·Icp·fref/(2π·10 MHz) = 0.54 pF, from the measured Kdl and Icp = 20 uA. |
 | The vctrl, band, bias, threshold, refc, ip, in, up and dn nets carried their estimated wire load twice. | bietap_core.spice added a route load to nets that the driving block already loads in its own file. | The core now loads only the tap-receiver outputs c0 to c8 (10 fF each for the route to the PFD, guard and gates), freeze and los. |
 | A 35 ns open-loop run of the core at a T/200 step took about 70 s of CPU, which would have put one lock bench near 20 CPU minutes a corner. | ngspice's default sparse solver on a circuit of about 1800 MOSFETs. | The lock decks use KLU for the transient (`.option klu`), and the same deck then took 36 s. KLU is not used for `.noise`. |
+| On a host about five times slower than the one in runs/ci.txt, a clean-clone CI ran the lock bench past its 30 minutes. | Seven open-loop runs of 10 periods each, and a 400 ns lock run at T/200 that went on for about 120 periods after the error had settled. | One open-loop run steps the band from 0 to 3 at vmid, one more run at vin_low gives the gain, and the lock run checks every 8 periods from 48 periods after release on and stops once the errors of the last 20 cycles lie within 1 ps. At most 12 checks are made. |
+| With the line's bias converter in the core, a lock run cut 40 periods after release read locked = 0 at tt with a phase error of 4.08 ps. | The loop now overshot by 15.5 ps and came back over another 25 cycles, so the 20 measured cycles still drifted by more than 2 ps. | The lock run's length follows its own settling check (above) instead of a fixed count. |
+| The lock bench then took 1163 CPU s at tt and 1562 at ss_hot on the shared machine, against the 10 CPU minutes a corner that the CI budget gives it, and ran out of time at ff_cold. | The band run gave every band five periods, the gain and preset runs ran seven, all open runs kept every node vector, and the closed run used a T/200 step. Every ngspice start also costs about 23 CPU s of parsing and operating point on the core. | The band run gives four periods a band and five to band 3, and the gain run stops a quarter period after its edge can have reached tap 8. Both run at T/50. The preset run is gone, because the closed run measures its own preset error before release. The closed run steps at T/100 and checks every 2 periods from 40 periods after release. Every deck keeps only the nodes that it writes. |
+| pd_en was to be placed by pausing the closed run, reading the last c5 edge and moving the pd_en source with `alter` before `resume`. | In a small RC deck tried first, ngspice 45 did not go on with the transient after an `alter` at a pause, and its data ended there. | The enable time is taken before the run from the phase of c5 in the two open runs, and the bench checks afterwards where pd_en crossed. |
+| A maximum step of T/50 on the whole core put D 6 ps and T/20 9 ps away from a T/200 run, while T/100 stayed within 1.3 ps and cost a third less CPU than T/200 (10 ns open runs at tt). | The truncation error control lets the step grow through the start of an edge. | The open runs, which only choose the band and the preset, use T/50. The closed run, whose phase error is a figure of the specification, uses T/100. A tighter trtol at T/20 was as accurate as T/100 but no cheaper. |
 
-The band is chosen as the search would choose it: four short open-loop runs at vmid (preset high, pump frozen, PFD off) give the line delay D of each band, followed tap by tap so that a D above T is not folded, and the band whose D/T lies inside the guard's window (0.8 to 1.33) and nearest to 1 is taken. Two more runs at the inner thresholds give the band's gain, and vctrl is preset for 14% of T of error. A last open-loop run at the preset confirms the error and gives the c5 edge on which pd_en is raised, which is the worst phase for the first retiming flip-flop.
+The band is chosen as the search would choose it. One open-loop run at vmid (preset high, pump frozen, PFD off) steps the band from 0 to 3, four periods each and five for band 3, and gives the line delay D of each band, followed tap by tap so that a D above T is not folded. The band whose D/T lies inside the guard's window (0.8 to 1.33) and nearest to 1 is taken, and a band whose clock does not reach tap 8 reads as above the window. One more run at vin_low, which stops once its edge has reached tap 8, gives the band's gain together with the vmid point, and vctrl is preset for 14% of T of error. The closed run itself starts open, with pd_en low for three periods, and the preset error is the line delay of its first edge, so there is no separate preset run. pd_en is raised where c5 is expected to fall, the worst phase for the first retiming flip-flop. That time comes from the phase of c5 in the two open runs, taken on the line through vin_low and vmid to the preset vctrl, and the bench prints how far from the c5 edge pd_en actually crossed vdd/2, which was within 38 ps at the three corners. It fails if that is more than T/16. The decks are plain ngspice files in benches/lock/, and the script writes the parameters of each run (band, preset vctrl, enable time, rate, stop time) into a file that the deck includes.
 
 | Corner | Band | Preset error (ps) | locked | phase_error_ps | duty2_pct | power_mw |
 |---|---|---|---|---|---|---|
@@ -21,6 +26,14 @@ The band is chosen as the search would choose it: four short open-loop runs at v
 | ff_cold | 3 | 451 | 1 | 2.18 | 50.14 | 8.308 |
 
 These are from the CI run recorded in runs/ci.txt. At vmid the line is only about 4% slower at ss_hot than at tt (the band runs of the lock bench). vmid follows the supply, and the tuning pfet runs at low overdrive, where a falling threshold at high temperature can offset the loss of mobility. We have not separated the two, and the line bench at each corner will show the whole tuning range.
+
+With the line's bias converter in the core and the bench as it is now, `signoff sim signoff/bietap.toml lock --corner CORNER` gave the figures below. The run stops once the errors of the last 20 cycles lie within 1 ps, which took 50 periods after release at tt, 52 at ff_cold and 68 at ss_hot, where the error overshot and came back over about 20 cycles. The pd_en column is where pd_en crossed vdd/2 against the falling c5 edge that it was aimed at.
+
+| Corner | Band | Preset error (ps) | pd_en against c5 (ps) | Stopped after release (periods) | locked | phase_error_ps | duty2_pct | power_mw |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 393 | −28.7 | 50 | 1 | 2.02 | 50.38 | 7.040 |
+| ss_hot | 0 | 389 | +37.5 | 68 | 1 | 3.53 | 51.60 | 6.635 |
+| ff_cold | 1 | 399 | +38.0 | 52 | 1 | 1.02 | 50.38 | 9.478 |
 
 ## Size and simulation rate
 
@@ -34,6 +47,22 @@ bietap_core holds 1937 MOSFETs (the kit flip-flops and gates counted by their tr
 
 These are from the CI run recorded in runs/ci.txt, whose lock benches ran side by side with the return sweeps on the 8-core machine. An earlier whole run with more jobs on the machine gave 462, 442 and 493 CPU seconds for the same lock runs, so the rate moves by about 20% between runs.
 
+The bench was timed from its cpu.txt while the 8-core machine ran seven to nine other ngspice jobs. On such a machine a lock run came to 8 to 10 ns per CPU minute at T/200, against 61 to 69 above, so these CPU seconds are worth several times those of the CI run. The first table is the bench before its last trim and the second the bench now.
+
+| Corner | Band run, 50 ns at T/100 (CPU s) | Gain run, 17.5 ns (CPU s) | Preset run, 17.5 ns (CPU s) | Lock run at T/200 (CPU s) | Whole lock bench (CPU min) |
+|---|---|---|---|---|---|
+| tt | 214 | 87 | 96 | 916 (132 ns) | 21.9 |
+| ss_hot | 188 | 83 | 80 | 1135 (192 ns) | 24.8 |
+| ff_cold | 332 | 161 | 183 | 969 (131 ns) | 27.4 |
+
+| Corner | Band run, 42.5 ns at T/50 (CPU s) | Gain run, about 8 ns at T/50 (CPU s) | Lock run at T/100 (CPU s) | Whole lock bench (CPU min) |
+|---|---|---|---|---|
+| tt | 175 | 47 | 566 (135 ns) | 13.1 |
+| ss_hot | 125 | 32 | 616 (179 ns) | 12.9 |
+| ff_cold | 327 | 132 | 851 (139 ns) | 21.8 |
+
+In simulated time the bench now runs about 50 ns at T/50 and 135 to 180 ns at T/100 in three ngspice runs, against 85 ns at T/100 and 130 to 190 ns at T/200 in four runs before. The CPU fell by 40 to 50% at tt and ss_hot and by 20% at ff_cold, whose line and settling changed between the two runs. On this machine every corner is still above the 10 CPU minutes that the CI budget gives the lock bench, and the closed run alone takes 70 to 80% of it. A quiet host has not been timed.
+
 ## Design failures by block
 
 Each block's design, its figures and the commands that made them are in doc/blocks/. The failures met on the way are kept here.
@@ -46,6 +75,49 @@ Each block's design, its figures and the commands that made them are in doc/bloc
 - Slow points driven at 400 MHz read far too long (band 3 at vctrl 1.05 V read 10.2 ns), because the nodes cannot complete their swing in a half period. The line bench now reruns every point at its own rate 1/D.
 - With 9.2 fF and 18.5 fF band capacitors and 1.26 um tuning pfets the line locked 400 MHz at vctrl 0.68 V and drew 3.10 mW. Smaller capacitors (7.6 and 15.2 fF) and 1.68 um tuning pfets moved the lock to 0.78 V at 2.97 mW, with the fast end at 714 MHz.
 - The fast end was still short of 750 MHz. 2 um tuning pfets, and receiver input pairs cut from 1/0.5 um to 0.84/0.42 um to lighten the tap node, give 790 MHz with the lock at 0.82 V and 2.94 mW.
+- Loaded as in the core (the line on its bias converter, eight output-gate reference pins, the detector and the divider on refc), the reference receiver misses its 10 ps budgets. `benches/blocks/run reference_receiver` gives 16.0, 18.8 and 11.1 ps of duty distortion on ip at tt, ss_hot and ff_cold, an ip to in skew of 15.5 ps at ss_hot, and 31.6 ps of duty distortion on refc at ss_hot. A run of the same bench before the latest changes to the line, its bias converter and the bias generator gave 9.6 ps on ip and 1.7 ps of skew at tt, so the line's input is the first suspect for ip and in, and refc is slow with its ten loads. The receiver has not been mended. In the lock runs tap 2 still reads 50.4% at tt and ff_cold and 51.6% at ss_hot.
+
+*The line's current from line_bias*
+
+These came up while the line was moved onto mirrored pull-ups fed by line_bias. Figures are from the line bench (`benches/line/run`) unless a note names a DC or AC run of line_bias alone, which was made outside the benches.
+
+1. The first converter fed a regular pfet 2/0.3 diode at 80 uA. Its Vsg of 1.62 V at ss_cold left the nfet that sinks its current 0.09 V, so that nfet fell into triode and the pull-up current at vmid came out 30% low at ss_cold (DC run). The pull-ups and the diode are now pfet_01v8_lvt 2/0.35, 1.14 V at ss_cold.
+2. A vctrl follower a tenth as wide as the vtop follower was meant to add a PTAT offset to the current. The offset came out under 5 mV, because the two sources sit at different heights and the body effect takes it back, and the narrow follower flattened the fast end (current from vin_low to vmid 1.15 to 1.22 times, against 1.26 to 1.33 with equal followers, DC run). The followers are equal, and the floor from ibias_amp does the temperature correction.
+3. The floor is a trade. With 30 uA a pull-up (a third of the current at vmid) ff_cold was the fastest point, 4% below tt_passive_low. 40 uA evened that out but compressed the tuning at ss_hot, where D(vin_low)/D(vmid) rose to 0.835 and band 2 could no longer reach 277 MHz from its inner range, so the guard-window margin at ss_hot fell to 6.5%. It also made ff_hot_low the fastest point (band 3 at vmid 3402 ps, 5.5% margin at 250 MHz). The floor is back at 30 uA a pull-up, with the converter's share and both band capacitors 5% larger, which leaves 7.5 to 10.7% of margin over the seven points.
+4. Between corners the band steps moved from 1.21 to 1.36 times (band 1 over band 0), twice what the MIM's area spread alone would give. The kit's MIM model adds 0.15 ± 0.095 um to each side, ±20% on a 2 um capacitor, and the switch junction in series moves the step further. The second capacitor is about 2.3 times the first, not twice, so bands 1 and 2 step like bands 0 and 1 at the slow corners while band 3 still reaches 250 MHz at the fast ones.
+5. With 10 kohm and 0.3 pF between the diode and pbias, the line's switching pulled pbias 6 mV down and D crept up by 1% over six periods (a long run at tt). 3 kohm and 1 pF cut the creep to 0.3%, but then vctrl reached pbias with only 13 MHz of bandwidth, too close to the loop's 10 MHz (AC run). The diode is now a whole pull-up, 1:1 with every pull-up, with 0.5 pF and no resistor, which gives 46 MHz (delay_line bench) and keeps D within 0.3% from the second edge to the seventh (a long run at tt).
+6. With vtop a plain fraction of vdd, tap 2 moved by −0.90 ps per mV of a supply step at the lock point at tt. vtop now has a 0.67 MHz filter to vss, so ripple above the loop bandwidth leaves the reference where it is. The bench's figure is a static step and does not show the filter.
+7. In the line bench, `alterparam` needs `reset`, which re-parses the netlist with the kit library and cost 3 s a run. The bench keeps one ngspice in pipe mode and changes sources and resistors with `alter`.
+8. The bench's first tap map ran three periods, which at D/T of 2.2 counted taps as swallowed that the first edge had not reached yet. The map's window now opens a period after the first edge would reach tap 8.
+
+*Tap spacing under mismatch*
+
+The spacing bench read 30.7 and 83.6 ps in the first two mismatch samples at tt, against 4.27 ps without mismatch, and single spacings moved with a sigma of 11 to 53 ps. To find the devices behind it we used a small deck outside the benches: the reference receiver, line_bias and four copies of the line, each with nine tap receivers and 15 fF on every output, all on one pbias, with vctrl held at 0.708 V in band 1 and a 400 MHz reference. The kit's mismatch was switched off everywhere except in one group of devices, by a local mismatch_factor in a wrapper subcircuit around them. Each run gives 32 spacing errors, c_k to c_k+1 against (c8 − c0)/8, so the sigmas below carry about 13% of sampling error. Without mismatch the same deck reads a sigma of 2.2 ps, almost all of it a systematic 5.4 ps on c0 to c1.
+
+| Devices with mismatch (seed 2 unless stated) | Sigma (ps) | Worst (ps) | c8 − c0 (ps) |
+|---|---|---|---|
+| first design, every device | 46.1 | 93.6 | 2586 to 2668 |
+| first design, tap receivers only | 31.2 | 71.7 | 2340 to 2448 |
+| first design, receiver input pairs only | 24.5 | 64.8 | |
+| first design, receiver tails, inverters, latch and drivers | 18.1 | 47.0 | |
+| first design, line and reference receiver only | 20.5 | 63.5 | 2608 to 2663 |
+| first design, line pull-downs (XN) only | 11.3 | 25.3 | |
+| first design, line cross-coupled pair (XX) only | 14.3 | 42.2 | |
+| first design, line pull-ups only | 4.9 | 13.2 | |
+| inverter receiver (inputs 1.68/0.84 at l=0.3), receivers only | 6.9 | 19.0 | 2661 to 2669 |
+| and XX 0.84/0.3, every device | 15.1 | 40.0 | 3139 to 3168 |
+| and XN 1.48/0.3 | 12.3 | 29.1 | 3118 to 3144 |
+| and pull-ups 4/0.7 | 10.8 | 23.9 | 3281 to 3299, still creeping 7 ps |
+| XX and XN larger, pull-up current 17% up | 10.6 | 25.1 | 2739 to 2763 |
+| and receiver inputs 3.36/1.68, latch at l=0.3 | 7.5 (8.3 at seed 5) | 16.6 | 3114 to 3133 |
+| XX and XN larger, receiver latch alone at l=0.3 | 10.5 | 22.2 | 2729 to 2756 |
+| receiver inputs 2.52/1.26 at l=0.3, current 25% up | 7.8, 8.7, 6.6 at seeds 2, 5, 7 | 18.6 | 2630 to 2792 |
+
+9. **The tap receivers set most of the spread.** Their two self-biased amplifiers used 0.84/0.15 and 0.42/0.15 input pairs and took about 450 ps from tap to output, so a few mV of offset or a few percent of tail current moved the output by tens of ps. The taps swing from 0.11 V to vdd, so no amplifier is needed. The receiver is now two inverters at twice minimum length, one on each side of the tap, with the same cross-coupled pair and drivers, which brought the receivers' own share from 31 to about 7 ps.
+10. **The line's cross-coupled pair and pull-downs came next.** At minimum size their thresholds spread by 13 and 10 mV, and each stage's rising edge waits on the pull-up current against them. XN is now 1.48/0.3 and XX 0.84/0.3, four times the area at the same W/L. The extra gate and junction capacitance, with the receivers' larger inputs, slowed the line. With the pull-up current 25% up it was still 21% slower in band 0 at vmid (2533 against 2087 ps at tt), so the fast end fell to 500 MHz at tt and 434 MHz at ss_hot (line bench). line_bias's output mirror went from 7.95 to 12.25 units and the floor from 30 to 46 uA, which raises the current by about 53%. Larger pull-ups (4/0.7) helped less than their cost, because the 20 extra gates on pbias slowed its settling.
+11. **The heavier tap nodes narrowed the band steps.** With the larger devices and the old 9.7 and 22.0 fF band capacitors, band 3 at vmid was only 1.82 times band 0 at tt (2.21 before), which would have lifted band 3's low end above 250 MHz at ff_cold. Both capacitors and their switches are 1.35 times larger (2.41 and 3.7 um squares). The pull-ups went from 2 to 3 um at the same time, because at the raised current and ss_hot the output mirror of line_bias left saturation at vin_low and the fast end fell to 487 MHz (line bench).
+
+With these changes the spacing bench reads 10.40 and 18.27 ps in samples 1 and 2 at tt (`signoff sim signoff/bietap.toml spacing --corner tt --samples 2`), where the same samples read 30.73 and 83.60 ps before. Single spacings still spread by about 9 ps sigma, twice the plan's 4.5 ps.
 
 ### PFD, charge pump and loop filter
 
@@ -59,12 +131,24 @@ The complement outputs of the PFD first had skews of -5 to -22 ps, the pass gate
 
 In the first PFD testbench one reference driver fed every flip-flop under test, so ref carried four clock pins against one on each fb. That showed up as a false 10 ps lead. Each case now has its own reference driver.
 
+c5 carried the clock pins of both retiming flip-flops, where every other receiver output carries one flip-flop clock pin, real or dummy, so tap 5 saw one pin more than its neighbours. The two flip-flops now hang on one inverter built from the same devices as a kit flip-flop's clock input (nfet 0.42/0.15, hvt pfet 0.64/0.15), and they are rising-edge dfrtp_1 on its output, so they still capture on the falling edge of c5. The pfd bench measures the retime pin at 1.33 fF at tt against 1.33 fF for a dfrtp_1 clock pin, within 0.1% at all three corners. t_en moved from 0.14 T to 0.17 T at tt.
+
+At ss, 1.71 V, −40 °C the loop filter's preset gate (regular-threshold nfet 1/0.15 and pfet 2/0.15) left vctrl 71 mV above vmid 39 ns after preset from vdd, and the loop_filter bench failed its settling measure there (`benches/blocks/run loop_filter ss_cold`, schematic). Near vmid the pfet's Vsg falls below its cold slow threshold and the nfet is left with about 0.2 V of overdrive. Both switches are now low-threshold devices (nfet 2/0.15, pfet 2/0.35), and the preset settles to 5 mV in 2.5 ns from 0 V and 4.9 ns from vdd there, 1.6 and 2.4 ns at tt.
+
+Once its five pumps took ibias from bias generators of their own, the charge_pump bench no longer finished at tt. Its DC sweep solved the whole deck at every point, three PFD loops for the drift run included, and most points fell back to gmin stepping over all of it. The sweeps now run on one pump and one bias generator, with UP, DN and freeze set by `alter` between five sweeps of vdd/144. The drift loops sit on their own supply, which stays at 0 V until the transient. The bench then took 16, 16 and 21 CPU minutes at tt, ss_hot and ff_cold on the shared machine, about half of it in the sweeps and half in the 48 ns drift run at a 2 ps step. The drift figures had also been turned into ps with the first 0.54 pF filter, and now use the 0.34 pF in the core.
+
 ### Bias generator, vctrl monitor and missing-edge detector
 
 1. The first reference core used pfets of W/L = 4/2. The kit's pfet needs about 1.4 V of Vsg at that density, so the nfet drain fell to 0.14 V and the nfet went into triode. Widening the pfets to W/L = 10/2 (1.19 V at 5 µA) fixed it.
 2. With a 40 µA ladder (11 kΩ at vmid), the preset through a gate of nfet 2/0.15 and pfet 4/0.15 took 20.9 ns from 0 V and 24.3 ns from vdd to come within 10 mV. A 50 µA ladder brought this to 17.0 and 20.1 ns for 18 µW more. Through the loop filter's own, narrower gate it is 17.6 and 23.1 ns.
 3. The detector's first timing capacitor (85 fF) gave a 14.2 ns timeout, because the precharge device and the Schmitt gates add about 35 fF. 56 fF gives 10.6 ns.
 4. Equal cross-coupled ratios (1.5) gave 21 mV of hysteresis on the nfet comparator and 52 mV on the pfet one. Ratios of 1.8 and 1.3 give 28 and 35 mV.
+5. Fed from the bias generator instead of an ideal 10 µA, the detector's timeout spread from 6.6 ns (ff_hot_low) to 16.8 ns (ss_cold), because the PTAT-over-R current and a Schmitt threshold add the transistors to R·C. The timer current now comes from a fraction of vdd across a res_high_po and the comparator trips at a fraction of vdd (see the detector in doc/blocks/bias.md).
+6. The first timer comparator copied the monitor's, with diode loads and a 1.3 cross-coupled pair at L = 0.5 µm. Those pfets needed 1.29 V at 5 µA, which left 37 mV across the input nfet, and the comparator tripped 170 mV below vtrip (2.7 ns late at tt). Minimum-length loads (0.8 V) restored the bias, but the cross-coupled pair still pulled the idle load node to vdd, and it had to slew back 0.8 V before the comparator turned, 70 to 80 mV late. The loads are now plain diodes with a 1 µA bleed each, and the hysteresis is a 1 µA draw switched to whichever side holds the present state.
+7. A weak keeper on the comparator output (0.42/2 nfet, 0.42/1 pfet) meant as hysteresis held the output at 0.63 V from the start, because at full gate drive it sank more than the comparator's 20 µA.
+8. With 150 fF of MIM the timeout was 12.9 ns at tt and 17.6 ns at ss_hot, over the 17 ns end of the window. A 7.7 µm square MIM gives 11.1 ns at tt and 8.0 to 15.1 ns over the corners and crossings.
+9. The bias generator bench counted start-up as ibias_cp reaching 9 µA, which the PTAT-over-R current does not reach with high passives (8.69 µA at tt with res and cap high, 7.32 µA at ss_cold), so it read started = 0 with x and y at their rails. It now takes 90% of the settled current and asks for more than 5 µA.
+10. The bias generator bench held preset for 100 ns. At ss_cold vctrl was still at 819 mV against a 770 mV target when preset fell, and the measure failed. Each preset now lasts 400 ns.
 
 ### Returning reference edge
 
@@ -86,19 +170,52 @@ In the first PFD testbench one reference driver fed every flip-flop under test, 
 2. Crossing the decision at ss_hot showed a real runt (6.72% in locked mode at 400 MHz), because the tap NAND closed only through the tap flip-flop's reset, which is slow there. The tap NAND now takes reset_b as a third series device, as the reference NAND does.
 3. With its first 0.42 µm nfet, the clear inverter drove reset_b onto both NANDs 146 ps after clear at ss_hot, and the gate took 400 ps to close. A 1.0 µm nfet gives 70 ps and 280 ps.
 
+*Timer from the bias generator*
+
+1. The new comparator took about 0.6 ns to come back once the timer was recharged, longer than the edge request lasts. When an edge won the arbiter close to the decision, its request ended while expired was still high, the timeout was then granted, and los made a 0.07-period runt that cut a locked pulse to 5% (los_return at tt, 250 MHz, gap 11.024 ns). The precharge now also pulls the comparator output high, so expired falls while the edge still holds the arbiter.
+
+*Arbiter resolution*
+
+1. The arbiter bench at tt (bypass, 400 MHz) found the same failure left in a band 0.07 to 0.17 ps wide at the decision. There the arbiter is still balanced when the edge request ends, grant_edge rises late (0.615 ns after the edge), the timeout is granted as well 0.86 ns after expired, and the clear reaches the gate 235 ps after the returning edge, which cuts the bypass pulse in flight. With one loss of reference a second at 400 MHz that is one cut pulse in 4 to 10 hours. Not fixed yet. The edge request should be held until one side of the arbiter has been granted.
+2. The bench with 26 bisections was stopped after 345 CPU seconds without output, and with 16 bisections after 31 CPU minutes in its sixteenth bisection. Its figures were read from the 22 runs in its log, and ss_hot and ff_cold were not run.
+
+*Reference delay from stacked stages*
+
+1. The long-channel delay left the bypass output at 43.7% duty at ss_hot (157 ps), because each stage's delay depends on the slow edge it receives. Six equal stacked stages at minimum length replace it.
+2. At ss_hot the new delay (1.27 ns) passed half a period, and the output gate testbench paired each gate edge with the wrong ref edge and printed a negative fall delay. It now takes the first gate edge after its own ref edge.
+3. The testbench's last clear, 0.9 period after a ref rise, fell inside the delayed high phase at ss_hot and cut it to 46.8%. It now comes 0.15 period after a ref rise, where the output is low for any delay between a quarter and half a period.
+4. Tuned against the testbench's kit-inverter ref (XMP8 = 1.02 µm, 1.0 ps at tt), the gate added 21 ps of bypass duty distortion at tt and 23 ps at ff_cold when driven from the core's refc, whose edges are slow with eight gate pins, the detector and the divider on it. Its input threshold sat 50 to 90 mV below vdd/2. XMP8 = 1.32 µm brings the threshold to the middle, and the testbench now drives ref from the reference receiver with refc loaded as in the core.
+
 ### Lock guard, output gate, output buffer and divide-by-eight
 
 - The first guard buffer (0.42/0.84 then 0.84/1.68 µm inverters) gave 118 ps against a target near 46 ps, which left c5 with 130 ps less margin than c3. The sampling edge alone matters, so the inverters were skewed (1.3 µm pull-down, then 4.2 µm pull-up). That gives 52.8 ps against 54.9 ps and margins of 293 and 290 ps.
 - The guard testbench clocks came out of the kit inverters 13 ps short of a 50% duty, which moved both margins by about 16 ps. The bench now widens the source pulses until c1 is high for T/2.
+- The guard put 2 fF of wire on its clock and data inputs, while the core already gives every receiver output its 10 fF route. c0, c1, c2, c3, c5 and c6 therefore carried 2 fF more than c4, c7 and c8, whose dummy guard pins have none. The guard's input wire loads were removed, which moved the buffer to 49.0 ps against a 54.2 ps target at tt, with margins of 290 and 293 ps.
 - With 1 µm series devices in the first NANDs the gate rose 10.6 ps later than it fell. 1.3 µm series devices and a 2.6 µm output pull-up bring that to 4.4 ps.
 - The buffer, balanced to 1.4 ps behind a kit inverter, gave 12.8 ps of path duty distortion behind the gate, because the gate's output edges differ from an inverter's. A 2.65 µm first pull-up gives 8.0 ps behind the gate and 3.3 ps behind the inverter.
 - In the testbenches, vectors made after one `tran` disappear when the next `tran` opens a new plot, which voided the first bisection. The control loops now copy each run's measurements into variables and return to the const plot.
+- At ff, 1.71 V, 125 °C the TSPC divider put out 100 MHz from 400 MHz and 120 MHz from 250 MHz, with 11% duty, and none of the four copies started from other states divided by eight (`benches/blocks/run divide_by_8 ff_hot_low`, schematic). The dynamic first-latch node of each stage leaked away within the longer half periods. The divider is now a ripple counter of three kit flip-flops (dfxbp_1, each with Q_N fed back to D and clocking the next stage), which holds its state statically. It gives 50, 62.5 and 31.25 MHz at 49.9% duty there and at tt, from every start state.
 
 ### Lock measurement code
 
 A row cut inside its last field still parses: `-2.00000000e-03` cut to `-2.000000` is a valid number, so a truncated file measured normally. ngspice ends every row with a line end, so the reader now rejects a final row without one.
 
 A supply that carries no current gave `power_mw = -0.000`, because −vdd times zero is negative zero. The power is now printed as its absolute value after the sign check.
+
+A sound lock run on a slower host stopped the measurement with "time does not increase". The deck printed time with 11 significant digits, and where ngspice cut its step below that precision, wrdata wrote two rows with the same time stamp. The reader now accepts equal stamps and fails only on a time that falls, the lock deck prints 17 significant digits, and a test case with repeated stamps (repeated_time) must give the same figures as the basic case.
+
+### Tap spacing bench
+
+- **Coarse steps made the spacings wander.** With a maximum step of T/50 one spacing moved by 8.8 ps from cycle to cycle, and T/100 put c8 − c0 2 ps away from a T/400 run. The search and measured runs now use T/200, which stays within 0.25 ps of T/400 on every spacing and 0.4 ps on c8 − c0.
+- **Short search runs read an unsettled line.** The first search took c8 − c0 from the second and third fronts of 4.5-period runs and then measured in a 13.5-period run. With the line bias of that time (a 10 kohm and 0.3 pF filter on pbias) the measured run read c8 − c0 − T = +20.7 ps where the search had read +6.3 ps at a nearby vctrl. The first edges after the operating point pulled pbias down by 6 mV, and c8 − c0 then recovered by 0.7 of its remaining error each period, so it took about 15 periods to come within 0.5 ps. The bench now finds the settling time in a long first run, measures only after it, and corrects its short runs front by front by the recovery that the last long run showed. With the line bias that followed (0.5 pF on the diode node, no resistor) the line settles from the fourth front.
+- **The tap-node figure blamed the first stage.** Taken at the crossings of both sides of taps 0 to 8, the line alone read 39.6 ps at tt without mismatch, all of it on tap 0 to tap 1. Tap 0 is driven from the reference receiver's CMOS edges, so its crossing sits about 40 ps earlier against the point where its receiver switches than on any other tap. The line figure now starts at tap 1.
+- **A sample outran its time limit.** On a loaded host one sample took 22 CPU minutes against the bench's 20, and signoff stopped it in its third run. The limit is now 60 minutes.
+
+### Gates bench
+
+- **Four to seven times over its CPU.** On bietap_core the bench took 15 to 27 CPU minutes a run. Its mode case alone ran 196 ns at 400 MHz (603 CPU s), and the band run and the two search runs another 210 CPU s. The PFD, pump, guard and monitor cost almost nothing, so leaving them out gained little (band run 111 s on the core, 119 s without them). What helped was putting the band and search runs on a lighter deck (110 s down to 32 s), replacing the 18 flip-flops that stood in for the PFD and guard pins by their kit pin capacitances (a quarter of each case run), and starting the mode case in bypass so that one wait of two clk_div8 cycles goes. A run now takes 6.5 CPU minutes at tt and 400 MHz, still over the 4 that the budget gives.
+- **The divider started on another edge.** The logic's changes in the modes run are placed from the divider's phase in the band run on the line deck. At ss_hot (400 and 500 MHz) the divider on the gate deck first rose one reference edge later (14.59 against 12.09 ns at 400 MHz), the bench's check failed, and the runs ended without figures. The modes run now takes the phase from its own data when the check fails and runs once more, which costs one more modes run at ss_hot.
+- **A longer step does not help.** With the maximum step raised from T/50 to T/12.5 the band run took 791 time points against 935 and the same CPU time. The nine taps switch at eight different times in each period, so the step control keeps the step short anyway.
 
 ### Device and delay tables
 
@@ -113,3 +230,23 @@ A supply that carries no current gave `power_mw = -0.000`, because −vdd times 
 - **A latch passed synthesis.** The first synthesis script looked for latch cells only, and a copy of bietap_control with one default missing from the sequencer's always_comb went through it. read_slang makes such a block a combinational loop rather than a latch, and once the loop is mapped to kit cells, which Yosys treats as black boxes, `check` no longer sees it. The script now runs `check -assert` straight after `synth`, and the same copy fails there (Verilator's LATCH warning fails the lint as well).
 - **A false combinational loop in Verilator.** The band and the blocked flag of a search move were first continuous assignments from a direction set inside the sequencer's always_comb, and read back in it. Verilator reported UNOPTFLAT. They are now worked out inside the block, after the state case.
 - **A synchronized reset in an asynchronous flag's data path.** los_pending first cleared itself through the register reset and a handshake, and Verilator flagged the register reset as used both synchronously and asynchronously (SYNCASYNCNET). los_pending now simply holds los until the first edge after los falls, where the los_seen synchronizer takes it.
+- **A reset moved the line too soon after the gates were told to close.** rst_n dropped the enables at once, but the sequencer took its reset from halt_meta through one flop, so band, preset and pd_en changed on the second rising edge after rst_n fell. That is one to two clk_div8 cycles after the enables dropped, depending on where in the cycle the reset came, where two whole cycles are needed for every gate to have closed. The sequencer now takes the reset through two flops (seq_meta, seq_wait) and moves on the third edge, 2.0 to 3.0 cycles after the enables dropped.
+- **Unknown status pins after a power-up with the clock stopped.** With the longer sequencer chain, the reset test reported locked and cal_fail unknown in the eight power-up scenarios with the clock stopped under rst_n. There the sequencer sees its reset only on the third edge after the clock starts, while the gate domain left reset on the second and clocked the sequencer's unknown state into locked. The gate enables and status pins now leave reset through a chain of four flops, on the same edge as the sequencer.
+
+### Loop model and its benches
+
+The model and the model bench are described in doc/blocks/model.md. Every figure below is from `benches/model/run` at tt, run by hand or through `signoff sim`.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The PFD deck showed vctrl falling by 0.48 mV a cycle at zero lead, about 15 ps of DN excess, where the charge_pump block bench gives -0.006 mV. | A 50 ps maximum step. The same deck gives -0.009 mV a cycle at a 12.5 ps step and -0.004 mV at 2 ps. | The model keeps the plan's (I_up·t_up - I_dn·t_dn)/C without a charge term of its own, and the PFD deck measures timing only. The agreement's core run keeps a step of T/200. |
+| The first transistor step run started 900 ps from lock at the vctrl where the tuning table put D = T, and the loop then pulled vctrl up by 290 mV. | The line now takes its control from the line bias block, whose step response has time constants of about 11 and 4 ns. The tuning ramps moved vctrl faster than that, so the line saw a vctrl that lagged the ramp. | The line decks drive the line's control directly, and each point is placed at the vctrl that holds the control there, from a DC sweep of the bias block. The model passes vctrl through the two measured lags. |
+| A T/8 phase step moved the model's error at the step by 17 ps more than the step itself. | The model read the line's tables at the rate of the cycle just begun, and the stretched cycle of a phase step read as a slower rate. | The tables are read at the median period of the last eight cycles. |
+| The model's bandwidth, fitted to the decay of a step, read 1.2 MHz where Kdl·Icp·fref/(2πC) gives 7.6 MHz. | The fit started at the cycle after the step, where the pump pulse has reached only the stages not yet passed, so the error still grows for a cycle. | The bandwidth figure is now the first-order loop's, from Kdl, Icp and C at the lock vctrl. |
+| The transistor loop started 32 to 70 ps from lock at the table's lock vctrl and was still 7 ps out when the step came after 30 cycles, so the step response rode on the tail of the start. | The tuning table's D at the lock point is a few tens of picoseconds from the core's, and the loop settles over about 40 cycles. | The transistor run settles for 60 cycles before the step, and each side's response is taken from its own settled error before the step. |
+| The model's step response at tt peaked 35% above the transistors' while ss_hot agreed within 11%. | The lock vctrl at tt sat on a table point, where the straight-line interpolation's gain jumped from 1719 to 2543 ps/V. | The line lookups use a monotone cubic through the table's points. The same runs then agree within 20.9% at tt and 8.0% at ss_hot. |
+| A two-pole fit to the reworked line bias block's step response missed it by 16% of the step. | The response starts about 2 ns after the step (a chain of mirror nodes), which no pair of poles reproduces. | The fit is a delay and two poles, within 1.6% at tt. |
+| In the first los deck, with all nine output gates on los, the detector released los after four returning edges at 500 MHz and after three at 250 and 400 MHz. | The counting flip-flops leave reset slowly, through a weak pull-up, and at 500 MHz that can take more than a period. | The release count and delay are measured at each rate and kept per rate in the parameter file. |
+| The guard deck took 290 CPU seconds for two rates, and the los deck 128. | A sweep of D from 0.6T to 8.6T (227 cycles a rate), and all nine output gates with their buffers on 100 fF in the los deck. | The guard sweep runs 25 cycles around D = 4T, where all five taps pass the sampling point together. The los deck keeps one gate and buffer and puts the other gates' pins on refc and los as capacitors. |
+| The model's step response missed the transistors' by 20.9% at tt and 24.4% at ff_cold. Its peak was close, but its error decayed faster after it, and the transistors' vctrl rose 11.6 mV on the step's pulse where I·L/C gave 14.9 mV (stored agreement runs). | The pump gives less than its DC current on a lone pulse. With the filter and every vctrl load in place, a lead of T/8 carries 16.7 µA per ps of lead and a lead of T/32 18.4 µA, against 19.9 µA from the DC sweep (charge deck at tt). The PFD pulse widths and C were right. | The model bench measures the net charge of single leads at ±T/8 and ±T/32, and the model scales each cycle's lead charge by the measured efficiency. The agreement bench now gives 8.1% at tt, 5.2% at ss_hot and 5.6% at ff_cold. |
+| The agreement bench took 1850 to 2200 CPU seconds a corner for the core run alone, against 12 minutes for the whole bench. | 122 cycles of bietap_core at T/200, all of its nodes kept, on a host running seven to nine other ngspice jobs, where bietap_core runs at about 10 ns per CPU minute against 61 to 69 in the CI run. | The core runs 110 cycles (48 before the step, where the transistors are within 0.1 ps of their settled error) and saves four nodes. It still takes 1540 to 1820 CPU seconds on the loaded host, which is about 4.5 minutes at the CI run's rate. |
