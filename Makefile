@@ -6,7 +6,7 @@ BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
 # signoff/outside_ci.toml holds the benches whose CPU does not fit CI
 CONFIGS := $(filter-out %.limits.toml signoff/outside_ci.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model tables test spacing-test lock blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
+.PHONY: all model tables test spacing-test lock blocks check-blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
 
 all: model tables
 
@@ -30,6 +30,10 @@ lock: model
 # Every block testbench at one corner
 blocks: $(BLOCK_BENCHES)
 
+# make check leaves out los_return here, because signoff runs it at every corner
+CHECK_BLOCKS := $(filter-out los_return,$(BLOCK_BENCHES))
+check-blocks: $(CHECK_BLOCKS)
+
 $(BLOCK_BENCHES):
 	benches/blocks/run $@ $(CORNER)
 
@@ -52,7 +56,7 @@ check: all
 	$(MAKE) test
 	$(MAKE) rtl
 	@mkdir -p build; \
-	$(MAKE) -k -j4 blocks > build/blocks.log 2>&1 & blocks=$$!; \
+	$(MAKE) -k -j4 check-blocks > build/blocks.log 2>&1 & blocks=$$!; \
 	status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and read only the specification, the limits and the plan. Each finding below came with a failing case worked by hand, and the plan carries every fix. A second reading of the plan added the two cases at the end of the table. The last column says which test covers the finding today and which test is still to come, and with which part.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and read only the specification, the limits and the plan. Each finding below came with a failing case worked by hand, and the plan carries every fix. A second reading of the plan added cases A and B, and a review of the first landed loop added findings 19 to 24 at the end of the table. The last column says which test covers the finding today and which test is still to come, and with which part.
 
 .. list-table::
    :header-rows: 1
@@ -41,22 +41,22 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - With c2, c3, c5 and c6 alone the guard reads a line at 5.33T to 5.6T as fast, and the search ends in cal_fail.
      - Serious
      - c1 joins the guard, with a decode that is exact below 8T, and every band's vmid delay stays under 8T.
-     - Now: c1 is sampled in lock_guard, and its block bench prints the code at 0.7T, T and 1.5T. The logic bench stretches band 3 to 5.45T at vmid and checks that the search leaves it for band 2 (``benches/logic/run``). Pending with the model bench: the boundary sweep and cold start from every band.
+     - Now: c1 is sampled in lock_guard, and its block bench prints the code at 0.7T, T and 1.5T. The logic bench stretches band 3 to 5.45T at vmid and checks that the search leaves it for band 2 (``benches/logic/run``). The model bench sweeps D through the guard for its boundaries and cold-starts from every band at 250 and 500 MHz and at the band-edge rates between them (``benches/model/run``).
    * - 7
      - At D = T, c3 falls T/8 before the sampling edge, inside the kit setup time at slow corners, so lock reads as above.
      - Serious
      - A clock buffer chain sized to equal c3's setup margin and c5's hold margin, and a lock check without q3.
-     - Now: lock_guard bench prints both margins at tt. Pending with the model bench and the corners.
+     - Now: lock_guard bench prints both margins at tt, ss_hot and ff_cold, and the model bench measures the boundaries at each corner and decodes with them.
    * - 8
      - A PFD enable retimed on c0 lands after c8 for D below 0.88T, pairing each reference edge with its own tap 8.
      - Serious
      - Two retiming flip-flops on the falling edge of c5, and the measured t_en in the model.
-     - Now: pfd bench prints t_en, and the lock bench raises pd_en on a falling edge of c5. The logic bench releases each band at the bottom and at the top of the guard window, wherever that rate lies between 250 and 500 MHz, and checks that vctrl moves toward lock (``benches/logic/run``). Pending with the model: cold start at 500 MHz.
+     - Now: pfd bench prints t_en, and the lock bench raises pd_en on a falling edge of c5. The logic bench releases each band at the bottom and at the top of the guard window, wherever that rate lies between 250 and 500 MHz, and checks that vctrl moves toward lock (``benches/logic/run``). The model bench's cold starts at 500 MHz use the measured t_en at each corner.
    * - 9
      - c0 carried about 10.8 fF against 3.8 to 5.6 fF elsewhere, putting 13 to 27 ps on the out8-to-out1 spacing.
      - Serious
      - Every receiver output carries the same pin set, real or dummy, with the guard's clocks behind one buffer.
-     - Now: bietap_core gives c0 to c8 one PFD-type clock pin, one guard pin and one output-gate input pair each. Pending with the spacing bench.
+     - Now: bietap_core gives c0 to c8 one PFD-type clock pin, one guard pin and one output-gate input pair each, and the spacing bench runs bietap_core itself with the guard's clock pin on c0 (``benches/spacing/run``). Its 20 samples are run outside CI and are pending (tap_spacing).
    * - 10
      - The guard window is wider than a band, so a search can lock just inside a monitor threshold and drop out after a few degrees of warm-up.
      - Serious
@@ -81,17 +81,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - 5% pump mismatch over a 250 ps overlap is 12.5 ps, and kit flip-flops at ss_hot push the overlap past 0.4 ns.
      - Serious
      - An overlap of 150 to 500 ps and a pump mismatch under 2% at the locked vctrl.
-     - Now: pfd bench prints the overlap and charge_pump bench the mismatch over vctrl at tt, and lock.phase_error_ps holds the result at tt. Pending with the corners.
+     - Now: pfd bench prints the overlap and charge_pump bench the mismatch over vctrl, with ibias from the bias generator, at tt, ss_hot and ff_cold (334, 467 and 246 ps, at most 0.36%), and lock.phase_error_ps holds the result at all three.
    * - 15
      - Normalised by the whole T/8 step, a model with twice the bandwidth differed by only 16%.
      - Serious
      - Compare cycles 2 to 60 after the step, normalised by the largest transistor error in them.
-     - Pending with the agreement bench and its unit test.
+     - Now: the agreement metric's unit test, in which a model of twice the bandwidth scores over 20% (``make test``), and the agreement bench (``benches/model/run agreement``), run outside CI because of its CPU.
    * - 16
      - Coverage counted vctrl beyond the monitor thresholds.
      - Minor
      - The line bench sweeps between the inner thresholds.
-     - Pending with the line bench.
+     - Now: the line bench runs each band at the inner thresholds of the bias ladder (``benches/line/run``).
    * - 17
      - The R.C spread of the timer leaves 5% of an 8 to 16 ns window.
      - Minor
@@ -101,14 +101,44 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Cold start counted three band reads where the worst is four.
      - Minor
      - The budget counts four.
-     - Pending with the model: cold start from every preset band.
+     - Now: the model bench's cold starts from every preset band (``benches/model/run``).
    * - A
      - Adjacent bands of 217 to 425 and 383 to 750 MHz at 370 MHz: the slow band reads above on the guard and the fast band reads below, so the search tries a band twice and sets cal_fail although the slow band can lock.
      - Serious
      - The line bench clips each band's range to rates whose D(vmid)/T lies inside the guard's measured window before it computes coverage and overlap, and the model adds cold starts at band edges between 250 and 500 MHz.
-     - Pending with the line bench and the model.
+     - Now: the line bench clips each band to the guard's measured window before coverage and overlap, and the model bench cold-starts at the band-edge rates (``benches/line/run``, ``benches/model/run``).
    * - B
      - A reference edge returning as the timeout expires can pass an open gate and be cut by clear into a pulse of 20% of a period.
      - Serious
      - The missing-edge detector arbitrates a returning edge against the timeout, so los is either absent or held for two periods. The output gate delays its reference path by about 0.8 ns, and clear closes both of its NANDs directly rather than through the flip-flop resets, so clear reaches the gate before a returning edge does.
      - Now: los_return bench (``benches/blocks/los_return.spice``), a row of the project's own configuration (los_return_pulse) at every corner, sweeping the return time across the detector's decision in bypass and locked modes at 250 and 400 MHz. The three attempts are recorded in doc/blocks/los_return.md. Pending with the gate bench: the same sweep on the core's own taps. The arbiter's resolution time has no fixed bound, so a return closer to the decision than the sweep reaches is not covered.
+   * - 19
+     - The line's delay at vmid spread 2.55 times over process, supply and temperature, so the band search could not release at 250 MHz at ff_cold nor at 400 MHz at ss, 1.71 V, −40 °C.
+     - Serious
+     - The pull-ups mirror a diode fed by line_bias, whose current follows neither the pfet threshold nor vdd, and the band capacitors are sized so that every rate from 250 to 500 MHz has a band inside the guard's window with 10% to spare.
+     - Now: the line bench at tt, ss_hot and ff_cold in CI and at the four crossings by hand (runs/line_crossings.txt) prints the spread (1.32 to 1.63 by band) and covers 250 to 500 MHz at every point. The guard-window margin is 6.9% at ss_cold and 8.6% at tt_passive_high, short of 10%, and is pending (line_window_margin). The lock bench locks at the three corners.
+   * - 20
+     - Fed from the bias generator, the detector's timeout spread from 6.6 to 16.8 ns over the corners and crossings.
+     - Serious
+     - The timer current and trip point are fractions of vdd over res_high_po, so only R·C is left.
+     - Now: missing_edge_detector bench at the three corners and four crossings (8.2 to 15.4 ns), the gates bench and los_return with the timer current from the bias generator.
+   * - 21
+     - The bypass output sat at 43.7% duty at ss_hot, from long-channel inverters in the gate's reference delay.
+     - Serious
+     - The delay is a chain of equal stacked minimum-length stages.
+     - Now: the gates bench prints bypass_duty_pct at 250, 400 and 500 MHz at each corner (doc/blocks/outputs.md).
+   * - 22
+     - A slow band at a fast rate swallows the clock, so the guard and the PFD can see a stuck tap.
+     - Serious
+     - The line bench maps the taps that toggle, the model's guard decodes with that map, cold starts leave a swallowing band, and no bench aborts on one.
+     - Now: the line bench's toggle map at 250 and 500 MHz, the model bench's cold starts from every band at 500 MHz. Pending: the line bench reads tap 0 alone in band 3 at 500 MHz at ss_hot and ss_cold, where the guard reads below (line_swallow_guard), and the transistor run at the worst case is not made (swallow_transistor_run).
+   * - 23
+     - The line block bench swept fixed voltages, not the ladder, and picked band 1 first for the lock point.
+     - Minor
+     - Sweep at the ladder's fractions of vdd, pick the band as the search does, clip to the guard's window.
+     - Now: ``benches/blocks/delay_line.spice`` and the line bench use the ladder's fractions, and the loop filter is sized from the line bench's Kdl in the band the search picks.
+   * - 24
+     - c5 carried 1.8 fF more than the other receiver outputs, and the lock_guard bench fixed 400 MHz in its control block.
+     - Minor
+     - The PFD's two retiming clocks hang on one small inverter from c5, and the guard bench follows fref_mhz.
+     - Now: the pfd bench reads c5's pin at 1.33 fF against 1.33 fF for a flip-flop clock pin at all three corners.

@@ -11,39 +11,60 @@ Bietap is an eight-phase delay-locked loop for the clock and strobe timing of a 
            └► up/dn ─► charge_pump ─► vctrl ◄── loop_filter (MIM, preset to vmid)
                                         └──► vctrl_monitor ─► vc_low, vc_high ─► logic
    c1..c8 ─► output_gate (tap or refc, glitch-free) ─► output_buffer ─► out1..out8 (100 fF)
+   vctrl ─► line_bias (vctrl to pull-up current, res_high_po) ─► pbias ─► every stage's pull-up
    bias_generator (res_high_po reference) ─► pump, timer and monitor currents, vmid, thresholds
-   logic (clk_div8) ─► band[1:0], preset, pd_en, hold, inner, en_tap, en_ref
+   bietap_control (rtl/, clk_div8) ─► band[1:0], preset, pd_en, hold, inner, en_tap, en_ref
 ```
 
 ## Results
 
-The closed loop runs on transistors with every analog block in circuits/ and the logic's pins driven by the bench as the logic would hold them. Every figure below is from the schematic, with junction areas and estimated wire loads, in the CI run recorded in runs/ci.txt. The control logic, the loop model and the delay-line layout are not built yet, and every row that waits for them is listed in signoff/pending.
+Every analog block is a transistor circuit in circuits/, and the control logic is synthesisable SystemVerilog in rtl/. The closed-loop benches drive the logic's pins as the logic would hold them, and the loop model (model/) closes the Verilated logic around block figures measured at each corner. The transistor figures below are from the schematic, with junction areas and estimated wire loads, and the model figures from the model bench, all in the CI run recorded in runs/ci.txt unless a row names another run. The delay-line layout, the logic's flow, the jitter estimates and the integration package are not built yet, and every row that waits for them is listed in signoff/pending.
 
-| Figure | Row | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| lock.locked | lock_typical, lock_corners | 1 | 1 | 1 | 1 |
-| lock.phase_error_ps | static_phase_error | under 30 ps | 2.55 | 8.63 | 2.18 |
-| lock.duty2_pct | tap2_duty | 47 to 53% | 50.29 | 50.52 | 50.14 |
-| lock.power_mw | power | under 10 mW at tt | 6.566 | 5.901 | 8.308 |
-| los_return.min_pulse_pct | los_return_pulse, the project's own | at least 40% | 49.05 | 43.74 | 49.41 |
+| Figure | Row | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| lock.locked | lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic |
+| lock.phase_error_ps | static_phase_error | under 30 ps | 1.83 | 3.20 | 1.02 | schematic |
+| lock.duty2_pct | tap2_duty | 47 to 53% | 51.35 | 51.73 | 50.38 | schematic |
+| lock.power_mw | power | under 10 mW at tt | 8.69 | 6.72 | 9.48 | schematic |
+| line.f_low_mhz | coverage_low | at most 250 MHz | 178.6 | 148.3 | 222.9 | schematic |
+| line.f_high_mhz | coverage_high | at least 500 MHz | 592.5 | 517.0 | 683.2 | schematic |
+| line.overlap_pct | band_overlap | at least 10% | 38.6 | 29.0 | 45.0 | schematic |
+| model.bandwidth_mhz | bandwidth | 4 to 25 MHz | 6.31 to 10.21 | 7.39 | 5.45 to 14.44 | model |
+| model.coldstart_us | cold_start | under 5 µs | 2.01 | 2.22 | 2.33 | model |
+| model.harmonic_locks | harmonic_lock | 0 | 0 | 0 | 0 | model |
+| model.los_flag_ns | los_flag_model | under 20 ns | 11.72 | 15.96 | 8.59 | model |
+| model.min_pulse_pct | los_pulse_model | at least 40% | 50.0 | 50.0 | 50.0 | model |
+| gates.los_flag_ns, 250/400/500 MHz | los_flag_gates | under 20 ns | 12.12, 11.72, 11.59 | 16.04, 15.70, 16.07 | 8.41, 8.43, 8.40 | schematic |
+| gates.min_pulse_pct, 250/400/500 MHz | los_pulse_gates | at least 40% | 48.43, 48.21, 47.66 | 47.83, 47.49, 46.12 | 49.24, 48.90, 48.84 | schematic |
+| logic.failures, logic.cases | logic_bench, logic_cases | 0, at least 10 | 0 of 327 over the three corners' parameters | | | model and logic |
+| reset.unknown_outputs | logic_reset | 0 | 0 | | | logic (Icarus) |
+| los_return.min_pulse_pct | los_return_pulse, the project's own | at least 40% | 49.40 | 48.97 | 49.41 | schematic |
+| agreement.step_error_pct | model_agreement, pending | under 20% | 8.12 | 5.23 | 5.63 | model against schematic, outside CI |
+| spacing.spacing_error_ps | tap_spacing, pending | under 19 ps in 20 samples | 10.40 and 18.27 in samples 1 and 2 | | | schematic, outside CI |
 
-Each lock run picks its band at vmid (band 1 at tt and ss_hot, band 3 at ff_cold), starts with 450 to 465 ps of phase error and settles within about 100 ns. The los_return row sweeps a reference that returns across the loss-of-reference decision in bypass and locked modes at 250 and 400 MHz.
+The agreement and spacing benches cost 30 to 38 CPU minutes a corner and 11 to 16 a sample, beyond what CI can spend, so they are kept in signoff/outside_ci.toml and run by hand (`signoff sim signoff/outside_ci.toml agreement --corner tt`). Their figures come from those runs, recorded in doc/blocks/model.md and doc/blocks/spacing.md, and their rows stay pending until they fit CI or are run whole. The power row holds at tt only, and ff_cold draws 9.48 mW. The line draws 4.7 mW at tt against its 3.0 mW design share, because it was re-sized for tap spacing under mismatch (doc/blocks/line.md).
+
+Each lock run picks its band at vmid as the search does (band 1 at tt and ff_cold, band 0 at ss_hot), starts 365 to 400 ps from lock, and stops 52 to 64 periods after release once the error has settled.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
-The block testbenches print their own figures (`make blocks`). doc/blocks/ describes each block with its figures and the command that made them, doc/design_notes.md keeps the failures met on the way and the simulation rate, and doc/design_review.rst the review of the plan with the test that covers each finding.
+The block testbenches print their own figures (`make blocks`). doc/blocks/ describes each block with its figures and the command that made them, doc/design_notes.md keeps the failures met on the way, doc/design_review.rst the review findings with the test that covers each, and runs/ the recorded CI run and the crossings.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make lock` | Runs the lock bench at tt (`CORNER=ss_hot` for another corner) and prints its figures. |
-| `make check` | Builds everything from source, runs the unit tests and every block bench at tt, then `signoff run` on each configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. CI runs it through .ci/run, which took 15.5 minutes of wall time and 58 CPU minutes on 8 cores (runs/ci.txt). |
-| `make test` | Unit tests of the C++ measurement code. |
+| `make check` | The test command. Builds everything from source, runs the unit tests and the logic's lint, synthesis and sanity testbench, then `signoff run` on each configuration in signoff/ except outside_ci.toml, with every block testbench at tt beside it (los_return aside, which signoff runs at every corner), and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR, or when a block testbench fails. CI runs it through .ci/run, which took 100 minutes of wall time on 8 cores in the run recorded in runs/ci.txt, against a budget of 30. |
+| `make test` | Unit tests of the C++ measurement code, the loop model and the agreement metric, and of the spacing measurement. |
+| `make rtl` | Verilator lint, Yosys synthesis to sky130_fd_sc_hd with a latch check, and the Icarus sanity testbench of the logic. |
+| `make reset` | The Icarus reset test of the logic, outside signoff. |
+| `make -C model logic` | Builds and runs the logic bench around the model. |
 | `make blocks` | Every block testbench at one corner. |
+| `make crossings` | Every block testbench at the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low), into runs/crossings/. Not run in CI. |
 | `make tables` | gm/ID, current density, ft, intrinsic gain and delay tables at tt. |
 | `make plots RUN=...` | The lock transient plot from the last `make lock` (needs matplotlib, which CI does not use). |
 
 ## Tools
 
-The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), g++ with C++17, GNU make, python3 with numpy, and `signoff`, the project's sign-off command. `signoff run signoff/bietap.toml` judges every row of the specification at the tt, ss_hot and ff_cold corners. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is the state of the project until the whole specification is built.
+The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), g++ with C++17, GNU make, python3 with numpy, Verilator, Yosys with read_slang, Icarus Verilog, patch, and `signoff`, the project's sign-off command. `signoff run signoff/bietap.toml` judges every row of the specification at the tt, ss_hot and ff_cold corners. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is the state of the project until the whole specification is built.

@@ -63,6 +63,8 @@ The bench was timed from its cpu.txt while the 8-core machine ran seven to nine 
 
 In simulated time the bench now runs about 50 ns at T/50 and 135 to 180 ns at T/100 in three ngspice runs, against 85 ns at T/100 and 130 to 190 ns at T/200 in four runs before. The CPU fell by 40 to 50% at tt and ss_hot and by 20% at ff_cold, whose line and settling changed between the two runs. On this machine every corner is still above the 10 CPU minutes that the CI budget gives the lock bench, and the closed run alone takes 70 to 80% of it. A quiet host has not been timed.
 
+In the CI run of the redesigned loop (runs/ci.txt, 8 cores with the block testbenches beside signoff) the lock runs took 584, 606 and 809 CPU seconds for 135, 179 and 139 ns, 10 to 18 ns per CPU minute against 61 to 69 before the redesign, so bietap_core now simulates about four times slower. The line's converter, its larger stage devices, the new tap receivers and the kit flip-flops of the divider all joined the core in that step, and which of them costs the most has not been measured. The whole CI run took 100 minutes of wall time, against 15.5 before, and the largest single costs were the los_return bench (about 45 CPU minutes a corner) and the gates bench at ff_cold and 250 MHz (37).
+
 ## Design failures by block
 
 Each block's design, its figures and the commands that made them are in doc/blocks/. The failures met on the way are kept here.
@@ -185,6 +187,8 @@ Once its five pumps took ibias from bias generators of their own, the charge_pum
 2. At ss_hot the new delay (1.27 ns) passed half a period, and the output gate testbench paired each gate edge with the wrong ref edge and printed a negative fall delay. It now takes the first gate edge after its own ref edge.
 3. The testbench's last clear, 0.9 period after a ref rise, fell inside the delayed high phase at ss_hot and cut it to 46.8%. It now comes 0.15 period after a ref rise, where the output is low for any delay between a quarter and half a period.
 4. Tuned against the testbench's kit-inverter ref (XMP8 = 1.02 µm, 1.0 ps at tt), the gate added 21 ps of bypass duty distortion at tt and 23 ps at ff_cold when driven from the core's refc, whose edges are slow with eight gate pins, the detector and the divider on it. Its input threshold sat 50 to 90 mV below vdd/2. XMP8 = 1.32 µm brings the threshold to the middle, and the testbench now drives ref from the reference receiver with refc loaded as in the core.
+
+Since the detector takes its timer current and trip point from the bias generator, the los_return bench carries the bias generator too, and its cost rose from a few CPU minutes a corner to about 45 in the CI run recorded in runs/ci.txt, about 22 CPU seconds for each of its 120 transients. Every run's operating point falls back from dynamic to true gmin stepping, but an operating point of the same deck alone took 4.8 CPU seconds with the models loaded, so most of the cost is in the transients themselves. The cause is not traced yet, and the cost is listed as open.
 
 ### Lock guard, output gate, output buffer and divide-by-eight
 

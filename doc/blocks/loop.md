@@ -14,7 +14,7 @@ The switch drives are built so that the switch that turns on always takes the cu
 
 The PMOS threshold in this kit is about 1.0 V, so neither a PMOS nor an NMOS input pair alone follows vctrl over 0.45 to 1.15 V. The amplifier therefore has an NMOS-input half and a PMOS-input half, each a five-transistor stage with its own 10 uA tail, whose outputs are summed at the dump node. A 0.2 pF MIM capacitor holds the dump node while single-sided pulses steer current through it.
 
-The loop filter is one MIM capacitor from vctrl to vss, sized from f_bw = Kdl·Icp·fref/(2π·C). With Kdl = 2.66 ns/V at the 400 MHz lock point (line bench, band 1 as the search picks it, tt) and Icp = 20 uA, 10 MHz needs 0.34 pF. A transmission gate of lvt devices connects vctrl to vmid while preset is high, and the block makes its own inverted gate drive.
+The loop filter is one MIM capacitor from vctrl to vss, sized from f_bw = Kdl·Icp·fref/(2π·C). With Kdl = 2.66 ns/V at the 400 MHz lock point (line bench, band 1 as the search picks it, tt) and Icp = 20 uA, 10 MHz needed 0.34 pF. The line re-sized for mismatch reads 2.42 ns/V there, which gives 9.0 MHz, so the capacitor was kept. The model bench's bandwidth figures at each corner are in doc/blocks/model.md. A transmission gate of lvt devices connects vctrl to vmid while preset is high, and the block makes its own inverted gate drive.
 
 | Block | Ports |
 |---|---|

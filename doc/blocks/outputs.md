@@ -62,14 +62,16 @@ clear is asynchronous. Asserted while tap or ref is high in an open gate, it cut
 
 ## Divide-by-eight
 
-Three TSPC toggle flip-flops, each with its inverted output fed back to its data input, divide refc by eight, and two inverters buffer clk_div8. A TSPC stage has no reset, but after one clock period its nodes are fixed by the logic (the first latch follows the fed-back output while the clock is low, and the second node precharges), so it divides from any state. The bench checks this with four more copies started from all nodes high, all at 0.9 V, and two alternating patterns, besides the measured copy that starts from 0 V.
+A ripple counter of three kit flip-flops (sky130_fd_sc_hd__dfxbp_1) divides refc by eight. Each stage feeds its Q_N back to its D and clocks the next stage, and two inverters buffer clk_div8 from the last Q. The flip-flops hold their state statically and any power-up state counts, so the divider needs no reset. The bench checks this with four more copies started from all outputs high, all at 0.9 V, and two alternating patterns, besides the measured copy that starts from 0 V. An earlier divider of TSPC stages lost its dynamic nodes at ff, 1.71 V, 125 °C and divided by four at 250 MHz (doc/design_notes.md). clk_div8 only clocks the logic, so the ripple delay through three stages does not matter.
 
-| Figure (divide_by_8 bench) | 250 MHz | 400 MHz | 500 MHz |
+| Figure (`benches/blocks/run divide_by_8 tt`, schematic) | 250 MHz | 400 MHz | 500 MHz |
 |---|---|---|---|
 | out_mhz | 31.25 | 50 | 62.5 |
-| duty_pct | 49.74 | 49.58 | 49.48 |
-| power_mw | 0.018 | 0.028 | 0.035 |
+| duty_pct | 49.90 | 49.84 | 49.80 |
+| power_mw | 0.027 | 0.043 | 0.054 |
 | started_copies (of 4) | 4 | 4 | 4 |
+
+The same bench gives 49.7 to 49.96% duty and all four copies started at ss_hot, ff_cold, ss_cold and ff_hot_low (runs/crossings.txt).
 
 ## Gates bench
 
@@ -125,6 +127,6 @@ A run takes 6.5 to 23 CPU minutes here (8.8 and 8.0 at ss_hot, with their second
 
 ## Not run
 
-The lock guard and the output gate were run at tt, ss_hot and ff_cold, and the output gate also at the crossings (runs/gates_crossings.txt). The buffer and the divider were run at tt only, so the buffer on its own and the divider's dynamic nodes at 125 °C are still to be checked. The gates bench was not run at the crossings.
+The lock guard and the output gate were run at tt, ss_hot and ff_cold, and the output gate also at the crossings (runs/gates_crossings.txt). The divider was run at the three corners and at ss_cold and ff_hot_low, and the buffer on its own at tt and the four crossings (runs/crossings.txt). The gates bench was not run at the crossings.
 
 The design failures met on the way are kept in doc/design_notes.md.
