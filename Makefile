@@ -3,10 +3,9 @@
 SIGNOFF ?= signoff
 CORNER ?= tt
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
-# signoff/outside_ci.toml holds the benches whose CPU does not fit CI
-CONFIGS := $(filter-out %.limits.toml signoff/outside_ci.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model tables test spacing-test lock blocks check-blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
+.PHONY: all model tables test spacing-test lock rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
 
 all: model tables
 
@@ -27,12 +26,12 @@ spacing-test:
 lock: model
 	$(SIGNOFF) sim signoff/bietap.toml lock --corner $(CORNER)
 
+# ngspice's rate on bietap_core at one corner (folder build/rate/CORNER)
+rate:
+	CORNER=$(CORNER) RUN_DIR=build/rate/$(CORNER) benches/rate/run
+
 # Every block testbench at one corner
 blocks: $(BLOCK_BENCHES)
-
-# make check leaves out los_return here, because signoff runs it at every corner
-CHECK_BLOCKS := $(filter-out los_return,$(BLOCK_BENCHES))
-check-blocks: $(CHECK_BLOCKS)
 
 $(BLOCK_BENCHES):
 	benches/blocks/run $@ $(CORNER)
@@ -51,18 +50,14 @@ crossings:
 	  done; \
 	done
 
-# The block testbenches run beside signoff, so that both share the cores
+# Block testbenches stay outside make check (make blocks); their figures are in doc/blocks/
 check: all
 	$(MAKE) test
 	$(MAKE) rtl
-	@mkdir -p build; \
-	$(MAKE) -k -j4 check-blocks > build/blocks.log 2>&1 & blocks=$$!; \
-	status=0; \
+	@status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
-	wait $$blocks || { echo "a block testbench failed (build/blocks.log)"; status=1; }; \
-	echo; echo "Block testbenches at $(CORNER):"; cat build/blocks.log; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

@@ -31,10 +31,41 @@ XMPA1 hold_time expired vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 XMPA2 hold_time hold_edge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, arbiter
 XMNB1 hold_edge clk arb_x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clk and edge3 make the edge request inside the arbiter
 XMNB2 arb_x2 edge3 arb_x3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clk and edge3 make the edge request inside the arbiter
+XMNB4 hold_edge edge_held arb_x3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ held request beside the pulse, as strong as one of its pair
 XMNB3 arb_x3 hold_time vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series, twice the time side
-XMPB1 hold_edge clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also sources grant_time through XMPG1
-XMPB2 hold_edge edge3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also sources grant_time through XMPG1
-XMPB3 hold_edge hold_time vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also sources grant_time through XMPG1
+XMPB1 hold_edge clk arb_y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also sources grant_time through XMPG1
+XMPB2 hold_edge edge3 arb_y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also sources grant_time through XMPG1
+XMPB4 arb_y edge_held vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times XMPB1 in series, the precharge still ends 70 ps later at tt
+XMPB3 hold_edge hold_time vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sources grant_time once the timeout wins
+
+* Edge request latch. The pulse sets it and it holds the request until the
+* timer is being recharged, so a request that is still undecided when the
+* pulse ends is never withdrawn. Reset wins over set.
+XMNH1 edge_held_b clk held_x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, clk is refc
+XMNH2 held_x edge3 held_y vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ series pair with XMNH1
+XMNH3 edge_held_b edge_held held_y vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback, holds the set state
+XMNH4 held_y served_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shared by the set and hold paths
+XMPH4 edge_held_b served_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset
+XMPH1 edge_held_b clk held_z vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, clk is refc
+XMPH2 edge_held_b edge3 held_z vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs XMPH1
+XMPH3 held_z edge_held vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback
+XMNH5 edge_held edge_held_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives XMNB4, XMPB4 and the feedback pair
+XMPH5 edge_held edge_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives XMNB4, XMPB4 and the feedback pair
+
+* Latch reset, once the precharge has run for three gate delays and expired
+* has fallen, so the timeout request is gone before the edge lets go. An
+* ordinary edge resets the latch inside its pulse, so the pulse still sets
+* the precharge.
+XMNS1 served1 charge_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum load on charge_b
+XMPS1 served1 charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on charge_b
+XMNS2 served2 served1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XMPS2 served2 served1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMNS3 served served2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XMPS3 served served2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMNS4 served_b served served_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair of the NAND
+XMNS5 served_x expired_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on expired_b, which also drives the arbiter request
+XMPS4 served_b served vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
+XMPS5 served_b expired_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on expired_b
 
 * Each grant inverter takes its pull-up from the other side of the arbiter, so
 * neither grant rises while the two sides sit together in a metastable state.
@@ -153,4 +184,15 @@ CW36 expired_b vss 2f
 CW37 compare_m vss 2f
 CW38 hysteresis_a vss 2f
 CW39 hysteresis_b vss 2f
+CW40 arb_y vss 2f
+CW41 edge_held vss 2f
+CW42 edge_held_b vss 2f
+CW43 held_x vss 2f
+CW44 held_y vss 2f
+CW45 held_z vss 2f
+CW46 served1 vss 2f
+CW47 served2 vss 2f
+CW48 served vss 2f
+CW49 served_b vss 2f
+CW50 served_x vss 2f
 .ends missing_edge_detector

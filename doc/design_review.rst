@@ -111,7 +111,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - A reference edge returning as the timeout expires can pass an open gate and be cut by clear into a pulse of 20% of a period.
      - Serious
      - The missing-edge detector arbitrates a returning edge against the timeout, so los is either absent or held for two periods. The output gate delays its reference path by about 0.8 ns, and clear closes both of its NANDs directly rather than through the flip-flop resets, so clear reaches the gate before a returning edge does.
-     - Now: los_return bench (``benches/blocks/los_return.spice``), a row of the project's own configuration (los_return_pulse) at every corner, sweeping the return time across the detector's decision in bypass and locked modes at 250 and 400 MHz. The three attempts are recorded in doc/blocks/los_return.md. Pending with the gate bench: the same sweep on the core's own taps. The arbiter's resolution time has no fixed bound, so a return closer to the decision than the sweep reaches is not covered.
+     - Now: los_return bench (``benches/blocks/los_return.spice``), a row of the project's own configuration (los_return_pulse) at every corner, sweeping the return time across the detector's decision in bypass and locked modes at 250, 400 and 500 MHz. The three attempts are recorded in doc/blocks/los_return.md. Pending with the gate bench: the same sweep on the core's own taps. The arbiter's resolution time has no fixed bound, so a return closer to the decision than the sweep reaches is not covered; the arbiter bench (``benches/gates/arbiter``, by hand at tt, ss_hot and ff_cold) estimates that exposure as an MTBF.
    * - 19
      - The line's delay at vmid spread 2.55 times over process, supply and temperature, so the band search could not release at 250 MHz at ff_cold nor at 400 MHz at ss, 1.71 V, −40 °C.
      - Serious

@@ -35,11 +35,7 @@ $(BUILD)/bietap_model: $(BUILD)/bietap_model.o $(MODEL_OBJECTS) $(BUILD)/measure
 	$(CXX) $(CXXFLAGS) $^ -o $@ -pthread
 
 # Self-checking logic bench (benches/logic/run)
-$(BUILD)/logic_bench.o: logic_bench.cpp $(HEADERS) $(VERILATED)/libcontrol.a
-	root=$$($(VERILATOR) --getenv VERILATOR_ROOT) && \
-	$(CXX) $(CXXFLAGS) -isystem $(VERILATED) -isystem $$root/include -isystem $$root/include/vltstd -c $< -o $@
-
-$(BUILD)/logic_bench: $(BUILD)/logic_bench.o $(MODEL_OBJECTS) $(VERILATED)/libcontrol.a
+$(BUILD)/logic_bench: $(BUILD)/logic_bench.o $(MODEL_OBJECTS) $(BUILD)/verilated_logic.o $(VERILATED)/libcontrol.a
 	$(CXX) $(CXXFLAGS) $^ -o $@ -pthread
 
 logic: $(BUILD)/logic_bench

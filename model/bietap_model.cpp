@@ -1,4 +1,4 @@
-// bietap_model: the loop model's figures, the band search at one rate, and the phase-step comparison
+// bietap_model: the loop model's figures, the band search and lock point at one rate, and the phase-step comparison
 #include "agreement.hpp"
 #include "measure.hpp"
 #include "scenarios.hpp"
@@ -18,9 +18,10 @@ namespace {
 const char* usage =
     "usage: bietap_model figures PARAMS --fref-mhz F\n"
     "       bietap_model search PARAMS --rate-mhz F\n"
+    "       bietap_model lock PARAMS --band B --rate-mhz F\n"
     "       bietap_model agreement PARAMS WAVES --band B --vctrl-v V --rate-mhz F --first-ns T\n"
     "                    --pd-en-ns T --step-cycle N --step-ps S --cycles N --vdd V --c0 COL --c8 COL\n"
-    "                    [--errors FILE]";
+    "                    [--start-offset-ps E] [--errors FILE]";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -173,9 +174,23 @@ int search(const Arguments& arguments) {
     return 0;
 }
 
+int lock(const Arguments& arguments) {
+    if (arguments.files.size() != 1) throw UsageError("lock takes one parameter file");
+    Parameters p = read_parameters(arguments.files[0], Scope::step);
+    int band = static_cast<int>(arguments.whole("--band"));
+    double rate = arguments.number("--rate-mhz");
+    double v = p.vctrl_for(band, rate, 1e-6 / rate);
+    if (std::isnan(v)) {
+        std::cerr << "bietap_model: band " << band << " has no vctrl at which D is one period at " << rate << " MHz\n";
+        return 1;
+    }
+    std::printf("vctrl_v = %.5f\nkdl_ps_per_v = %.2f\n", v, p.kdl(band, rate, v) * 1e12);
+    return 0;
+}
+
 int agreement(const Arguments& arguments) {
     if (arguments.files.size() != 2) throw UsageError("agreement takes a parameter file and a waveform file");
-    Parameters p = read_parameters(arguments.files[0]);
+    Parameters p = read_parameters(arguments.files[0], Scope::step);
     StepSetup setup;
     setup.band = static_cast<int>(arguments.whole("--band"));
     setup.vctrl = arguments.number("--vctrl-v");
@@ -185,6 +200,9 @@ int agreement(const Arguments& arguments) {
     setup.step_cycle = arguments.whole("--step-cycle");
     setup.step = arguments.number("--step-ps") * 1e-12;
     setup.cycles_after = arguments.whole("--cycles");
+    // The model starts as far from its own lock as the transistors started from theirs
+    setup.settle = true;
+    if (arguments.options.count("--start-offset-ps")) setup.start_offset = arguments.number("--start-offset-ps") * 1e-12;
     double vdd = arguments.number("--vdd");
     double period = 1e-6 / setup.rate_mhz;
 
@@ -225,6 +243,7 @@ int agreement(const Arguments& arguments) {
     std::printf("settled_error_model_ps = %.2f\n", model_settled * 1e12);
     std::printf("settled_error_transistor_ps = %.2f\n", transistor_settled * 1e12);
     std::printf("step_first_error_ps = %.2f\n", transistor[0] * 1e12);
+    std::printf("model_start_vctrl_v = %.5f\n", model.start_vctrl);
     std::printf("cpu_model_s = %.4f\n", model.cpu_s);
     return 0;
 }
@@ -241,6 +260,7 @@ int main(int argc, char** argv) {
         Arguments arguments = parse(argc, argv, 2);
         if (command == "figures") return figures(arguments);
         if (command == "search") return search(arguments);
+        if (command == "lock") return lock(arguments);
         if (command == "agreement") return agreement(arguments);
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {

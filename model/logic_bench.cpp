@@ -1,7 +1,6 @@
 // logic_bench: bietap_control closed around the loop model at each corner, checked on every cycle
-#include "Vbietap_control.h"
+#include "control_logic.hpp"
 #include "scenarios.hpp"
-#include "verilated.h"
 
 #include <algorithm>
 #include <cmath>
@@ -41,77 +40,7 @@ std::string format(const char* pattern, double a, double b = 0, double c = 0) {
     return text;
 }
 
-// The Verilated logic with its register port open for reads, and a hook after every change
-class Control : public Logic {
-public:
-    Control() : context_(std::make_unique<VerilatedContext>()), top_(std::make_unique<Vbietap_control>(context_.get())) {
-        top_->clk = 0;
-        top_->rst_n = 0;
-        top_->los = 0;
-        top_->reg_write = 0;
-        top_->eval();
-    }
-
-    void asynchronous(bool rst_n, bool los) override {
-        top_->rst_n = rst_n;
-        top_->los = los;
-        top_->eval();
-        if (watch) watch(false);
-    }
-
-    void clock(const Sense& sense, const RegisterWrite* write) override {
-        top_->q1 = sense.q1;
-        top_->q2 = sense.q2;
-        top_->q3 = sense.q3;
-        top_->q5 = sense.q5;
-        top_->q6 = sense.q6;
-        top_->vc_low = sense.vc_low;
-        top_->vc_high = sense.vc_high;
-        top_->reg_write = write != nullptr;
-        top_->reg_addr = write ? static_cast<uint8_t>(write->address) : 0;
-        top_->reg_wdata = write ? static_cast<uint8_t>(write->data) : 0;
-        top_->eval();
-        top_->clk = 1;
-        top_->eval();
-        top_->clk = 0;
-        top_->reg_write = 0;
-        top_->eval();
-        ++clocks;
-        if (watch) watch(true);
-    }
-
-    Pins pins() const override {
-        Pins pins;
-        pins.band = top_->band;
-        pins.preset = top_->preset;
-        pins.pd_en = top_->pd_en;
-        pins.hold = top_->hold;
-        pins.inner = top_->inner;
-        pins.en_tap = top_->en_tap;
-        pins.en_ref = top_->en_ref;
-        pins.locked = top_->locked;
-        pins.cal_fail = top_->cal_fail;
-        return pins;
-    }
-
-    int read(int address) {
-        top_->reg_addr = static_cast<uint8_t>(address);
-        top_->eval();
-        int value = top_->reg_rdata;
-        top_->reg_addr = 0;
-        top_->eval();
-        return value;
-    }
-
-    int state() { return read(reg_status) >> 5; }
-
-    std::function<void(bool clocked)> watch;
-    long clocks = 0;
-
-private:
-    std::unique_ptr<VerilatedContext> context_;
-    std::unique_ptr<Vbietap_control> top_;
-};
+int state_of(ControlLogic& logic) { return logic.read(reg_status) >> 5; }
 
 // Results over every case of every corner
 struct Tally {
@@ -230,7 +159,7 @@ private:
         if (!armed_) return;
         double now = model.now();
         Pins pins = logic.pins();
-        int state = logic.state();
+        int state = state_of(logic);
         bool enabled = pins.en_tap || pins.en_ref;
         bool was_enabled = last_.en_tap || last_.en_ref;
         double closed = closed_since_ == infinity ? 0 : now - closed_since_;
@@ -279,7 +208,7 @@ private:
 
 public:
     Parameters p;
-    Control logic;
+    ControlLogic logic;
     Model model;
     Reference reference{5e-9};
     const double rate, period;
@@ -347,7 +276,7 @@ void unreachable_case(Tally& tally, const Parameters& p, double rate, int band) 
     c.run_for(1 * us);
     const Pins& pins = c.model.pins();
     c.check("cal_fail holds with preset high and pd_en low", pins.cal_fail && pins.preset && !pins.pd_en);
-    c.check("STATUS reads the failed state", c.logic.state() == fail_state && (c.logic.read(reg_status) & 2));
+    c.check("STATUS reads the failed state", state_of(c.logic) == fail_state && (c.logic.read(reg_status) & 2));
     c.check("never locked", c.lock_rises.empty());
     c.check("outputs never enabled", !c.ever_enabled);
     c.check("no output pulse", c.model.shortest().fraction > 1e8);
@@ -417,7 +346,7 @@ void hold_search_case(Tally& tally, const Parameters& p, double rate) {
     c.start();
     c.write(reg_ctrl, ctrl::enable | ctrl::mode_hold | ctrl::band(1));
     c.run_clocks(8);
-    c.check("hold written during the search", searching(c.logic.state()) && !c.model.pins().hold);
+    c.check("hold written during the search", searching(state_of(c.logic)) && !c.model.pins().hold);
     c.check("locked with hold set", c.wait_locked(c.released + cold_start_limit));
     c.run_clocks(2);
     c.check("hold rises once locked", c.model.pins().hold);
@@ -637,7 +566,7 @@ void register_case(Tally& tally, const Parameters& p, double rate) {
     c.run_clocks(6);
     const Pins& pins = c.model.pins();
     c.check("disabled logic idles with the outputs off and vctrl preset",
-            logic.state() == idle && pins.preset && !pins.pd_en && !pins.en_tap && !pins.locked);
+            state_of(logic) == idle && pins.preset && !pins.pd_en && !pins.en_tap && !pins.locked);
     c.write(reg_ctrl, ctrl::enable | ctrl::band(1));
     c.check("locks again once enabled", c.wait_locked(c.model.now() + cold_start_limit));
     band = c.model.pins().band;

@@ -313,6 +313,7 @@ void Model::on_refc(bool level) {
     if (++divider_ % 8 == 0) schedule(now_ + p_.divider_delay, Kind::clock);
 
     // missing-edge detector: each edge restarts the timer until a timeout is decided
+    if (p_.detector.empty()) return;
     if (!los_decided_) {
         last_refc_ = now_;
         schedule(now_ + p_.detector_at(rate_mhz_).timeout, Kind::timeout, 0, false, ++timer_generation_);
@@ -358,7 +359,7 @@ void Model::set_tap(int tap, bool level) {
     if (tap == 0 && level) {
         c0_rises.push_back(now_);
         pfd_clock(false, now_);
-        schedule(now_ + guard_wait_, Kind::guard, 0, false, 0, now_);
+        if (!p_.guard.empty()) schedule(now_ + guard_wait_, Kind::guard, 0, false, 0, now_);
     }
     if (tap == 8 && level) {
         c8_rises.push_back(now_);

@@ -17,22 +17,23 @@ namespace {
 
 constexpr double ps = 1e-12, ns = 1e-9, ua = 1e-6, pf = 1e-12, mv = 1e-3;
 
-// A keyword, its field count, and whether it appears once or as rows of a table
+// A keyword, its field count, whether it appears once or as rows of a table,
+// and whether a phase step near lock reads it
 struct Keyword {
     const char* name;
     std::size_t fields;
     bool rows;
+    bool step;
 };
 
 const Keyword keywords[] = {
-    {"corner", 1, false},        {"vdd_v", 1, false},          {"vmid_v", 1, false},
-    {"filter_pf", 1, false},     {"line_bias_ns", 3, false},   {"pump", 3, true},
-    {"pulse", 3, true},
-    {"line", 7, true},           {"refc_ps", 1, false},        {"pfd_ps", 5, false},
-    {"pfd_t_en_ps", 1, false},   {"pfd_disable_ps", 1, false}, {"guard", 3, true},
-    {"monitor", 3, true},        {"monitor_delay_ns", 1, false}, {"preset", 2, true},
-    {"detector", 5, true},       {"divider_ps", 1, false},
-    {"gate_ps", 3, false},
+    {"corner", 1, false, true},          {"vdd_v", 1, false, true},         {"vmid_v", 1, false, true},
+    {"filter_pf", 1, false, true},       {"line_bias_ns", 3, false, true},  {"pump", 3, true, true},
+    {"pulse", 3, true, true},            {"line", 7, true, true},           {"refc_ps", 1, false, false},
+    {"pfd_ps", 5, false, true},          {"pfd_t_en_ps", 1, false, true},   {"pfd_disable_ps", 1, false, true},
+    {"guard", 3, true, false},           {"monitor", 3, true, false},       {"monitor_delay_ns", 1, false, false},
+    {"preset", 2, true, false},          {"detector", 5, true, false},      {"divider_ps", 1, false, false},
+    {"gate_ps", 3, false, false},
 };
 
 const Keyword* find_keyword(const std::string& name) {
@@ -108,7 +109,7 @@ Bracket bracket(const Rates& rates, double rate_mhz) {
 
 }  // namespace
 
-Parameters parse_parameters(std::istream& in, const std::string& name) {
+Parameters parse_parameters(std::istream& in, const std::string& name, Scope scope) {
     Reader reader(name);
     std::map<std::string, std::vector<Line>> found;
     std::string text;
@@ -131,7 +132,11 @@ Parameters parse_parameters(std::istream& in, const std::string& name) {
     }
     if (in.bad()) throw ParameterError(name + ": read error");
     for (const auto& keyword : keywords)
-        if (!found.count(keyword.name)) throw ParameterError(name + ": no '" + keyword.name + "' line");
+        if (!found.count(keyword.name) && (scope == Scope::model || keyword.step))
+            throw ParameterError(name + ": no '" + keyword.name + "' line");
+    std::set<std::string> present;
+    for (const auto& entry : found) present.insert(entry.first);
+    auto given = [&](const char* key) { return present.count(key) > 0; };
 
     auto single = [&](const char* key) -> const Line& { return found[key].front(); };
     Parameters p;
@@ -144,7 +149,7 @@ Parameters parse_parameters(std::istream& in, const std::string& name) {
     p.line_bias2 = reader.number(single("line_bias_ns"), 3) * ns;
     if (p.line_bias_delay < 0 || p.line_bias < 0 || p.line_bias2 < 0)
         throw ParameterError(reader.at(single("line_bias_ns")) + "line_bias_ns: negative delay or time constant");
-    p.refc_delay = reader.positive(single("refc_ps"), 1) * ps;
+    if (given("refc_ps")) p.refc_delay = reader.positive(single("refc_ps"), 1) * ps;
 
     const Line& pfd = single("pfd_ps");
     p.pfd_up_tcq = reader.positive(pfd, 1) * ps;
@@ -158,14 +163,17 @@ Parameters parse_parameters(std::istream& in, const std::string& name) {
         throw ParameterError(reader.at(pfd) + "pfd_ps: the reset is released before UP and DN clear");
     p.t_en = reader.positive(single("pfd_t_en_ps"), 1) * ps;
     p.pfd_disable = reader.positive(single("pfd_disable_ps"), 1) * ps;
-    p.monitor_delay = reader.number(single("monitor_delay_ns"), 1) * ns;
-    if (p.monitor_delay < 0) throw ParameterError(reader.at(single("monitor_delay_ns")) + "negative delay");
-
-    p.divider_delay = reader.positive(single("divider_ps"), 1) * ps;
-    const Line& gate = single("gate_ps");
-    p.gate_tap = reader.positive(gate, 1) * ps;
-    p.gate_ref = reader.positive(gate, 2) * ps;
-    p.gate_clear = reader.positive(gate, 3) * ps;
+    if (given("monitor_delay_ns")) {
+        p.monitor_delay = reader.number(single("monitor_delay_ns"), 1) * ns;
+        if (p.monitor_delay < 0) throw ParameterError(reader.at(single("monitor_delay_ns")) + "negative delay");
+    }
+    if (given("divider_ps")) p.divider_delay = reader.positive(single("divider_ps"), 1) * ps;
+    if (given("gate_ps")) {
+        const Line& gate = single("gate_ps");
+        p.gate_tap = reader.positive(gate, 1) * ps;
+        p.gate_ref = reader.positive(gate, 2) * ps;
+        p.gate_clear = reader.positive(gate, 3) * ps;
+    }
 
     // pump currents over vctrl
     for (const Line& line : found["pump"]) {
@@ -250,7 +258,8 @@ Parameters parse_parameters(std::istream& in, const std::string& name) {
         if (trip->second->up < trip->second->down)
             throw ParameterError(reader.at(line) + "monitor: " + line.fields[1] + " trips lower on rising vctrl");
     }
-    if (trips_seen.size() != trips.size()) throw ParameterError(name + ": monitor rows do not cover all four thresholds");
+    if (given("monitor") && trips_seen.size() != trips.size())
+        throw ParameterError(name + ": monitor rows do not cover all four thresholds");
 
     // preset settling from below and from above vmid
     for (const Line& line : found["preset"])
@@ -261,7 +270,8 @@ Parameters parse_parameters(std::istream& in, const std::string& name) {
             throw ParameterError(name + ": a preset row starts within 20 mV of vmid");
         (row.start < p.vmid ? below : above) = true;
     }
-    if (!below || !above) throw ParameterError(name + ": preset rows must start below and above vmid");
+    if (given("preset") && (!below || !above))
+        throw ParameterError(name + ": preset rows must start below and above vmid");
 
     // detector timing at each rate
     for (const Line& line : found["detector"]) {
@@ -279,10 +289,10 @@ Parameters parse_parameters(std::istream& in, const std::string& name) {
     return p;
 }
 
-Parameters read_parameters(const std::string& path) {
+Parameters read_parameters(const std::string& path, Scope scope) {
     std::ifstream file(path);
     if (!file) throw ParameterError(path + ": cannot open");
-    return parse_parameters(file, path);
+    return parse_parameters(file, path, scope);
 }
 
 void write_parameters(std::ostream& out, const Parameters& p) {

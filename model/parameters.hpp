@@ -113,8 +113,13 @@ struct Parameters {
     double rate_high() const;
 };
 
-Parameters read_parameters(const std::string& path);
-Parameters parse_parameters(std::istream& in, const std::string& name);
+// A file for the whole model holds every keyword. One for a phase step near
+// lock may leave out the guard, monitor, preset, detector, divider, gates and
+// refc, and the model then runs without them.
+enum class Scope { model, step };
+
+Parameters read_parameters(const std::string& path, Scope scope = Scope::model);
+Parameters parse_parameters(std::istream& in, const std::string& name, Scope scope = Scope::model);
 void write_parameters(std::ostream& out, const Parameters& parameters);
 
 }  // namespace bietap

@@ -43,18 +43,50 @@ Reference step_reference(const StepSetup& setup) {
     return reference;
 }
 
-StepResponse step_response(const Parameters& p, const StepSetup& setup) {
-    std::clock_t start = std::clock();
+namespace {
+
+Pins step_pins(int band) {
     Pins pins;
-    pins.band = setup.band;
+    pins.band = band;
     pins.preset = false;
     pins.pd_en = false;
     pins.hold = false;
     pins.inner = true;
     pins.en_tap = true;
     pins.en_ref = false;
-    HeldLogic logic(pins);
+    return pins;
+}
+
+}  // namespace
+
+double settled_vctrl(const Parameters& p, const StepSetup& setup) {
+    const long cycles = 400;
+    StepSetup quiet = setup;
+    quiet.step = 0;
+    quiet.step_cycle = cycles;
+    quiet.cycles_after = 0;
+    HeldLogic logic(step_pins(setup.band));
     Model model(p, logic, setup.vctrl);
+    Reference reference = step_reference(quiet);
+    model.set_reference(reference.edges());
+    model.at(quiet.pd_en_at, [&] {
+        logic.held.pd_en = true;
+        model.pins_changed();
+    });
+    // Read just before a reference rise, when UP and DN have long cleared
+    model.run(reference.edges()[2 * (cycles - 1)].time - 1e-12);
+    return model.vctrl();
+}
+
+StepResponse step_response(const Parameters& p, const StepSetup& setup) {
+    std::clock_t start = std::clock();
+    HeldLogic logic(step_pins(setup.band));
+    double start_vctrl = setup.vctrl;
+    if (setup.settle) {
+        double settled = settled_vctrl(p, setup);
+        start_vctrl = settled + setup.start_offset / p.kdl(setup.band, setup.rate_mhz, settled);
+    }
+    Model model(p, logic, start_vctrl);
     Reference reference = step_reference(setup);
     model.set_reference(reference.edges());
     model.at(setup.pd_en_at, [&] {
@@ -64,6 +96,7 @@ StepResponse step_response(const Parameters& p, const StepSetup& setup) {
     model.run(reference.edges().back().time + 5e-9);
 
     StepResponse response;
+    response.start_vctrl = start_vctrl;
     double period = 1e-6 / setup.rate_mhz;
     auto step = static_cast<std::size_t>(setup.step_cycle);
     if (step < 12 || model.c0_rises.size() <= step)

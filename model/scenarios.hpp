@@ -20,6 +20,10 @@ struct StepSetup {
     long step_cycle = 40;
     double step = 0;
     long cycles_after = 70;
+    // Start from the vctrl at which the model itself settles near vctrl, not from vctrl,
+    // and start_offset of line delay away from it
+    bool settle = false;
+    double start_offset = 0;
 };
 
 struct StepResponse {
@@ -27,12 +31,16 @@ struct StepResponse {
     std::vector<double> before;   // the 10 cycles before the step
     double cycle0 = 0;            // c0 of the first cycle after the step
     double threshold = 0;         // c0 edges from here on count from cycle 0
+    double start_vctrl = 0;
     bool diverged = false;
     double cpu_s = 0;
 };
 
 Reference step_reference(const StepSetup& setup);
 StepResponse step_response(const Parameters& parameters, const StepSetup& setup);
+
+// vctrl at the end of 400 cycles with the step's pins and pd_en and no step
+double settled_vctrl(const Parameters& parameters, const StepSetup& setup);
 
 // vctrl at which a band holds the rate with vctrl inside the inner thresholds, or NaN
 double lock_vctrl(const Parameters& parameters, int band, double rate_mhz);

@@ -190,6 +190,38 @@ void agreement_model_tests() {
 }
 
 // With zero offsets the guard decodes the window between D = 0.8 T and 4/3 T
+// The agreement bench measures only what a phase step reads, and the model
+// settles at its own lock before the step
+void step_scope_tests() {
+    std::string path = cases + "/step_only.txt";
+    check_throws("a step-only file is not a whole model", [&] { read_parameters(path); }, "no 'refc_ps' line");
+    check_throws("a step-only file still needs the filter", [] { read_parameters(cases + "/missing_line.txt", Scope::step); },
+                 "no 'filter_pf' line");
+    Parameters step_only = read_parameters(path, Scope::step);
+    Parameters whole = first_order();
+    StepResponse a = step_response(step_only, lock_step(whole));
+    StepResponse b = step_response(whole, lock_step(whole));
+    double largest = 0;
+    for (std::size_t k = 0; k < a.errors.size() && k < b.errors.size(); ++k)
+        largest = std::max(largest, std::fabs(a.errors[k] - b.errors[k]));
+    check("the step reads nothing that a step-only file leaves out",
+          a.errors.size() == b.errors.size() && largest < 1e-15, "differs by " + show(largest * 1e12) + " ps");
+
+    StepSetup off = lock_step(whole);
+    off.vctrl += 0.005;
+    StepResponse unsettled = step_response(whole, off);
+    off.settle = true;
+    StepResponse settled = step_response(whole, off);
+    check_near("a start 5 mV off lock settles back to it", settled.start_vctrl, 0.8, 1e-4);
+    check("a start 5 mV off lock is still off before the step", std::fabs(unsettled.before.front()) > 0.1e-12,
+          "error " + show(unsettled.before.front() * 1e12) + " ps");
+    check("a settled start is settled before the step", std::fabs(settled.before.front()) < 0.01e-12,
+          "error " + show(settled.before.front() * 1e12) + " ps");
+    off.start_offset = 20e-12;
+    StepResponse offset = step_response(whole, off);
+    check_near("a start offset of 20 ps is 5 mV on a 4 ns/V line", offset.start_vctrl, 0.805, 1e-4);
+}
+
 void guard_tests() {
     Parameters p = first_order();
     auto code_at = [&](double ratio) {
@@ -287,6 +319,7 @@ int main(int argc, char** argv) {
         pulse_charge_tests();
         agreement_model_tests();
         guard_tests();
+        step_scope_tests();
         metric_tests();
     } catch (const std::exception& error) {
         check("tests ran to the end", false, error.what());

@@ -1,20 +1,23 @@
 Bietap gates bench: reference, bias, detector, line at its lock vctrl, receivers, gates and buffers
 .include header.spice
 .include cells.spice
-.include gates.param
-.include gates.sources
 
-* supply, and the reference and logic pins through their source resistances
+* Every run alters these sources before its transient, so they start at zero
 vsupply vdd 0 {vdd}
+vref ref_drive 0 pwl(0 0 1 0)
+vband0 band0_drive 0 pwl(0 0 1 0)
+vband1 band1_drive 0 pwl(0 0 1 0)
+vpreset preset_drive 0 pwl(0 0 1 0)
+ven_tap en_tap_drive 0 pwl(0 0 1 0)
+ven_ref en_ref_drive 0 pwl(0 0 1 0)
+
+* reference and logic pins through their source resistances
 rref ref_drive ref 50
 rband0 band0_drive band0 1k
 rband1 band1_drive band1 1k
 rpreset preset_drive preset 1k
 ren_tap en_tap_drive en_tap 1k
 ren_ref en_ref_drive en_ref 1k
-
-* A run may end once los rises after the time arm
-varm arm 0 pwl(0 0 {arm} 0 {arm + 1e-12} 1)
 
 * reference, line and bias
 xrx ref refc ip in vdd 0 reference_receiver
@@ -24,9 +27,12 @@ xlinebias vctrl ibias_amp pbias vdd 0 line_bias
 xbias ibias_cp ibias_amp ibias_timer ibias_monitor vout_low vin_low vmid vin_high vout_high
 + vdd 0 bias_generator
 
-* The pump is left out, so vctrl keeps its .ic on the filter until the logic
-* raises preset.
+* The pump is left out, so vctrl keeps its start value on the filter until the
+* logic raises preset. rhold sets that value at the operating point and is opened
+* before the first reference edge, as .ic would, but a run can alter it.
 xfilter vctrl vmid preset vdd 0 loop_filter
+vhold vctrl_start 0 0
+rhold vctrl_start vctrl 100
 
 * tap receivers
 xtap0 t0p t0n c0 vdd 0 tap_receiver
@@ -65,9 +71,9 @@ xbuffer8 g8 out8 vdd 0 output_buffer
 * The PFD and guard are left out. Every receiver output carries the kit's
 * figures for one flip-flop clock pin and one data pin in their place (dfrtp_1
 * CLK 1.79 fF and dfxtp_1 D 1.68 fF), because 18 flip-flops would cost a quarter
-* of the run time. c0 keeps its real dummy gate.
-xgate0 c0 0 0 0 0 gdummy0 vdd 0 output_gate
-cpin_c0 c0 0 3.47f
+* of the run time. The dummy gate on c0 drives nothing here, so c0 carries its
+* tap pin instead (6.80 fF with its wire, output_gate bench), as on the line deck.
+cpin_c0 c0 0 10.27f
 cpin_c1 c1 0 3.47f
 cpin_c2 c2 0 3.47f
 cpin_c3 c3 0 3.47f
@@ -100,18 +106,5 @@ cload6 out6 0 100f
 cload7 out7 0 100f
 cload8 out8 0 100f
 
-.ic v(vctrl)={vctrl_start}
 .option method=trap klu
-.save v(ref) v(clk_div8) v(los) v(vctrl) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8)
-+ v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(arm)
-.tran {step} {stop} 0 {step}
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-stop when v(arm) gt 0.5 when v(los) gt los_level
-run
-wrdata gates.data v(ref) v(clk_div8) v(los) v(vctrl) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8)
-.endc
 .end

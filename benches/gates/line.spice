@@ -1,10 +1,13 @@
 Bietap gate bench, line runs: the line and its receivers with the pins of the case deck as capacitors
 .include header.spice
 .include cells.spice
-.include line.param
-.include line.sources
 
+* Every run alters these sources before its transient
 vsupply vdd 0 {vdd}
+vref ref_drive 0 pwl(0 0 1 0)
+vband0 band0_drive 0 pwl(0 0 1 0)
+vband1 band1_drive 0 pwl(0 0 1 0)
+vvctrl vctrl_drive 0 pwl(0 0 1 0)
 rref ref_drive ref 50
 rband0 band0_drive band0 1k
 rband1 band1_drive band1 1k
@@ -56,14 +59,4 @@ cw_los los 0 10f
 cw_clock clk_div8 0 5f
 
 .option method=trap klu
-.save v(ref) v(clk_div8) v(vctrl) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8)
-.tran {step} {stop} 0 {step}
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-run
-wrdata line.data v(ref) v(clk_div8) v(vctrl) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8)
-.endc
 .end

@@ -42,7 +42,9 @@ cload8 out8 0 100f
 .ic v(xcore.vctrl)={vctrl_start}
 
 * T/100 holds the tap times within about 1.3 ps of a T/200 run for two thirds of its CPU.
-* The taps are kept for the preset delay before release.
+* At T/50 with device bypass the errors of single cycles scattered by 1 to 2 ps
+* and the error sat near 11 ps for 15 cycles, so the closed run keeps T/100 and
+* no bypass. The taps are kept for the preset delay before release.
 .option method=trap klu
 .tran {period/100} {stop} 0 {period/100}
 .save v(xcore.c0) v(xcore.c1) v(xcore.c2) v(xcore.c3) v(xcore.c4) v(xcore.c5) v(xcore.c6) v(xcore.c7) v(xcore.c8)
@@ -54,11 +56,14 @@ cload8 out8 0 100f
 .csparam chunk={chunk}
 .csparam most_checks={checks}
 .csparam spread_limit={spread_limit}
+.csparam drift_limit={drift_limit}
 
-* The run pauses every chunk from first_check on and stops once the errors of
-* the last 20 c8 edges, each against the c0 edge nearest one period earlier,
-* lie within spread_limit. After most_checks pauses it runs on to stop.
-* Time is printed with 17 digits, so a step cut below a femtosecond still prints apart.
+* The run pauses every chunk from first_check on and takes the errors of the
+* last 20 c8 edges, each against the c0 edge nearest one period earlier. It
+* stops once their drift (the mean of the later ten less the mean of the
+* earlier ten) is under drift_limit and their spread under spread_limit, or
+* after most_checks pauses at stop. Time is printed with 17 digits, so a step
+* cut below a femtosecond still prints apart.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -80,9 +85,12 @@ while checks < most_checks
     let edge = edge + 1
   end
   let spread = vecmax(errors) - vecmin(errors)
-  echo "settling check at $&check_at s: spread of the last 20 errors $&spread s"
-  if spread < spread_limit
-    break
+  let drift = abs(mean(errors[0,9]) - mean(errors[10,19]))
+  echo "settling check at $&check_at s: drift $&drift s, spread $&spread s"
+  if drift < drift_limit
+    if spread < spread_limit
+      break
+    end
   end
   let checks = checks + 1
   delete all

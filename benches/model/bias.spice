@@ -8,6 +8,7 @@ vsupply vdd 0 {vdd}
 xcontrol 0 0 0 vctrl lctl vdd 0 control_part
 
 .option method=trap klu
+.save v(lctl) v(vctrl)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -21,6 +21,7 @@ vjoin_a out_a vctrl_a 0
 vjoin_b out_b vctrl_b 0
 
 .option method=trap klu
+.save v(vctrl) i(vmeter) v(vmid) v(vctrl_a) v(vmid_a) v(vctrl_b) v(vmid_b)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -30,6 +30,7 @@ xs5 0 q5 0 0 vdd vdd s5 sky130_fd_sc_hd__dfxtp_1
 xs6 0 q6 0 0 vdd vdd s6 sky130_fd_sc_hd__dfxtp_1
 
 .option method=trap klu
+.save v(c0) v(c1) v(c2) v(c3) v(c5) v(c6) v(q1) v(q2) v(q3) v(q5) v(q6)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,4 @@
-Bietap model bench: tuning curve of one band, the line's control ramped at 500, 400 and 250 MHz
+Bietap model bench: tuning curves of the four bands, the line's control ramped at 500, 400 and 250 MHz
 .include header.spice
 .include cells.spice
 .include parts.spice
@@ -7,6 +7,8 @@ Bietap model bench: tuning curve of one band, the line's control ramped at 500, 
 
 vsupply vdd 0 {vdd}
 rref ref_drive ref 50
+vband0 band0_drive 0 0
+vband1 band1_drive 0 0
 rband0 band0_drive band0 1k
 rband1 band1_drive band1 1k
 
@@ -23,11 +25,11 @@ xpins7 c7 vdd 0 tap_pins
 xpins8 c8 vdd 0 tap_pins
 
 .option method=trap klu
+.save v(ref) v(refc) v(lctl) v(t8p) v(t8n) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8)
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-run
-wrdata line.data v(ref) v(refc) v(lctl) v(t8p) v(t8n) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8)
+* one run a band
 .endc
 .end

@@ -24,6 +24,7 @@ crefc refc 0 26f
 clos los 0 50f
 
 .option method=trap klu
+.save v(ref) v(refc) v(c1) v(los) v(xlos.xdetector.expired) v(clk_div8) v(out1)
 .control
 set wr_singlescale
 set wr_vecnames

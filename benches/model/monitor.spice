@@ -13,6 +13,7 @@ xsync_low 0 vc_low 0 0 vdd vdd sync_low sky130_fd_sc_hd__dfxtp_1
 xsync_high 0 vc_high 0 0 vdd vdd sync_high sky130_fd_sc_hd__dfxtp_1
 
 .option method=trap klu
+.save v(vctrl) v(inner) v(vc_low) v(vc_high)
 .control
 set wr_singlescale
 set wr_vecnames

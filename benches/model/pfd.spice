@@ -24,6 +24,7 @@ xloop2 0 c8_2 c5_2 pd_en2 freeze vctrl2 vdd 0 pfd_part
 vhold2 vctrl2 0 {0.444*vdd}
 
 .option method=trap klu
+.save v(c0) v(c8) v(c5) v(pd_en) v(xloop.up) v(xloop.dn) v(xloop.xpfd.reset_b) v(pd_en2) v(xloop2.up)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -16,6 +16,7 @@ vdn_meter vc vctrl_dn 0
 xup logic_high logic_low logic_low logic_high logic_low vctrl_up vdd 0 pump_part
 xdn logic_low logic_high logic_high logic_low logic_low vctrl_dn vdd 0 pump_part
 
+.save i(vup_meter) i(vdn_meter)
 .control
 set wr_singlescale
 set wr_vecnames

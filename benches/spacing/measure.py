@@ -82,44 +82,6 @@ def front_delays(taps, start, end=math.inf):
         launch = times[0]
 
 
-def line_delay(taps, start, cycles, end=math.inf):
-    """Mean delay of the first cycles fronts launched after start, and its drift
-    (later half less earlier half), or None when fewer fronts reach tap 8."""
-    if cycles < 1:
-        raise BenchError("the line delay needs one cycle or more")
-    delays = [delay for _, delay in front_delays(taps, start, end)[:cycles]]
-    if len(delays) < cycles:
-        return None
-    half = len(delays) // 2
-    drift = sum(delays[-half:]) / half - sum(delays[:half]) / half if half else 0.0
-    return sum(delays) / len(delays), drift
-
-
-def settled_front(delays, tolerance, tail=4):
-    """Index of the first front from which every delay lies within tolerance of
-    the mean of the last tail fronts, or None when those last fronts still
-    spread wider than tolerance."""
-    if len(delays) < tail:
-        return None
-    final = delays[-tail:]
-    if max(final) - min(final) > tolerance:
-        return None
-    mean = sum(final) / tail
-    index = len(delays)
-    while index and abs(delays[index - 1] - mean) <= tolerance:
-        index -= 1
-    return index
-
-
-def corrected_delay(delays, transient, fronts):
-    """Settled delay estimated from some early fronts of a short run, each less
-    the transient that a long run near the same vctrl showed at that front."""
-    if not fronts or max(fronts) >= min(len(delays), len(transient)):
-        raise BenchError(f"a short run needs fronts {', '.join(map(str, fronts))}, "
-                         f"and {len(delays)} reached tap 8")
-    return sum(delays[k] - transient[k] for k in fronts) / len(fronts)
-
-
 def chain_spacings(chain, start, cycles):
     """Mean spacing of each adjacent pair of a chain (c0 to c8) over the
     first cycles fronts launched after start."""
@@ -205,12 +167,13 @@ def mean_value(times, values, start, end):
     return area / (end - start)
 
 
-def output_figures(data, vdd, period, start, cycles):
+def output_figures(data, vdd, period, start, cycles, kinds=("rise", "fall")):
     """Spacing figures of out1 to out8 from wrdata columns, rising and falling edges apart."""
     times = column(data, "time")
     outputs = [column(data, f"out{k}") for k in range(1, 9)]
     figures = {}
-    for edge, rising in (("rise", True), ("fall", False)):
+    for edge in kinds:
+        rising = edge == "rise"
         means, spread = spacings([edges(times, values, vdd, rising) for values in outputs], start, cycles, period)
         error, worst = spacing_error(means, period)
         figures[edge] = {"spacings": means, "spread": spread, "error": error, "worst": worst}
@@ -222,8 +185,9 @@ def differential(positive, negative, vdd):
     return [p - n + vdd / 2 for p, n in zip(positive, negative)]
 
 
-def tap_figures(data, vdd, period, start, cycles):
-    """Worst spacing error and its stage along the line.
+def tap_figures(data, vdd, period, start, cycles, scale=1.0):
+    """Worst spacing error and its stage along the line, each spacing times
+    scale first (T/D refers them to a line delay of exactly T).
 
     "node" is taken at the crossings of the two sides of taps 1 to 8, so
     stages 2 to 8. Tap 0 comes from the reference receiver's CMOS edges, and
@@ -234,5 +198,74 @@ def tap_figures(data, vdd, period, start, cycles):
     nodes = [edges(times, differential(column(data, f"xcore.t{k}p"), column(data, f"xcore.t{k}n"), vdd), vdd)
              for k in range(1, 9)]
     clocks = [edges(times, column(data, f"xcore.c{k}"), vdd) for k in range(9)]
-    return {"node": worst_error(chain_spacings(nodes, start, cycles), period, first=2),
-            "clock": worst_error(chain_spacings(clocks, start, cycles), period)}
+    return {"node": worst_error([scale * one for one in chain_spacings(nodes, start, cycles)], period, first=2),
+            "clock": worst_error([scale * one for one in chain_spacings(clocks, start, cycles)], period)}
+
+
+def guard_code(data, vdd):
+    """The lock guard's reading at the end of a run, as the logic decodes it:
+    above when q1, q2 or q3 is set, window when q5 and q6 are, else below."""
+    level = {k: column(data, f"q{k}")[-1] > vdd / 2 for k in (1, 2, 3, 5, 6)}
+    if level[1] or level[2] or level[3]:
+        return "above"
+    return "window" if level[5] and level[6] else "below"
+
+
+def referred_spacings(means, stages, delay, period):
+    """Output spacings moved from a line delay near T to exactly T.
+
+    Every stage delay scales with the line delay as vctrl moves, so spacing k
+    (out k to out k+1) gains (T - D) times stage k+1's share of D, and spacing
+    8 (out8 to the next out1) loses what the other seven gained. stages holds
+    the eight stage delays c1 - c0 to c8 - c7 of the front that drove the
+    cycle, and delay is their sum.
+    """
+    if len(means) != 8 or len(stages) != 8:
+        raise BenchError("referring the spacings to T needs eight spacings and eight stage delays")
+    if delay <= 0:
+        raise BenchError("the line delay must be positive")
+    shifts = [(period - delay) * stage / delay for stage in stages[1:]]
+    return [spacing + shift for spacing, shift in zip(means, shifts)] + [means[7] - sum(shifts)]
+
+
+def high_times(chain, start, period):
+    """Time from the first rising edge after start to the falling edge that
+    follows it, for each signal of a chain. chain holds (rising, falling) edge
+    lists, and each signal's rising edge is the first after the previous one's."""
+    highs = []
+    after = start
+    for rising, falling in chain:
+        rise = next_edge(rising, after)
+        fall = None if rise is None else next_edge(falling, rise)
+        if fall is None or fall - rise > period:
+            raise BenchError("a tap has no whole pulse after the measured edge")
+        highs.append(fall - rise)
+        after = rise
+    return highs
+
+
+def falling_spacings(rising, highs):
+    """Falling-edge spacings from the rising ones and the high times of the
+    eight taps, taking tap 1's high time for the next cycle's too."""
+    if len(rising) != 8 or len(highs) != 8:
+        raise BenchError("falling spacings need eight rising spacings and eight high times")
+    return [spacing + highs[(k + 1) % 8] - highs[k] for k, spacing in enumerate(rising)]
+
+
+def duty_split(levels, spacing):
+    """Parts of a falling-edge spacing error from each stage of the path.
+
+    levels maps each point of the path in order (tap node, receiver, gate,
+    buffer) to the high times of its eight taps. The falling spacing k is the
+    rising one plus the change of high time from tap k to tap k+1 (tap 1 of
+    the next cycle for k = 8), and that change is split into what each point
+    adds to the one before, in the order of levels.
+    """
+    first, second = spacing - 1, spacing % 8
+    parts = []
+    before = None
+    for highs in levels.values():
+        step = highs[second] - highs[first]
+        parts.append(step if before is None else step - before)
+        before = step
+    return parts

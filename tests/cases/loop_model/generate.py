@@ -41,6 +41,10 @@ write("bad_taps.txt", [line.replace("1.40 4900.0 800 0 TTTTTTTTT", "1.40 4900.0 
 write("missing_band.txt", [line for line in base if not line.startswith("line 3 500")])
 write("truncated.txt", base[:len(base) // 2])
 
+# what a phase step near lock reads, as the agreement bench writes it
+STEP_ONLY = ("refc_ps", "guard", "monitor", "preset", "detector", "divider_ps", "gate_ps")
+write("step_only.txt", [line for line in base if not line.startswith(STEP_ONLY)])
+
 # error sequences for the agreement metric
 write("errors_good.txt", [f"{k} {-300 * 0.84 ** k:.3f}" for k in range(70)])
 write("errors_garbled.txt", [f"{k} {-300 * 0.84 ** k:.3f}" for k in range(30)] + ["30 -2.1.5"])

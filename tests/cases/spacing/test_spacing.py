@@ -9,8 +9,9 @@ ROOT = HERE.parents[2]
 sys.path[:0] = [str(ROOT / "benches" / "lib"), str(ROOT / "benches" / "spacing")]
 
 from bench import BenchError, read_wrdata, search_band  # noqa: E402
-from measure import (chain_spacings, corrected_delay, differential, edges, front_delays, line_delay,  # noqa: E402
-                     mean_value, output_figures, settled_front, spacing_error, spacings, tap_figures)
+from measure import (chain_spacings, differential, duty_split, edges, falling_spacings, front_delays,  # noqa: E402
+                     guard_code, high_times, mean_value, output_figures, referred_spacings, spacing_error,
+                     spacings, tap_figures)
 
 T = 2.5e-9
 VDD = 1.8
@@ -150,33 +151,34 @@ class Edges(unittest.TestCase):
             edges([0, 1, 2], [0.0, float("inf"), 1.8], VDD)
 
 
+def line(delays):
+    """c0 to c8 with fronts launched each period, the n-th front taking delays[n]."""
+    launches = [0.5e-9 + n * T for n in range(len(delays))]
+    return [[launch + tap * delay / 8 for launch, delay in zip(launches, delays)] for tap in range(9)]
+
+
 class LineDelay(unittest.TestCase):
-    def taps(self, delays):
-        """c0 to c8 with fronts launched each period, the n-th front taking delays[n]."""
-        launches = [0.5e-9 + n * T for n in range(len(delays))]
-        return [[launch + tap * delay / 8 for launch, delay in zip(launches, delays)] for tap in range(9)]
-
     def test_delay_beyond_a_period(self):
-        mean, drift = line_delay(self.taps([1.2 * T] * 6), 0.0, 4)
-        self.assertAlmostEqual(mean / PS, 1.2 * T / PS, places=6)
-        self.assertAlmostEqual(drift / PS, 0.0, places=6)
+        found = front_delays(line([1.2 * T] * 6), 0.0)
+        self.assertEqual(len(found), 6)
+        for _, delay in found:
+            self.assertAlmostEqual(delay / PS, 1.2 * T / PS, places=6)
 
-    def test_drift_in_both_orders(self):
-        mean, drift = line_delay(self.taps([T + 10 * PS] * 2 + [T + 20 * PS] * 2), 0.0, 4)
-        self.assertAlmostEqual(mean / PS, T / PS + 15, places=6)
-        self.assertAlmostEqual(drift / PS, 10, places=6)
-        mean, drift = line_delay(self.taps([T + 20 * PS] * 2 + [T + 10 * PS] * 2), 0.0, 4)
-        self.assertAlmostEqual(drift / PS, -10, places=6)
+    def test_fronts_in_order(self):
+        found = front_delays(line([T + 40 * PS, T + 10 * PS, T]), 0.0)
+        self.assertEqual([round(delay / PS - T / PS, 6) for _, delay in found], [40.0, 10.0, 0.0])
+        self.assertAlmostEqual(found[1][0] / PS, (0.5e-9 + T) / PS, places=6)
 
     def test_start_skips_earlier_fronts(self):
-        mean, _ = line_delay(self.taps([T + 30 * PS, T, T, T]), 0.6e-9, 2)
-        self.assertAlmostEqual(mean / PS, T / PS, places=6)
+        found = front_delays(line([T + 30 * PS, T, T, T]), 0.6e-9)
+        self.assertEqual(len(found), 3)
+        self.assertAlmostEqual(found[0][1] / PS, T / PS, places=6)
 
     def test_front_that_does_not_arrive(self):
-        taps = self.taps([T] * 3)
-        self.assertIsNone(line_delay(taps, 0.0, 3, end=0.5e-9 + 2 * T + T / 2))
+        taps = line([T] * 3)
+        self.assertEqual(len(front_delays(taps, 0.0, end=0.5e-9 + 2 * T + T / 2)), 2)
         taps[8] = taps[8][:1]
-        self.assertIsNone(line_delay(taps, 0.0, 2))
+        self.assertEqual(len(front_delays(taps, 0.0)), 1)
 
 
 def sampled(waves):
@@ -214,6 +216,16 @@ class Taps(unittest.TestCase):
         self.assertAlmostEqual(found["clock"][0] / PS, 9.0, places=6)
         self.assertEqual(found["clock"][1], 8)
 
+    def test_scaled_to_another_delay(self):
+        # a line 2% slow throughout, scaled back by 1/1.02
+        data = self.line([0] * 9, [0] * 9)
+        slow = {name: [moment * 1.02 for moment in values] if name == "time" else values
+                for name, values in data.items()}
+        found = tap_figures(slow, VDD, T, 0.2e-9, 4, scale=1 / 1.02)
+        self.assertAlmostEqual(found["clock"][0] / PS, 0.0, places=6)
+        found = tap_figures(slow, VDD, T, 0.2e-9, 4)
+        self.assertAlmostEqual(found["clock"][0] / PS, 0.02 * T / 8 / PS, places=6)
+
     def test_tap_zero_crossing_left_out(self):
         data = self.line([-40, 0, 0, 0, 0, 0, 3, 1, 0], [7, 0, 0, 0, 0, 0, 0, 0, 0])
         found = tap_figures(data, VDD, T, 0.2e-9, 4)
@@ -236,36 +248,117 @@ class Taps(unittest.TestCase):
             chain_spacings(chain, 0.0, 3)
 
 
-class Settling(unittest.TestCase):
-    def test_fronts_in_order(self):
-        taps = LineDelay().taps([T + 40 * PS, T + 10 * PS, T])
-        found = front_delays(taps, 0.0)
-        self.assertEqual([round(delay / PS - T / PS, 6) for _, delay in found], [40.0, 10.0, 0.0])
-        self.assertAlmostEqual(found[1][0] / PS, (0.5e-9 + T) / PS, places=6)
+class Referred(unittest.TestCase):
+    # Stage delays of a line with unequal stages, and fixed output path offsets
+    # that do not scale with vctrl. At D = T the stages are SHARES * T.
+    SHARES = [0.130, 0.120, 0.125, 0.128, 0.122, 0.125, 0.131, 0.119]
+    PATHS = [0, 2, -3, 1, 0, 4, -1, 2]
 
-    def test_from_above_and_below(self):
-        # 0.7 a front towards 20 ps, as the line bias recovers from the first edges
-        rising = [20 - 30 * 0.7 ** n for n in range(30)]
-        falling = [20 + 30 * 0.7 ** n for n in range(30)]
-        for delays in (rising, falling):
-            self.assertEqual(settled_front(delays, 0.5), 12)
+    def cycle(self, delay):
+        """Stage delays and output spacings of a line scaled to delay D."""
+        stages = [share * delay for share in self.SHARES]
+        outputs = [sum(stages[:k]) + path * PS for k, path in zip(range(1, 9), self.PATHS)]
+        means = [later - earlier for earlier, later in zip(outputs, outputs[1:])]
+        return stages, means + [T + outputs[0] - outputs[7]]
 
-    def test_late_outlier(self):
-        delays = [5.0] * 10 + [6.0] + [5.0] * 10
-        self.assertEqual(settled_front(delays, 0.5), 11)
+    def test_from_both_sides(self):
+        _, wanted = self.cycle(T)
+        for delay in (T - 16 * PS, T + 67 * PS):
+            stages, means = self.cycle(delay)
+            found = referred_spacings(means, stages, delay, T)
+            for k, (one, other) in enumerate(zip(found, wanted), start=1):
+                self.assertAlmostEqual(one / PS, other / PS, places=6, msg=f"spacing {k} from {delay / PS:.0f} ps")
 
-    def test_short_run_correction(self):
-        # a long run settling to 2500 ps from below, and a short run 30 ps slower
-        long_run = [2500 - 20 * 0.7 ** n for n in range(25)]
-        transient = [delay - 2500 for delay in long_run]
-        short_run = [delay + 30 for delay in long_run[:6]]
-        self.assertAlmostEqual(corrected_delay(short_run, transient, (3, 4, 5)), 2530.0, places=9)
+    def test_sum_is_kept(self):
+        stages, means = self.cycle(T + 10 * PS)
+        self.assertAlmostEqual(sum(referred_spacings(means, stages, T + 10 * PS, T)) / PS, T / PS, places=6)
+
+    def test_at_lock_nothing_moves(self):
+        stages, means = self.cycle(T)
+        self.assertEqual(referred_spacings(means, stages, T, T), means)
+
+    def test_wrong_lengths(self):
+        stages, means = self.cycle(T)
         with self.assertRaises(BenchError):
-            corrected_delay(short_run[:5], transient, (3, 4, 5))
+            referred_spacings(means[:7], stages, T, T)
+        with self.assertRaises(BenchError):
+            referred_spacings(means, stages[:7], T, T)
+        with self.assertRaises(BenchError):
+            referred_spacings(means, stages, 0.0, T)
 
-    def test_still_moving(self):
-        self.assertIsNone(settled_front([n * 0.2 for n in range(30)], 0.5))
-        self.assertIsNone(settled_front([1.0, 1.0, 1.0], 0.5))
+
+class Guard(unittest.TestCase):
+    def data(self, high):
+        return {"time": [0.0, 1.0]} | {f"v(q{k})": [0.0, VDD if k in high else 0.0] for k in (1, 2, 3, 5, 6)}
+
+    def test_codes(self):
+        self.assertEqual(guard_code(self.data({5, 6}), VDD), "window")
+        self.assertEqual(guard_code(self.data({1, 5, 6}), VDD), "above")
+        self.assertEqual(guard_code(self.data({3}), VDD), "above")
+        self.assertEqual(guard_code(self.data({5}), VDD), "below")
+        self.assertEqual(guard_code(self.data(set()), VDD), "below")
+
+    def test_missing_pin(self):
+        data = self.data({5, 6})
+        del data["v(q6)"]
+        with self.assertRaises(BenchError):
+            guard_code(data, VDD)
+
+
+class Duty(unittest.TestCase):
+    def chain(self, highs, offset=0.0):
+        """Rising and falling edges of eight taps, tap k rising at kT/8 and high for highs[k]."""
+        found = []
+        for k, high in enumerate(highs):
+            rises = [offset + n * T + k * T / 8 for n in range(3)]
+            found.append((rises, [rise + high for rise in rises]))
+        return found
+
+    def test_high_times(self):
+        highs = [T / 2 + one * PS for one in (0, 3, -2, 0, 5, 0, 0, 1)]
+        found = high_times(self.chain(highs, offset=0.2e-9), 0.1e-9, T)
+        for one, other in zip(found, highs):
+            self.assertAlmostEqual(one / PS, other / PS, places=6)
+
+    def test_taps_follow_one_another(self):
+        # start falls between taps 3 and 4 of the first cycle, so every tap is
+        # read in the second cycle, where tap 4 is 6 ps longer
+        chain = self.chain([T / 2] * 8, offset=0.2e-9)
+        rises, falls = chain[4]
+        chain[4] = (rises, [falls[0], falls[1] + 6 * PS, falls[2]])
+        found = high_times(chain, 0.2e-9 + 0.45 * T, T)
+        self.assertAlmostEqual(found[4] / PS, T / 2 / PS + 6, places=6)
+
+    def test_no_whole_pulse(self):
+        chain = self.chain([T / 2] * 8)
+        chain[4] = (chain[4][0], [])
+        with self.assertRaises(BenchError):
+            high_times(chain, 0.0, T)
+        # tap 4 stays high through its first cycle
+        chain = self.chain([T / 2] * 8, offset=0.2e-9)
+        chain[4] = (chain[4][0], chain[4][1][1:])
+        with self.assertRaises(BenchError):
+            high_times(chain, 0.1e-9, T)
+
+    def test_falling_from_rising(self):
+        rising = [T / 8 + one * PS for one in (1, 0, 0, 0, 0, 0, 0, -1)]
+        highs = [T / 2 + one * PS for one in (0, 3, 0, 0, 0, 0, 0, 5)]
+        found = falling_spacings(rising, highs)
+        self.assertEqual([round(one / PS - T / 8 / PS, 6) for one in found], [4, -3, 0, 0, 0, 0, 5, -6])
+        with self.assertRaises(BenchError):
+            falling_spacings(rising[:7], highs)
+
+    def test_split_by_level(self):
+        # tap 3 gains 4 ps of high time in the line, the receiver takes 1 ps
+        # from tap 4 and the buffer adds 2 ps to tap 3, in both orders
+        line = [0, 0, 4, 0, 0, 0, 0, 0]
+        receiver = [0, 0, 4, -1, 0, 0, 0, 0]
+        gate = receiver
+        buffer = [0, 0, 6, -1, 0, 0, 0, 0]
+        levels = {"line": line, "receiver": receiver, "gate": gate, "buffer": buffer}
+        self.assertEqual(duty_split(levels, 3), [-4, -1, 0, -2])
+        self.assertEqual(duty_split(levels, 2), [4, 0, 0, 2])
+        self.assertEqual(duty_split({"line": [1, 0, 0, 0, 0, 0, 0, 7]}, 8), [-6])
 
 
 class Band(unittest.TestCase):

@@ -1,0 +1,55 @@
+Bietap core running open loop, for the simulator's rate
+.include header.spice
+.include cells.spice
+.include rate.param
+
+vsupply vdd 0 {vdd}
+vref ref_drive 0 pulse(0 {vdd} {period/4} 50p 50p {period/2-50p} {period})
+rref ref_drive ref 50
+
+* logic pins held in band 1 with the phase detector off
+vband0 band0_drive 0 {vdd}
+vband1 band1_drive 0 0
+vpreset preset_drive 0 0
+vpd_en pd_en_drive 0 0
+vhold hold_drive 0 0
+vinner inner_drive 0 {vdd}
+ven_tap en_tap_drive 0 {vdd}
+ven_ref en_ref_drive 0 0
+rband0 band0_drive band0 1k
+rband1 band1_drive band1 1k
+rpreset preset_drive preset 1k
+rpd_en pd_en_drive pd_en 1k
+rhold hold_drive hold 1k
+rinner inner_drive inner 1k
+ren_tap en_tap_drive en_tap 1k
+ren_ref en_ref_drive en_ref 1k
+
+xcore ref band0 band1 preset pd_en hold inner en_tap en_ref out1 out2 out3 out4 out5 out6 out7 out8
++ clk_div8 los q1 q2 q3 q5 q6 vc_low vc_high vdd 0 bietap_core
+cload1 out1 0 100f
+cload2 out2 0 100f
+cload3 out3 0 100f
+cload4 out4 0 100f
+cload5 out5 0 100f
+cload6 out6 0 100f
+cload7 out7 0 100f
+cload8 out8 0 100f
+
+.ic v(xcore.vctrl)={vdd/2}
+.option method=trap klu
+.save v(xcore.c8)
+
+* The same span at T/100 and at T/50, each timed by ngspice itself
+.csparam span={span}
+.csparam tperiod={period}
+.control
+let fine = tperiod/100
+let coarse = tperiod/50
+tran $&fine $&span 0 $&fine
+rusage trantime tranpoints
+tran $&coarse $&span 0 $&coarse
+rusage trantime tranpoints
+rusage everything
+.endc
+.end

@@ -16,8 +16,13 @@ The blocks were designed in parallel against the port orders and interface level
 | The lock bench then took 1163 CPU s at tt and 1562 at ss_hot on the shared machine, against the 10 CPU minutes a corner that the CI budget gives it, and ran out of time at ff_cold. | The band run gave every band five periods, the gain and preset runs ran seven, all open runs kept every node vector, and the closed run used a T/200 step. Every ngspice start also costs about 23 CPU s of parsing and operating point on the core. | The band run gives four periods a band and five to band 3, and the gain run stops a quarter period after its edge can have reached tap 8. Both run at T/50. The preset run is gone, because the closed run measures its own preset error before release. The closed run steps at T/100 and checks every 2 periods from 40 periods after release. Every deck keeps only the nodes that it writes. |
 | pd_en was to be placed by pausing the closed run, reading the last c5 edge and moving the pd_en source with `alter` before `resume`. | In a small RC deck tried first, ngspice 45 did not go on with the transient after an `alter` at a pause, and its data ended there. | The enable time is taken before the run from the phase of c5 in the two open runs, and the bench checks afterwards where pd_en crossed. |
 | A maximum step of T/50 on the whole core put D 6 ps and T/20 9 ps away from a T/200 run, while T/100 stayed within 1.3 ps and cost a third less CPU than T/200 (10 ns open runs at tt). | The truncation error control lets the step grow through the start of an edge. | The open runs, which only choose the band and the preset, use T/50. The closed run, whose phase error is a figure of the specification, uses T/100. A tighter trtol at T/20 was as accurate as T/100 but no cheaper. |
+| In the CI run recorded in runs/ci.txt the lock bench took 13 to 22 CPU minutes a corner, against the 10 that the CI budget gives it. | Each of its three ngspice runs loaded the core's netlist anew (about 12 CPU seconds each), and the band run always stepped through all four bands, 17 periods. | The band and gain runs share one ngspice in pipe mode. The band run pauses after each band and ends at the first band whose D reaches T or whose clock does not reach tap 8, because D rises with the band and no later band can be nearer T. That is two bands at tt and ss_hot and three at ff_cold. The gain run ties vctrl through 1 ohm to the core's own vin_low tap with preset low, since an .ic cannot change between runs of one ngspice. |
+| Device bypass (`option bypass=1`) in the open runs saved about a fifth of their CPU and moved D by 0.4 to 8 ps at tt and ss_hot, but at ff_cold the operating point came out with vctrl at 0.917 V under preset, 77 mV above vmid, and band 0 read 855 ps against 1853 ps without bypass. | With bypass a device keeps its last evaluation while its terminals move less than the tolerances, and through gmin stepping that let the operating point settle on a false solution. | No lock deck uses bypass. |
+| A closed run at T/50 with bypass, tried for its CPU, scattered the error of single cycles by 1 to 2 ps and held it near 11 ps for 15 cycles at tt, where the run at T/100 without bypass falls through 11 ps in two cycles. | Not separated between the step and the bypass. The loop model's agreement runs saw the same with each change alone. | The closed run keeps T/100 without bypass. |
+| The closed run ended only once its last 20 errors lay within 1 ps, and in an earlier run at ss_hot the spread sat at 1.0 ps for three checks. | A spread of 1 ps over 20 cycles is near what the step and the slow settling leave. | The run checks every period from 30 periods after release and stops once the mean of the later ten of the last 20 errors is within 0.5 ps of the mean of the earlier ten, a quarter of the lock condition, and the 20 lie within 3 ps. |
+| With a check every period the error turned after the main settling and crept by 0.03 to 0.12 ps a cycle (from 0.5 to 0.9 ps at tt and from −1.6 to −4.0 ps at ff_cold), and phase_error_ps read 0.98 ps at tt against 1.83 ps in the CI run. | Each check pauses the run on a breakpoint, and ngspice goes on from it with a backward Euler step and short steps. The checks sat T/8 after c0 rose, where c1 switches and the PFD's pulses are on, so every pause moved the pump's charge. | The checks now sit 0.4375 T later, between the c4 and c5 edges. The error then stays at 1.8 to 1.9 ps at tt from 40 periods after release and at 2.2 to 2.3 ps at ss_hot, and the bench reads 1.99 and 2.47 ps where the old phase gave 0.98 and 3.42 ps. The power moved too, 8.777 against 8.690 mW at tt. The old bench paused at the same phase every second period, so the CI run's figures carry part of the same error. No run without pauses has been made to confirm the new phase. |
 
-The band is chosen as the search would choose it. One open-loop run at vmid (preset high, pump frozen, PFD off) steps the band from 0 to 3, four periods each and five for band 3, and gives the line delay D of each band, followed tap by tap so that a D above T is not folded. The band whose D/T lies inside the guard's window (0.8 to 1.33) and nearest to 1 is taken, and a band whose clock does not reach tap 8 reads as above the window. One more run at vin_low, which stops once its edge has reached tap 8, gives the band's gain together with the vmid point, and vctrl is preset for 14% of T of error. The closed run itself starts open, with pd_en low for three periods, and the preset error is the line delay of its first edge, so there is no separate preset run. pd_en is raised where c5 is expected to fall, the worst phase for the first retiming flip-flop. That time comes from the phase of c5 in the two open runs, taken on the line through vin_low and vmid to the preset vctrl, and the bench prints how far from the c5 edge pd_en actually crossed vdd/2, which was within 38 ps at the three corners. It fails if that is more than T/16. The decks are plain ngspice files in benches/lock/, and the script writes the parameters of each run (band, preset vctrl, enable time, rate, stop time) into a file that the deck includes.
+The band is chosen as the search would choose it. One open-loop run at vmid (preset high, pump frozen, PFD off) steps the band up from 0, four periods a band and five for band 3, and gives the line delay D of each band, followed tap by tap so that a D above T is not folded. It stops after the first band whose D reaches T or whose clock does not reach tap 8. The band whose D/T lies inside the guard's window (0.8 to 1.33) and nearest to 1 is taken, and a band whose clock does not reach tap 8 reads as above the window. One more run in the same ngspice, with vctrl tied to the vin_low tap and stopped once its edge has reached tap 8, gives the band's gain together with the vmid point, and vctrl is preset for 14% of T of error. The closed run itself starts open, with pd_en low for three periods, and the preset error is the line delay of its first edge, so there is no separate preset run. pd_en is raised where c5 is expected to fall, the worst phase for the first retiming flip-flop. That time comes from the phase of c5 in the two open runs, taken on the line through vin_low and vmid to the preset vctrl, and the bench prints how far from the c5 edge pd_en actually crossed vdd/2, which was within 38 ps at the three corners. It fails if that is more than T/16. The decks are plain ngspice files in benches/lock/, and the script writes the parameters of each run (band, preset vctrl, enable time, rate, stop time) into a file that the deck includes.
 
 | Corner | Band | Preset error (ps) | locked | phase_error_ps | duty2_pct | power_mw |
 |---|---|---|---|---|---|---|
@@ -65,6 +70,21 @@ In simulated time the bench now runs about 50 ns at T/50 and 135 to 180 ns at T/
 
 In the CI run of the redesigned loop (runs/ci.txt, 8 cores with the block testbenches beside signoff) the lock runs took 584, 606 and 809 CPU seconds for 135, 179 and 139 ns, 10 to 18 ns per CPU minute against 61 to 69 before the redesign, so bietap_core now simulates about four times slower. The line's converter, its larger stage devices, the new tap receivers and the kit flip-flops of the divider all joined the core in that step, and which of them costs the most has not been measured. The whole CI run took 100 minutes of wall time, against 15.5 before, and the largest single costs were the los_return bench (about 45 CPU minutes a corner) and the gates bench at ff_cold and 250 MHz (37).
 
+With the open runs in one ngspice and the stop on drift (`signoff sim signoff/bietap.toml lock --corner CORNER`, one job, while other jobs shared the 8-core machine) the bench took the CPU below. The rate counts the closed run's netlist load and operating point. The tt and ss_hot rows are the bench as it stands. The ff_cold row was made before the checks moved off the PFD's phase, with the same open runs.
+
+| Corner | Open runs (CPU s) | Closed run (CPU s) | Closed run (ns) | Rate (ns per CPU minute) | Whole lock bench (CPU min) |
+|---|---|---|---|---|---|
+| tt | 137.5 | 577.8 | 143.0 | 14.9 | 11.9 |
+| ss_hot | 94.9 | 556.7 | 165.2 | 17.8 | 10.9 |
+| ff_cold | 403.4 | 957.9 | 158.8 | 9.9 | 22.7 |
+
+| Corner | Band | Preset error (ps) | pd_en against c5 (ps) | Stopped after release (periods) | locked | phase_error_ps | duty2_pct | power_mw |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 366.9 | −6.5 | 53.4 | 1 | 1.99 | 51.35 | 8.777 |
+| ss_hot | 0 | 391.8 | +37.3 | 62.4 | 1 | 2.47 | 51.73 | 6.806 |
+
+Against the CI run in runs/ci.txt the phase error moved by +0.16 ps at tt and −0.73 ps at ss_hot, the duty not at all and the power by +1.0% and +1.2%. The power moved with the checks' phase (8.690 mW at tt with the old phase), and which phase gives the truer average has not been settled by a run without pauses. At ff_cold every operating point of the core fails its direct Newton iterations and both gmin steppings before source stepping converges (open_loop.log), and the open runs there take three to four times their CPU at tt. The closed run is 80 to 90% of the bench at tt and ss_hot, and its length is set by the loop's settling, so the bench stays above the 10 CPU minutes that the budget gives it.
+
 ## Design failures by block
 
 Each block's design, its figures and the commands that made them are in doc/blocks/. The failures met on the way are kept here.
@@ -91,6 +111,7 @@ These came up while the line was moved onto mirrored pull-ups fed by line_bias. 
 6. With vtop a plain fraction of vdd, tap 2 moved by −0.90 ps per mV of a supply step at the lock point at tt. vtop now has a 0.67 MHz filter to vss, so ripple above the loop bandwidth leaves the reference where it is. The bench's figure is a static step and does not show the filter.
 7. In the line bench, `alterparam` needs `reset`, which re-parses the netlist with the kit library and cost 3 s a run. The bench keeps one ngspice in pipe mode and changes sources and resistors with `alter`.
 8. The bench's first tap map ran three periods, which at D/T of 2.2 counted taps as swallowed that the first edge had not reached yet. The map's window now opens a period after the first edge would reach tap 8.
+9. The bench took 5.7 to 8 CPU minutes a corner and 19 at ff_cold, against the 3 that the CPU budget gives it. A tuning point costs about the same 12 to 16 CPU seconds at tt whatever its length, since its time points follow T/50, and most of that is the nine output gates on the receiver outputs. In a copy of the deck without the 18 dfrtn_1 flip-flops inside those gates, one point took 5.7 CPU seconds against 10.1 at tt, and 7.2 against 22 at ff_cold, where the flip-flops also raise the Newton iterations from 6.6 to 10.1 a time point. The nine dummy flip-flops take another 12% at tt and 25% at ff_cold. Tolerances (vntol 1e-5, abstol 1e-10, gmin up to 1e-10) left the iterations where they were. The loads stay, because the core carries them and the map reads the receiver outputs. A looser trtol in the map runs (25 against 7) saved a quarter of their CPU but read 9 toggling taps for band 3 at 500 MHz at tt where the default reads 8, so the map keeps the default. The bench now guesses each band's ladder points from the band before and from the band steps of the seven corner runs, and every tuning point at tt ran once (26 runs against 27).
 
 *Tap spacing under mismatch*
 
@@ -180,6 +201,10 @@ Once its five pumps took ibias from bias generators of their own, the charge_pum
 
 1. The arbiter bench at tt (bypass, 400 MHz) found the same failure left in a band 0.07 to 0.17 ps wide at the decision. There the arbiter is still balanced when the edge request ends, grant_edge rises late (0.615 ns after the edge), the timeout is granted as well 0.86 ns after expired, and the clear reaches the gate 235 ps after the returning edge, which cuts the bypass pulse in flight. With one loss of reference a second at 400 MHz that is one cut pulse in 4 to 10 hours. Not fixed yet. The edge request should be held until one side of the arbiter has been granted.
 2. The bench with 26 bisections was stopped after 345 CPU seconds without output, and with 16 bisections after 31 CPU minutes in its sixteenth bisection. Its figures were read from the 22 runs in its log, and ss_hot and ff_cold were not run.
+3. The edge request is now held in a latch that the pulse sets and that resets only once the precharge has run for three gate delays and expired has fallen. The arbiter bench, which now carries a locked gate beside the bypass one, found no run with both sides granted in 16 bisections down to 1 fs from the decision at tt, ss_hot and ff_cold. The first latch took its reset through two long inverters, which made every precharge 0.27 ns longer and the timeout with it. The latch adds 86 µW at 400 MHz, and the series pfet under the clk and edge3 pull-ups still makes the timeout 70 ps longer (doc/blocks/los_return.md, section Held edge request).
+4. At reltol = 1e−5 one bisection run took about 290 CPU seconds, so the arbiter bench now bisects at 1e−4 (33 to 48 s a run). There the grant stops growing about 0.1 ps from the decision, and the fit of τ leaves that plateau out.
+5. With the band gone, the arbiter's own resolution sets the MTBF. At one loss of reference a second at 400 MHz it is 181 to 897 hours in bypass and 54 to 42 000 hours in locked mode, except in locked mode at ss_hot. There a timeout that wins by less than about 8 ps clears the locked gate up to 213 ps after the stand-in's tap edge, and the fit gives 1.1 hours. Not fixed. The core's tap 1 trails the reference by more than the stand-in at ss_hot, and that case has not been simulated.
+6. At the ss_cold crossing the return sweep cuts pulses just past the decision, where the timeout is granted about 0.7 ns late and los lasts 2.8 to 2.9 periods: 25.3% at 400 MHz with the latch, and 4.4% at 250 MHz and 7.4% at 400 MHz with the detector before it. Not traced and not fixed.
 
 *Reference delay from stacked stages*
 
@@ -188,7 +213,7 @@ Once its five pumps took ibias from bias generators of their own, the charge_pum
 3. The testbench's last clear, 0.9 period after a ref rise, fell inside the delayed high phase at ss_hot and cut it to 46.8%. It now comes 0.15 period after a ref rise, where the output is low for any delay between a quarter and half a period.
 4. Tuned against the testbench's kit-inverter ref (XMP8 = 1.02 µm, 1.0 ps at tt), the gate added 21 ps of bypass duty distortion at tt and 23 ps at ff_cold when driven from the core's refc, whose edges are slow with eight gate pins, the detector and the divider on it. Its input threshold sat 50 to 90 mV below vdd/2. XMP8 = 1.32 µm brings the threshold to the middle, and the testbench now drives ref from the reference receiver with refc loaded as in the core.
 
-Since the detector takes its timer current and trip point from the bias generator, the los_return bench carries the bias generator too, and its cost rose from a few CPU minutes a corner to about 45 in the CI run recorded in runs/ci.txt, about 22 CPU seconds for each of its 120 transients. Every run's operating point falls back from dynamic to true gmin stepping, but an operating point of the same deck alone took 4.8 CPU seconds with the models loaded, so most of the cost is in the transients themselves. The cause is not traced yet, and the cost is listed as open.
+Since the detector takes its timer current and trip point from the bias generator, the los_return bench carries the bias generator too, and its cost rose to about 55 CPU minutes a corner, 120 transients of about 22 CPU seconds. ngspice's `rusage` on single runs at tt showed where it goes. The operating point takes under a second with KLU. An iteration costs about 2 ms, nearly all of it in loading the devices, and the step stays at its t/200 limit through every clocked cycle, so a run costs in proportion to the cycles it simulates and the quiet stop costs little. The bench now measures both modes in one run (a bypass gate and a locked gate on the same refc and los), runs three cycles before the stop and four after it, places a 100 ps window from one late run per rate and bisects it five times, at a step of t/100 but no less than 25 ps. It runs 18 transients at 250, 400 and 500 MHz in 3.9, 4.4 and 5.6 CPU minutes at tt, ss_hot and ff_cold (doc/blocks/los_return.md, section Cheaper return sweep).
 
 ### Lock guard, output gate, output buffer and divide-by-eight
 
@@ -214,12 +239,22 @@ A sound lock run on a slower host stopped the measurement with "time does not in
 - **Short search runs read an unsettled line.** The first search took c8 − c0 from the second and third fronts of 4.5-period runs and then measured in a 13.5-period run. With the line bias of that time (a 10 kohm and 0.3 pF filter on pbias) the measured run read c8 − c0 − T = +20.7 ps where the search had read +6.3 ps at a nearby vctrl. The first edges after the operating point pulled pbias down by 6 mV, and c8 − c0 then recovered by 0.7 of its remaining error each period, so it took about 15 periods to come within 0.5 ps. The bench now finds the settling time in a long first run, measures only after it, and corrects its short runs front by front by the recovery that the last long run showed. With the line bias that followed (0.5 pF on the diode node, no resistor) the line settles from the fourth front.
 - **The tap-node figure blamed the first stage.** Taken at the crossings of both sides of taps 0 to 8, the line alone read 39.6 ps at tt without mismatch, all of it on tap 0 to tap 1. Tap 0 is driven from the reference receiver's CMOS edges, so its crossing sits about 40 ps earlier against the point where its receiver switches than on any other tap. The line figure now starts at tap 1.
 - **A sample outran its time limit.** On a loaded host one sample took 22 CPU minutes against the bench's 20, and signoff stopped it in its third run. The limit is now 60 minutes.
+- **A sample cost ten times its share of CPU.** Each of the four to six runs of a sample started its own ngspice, which spent about 10 CPU seconds loading the core and 7 on its operating point, and the long runs simulated 13.5 periods at T/200 for a mean over 8 cycles whose cycles differed by under 0.3 ps. A sample is now one ngspice session: a 2.8-period band run at T/50 and one 5.12-period run at T/200 near lock, whose spacings are referred to D = T by the stage delays. A sample takes 1.4 to 1.9 CPU minutes at tt, 1.7 on average, where it took 11 to 16.
+- **Device bypass moved the line.** ngspice's `option bypass=1` cut the device load time by a quarter, but at T/200 c8 − c0 came out 5 ps short of a run without it and was still drifting by 1 ps a period after four periods. Bypass stays off.
+- **The first trimmed run stopped before the falling edges.** At 4.7 periods the run held the measured rising cycle, but out8 falls about 5.05 periods in, so the falling-edge chain was never whole and the bench printed nothing. The falling spacings are now the rising ones plus the change of output high time from tap to tap, and the run ends at 5.12 periods.
+- **The first guess missed by up to 40 ps.** The guess took the point where the pull-up current would reach zero as 0.967 vdd, fitted on samples 1 and 2, and the bench then referred only runs within 20 ps of T. Over 20 samples that point ran from 0.91 to 0.99 vdd, so seven samples landed 21 to 40 ps from T and took a second run (a mean of 135 CPU seconds a sample). The guess now uses 0.959 vdd, the median, and runs within 40 ps are referred, which in those seven samples matched the second run within 0.4 ps on every spacing.
+- **At ff_cold the measured run lost its vctrl.** Without mismatch, the measured run after the band run's reset started at vctrl 417.7 mV instead of 904.0 mV and read c8 − c0 − T = −828 ps, and the search then stopped on a line that seemed to speed up with vctrl. Its operating point had failed gmin and source stepping, and ngspice fell back to a transient op, which ignores the `.ic`. A new ngspice session for the measured run failed the same way, while the same deck in a session of its own with only a short run converged by source stepping at 904.0 mV, and the difference was not found. The bench now fails when vctrl starts a measured run more than 1 mV from the value asked for, so at ff_cold it gives no figure. The tap_spacing row is judged at tt only.
 
 ### Gates bench
 
 - **Four to seven times over its CPU.** On bietap_core the bench took 15 to 27 CPU minutes a run. Its mode case alone ran 196 ns at 400 MHz (603 CPU s), and the band run and the two search runs another 210 CPU s. The PFD, pump, guard and monitor cost almost nothing, so leaving them out gained little (band run 111 s on the core, 119 s without them). What helped was putting the band and search runs on a lighter deck (110 s down to 32 s), replacing the 18 flip-flops that stood in for the PFD and guard pins by their kit pin capacitances (a quarter of each case run), and starting the mode case in bypass so that one wait of two clk_div8 cycles goes. A run now takes 6.5 CPU minutes at tt and 400 MHz, still over the 4 that the budget gives.
 - **The divider started on another edge.** The logic's changes in the modes run are placed from the divider's phase in the band run on the line deck. At ss_hot (400 and 500 MHz) the divider on the gate deck first rose one reference edge later (14.59 against 12.09 ns at 400 MHz), the bench's check failed, and the runs ended without figures. The modes run now takes the phase from its own data when the check fails and runs once more, which costs one more modes run at ss_hot.
 - **A longer step does not help.** With the maximum step raised from T/50 to T/12.5 the band run took 791 time points against 935 and the same CPU time. The nine taps switch at eight different times in each period, so the step control keeps the step short anyway.
+- **The second modes run cost as much as the first.** In the CI run recorded in runs/ci.txt the divider started on another edge on the gate deck than on the line deck in six of the nine runs, and each of them ran its modes case twice (836 s more at ff_cold and 250 MHz). A case run now pauses before the first reference edge, reads the count of the ripple counter's three flip-flops and places the logic's changes from it, so no case is run twice. The same pause opens the resistor that set vctrl at the operating point, which lets one ngspice process load the deck once and run every case.
+- **The lock vctrl was a straight line through two points.** At tt and 250 MHz the line through vmid and a point 90 mV away put band 3 at 541 mV, and the modes run there sat 488 ps from T. The search now takes secant steps, between the nearest points on either side of T once it has both, until c8 − c0 is within T/400 of T (at least 5 ps), five runs at most. One front reads a few ps either way at a T/50 step, and at ff_cold and 250 MHz a 5 ps bound chased that for two more runs of 45 CPU seconds each.
+- **A search point read the point before it.** At tt and 250 MHz band 3 at 670.0 mV read c8 − c0 − T = +7.0 ps as the second segment of a search run, one period after a step from 843.9 mV in band 2, and −101.5 ps alone in a run of its own. The case run at 670.0 mV then read −100.1 ps. pbias follows vctrl with a time constant of about 3.4 ns, so one period was far too short after such a step. Each search point now has a run of its own, started at its vctrl from the operating point. The bias also needs about three fronts to settle from the operating point (band 0 at vmid read 8 ps shorter from the second front than from the fifth at tt and 250 MHz), so every line run and case run reads c8 − c0 from the fourth front on.
+- **The bypass entry and the reset did not follow the logic.** The bench moved band and preset on the second clk_div8 edge after a reset, where the logic moves them on the third, and ran the bypass entry only as two halves from separate starts. One run now goes from locked mode into bypass and back, and the reset case moves band and preset on the third edge. The logic's waits cost 56 periods a rate (two clk_div8 cycles at each of the three changes, and one of bypass between entry and exit), which no trimming of the bench removes.
+- **Still over its CPU after the rework.** With one ngspice process a deck, the divider read in each case run and the search points in their own short runs, a run took 6.3 to 10.0 CPU minutes at tt, 5.0 to 6.4 at ss_hot and 11 to 28 at ff_cold (`signoff sim`, one job), against the budget's 4. The nine runs came to 94 CPU minutes, where the recorded CI run spent 113 on fewer cases. The modes run is half of it and the reset run a quarter. At 250 MHz a case run costs about 1.3 CPU seconds a simulated ns at tt, 0.9 at ss_hot and 4.4 at ff_cold, whatever the step, since a run at T/100 took 6% more CPU than at T/50 at tt and 250 MHz, and with the gates closed a run still costs 84% of one with the outputs running.
 
 ### Device and delay tables
 
@@ -254,3 +289,6 @@ The model and the model bench are described in doc/blocks/model.md. Every figure
 | The guard deck took 290 CPU seconds for two rates, and the los deck 128. | A sweep of D from 0.6T to 8.6T (227 cycles a rate), and all nine output gates with their buffers on 100 fF in the los deck. | The guard sweep runs 25 cycles around D = 4T, where all five taps pass the sampling point together. The los deck keeps one gate and buffer and puts the other gates' pins on refc and los as capacitors. |
 | The model's step response missed the transistors' by 20.9% at tt and 24.4% at ff_cold. Its peak was close, but its error decayed faster after it, and the transistors' vctrl rose 11.6 mV on the step's pulse where I·L/C gave 14.9 mV (stored agreement runs). | The pump gives less than its DC current on a lone pulse. With the filter and every vctrl load in place, a lead of T/8 carries 16.7 µA per ps of lead and a lead of T/32 18.4 µA, against 19.9 µA from the DC sweep (charge deck at tt). The PFD pulse widths and C were right. | The model bench measures the net charge of single leads at ±T/8 and ±T/32, and the model scales each cycle's lead charge by the measured efficiency. The agreement bench now gives 8.1% at tt, 5.2% at ss_hot and 5.6% at ff_cold. |
 | The agreement bench took 1850 to 2200 CPU seconds a corner for the core run alone, against 12 minutes for the whole bench. | 122 cycles of bietap_core at T/200, all of its nodes kept, on a host running seven to nine other ngspice jobs, where bietap_core runs at about 10 ns per CPU minute against 61 to 69 in the CI run. | The core runs 110 cycles (48 before the step, where the transistors are within 0.1 ps of their settled error) and saves four nodes. It still takes 1540 to 1820 CPU seconds on the loaded host, which is about 4.5 minutes at the CI run's rate. |
+| The model bench took 339 CPU seconds at tt on this host and the agreement bench 30 to 38 minutes a corner, where the CPU budget gives 4 and 12. | Every block deck kept all of its nodes, the four bands' tuning runs were four ngspice runs, and the guard sweeps spent 8 of their 25 cycles below the range they read. The agreement bench made every measurement of the model bench, and its core run was 113 cycles at T/200, 48 of them to settle from the table's lock vctrl, which is 28 ps of D from the transistors' at tt. | The decks save only what they write, one ngspice run takes the four bands, and the guard sweep starts at 3.98T (263 s at tt, same parameter file). The agreement bench measures only what a phase step reads (the line at 400 MHz, bias block, filter, pump, pulse charge and PFD), a 7-cycle open-loop core run finds where D is T, and the core runs 28 cycles before the step and 61 after it at T/100 (1050 s at tt, 909 s at ss_hot, 1527 s at ff_cold). The model bench at ff_cold stays at 408 s, because its bias deck needs gmin stepping at every point of the DC sweep and each line transient takes twice the CPU of tt. |
+| Coarser steps for the core run gave wrong step responses. Against T/200 over the same 23 cycles, T/50 scattered the cycle errors by up to 13 ps and moved vctrl 3 mV within 15 cycles, T/70 moved the response by up to 6 ps, and `.option bypass=1` at T/100 by up to 20 ps. T/100 sits 1.0 ps higher before the step and moves the response by 0.75 ps at most. | With trap at the default trtol, the PFD's pulses and the receivers' edges get too few points, so the pump charge of each cycle is off. | The core runs at T/100. The charge deck stays at T/200, because at T/100 its T/32 pulse charge rose 3.5%. `.option trtol=1` with a 200 ps maximum step made the los deck slower (78 s against 56 s), and abstol=1e-10 saved nothing on the line deck. |
+| The transistors' error still moves by 0.1 ps a cycle 20 cycles after the PFD starts, even from a start within 2 ps of D = T, and comes to rest about 3 ps higher some 60 cycles later. | A slow mode of the transistor loop with a time constant of about 16 cycles (40 ns), which the model does not have. It appears in every stored core run, whatever the start. | The agreement keeps it in the figure. At tt the late cycles after the step differ by 2.4 ps, as much as cycle 2 does, and the figure reads 9.06% where the 48-cycle settle gave 8.12%. |

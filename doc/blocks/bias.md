@@ -98,6 +98,8 @@ timeout_ns runs from the last rising clk edge to expired, los_flag_ns to los and
 | timer_low_400_v (vtrip is 23/36 of vdd) | 1.683 | 1.643 | 1.698 | 1.623 | 1.579 | 1.710 | 1.642 |
 | power_mw | 0.222 | 0.195 | 0.267 | 0.178 | 0.240 | 0.215 | 0.231 |
 
+The table is for the detector before its edge request was held in a latch (doc/blocks/los_return.md, section Held edge request). With the latch the tt run gives a timeout of 11.16 ns, a flag of 11.33 ns and 0.308 mW, and the other corners and crossings have not been run again.
+
 The flag stays inside the 7 to 17 ns design window at every corner and crossing. Its spread, 8.20 to 15.41 ns, is the spread of R·C in the kit's passives (about ×0.72 to ×1.37) with the timeout's fixed part of about 2 ns, and the flag runs 0.14 to 0.23 ns behind expired. On the gates bench, with the reference receiver and the real loads on refc and los, the flag reads 11.5 to 11.7 ns at tt and 8.2 to 8.6 ns at ff_cold (see Lock guard, output gate, output buffer and divide-by-eight, section Gates bench).
 
 The design failures met on the way are kept in doc/design_notes.md.

@@ -265,3 +265,107 @@ That is not what limits the design. The edge request is a pulse (clk AND edge3).
     MTBF = 1 / (band · f_ref · f_loss) = 1 / (0.07 to 0.17 ps · 400 MHz · 1 per second) = 4 to 10 hours
 
 at tt in bypass. Locked mode was not run. There the tap skips the gate's reference delay but trails refc by the line and T/8, so its lead is different, and whether it covers the 235 ps is not known. The fix belongs in the detector: the edge request has to be held until the arbiter has granted one side (for example latched by the edge pulse and cleared by grant_edge or grant_time), so that a withdrawn request can never hand the timeout a late grant.
+
+## Cheaper return sweep
+
+The sweep above cost about 55 CPU minutes a corner, 124 transients of about 22 CPU seconds each. We timed single runs at tt with ngspice's `rusage`. The operating point takes under a second with KLU. An iteration costs about 2 ms, nearly all of it in loading some 330 devices, and the step stays at its limit of t/200 through every clocked cycle, so a run costs in proportion to the cycles it simulates. The stop itself is cheap.
+
+The bench (`benches/blocks/los_return.spice`) now works as follows.
+
+- Both modes run in the same transient. One gate is in bypass with its tap pin grounded, the other is locked on the tap stand-in, and both share refc and los. refc carries six more ref pins and the divider (24.4 fF), the same total load as before. los carries six more clear inputs, the pump freeze, the logic reset and wiring (51 fF), 4.5 fF less than before and still more than in the core.
+- Three cycles run before the stop. From the operating point los is set and falls on the third edge, which opens both gates. Four cycles return, because after a timeout los falls on the third returning edge, or on the fourth when the arbiter was slow.
+- For each rate (250, 400 and 500 MHz) the first run returns 20 ns late, long after any timeout. It times expired and the returning edge at refc, which gives the gap at which that edge reaches refc as expired rises. The decision lies 13 to 46 ps before that gap at tt, ss_hot and ff_cold.
+- Five bisections then run from 80 ps before to 20 ps after that gap and end 3.1 ps apart, as the old bisection did at 400 MHz. A rate whose bisection saw only one side of the decision fails the run.
+- The step is t/100 but no less than 25 ps. At 400 MHz that kept every pulse width within 0.45 ps of a run at t/200.
+
+The late runs measure the gates reopening after a full loss of reference, and every run counts whole pulses, low gaps and part pulses at both outputs as before. 500 MHz is new, and at ss_hot its bypass duty sets the figure.
+
+`signoff sim signoff/bietap.toml los_return --corner CORNER`, schematic, with the detector before the held request of the next section:
+
+| Shortest pulse (%) | CI run, tt | Now, tt | CI run, ss_hot | Now, ss_hot |
+|---|---|---|---|---|
+| 250 MHz, both modes | 49.65 | 49.59 | 49.59 | 49.59 |
+| 400 MHz, both modes | 49.40 | 49.39 | 48.97 | 48.99 |
+| 500 MHz, both modes | | 49.29 | | 48.07 |
+| min_pulse_pct | 49.40 | 49.29 | 48.97 | 48.07 |
+| transients | 124 | 18 | 124 | 21 |
+| CPU | about 55 min | 4.1 min | about 55 min | 5.6 min |
+
+The ss_hot column comes from an earlier form of the bench, with six bisections over a 120 ps window and a step of t/100 at every rate (21 transients). At 250 and 400 MHz the figures move by 0.05% of a period or less (2.2 ps at most), which is the change of step and of loads around the second gate.
+
+## Held edge request
+
+The detector now holds the edge request in a latch until the timeout request is gone. The edge pulse (clk AND edge3) still drives the arbiter directly and sets the latch as well, and the latch adds a third path into the edge side of the arbiter, beside the clk and edge3 pair. The latch is reset once the precharge has run for three gate delays and expired has fallen, and reset wins over set. An edge that is still undecided when its pulse ends therefore keeps its request, and the timeout can only be granted if it wins outright.
+
+| Device | Size (W/L in µm) | Why |
+|---|---|---|
+| XMNB4, held request into the arbiter | 2/0.15 | As strong as one of the clk and edge3 pair |
+| XMPB4, in series with the clk and edge3 pull-ups | 8/0.15 | Four times XMPB1, so the end of the pulse still releases the edge side quickly |
+| XMNH1 to XMNH4, XMPH1 to XMPH4, latch gate | 0.5 to 1/0.15 | Small, since clk is refc |
+| XMNH5, XMPH5, latch output | 2/0.15, 4/0.15 | Drive XMNB4, XMPB4 and the feedback pair |
+| XMNS1 to XMNS3, XMPS1 to XMPS3, delay from charge_b | 0.5/0.15, 1/0.15 | Minimum load on charge_b |
+| XMNS4, XMNS5, XMPS4, XMPS5, reset NAND with expired_b | 1 and 0.5/0.15 | Light load on expired_b, which also drives the arbiter request |
+
+An ordinary edge resets the latch inside its pulse, so the pulse still sets the precharge. The series pfet makes the precharge end about 70 ps later, and the timeout grows by the same amount. From the operating point the latch may sit between its states, and it settles before the first edge.
+
+`benches/blocks/run missing_edge_detector tt`, schematic:
+
+| Figure | Before | Held request |
+|---|---|---|
+| timeout_ns | 11.08 | 11.16 |
+| los_flag_ns | 11.26 | 11.33 |
+| los_width_periods | 2.13 | 2.13 |
+| false_flags | 0 | 0 |
+| timer_low_400_v | 1.683 | 1.689 |
+| power_mw | 0.222 | 0.308 |
+
+The latch and its reset path switch every cycle, which adds 86 µW at 400 MHz.
+
+`signoff sim signoff/bietap.toml los_return --corner CORNER`, schematic, with the held request:
+
+| Figure (los_return) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| min_pulse_pct | 49.29 | 48.10 | 49.25 |
+| shortest pulse at 250, 400 and 500 MHz (%) | 49.59, 49.40, 49.29 | 49.62, 48.77, 48.10 | 49.67, 49.40, 49.25 |
+| decision, from the expiry gap | −28 to −35 ps | −51 to −53 ps | −13 to −22 ps |
+| clear_lead_ps | 145.1 | 51.6 | 160.5 |
+| los_min_width_periods | 2.06 | 2.05 | 2.04 |
+| part_pulses | 0 | 0 | 0 |
+| rates_crossed, gaps_run | 3, 18 | 3, 18 | 3, 18 |
+| CPU | 3.9 min | 4.4 min | 5.6 min |
+
+At ss_hot and 400 MHz the bypass pulse is 0.22% of a period (5.5 ps) shorter than before the latch. The latch puts about 1.5 fF more on refc, whose duty at ss_hot is already the weakest point of the reference path. The decision at ss_hot sits 27 ps inside the early end of the bisection window, the least margin of the three corners.
+
+At the ss_cold crossing (`benches/blocks/run los_return ss_cold`, outside CI) the bench finds cut pulses. Just past the decision the timeout is granted about 0.7 ns late, los is held for 2.8 to 2.9 periods, and the clear trails the returning edge.
+
+| ss_cold, closest gap where los is set | Held request | Before the latch |
+|---|---|---|
+| 250 MHz | whole pulses, clear lead 138 ps | 4.43%, a part pulse, clear lead −384 ps |
+| 400 MHz | 25.29%, clear lead −528 ps | 7.39%, clear lead −571 ps |
+| 500 MHz | 32.41%, clear lead −546 ps | 5.36% and 7.93%, part pulses, clear lead −110 and −621 ps |
+| min_pulse_pct | 25.29 | 4.43 |
+| decision, from the expiry gap | −49 to −52 ps | −47 to −50 ps |
+
+Both columns come from the bench of the section Cheaper return sweep, the second with the detector file before the latch. The latch makes the cut pulses wider and fewer but does not remove them, and the cause is not traced. One candidate is the comparator, which at ss_cold may not have recovered when a precharge that started late ends, so that expired rises a second time with no edge request left to oppose it. The other crossings have not been run.
+
+### Arbiter bench
+
+`CORNER=NAME benches/gates/arbiter` now carries a bypass gate and a locked gate, as the return sweep does, and its deck first runs a probe that returns 20 ns late at normal tolerances. The probe gives the undisturbed grant (nominal) and the gap at which the returning edge reaches refc as expired rises. Sixteen bisections then run from 90 ps before to 30 ps after that gap at reltol = 1e−4, ten times tighter than the probe. At 1e−5, as before, one run took about 290 CPU seconds, against 33 to 48 now. At 1e−4 the grant stops growing about 0.1 ps from the decision (the plateau in the table below). We cannot tell from these runs whether that plateau is numerical or set by the end of the edge pulse, so τ is fitted to the timeout side between 30 ps and that plateau, and T_w is where the fit meets the probe's grant. t_a is the median, over the fitted runs, of each gate's clear lead over its returning edge plus the run's extra resolution time.
+
+| Figure (arbiter bench, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| runs with both sides granted, of 16 | 0 | 0 | 0 |
+| decision, from the expiry gap | −37.4 ps | −53.1 ps | −24.2 ps |
+| nominal grant | 106.6 ps | 136.3 ps | 87.1 ps |
+| τ (fitted points) | 52.4 ps (6) | 64.8 ps (4) | 34.5 ps (5) |
+| T_w | 67.5 ps | 94.3 ps | 106.6 ps |
+| grant on the plateau, after expired | 514 ps | 666 ps | 390 ps |
+| t_a, bypass | 512 ps | 759 ps | 379 ps |
+| t_a, locked | 448 ps | 326 ps | 541 ps |
+| worst clear lead, bypass | 102 ps | 221 ps | 75 ps |
+| worst clear lead, locked | 39 ps | −213 ps | 236 ps |
+| MTBF, bypass | 181 h | 897 h | 386 h |
+| MTBF, locked | 54 h | 1.1 h | 42 000 h |
+| CPU | 643 s | 560 s | 816 s |
+
+The band in which both sides were granted is gone at every corner, down to 1 fs from the decision. Note that the old band was found at 1e−5 and lay within 0.2 ps of the decision, where the runs at 1e−4 sit on their plateau, so its absence rests on the latch's logic as much as on these runs. The MTBF is now set by the arbiter's own resolution against the gate's clear path. At one loss of reference a second at 400 MHz it is 181 to 897 hours in bypass and 54 to 42 000 hours in locked mode, except in locked mode at ss_hot. There a timeout that wins by less than about 8 ps clears the locked gate after the stand-in's tap edge has reached it, by up to 213 ps on the plateau, and the fit gives 1.1 hours. At tt and ff_cold every clear still led its edge on the plateau, so those figures are the extrapolation of the fit, not runs that cut a pulse. The stand-in trails the reference by T/8 + 0.58 ns at every corner, while the core's tap 1 trails it by the receiver, stage 0 and a tap receiver, which are all slower at ss_hot, so the stand-in is the harsher case there. None of these MTBF figures reaches the years that a loss-of-reference path would normally be given, and the core's own tap lead at ss_hot has not been simulated.

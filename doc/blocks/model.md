@@ -2,7 +2,7 @@
 
 The loop model is an event-driven C++ simulation of Bietap built around the control logic itself: rtl/bietap_control.sv is Verilated and compiled into it, so the logic's search, lock detection, modes and registers are the real ones. The model steps from one signal edge to the next rather than through time, and a 10 µs cold start runs in a few milliseconds. Every number it uses is measured on the blocks at the same corner by the `model` bench, a few minutes before the model runs, so the model follows the circuits as they change. `make -C model` builds it (it fails with a message when Verilator or rtl/bietap_control.sv is missing), and `make test` runs its unit tests with those of the lock measurement.
 
-Two benches use it. `model` measures the blocks, writes the parameter file, runs the model and prints the specification's model rows. `agreement` does the same measurements, then runs bietap_core on a phase step and compares the two.
+Two benches use it. `model` measures the blocks, writes the parameter file, runs the model and prints the specification's model rows. `agreement` makes only the measurements that a phase step reads, then runs bietap_core on the step and compares the two.
 
 ## How the model steps
 
@@ -35,7 +35,7 @@ The charge deck measures the net charge of single leads at vmid. At tt a lead of
 
 ## Parameter file
 
-The bench writes `model_parameters.txt` in its run folder, one keyword a line with its fields, `#` for comments. Lines marked as rows repeat, the others appear exactly once. The reader fails on an unknown keyword, a wrong field count, a field that is not a number, a missing line, and rows that leave a band, rate or threshold out, and it names the file, line and field.
+The bench writes `model_parameters.txt` in its run folder, one keyword a line with its fields, `#` for comments. Lines marked as rows repeat, the others appear exactly once. The reader fails on an unknown keyword, a wrong field count, a field that is not a number, a missing line, and rows that leave a band, rate or threshold out, and it names the file, line and field. The agreement bench's file leaves out refc_ps, guard, monitor, monitor_delay_ns, preset, detector, divider_ps and gate_ps, and `bietap_model lock` and `agreement` read it as a step-only file, which may lack exactly those.
 
 | Keyword | Fields | Meaning |
 |---|---|---|
@@ -59,21 +59,21 @@ The bench writes `model_parameters.txt` in its run folder, one keyword a line wi
 
 ## Measurements
 
-Each deck simulates a part of bietap_core that the bench cuts out of circuits/bietap_core.spice, keeping the blocks it needs with the core's own connections, so a block whose ports change is followed without an edit to the bench. A block that the bench does not know (the line bias block, for example) is kept wherever the bias generator is. Currents come from the bias generator in every deck, the reference comes through 50 Ω with 50 ps edges, and logic pins through 1 kΩ.
+Every deck keeps only the nodes it writes (`.save`), which took about a fifth off the line and los decks. Each deck simulates a part of bietap_core that the bench cuts out of circuits/bietap_core.spice, keeping the blocks it needs with the core's own connections, so a block whose ports change is followed without an edit to the bench. A block that the bench does not know (the line bias block, for example) is kept wherever the bias generator is. Currents come from the bias generator in every deck, the reference comes through 50 Ω with 50 ps edges, and logic pins through 1 kΩ.
 
 | Deck | Circuit and run | Gives |
 |---|---|---|
 | bias | Line with receivers, bias generator and bias block. DC sweep of vctrl from 0.1 to 0.9 of vdd, then a 30 mV step at vmid. | Static map of the line's control, its delay and two time constants |
-| line (one per band) | Reference receiver, line and tap receivers, each receiver output loaded by the first stages of its pins and 10 fF. The line's control is ramped through its range at 500, 400 and 250 MHz in one transient, one table point a cycle. | Tuning tables with the toggle map, c0 and tap-receiver delays |
+| line | Reference receiver, line and tap receivers, each receiver output loaded by the first stages of its pins and 10 fF. The line's control is ramped through its range at 500, 400 and 250 MHz in one transient, one table point a cycle. One ngspice run holds the four bands' transients, the band pins changed between them. | Tuning tables with the toggle map, c0 and tap-receiver delays |
 | filter | Pump with UP held on into the filter, the monitor and the bias block on vctrl, the current read on its way in. Two more copies preset from 0 V and from vdd with the pump frozen. | C, vmid, preset settling |
 | pump | Two pumps, UP on and DN on, each with its own bias generator, vctrl swept | I_up and I_dn over vctrl |
 | charge | PFD, pump, filter, monitor and bias block on vctrl as in the core, clocks through receiver-strength drivers, vctrl preset to vmid. One cycle at each of +T/8, -T/8, +T/32 and -T/32, five cycles apart, and the pump current read on its way to vctrl. Each lead's charge is summed over its cycle and the two after it, less the three cycles before it. | Pulse charge |
 | pfd | PFD with its pump at zero lead, clocks through receiver-strength drivers; a second PFD with fb alone holds UP until pd_en falls | tcq, clears, reset release, t_en, disable |
 | monitor | Monitor with the bias generator's thresholds, vctrl ramped at 0.1 V/µs near each threshold, inner then outer, then 50 mV steps | Trip points, response time |
-| guard (250 and 500 MHz) | Guard with the logic's synchronizers as load, taps from sources through kit inverters, D swept over 4T ± 0.06T | t_rise, t_fall |
+| guard (250 and 500 MHz) | Guard with the logic's synchronizers as load, taps from sources through kit inverters, two cycles at D = 3.98T, then D swept to 4.06T in steps of 0.005T | t_rise, t_fall |
 | los | Reference receiver, detector, divider, bias generator and the first output gate and buffer, the other gates' pins as capacitors. Stops high and low at 250, 400 and 500 MHz, the gate passing a tap at 400 MHz and refc at 250 MHz. | Detector timing, release, divider, gate delays, ref to refc |
 
-Near D = 4T the nearest edge of every guard tap passes the sampling instant at once, k(D - 4T)/8 from it, a rise for taps 2 and 6 and a fall for taps 1, 3 and 5. A sweep of 25 cycles there brackets both boundaries to a few picoseconds, where a sweep of D from 0.6T to 8.6T took ten times as long. The five samplers are one kit cell on one clock, so the model uses the same two boundaries for all of them. The window the bench prints from them is the decode's: the lower edge where tap 5's fall passes the sampling point, 0.8T + 1.6·t_fall, and the upper edge where tap 3's does, 4T/3 + 8/3·t_fall.
+Near D = 4T the nearest edge of every guard tap passes the sampling instant at once, k(D - 4T)/8 from it, a rise for taps 2 and 6 and a fall for taps 1, 3 and 5. A sweep of 17 cycles there brackets both boundaries to a few picoseconds, where a sweep of D from 0.6T to 8.6T took ten times as long. The first version swept from 3.94T and read only from 3.98T on, so its first six cycles were dropped, and the readings and boundaries are unchanged. The five samplers are one kit cell on one clock, so the model uses the same two boundaries for all of them. The window the bench prints from them is the decode's: the lower edge where tap 5's fall passes the sampling point, 0.8T + 1.6·t_fall, and the upper edge where tap 3's does, 4T/3 + 8/3·t_fall.
 
 The tuning tables drive the line's control directly. A ramp of vctrl through the bias block would lag by τ times its slope, about 290 mV in the first version of this bench, so every point is placed instead at the vctrl that holds the control where the ramp had it, through the static map of the bias deck.
 
@@ -83,24 +83,23 @@ The table points lie 60 to 90 mV apart, and the line's gain changes by a third f
 
 The `model` bench prints these at the corner's rate (400 MHz). bandwidth_mhz is printed once for each band that can lock at 400 MHz with vctrl inside its inner thresholds, and every one is judged. Cold starts run from rst_n with the start band written to CTRL (relock) in the third clk_div8 cycle, from every band, at 250 and 500 MHz and just either side of each band's inner-range ends and guard-window ends between them. A cold start ends at the later of the locked flag and the cycle from which the phase error stays under 30 ps, and one that ends locked with D/T outside 0.5 to 1.5 counts as a harmonic lock. los_flag_ns and min_pulse_pct come from one run at each of 250, 400 and 500 MHz: lock, bypass, hold and locked again by register writes, stops high and low of 30 ns, stops of 5 ps, 50 ps, 200 ps and T/2 beyond the timeout, both levels, and rst_n while locked, with a relock after each. drift_unlocks counts how often locked fell while the line's delay drifted by 5% either way over 4 µs after lock (finding 10), and pump_mismatch_pct is (I_up - I_dn) over their mean at the vctrl where the search locks.
 
-All from the schematic through the model, with `signoff sim signoff/bietap.toml model --corner CORNER --out build/model/mod3-CORNER`:
+All from the schematic through the model, with `signoff sim signoff/bietap.toml model --corner CORNER --out build/model/m-CORNER`:
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| bandwidth_mhz, one for each band that locks 400 MHz | 4 to 25 MHz | 9.62 (band 0), 6.25 (band 1) | 7.39 (band 0) | 14.44 (band 0), 9.08 (band 1), 5.45 (band 2) |
+| bandwidth_mhz, one for each band that locks 400 MHz | 4 to 25 MHz | 10.21 (band 0), 6.31 (band 1) | 7.39 (band 0) | 14.44 (band 0), 9.08 (band 1), 5.45 (band 2) |
 | coldstart_us, worst of all starts | under 5 µs | 2.01 (80 starts) | 2.22 (64 starts) | 2.33 (80 starts) |
 | harmonic_locks | 0 | 0 | 0 | 0 |
 | los_flag_ns | under 20 ns | 11.72 | 15.96 | 8.59 |
 | min_pulse_pct | at least 40% | 50.0 | 50.0 | 50.0 |
 | drift_unlocks | | 0 | 0 | 0 |
-| Search band at 400 MHz and its lock vctrl | | 1, 0.738 V | 0, 0.794 V | 1, 0.889 V |
-| pump_mismatch_pct at that vctrl | | -0.22 | -0.33 | -0.24 |
-| Pulse efficiency of UP at T/32 and T/8 | | 0.92, 0.84 | 0.96, 0.86 | 0.88, 0.81 |
+| Search band at 400 MHz and its lock vctrl | | 1, 0.681 V | 0, 0.794 V | 1, 0.889 V |
+| pump_mismatch_pct at that vctrl | | -0.20 | -0.33 | -0.24 |
 | C on vctrl | | 0.474 pF | 0.521 pF | 0.431 pF |
-| Line bias delay and time constants | | 2.2, 2.7, 2.1 ns | 2.8, 3.2, 2.7 ns | 1.8, 2.1, 1.3 ns |
-| Bench CPU (ngspice and model) | about 4 min | 274 s | 271 s | 534 s |
+| Line bias delay and time constants | | 2.1, 2.5, 2.1 ns | 2.8, 3.2, 2.7 ns | 1.8, 2.1, 1.3 ns |
+| Bench CPU (ngspice and model) | about 4 min, 5 at most | 263 s | 264 s | 408 s |
 
-The number of cold starts differs between corners because rates closer than 0.1 MHz are run once. The CPU times were taken while the development host ran seven to nine other ngspice jobs on its eight cores, where bietap_core runs about six times slower than in the CI run. The four line decks and the los deck take about half of it. At ff_cold every point of the bias deck's DC sweep needs gmin stepping (45 s against 8 s at tt), and the line decks take twice as long as at the other corners.
+The number of cold starts differs between corners because rates closer than 0.1 MHz are run once. The CPU times were taken on a host where other ngspice jobs ran on the other cores. Every figure equals the recorded CI run's, and at tt and ff_cold the parameter file is the same line for line as the untrimmed bench's. The untrimmed bench took 339 s at tt on the same host, and 347 to 533 s a corner in the recorded CI run. The line deck takes a third of the time at tt and half at ff_cold, where each band's transient needs about twice the CPU of tt for a quarter more time points. At ff_cold every point of the bias deck's DC sweep also needs gmin stepping (38 s against 8 s at tt), so that corner stays over 5 minutes.
 
 With the pump drawn with one source and one sink unit (tests/faults/pump_one_unit.patch, applied to a copy of the tree) the same command at tt gives 3.20 MHz for band 1 and 4.87 MHz for band 0, so the bandwidth row fails. Cold start stays at 2.01 µs.
 
@@ -108,25 +107,35 @@ The bandwidth is f_bw = -ln(1 - Kdl·Icp/C)·fref/(2π) at the lock vctrl, with 
 
 ## Agreement with transistors
 
-The `agreement` bench runs the measurements, asks the model's search for the band and lock vctrl at the corner's rate (a cold start from the reset band), and runs bietap_core from that vctrl with the logic's pins held as in a release (preset low, inner high, hold low, outputs off). pd_en rises midway between two falling c5 edges, found from the tuning table, so neither side sees a retiming race. The loop settles for 48 cycles, the reference then steps T/8 later, and 62 more cycles follow. The model runs the same reference, pins and pd_en. The core deck saves only c0, c8, vctrl and los, uses KLU and a maximum step of T/200.
+The `agreement` bench measures only what a phase step near lock reads: the bias block, the line at the rate of its tables nearest the corner's (400 MHz, with one more settling cycle since that ramp runs alone), the filter, pump, pulse charge and PFD. The guard, monitor, preset, detector, divider and gates are left out of its parameter file, and the model runs without them, which is exact here because a step with the logic's pins held reads none of them (a unit test checks the step against the whole file). It takes the band the search settles in, D(vmid)/T inside the guard window and nearest 1, as the lock bench does, and the table's lock vctrl in that band.
+
+The tables put the transistors' lock some tens of picoseconds away (28 ps of D at tt), and the loop takes about 40 cycles to settle that. So the bench first runs bietap_core open loop for seven cycles at the table's lock vctrl, reads D - T in cycles 5 and 6, and starts the real run at the vctrl where the table's gain says D is T. That run holds the logic's pins as in a release (preset low, inner high, hold low, outputs off), raises pd_en midway between two falling c5 edges so that the PFD acts from cycle 7, steps the reference T/8 later after 28 cycles, and runs 61 cycles after the step. The core deck saves only c0, c8, vctrl and los, uses KLU and a maximum step of T/100.
+
+The model runs the same reference, pins and pd_en. It first finds its own settled vctrl over 400 cycles without the step, then starts as far from it, in picoseconds of D, as the core started from the error it settles at (cycles 5 and 6 against cycles 55 to 60 after the step), so that what is left of each side's start at the step is alike.
 
 The step reaches c8 a period after c0, so the PFD sees it for one cycle only, and from then on the error is the loop's own correction decaying. The figure step_error_pct is the largest difference between the model's response and the transistors' over cycles 2 to 60 after the step, over the largest transistor response in those cycles, where each response is the error less that side's own settled error over the ten cycles before the step. A static phase error is no part of the response, and it has its own row on transistors (static_phase_error), so it is kept out of the comparison. The raw comparison of the errors themselves is printed as step_error_raw_pct, and both settled errors beside it. The C++ code that computes the figure has its own tests: a known answer, the worse difference early and late and of either sign, the largest transistor error first and last, a static offset that scores 0% on the response and 20% raw, and garbled, short and missing inputs.
 
-All from the schematic, with `signoff sim signoff/bietap.toml agreement --corner CORNER --out build/model/agrN-CORNER` (agr4 at tt, agr3 at the others):
+These runs were made while the bench stood in a second configuration, signoff/outside_ci.toml, which has since gone. The bench block moved unchanged into signoff/bietap.toml, where CI runs it.
+
+All from the schematic, with `signoff sim signoff/outside_ci.toml agreement --corner CORNER --out build/model/a-CORNER`:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| step_error_pct (limit 20%) | 8.12 | 5.23 | 5.63 |
-| step_error_raw_pct | 28.69 | 35.91 | 6.67 |
-| Settled error, model and transistors (ps) | -4.79, 2.51 | -5.14, 6.60 | -4.00, -2.93 |
-| Search band and start vctrl | 1, 0.681 V | 0, 0.794 V | 1, 0.798 V |
-| cpu_model_s (the step) | 0.0044 | 0.0025 | 0.0048 |
-| cpu_transistor_s (the core run) | 1703 | 1538 | 1824 |
-| Whole bench CPU | 1982 s | 1823 s | 2255 s |
+| step_error_pct (limit 20%) | 9.06 | 6.92 | 7.37 |
+| step_error_raw_pct | 34.66 | 34.35 | 4.73 |
+| Settled error, model and transistors (ps) | -5.77, 1.59 | -5.54, 4.45 | -3.97, -2.86 |
+| Band, table lock vctrl, core start | 1, 0.684 V, 0.695 V | 0, 0.799 V, 0.808 V | 1, 0.891 V, 0.895 V |
+| D - T at the table's lock vctrl (table_offset_ps) | -28.1 ps | -26.0 ps | -13.8 ps |
+| Core's start from its settled error (start_offset_ps) | -6.0 ps | -4.4 ps | 2.7 ps |
+| cpu_transistor_s (open-loop run and core run) | 911 | 809 | 1270 |
+| Whole bench CPU | 1050 s | 909 s | 1527 s |
+| Previous bench (T/200, 48 cycles to settle): step_error_pct, CPU | 8.12%, 1982 s | 5.23%, 1823 s | 5.63%, 2255 s |
 
-Before the pulse charge was modelled, the stored core runs of the previous circuits scored 20.9% at tt, 8.0% at ss_hot and 24.4% at ff_cold, with the model's error decaying faster than the transistors' after the peak. The line and its bias block changed in this tree while these runs were made, so each corner's run holds the circuits of its own start time. An earlier tt run on older circuits gave 6.01%.
+The previous bench's runs were made on the circuits of their own start time, before the loop filter's preset switches became low-threshold devices, on a host running seven to nine other ngspice jobs. At tt the largest difference now comes both at cycle 2 (2.4 ps, where the previous bench had 2.1 ps) and in the late cycles, where the transistors' slow mode is not yet over (2.4 ps at cycle 30), at ss_hot at cycles 8 to 12 (2.1 ps), and at ff_cold at cycle 2 (2.7 ps). A core run of 23 cycles with the step at cycle 10, at T/100 and at T/200 from the same start, put the settled error 1.0 ps higher at T/100 and moved the response by at most 0.75 ps, about 3% of its peak, while T/70 moved it by up to 6 ps. The whole bench with its core at T/200 (run by hand into build/model/a200-tt) gave 9.65% at tt against 9.06% at T/100, for 1514 CPU seconds against 1050.
 
-The model runs the step in 2.5 to 4.8 ms, against 1540 to 1820 s for the core run, a ratio of about 400,000. At the CI run's simulation rate the core run would take about 270 s, which still leaves a ratio of about 60,000. The CPU times were taken on a loaded host (see Figures), and the core run is about four fifths of the bench. The remaining difference between the settled errors (7 ps at tt) is the static phase error, which the model does not predict closely because it holds no charge injection or switch timing inside the pump.
+Before the pulse charge was modelled, the stored core runs of the previous circuits scored 20.9% at tt, 8.0% at ss_hot and 24.4% at ff_cold, with the model's error decaying faster than the transistors' after the peak.
+
+The model runs the step, with its 400 cycles of settling first, in about 15 ms, against 810 to 1270 s for the open-loop and core runs, which are four fifths of the bench. ff_cold is the slowest corner, at 12 CPU seconds a cycle of the core against 9.4 at tt, and its bias deck needs gmin stepping. The remaining difference between the settled errors (7 to 10 ps) is the static phase error, which the model does not predict closely because it holds no charge injection or switch timing inside the pump.
 
 ## What the model leaves out
 
@@ -138,8 +147,9 @@ The model runs the step in 2.5 to 4.8 ms, against 1540 to 1820 s for the core ru
 - The pulse efficiency away from vmid and beyond T/8 of lead. The rows are measured at vmid and held flat beyond the longest lead, which covers a T/8 step but not the long first pulses of a release far from lock.
 - Charge injection and switch timing inside the pump at zero lead. The settled error differs from the transistors' by 1 to 12 ps (agreement bench), so static phase error is a transistor row only.
 - The timing of charge that reaches vctrl after the pulses clear (about 4% of a T/8 pulse), which the model puts inside the overlap.
+- A slow mode of the transistor loop. From any start its error keeps moving with a time constant of about 16 cycles (40 ns at 400 MHz) after the fast settling is over, and the model has no such mode. What is left of it at the step is in the agreement figure.
 - Supply and temperature changes during a run, other than the drift case that scales the tuning tables.
 
 ## Tests
 
-`make test` runs test_model on the parameter files in tests/cases/loop_model/ (written by generate.py there). A first-order loop with a linear line, Kdl = 4 ns/V, 20 µA and 0.5 pF shows the step for one cycle, then a correction of Kdl·Icp/C = 0.16 of it, shrinking by 0.84 a cycle to within 0.002. Its bandwidth reads -ln(0.84)·400 MHz/2π. A 2% UP excess settles at 2% of the overlap. A model of twice the bandwidth scores over 20% against it on the agreement figure, and the same model against itself 0%. A swapped pump sign diverges and is reported so. A bias lag halves the first correction and the loop still converges. Pulses that deliver 75% of I·L at T/8 and 90% at T/32 give a first correction of 0.75·0.16 of the step, small errors that shrink by 1 - 0.9·0.16 a cycle, and a bandwidth from the 90% figure, and a pulse row whose charge has the wrong sign fails. The guard with zero offsets reads below at D = 0.79T, the window from 0.81T to 1.32T and above at 1.34T. Missing, garbled, short and truncated parameter files fail with the line and field named.
+`make test` runs test_model on the parameter files in tests/cases/loop_model/ (written by generate.py there). A first-order loop with a linear line, Kdl = 4 ns/V, 20 µA and 0.5 pF shows the step for one cycle, then a correction of Kdl·Icp/C = 0.16 of it, shrinking by 0.84 a cycle to within 0.002. Its bandwidth reads -ln(0.84)·400 MHz/2π. A 2% UP excess settles at 2% of the overlap. A model of twice the bandwidth scores over 20% against it on the agreement figure, and the same model against itself 0%. A swapped pump sign diverges and is reported so. A bias lag halves the first correction and the loop still converges. Pulses that deliver 75% of I·L at T/8 and 90% at T/32 give a first correction of 0.75·0.16 of the step, small errors that shrink by 1 - 0.9·0.16 a cycle, and a bandwidth from the 90% figure, and a pulse row whose charge has the wrong sign fails. The guard with zero offsets reads below at D = 0.79T, the window from 0.81T to 1.32T and above at 1.34T. A file that holds only what a step reads is refused as a whole model and gives the same step response as the whole file, and a model started 5 mV off its lock settles back to it before the step, or 20 ps of D away from it when asked. Missing, garbled, short and truncated parameter files fail with the line and field named.

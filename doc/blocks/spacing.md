@@ -4,59 +4,129 @@ The spacing bench checks that the eight outputs are spread evenly over the perio
 
 ## How the bench runs
 
-The reference arrives through 50 ohm with 50 ps edges at the corner's fref_mhz (400 MHz). The logic pins are driven through 1 kohm as the logic holds them in lock with the pump frozen: en_tap high, en_ref low, preset low, pd_en low, hold high and inner low. Nothing drives vctrl. It is set with `.ic` on the loop filter node and stays there, because the pump is frozen and the preset gate is off.
+The reference arrives through 50 ohm with 50 ps edges at the corner's fref_mhz (400 MHz), with its first edge a tenth of a period into the run. The logic pins are driven through 1 kohm as the logic holds them in lock with the pump frozen: en_tap high, en_ref low, pd_en low, hold high and inner low. Nothing drives vctrl. It is set with `.ic` on the loop filter node and stays there, because the pump is frozen and the preset gate is off.
 
-The bench first picks the band as the search would. One run steps band0 and band1 through the four codes, 3.5 periods each, with preset high so that vctrl sits at the bias generator's own vmid. The band whose D(vmid)/T lies inside the guard window (0.8 to 4/3) and nearest 1 is taken, by `search_band` in benches/lib/bench.py. A band that does not carry the clock to tap 8 within its segment reads as above the window.
+A sample is one ngspice session in pipe mode, so the models and the core load once (about 9 CPU seconds). Runs that need another vctrl or band change the deck's parameters with `alterparam` and `reset`, which re-parses the deck in memory. The mismatch draws survive this: the spacings of samples 1 and 2 come out within 0.2 ps of the former bench, which started a new ngspice for every run.
 
-Then vctrl is searched in that band until c8 − c0 is T within 2 ps. The search is a secant on vctrl, started from the band run's point at vmid and a first step of 5% of vdd towards T, clamped to the outer thresholds, and it fails after six runs.
+The bench first picks the band as the logic does. From reset the logic presets vctrl to vmid, starts in band 1 and walks the bands on the lock guard's reading until one reads inside the window. The band run does the same with preset high: 2.8 periods at T/50 in one band, then the guard's five outputs are read as the logic decodes them (above when q1, q2 or q3 is set, window when q5 and q6 are). A band that reads below or above is followed by the next slower or faster band, and the bench fails when no band reads inside. The band run also gives D at vmid from its second front, which is settled to within about 7 ps and serves only as the start of the search.
 
-Every run starts from an operating point with the line idle, and the first edges disturb the line bias, which then needs some periods to recover. How long depends on the bias filter, so the bench measures it. The first run of the search is long (21.5 periods), and the bench finds in it the first line front from which every delay stays within 0.5 ps of the mean of the last four. The whole periods before that front, and at least four (the output gates open about four periods after start, once los has cleared), become the settling time. Every later long run is the settling time plus 8 measured periods and 1.5 more. The bench fails if the first run has not settled within 12 periods. With the present line the first two mismatch samples settle from the third front, so the gates set the settling time at 4 periods. An earlier bias with a 10 kohm and 0.3 pF filter took about 15 periods, and so did the mismatch samples of the line with minimum-size pull-downs and the amplifier receivers, whose c8 − c0 crept by 13 ps with a time constant of about 10 ns while vctrl stayed within 0.01 mV.
+The measured run is placed near lock from that one point. The line's pull-up current falls nearly linearly with vctrl and would reach zero close to 0.959 vdd, so 1/D is close to linear in vctrl and the first guess is
 
-A long run of 13.5 periods costs 3.5 to 5.7 CPU minutes on this host and a short run about 2.3, so the search closes in with short runs of 7.5 periods once a long run has shown the recovery. A short run reads the delays of fronts 3 to 5 and takes off, front by front, the recovery that the last long run showed there. The recovery is nearly the same at nearby vctrl. With the slow bias it moved by under 0.6 ps at these fronts between long runs 30 mV apart, and a short run's estimate came within 0.5 ps of the long run at the same vctrl. Once the error is under 10 ps the next run is long, and the first long run within 2 ps is the one measured.
+    vctrl = E - (E - vmid) * D(vmid) / T,  with E = 0.959 vdd
 
-Runs use a maximum step of T/200. Against T/400 this moves the spacings by at most 0.25 ps and c8 − c0 by 0.4 ps, while T/100 moved c8 − c0 by 2 ps and T/50 let the spacings wander by 8.8 ps from cycle to cycle. The band run uses T/100, which only has to place D/T against the window.
+Over the 20 samples the point where the current would reach zero ran from 0.91 to 0.99 vdd, so the first run lands up to about 35 ps from T. For example, sample 1 reads D = 2720.3 ps at vmid = 801.6 mV, and the guess of 720.1 mV gives c8 − c0 = T + 4.6 ps.
 
-Under signoff each sample is one run of the command, and the header that signoff passes carries that sample's mismatch. Every ngspice run of a sample includes the same header and the same deck, and only the parameter file changes, so the draws are the same in every run. This was checked on a small deck: the same seed with a different unrelated parameter gave identical operating points, and seeds 1 to 5, 10 and 20 gave different ones.
+The measured run is 5.12 periods at T/200 from its own operating point. The output gates open once los has cleared, and front 3 (counted from 0, launched 3.4 periods in) is the first whose outputs all come through, so its output cycle is the one measured: out1 to out8 and the next out1, then the falling edges up to out8's. The run is judged settled when c8 − c0 of that front is within 1.5 ps of the front before. All 20 samples settled, at 0.8 to 1.0 ps. A run that has not settled is repeated a period longer. vctrl must also start the run within 1 mV of the value asked for, or the bench fails. An operating point that fails every stepping method makes ngspice fall back to a transient op, which ignores the `.ic`, and that happens at ff_cold (below).
+
+If c8 − c0 of the measured front is within 40 ps of T, the spacings are referred to D = T. Every stage delay scales with D as vctrl moves, so spacing k (out k to out k+1) gains (T − D) times stage k+1's share of D, taken from c0 to c8 of the same front, and spacing 8 loses what the other seven gain. Otherwise the next run goes to the secant on 1/D through the last two points. The referral was checked in nine samples that had a run 16 to 67 ps from T and another within 3 ps of it: every spacing came within 0.4 ps, and the worst within 0.2 ps.
+
+| Sample | D − T of the run referred (ps) | D − T of the run near lock (ps) | Referred worst (ps) | Worst near lock, referred (ps) | Largest difference on one spacing (ps) |
+|---|---|---|---|---|---|
+| 1 | −15.98 | −0.15 | 10.20 | 10.29 | 0.26 |
+| 2 | +66.82 | −0.21 | 18.37 | 18.28 | 0.37 |
+| 7 | −20.71 | −0.53 | 17.61 | 17.62 | 0.40 |
+| 8 | −39.50 | −2.59 | 15.14 | 14.97 | 0.19 |
+| 10 | −27.17 | −1.00 | 11.31 | 11.36 | 0.22 |
+| 12 | −23.12 | −1.00 | 21.86 | 21.66 | 0.20 |
+| 13 | −25.58 | −1.68 | 16.67 | 16.86 | 0.23 |
+| 19 | −35.76 | −2.21 | 18.51 | 18.53 | 0.11 |
+| 20 | −25.76 | −0.28 | 10.35 | 10.42 | 0.27 |
+
+Samples 1 and 2 come from the former bench's search runs, the others from the first 20-sample run, in which the bench still required 20 ps before referring and so ran a second time near lock.
+
+T/200 is kept for the measured run. In 6-period runs of sample 1 at 718.16 mV, made by hand in one ngspice session, the spacings moved against T/200 by up to 0.5 ps at T/150, which cost only 11% less, by up to 3 ps at T/100 and by up to 10 ps at T/50. The former bench found T/200 within 0.25 ps of T/400. The band run only has to place D/T against the guard window, and T/50 moves D there by about 5 ps.
 
 ## Measurement
 
-benches/spacing/measure.py takes the waveforms that the deck writes with `wrdata`. An edge is a crossing of vdd/2, interpolated between samples, counted once the signal is 10% of vdd past vdd/2 and timed at its last pass before that.
+benches/spacing/measure.py takes the waveforms that ngspice writes with `wrdata`. An edge is a crossing of vdd/2, interpolated between samples, counted once the signal is 10% of vdd past vdd/2 and timed at its last pass before that.
 
 | Figure | Definition |
 |---|---|
-| spacing_error_ps | The row's figure. The worst over the eight rising-edge spacings (out1 to out2, ..., out7 to out8 and out8 to the next out1) of \|mean spacing − T/8\|, the mean taken over 8 cycles after the settling time. |
+| spacing_error_ps | The row's figure. The worst over the eight rising-edge spacings (out1 to out2, ..., out7 to out8 and out8 to the next out1) of \|spacing − T/8\|, referred to D = T. |
 | worst_spacing | Index of that spacing, 1 for out1 to out2 and 8 for out8 to the next out1. |
-| spacing1_ps to spacing8_ps | The eight mean spacings. |
-| spacing_spread_ps | Largest change of any spacing over the 8 cycles. |
-| fall_error_ps, worst_fall_spacing | The same on the falling edges. |
-| line_error_ps, worst_line_stage | Worst \|spacing − T/8\| of stages 2 to 8 at the crossings of the two sides of taps 1 to 8, which is the line alone, and its stage. Tap 0 is left out because it is driven from the reference receiver's CMOS edges, and its crossing sits about 40 ps earlier against the point where its receiver switches than on the other taps. |
+| spacing1_ps to spacing8_ps | The eight referred spacings. |
+| measured_spacing_error_ps | The same as spacing_error_ps before the referral. |
+| line_error_ps, worst_line_stage | Worst \|spacing − T/8\| of stages 2 to 8 at the crossings of the two sides of taps 1 to 8, which is the line alone, scaled by T/D. Tap 0 is left out because it is driven from the reference receiver's CMOS edges, and its crossing sits about 40 ps earlier against the point where its receiver switches than on the other taps. |
 | tap_clock_error_ps, worst_tap_clock_stage | The same for stages 1 to 8 at the tap receivers' outputs c0 to c8, which adds the receivers and their loads. |
-| band, band0_delay_ps to band3_delay_ps | The band taken and each band's D at vmid, from the band run at T/100. |
-| vctrl_mv, delay_error_ps, delay_drift_ps | vctrl of the measured run, its mean c8 − c0 − T, and the later half of its 8 cycles less the earlier half. |
-| settle_periods, search_runs | Settling time found in the first run, and the runs the search took. |
+| fall_error_ps, worst_fall_spacing | The same as spacing_error_ps on the falling edges, each falling spacing being the rising one plus the change of output high time from one tap to the next. |
+| fall_rise_part_ps, fall_line_part_ps, fall_receiver_part_ps, fall_gate_part_ps, fall_buffer_part_ps | The worst falling spacing split into its rising spacing and the change of high time that the line (at the tap-node crossings), the tap receivers, the output gates and the output buffers each add. They sum to the signed falling error. |
+| line_duty_spread_ps, receiver_duty_spread_ps, gate_duty_spread_ps, buffer_duty_spread_ps | Over taps 1 to 8, the spread of the high time that each of the same four adds. |
+| band, vmid_delay_ps | The band taken and its D at vmid from the band run. |
+| vctrl_mv, delay_error_ps, search_runs | vctrl of the measured run, its c8 − c0 − T before the referral, and the measured runs taken. |
 
-The eight spacings are followed as one chain. Each cycle starts at the out1 edge that closed the one before, and each output's edge is the first after the previous output's, so the eight spacings of a cycle add up to its length. The measurement fails, and the bench prints no figure, when a cycle is not one period long within T/8 (a lost edge), when a spacing moves by more than 2 ps over the cycles (an extra edge or a line still settling), when the outputs stop before the 8th cycle is whole, and when a file or a column is missing or garbled.
+The eight output spacings are followed as one chain. The cycle starts at the first out1 edge after c1 of the measured front, and each output's edge is the first after the previous output's, so the eight spacings add up to the cycle's length. The measurement fails, and the bench prints no figure, when the cycle is not one period long within T/8 (a lost edge), when the outputs stop before it is whole, when a tap has no whole pulse after its measured edge, and when a file or a column is missing or garbled.
 
 ## Results at tt
 
-The first two fixed-seed samples of the tap_spacing row were run under signoff with
+The 20 samples of the tap_spacing row were run with
 
-    signoff sim signoff/bietap.toml spacing --corner tt --samples 2 -j 2 --out build/line/sp2
+    signoff sim signoff/outside_ci.toml spacing --corner tt --samples 20 -j 2 --out build/spacing/s20b
 
-Two more draws were run outside signoff, by setting the SIGNOFF_ variables as signoff does and running benches/spacing/run with the netlist of that run and the header of sample 2 with its `.option seed` set to 3 and 4. signoff's own samples 3 and 4 may draw differently.
+on the schematic. These runs were made while the bench stood in a second configuration, signoff/outside_ci.toml, which has since gone. The bench block moved unchanged into signoff/bietap.toml, where CI runs it.
 
-| Sample | Band | vctrl (mV) | Search runs | spacing_error_ps | Worst spacing | line_error_ps | tap_clock_error_ps | fall_error_ps | CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1 | 718.2 | 3 | 10.40 | 8 | 11.58 | 11.32 | 20.28 | 14.2 |
-| 2 | 1 | 682.4 | 4 | 18.27 | 1 | 13.55 | 15.52 | 70.31 | 16.2 |
-| seed 3, by hand | 1 | 709.3 | 2 | 9.96 | 8 | 6.17 | 15.41 | 25.16 | 12.0 |
-| seed 4, by hand | 1 | 711.5 | 2 | 15.17 | 4 | 11.86 | 13.77 | 79.28 | 11.5 |
+Every sample took one measured run, placed 34 ps below to 8 ps above T by the first guess, and settled to within 0.8 to 1.0 ps from the front before.
 
-Without mismatch (`signoff sim signoff/bietap.toml spacing --corner tt --samples 0`, 14.4 CPU minutes) the present line reads 4.13 ps at spacing 8 (out8 to out1), with every other spacing within 1.2 ps of T/8, line_error_ps 3.06, tap_clock_error_ps 4.02 and fall_error_ps 1.98. The former line read 4.27 ps there. The same two samples read 30.73 and 83.60 ps on the former line, with the amplifier receivers and minimum-size pull-downs and cross-coupled pairs. The devices behind the spread, and the steps that brought it down, are in the design notes under the delay line.
+| Sample | spacing_error_ps | Worst spacing | line_error_ps | tap_clock_error_ps | fall_error_ps | First run D − T (ps) |
+|---|---|---|---|---|---|---|
+| 1 | 10.30 | 8 | 11.60 | 11.29 | 20.36 | +4.59 |
+| 2 | 18.27 | 1 | 13.58 | 15.49 | 71.03 | +8.22 |
+| 3 | 10.19 | 8 | 6.23 | 15.44 | 25.05 | +5.45 |
+| 4 | 15.05 | 4 | 11.73 | 13.65 | 78.03 | +1.35 |
+| 5 | 7.27 | 8 | 2.28 | 6.43 | 12.22 | +5.14 |
+| 6 | 9.34 | 8 | 5.60 | 6.76 | 21.08 | +4.35 |
+| 7 | 17.68 | 3 | 14.45 | 16.64 | 14.15 | −17.36 |
+| 8 | 15.28 | 6 | 8.30 | 12.77 | 21.25 | −33.84 |
+| 9 | 15.06 | 4 | 10.16 | 16.92 | 41.00 | +2.01 |
+| 10 | 11.22 | 2 | 8.60 | 10.36 | 16.44 | −21.96 |
+| 11 | 11.56 | 1 | 7.65 | 12.27 | 13.15 | −1.04 |
+| 12 | 21.84 | 3 | 8.81 | 18.64 | 35.56 | −18.92 |
+| 13 | 16.83 | 4 | 13.38 | 17.92 | 18.24 | −19.36 |
+| 14 | 8.89 | 7 | 9.29 | 10.50 | 29.30 | −11.52 |
+| 15 | 18.47 | 2 | 14.37 | 11.58 | 25.87 | −4.37 |
+| 16 | 11.37 | 3 | 4.66 | 11.49 | 14.16 | +3.20 |
+| 17 | 11.15 | 5 | 9.59 | 7.14 | 35.18 | +0.67 |
+| 18 | 10.88 | 2 | 10.83 | 6.37 | 12.92 | +5.19 |
+| 19 | 18.51 | 8 | 10.34 | 18.54 | 8.91 | −29.69 |
+| 20 | 10.47 | 3 | 16.42 | 12.50 | 27.83 | −21.92 |
 
-All four draws meet the specification's 19 ps, sample 2 by only 0.7 ps, so a whole run of 20 samples is not expected to hold it in every sample. The single spacings of the first two samples have a sigma of about 9 ps, twice the 4.5 ps that the plan's budget allows a spacing. The falling edges read 20 to 79 ps (the worst at spacing 8 of seed 4), far worse than the rising edges. Without mismatch the falling edges read 1.98 ps, so their spread comes from mismatch. The row judges rising edges only, but tap 2's duty depends on both, and we have not yet traced which block the falling-edge spread comes from.
+The row misses in sample 12, which reads 21.84 ps against 19 ps. The other 19 samples lie between 7.27 and 18.51 ps, with a median of 11.47 ps, and three of them read above 18 ps. The plan's budget, 15 ps worst of 20 samples from 4.5 ps sigma a spacing, is not met either: the 160 spacings spread with a sigma of 7.8 ps about T/8.
 
-A sample takes 11 to 16 CPU minutes at tt on this host, two or three of its runs long and the rest short: 2.5 for the band run, 3.5 to 5.7 for each long run and 2.3 for each short run. That is about ten times the plan's 1.5 minutes, and a whole 20-sample run would take about 300 CPU minutes, more than the whole signoff run may take. The full 20-sample run has not been made.
+The spacings were split by where each one gains its error, using the crossings of the tap nodes (the line), the receivers' outputs c1 to c8, the gate outputs and out1 to out8 of the same front. Over spacings 1 to 7 of the 20 samples, the line gives 5.6 ps sigma, the tap receivers 5.2 ps, the output gates 2.9 ps and the output buffers 3.5 ps. In sample 12 the worst spacing is out3 to out4, 21.8 ps short of T/8. The line's fourth stage gives 5.8 ps of that, the tap receivers of taps 3 and 4 12.7 ps, the gates 2.4 ps and the buffers 0.8 ps, so the receivers' mismatch dominates there.
+
+Without mismatch (`signoff sim signoff/outside_ci.toml spacing --corner tt --samples 0`) the bench reads 4.23 ps at spacing 8 (out8 to out1), with every other spacing within 1.2 ps of T/8, line_error_ps 3.08, tap_clock_error_ps 3.92 and fall_error_ps 2.40. At ss_hot without mismatch band 1 reads above the window at vmid (D = 3233 ps), band 0 reads inside it, and the bench reads 5.84 ps at spacing 8. At ff_cold without mismatch the bench gives no figure. Band 1 reads inside the window at vmid (D = 2337 ps), so the measured run needs vctrl above vmid (904 mV from the guess), but its operating point fails gmin and source stepping, and the transient op that ngspice falls back to leaves vctrl at 417.7 mV. That happened after the reset in the bench's session and again in a new session. The same deck read afresh in a session of its own, with only a short run, converged by source stepping at 904 mV, and the difference was not found. The tap_spacing row is judged at tt only.
+
+The trimmed bench was compared with the former one, which measured 8 cycles of a 13.5-period run found by a search to within 2 ps of T, on the first two samples.
+
+| Sample | Bench | spacing_error_ps | Spacings 1 to 8 (ps) | line_error_ps | tap_clock_error_ps | fall_error_ps |
+|---|---|---|---|---|---|---|
+| 1 | former | 10.40 | 315.92, 311.63, 308.81, 311.59, 320.20, 318.14, 311.60, 302.10 | 11.58 | 11.32 | 20.28 |
+| 1 | trimmed | 10.30 | 315.91, 311.59, 308.81, 311.56, 320.32, 318.06, 311.66, 302.20 | 11.60 | 11.29 | 20.36 |
+| 2 | former | 18.27 | 294.23, 316.77, 330.17, 314.00, 323.73, 315.86, 304.87, 300.37 | 13.55 | 15.52 | 70.31 |
+| 2 | trimmed | 18.27 | 294.23, 316.63, 330.21, 314.00, 323.80, 315.83, 304.84, 300.56 | 13.58 | 15.49 | 71.03 |
+
+The rising spacings agree within 0.2 ps and the row's figure within 0.1 ps. The falling figure moves by up to 0.7 ps, because the falling spacing 8 still creeps by about 0.1 ps a cycle over the former bench's 8 cycles.
+
+## Falling edges
+
+The falling edges are not what the row judges, but they set each output's duty. Under mismatch they are spaced much less evenly than the rising edges: fall_error_ps runs from 8.9 to 78.0 ps over the 20 samples (median 21.2 ps), where it is 2.4 ps without mismatch. The worst falling spacing is spacing 8 in 11 samples.
+
+The split by level shows where the falling edges move. A falling spacing is the rising one plus the change of high time from one tap to the next, and the high time is built up along the path:
+
+| Part of the path | Own high time, sigma over taps and samples (ps) | Part of the worst falling spacing, rms over samples (ps) |
+|---|---|---|
+| line, step per stage at the tap-node crossings | 9.1 | 24.8 |
+| tap receivers | 6.0 | 12.0 |
+| output gates | 2.5 | 3.4 |
+| output buffers | 2.5 | 3.9 |
+| the rising spacing itself | | 9.2 |
+
+The line is the main cause. Each stage's rising crossing is set by its p side rising through its pull-up against the n side falling, and its falling crossing by the n side rising against the p side falling, so any mismatch between the two halves of a stage (pull-ups, pull-downs, cross-coupled pair) changes the high time at its output. Nothing in the line restores the duty, and the rising edges are the only ones the loop holds, so the high time walks from stage to stage by about 9 ps sigma a step. Between tap 1 and tap 8 it has spread by up to 62 ps, which the out8-to-out1 falling spacing takes whole. Sample 4 shows it most: 78.0 ps at spacing 8, of which the line gives 62.3 ps. The tap receivers come second, with up to 28 ps of spread between taps in one sample, and the gates and buffers add about 3 ps each. Over the 20 samples out2's duty lies between 50.06% and 53.46% (mean 51.38%), so one sample lies past the 53% that the tap2_duty row allows without mismatch.
+
+## CPU
+
+A sample took 82 to 112 CPU seconds at tt over the 20 samples (mean 100 seconds, 1.7 minutes), against 11 to 16 minutes for the former bench. A sample spends 6 to 9 seconds loading the core, 17 to 26 seconds on the band run, and 58 to 77 seconds on the measured run, of which about 7 are the deck's re-parse and the operating point. The measured run alone costs 13.6 CPU seconds a simulated period at T/200. The falling-edge figures need the run to go on from 4.7 to 5.12 periods, which is about 6 seconds a sample. Without mismatch the bench took 94 CPU seconds at tt and 168 at ss_hot, where the first measured run had moved by 1.54 ps from the front before and was run again a period longer. At ff_cold the band run alone took 80 to 86 CPU seconds and the failed measured run 173. A second measured run costs about 75 seconds wherever the first guess lands more than 40 ps from T or the line has not settled.
+
+The CPU figures were taken on a host running seven to nine other ngspice processes beside the bench.
 
 ## Tests
 
@@ -73,10 +143,12 @@ A sample takes 11 to 16 CPU minutes at tt on this host, two or three of its runs
 | out3_extra_pulse | fail, a spacing moves over the cycles |
 | no_out5, truncated, garbled_number, garbled_fields, not_finite, header_only, a missing file | fail |
 
-The worst spacing is picked correctly with the larger error before and after the smaller, of either sign, and at the wrap. The other tests cover the line delay of fronts beyond a period, its drift in both orders, a front that does not arrive, the settling index approached from above and from below and with a late outlier, a short run corrected by a long run's recovery and one with too few fronts, the crossing of the two sides of a tap node, the line and receiver figures on a synthetic line with tap 0's crossing left out, the band choice with the nearer band first and last and at the window edges, and a trapezoidal mean.
+The worst spacing is picked correctly with the larger error before and after the smaller, of either sign, and at the wrap. The referral is checked on a line with unequal stages and fixed output-path offsets, scaled 16 ps short of T and 67 ps beyond it, where it must give the spacings at T exactly, keep their sum and move nothing at T. The other tests cover the line delay of fronts beyond a period, fronts in order, a front that does not arrive, the guard's three readings and a missing guard pin, high times read tap after tap into the next cycle, falling spacings from rising ones and high times, the split of a falling spacing by level in both orders and at the wrap, the crossing of the two sides of a tap node, the line and receiver figures on a synthetic line with tap 0's crossing left out and scaled from a slow line, the band window, and a trapezoidal mean.
 
-Deliberate faults were put one at a time into copies of measure.py and bench.py to check that the tests catch them: T/4 for T/8, the subtraction reversed, rising and falling swapped, the worst index off by one, min for max, no absolute value, a wrong wrap, no hysteresis, the first pass through vdd/2 instead of the last, no period check, no settling check, the drift's sign, a plain sample mean, the wrong launch for the next front, the first cycle instead of the mean, the nearest band replaced by the fastest, an inclusive window, no finiteness check, the two sides of a tap node swapped, the line figure taken on the receivers' outputs, tap 0 kept in the line figure, its stages counted from 1, a spacing dropped from a chain, no spread check on the last fronts, the settling index taken from the start, the arrival time as the launch, the recovery added instead of taken off, and no check on a short run's fronts. Each of the 28 failed at least one test, and `make spacing-test` passes all 42 tests.
+Deliberate faults were put one at a time into copies of measure.py and bench.py to check that the tests catch them. Of the 28 planted in the former measurement, 22 still apply and every one fails at least one test: T/4 for T/8, the subtraction reversed, rising and falling swapped, the worst index off by one, min for max, no absolute value, a wrong wrap, no hysteresis, the first pass through vdd/2 instead of the last, no period check, no settling check over the cycles, a plain sample mean, the wrong launch for the next front, the arrival time as the launch, the first cycle instead of the mean, the nearest band replaced by the fastest, an inclusive window, no finiteness check, the two sides of a tap node swapped, the line figure taken on the receivers' outputs, tap 0 kept in the line figure and its stages counted from 1, and a spacing dropped from a chain. The other six were in the settling and short-run helpers, which went with the former search. Thirteen more were planted in the new code: the referral's sign, its stage index, no balance on spacing 8, an equal share for every stage, the falling spacing's wrap and its rising part, the split taken cumulatively or reversed, the guard's window read from either pin and above read from q5, no check that a pulse is whole, high times not read tap after tap, and the line figure not scaled. Each fails at least one test, and `make spacing-test` passes all 49 tests.
 
 ## Open points
 
-The 20-sample run at tt has not been made. The spread must come down by about a further factor of two to hold 19 ps in every sample with margin, and the bench's CPU time must come down by about ten times to fit the signoff budget. The matched sizes already cost the line about 1.5 times its current (4.71 mW at the tt lock point against 3.0 mW), so further area in the same stage is not free either.
+The tap_spacing row is not met: sample 12 reads 21.84 ps against 19 ps, and single spacings spread by 7.8 ps sigma against the plan's 4.5 ps. The bench itself is not changed by this. Bringing the row inside its limit with margin needs the spread a spacing to come down to about 5.5 ps, which means about half of today's variance. The tap receivers and the line give about equal shares. The receivers' cross-coupled pair and drivers are still at minimum length, and taking them to twice the minimum length with the inputs at twice their area would take their share from about 5.2 to 3 ps. The line's pull-downs, cross-coupled pair and pull-ups at twice their area would take its share from 5.6 to about 4 ps, at a further cost in speed and current. The buffers' first inverter at twice its area would take 3.5 to about 2.5 ps. These changes have not been simulated.
+
+The falling-edge spread is traced to the line's stage-to-stage duty walk and the receivers' duty, and it is not mended. The bench does not run at ff_cold, where the measured run's operating point loses vctrl.
