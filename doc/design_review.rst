@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - c0 carried about 10.8 fF against 3.8 to 5.6 fF elsewhere, putting 13 to 27 ps on the out8-to-out1 spacing.
      - Serious
      - Every receiver output carries the same pin set, real or dummy, with the guard's clocks behind one buffer.
-     - Now: bietap_core gives c0 to c8 one PFD-type clock pin, one guard pin and one output-gate input pair each, and the spacing bench runs bietap_core itself with the guard's clock pin on c0 (``benches/spacing/run``). Its 20 samples are run outside CI and are pending (tap_spacing).
+     - Now: bietap_core gives c0 to c8 one PFD-type clock pin, one guard pin and one output-gate input pair each, and the spacing bench runs bietap_core itself with the guard's clock pin on c0 (``benches/spacing/run``). Its 20 samples run in CI, and the row is pending because one sample misses (tap_spacing).
    * - 10
      - The guard window is wider than a band, so a search can lock just inside a monitor threshold and drop out after a few degrees of warm-up.
      - Serious
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Normalised by the whole T/8 step, a model with twice the bandwidth differed by only 16%.
      - Serious
      - Compare cycles 2 to 60 after the step, normalised by the largest transistor error in them.
-     - Now: the agreement metric's unit test, in which a model of twice the bandwidth scores over 20% (``make test``), and the agreement bench (``benches/model/run agreement``), run outside CI because of its CPU.
+     - Now: the agreement metric's unit test, in which a model of twice the bandwidth scores over 20% (``make test``), and the agreement bench (``benches/model/run agreement``), in CI at every corner.
    * - 16
      - Coverage counted vctrl beyond the monitor thresholds.
      - Minor

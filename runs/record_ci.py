@@ -13,6 +13,7 @@ from pathlib import Path
 BENCHES = ["lock", "line", "model", "agreement", "spacing", "gates", "los_return", "logic", "reset"]
 LOS_RETURN = ("cases_crossed", "gaps_run", "min_pulse_pct", "worst_gap_ns", "worst_case",
               "los_min_width_periods", "part_pulses", "clear_lead_ps")
+SPACING = ("spacing_error_ps", "fall_error_ps", "line_error_ps", "tap_clock_error_ps", "band")
 LINE = r"^(f_low|f_high|overlap|window_margin|kdl_ps|line_power|bias_power|supply|spread)"
 
 clone, log_file, commit, summary = sys.argv[1:5]
@@ -39,6 +40,8 @@ for bench in BENCHES:
         lines = [line for line in Path(source).read_text(errors="replace").splitlines() if figure.match(line)]
         if bench == "los_return":
             lines = [line for line in lines if line.split(" =")[0] in LOS_RETURN]
+        if bench == "spacing":
+            lines = [line for line in lines if line.split(" =")[0] in SPACING]
         if bench == "line":
             lines = [line for line in lines if re.match(LINE, line)]
         out.append(f"# {bench} bench at {name}:")

@@ -23,28 +23,28 @@ Every analog block is a transistor circuit in circuits/, and the control logic i
 | Figure | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | lock.locked | lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic |
-| lock.phase_error_ps | static_phase_error | under 30 ps | 1.83 | 3.20 | 1.02 | schematic |
+| lock.phase_error_ps | static_phase_error | under 30 ps | 1.99 | 2.47 | 1.16 | schematic |
 | lock.duty2_pct | tap2_duty | 47 to 53% | 51.35 | 51.73 | 50.38 | schematic |
-| lock.power_mw | power | under 10 mW at tt | 8.69 | 6.72 | 9.48 | schematic |
-| line.f_low_mhz | coverage_low | at most 250 MHz | 178.6 | 148.3 | 222.9 | schematic |
+| lock.power_mw | power | under 10 mW at tt | 8.78 | 6.81 | 9.58 | schematic |
+| line.f_low_mhz | coverage_low | at most 250 MHz | 178.7 | 148.6 | 222.8 | schematic |
 | line.f_high_mhz | coverage_high | at least 500 MHz | 592.5 | 517.0 | 683.2 | schematic |
-| line.overlap_pct | band_overlap | at least 10% | 38.6 | 29.0 | 45.0 | schematic |
+| line.overlap_pct | band_overlap | at least 10% | 38.6 | 29.2 | 44.8 | schematic |
+| spacing.spacing_error_ps | tap_spacing, pending | under 19 ps in 20 samples | 6.28 to 23.02, four samples over | | | schematic |
 | model.bandwidth_mhz | bandwidth | 4 to 25 MHz | 6.31 to 10.21 | 7.39 | 5.45 to 14.44 | model |
 | model.coldstart_us | cold_start | under 5 µs | 2.01 | 2.22 | 2.33 | model |
 | model.harmonic_locks | harmonic_lock | 0 | 0 | 0 | 0 | model |
-| model.los_flag_ns | los_flag_model | under 20 ns | 11.72 | 15.96 | 8.59 | model |
+| model.los_flag_ns | los_flag_model | under 20 ns | 11.80 | 16.06 | 8.67 | model |
 | model.min_pulse_pct | los_pulse_model | at least 40% | 50.0 | 50.0 | 50.0 | model |
-| gates.los_flag_ns, 250/400/500 MHz | los_flag_gates | under 20 ns | 12.12, 11.72, 11.59 | 16.04, 15.70, 16.07 | 8.41, 8.43, 8.40 | schematic |
-| gates.min_pulse_pct, 250/400/500 MHz | los_pulse_gates | at least 40% | 48.43, 48.21, 47.66 | 47.83, 47.49, 46.12 | 49.24, 48.90, 48.84 | schematic |
+| agreement.step_error_pct | model_agreement | under 20% | 9.10 | 7.04 | 7.35 (see below) | model against schematic |
+| gates.los_flag_ns, 250/400/500 MHz | los_flag_gates | under 20 ns | 11.82, 11.81, 11.69 | 16.23, 15.81, 16.29 | 8.45, 8.48, 8.50 | schematic |
+| gates.min_pulse_pct, 250/400/500 MHz | los_pulse_gates | at least 40% | 48.64, 48.21, 47.66 | 47.13, 47.35, 46.05 | 48.90, 48.81, 48.75 | schematic |
 | logic.failures, logic.cases | logic_bench, logic_cases | 0, at least 10 | 0 of 327 over the three corners' parameters | | | model and logic |
 | reset.unknown_outputs | logic_reset | 0 | 0 | | | logic (Icarus) |
-| los_return.min_pulse_pct | los_return_pulse, the project's own | at least 40% | 49.40 | 48.97 | 49.41 | schematic |
-| agreement.step_error_pct | model_agreement, pending | under 20% | 8.12 | 5.23 | 5.63 | model against schematic, outside CI |
-| spacing.spacing_error_ps | tap_spacing, pending | under 19 ps in 20 samples | 10.40 and 18.27 in samples 1 and 2 | | | schematic, outside CI |
+| los_return.min_pulse_pct | los_return_pulse, the project's own | at least 40% | 49.29 | 48.10 | 49.25 | schematic |
 
-The agreement and spacing benches cost 30 to 38 CPU minutes a corner and 11 to 16 a sample, beyond what CI can spend, so they are kept in signoff/outside_ci.toml and run by hand (`signoff sim signoff/outside_ci.toml agreement --corner tt`). Their figures come from those runs, recorded in doc/blocks/model.md and doc/blocks/spacing.md, and their rows stay pending until they fit CI or are run whole. The power row holds at tt only, and ff_cold draws 9.48 mW. The line draws 4.7 mW at tt against its 3.0 mW design share, because it was re-sized for tap spacing under mismatch (doc/blocks/line.md).
+In the CI run the agreement read 56.58% at ff_cold, because the core's operating point there fell back to ngspice's transient op, which dropped the start value of vctrl, so the core had not settled at the step. The bench now leads the operating point with a nodeset on vctrl and checks every core run's start, and `signoff sim signoff/bietap.toml agreement --corner ff_cold` then gave 7.35% (schematic); CI has not been run again since. The power row holds at tt only, and ff_cold draws 9.58 mW. The line draws 4.7 mW at tt against its 3.0 mW design share, because it was re-sized for tap spacing under mismatch (doc/blocks/line.md). The mismatch draws of the spacing samples follow the order of the devices in the netlist, so the samples changed when the detector gained its latch, and the four misses (21.11, 23.02, 19.47 and 20.40 ps in samples 1, 7, 10 and 19) are those of the run recorded in runs/ci.txt (doc/blocks/spacing.md has an earlier set).
 
-Each lock run picks its band at vmid as the search does (band 1 at tt and ff_cold, band 0 at ss_hot), starts 365 to 400 ps from lock, and stops 52 to 64 periods after release once the error has settled.
+Each lock run picks its band at vmid as the search does (band 1 at tt and ff_cold, band 0 at ss_hot), starts 367 to 397 ps from lock, and stops 49 to 62 periods after release once the error has settled. ngspice ran the closed core at 13.3, 15.2 and 9.4 ns per CPU minute in that run (runs/rate.txt has the rate bench).
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -55,12 +55,13 @@ The block testbenches print their own figures (`make blocks`). doc/blocks/ descr
 | Command | What it does |
 |---|---|
 | `make lock` | Runs the lock bench at tt (`CORNER=ss_hot` for another corner) and prints its figures. |
-| `make check` | The test command. Builds everything from source, runs the unit tests and the logic's lint, synthesis and sanity testbench, then `signoff run` on each configuration in signoff/ except outside_ci.toml, with every block testbench at tt beside it (los_return aside, which signoff runs at every corner), and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR, or when a block testbench fails. CI runs it through .ci/run, which took 100 minutes of wall time on 8 cores in the run recorded in runs/ci.txt, against a budget of 30. |
+| `make check` | The test command. Builds everything from source, runs the unit tests and the logic's lint, synthesis and sanity testbench, then `signoff run` on each configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. CI runs it through .ci/run. Its last recorded run (runs/ci.txt) took about 64 minutes of wall time on 8 cores against a budget of 30, and ended in SIGNOFF FAIL on the agreement at ff_cold, which the bench has been mended for since. |
 | `make test` | Unit tests of the C++ measurement code, the loop model and the agreement metric, and of the spacing measurement. |
 | `make rtl` | Verilator lint, Yosys synthesis to sky130_fd_sc_hd with a latch check, and the Icarus sanity testbench of the logic. |
 | `make reset` | The Icarus reset test of the logic, outside signoff. |
 | `make -C model logic` | Builds and runs the logic bench around the model. |
-| `make blocks` | Every block testbench at one corner. |
+| `make blocks` | Every block testbench at one corner, outside CI. |
+| `make rate` | ngspice's rate on bietap_core at one corner, recorded in runs/rate.txt. |
 | `make crossings` | Every block testbench at the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low), into runs/crossings/. Not run in CI. |
 | `make tables` | gm/ID, current density, ft, intrinsic gain and delay tables at tt. |
 | `make plots RUN=...` | The lock transient plot from the last `make lock` (needs matplotlib, which CI does not use). |

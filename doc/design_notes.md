@@ -68,7 +68,23 @@ The bench was timed from its cpu.txt while the 8-core machine ran seven to nine 
 
 In simulated time the bench now runs about 50 ns at T/50 and 135 to 180 ns at T/100 in three ngspice runs, against 85 ns at T/100 and 130 to 190 ns at T/200 in four runs before. The CPU fell by 40 to 50% at tt and ss_hot and by 20% at ff_cold, whose line and settling changed between the two runs. On this machine every corner is still above the 10 CPU minutes that the CI budget gives the lock bench, and the closed run alone takes 70 to 80% of it. A quiet host has not been timed.
 
-In the CI run of the redesigned loop (runs/ci.txt, 8 cores with the block testbenches beside signoff) the lock runs took 584, 606 and 809 CPU seconds for 135, 179 and 139 ns, 10 to 18 ns per CPU minute against 61 to 69 before the redesign, so bietap_core now simulates about four times slower. The line's converter, its larger stage devices, the new tap receivers and the kit flip-flops of the divider all joined the core in that step, and which of them costs the most has not been measured. The whole CI run took 100 minutes of wall time, against 15.5 before, and the largest single costs were the los_return bench (about 45 CPU minutes a corner) and the gates bench at ff_cold and 250 MHz (37).
+In the CI run of the redesigned loop (commit 1f8a15b) the lock runs took 584, 606 and 809 CPU seconds for 135, 179 and 139 ns, 10 to 18 ns per CPU minute against 61 to 69 in the run above. That looked like a core four times slower, but it was the host. `benches/rate/run` (make rate) times 8 periods of the core open loop at T/100 and T/50 in one ngspice process, and on the circuits of ff3d2ed, before the line's redesign, it gives 16.5 ns per CPU minute at tt against 15.6 for the present core, with the same load on the same host on the same day (runs/rate.txt). A hand run of the old core for 40 ns at T/200 on a quiet host took 221 CPU seconds, 11 ns per CPU minute, where the earlier CI run had recorded 61. So this host now runs ngspice five to six times slower than the one that made the first record, which is the slow host that CI must allow for, and the benches had to change rather than the circuits. Two more facts came out of the same runs. A maximum step of T/50 saves little against T/100 on the core (17.6 against 15.6 ns per CPU minute at tt, and slower at ff_cold), because the truncation error control sets most time points at the edges. And one ngspice process spends about 11 CPU seconds loading bietap_core's netlist with the benches' .spiceinit (145 without it), so runs that share a netlist now share one process.
+
+### CPU per bench and corner
+
+CPU minutes of one bench run, by `signoff sim signoff/bietap.toml BENCH --corner CORNER` on the development host with four to six other benches running, schematic. Gates is per rate (250, 400 and 500 MHz) and spacing per mismatch sample at tt. The plan column is the budget that keeps a whole `signoff run` near 200 CPU minutes.
+
+| Bench | tt | ss_hot | ff_cold | Plan | CI run of e233664 | Before this trim (CI run of 1f8a15b) |
+|---|---|---|---|---|---|---|
+| lock | 11.9 | 10.9 | 22.7 (before the check-phase move) | 10 | 12.9, 12.6, 20.4 | 13.3, 13.0, 21.9 |
+| line | 7.5 | 5.2 | 17.7 | 3 | 7.4, 6.0, 19.4 | 8.0, 6.2, 19.1 |
+| model | 4.4 | 4.4 | 6.8 | 4 | 6.6, 6.0, 10.9 | 6.5, 5.8, 8.9 |
+| agreement | 17.5 | 15.2 | 25.5 | 12 | 20.3, 18.9, 28.1 | outside CI, 30 to 38 |
+| gates, 250/400/500 MHz | 10.0, 7.6, 6.3 | 6.4, 5.0, 5.0 | 28.3, 14.7, 11.0 | 4 a rate | 12.2, 9.2, 7.3; 7.6, 5.9, 5.6; 27.2, 14.5, 11.8 | 8.5, 10.0, 5.7; 9.5, 8.3, 8.2; 37.0, 10.3, 15.3 |
+| los_return | 3.9 | 4.4 | 5.6 | | not recorded | about 55 |
+| spacing, a sample at tt | 1.4 to 1.9 | | | 1.5 | 2.2 to 3.3 | outside CI, 11 to 16 |
+
+The CI run of e233664 ran these side by side on 8 cores, so a bench there costs up to a third more than alone. Its benches came to about 335 CPU minutes and its wall time to about 64 minutes, against the plan's 200 and 30. Where each bench's time goes, and what was tried, is in the notes of its block below.
 
 With the open runs in one ngspice and the stop on drift (`signoff sim signoff/bietap.toml lock --corner CORNER`, one job, while other jobs shared the 8-core machine) the bench took the CPU below. The rate counts the closed run's netlist load and operating point. The tt and ss_hot rows are the bench as it stands. The ff_cold row was made before the checks moved off the PFD's phase, with the same open runs.
 
@@ -291,4 +307,5 @@ The model and the model bench are described in doc/blocks/model.md. Every figure
 | The agreement bench took 1850 to 2200 CPU seconds a corner for the core run alone, against 12 minutes for the whole bench. | 122 cycles of bietap_core at T/200, all of its nodes kept, on a host running seven to nine other ngspice jobs, where bietap_core runs at about 10 ns per CPU minute against 61 to 69 in the CI run. | The core runs 110 cycles (48 before the step, where the transistors are within 0.1 ps of their settled error) and saves four nodes. It still takes 1540 to 1820 CPU seconds on the loaded host, which is about 4.5 minutes at the CI run's rate. |
 | The model bench took 339 CPU seconds at tt on this host and the agreement bench 30 to 38 minutes a corner, where the CPU budget gives 4 and 12. | Every block deck kept all of its nodes, the four bands' tuning runs were four ngspice runs, and the guard sweeps spent 8 of their 25 cycles below the range they read. The agreement bench made every measurement of the model bench, and its core run was 113 cycles at T/200, 48 of them to settle from the table's lock vctrl, which is 28 ps of D from the transistors' at tt. | The decks save only what they write, one ngspice run takes the four bands, and the guard sweep starts at 3.98T (263 s at tt, same parameter file). The agreement bench measures only what a phase step reads (the line at 400 MHz, bias block, filter, pump, pulse charge and PFD), a 7-cycle open-loop core run finds where D is T, and the core runs 28 cycles before the step and 61 after it at T/100 (1050 s at tt, 909 s at ss_hot, 1527 s at ff_cold). The model bench at ff_cold stays at 408 s, because its bias deck needs gmin stepping at every point of the DC sweep and each line transient takes twice the CPU of tt. |
 | Coarser steps for the core run gave wrong step responses. Against T/200 over the same 23 cycles, T/50 scattered the cycle errors by up to 13 ps and moved vctrl 3 mV within 15 cycles, T/70 moved the response by up to 6 ps, and `.option bypass=1` at T/100 by up to 20 ps. T/100 sits 1.0 ps higher before the step and moves the response by 0.75 ps at most. | With trap at the default trtol, the PFD's pulses and the receivers' edges get too few points, so the pump charge of each cycle is off. | The core runs at T/100. The charge deck stays at T/200, because at T/100 its T/32 pulse charge rose 3.5%. `.option trtol=1` with a 200 ps maximum step made the los deck slower (78 s against 56 s), and abstol=1e-10 saved nothing on the line deck. |
+| The agreement bench read 56.58% at ff_cold in CI, against 7.37% the day before. | The detector's new latch made the core's operating point at ff_cold fail gmin and source stepping, and ngspice's transient op, its last resort, ignores .ic, so vctrl started at 0.509 V instead of 0.895 V and the loop was still pulling in at the step. | A .nodeset on vctrl beside the .ic (dynamic gmin stepping then converges), and a check that every core run starts within 1 mV of the vctrl it asked for. ff_cold then read 7.35%. |
 | The transistors' error still moves by 0.1 ps a cycle 20 cycles after the PFD starts, even from a start within 2 ps of D = T, and comes to rest about 3 ps higher some 60 cycles later. | A slow mode of the transistor loop with a time constant of about 16 cycles (40 ns), which the model does not have. It appears in every stored core run, whatever the start. | The agreement keeps it in the figure. At tt the late cycles after the step differ by 2.4 ps, as much as cycle 2 does, and the figure reads 9.06% where the 48-cycle settle gave 8.12%. |

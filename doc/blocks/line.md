@@ -155,14 +155,17 @@ Where a slow band swallows the clock the guard does not always read above. At ss
 
 ### Closed loop
 
-On this line the closed loop on transistors locks at tt and ss_hot (`signoff sim signoff/bietap.toml lock --corner CORNER`, 12.6 and 12.4 CPU minutes). The lock bench picks the band at vmid as the search would, presets vctrl for at least T/8 of error and raises pd_en at the worst phase. It has not been run at ff_cold on this line.
+On this line the closed loop on transistors locks at every corner. The figures below are from the CI run recorded in runs/ci.txt (commit e233664, schematic, 12.9, 12.6 and 20.4 CPU minutes). The lock bench picks the band at vmid as the search would, presets vctrl for at least T/8 of error and raises pd_en at the worst phase.
 
 | Corner | Band | Preset error (ps) | locked | phase_error_ps | duty2_pct | power_mw |
 |---|---|---|---|---|---|---|
-| tt | 1 | 366 | 1 | 1.83 | 51.35 | 8.69 |
-| ss_hot | 0 | 392 | 1 | 3.20 | 51.73 | 6.72 |
+| tt | 1 | 367 | 1 | 1.99 | 51.35 | 8.78 |
+| ss_hot | 0 | 392 | 1 | 2.47 | 51.73 | 6.81 |
+| ff_cold | 1 | 397 | 1 | 1.16 | 50.38 | 9.58 |
 
-The core's power at tt rose from 7.04 to 8.69 mW with the matched line, still under the specification's 10 mW but over the plan's 7.2 mW design target. duty2_pct moved from 50.40 to 51.35%, about 24 ps, of which the new receiver's +11 ps is a part.
+An earlier run, whose settling checks paused the closed run inside the PFD's pulses, gave 1.83 and 3.20 ps and 8.69 mW at tt and ss_hot (doc/design_notes.md).
+
+The core's power at tt rose from 7.04 to 8.69 mW with the matched line (8.78 mW in the later run), still under the specification's 10 mW but over the plan's 7.2 mW design target. duty2_pct moved from 50.40 to 51.35%, about 24 ps, of which the new receiver's +11 ps is a part.
 
 ### Block bench
 
@@ -178,13 +181,13 @@ The guard-window margin is 6.9 to 11.7% over the seven points, short of the plan
 
 The line takes 4.71 mW at the tt lock point, over the plan's 3.0 mW for the line, because the matched sizes need about 1.5 times the current.
 
-The tap spacing row is met in the first two mismatch samples (10.4 and 18.3 ps) and in two more draws run by hand (10.0 and 15.2 ps), and sample 2 leaves only 0.7 ps. The 20-sample run has not been made.
+The 20-sample run of the tap spacing row misses in four samples of the CI run recorded in runs/ci.txt (worst 23.02 ps against 19), so the row is pending (the tap spacing bench's own page gives the causes).
 
 The extracted line will be slower, by a factor that the drawn line will give. Coverage is re-measured there with the same bench. ss_hot keeps only 3% beyond 500 MHz in band 0's inner range (517 MHz).
 
 The supply figure of -0.69 to -1.05 ps of tap 2 per mV is a static step. The stretch row on supply ripple needs a ripple run, which has not been made.
 
-The line bench takes 5.7 to 8 CPU minutes a corner on this host, and 19 at ff_cold, whose sharp edges cut the time step, against the 3 minutes that the plan allots it. The map now runs at 250 and 500 MHz only. The core's receiver loads are most of the rest. They move D by 0.02% (runs at tt with and without them, made outside the benches), but the bench keeps them because the map reads the receiver outputs and the guard.
+The line bench took 7.4, 6.0 and 19.4 CPU minutes at tt, ss_hot and ff_cold in the CI run recorded in runs/ci.txt, ff_cold's sharp edges cutting the time step, against the 3 minutes that the plan allots it. The map now runs at 250 and 500 MHz only. The core's receiver loads are most of the rest. They move D by 0.02% (runs at tt with and without them, made outside the benches), but the bench keeps them because the map reads the receiver outputs and the guard.
 
 On tap 8 the receiver's duty distortion is +16.0 ps (delay_line bench), over the plan's 15 ps for the tap receiver, and +11.2 ps on tap 4 (tap_receiver bench).
 

@@ -118,6 +118,6 @@ The lock guard's figures at the three corners (setup and hold, codes at 0.7T, T 
 - The loop filter's preset figures use an ideal vmid. The bias ladder's output impedance adds to these settling times.
 - The ibias input of the pump sits near 0.89 V, which the bias generator's PMOS output tolerates with the margin shown above.
 - The logic and clock inputs (ref, fb, retime, en, freeze, preset) and vmid carry no wire load here, since the block that drives each net carries it. The nets driven here (up, upb, dn, dnb, vctrl) carry theirs in the driving block, and the pump also loads its ibias net with 20 fF.
-- The pump and PFD were run at the three corners only, not at the crossings.
+- At the crossings (runs/crossings.txt, `benches/blocks/run NAME CROSSING`) the pump's mismatch stays under 0.93% and its offset from the PFD drift runs under 9.4 ps, the worst at ff_hot_low near vin_high, and the PFD's overlap runs from 309 to 441 ps.
 
 The design failures met on the way are kept in the design notes, under the PFD, charge pump and loop filter.

@@ -115,6 +115,8 @@ The model runs the same reference, pins and pd_en. It first finds its own settle
 
 The step reaches c8 a period after c0, so the PFD sees it for one cycle only, and from then on the error is the loop's own correction decaying. The figure step_error_pct is the largest difference between the model's response and the transistors' over cycles 2 to 60 after the step, over the largest transistor response in those cycles, where each response is the error less that side's own settled error over the ten cycles before the step. A static phase error is no part of the response, and it has its own row on transistors (static_phase_error), so it is kept out of the comparison. The raw comparison of the errors themselves is printed as step_error_raw_pct, and both settled errors beside it. The C++ code that computes the figure has its own tests: a known answer, the worse difference early and late and of either sign, the largest transistor error first and last, a static offset that scores 0% on the response and 20% raw, and garbled, short and missing inputs.
 
+In the CI run recorded in runs/ci.txt (commit e233664) the bench read 9.10% at tt and 7.04% at ss_hot, and 56.58% at ff_cold. There the core's operating point failed gmin and source stepping once the missing-edge detector gained its latch, and ngspice's transient op, which it falls back to, dropped the .ic on vctrl, so the core started at 0.509 V instead of 0.895 V and had not settled at the step. Every core run now carries a .nodeset on vctrl beside its .ic, which lets dynamic gmin stepping converge, and the bench fails if a run starts more than 1 mV from the vctrl it asked for. Rerun with `signoff sim signoff/bietap.toml agreement --corner ff_cold`, ff_cold reads 7.35% (schematic, settled errors −3.97 ps in the model and −2.86 ps on transistors, 1372 CPU seconds).
+
 These runs were made while the bench stood in a second configuration, signoff/outside_ci.toml, which has since gone. The bench block moved unchanged into signoff/bietap.toml, where CI runs it.
 
 All from the schematic, with `signoff sim signoff/outside_ci.toml agreement --corner CORNER --out build/model/a-CORNER`:

@@ -75,58 +75,42 @@ The same bench gives 49.7 to 49.96% duty and all four copies started at ss_hot, 
 
 ## Gates bench
 
-The gates bench (`benches/gates/run`) checks that a loss of reference, the mode changes and a reset never leave a short pulse on out1 to out8, and times the los flag. Its deck holds the reference receiver, the bias generator, the missing-edge detector, the divide-by-eight, the line and its bias, the loop filter, the nine tap receivers, gate 0 as the dummy on c0, and gates 1 to 8 with their buffers into 100 fF. The PFD, pump, guard and monitor are left out. The logic pins they would read (pd_en, hold, inner) drive nothing here, and on each receiver output their two flip-flop pins are replaced by the kit's pin capacitances (dfrtp_1 CLK 1.79 fF and dfxtp_1 D 1.68 fF). With the pump gone, the filter holds vctrl at its initial value until preset rises, which is also what hold does, so hold needs no case of its own in this deck.
+The gates bench (`benches/gates/run`) checks that a loss of reference, the mode changes and a reset never leave a short pulse on out1 to out8, and times the los flag. Its deck holds the reference receiver, the bias generator, the missing-edge detector, the divide-by-eight, the line and its bias, the loop filter, the nine tap receivers, and gates 1 to 8 with their buffers into 100 fF. The PFD, pump, guard and monitor are left out, and on each receiver output their flip-flop pins are replaced by the kit's pin capacitances (dfrtp_1 CLK 1.79 fF and dfxtp_1 D 1.68 fF). The dummy gate on c0 is replaced by its tap-pin capacitance (10.27 fF with the 10 fF route). With the pump gone, the filter holds vctrl until preset rises, which is also what hold does, so a hold change is the same en_tap and en_ref handoff as bypass.
 
-The line is placed at its lock vctrl by two short runs on a lighter deck (`benches/gates/line.spice`) without the gates and buffers, where each receiver output carries 20.27 fF (the gate's 6.80 fF tap pin with its wire, the two flip-flop pins and the 10 fF route). The band run measures D at vmid in every band, 3.5 periods a band, and the band is the one the search would pick (D/T inside the guard window, nearest 1). The search run drives vctrl through 100 Ω to 0.05·vdd from vmid towards T in that band, and the lock vctrl is the straight line through the two points. At tt and 400 MHz the light deck read D at vmid within 6 ps of a band run on the gate deck itself (a scratch run, not kept) in every band. Every case run then measures c8 − c0 − T itself, and the worst is printed as line_error_ps.
+Each deck (`benches/gates/line.spice` without the gates and buffers, and `benches/gates/gates.spice`) is loaded once into one ngspice process in pipe mode, and every run alters its sources. vctrl is set at the operating point through a 100 Ω resistor that opens before the first reference edge. The band is the one the search picks at vmid, and the lock vctrl is found by secant steps on the light deck until c8 − c0 is within T/400 of T (at least 5 ps), at most five runs of their own. Each reading starts at the fourth front, because the first fronts after the operating point read about 8 ps short. Every case run measures c8 − c0 − T itself, and the worst is printed as line_error_ps.
 
-Each case run starts from the operating point, where los is high until the second reference edge, and the logic's changes land 0.3 ns after a clk_div8 edge of the run itself. The divider's phase is taken from the band run, and the modes run checks that the divider rose where each change was placed. At ss_hot the divider started one reference edge later on the gate deck than on the line deck, so when the check fails the modes run takes the phase from its own data and runs once more.
+Each case run pauses before the first reference edge, reads the divider's three flip-flops and places the logic's changes 0.3 ns after the clk_div8 edges that follow from that state. A check after the run confirms that every change sits just after a real clk_div8 edge.
 
 | Run | Sequence | What it shows |
 |---|---|---|
-| modes | Starts in bypass. en_ref falls on a clk_div8 edge after at least four whole bypass periods, en_tap rises two clk_div8 edges later, and a reset drops en_tap three periods after that. On the second clk_div8 edge after the reset, band goes to the reset band (1) and preset rises. The reference then stops low and the run ends when los rises. | bypass duty, the bypass exit and the reset in the logic's order, no los while the reference runs, the flag of a low stop |
-| stop_high | Locked from the start. The reference stops high after its fifth edge for the low-stop flag plus 3 ns, then returns. 1 ns after los the logic drops en_tap and takes its reset band and preset. | the last pulse cut by the clear, the flag of a high stop, the los width |
-| stop_timeout | As stop_high, with a low stop exactly as long as the low-stop flag, so the returning edge meets the timeout. | pulses around a return at the decision, the los width |
+| modes | Locked, then into bypass and back in the logic's order: en_tap falls, en_ref rises two clk_div8 edges later, falls one edge after that, and en_tap rises two edges later. The reference then stops high for the low-stop flag plus 3 ns and returns. | bypass entry and exit as one sequence, the bypass duty, a high stop and the los width |
+| reset | Locked in band 3 where band 3 holds T inside the guard window, else in the lock band. en_tap falls at once, and band and preset move on the third clk_div8 edge, as the logic moves them. Then the reference stops low. | a reset while locked two bands above the reset band, and the flag of a low stop |
+| stop_timeout | A low stop exactly as long as the low-stop flag, so the returning edge meets the timeout. | pulses around a return at the decision |
 
-The modes run is made in band 3, two above the reset band, wherever band 3 holds T inside the guard window at vmid, and otherwise in the lock band. Bypass entry is not run as a sequence of its own. Its first half, en_tap falling while the taps run, is the reset's, and its second half, the reference path opening from the cleared state, is the start in bypass.
+A stop run pauses when los rises, and the logic's answer is placed 1 ns later. A run ends once los has fallen. The reset run fails unless exactly three clk_div8 edges lie between the reset and the move.
 
 min_pulse_pct is the shortest whole high pulse or low gap on any output from the first fall of los to the end of each run, as a share of T, and it is 0 if any output leaves a rail by vdd/6 and turns back (a part pulse). los_flag_ns is the longest time from the last reference edge to los among the three stops. Neither figure is printed if a stop high gave no los, if a los never cleared, or if los rose while the reference ran.
 
-The figures below are from `signoff sim signoff/bietap.toml gates --corner CORNER -j 1 --out build/gates/CORNER` (or build/gates/CORNER_RATE), with `--at fref_mhz=...` where only some rates were run in one call, on the schematic with estimated wire loads. tt at 400 MHz was run by hand (`CORNER=tt FREF_MHZ=400 RUN_DIR=build/gates/exp/new_tt400 benches/gates/run`) with the same bench, before the loop filter's preset switches became low-threshold devices, which act only after the reset and los in this bench. The ff_cold runs were made before the modes run learnt to take the divider's phase from its own data, which changes nothing where the check passes, as it did there. band is the lock band and, in brackets, the band of the modes run.
+The figures below are from `signoff sim signoff/bietap.toml gates --corner CORNER --at fref_mhz=RATE -j 1` on the schematic with estimated wire loads, before the detector's edge request was held in a latch (which lengthens the timeout by about 70 ps at tt). band is the lock band and, in brackets, the band of the reset run.
 
-| Corner, rate | band (modes run) | vctrl_mv | line_error_ps | los_low_ns | los_high_ns | los_timeout_ns | los_min_periods | bypass_duty_pct | part_pulses, false_flags | los_flag_ns | min_pulse_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 250 MHz | not run | | | | | | | | | | |
-| tt, 400 MHz | 1 (1) | 716.4 | 10.7 | 11.673 | 11.520 | 11.521 | 2.371 | 50.23 | 0, 0 | 11.673 | 48.97 |
-| tt, 500 MHz | not run | | | | | | | | | | |
-| ss_hot, 250 MHz | not run | | | | | | | | | | |
-| ss_hot, 400 MHz | 0 (0) | 805.1 | -0.6 | 15.586 | 15.695 | 15.693 | 2.363 | 51.32 | 0, 0 | 15.695 | 47.49 |
-| ss_hot, 500 MHz | 0 (0) | 596.5 | 40.2 | 16.068 | 15.633 | 15.612 | 2.730 | 52.24 | 0, 0 | 16.068 | 46.12 |
-| ff_cold, 250 MHz | 3 (3) | 939.3 | 13.1 | 8.246 | 8.398 | 8.399 | 2.116 | 50.03 | 0, 0 | 8.399 | 49.39 |
-| ff_cold, 400 MHz | 1 (1) | 929.2 | 16.2 | 8.249 | 8.411 | 8.395 | 2.184 | 49.84 | 0, 0 | 8.411 | 49.38 |
-| ff_cold, 500 MHz | 1 (1) | 745.1 | 7.7 | 8.573 | 8.410 | 8.402 | 2.392 | 50.00 | 0, 0 | 8.573 | 49.25 |
+| Corner, rate | band (reset run) | line_error_ps | los_flag_ns | min_pulse_pct | CPU min |
+|---|---|---|---|---|---|
+| tt, 250 MHz | 2 (3) | −5.8 | 11.763 | 48.48 | 10.0 |
+| tt, 400 MHz | 1 (1) | −6.1 | 11.732 | 48.13 | 7.6 |
+| tt, 500 MHz | 0 (0) | −2.9 | 11.611 | 47.48 | 6.3 |
+| ss_hot, 250 MHz | 2 (2) | −9.0 | 16.075 | 47.60 | 6.4 |
+| ss_hot, 400 MHz | 0 (0) | −4.3 | 15.744 | 46.75 | 5.0 |
+| ss_hot, 500 MHz | 0 (0) | −1.0 | 16.141 | 46.06 | 5.0 |
+| ff_cold, 250 MHz | 3 (3) | 9.3 | 8.395 | 49.21 | 28.3 |
+| ff_cold, 400 MHz | 1 (1) | −8.8 | 8.412 | 49.04 | 14.7 |
+| ff_cold, 500 MHz | 0 (0) | −4.1 | 8.411 | 48.75 | 11.0 |
 
-tt at 250 and 500 MHz and ss_hot at 250 MHz were not run with this bench for want of time, and ss_hot at 500 MHz stopped at the modes check before the divider fix (see the design notes) and passed after it. The earlier bench on bietap_core, with the circuits of that time, gave flags of 11.54 and 11.51 ns and shortest pulses of 49.29 and 48.51% at tt at 250 and 500 MHz, and 15.75 ns and 49.02% at ss_hot at 250 MHz.
+Every run gave whole pulses only and no los while the reference ran. The stop-low flag moves with how far vctrl sits below vmid when preset fires (about 2.3 ps per mV at tt, with the other sign at ff_cold), which fits the preset's charge disturbing the bias generator's ladder that also sets the detector's trip point; that has not been probed. A hand run at T/100 at tt and 500 MHz read min_pulse_pct 47.81 against 47.48 at T/50, so the bench's T/50 reads about 0.3 points low.
 
-Every case gave whole pulses only, the shortest being the ordinary half period less the output's duty error. No part pulse and no los while the reference ran were seen. The three stops of a run time los within 0.5 ns of each other, and the flag follows the detector's own timeout at each corner (about 11.5 ns at tt, 15.6 ns at ss_hot and 8.4 ns at ff_cold).
-
-CPU seconds of each ngspice run, from the run folder's cpu.txt, with the 8-core machine running other jobs at the same time:
-
-| Corner, rate | bands | search | modes | stop_high | stop_timeout | whole run (CPU min) |
-|---|---|---|---|---|---|---|
-| tt, 250 MHz | not run | | | | | |
-| tt, 400 MHz | 21.1 | 10.7 | 224.5 | 67.3 | 66.4 | 6.5 |
-| tt, 500 MHz | not run | | | | | |
-| ss_hot, 250 MHz | not run | | | | | |
-| ss_hot, 400 MHz | 17.0 | 7.7 | 184.8 + 211.3 | 54.5 | 49.8 | 8.8 |
-| ss_hot, 500 MHz | 14.2 | 7.3 | 184.4 + 172.2 | 48.1 | 55.1 | 8.0 |
-| ff_cold, 250 MHz | 78.2 | 31.2 | 873.9 | 210.0 | 197.5 | 23.2 |
-| ff_cold, 400 MHz | 43.5 | 27.7 | 447.4 | 151.7 | 144.4 | 13.6 |
-| ff_cold, 500 MHz | 44.8 | 20.2 | 330.2 | 125.9 | 125.9 | 10.8 |
-
-A run takes 6.5 to 23 CPU minutes here (8.8 and 8.0 at ss_hot, with their second modes runs), against the 4 minutes a rate of the budget, so the budget is not met. The modes run is 50 to 65% of it, and its length is set by the logic: the lead-in to the first usable clk_div8 edge and four clk_div8 cycles of waiting come to about 42 periods at every rate. ngspice's step follows the edges in nanoseconds rather than the period, so a period costs more at 250 MHz than at 500 MHz, and ff_cold costs about twice tt. The bench's minutes is set to 120, five times the slowest run.
+A run takes 5 to 10 CPU minutes at tt and ss_hot and 11 to 28 at ff_cold, against the 4 a rate of the budget. The logic's own waits (two clk_div8 cycles at bypass entry, at exit and at reset, and one cycle in bypass) are 56 periods a rate that no trim removes, about 5 CPU minutes at 250 MHz at tt. A longer maximum step saves little (T/100 costs 6% more than T/50 at 250 MHz), closing the gates saves 16%, and ff_cold costs about 4.4 CPU seconds per simulated ns against 1.3 at tt.
 
 ## Not run
 
-The lock guard and the output gate were run at tt, ss_hot and ff_cold, and the output gate also at the crossings (runs/gates_crossings.txt). The divider was run at the three corners and at ss_cold and ff_hot_low, and the buffer on its own at tt and the four crossings (runs/crossings.txt). The gates bench was not run at the crossings.
+The lock guard and the output gate were run at tt, ss_hot and ff_cold, and the output gate also at the crossings (runs/gates_crossings.txt). The divider was run at the three corners and at ss_cold and ff_hot_low, and the buffer on its own at tt and the four crossings (runs/crossings.txt). The gates bench was not run at the crossings. The PFD, pump, guard and tap receiver block benches were run at the crossings too (runs/crossings.txt).
 
 The design failures met on the way are kept in doc/design_notes.md.
