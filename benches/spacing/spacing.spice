@@ -42,6 +42,7 @@ cload8 out8 0 100f
 
 * The operating point needs gmin stepping here, so the direct Newton attempt
 * is skipped; it gave the same solution in 2 s less.
+.nodeset v(xcore.vctrl)={vctrl_start}
 .ic v(xcore.vctrl)={vctrl_start}
 .option method=trap klu noopiter
 .end

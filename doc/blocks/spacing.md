@@ -93,7 +93,7 @@ The row misses in sample 12, which reads 21.84 ps against 19 ps. The other 19 sa
 
 The spacings were split by where each one gains its error, using the crossings of the tap nodes (the line), the receivers' outputs c1 to c8, the gate outputs and out1 to out8 of the same front. Over spacings 1 to 7 of the 20 samples, the line gives 5.6 ps sigma, the tap receivers 5.2 ps, the output gates 2.9 ps and the output buffers 3.5 ps. In sample 12 the worst spacing is out3 to out4, 21.8 ps short of T/8. The line's fourth stage gives 5.8 ps of that, the tap receivers of taps 3 and 4 12.7 ps, the gates 2.4 ps and the buffers 0.8 ps, so the receivers' mismatch dominates there.
 
-Without mismatch (`signoff sim signoff/outside_ci.toml spacing --corner tt --samples 0`) the bench reads 4.23 ps at spacing 8 (out8 to out1), with every other spacing within 1.2 ps of T/8, line_error_ps 3.08, tap_clock_error_ps 3.92 and fall_error_ps 2.40. At ss_hot without mismatch band 1 reads above the window at vmid (D = 3233 ps), band 0 reads inside it, and the bench reads 5.84 ps at spacing 8. At ff_cold without mismatch the bench gives no figure. Band 1 reads inside the window at vmid (D = 2337 ps), so the measured run needs vctrl above vmid (904 mV from the guess), but its operating point fails gmin and source stepping, and the transient op that ngspice falls back to leaves vctrl at 417.7 mV. That happened after the reset in the bench's session and again in a new session. The same deck read afresh in a session of its own, with only a short run, converged by source stepping at 904 mV, and the difference was not found. The tap_spacing row is judged at tt only.
+Without mismatch (`signoff sim signoff/outside_ci.toml spacing --corner tt --samples 0`) the bench reads 4.23 ps at spacing 8 (out8 to out1), with every other spacing within 1.2 ps of T/8, line_error_ps 3.08, tap_clock_error_ps 3.92 and fall_error_ps 2.40. At ss_hot without mismatch band 1 reads above the window at vmid (D = 3233 ps), band 0 reads inside it, and the bench reads 5.84 ps at spacing 8. At ff_cold without mismatch the first version of this bench gave no figure. Band 1 reads inside the window at vmid (D = 2337 ps), so the measured run needs vctrl above vmid (904 mV from the guess), and its operating point failed gmin and source stepping, after which ngspice's transient op dropped the .ic and left vctrl at 417.7 mV. The deck now leads the operating point with a .nodeset on vctrl beside the .ic, and `signoff sim signoff/bietap.toml spacing --corner ff_cold --samples 0` then reads 1.28 ps in band 1 at 902 mV (156 CPU seconds). Samples 1 and 2 at tt read 21.11 and 17.08 ps with the nodeset, the same as in the CI run recorded in runs/ci.txt. The tap_spacing row is judged at tt only.
 
 The trimmed bench was compared with the former one, which measured 8 cycles of a 13.5-period run found by a search to within 2 ps of T, on the first two samples.
 
