@@ -116,12 +116,12 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The line's delay at vmid spread 2.55 times over process, supply and temperature, so the band search could not release at 250 MHz at ff_cold nor at 400 MHz at ss, 1.71 V, −40 °C.
      - Serious
      - The pull-ups mirror a diode fed by line_bias, whose current follows neither the pfet threshold nor vdd, and the band capacitors are sized so that every rate from 250 to 500 MHz has a band inside the guard's window with 10% to spare.
-     - Now: the line bench at tt, ss_hot and ff_cold in CI and at the four crossings by hand (runs/line_crossings.txt) prints the spread (1.32 to 1.63 by band) and covers 250 to 500 MHz at every point. The guard-window margin is 6.9% at ss_cold and 8.6% at tt_passive_high, short of 10%, and is pending (line_window_margin). The lock bench locks at the three corners.
+     - Now: the line bench at tt, ss_hot and ff_cold in CI and at the four crossings by hand (runs/line_crossings.txt) prints the spread (1.32 to 1.63 by band) and covers 250 to 500 MHz at every point. The guard-window margin is 6.9% at ss_cold and 8.6% at tt_passive_high, short of 10%, and is pending (line_window_margin). The lock bench locks at the three corners and, run by hand, at the four crossings (runs/core_crossings.txt).
    * - 20
      - Fed from the bias generator, the detector's timeout spread from 6.6 to 16.8 ns over the corners and crossings.
      - Serious
      - The timer current and trip point are fractions of vdd over res_high_po, so only R·C is left.
-     - Now: missing_edge_detector bench at the three corners and four crossings (8.2 to 15.4 ns), the gates bench and los_return with the timer current from the bias generator.
+     - Now: missing_edge_detector bench, with its edge request held in a latch, at the three corners and four crossings (flag 8.3 to 15.5 ns), and the gates bench and los_return with the timer current from the bias generator. The gates bench also ran at the four crossings by hand (flag 9.3 to 15.3 ns, runs/core_crossings.txt).
    * - 21
      - The bypass output sat at 43.7% duty at ss_hot, from long-channel inverters in the gate's reference delay.
      - Serious

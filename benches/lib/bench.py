@@ -170,15 +170,46 @@ LADDER = {"vout_low": 9 / 36, "vin_low": 11 / 36, "vmid": 16 / 36, "vin_high": 2
 # Guard window on D/T
 GUARD_WINDOW = (0.8, 4.0 / 3.0)
 
+# The logic's band after reset
+RESET_BAND = 1
 
-def search_band(delays, period):
-    """The band that the search settles in: D(vmid)/T inside the guard window, nearest 1.
 
-    delays maps each band to its line delay at vmid, or to None where the
-    clock did not reach tap 8, which the guard reads as above the window.
+def window_reading(delay, period, window=GUARD_WINDOW):
+    """The guard's reading of a line delay placed on a window of D/T: above where the clock did not reach tap 8."""
+    if delay is None or delay / period >= window[1]:
+        return "above"
+    return "window" if delay / period > window[0] else "below"
+
+
+def guard_reading(levels):
+    """The guard's reading as the logic decodes q1, q2, q3, q5 and q6 (True for high):
+    above when q1, q2 or q3 is set, window when q5 and q6 are, else below."""
+    if levels[1] or levels[2] or levels[3]:
+        return "above"
+    return "window" if levels[5] and levels[6] else "below"
+
+
+def search_band(delays, period, readings=None):
+    """The band that the search settles in, walked from the reset band as the logic walks it.
+
+    delays maps each measured band to its line delay at vmid, or to None where
+    the clock did not reach tap 8. readings maps bands to the guard's own
+    reading where a bench has it, and the other bands are placed on the window.
+    A band that reads below is followed by the next slower one and a band that
+    reads above by the next faster one, and the search fails where it would
+    leave the four bands or come back to a band already tried.
     """
-    inside = [band for band, delay in delays.items()
-              if delay is not None and GUARD_WINDOW[0] < delay / period < GUARD_WINDOW[1]]
-    if not inside:
-        raise BenchError("no band puts D/T inside the guard window at vmid")
-    return min(inside, key=lambda band: abs(delays[band] / period - 1))
+    band, tried = RESET_BAND, set()
+    while band in range(4) and band not in tried:
+        tried.add(band)
+        reading = (readings or {}).get(band)
+        if reading is None:
+            if band not in delays:
+                raise BenchError(f"the search needs band {band}, which was not measured")
+            reading = window_reading(delays[band], period)
+        if reading == "window":
+            if delays.get(band) is None:
+                raise BenchError(f"band {band} reads inside the window but its clock did not reach tap 8")
+            return band
+        band += 1 if reading == "below" else -1
+    raise BenchError("no band reads inside the guard window at vmid")

@@ -2,7 +2,7 @@
 import math
 from bisect import bisect_right
 
-from bench import BenchError, column
+from bench import BenchError, column, guard_reading
 
 # An edge counts once the signal is this share of vdd past vdd/2
 HYSTERESIS = 0.1
@@ -205,10 +205,7 @@ def tap_figures(data, vdd, period, start, cycles, scale=1.0):
 def guard_code(data, vdd):
     """The lock guard's reading at the end of a run, as the logic decodes it:
     above when q1, q2 or q3 is set, window when q5 and q6 are, else below."""
-    level = {k: column(data, f"q{k}")[-1] > vdd / 2 for k in (1, 2, 3, 5, 6)}
-    if level[1] or level[2] or level[3]:
-        return "above"
-    return "window" if level[5] and level[6] else "below"
+    return guard_reading({k: column(data, f"q{k}")[-1] > vdd / 2 for k in (1, 2, 3, 5, 6)})
 
 
 def referred_spacings(means, stages, delay, period):

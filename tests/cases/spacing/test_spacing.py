@@ -8,7 +8,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path[:0] = [str(ROOT / "benches" / "lib"), str(ROOT / "benches" / "spacing")]
 
-from bench import BenchError, read_wrdata, search_band  # noqa: E402
+from bench import BenchError, guard_reading, read_wrdata, search_band  # noqa: E402
 from measure import (chain_spacings, differential, duty_split, edges, falling_spacings, front_delays,  # noqa: E402
                      guard_code, high_times, mean_value, output_figures, referred_spacings, spacing_error,
                      spacings, tap_figures)
@@ -362,14 +362,40 @@ class Duty(unittest.TestCase):
 
 
 class Band(unittest.TestCase):
-    def test_nearest_one_in_both_orders(self):
+    def test_reset_band_kept_inside_the_window(self):
         self.assertEqual(search_band({0: 0.90 * T, 1: 1.05 * T, 2: 1.30 * T}, T), 1)
-        self.assertEqual(search_band({0: 0.95 * T, 1: 1.10 * T, 2: 1.30 * T}, T), 0)
+        self.assertEqual(search_band({0: 0.95 * T, 1: 1.10 * T, 2: 1.30 * T}, T), 1)
+
+    def test_walks_to_the_first_band_inside(self):
+        # slower from band 1: band 2 is taken although band 3 is nearer T
+        self.assertEqual(search_band({0: 0.3 * T, 1: 0.5 * T, 2: 0.81 * T, 3: 0.96 * T}, T), 2)
+        # faster from band 1
+        self.assertEqual(search_band({0: 0.95 * T, 1: 1.40 * T}, T), 0)
+        self.assertEqual(search_band({0: 1.10 * T, 1: None}, T), 0)
 
     def test_window_edges(self):
         self.assertEqual(search_band({0: 0.80 * T, 1: 1.32 * T, 2: None}, T), 1)
         with self.assertRaises(BenchError):
             search_band({0: 0.5 * T, 1: 0.8 * T, 2: 1.34 * T, 3: None}, T)
+
+    def test_guard_readings_override_the_window(self):
+        # the guard reads band 1 above at D/T 1.29, under the window's 4/3
+        self.assertEqual(search_band({0: 0.95 * T, 1: 1.29 * T}, T, {0: "window", 1: "above"}), 0)
+        self.assertEqual(search_band({0: 0.95 * T, 1: 1.29 * T}, T), 1)
+        with self.assertRaises(BenchError):
+            search_band({0: 0.95 * T, 1: 1.10 * T}, T, {0: "below", 1: "above"})
+
+    def test_unmeasured_band_fails(self):
+        with self.assertRaises(BenchError):
+            search_band({1: 0.5 * T}, T)
+        with self.assertRaises(BenchError):
+            search_band({1: None}, T, {1: "window"})
+
+    def test_guard_decode(self):
+        self.assertEqual(guard_reading({1: False, 2: False, 3: False, 5: True, 6: True}), "window")
+        self.assertEqual(guard_reading({1: False, 2: True, 3: False, 5: True, 6: True}), "above")
+        self.assertEqual(guard_reading({1: False, 2: False, 3: False, 5: True, 6: False}), "below")
+        self.assertEqual(guard_reading({1: False, 2: False, 3: False, 5: False, 6: True}), "below")
 
 
 class MeanValue(unittest.TestCase):

@@ -22,7 +22,7 @@ The blocks were designed in parallel against the port orders and interface level
 | The closed run ended only once its last 20 errors lay within 1 ps, and in an earlier run at ss_hot the spread sat at 1.0 ps for three checks. | A spread of 1 ps over 20 cycles is near what the step and the slow settling leave. | The run checks every period from 30 periods after release and stops once the mean of the later ten of the last 20 errors is within 0.5 ps of the mean of the earlier ten, a quarter of the lock condition, and the 20 lie within 3 ps. |
 | With a check every period the error turned after the main settling and crept by 0.03 to 0.12 ps a cycle (from 0.5 to 0.9 ps at tt and from −1.6 to −4.0 ps at ff_cold), and phase_error_ps read 0.98 ps at tt against 1.83 ps in the CI run. | Each check pauses the run on a breakpoint, and ngspice goes on from it with a backward Euler step and short steps. The checks sat T/8 after c0 rose, where c1 switches and the PFD's pulses are on, so every pause moved the pump's charge. | The checks now sit 0.4375 T later, between the c4 and c5 edges. The error then stays at 1.8 to 1.9 ps at tt from 40 periods after release and at 2.2 to 2.3 ps at ss_hot, and the bench reads 1.99 and 2.47 ps where the old phase gave 0.98 and 3.42 ps. The power moved too, 8.777 against 8.690 mW at tt. The old bench paused at the same phase every second period, so the CI run's figures carry part of the same error. No run without pauses has been made to confirm the new phase. |
 
-The band is chosen as the search would choose it. One open-loop run at vmid (preset high, pump frozen, PFD off) steps the band up from 0, four periods a band and five for band 3, and gives the line delay D of each band, followed tap by tap so that a D above T is not folded. It stops after the first band whose D reaches T or whose clock does not reach tap 8. The band whose D/T lies inside the guard's window (0.8 to 1.33) and nearest to 1 is taken, and a band whose clock does not reach tap 8 reads as above the window. One more run in the same ngspice, with vctrl tied to the vin_low tap and stopped once its edge has reached tap 8, gives the band's gain together with the vmid point, and vctrl is preset for 14% of T of error. The closed run itself starts open, with pd_en low for three periods, and the preset error is the line delay of its first edge, so there is no separate preset run. pd_en is raised where c5 is expected to fall, the worst phase for the first retiming flip-flop. That time comes from the phase of c5 in the two open runs, taken on the line through vin_low and vmid to the preset vctrl, and the bench prints how far from the c5 edge pd_en actually crossed vdd/2, which was within 38 ps at the three corners. It fails if that is more than T/16. The decks are plain ngspice files in benches/lock/, and the script writes the parameters of each run (band, preset vctrl, enable time, rate, stop time) into a file that the deck includes.
+The band is chosen as the search would choose it. One open-loop run at vmid (preset high, pump frozen, PFD off) steps the band up from 0, four periods a band and five for band 3, and gives the line delay D of each band, followed tap by tap so that a D above T is not folded. It stops after the first band whose D reaches T or whose clock does not reach tap 8. The run also reads the guard's five outputs at the end of each band's segment, and the band is then walked as the logic walks it: from band 1, a band that reads below is followed by the next slower one and a band that reads above by the next faster one, and the first band that reads inside the window is taken. A band whose clock does not reach tap 8 is never needed, because the walk only goes slower past bands that read below. The logic's monitor is followed too: where the band taken has D at vin_low still over T, vctrl would cross the inner threshold before the loop reached T, and the logic would move to the faster band, so the bench does the same after the gain run. One more run in the same ngspice, with vctrl tied to the vin_low tap and stopped once its edge has reached tap 8, gives the band's gain together with the vmid point, and vctrl is preset for 14% of T of error. The closed run itself starts open, with pd_en low for three periods, and the preset error is the line delay of its first edge, so there is no separate preset run. pd_en is raised where c5 is expected to fall, the worst phase for the first retiming flip-flop. That time comes from the phase of c5 in the two open runs, taken on the line through vin_low and vmid to the preset vctrl, and the bench prints how far from the c5 edge pd_en actually crossed vdd/2, which was within 38 ps at the three corners. It fails if that is more than T/16. The decks are plain ngspice files in benches/lock/, and the script writes the parameters of each run (band, preset vctrl, enable time, rate, stop time) into a file that the deck includes.
 
 | Corner | Band | Preset error (ps) | locked | phase_error_ps | duty2_pct | power_mw |
 |---|---|---|---|---|---|---|
@@ -158,6 +158,24 @@ The spacing bench read 30.7 and 83.6 ps in the first two mismatch samples at tt,
 
 With these changes the spacing bench reads 10.40 and 18.27 ps in samples 1 and 2 at tt (`signoff sim signoff/bietap.toml spacing --corner tt --samples 2`), where the same samples read 30.73 and 83.60 ps before. Single spacings still spread by about 9 ps sigma, twice the plan's 4.5 ps.
 
+The 20-sample run on these circuits read 6.28 to 23.02 ps, four samples over 19 ps (the CI run in runs/ci.txt, repeated with `signoff sim signoff/bietap.toml spacing --corner tt --samples 20 -j 3`, which gave the same 20 figures). Over spacings 1 to 7 the split by level gave the line 5.6 ps sigma, the receivers 5.2, the gates 3.2 and the buffers 3.2. The receivers' share is taken from the tap-node crossing to c_k, so it also holds whatever the line does to the shape of each side. To tell the two apart we ran the spacing bench itself (bietap_core with every block) with the kit's mismatch on one group of devices at a time, through the same wrapper and local mismatch_factor as above, in the samples named below. A wrapped run draws its own values, so the groups are compared by their spread and do not add up sample by sample. Without mismatch the same bench reads 4.25 ps at spacing 8 and every other spacing within 1.3 ps of T/8.
+
+| Devices with mismatch | Samples | Spacing rms about the run without mismatch (ps) | Worst (ps) |
+|---|---|---|---|
+| tap receiver input inverters | 1, 7, 19 | 3.35 | 10.52 |
+| tap receiver cross-coupled pair | 1, 7 | 1.68 | 6.52 |
+| tap receiver drivers | 1, 7 | 1.54 | 5.16 |
+| every line device (pull-downs, pair, pull-ups, band switches and capacitors) | 1, 7 | 8.01 | 16.93 |
+| line pull-ups | 7, 20 | 3.66 | 8.67 |
+| line cross-coupled pair | 7, 20 | 3.35 | 5.00 |
+| line pull-downs | 7, 20 | 1.58 | 4.54 |
+
+The line's pull-ups (pfet_01v8_lvt 3/0.35, about 10.6 mV threshold sigma) show up more at the receivers' outputs than at the tap-node crossings, because a weak pull-up slows one side's rise and the receiver switches on each side's own threshold.
+
+12. **Longer receiver latch and drivers made the receivers worse.** With the receivers' cross-coupled pair and drivers at twice minimum length and the same W/L (1.68/0.3 and 0.84/0.3, 3.36/0.3 and 1.68/0.3), together with the gate and buffer change of note 13, the receivers' share over samples 1 to 4 rose from 5.35 to 6.10 ps, and sample 2 read 19.10 ps against 17.08. The four-times gate area loads xa and xb, which slows the edge that the drivers see and lets the input inverters' offsets and the line's shape through for longer. The run was stopped after four samples and the receivers were left as they were.
+13. **Faster gate and buffer edges cut their share, but not the worst sample.** In a trial, the tap NAND of the output gate (all six devices) and the buffer's first inverter were twice as wide. Their own thresholds spread less and their edges are faster, so the gates' share fell from 3.21 to 2.08 ps and the buffers' from 3.20 to 1.38 ps. The 20 samples read 5.68 to 22.90 ps, two over 19 ps, with 7.73 ps sigma a spacing against 8.48. Sample 19 moved the wrong way (20.40 to 22.90 ps at out8 to out1), because its gate and buffer errors had partly cancelled the receivers' there. Without mismatch spacing 8 rose from 4.23 to 5.08 ps at tt. c0's dummy gate in bietap_core has en_tap on vss, so its tap NAND's stack stays open and its tap pin does not load c0 as a working gate loads c1 to c8, and the wider NAND doubled that difference. In a copy of the core with the dummy's en_tap on the en_tap pin, the same run read 3.43 ps at spacing 8 and tap_clock_error_ps 3.08 against 4.73. The trial was not kept: its worst sample stayed at 22.90 ps, the buffer alone then distorted the duty by 8.6 to 12.1 ps against 3.25, and the benches that carry the gate were not run on it (doc/blocks/spacing.md, attempt 2).
+14. **Larger line pull-ups gave little for their cost.** The line's pull-ups and the line_bias diode went from 3/0.35 to 5/0.5, 2.4 times the area at W/L 10, which keeps Vsg where it was (1.113 against 1.105 V at 150 uA at tt, DC run of one device). The wider device carries about 7 fF more between drain and gate onto each tap node (6.6 against 13.8 fF at 1 GHz, AC run of one device with pbias at 0.7 V and the drain at 0.9 V), against about 35 fF on a tap node in band 0. With 20% more line_bias current the line bench read 169.9 to 567.6 MHz at ss_hot, more than the fast end needed, so the run that was kept has 10% more (XND2 13.475 units, floor 51 uA) and XCF cut to 0.33 pF, which with the larger pull-up gates keeps the load on pbias. Coverage held at every corner (tt 189.3 to 613.5 MHz, ss_hot 158.5 to 535.0, ff_cold 233.8 to 707.9), but ff_cold's low end came within 7% of 250 MHz and its guard-window margin fell from 11.7 to 6.9%. The lock bench at tt read 0.24 ps and 9.07 mW, and vctrl reached pbias at 46.9 MHz (delay_line bench). The 20 samples read 5.95 to 20.16 ps, one over 19 ps (sample 19), with 7.38 ps sigma a spacing against 7.73. That is too little to pass the row, and the line would give up margin at ff_cold's low end, so the circuits keep the 3/0.35 pull-ups.
+
 ### PFD, charge pump and loop filter
 
 The first PFD had a kit buffer between the NAND and the AND2. The overlap was 420 to 440 ps at tt, which would pass 500 ps at the slow corner. The AND2's two internal stages already keep RESET_B low for 318 ps, longer than a flip-flop needs to clear, so the buffer was removed and the overlap is now 334 ps.
@@ -221,6 +239,7 @@ Once its five pumps took ibias from bias generators of their own, the charge_pum
 4. At reltol = 1e−5 one bisection run took about 290 CPU seconds, so the arbiter bench now bisects at 1e−4 (33 to 48 s a run). There the grant stops growing about 0.1 ps from the decision, and the fit of τ leaves that plateau out.
 5. With the band gone, the arbiter's own resolution sets the MTBF. At one loss of reference a second at 400 MHz it is 181 to 897 hours in bypass and 54 to 42 000 hours in locked mode, except in locked mode at ss_hot. There a timeout that wins by less than about 8 ps clears the locked gate up to 213 ps after the stand-in's tap edge, and the fit gives 1.1 hours. Not fixed. The core's tap 1 trails the reference by more than the stand-in at ss_hot, and that case has not been simulated.
 6. At the ss_cold crossing the return sweep cuts pulses just past the decision, where the timeout is granted about 0.7 ns late and los lasts 2.8 to 2.9 periods: 25.3% at 400 MHz with the latch, and 4.4% at 250 MHz and 7.4% at 400 MHz with the detector before it. Not traced and not fixed.
+7. Traced at ss_cold and 400 MHz: the comparator is not involved. Near the decision the two arbiter NANDs sit balanced at 0.6 to 0.8 V, where their devices are barely on at 1.71 V and −40 °C, and part with a τ of about 180 to 210 ps (52 ps at tt). The timeout then wins up to 1.3 ns after the returning edge, and the clear follows about 400 ps after the arbiter parts, so it reaches the locked gate up to 870 ps after the stand-in's tap edge. Gaps within about 3.5 ps of the decision cut a locked pulse to any width (8.8, 20.8 and 25.3% in the traced runs). nfet_01v8_lvt devices in the arbiter NANDs moved the decision but still cut pulses, to 9.6% at 500 MHz on the bench and to 5.8% at 400 MHz in a finer bisection, and were not kept. Not fixed. The gate has to stop racing the returning edge (Reference returning at the timeout, section Late timeout at ss_cold).
 
 *Reference delay from stacked stages*
 
@@ -309,3 +328,5 @@ The model and the model bench are described in doc/blocks/model.md. Every figure
 | Coarser steps for the core run gave wrong step responses. Against T/200 over the same 23 cycles, T/50 scattered the cycle errors by up to 13 ps and moved vctrl 3 mV within 15 cycles, T/70 moved the response by up to 6 ps, and `.option bypass=1` at T/100 by up to 20 ps. T/100 sits 1.0 ps higher before the step and moves the response by 0.75 ps at most. | With trap at the default trtol, the PFD's pulses and the receivers' edges get too few points, so the pump charge of each cycle is off. | The core runs at T/100. The charge deck stays at T/200, because at T/100 its T/32 pulse charge rose 3.5%. `.option trtol=1` with a 200 ps maximum step made the los deck slower (78 s against 56 s), and abstol=1e-10 saved nothing on the line deck. |
 | The agreement bench read 56.58% at ff_cold in CI, against 7.37% the day before. | The detector's new latch made the core's operating point at ff_cold fail gmin and source stepping, and ngspice's transient op, its last resort, ignores .ic, so vctrl started at 0.509 V instead of 0.895 V and the loop was still pulling in at the step. | A .nodeset on vctrl beside the .ic (dynamic gmin stepping then converges), and a check that every core run starts within 1 mV of the vctrl it asked for. ff_cold then read 7.35%. |
 | The transistors' error still moves by 0.1 ps a cycle 20 cycles after the PFD starts, even from a start within 2 ps of D = T, and comes to rest about 3 ps higher some 60 cycles later. | A slow mode of the transistor loop with a time constant of about 16 cycles (40 ns), which the model does not have. It appears in every stored core run, whatever the start. | The agreement keeps it in the figure. At tt the late cycles after the step differ by 2.4 ps, as much as cycle 2 does, and the figure reads 9.06% where the 48-cycle settle gave 8.12%. |
+| At the ss_cold crossing the model bench stopped in its line deck with "band 2: c0 did not follow the reference edge at 19.00 ns" and gave no figure. | The 500 MHz tuning ramp runs vctrl up to 0.8 vdd. Above vout_high (1.09 V there) bands 2 and 3 at 500 MHz slow stage 0 so far that c0 misses a reference edge (c0 came 3.9 ns after the edge at vctrl 1.12 V in band 2, where it comes 1.4 ns after it at 1.05 V), and the bench failed on any missed edge. | A cycle whose c0 misses its edge gives no tuning point, nor does the cycle after it, whose c0 may be the late edge, and the bench notes how many were dropped. A missed edge at any vctrl up to vout_high still fails the bench. At ss_cold one cycle in band 2 and three in band 3 were dropped, all between 1.116 and 1.229 V. The other three crossings ran before the change and missed no edge. |
+| The agreement bench read 30.39% at the ss_cold crossing, where the other crossings read 5.05 to 8.42%. The two responses differed by 7.1 ps at cycle 32 after the step, on a transistor peak of 23.4 ps. | At ss_cold the pump's offset holds the transistor loop near +15 ps from D = T, and the core started at D = T, 14.09 ps from where it settled. The 21 cycles from the PFD's start to the step did not finish that walk on either side. The model, started as far from its own lock, still had 3.6 ps to go at the step, while the transistors had overshot by about 1 ps, so each side's late response kept its own remainder. | A core run that starts more than 10 ps from the error it settles at is made once more, from the vctrl where D − T is that error by the table's gain, and the model is compared with the second run. At ss_cold the second run started 0.16 ps from its settled error and the bench read 11.11%, with the largest difference (2.8 ps) around cycle 19, where the transistors' error decays more slowly than the model's. The bench took 36 CPU minutes there instead of 18. Every recorded start at the signoff corners and the other crossings lies within 6.1 ps, so none of them is repeated. |

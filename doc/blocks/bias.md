@@ -91,15 +91,15 @@ timeout_ns runs from the last rising clk edge to expired, los_flag_ns to los and
 
 | Figure (`benches/blocks/run missing_edge_detector CORNER`, schematic) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt, passives high | tt, passives low |
 |---|---|---|---|---|---|---|---|
-| timeout_ns | 11.08 | 15.18 | 8.06 | 14.02 | 9.30 | 13.66 | 8.80 |
-| los_flag_ns | 11.26 | 15.41 | 8.20 | 14.24 | 9.47 | 13.83 | 8.97 |
-| los_width_periods | 2.13 | 2.17 | 2.10 | 2.18 | 2.11 | 2.13 | 2.13 |
+| timeout_ns | 11.16 | 15.27 | 8.13 | 14.15 | 9.36 | 13.73 | 8.87 |
+| los_flag_ns | 11.33 | 15.50 | 8.27 | 14.38 | 9.53 | 13.90 | 9.05 |
+| los_width_periods | 2.13 | 2.17 | 2.10 | 2.18 | 2.12 | 2.13 | 2.13 |
 | false_flags | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| timer_low_400_v (vtrip is 23/36 of vdd) | 1.683 | 1.643 | 1.698 | 1.623 | 1.579 | 1.710 | 1.642 |
-| power_mw | 0.222 | 0.195 | 0.267 | 0.178 | 0.240 | 0.215 | 0.231 |
+| timer_low_400_v (vtrip is 23/36 of vdd) | 1.689 | 1.647 | 1.705 | 1.625 | 1.584 | 1.714 | 1.646 |
+| power_mw | 0.308 | 0.274 | 0.362 | 0.254 | 0.323 | 0.301 | 0.317 |
 
-The table is for the detector before its edge request was held in a latch (doc/blocks/los_return.md, section Held edge request). With the latch the tt run gives a timeout of 11.16 ns, a flag of 11.33 ns and 0.308 mW, and the other corners and crossings have not been run again.
+The table is for the detector with its edge request held in a latch (doc/blocks/los_return.md, section Held edge request). Against the detector before the latch, the timeout is 0.06 to 0.13 ns longer and the power 0.08 to 0.10 mW higher at every corner and crossing.
 
-The flag stays inside the 7 to 17 ns design window at every corner and crossing. Its spread, 8.20 to 15.41 ns, is the spread of R·C in the kit's passives (about ×0.72 to ×1.37) with the timeout's fixed part of about 2 ns, and the flag runs 0.14 to 0.23 ns behind expired. On the gates bench, with the reference receiver and the real loads on refc and los, the flag reads 11.5 to 11.7 ns at tt and 8.2 to 8.6 ns at ff_cold (see Lock guard, output gate, output buffer and divide-by-eight, section Gates bench).
+The flag stays inside the 7 to 17 ns design window at every corner and crossing. Its spread, 8.27 to 15.50 ns, is the spread of R·C in the kit's passives (about ×0.72 to ×1.37) with the timeout's fixed part of about 2 ns, and the flag runs 0.14 to 0.23 ns behind expired. On the gates bench, with the reference receiver and the real loads on refc and los, the flag reads 11.5 to 11.7 ns at tt and 8.2 to 8.6 ns at ff_cold (see Lock guard, output gate, output buffer and divide-by-eight, section Gates bench).
 
 The design failures met on the way are kept in doc/design_notes.md.

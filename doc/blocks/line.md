@@ -109,7 +109,7 @@ Every point covers 250 to 500 MHz with at least 29% of overlap (ss_hot, bands 0 
 
 ### Lock point, gain, power and supply
 
-At fref (400 MHz) the bench fits ln D through the three ladder points of every band that holds the rate, and runs that band at vlock ± 20 mV on the divider for Kdl. The band is the one the search picks as the lock bench does, D(vmid)/T inside the window and nearest 1. Power is over one period at the lock point, the line and line_bias each on its own source. The supply figure is the shift of tap 2 for a static step of ±25 mV on every supply but the bias generator's, so vctrl stays where the loop filter would hold it. It includes vtop following the step, which the 0.67 MHz filter removes for ripple.
+At fref (400 MHz) the bench fits ln D through the three ladder points of every band that holds the rate, and runs that band at vlock ± 20 mV on the divider for Kdl. The band is the one the logic's search settles in: from band 1 it walks to the next slower band while D(vmid)/T reads below the guard's measured window at fref and to the next faster one while it reads above. A band that reads inside the window but whose inner range does not hold T is left as the logic leaves it on the monitor's reading, towards the faster band where T is under D(vin_low). At ss_hot that happens to band 1 at 400 MHz on the bench's own window (top 1.342, band 1 at D/T 1.31), while the core's guard reads band 1 above there (lock and spacing benches), and band 0 is taken either way. Power is over one period at the lock point, the line and line_bias each on its own source. The supply figure is the shift of tap 2 for a static step of ±25 mV on every supply but the bias generator's, so vctrl stays where the loop filter would hold it. It includes vtop following the step, which the 0.67 MHz filter removes for ripple.
 
 | Corner | lock_band | vctrl_lock_mv | Kdl band 0 (ps/V) | band 1 | band 2 | band 3 | line_power_mw | line_bias_power_mw | supply_ps_per_mv | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -173,7 +173,9 @@ The line's block bench (`benches/blocks/run delay_line tt`, 2.8 CPU minutes) run
 
 ## Matching
 
-The tap spacing row depends on how evenly the line and the receivers place their edges under mismatch. The spacing bench gives the figure (see the tap spacing bench's own page). The spread of single spacings was traced to its devices with a small deck of four line copies, each with its receivers, in which the kit's mismatch acted on one group of devices at a time. The design notes keep that table. In short, the former tap receivers gave 31 ps sigma a spacing, the line's cross-coupled pair 14 ps, its pull-downs 11 ps and its pull-ups 5 ps. With the present device sizes, and 20% less pull-up current than the present line, the same deck gives 6.6 to 8.7 ps over three seeds. The spacing bench on the present line reads 10.4 and 18.3 ps in the first two samples of the tap_spacing row.
+The tap spacing row depends on how evenly the line and the receivers place their edges under mismatch. The spacing bench gives the figure (see the tap spacing bench's own page, which also records each attempt on the row). The spread of single spacings was first traced to its devices with a small deck of four line copies, each with its receivers, in which the kit's mismatch acted on one group of devices at a time. In short, the former tap receivers gave 31 ps sigma a spacing, the line's cross-coupled pair 14 ps, its pull-downs 11 ps and its pull-ups 5 ps, which led to the present receiver and the larger pull-downs and pair.
+
+The same method on the whole core, with the present sizes, puts the line's pull-ups (3.7 ps rms a spacing) and cross-coupled pair (3.4 ps) and the receivers' input inverters (3.4 ps) ahead of the pull-downs, the receivers' pair and their drivers (1.5 to 1.7 ps each). The design notes keep both tables. Every one of the three large shares sits on a tap node. A pull-up at 5/0.5 instead of 3/0.35 adds about 7 fF to a tap node of about 35 fF in band 0, so it needs more current for the same fast end, and on the 20 samples it moved the spacings little (the spacing bench's page, attempt 3). The line keeps its 3/0.35 pull-ups.
 
 ## Open points
 
@@ -181,7 +183,7 @@ The guard-window margin is 6.9 to 11.7% over the seven points, short of the plan
 
 The line takes 4.71 mW at the tt lock point, over the plan's 3.0 mW for the line, because the matched sizes need about 1.5 times the current.
 
-The 20-sample run of the tap spacing row misses in four samples of the CI run recorded in runs/ci.txt (worst 23.02 ps against 19), so the row is pending (the tap spacing bench's own page gives the causes).
+The 20-sample run of the tap spacing row misses in four samples of the CI run recorded in runs/ci.txt (worst 23.02 ps against 19), so the row is pending. The tap spacing bench's own page gives the causes and the three recorded attempts.
 
 The extracted line will be slower, by a factor that the drawn line will give. Coverage is re-measured there with the same bench. ss_hot keeps only 3% beyond 500 MHz in band 0's inner range (517 MHz).
 

@@ -111,6 +111,19 @@ The capacitance follows the kit's MIM corners (cap high at ss_hot, low at ff_col
 
 The lock guard's figures at the three corners (setup and hold, codes at 0.7T, T and 1.5T, margins and pin charges) are kept with its description beside the output gate. Note that the guard's clock pin on c0 is 1.3 fF heavier than a data pin, so c0 is the one receiver output that is not loaded exactly like the others.
 
+### Closed loop at the crossings
+
+The closed loop's figures at the three corners are kept with the delay line. We also ran the lock bench at the four crossings on the circuits of commit d9ce6d7, outside signoff with `CORNER=CROSSING RUN_DIR=build/xing/lock-CROSSING python3 benches/lock/run`, and the loop locked at each of them (schematic). Every printed figure of these runs is kept with the recorded runs, in the record of the core benches at the crossings.
+
+| Crossing | Band | Preset error (ps) | Stopped after release (periods) | locked | phase_error_ps | duty2_pct | power_mw | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0 | 406 | 70 | 1 | 11.38 | 51.53 | 6.62 | 15.6 |
+| ff_hot_low | 1 | 382 | 58 | 1 | 1.96 | 51.14 | 8.02 | 12.3 |
+| tt_passive_high | 0 | 397 | 62 | 1 | 1.73 | 50.83 | 7.52 | 13.1 |
+| tt_passive_low | 1 | 395 | 49 | 1 | 0.52 | 51.22 | 8.58 | 12.1 |
+
+Every figure lies inside the limits that hold at the corners, and the power, which is judged at tt only, stays under 10 mW at both passive crossings. ss_cold stands out. The loop took 70 periods to settle there and came to rest 11.4 ps from lock, where the other crossings and corners settle within 2.5 ps. The charge_pump block bench puts 7.2 ps of offset on the PFD and pump at vmid at ss_cold, which is most of it. The rest was not traced.
+
 ## Open points
 
 - The pump offset was trimmed at tt by the switch sizes and the skew of the complement outputs. It is not matched by construction. The PFD's complement skews open to about 11 ps at ss_hot and ff_cold, and the UP excess at vmid moves from 0.04 ps at tt to 3.4 ps at ss_hot and −4.1 ps at ff_cold.

@@ -321,6 +321,19 @@ An ordinary edge resets the latch inside its pulse, so the pulse still sets the 
 
 The latch and its reset path switch every cycle, which adds 86 µW at 400 MHz.
 
+The same bench at the other corners and the crossings, on the netlists of commit d9ce6d7 (`benches/blocks/run missing_edge_detector CORNER`, schematic). The tt column is a run of the same commit and repeats the table above.
+
+| Figure (held request) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt, passives high | tt, passives low |
+|---|---|---|---|---|---|---|---|
+| timeout_ns | 11.16 | 15.27 | 8.13 | 14.15 | 9.36 | 13.73 | 8.87 |
+| los_flag_ns | 11.33 | 15.50 | 8.27 | 14.38 | 9.53 | 13.90 | 9.05 |
+| los_width_periods | 2.13 | 2.17 | 2.10 | 2.18 | 2.12 | 2.13 | 2.13 |
+| false_flags | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| timer_low_400_v (vtrip is 23/36 of vdd) | 1.689 | 1.647 | 1.705 | 1.625 | 1.584 | 1.714 | 1.646 |
+| power_mw | 0.308 | 0.274 | 0.362 | 0.254 | 0.323 | 0.301 | 0.317 |
+
+The timeout stays inside the 7 to 17 ns window everywhere (8.13 to 15.27 ns). Against the detector before the latch the timeout is 0.06 to 0.13 ns longer and the power 0.08 to 0.10 mW higher at every corner and crossing. The crossing runs are kept in full in runs/gates_crossings.txt.
+
 `signoff sim signoff/bietap.toml los_return --corner CORNER`, schematic, with the held request:
 
 | Figure (los_return) | tt | ss_hot | ff_cold |
@@ -346,7 +359,7 @@ At the ss_cold crossing (`benches/blocks/run los_return ss_cold`, outside CI) th
 | min_pulse_pct | 25.29 | 4.43 |
 | decision, from the expiry gap | −49 to −52 ps | −47 to −50 ps |
 
-Both columns come from the bench of the section Cheaper return sweep, the second with the detector file before the latch. The latch makes the cut pulses wider and fewer but does not remove them, and the cause is not traced. One candidate is the comparator, which at ss_cold may not have recovered when a precharge that started late ends, so that expired rises a second time with no edge request left to oppose it. The other crossings have not been run.
+Both columns come from the bench of the section Cheaper return sweep, the second with the detector file before the latch. The latch makes the cut pulses wider and fewer but does not remove them. The cause is the arbiter's slow resolution at −40 °C and 1.71 V, traced in the section Late timeout at ss_cold.
 
 ### Arbiter bench
 
@@ -369,3 +382,58 @@ Both columns come from the bench of the section Cheaper return sweep, the second
 | CPU | 643 s | 560 s | 816 s |
 
 The band in which both sides were granted is gone at every corner, down to 1 fs from the decision. Note that the old band was found at 1e−5 and lay within 0.2 ps of the decision, where the runs at 1e−4 sit on their plateau, so its absence rests on the latch's logic as much as on these runs. The MTBF is now set by the arbiter's own resolution against the gate's clear path. At one loss of reference a second at 400 MHz it is 181 to 897 hours in bypass and 54 to 42 000 hours in locked mode, except in locked mode at ss_hot. There a timeout that wins by less than about 8 ps clears the locked gate after the stand-in's tap edge has reached it, by up to 213 ps on the plateau, and the fit gives 1.1 hours. At tt and ff_cold every clear still led its edge on the plateau, so those figures are the extrapolation of the fit, not runs that cut a pulse. The stand-in trails the reference by T/8 + 0.58 ns at every corner, while the core's tap 1 trails it by the receiver, stage 0 and a tap receiver, which are all slower at ss_hot, so the stand-in is the harsher case there. None of these MTBF figures reaches the years that a loss-of-reference path would normally be given, and the core's own tap lead at ss_hot has not been simulated.
+
+## Return sweep at the crossings
+
+`benches/blocks/run los_return CORNER`, schematic, on the netlists of commit d9ce6d7 (outside CI, about 4 minutes a run):
+
+| Figure (los_return) | ss_cold | ff_hot_low | tt, passives high | tt, passives low |
+|---|---|---|---|---|
+| min_pulse_pct | 25.29, fails | 49.37 | 49.29 | 49.29 |
+| shortest pulse at 250, 400 and 500 MHz (%) | 49.29, 25.29, 32.41 | 49.70, 49.47, 49.37 | 49.59, 49.40, 49.29 | 49.59, 49.40, 49.29 |
+| decision, from the expiry gap | −49 to −52 ps | −33 to −39 ps | −30 to −36 ps | −30 to −36 ps |
+| clear_lead_ps | −545.5 | 230.1 | 101.0 | 153.0 |
+| los_min_width_periods | 2.09 | 2.04 | 2.07 | 2.07 |
+| part_pulses | 0 | 0 | 0 | 0 |
+| rates_crossed, gaps_run | 3, 18 | 3, 18 | 3, 18 | 3, 18 |
+
+Only ss_cold cuts a pulse. The smallest clear leads elsewhere are at 500 MHz, where the stand-in's tap comes soonest after refc.
+
+## Late timeout at ss_cold
+
+The cut pulses at ss_cold come from the arbiter. At 1.71 V and −40 °C with ss devices, a returning edge that comes within a few picoseconds of the decision leaves hold_time and hold_edge balanced at 0.6 to 0.8 V, where the nfets and pfets of both NANDs are barely on, so the two sides part slowly. When the timeout wins from there, grant_time, los and the clear all come late, and the locked gate is cleared after the tap edge has opened it. The comparator plays no part. expired rises once and stays high until the timeout is served, and in a failing run grant_edge stays low until the counter holds los, so no late precharge runs.
+
+We traced single runs of the bench's 400 MHz case at ss_cold with every arbiter node saved, at gaps the bisection had placed. The deck is the bench's netlist with the same step and expiry gap, kept outside the benches (build/det/trace_ss_cold). Times are from the returning refc edge at vdd/2, schematic, on the netlists of commit d9ce6d7.
+
+| Gap from the expiry gap | −42.5 ps | −47.5 ps | −48.75 ps | −51.875 ps |
+|---|---|---|---|---|
+| winner | timeout | timeout | timeout | edge |
+| expired rises | 42 ps | 48 ps | 49 ps | 52 ps |
+| hold_time and hold_edge within 0.2 V of each other | never | 147 to 372 ps | 122 to 789 ps | 122 to 222 ps |
+| hold_time and hold_edge 0.5 V apart | 197 ps | 472 ps | 864 ps | 447 ps |
+| grant rises | 384 ps | 648 ps | 1031 ps | 754 ps (grant_edge) |
+| los rises | 534 ps | 800 ps | 1185 ps | |
+| reset_b falls | 610 ps | 876 ps | 1261 ps | |
+| tap edge at the locked gate | 733 ps | 732 ps | 733 ps | 733 ps |
+| shortest locked pulse | whole | 220 ps (8.8%) | 633 ps (25.3%) | whole |
+
+The −48.75 ps run is the bench's 25.29%. Its balance ends when edge3 falls, 785 ps after refc, and the edge side is left with the held request alone, which tips the arbiter to the timeout. A further nine bisections of the same window (build/det/bisect) reached the decision at −49.147 ps, where the timeout was granted 1371 ps after refc, reset_b fell at 1605 ps and the locked pulse was cut to 20.8%. Below about 0.1 ps from the decision the runs gave identical times, as on the arbiter bench's plateau.
+
+What moves the pulse, from these runs:
+
+| Part | At ss_cold | Reference |
+|---|---|---|
+| Arbiter resolution | τ of about 180 to 210 ps. On the edge side grant_edge came 917, 1113, 1237 and 1385 ps after refc at 1.17, 0.39, 0.19 and 0.09 ps from the decision. | τ is 52 ps at tt, 65 ps at ss_hot and 35 ps at ff_cold (arbiter bench) |
+| Clear path after the arbiter parts | About 400 ps: grant_time 165 to 190 ps later, because its pull-up comes through hold_edge, which XMPB3 alone charges, then los about 150 ps and reset_b 76 ps later | Undisturbed, los comes 0.23 ns after expired (detector bench at ss_cold) |
+| Gate's reference delay | ref_late comes 1126 ps after refc, so in bypass a clear up to 135 ps after ref_late still swallowed the whole pulse, and no bypass pulse was cut | |
+| Tap lead at the locked gate | 733 ps after refc at 400 MHz. At 500 MHz the stand-in is 62.5 ps earlier and cut a pulse to 32.4%, at 250 MHz it is 187.5 ps later and every pulse stayed whole | The stand-in trails the reference by T/8 + 0.58 ns at every corner |
+
+The locked gate therefore sets the window. A timeout granted more than about 500 ps after the returning refc edge clears the locked gate after its tap edge. Between the −47.5 and −42.5 ps runs the grant moves by about 190 ps for each factor of e in the distance from the decision, so it passes 500 ps about 3.5 ps of gap past the decision. Any gap inside those 3.5 ps cuts a locked pulse, to any width from zero to a whole pulse depending on where the clear lands, and the bench's 25.29% is only where its five bisections stopped. With the returning edge at any phase and one loss of reference a second at 400 MHz, that is one cut pulse in about 1/(3.5 ps · 400 MHz · 1 s⁻¹) ≈ 710 s with the stand-in's tap lead.
+
+### Fixing it
+
+A change inside the detector can narrow the window but not close it, because the arbiter has no bounded resolution time and the clear races the tap edge with only about 400 ps to spare at ss_cold. Every τ that is saved, by a faster arbiter at low supply and cold or a shorter clear path, narrows the window by a factor of e. For an MTBF of ten years at one loss a second, with a window T_w of the order of 100 ps, the spare time would have to be about 16 τ, about 3 ns at ss_cold, which no part of this path has.
+
+We tried one detector change in a copy of the tree: nfet_01v8_lvt for the six nfets of the two arbiter NANDs, sizes unchanged. `benches/blocks/run los_return ss_cold` on it (schematic) moved the decision about 15 ps later and gave min_pulse_pct = 9.57 (500 MHz, clear lead −129 ps). At 400 MHz the bench's closest gap swallowed the pulse with a lead of −45 ps, but nine further bisections there cut locked pulses to 5.8, 10.0 and 17.7% within 1.2 ps of the decision, with the timeout granted 618 to 849 ps after refc. The lvt devices move the decision but leave the window, and the change was not kept.
+
+The hazard goes away only if a late clear can never reach a gate in the middle of a pulse, which is a change to the output gate. One way is for los to close each gate on the next falling edge of its input, through the gate's own falling-edge enable flip-flops, instead of through their asynchronous reset. A late timeout then lets the pulse in flight end whole. Two cases change with it. A reference that stops low would pass one whole pulse after it returns before the gate closes, and whether the controller accepts that pulse is a question for the interface. A reference that stops high leaves the inputs high with no falling edge to come, so it still needs an asynchronous clear, which is safe only once the input has stayed high after los for longer than any half period (2 ns at 250 MHz). The change touches the output gate, its bench and the gates bench's stop cases, and it has not been tried.

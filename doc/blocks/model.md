@@ -101,13 +101,30 @@ All from the schematic through the model, with `signoff sim signoff/bietap.toml 
 
 The number of cold starts differs between corners because rates closer than 0.1 MHz are run once. The CPU times were taken on a host where other ngspice jobs ran on the other cores. Every figure equals the recorded CI run's, and at tt and ff_cold the parameter file is the same line for line as the untrimmed bench's. The untrimmed bench took 339 s at tt on the same host, and 347 to 533 s a corner in the recorded CI run. The line deck takes a third of the time at tt and half at ff_cold, where each band's transient needs about twice the CPU of tt for a quarter more time points. At ff_cold every point of the bias deck's DC sweep also needs gmin stepping (38 s against 8 s at tt), so that corner stays over 5 minutes.
 
+At the four crossings the bench was run by hand on the circuits of commit d9ce6d7 with `CORNER=CROSSING RUN_DIR=build/xing/model-CROSSING python3 benches/model/run` (schematic through the model). Every figure lies inside its row.
+
+| Figure | Limit | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
+|---|---|---|---|---|---|
+| bandwidth_mhz, one for each band that locks 400 MHz | 4 to 25 MHz | 5.56 | 15.54, 11.09 | 6.80 | 15.42, 10.53, 5.81 |
+| coldstart_us, worst of all starts | under 5 µs | 2.69 (56 starts) | 2.33 (80 starts) | 2.20 (56 starts) | 2.33 (80 starts) |
+| harmonic_locks | 0 | 0 | 0 | 0 | 0 |
+| los_flag_ns | under 20 ns | 14.99 | 9.97 | 14.37 | 9.50 |
+| min_pulse_pct | at least 40% | 50.0 | 50.0 | 50.0 | 50.0 |
+| drift_unlocks | | 0 | 0 | 0 | 0 |
+| Search band at 400 MHz and its lock vctrl | | 0, 0.769 V | 1, 0.810 V | 0, 0.840 V | 1, 0.839 V |
+| pump_mismatch_pct at that vctrl | | -0.43 | -0.85 | -0.22 | -0.30 |
+| C on vctrl | | 0.522 pF | 0.435 pF | 0.518 pF | 0.434 pF |
+| Bench CPU (ngspice and model) | | 272 s | 298 s | 305 s | 278 s |
+
+The first run at ss_cold stopped in the line deck, because near the top of the 500 MHz ramp bands 2 and 3 let c0 miss a reference edge. Those cycles now give no tuning point where vctrl lies above vout_high (the design notes have the case), and the figures above come from the second run. At ss_cold the one band that locks 400 MHz gives 5.56 MHz, close to the lowest figure of the corners (5.45 MHz in band 2 at ff_cold), because the pump's current is lowest there (14.5 µA at vmid on the charge_pump block bench) and the filter sits at its high corner.
+
 With the pump drawn with one source and one sink unit (tests/faults/pump_one_unit.patch, applied to a copy of the tree) the same command at tt gives 3.20 MHz for band 1 and 4.87 MHz for band 0, so the bandwidth row fails. Cold start stays at 2.01 µs.
 
 The bandwidth is f_bw = -ln(1 - Kdl·Icp/C)·fref/(2π) at the lock vctrl, with Kdl from the tuning table, Icp the mean of the two pump currents there, each times its pulse efficiency at T/32, and C from the filter deck. It is the -3 dB bandwidth of the first-order loop, and Kdl·Icp·fref/(2π·C) while Kdl·Icp/C is small. The second pole of the line bias block is not in it. The model's outputs have no duty distortion of their own, so min_pulse_pct reads 50% wherever every pulse is whole; a pulse cut by the gates' clear would show.
 
 ## Agreement with transistors
 
-The `agreement` bench measures only what a phase step near lock reads: the bias block, the line at the rate of its tables nearest the corner's (400 MHz, with one more settling cycle since that ramp runs alone), the filter, pump, pulse charge and PFD. The guard, monitor, preset, detector, divider and gates are left out of its parameter file, and the model runs without them, which is exact here because a step with the logic's pins held reads none of them (a unit test checks the step against the whole file). It takes the band the search settles in, D(vmid)/T inside the guard window and nearest 1, as the lock bench does, and the table's lock vctrl in that band.
+The `agreement` bench measures only what a phase step near lock reads: the bias block, the line at the rate of its tables nearest the corner's (400 MHz, with one more settling cycle since that ramp runs alone), the filter, pump, pulse charge and PFD. The guard, monitor, preset, detector, divider and gates are left out of its parameter file, and the model runs without them, which is exact here because a step with the logic's pins held reads none of them (a unit test checks the step against the whole file). It takes the band the logic's search settles in, walked from band 1 on the tables' D(vmid)/T against the guard's window, which it measures at the rate with the same D sweep as the model bench (about 18 CPU seconds). A band inside the window whose table gives D over T at vin_low is left for the faster band, as the logic leaves it on the monitor's reading. It then takes the table's lock vctrl in that band.
 
 The tables put the transistors' lock some tens of picoseconds away (28 ps of D at tt), and the loop takes about 40 cycles to settle that. So the bench first runs bietap_core open loop for seven cycles at the table's lock vctrl, reads D - T in cycles 5 and 6, and starts the real run at the vctrl where the table's gain says D is T. That run holds the logic's pins as in a release (preset low, inner high, hold low, outputs off), raises pd_en midway between two falling c5 edges so that the PFD acts from cycle 7, steps the reference T/8 later after 28 cycles, and runs 61 cycles after the step. The core deck saves only c0, c8, vctrl and los, uses KLU and a maximum step of T/100.
 
@@ -138,6 +155,21 @@ The previous bench's runs were made on the circuits of their own start time, bef
 Before the pulse charge was modelled, the stored core runs of the previous circuits scored 20.9% at tt, 8.0% at ss_hot and 24.4% at ff_cold, with the model's error decaying faster than the transistors' after the peak.
 
 The model runs the step, with its 400 cycles of settling first, in about 15 ms, against 810 to 1270 s for the open-loop and core runs, which are four fifths of the bench. ff_cold is the slowest corner, at 12 CPU seconds a cycle of the core against 9.4 at tt, and its bias deck needs gmin stepping. The remaining difference between the settled errors (7 to 10 ps) is the static phase error, which the model does not predict closely because it holds no charge injection or switch timing inside the pump.
+
+At the four crossings the agreement bench was run by hand on the circuits of commit d9ce6d7 with `CORNER=CROSSING RUN_DIR=build/xing/agreement-CROSSING python3 benches/model/run agreement` (model against schematic). The first run at ss_cold read 30.39%. There the pump's offset holds the transistor loop near +15 ps from D = T, so the core, started at D = T, was still walking towards its settled error at the step, and so was the model, by a different amount. A core run that starts more than 10 ps from the error it settles at is now made a second time from that error, and the ss_cold figure below comes from the second run (build/xing/agreement2-ss_cold). The other three crossings started within 2.2 ps and were not repeated.
+
+| Figure | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
+|---|---|---|---|---|
+| step_error_pct (limit 20%) | 11.11 | 8.42 | 7.17 | 5.05 |
+| step_error_raw_pct | 64.03 | 11.86 | 23.87 | 20.41 |
+| Settled error, model and transistors (ps) | -8.21, 14.26 | -5.90, -1.60 | -4.72, -0.16 | -5.30, 1.75 |
+| Band, table lock vctrl, core start | 0, 0.773 V, 0.785 V | 1, 0.811 V, 0.822 V | 0, 0.840 V, 0.850 V | 1, 0.843 V, 0.851 V |
+| D - T at the table's lock vctrl (table_offset_ps) | -28.5 ps | -29.5 ps | -32.2 ps | -25.6 ps |
+| Core's start from its settled error (start_offset_ps) | 0.16 ps (-14.09 in the first core run) | 1.15 ps | 0.16 ps | -2.16 ps |
+| cpu_transistor_s | 1988 | 857 | 917 | 944 |
+| Whole bench CPU | 2168 s | 953 s | 1053 s | 1065 s |
+
+The raw figure at ss_cold is large because the settled errors lie 22 ps apart there. That difference is the static phase error, which has its own row on transistors (11.38 ps on the lock bench at ss_cold).
 
 ## What the model leaves out
 

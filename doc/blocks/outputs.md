@@ -77,7 +77,7 @@ The same bench gives 49.7 to 49.96% duty and all four copies started at ss_hot, 
 
 The gates bench (`benches/gates/run`) checks that a loss of reference, the mode changes and a reset never leave a short pulse on out1 to out8, and times the los flag. Its deck holds the reference receiver, the bias generator, the missing-edge detector, the divide-by-eight, the line and its bias, the loop filter, the nine tap receivers, and gates 1 to 8 with their buffers into 100 fF. The PFD, pump, guard and monitor are left out, and on each receiver output their flip-flop pins are replaced by the kit's pin capacitances (dfrtp_1 CLK 1.79 fF and dfxtp_1 D 1.68 fF). The dummy gate on c0 is replaced by its tap-pin capacitance (10.27 fF with the 10 fF route). With the pump gone, the filter holds vctrl until preset rises, which is also what hold does, so a hold change is the same en_tap and en_ref handoff as bypass.
 
-Each deck (`benches/gates/line.spice` without the gates and buffers, and `benches/gates/gates.spice`) is loaded once into one ngspice process in pipe mode, and every run alters its sources. vctrl is set at the operating point through a 100 Ω resistor that opens before the first reference edge. The band is the one the search picks at vmid, and the lock vctrl is found by secant steps on the light deck until c8 − c0 is within T/400 of T (at least 5 ps), at most five runs of their own. Each reading starts at the fourth front, because the first fronts after the operating point read about 8 ps short. Every case run measures c8 − c0 − T itself, and the worst is printed as line_error_ps.
+Each deck (`benches/gates/line.spice` without the gates and buffers, and `benches/gates/gates.spice`) is loaded once into one ngspice process in pipe mode, and every run alters its sources. vctrl is set at the operating point through a 100 Ω resistor that opens before the first reference edge. The band is the one the logic's search settles in, walked from band 1 on D(vmid)/T against the window of 0.8 to 4/3, because the deck has no guard of its own. The lock vctrl is found by secant steps on the light deck until c8 − c0 is within T/400 of T (at least 5 ps), at most five runs of their own. Each reading starts at the fourth front, because the first fronts after the operating point read about 8 ps short. Every case run measures c8 − c0 − T itself, and the worst is printed as line_error_ps.
 
 Each case run pauses before the first reference edge, reads the divider's three flip-flops and places the logic's changes 0.3 ns after the clk_div8 edges that follow from that state. A check after the run confirms that every change sits just after a real clk_div8 edge.
 
@@ -111,6 +111,6 @@ A run takes 5 to 10 CPU minutes at tt and ss_hot and 11 to 28 at ff_cold, agains
 
 ## Not run
 
-The lock guard and the output gate were run at tt, ss_hot and ff_cold, and the output gate also at the crossings (runs/gates_crossings.txt). The divider was run at the three corners and at ss_cold and ff_hot_low, and the buffer on its own at tt and the four crossings (runs/crossings.txt). The gates bench was not run at the crossings. The PFD, pump, guard and tap receiver block benches were run at the crossings too (runs/crossings.txt).
+The lock guard and the output gate were run at tt, ss_hot and ff_cold, and the output gate also at the crossings (runs/gates_crossings.txt). The divider was run at the three corners and at ss_cold and ff_hot_low, and the buffer on its own at tt and the four crossings (runs/crossings.txt). The gates bench was run at the four crossings at 250, 400 and 500 MHz on the same netlist, outside signoff, and every run is inside both rows (los flag 9.29 to 15.33 ns, shortest pulse 46.39 to 48.79%, no part pulses and no false flags, runs/core_crossings.txt). The PFD, pump, guard and tap receiver block benches were run at the crossings too (runs/crossings.txt).
 
 The design failures met on the way are kept in doc/design_notes.md.

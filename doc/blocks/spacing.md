@@ -58,42 +58,42 @@ The eight output spacings are followed as one chain. The cycle starts at the fir
 
 ## Results at tt
 
-The 20 samples of the tap_spacing row were run with
+The 20 samples of the tap_spacing row on the present circuits are those of the CI run recorded in runs/ci.txt. The same command on the same circuits,
 
-    signoff sim signoff/outside_ci.toml spacing --corner tt --samples 20 -j 2 --out build/spacing/s20b
+    signoff sim signoff/bietap.toml spacing --corner tt --samples 20 -j 3 --out build/spacing/a0
 
-on the schematic. These runs were made while the bench stood in a second configuration, signoff/outside_ci.toml, which has since gone. The bench block moved unchanged into signoff/bietap.toml, where CI runs it.
+gave the same 20 figures (schematic). The table gives them in its second column. The other columns are from attempt 2 below, in which the output gate's tap NAND and the buffer's first inverter were twice as wide (`--out build/spacing/a2` on those circuits), and which was not adopted. Only device sizes changed between the two, so each sample draws the same normalised values for the same devices and the two compare like with like. Every sample of attempt 2 took one measured run, placed 33 ps below to 8 ps above T by the first guess.
 
-Every sample took one measured run, placed 34 ps below to 8 ps above T by the first guess, and settled to within 0.8 to 1.0 ps from the front before.
+| Sample | spacing_error_ps, present circuits | spacing_error_ps, attempt 2 | Worst spacing, attempt 2 | line_error_ps | tap_clock_error_ps | fall_error_ps | First run D − T (ps) |
+|---|---|---|---|---|---|---|---|
+| 1 | 21.11 | 16.27 | 3 | 11.42 | 11.07 | 21.56 | +3.96 |
+| 2 | 17.08 | 15.80 | 8 | 13.66 | 14.85 | 74.13 | +6.18 |
+| 3 | 13.10 | 14.22 | 2 | 6.33 | 15.39 | 25.75 | +6.82 |
+| 4 | 16.66 | 15.33 | 4 | 11.81 | 13.80 | 82.50 | +2.08 |
+| 5 | 6.28 | 7.49 | 2 | 2.42 | 6.75 | 8.01 | +7.43 |
+| 6 | 10.05 | 7.72 | 5 | 5.35 | 6.33 | 24.12 | +8.08 |
+| 7 | 23.02 | 19.88 | 3 | 14.29 | 16.80 | 10.92 | −18.15 |
+| 8 | 15.01 | 14.73 | 4 | 8.47 | 13.25 | 16.74 | −32.98 |
+| 9 | 12.53 | 15.28 | 4 | 10.32 | 17.28 | 43.26 | +0.66 |
+| 10 | 19.47 | 15.76 | 4 | 8.49 | 9.34 | 13.80 | −21.66 |
+| 11 | 9.89 | 10.09 | 1 | 7.77 | 12.16 | 17.49 | −2.38 |
+| 12 | 16.60 | 18.73 | 3 | 8.61 | 19.60 | 39.20 | −18.48 |
+| 13 | 17.52 | 16.50 | 2 | 13.54 | 17.47 | 11.93 | −17.92 |
+| 14 | 10.17 | 8.64 | 7 | 9.20 | 10.76 | 32.05 | −9.42 |
+| 15 | 15.73 | 11.35 | 2 | 14.49 | 11.78 | 27.69 | −4.18 |
+| 16 | 18.15 | 15.65 | 5 | 4.83 | 12.14 | 17.23 | +5.06 |
+| 17 | 7.72 | 5.68 | 6 | 9.34 | 7.01 | 39.05 | −1.13 |
+| 18 | 11.87 | 8.35 | 2 | 10.91 | 6.73 | 15.86 | +7.74 |
+| 19 | 20.40 | 22.90 | 8 | 10.41 | 19.06 | 12.02 | −29.77 |
+| 20 | 8.77 | 11.56 | 1 | 16.60 | 12.40 | 31.48 | −21.99 |
 
-| Sample | spacing_error_ps | Worst spacing | line_error_ps | tap_clock_error_ps | fall_error_ps | First run D − T (ps) |
-|---|---|---|---|---|---|---|
-| 1 | 10.30 | 8 | 11.60 | 11.29 | 20.36 | +4.59 |
-| 2 | 18.27 | 1 | 13.58 | 15.49 | 71.03 | +8.22 |
-| 3 | 10.19 | 8 | 6.23 | 15.44 | 25.05 | +5.45 |
-| 4 | 15.05 | 4 | 11.73 | 13.65 | 78.03 | +1.35 |
-| 5 | 7.27 | 8 | 2.28 | 6.43 | 12.22 | +5.14 |
-| 6 | 9.34 | 8 | 5.60 | 6.76 | 21.08 | +4.35 |
-| 7 | 17.68 | 3 | 14.45 | 16.64 | 14.15 | −17.36 |
-| 8 | 15.28 | 6 | 8.30 | 12.77 | 21.25 | −33.84 |
-| 9 | 15.06 | 4 | 10.16 | 16.92 | 41.00 | +2.01 |
-| 10 | 11.22 | 2 | 8.60 | 10.36 | 16.44 | −21.96 |
-| 11 | 11.56 | 1 | 7.65 | 12.27 | 13.15 | −1.04 |
-| 12 | 21.84 | 3 | 8.81 | 18.64 | 35.56 | −18.92 |
-| 13 | 16.83 | 4 | 13.38 | 17.92 | 18.24 | −19.36 |
-| 14 | 8.89 | 7 | 9.29 | 10.50 | 29.30 | −11.52 |
-| 15 | 18.47 | 2 | 14.37 | 11.58 | 25.87 | −4.37 |
-| 16 | 11.37 | 3 | 4.66 | 11.49 | 14.16 | +3.20 |
-| 17 | 11.15 | 5 | 9.59 | 7.14 | 35.18 | +0.67 |
-| 18 | 10.88 | 2 | 10.83 | 6.37 | 12.92 | +5.19 |
-| 19 | 18.51 | 8 | 10.34 | 18.54 | 8.91 | −29.69 |
-| 20 | 10.47 | 3 | 16.42 | 12.50 | 27.83 | −21.92 |
+On the present circuits the row misses in four samples, 7, 19, 1 and 10, which read 23.02, 20.40, 21.11 and 19.47 ps against 19 ps, and the 160 spacings spread with a sigma of 8.48 ps about T/8, against the plan's 4.5 ps. Attempt 2 misses in samples 7 and 19 (19.88 and 22.90 ps), with 7.73 ps sigma.
 
-The row misses in sample 12, which reads 21.84 ps against 19 ps. The other 19 samples lie between 7.27 and 18.51 ps, with a median of 11.47 ps, and three of them read above 18 ps. The plan's budget, 15 ps worst of 20 samples from 4.5 ps sigma a spacing, is not met either: the 160 spacings spread with a sigma of 7.8 ps about T/8.
+The spacings were split by where each one gains its error, using the crossings of the tap nodes (the line), the receivers' outputs c1 to c8, the gate outputs and out1 to out8 of the same front. Over spacings 1 to 7 of the 20 samples on the present circuits, the line gives 5.62 ps sigma, the tap receivers 5.17 ps, the output gates 3.21 ps and the output buffers 3.20 ps (5.62, 5.22, 2.08 and 1.38 ps in attempt 2). In sample 19 of attempt 2 the worst spacing is out8 to the next out1, which takes the sum of the other seven errors, and tap_clock_error_ps reads 19.06 ps there, so most of it is already at the receivers' outputs. The receivers' share also holds part of the line's own mismatch, because a weak pull-up slows one side's rise and the receiver switches on each side's own threshold. doc/design_notes.md has the runs with mismatch on one group of devices at a time.
 
-The spacings were split by where each one gains its error, using the crossings of the tap nodes (the line), the receivers' outputs c1 to c8, the gate outputs and out1 to out8 of the same front. Over spacings 1 to 7 of the 20 samples, the line gives 5.6 ps sigma, the tap receivers 5.2 ps, the output gates 2.9 ps and the output buffers 3.5 ps. In sample 12 the worst spacing is out3 to out4, 21.8 ps short of T/8. The line's fourth stage gives 5.8 ps of that, the tap receivers of taps 3 and 4 12.7 ps, the gates 2.4 ps and the buffers 0.8 ps, so the receivers' mismatch dominates there.
+Without mismatch (`signoff sim signoff/bietap.toml spacing --corner CORNER --samples 0`) the present circuits read 4.23 ps at spacing 8 (out8 to out1) at tt, with every other spacing within 1.2 ps of T/8, line_error_ps 3.08, tap_clock_error_ps 3.92 and fall_error_ps 2.40, then 5.84 ps at ss_hot in band 0 and 1.28 ps at ff_cold in band 1 at 902 mV. Attempt 2 read 5.08, 6.75 and 2.14 ps. At ss_hot band 1 reads above the window at vmid and band 0 inside it. At ff_cold band 1 reads inside the window at vmid (D = 2340 ps), so the measured run needs vctrl above vmid. The first version of this bench lost vctrl there, because the operating point failed gmin and source stepping and ngspice's transient op dropped the .ic. The deck now leads the operating point with a .nodeset on vctrl beside the .ic. The tap_spacing row is judged at tt only.
 
-Without mismatch (`signoff sim signoff/outside_ci.toml spacing --corner tt --samples 0`) the bench reads 4.23 ps at spacing 8 (out8 to out1), with every other spacing within 1.2 ps of T/8, line_error_ps 3.08, tap_clock_error_ps 3.92 and fall_error_ps 2.40. At ss_hot without mismatch band 1 reads above the window at vmid (D = 3233 ps), band 0 reads inside it, and the bench reads 5.84 ps at spacing 8. At ff_cold without mismatch the first version of this bench gave no figure. Band 1 reads inside the window at vmid (D = 2337 ps), so the measured run needs vctrl above vmid (904 mV from the guess), and its operating point failed gmin and source stepping, after which ngspice's transient op dropped the .ic and left vctrl at 417.7 mV. The deck now leads the operating point with a .nodeset on vctrl beside the .ic, and `signoff sim signoff/bietap.toml spacing --corner ff_cold --samples 0` then reads 1.28 ps in band 1 at 902 mV (156 CPU seconds). Samples 1 and 2 at tt read 21.11 and 17.08 ps with the nodeset, the same as in the CI run recorded in runs/ci.txt. The tap_spacing row is judged at tt only.
+At the four crossings the bench was run by hand without mismatch on the circuits of commit d9ce6d7 (`CORNER=CROSSING RUN_DIR=build/xing/spacing-CROSSING python3 benches/spacing/run`, schematic). The search took band 0 at ss_cold and tt_passive_high, where band 1 reads above the window, and band 1 at the other two. spacing_error_ps reads 0.80 ps at ss_cold, 4.68 at ff_hot_low, 3.02 at tt_passive_high and 4.38 at tt_passive_low, and fall_error_ps 20.13, 1.58, 12.34 and 2.70 ps, of which the line's duty walk gives 20.1 ps at ss_cold. A run took 2.0 to 4.1 CPU minutes, and at tt_passive_high the first measured run had not settled and was repeated a period longer.
 
 The trimmed bench was compared with the former one, which measured 8 cycles of a 13.5-period run found by a search to within 2 ps of T, on the first two samples.
 
@@ -106,9 +106,25 @@ The trimmed bench was compared with the former one, which measured 8 cycles of a
 
 The rising spacings agree within 0.2 ps and the row's figure within 0.1 ps. The falling figure moves by up to 0.7 ps, because the falling spacing 8 still creeps by about 0.1 ps a cycle over the former bench's 8 cycles.
 
+## Attempts on the tap_spacing row
+
+Each attempt was judged on the 20 samples of the row at tt with `signoff sim signoff/bietap.toml spacing --corner tt --samples 20` (schematic, run with -j 3, and -j 2 for attempt 3), then held against the lock bench at tt (`signoff sim signoff/bietap.toml lock --corner tt`) and the line bench (`signoff sim signoff/bietap.toml line --corner CORNER`). Attempts 2 and 3 change device sizes only, so their samples draw the same values as the circuits before them, scaled by each device's area. Sigma is over all 160 spacings, and the split by level over spacings 1 to 7.
+
+| Attempt | Worst (ps) | Over 19 ps | Sigma a spacing (ps) | Line, receivers, gates, buffers (ps) | CPU a sample (s) | Lock power (mW), phase error (ps) at tt | Coverage at tt (MHz) |
+|---|---|---|---|---|---|---|---|
+| 1 | 23.02 | 4 | 8.48 | 5.62, 5.17, 3.21, 3.20 | 118 to 156 | 8.78, 1.99 | 178.7 to 592.5 |
+| 2, not adopted | 22.90 | 2 | 7.73 | 5.62, 5.22, 2.08, 1.38 | 116 to 167 | 8.94, 0.48 | 178.5 to 592.5 |
+| 3, not adopted | 20.16 | 1 | 7.38 | 5.55, 4.91, 2.07, 1.38 | 221 to 260 | 9.07, 0.24 | 189.3 to 613.5 |
+
+**Attempt 1.** The tap receivers' self-biased amplifiers were replaced by inverters at twice minimum length, and the line's pull-downs and cross-coupled pair went to four times their area (1.48/0.3 and 0.84/0.3) with 53% more pull-up current and larger band capacitors. Samples 1 and 2 fell from 30.73 and 83.60 ps to 10.40 and 18.27 ps. The figures in the table are those of the CI run in runs/ci.txt, which the same command repeated exactly (build/spacing/a0).
+
+**Attempt 2.** The tap NAND of the output gate (all six devices) and the output buffer's first inverter were made twice as wide. The gates' share fell from 3.21 to 2.08 ps and the buffers' from 3.20 to 1.38 ps, and the misses went from four to two. The worst sample hardly moved (22.90 against 23.02 ps), because in sample 19 the gate and buffer errors had partly cancelled the receivers' on out8 to out1. It was not adopted. The row still fails on the same worst figure, the buffer alone then distorts the duty by 8.6 to 12.1 ps at the three corners against 3.25 ps (its second stage's own imbalance into 100 fF is no longer masked), the tap pin grows from 6.8 to 10.2 fF, and the gates, los_return, model and agreement benches and the crossings were not run on it. The better path is to balance the buffer and correct c0's dummy gate (below) together, then run all of them. The line bench at tt reads 178.5 to 592.5 MHz with 38.5% overlap. Without mismatch spacing 8 reads 5.08 ps at tt (4.23 before), 6.75 ps at ss_hot and 2.14 ps at ff_cold. A first version of this attempt also took the receivers' cross-coupled pair and drivers to twice minimum length at the same W/L. Over samples 1 to 4 that raised the receivers' share from 5.35 to 6.10 ps, so it was stopped after four samples and the receivers were kept as they were.
+
+**Attempt 3.** On top of attempt 2, the line's pull-ups and the line_bias diode went from 3/0.35 to 5/0.5, which is 2.4 times the area at the same Vsg. The wider pull-up adds about 7 fF to each tap node, so line_bias gives 10% more current (output mirror 13.475 units, floor 51 uA), and the filter capacitor on pbias was cut to 0.33 pF, which keeps vctrl to pbias at 46.9 MHz (`benches/blocks/run delay_line tt`). The 20 samples read 5.95 to 20.16 ps with a median of 13.7 ps, and only sample 19 misses. The receivers' share fell from 5.22 to 4.91 ps and the line's from 5.62 to 5.55 ps. Coverage holds at every corner (ss_hot 158.5 to 535.0 MHz, ff_cold 233.8 to 707.9 MHz), but the faster line moves ff_cold's low end from 222.8 to 233.8 MHz and its guard-window margin from 11.7 to 6.9%, so the line loses margin it had at ff_cold. The row still fails, and the band capacitors would have to grow to win the ff_cold margin back, which has not been run. The change is therefore not adopted. Every sample took a second measured run, because the bench's first guess from the pull-up end at 0.959 vdd no longer fits this line, so a sample cost about 240 CPU seconds. Without mismatch the bench reads 3.83 ps at spacing 8 at ss_hot.
+
 ## Falling edges
 
-The falling edges are not what the row judges, but they set each output's duty. Under mismatch they are spaced much less evenly than the rising edges: fall_error_ps runs from 8.9 to 78.0 ps over the 20 samples (median 21.2 ps), where it is 2.4 ps without mismatch. The worst falling spacing is spacing 8 in 11 samples.
+The falling edges are not what the row judges, but they set each output's duty. Under mismatch they are spaced much less evenly than the rising edges. In the 20-sample run made before the detector gained its latch, which the figures of this section come from, fall_error_ps ran from 8.9 to 78.0 ps (median 21.2 ps), where it is 2.4 ps without mismatch, and the worst falling spacing was spacing 8 in 11 samples. Attempt 2 read 8.0 to 82.5 ps.
 
 The split by level shows where the falling edges move. A falling spacing is the rising one plus the change of high time from one tap to the next, and the high time is built up along the path:
 
@@ -126,7 +142,7 @@ The line is the main cause. Each stage's rising crossing is set by its p side ri
 
 A sample took 82 to 112 CPU seconds at tt over the 20 samples (mean 100 seconds, 1.7 minutes), against 11 to 16 minutes for the former bench. A sample spends 6 to 9 seconds loading the core, 17 to 26 seconds on the band run, and 58 to 77 seconds on the measured run, of which about 7 are the deck's re-parse and the operating point. The measured run alone costs 13.6 CPU seconds a simulated period at T/200. The falling-edge figures need the run to go on from 4.7 to 5.12 periods, which is about 6 seconds a sample. Without mismatch the bench took 94 CPU seconds at tt and 168 at ss_hot, where the first measured run had moved by 1.54 ps from the front before and was run again a period longer. At ff_cold the band run alone took 80 to 86 CPU seconds and the failed measured run 173. A second measured run costs about 75 seconds wherever the first guess lands more than 40 ps from T or the line has not settled.
 
-The CPU figures were taken on a host running seven to nine other ngspice processes beside the bench.
+The CPU figures were taken on a host running seven to nine other ngspice processes beside the bench. With attempt 2's circuits and five to eight other processes, a sample took 116 to 167 CPU seconds at tt (mean 132).
 
 ## Tests
 
@@ -145,10 +161,12 @@ The CPU figures were taken on a host running seven to nine other ngspice process
 
 The worst spacing is picked correctly with the larger error before and after the smaller, of either sign, and at the wrap. The referral is checked on a line with unequal stages and fixed output-path offsets, scaled 16 ps short of T and 67 ps beyond it, where it must give the spacings at T exactly, keep their sum and move nothing at T. The other tests cover the line delay of fronts beyond a period, fronts in order, a front that does not arrive, the guard's three readings and a missing guard pin, high times read tap after tap into the next cycle, falling spacings from rising ones and high times, the split of a falling spacing by level in both orders and at the wrap, the crossing of the two sides of a tap node, the line and receiver figures on a synthetic line with tap 0's crossing left out and scaled from a slow line, the band window, and a trapezoidal mean.
 
-Deliberate faults were put one at a time into copies of measure.py and bench.py to check that the tests catch them. Of the 28 planted in the former measurement, 22 still apply and every one fails at least one test: T/4 for T/8, the subtraction reversed, rising and falling swapped, the worst index off by one, min for max, no absolute value, a wrong wrap, no hysteresis, the first pass through vdd/2 instead of the last, no period check, no settling check over the cycles, a plain sample mean, the wrong launch for the next front, the arrival time as the launch, the first cycle instead of the mean, the nearest band replaced by the fastest, an inclusive window, no finiteness check, the two sides of a tap node swapped, the line figure taken on the receivers' outputs, tap 0 kept in the line figure and its stages counted from 1, and a spacing dropped from a chain. The other six were in the settling and short-run helpers, which went with the former search. Thirteen more were planted in the new code: the referral's sign, its stage index, no balance on spacing 8, an equal share for every stage, the falling spacing's wrap and its rising part, the split taken cumulatively or reversed, the guard's window read from either pin and above read from q5, no check that a pulse is whole, high times not read tap after tap, and the line figure not scaled. Each fails at least one test, and `make spacing-test` passes all 49 tests.
+Deliberate faults were put one at a time into copies of measure.py and bench.py to check that the tests catch them. Of the 28 planted in the former measurement, 22 still apply and every one fails at least one test: T/4 for T/8, the subtraction reversed, rising and falling swapped, the worst index off by one, min for max, no absolute value, a wrong wrap, no hysteresis, the first pass through vdd/2 instead of the last, no period check, no settling check over the cycles, a plain sample mean, the wrong launch for the next front, the arrival time as the launch, the first cycle instead of the mean, the nearest band replaced by the fastest, an inclusive window, no finiteness check, the two sides of a tap node swapped, the line figure taken on the receivers' outputs, tap 0 kept in the line figure and its stages counted from 1, and a spacing dropped from a chain. The other six were in the settling and short-run helpers, which went with the former search. Thirteen more were planted in the new code: the referral's sign, its stage index, no balance on spacing 8, an equal share for every stage, the falling spacing's wrap and its rising part, the split taken cumulatively or reversed, the guard's window read from either pin and above read from q5, no check that a pulse is whole, high times not read tap after tap, and the line figure not scaled. Each fails at least one test, and `make spacing-test` passed all 49 tests. The band search in bench.py has since been changed to walk from band 1 as the logic does, with the guard's own readings where a bench has them. Five more faults were planted in copies of it: the walk's direction reversed, band 0 as the start, the guard's readings ignored, above decoded without q3, and an inclusive bottom of the window. Each fails at least one test, and `make spacing-test` now passes all 53 tests.
 
 ## Open points
 
-The tap_spacing row is not met: sample 12 reads 21.84 ps against 19 ps, and single spacings spread by 7.8 ps sigma against the plan's 4.5 ps. The bench itself is not changed by this. Bringing the row inside its limit with margin needs the spread a spacing to come down to about 5.5 ps, which means about half of today's variance. The tap receivers and the line give about equal shares. The receivers' cross-coupled pair and drivers are still at minimum length, and taking them to twice the minimum length with the inputs at twice their area would take their share from about 5.2 to 3 ps. The line's pull-downs, cross-coupled pair and pull-ups at twice their area would take its share from 5.6 to about 4 ps, at a further cost in speed and current. The buffers' first inverter at twice its area would take 3.5 to about 2.5 ps. These changes have not been simulated.
+The tap_spacing row is not met. On the present circuits four samples read 19.47 to 23.02 ps against 19 ps, and single spacings spread by 8.48 ps sigma against the plan's 4.5 ps. The best of the three attempts, attempt 3, misses in one sample (20.16 ps). Passing all 20 samples with some margin needs about 6 ps sigma, which means taking about 40% of today's variance away. What is left sits mostly on the tap nodes: the line's pull-ups and cross-coupled pair and the receivers' input inverters. Every fF added there costs current for the same fast end, and the line already takes 4.7 mW against its 3.0 mW share, with 1.1 mW left under the specification's 10 mW at tt. Attempt 3 shows the scale: on top of attempt 2, 2.4 times the pull-up area and 10% more current moved the sigma from 7.73 to 7.38 ps. The row is judged untrimmed, so the remedy has to come from the stage itself, for example one whose rising edge depends less on a single pull-up's threshold, and none has been designed.
 
-The falling-edge spread is traced to the line's stage-to-stage duty walk and the receivers' duty, and it is not mended. The bench does not run at ff_cold, where the measured run's operating point loses vctrl.
+c0's dummy gate has its tap NAND's stack open (en_tap on vss in bietap_core), so c0 is loaded differently from c1 to c8, which with attempt 2's wider NAND puts about 1.7 ps of the 5.08 ps on spacing 8 without mismatch at tt. A run with the dummy's en_tap on the en_tap pin read 3.43 ps. The core has not been changed, and the same run on the present gate has not been made.
+
+The falling-edge spread is traced to the line's stage-to-stage duty walk and the receivers' duty, and it is not mended.
