@@ -35,16 +35,18 @@ Every analog block is a transistor circuit in circuits/, and the control logic i
 | model.harmonic_locks | harmonic_lock | 0 | 0 | 0 | 0 | model |
 | model.los_flag_ns | los_flag_model | under 20 ns | 11.80 | 16.06 | 8.67 | model |
 | model.min_pulse_pct | los_pulse_model | at least 40% | 50.0 | 50.0 | 50.0 | model |
-| agreement.step_error_pct | model_agreement | under 20% | 9.10 | 7.04 | 7.35 (see below) | model against schematic |
-| gates.los_flag_ns, 250/400/500 MHz | los_flag_gates | under 20 ns | 11.82, 11.81, 11.69 | 16.23, 15.81, 16.29 | 8.45, 8.48, 8.50 | schematic |
-| gates.min_pulse_pct, 250/400/500 MHz | los_pulse_gates | at least 40% | 48.64, 48.21, 47.66 | 47.13, 47.35, 46.05 | 48.90, 48.81, 48.75 | schematic |
+| agreement.step_error_pct | model_agreement | under 20% | 9.10 | 7.04 | 7.35 | model against schematic |
+| gates.los_flag_ns, 250/400/500 MHz | los_flag_gates | under 20 ns | 11.82, 11.81, 11.69 | 15.84, 15.81 (see below), 16.29 | 8.45, 8.48, 8.71 | schematic |
+| gates.min_pulse_pct, 250/400/500 MHz | los_pulse_gates | at least 40% | 48.64, 48.21, 47.66 | 47.90, 47.35 (see below), 46.05 | 48.90, 48.81, 48.39 | schematic |
 | logic.failures, logic.cases | logic_bench, logic_cases | 0, at least 10 | 0 of 327 over the three corners' parameters | | | model and logic |
 | reset.unknown_outputs | logic_reset | 0 | 0 | | | logic (Icarus) |
 | los_return.min_pulse_pct | los_return_pulse, the project's own | at least 40% | 49.29 | 48.10 | 49.25 | schematic |
 
-In the CI run the agreement read 56.58% at ff_cold, because the core's operating point there fell back to ngspice's transient op, which dropped the start value of vctrl, so the core had not settled at the step. The bench now leads the operating point with a nodeset on vctrl and checks every core run's start, and `signoff sim signoff/bietap.toml agreement --corner ff_cold` then gave 7.35% (schematic); CI has not been run again since. The power row holds at tt only, and ff_cold draws 9.58 mW. The line draws 4.7 mW at tt against its 3.0 mW design share, because it was re-sized for tap spacing under mismatch (doc/blocks/line.md). The mismatch draws of the spacing samples follow the order of the devices in the netlist, so the samples changed when the detector gained its latch, and the four misses (21.11, 23.02, 19.47 and 20.40 ps in samples 1, 7, 10 and 19) are those of the run recorded in runs/ci.txt (doc/blocks/spacing.md has an earlier set).
+In that CI run the gates bench took band 1 at ss_hot and 400 MHz (16.72 ns, 46.19%), where the core's guard reads band 1 above and the logic takes band 0. The bench now follows the logic's monitor out of a band that would lock under vin_low, and `signoff sim signoff/bietap.toml gates -j 7` then took band 0 there and gave the 15.81 ns and 47.35% in the table, with the CI run's figures at the other eight points. The whole of CI has not been run again since that change. The power row holds at tt only, and ff_cold draws 9.58 mW. The line draws 4.7 mW at tt against its 3.0 mW design share, because it was re-sized for tap spacing under mismatch (doc/blocks/line.md). The mismatch draws of the spacing samples follow the order of the devices in the netlist, so the samples changed when the detector gained its latch, and the four misses (21.11, 23.02, 19.47 and 20.40 ps in samples 1, 7, 10 and 19) are those of the run recorded in runs/ci.txt (doc/blocks/spacing.md has an earlier set).
 
-Each lock run picks its band at vmid as the search does (band 1 at tt and ff_cold, band 0 at ss_hot), starts 367 to 397 ps from lock, and stops 49 to 62 periods after release once the error has settled. ngspice ran the closed core at 13.3, 15.2 and 9.4 ns per CPU minute in that run (runs/rate.txt has the rate bench).
+Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings (band 1 at tt and ff_cold, band 0 at ss_hot, where the guard reads band 1 above), starts 367 to 397 ps from lock, and stops 49 to 62 periods after release once the error has settled. ngspice ran the closed core at 13.3, 15.2 and 9.4 ns per CPU minute in that run (runs/rate.txt has the rate bench).
+
+At the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low) the lock, model, spacing (without mismatch), agreement and gates benches were run by hand outside CI on the schematic, and every figure is inside its row (runs/core_crossings.txt): the loop locks with 0.52 to 11.38 ps of phase error, the model's bandwidth is 5.56 to 15.54 MHz and its cold start 2.20 to 2.69 µs, the agreement 5.05 to 11.11%, and the gates bench flags loss of reference in 9.29 to 15.33 ns with no pulse under 46.39%. Every block testbench and the line bench were run there too (runs/crossings.txt, runs/line_crossings.txt, runs/gates_crossings.txt). Two points there are open (signoff/pending): at ss_cold the return sweep cuts a locked pulse to 25.3% of a period (return_ss_cold_cut), and the line's guard-window margin is 6.9% at ss_cold and 8.6% at tt_passive_high against the plan's 10% (line_window_margin).
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 

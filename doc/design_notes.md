@@ -290,6 +290,7 @@ A sound lock run on a slower host stopped the measurement with "time does not in
 - **A search point read the point before it.** At tt and 250 MHz band 3 at 670.0 mV read c8 − c0 − T = +7.0 ps as the second segment of a search run, one period after a step from 843.9 mV in band 2, and −101.5 ps alone in a run of its own. The case run at 670.0 mV then read −100.1 ps. pbias follows vctrl with a time constant of about 3.4 ns, so one period was far too short after such a step. Each search point now has a run of its own, started at its vctrl from the operating point. The bias also needs about three fronts to settle from the operating point (band 0 at vmid read 8 ps shorter from the second front than from the fifth at tt and 250 MHz), so every line run and case run reads c8 − c0 from the fourth front on.
 - **The bypass entry and the reset did not follow the logic.** The bench moved band and preset on the second clk_div8 edge after a reset, where the logic moves them on the third, and ran the bypass entry only as two halves from separate starts. One run now goes from locked mode into bypass and back, and the reset case moves band and preset on the third edge. The logic's waits cost 56 periods a rate (two clk_div8 cycles at each of the three changes, and one of bypass between entry and exit), which no trimming of the bench removes.
 - **Still over its CPU after the rework.** With one ngspice process a deck, the divider read in each case run and the search points in their own short runs, a run took 6.3 to 10.0 CPU minutes at tt, 5.0 to 6.4 at ss_hot and 11 to 28 at ff_cold (`signoff sim`, one job), against the budget's 4. The nine runs came to 94 CPU minutes, where the recorded CI run spent 113 on fewer cases. The modes run is half of it and the reset run a quarter. At 250 MHz a case run costs about 1.3 CPU seconds a simulated ns at tt, 0.9 at ss_hot and 4.4 at ff_cold, whatever the step, since a run at T/100 took 6% more CPU than at T/50 at tt and 250 MHz, and with the gates closed a run still costs 84% of one with the outputs running.
+- **A band the logic would leave.** With the band walked from band 1 on the nominal window of 0.8 to 4/3, the bench took band 1 at ss_hot and 400 MHz in the CI run of 84c3c37 (D/T = 1.31), where the core's guard reads above and the logic takes band 0. Band 1 would lock there at 427.5 mV, under vin_low, so even a guard that read it inside the window would hand it to the monitor, which moves the logic to band 0. The bench now does the same after its lock search, and takes band 0 (15.812 ns, 47.35%).
 
 ### Device and delay tables
 

@@ -77,7 +77,7 @@ The same bench gives 49.7 to 49.96% duty and all four copies started at ss_hot, 
 
 The gates bench (`benches/gates/run`) checks that a loss of reference, the mode changes and a reset never leave a short pulse on out1 to out8, and times the los flag. Its deck holds the reference receiver, the bias generator, the missing-edge detector, the divide-by-eight, the line and its bias, the loop filter, the nine tap receivers, and gates 1 to 8 with their buffers into 100 fF. The PFD, pump, guard and monitor are left out, and on each receiver output their flip-flop pins are replaced by the kit's pin capacitances (dfrtp_1 CLK 1.79 fF and dfxtp_1 D 1.68 fF). The dummy gate on c0 is replaced by its tap-pin capacitance (10.27 fF with the 10 fF route). With the pump gone, the filter holds vctrl until preset rises, which is also what hold does, so a hold change is the same en_tap and en_ref handoff as bypass.
 
-Each deck (`benches/gates/line.spice` without the gates and buffers, and `benches/gates/gates.spice`) is loaded once into one ngspice process in pipe mode, and every run alters its sources. vctrl is set at the operating point through a 100 Ω resistor that opens before the first reference edge. The band is the one the logic's search settles in, walked from band 1 on D(vmid)/T against the window of 0.8 to 4/3, because the deck has no guard of its own. The lock vctrl is found by secant steps on the light deck until c8 − c0 is within T/400 of T (at least 5 ps), at most five runs of their own. Each reading starts at the fourth front, because the first fronts after the operating point read about 8 ps short. Every case run measures c8 − c0 − T itself, and the worst is printed as line_error_ps.
+Each deck (`benches/gates/line.spice` without the gates and buffers, and `benches/gates/gates.spice`) is loaded once into one ngspice process in pipe mode, and every run alters its sources. vctrl is set at the operating point through a 100 Ω resistor that opens before the first reference edge. The band is the one the logic's search settles in, walked from band 1 on D(vmid)/T against the window of 0.8 to 4/3, because the deck has no guard of its own. A band whose lock vctrl comes out under vin_low is then left for the faster band, as the logic leaves it once the monitor reads vctrl below its inner threshold. At ss_hot and 400 MHz that takes band 0, as the core's own guard does: band 1 sits at D/T = 1.31, inside the nominal window but read above by the core's guard, and would lock at 427.5 mV, under vin_low (522 mV). The CI run of 84c3c37 (runs/ci.txt) was made before this step and ran band 1 there (16.715 ns, 46.19%). With it, `signoff sim signoff/bietap.toml gates --corner ss_hot --at fref_mhz=400 -j 1` takes band 0 and reads 15.812 ns and 47.35%, as in the CI run before the band rule changed. The whole bench at its nine points after the change (`signoff sim signoff/bietap.toml gates -j 7`, schematic) gave the CI run's figures at the other eight and 8.447 to 16.287 ns and 46.05 to 48.90% over all nine, in 5.1 to 25.7 CPU minutes a point. The lock vctrl is found by secant steps on the light deck until c8 − c0 is within T/400 of T (at least 5 ps), at most five runs of their own. Each reading starts at the fourth front, because the first fronts after the operating point read about 8 ps short. Every case run measures c8 − c0 − T itself, and the worst is printed as line_error_ps.
 
 Each case run pauses before the first reference edge, reads the divider's three flip-flops and places the logic's changes 0.3 ns after the clk_div8 edges that follow from that state. A check after the run confirms that every change sits just after a real clk_div8 edge.
 
