@@ -44,7 +44,7 @@ Every analog block is a transistor circuit in circuits/, and the control logic i
 
 In that CI run the gates bench took band 1 at ss_hot and 400 MHz (16.72 ns, 46.19%), where the core's guard reads band 1 above and the logic takes band 0. The bench now follows the logic's monitor out of a band that would lock under vin_low, and `signoff sim signoff/bietap.toml gates -j 7` then took band 0 there and gave the 15.81 ns and 47.35% in the table, with the CI run's figures at the other eight points. The whole of CI has not been run again since that change. The power row holds at tt only, and ff_cold draws 9.58 mW. The line draws 4.7 mW at tt against its 3.0 mW design share, because it was re-sized for tap spacing under mismatch (doc/blocks/line.md). The mismatch draws of the spacing samples follow the order of the devices in the netlist, so the samples changed when the detector gained its latch, and the four misses (21.11, 23.02, 19.47 and 20.40 ps in samples 1, 7, 10 and 19) are those of the run recorded in runs/ci.txt (doc/blocks/spacing.md has an earlier set).
 
-Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings (band 1 at tt and ff_cold, band 0 at ss_hot, where the guard reads band 1 above), starts 367 to 397 ps from lock, and stops 49 to 62 periods after release once the error has settled. ngspice ran the closed core at 13.3, 15.2 and 9.4 ns per CPU minute in that run (runs/rate.txt has the rate bench).
+Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings (band 1 at tt and ff_cold, band 0 at ss_hot, where the guard reads band 1 above), starts 367 to 397 ps from lock, and stops 49 to 62 periods after release once the error has settled. ngspice ran the closed core at 14.4, 16.0 and 10.4 ns per CPU minute in that run (runs/rate.txt has the rate bench).
 
 At the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low) the lock, model, spacing (without mismatch), agreement and gates benches were run by hand outside CI on the schematic, and every figure is inside its row (runs/core_crossings.txt): the loop locks with 0.52 to 11.38 ps of phase error, the model's bandwidth is 5.56 to 15.54 MHz and its cold start 2.20 to 2.69 µs, the agreement 5.05 to 11.11%, and the gates bench flags loss of reference in 9.29 to 15.33 ns with no pulse under 46.39%. Every block testbench and the line bench were run there too (runs/crossings.txt, runs/line_crossings.txt, runs/gates_crossings.txt). Two points there are open (signoff/pending): at ss_cold the return sweep cuts a locked pulse to 25.3% of a period (return_ss_cold_cut), and the line's guard-window margin is 6.9% at ss_cold and 8.6% at tt_passive_high against the plan's 10% (line_window_margin).
 

@@ -100,6 +100,6 @@ timeout_ns runs from the last rising clk edge to expired, los_flag_ns to los and
 
 The table is for the detector with its edge request held in a latch (doc/blocks/los_return.md, section Held edge request). Against the detector before the latch, the timeout is 0.06 to 0.13 ns longer and the power 0.08 to 0.10 mW higher at every corner and crossing.
 
-The flag stays inside the 7 to 17 ns design window at every corner and crossing. Its spread, 8.27 to 15.50 ns, is the spread of R·C in the kit's passives (about ×0.72 to ×1.37) with the timeout's fixed part of about 2 ns, and the flag runs 0.14 to 0.23 ns behind expired. On the gates bench, with the reference receiver and the real loads on refc and los, the flag reads 11.5 to 11.7 ns at tt and 8.2 to 8.6 ns at ff_cold (see Lock guard, output gate, output buffer and divide-by-eight, section Gates bench).
+The flag stays inside the 7 to 17 ns design window at every corner and crossing. Its spread, 8.27 to 15.50 ns, is the spread of R·C in the kit's passives (about ×0.72 to ×1.37) with the timeout's fixed part of about 2 ns, and the flag runs 0.14 to 0.23 ns behind expired. On the gates bench, with the reference receiver and the real loads on refc and los, the flag reads 11.7 to 11.8 ns at tt and 8.4 to 8.7 ns at ff_cold in the CI run recorded in runs/ci.txt (see Lock guard, output gate, output buffer and divide-by-eight, section Gates bench).
 
 The design failures met on the way are kept in doc/design_notes.md.

@@ -437,3 +437,5 @@ A change inside the detector can narrow the window but not close it, because the
 We tried one detector change in a copy of the tree: nfet_01v8_lvt for the six nfets of the two arbiter NANDs, sizes unchanged. `benches/blocks/run los_return ss_cold` on it (schematic) moved the decision about 15 ps later and gave min_pulse_pct = 9.57 (500 MHz, clear lead −129 ps). At 400 MHz the bench's closest gap swallowed the pulse with a lead of −45 ps, but nine further bisections there cut locked pulses to 5.8, 10.0 and 17.7% within 1.2 ps of the decision, with the timeout granted 618 to 849 ps after refc. The lvt devices move the decision but leave the window, and the change was not kept.
 
 The hazard goes away only if a late clear can never reach a gate in the middle of a pulse, which is a change to the output gate. One way is for los to close each gate on the next falling edge of its input, through the gate's own falling-edge enable flip-flops, instead of through their asynchronous reset. A late timeout then lets the pulse in flight end whole. Two cases change with it. A reference that stops low would pass one whole pulse after it returns before the gate closes, and whether the controller accepts that pulse is a question for the interface. A reference that stops high leaves the inputs high with no falling edge to come, so it still needs an asynchronous clear, which is safe only once the input has stayed high after los for longer than any half period (2 ns at 250 MHz). The change touches the output gate, its bench and the gates bench's stop cases, and it has not been tried.
+
+A different gate change was tried in another copy of the tree, on the netlists of commit 84c3c37. Each NAND takes its clear from a latch of its own that is open only while that NAND's input is low, and the NAND sees its input two inverters later, so a clear that comes during a pulse waits for the pulse to end. For a reference that stops high, a res_high_po and a MIM capacitor force both latches to clear 2.6 to 4.2 ns after clear (output_gate bench at ff_cold and ss_hot). On it `benches/blocks/run los_return CORNER` gave 48.54% at ss_cold and 49.53, 48.04 and 49.51% at tt, ss_hot and ff_cold, and the gates bench at tt and 400 MHz 11.82 ns and 48.22% (schematic). The latch has a switch point of its own, though. In a scratch deck at ss_cold and 400 MHz with the clear bisected against the tap edge, a clear within about 0.45 ps of that point still cut the pulse or left a part pulse, against about 3.5 ps of gap before. Every output also comes about 85 ps later at tt and each gate takes 0.023 mW more. The output gate at the crossings, los_return at the other crossings, the gates bench at the other corners and rates, and the lock, line, spacing and agreement benches were not run on it, so it is not in the circuits.
