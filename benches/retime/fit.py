@@ -74,6 +74,8 @@ def fit(nominal, points):
     """
     points = sorted(points)
     deepest = points[0][1]
+    if any(delay > deepest + PLATEAU for _, delay in points):
+        raise FitError("the delay does not grow towards the balance point")
     usable = [point for point in points if point[1] < deepest - PLATEAU]
     if len(usable) < MIN_POINTS:
         raise FitError(f"{len(usable)} points off the floor, {MIN_POINTS} needed")
