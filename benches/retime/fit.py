@@ -20,6 +20,7 @@ NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 NOMINAL = re.compile(rf"^retime nominal {NUMBER}\s*$", re.M)
 BISECTION = re.compile(rf"^retime bisection (\d+) captured {NUMBER}\s*$", re.M)
 POINT = re.compile(rf"^retime point {NUMBER} captured {NUMBER} delay {NUMBER} setup {NUMBER}\s*$", re.M)
+CLEAR = re.compile(rf"^clear set {NUMBER} cleared {NUMBER} set {NUMBER} cleared {NUMBER} set {NUMBER}\s*$", re.M)
 
 
 class FitError(Exception):
@@ -140,3 +141,12 @@ def figures(log, clock_hz, event_hz):
         "fit_decades": math.log10(chosen[-1][0] / chosen[0][0]),
         "mtbf_years": seconds / SECONDS_A_YEAR,
     }
+
+
+def clear_levels(log, vdd):
+    """Highest q after a clear and lowest q where d was captured, as shares of vdd, from the clear deck's log."""
+    found = CLEAR.findall(log)
+    if len(found) != 1:
+        raise FitError(f"{len(found)} clear records, one expected")
+    set_a, cleared_high, set_b, cleared_low, set_c = (float(value) / vdd for value in found[0])
+    return max(cleared_high, cleared_low), min(set_a, set_b, set_c)

@@ -47,6 +47,9 @@ CASES = {
     "no_points": log(30 * PS, distances=[]),
     "garbled": log(30 * PS).replace("delay 5.", "delay 5.O", 1),
     "empty": "",
+    "clear_high_phase": "clear set 1.8 cleared 0.36 set 1.71 cleared 0.018 set 1.62\n",
+    "clear_low_phase": "clear set 1.62 cleared 0.018 set 1.71 cleared 0.36 set 1.8\n",
+    "clear_garbled": "clear set 1.8 cleared 0.36 set 1.71 cleared nan set 1.62\n",
 }
 
 if __name__ == "__main__":

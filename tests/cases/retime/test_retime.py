@@ -49,6 +49,22 @@ class KnownCurves(unittest.TestCase):
         self.assertAlmostEqual(fit.mtbf(30 * PS, 400 * PS, 0, CLOCK_HZ, 1.0), 1 / (400 * PS * CLOCK_HZ), places=6)
 
 
+class ClearLevels(unittest.TestCase):
+    def levels(self, case):
+        return fit.clear_levels((HERE / f"{case}.log").read_text(), 1.8)
+
+    def test_worst_in_either_phase(self):
+        for case in ("clear_high_phase", "clear_low_phase"):
+            cleared, captured = self.levels(case)
+            self.assertAlmostEqual(cleared, 0.2, places=9, msg=case)
+            self.assertAlmostEqual(captured, 0.9, places=9, msg=case)
+
+    def test_garbled_or_missing(self):
+        for case in ("clear_garbled", "known", "empty"):
+            with self.assertRaises(fit.FitError, msg=case):
+                self.levels(case)
+
+
 class BadInputs(unittest.TestCase):
     def fails(self, case, words):
         with self.assertRaises(fit.FitError) as caught:
