@@ -20,7 +20,8 @@ NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 NOMINAL = re.compile(rf"^retime nominal {NUMBER}\s*$", re.M)
 BISECTION = re.compile(rf"^retime bisection (\d+) captured {NUMBER}\s*$", re.M)
 POINT = re.compile(rf"^retime point {NUMBER} captured {NUMBER} delay {NUMBER} setup {NUMBER}\s*$", re.M)
-CLEAR = re.compile(rf"^clear set {NUMBER} cleared {NUMBER} set {NUMBER} cleared {NUMBER} set {NUMBER}\s*$", re.M)
+CLEAR = re.compile(rf"^clear set {NUMBER} cleared {NUMBER} {NUMBER} set {NUMBER} cleared {NUMBER} {NUMBER} "
+                   rf"set {NUMBER} delay {NUMBER} {NUMBER}\s*$", re.M)
 
 
 class FitError(Exception):
@@ -144,9 +145,15 @@ def figures(log, clock_hz, event_hz):
 
 
 def clear_levels(log, vdd):
-    """Highest q after a clear and lowest q where d was captured, as shares of vdd, from the clear deck's log."""
+    """From the clear deck's log: the highest q during and after a clear and the
+    lowest q where a 1 was captured, as shares of vdd, and the slower reset_b to q."""
     found = CLEAR.findall(log)
     if len(found) != 1:
         raise FitError(f"{len(found)} clear records, one expected")
-    set_a, cleared_high, set_b, cleared_low, set_c = (float(value) / vdd for value in found[0])
-    return max(cleared_high, cleared_low), min(set_a, set_b, set_c)
+    values = [float(value) for value in found[0]]
+    if not all(math.isfinite(value) for value in values):
+        raise FitError("a clear record holds a value that is not a number")
+    set_a, high, after_high, set_b, low, after_low, set_c, high_delay, low_delay = values
+    if min(high_delay, low_delay) <= 0:
+        raise FitError("q did not fall after reset_b in both phases")
+    return max(high, after_high, low, after_low) / vdd, min(set_a, set_b, set_c) / vdd, max(high_delay, low_delay)

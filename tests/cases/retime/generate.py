@@ -47,9 +47,10 @@ CASES = {
     "no_points": log(30 * PS, distances=[]),
     "garbled": log(30 * PS).replace("delay 5.", "delay 5.O", 1),
     "empty": "",
-    "clear_high_phase": "clear set 1.8 cleared 0.36 set 1.71 cleared 0.018 set 1.62\n",
-    "clear_low_phase": "clear set 1.62 cleared 0.018 set 1.71 cleared 0.36 set 1.8\n",
-    "clear_garbled": "clear set 1.8 cleared 0.36 set 1.71 cleared nan set 1.62\n",
+    "clear_high_phase": "clear set 1.8 cleared 0.36 0.01 set 1.71 cleared 0.018 0.02 set 1.62 delay 4.7E-10 2.1E-10\n",
+    "clear_low_phase": "clear set 1.62 cleared 0.018 0.02 set 1.71 cleared 0.01 0.36 set 1.8 delay 2.1E-10 4.7E-10\n",
+    "clear_garbled": "clear set 1.8 cleared 0.36 0.01 set 1.71 cleared nan 0.02 set 1.62 delay 4.7E-10 2.1E-10\n",
+    "clear_never": "clear set 1.8 cleared 0.36 0.01 set 1.71 cleared 0.018 0.02 set 1.62 delay 4.7E-10 -7.8E-09\n",
 }
 
 if __name__ == "__main__":

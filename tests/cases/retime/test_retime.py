@@ -55,12 +55,13 @@ class ClearLevels(unittest.TestCase):
 
     def test_worst_in_either_phase(self):
         for case in ("clear_high_phase", "clear_low_phase"):
-            cleared, captured = self.levels(case)
+            cleared, captured, delay = self.levels(case)
             self.assertAlmostEqual(cleared, 0.2, places=9, msg=case)
             self.assertAlmostEqual(captured, 0.9, places=9, msg=case)
+            self.assertAlmostEqual(delay / PS, 470, places=6, msg=case)
 
     def test_garbled_or_missing(self):
-        for case in ("clear_garbled", "known", "empty"):
+        for case in ("clear_garbled", "clear_never", "known", "empty"):
             with self.assertRaises(fit.FitError, msg=case):
                 self.levels(case)
 
