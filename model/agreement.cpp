@@ -38,6 +38,13 @@ double response_agreement_pct(const std::vector<double>& model, double model_set
     return agreement_pct(model_response, transistor_response, first, last);
 }
 
+std::size_t cycles_after_step(double bandwidth_mhz, double rate_mhz, double time_constants) {
+    if (!(bandwidth_mhz > 0) || !(rate_mhz > 0) || !std::isfinite(bandwidth_mhz) || !std::isfinite(rate_mhz))
+        throw AgreementError("no loop time constant without a positive bandwidth and rate");
+    double tau_cycles = rate_mhz / (2 * M_PI * bandwidth_mhz);
+    return static_cast<std::size_t>(std::ceil(time_constants * tau_cycles)) + 1;
+}
+
 std::vector<double> read_errors(const std::string& path) {
     std::ifstream file(path);
     if (!file) throw AgreementError(path + ": cannot open");

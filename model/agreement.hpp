@@ -22,6 +22,11 @@ double response_agreement_pct(const std::vector<double>& model, double model_set
                               const std::vector<double>& transistor, double transistor_settled,
                               std::size_t first = 2, std::size_t last = 60);
 
+// Cycles to compare after a step (cycles 0 to N - 1) so that the last lies
+// at least time_constants loop time constants after it, for a first-order
+// loop of bandwidth_mhz at rate_mhz
+std::size_t cycles_after_step(double bandwidth_mhz, double rate_mhz, double time_constants = 4);
+
 // Error sequence files: one line a cycle, "cycle error_ps", cycles from 0
 std::vector<double> read_errors(const std::string& path);
 void write_errors(const std::string& path, const std::vector<double>& errors);

@@ -19,6 +19,7 @@ const char* usage =
     "usage: bietap_model figures PARAMS --fref-mhz F\n"
     "       bietap_model search PARAMS --rate-mhz F\n"
     "       bietap_model lock PARAMS --band B --rate-mhz F\n"
+    "       bietap_model step-length PARAMS --rate-mhz F --low-v V --high-v V\n"
     "       bietap_model agreement PARAMS WAVES --band B --vctrl-v V --rate-mhz F --first-ns T\n"
     "                    --pd-en-ns T --step-cycle N --step-ps S --cycles N --vdd V --c0 COL --c8 COL\n"
     "                    [--start-offset-ps E] [--errors FILE]";
@@ -188,6 +189,30 @@ int lock(const Arguments& arguments) {
     return 0;
 }
 
+// The slowest loop of the bands that hold the rate between two vctrl levels,
+// and the cycles after a step that cover four of its time constants
+int step_length(const Arguments& arguments) {
+    if (arguments.files.size() != 1) throw UsageError("step-length takes one parameter file");
+    Parameters p = read_parameters(arguments.files[0], Scope::step);
+    double rate = arguments.number("--rate-mhz");
+    double low = arguments.number("--low-v"), high = arguments.number("--high-v");
+    double slowest = std::nan("");
+    for (int band = 0; band < 4; ++band) {
+        double v = p.vctrl_for(band, rate, 1e-6 / rate);
+        if (std::isnan(v) || v <= low || v >= high) continue;
+        double f = bandwidth_at_mhz(p, band, rate, v);
+        std::fprintf(stderr, "band %d: lock vctrl %.3f V, bandwidth %.3f MHz\n", band, v, f);
+        if (std::isnan(f)) continue;
+        if (std::isnan(slowest) || f < slowest) slowest = f;
+    }
+    if (std::isnan(slowest)) {
+        std::cerr << "bietap_model: no band holds " << rate << " MHz between " << low << " and " << high << " V\n";
+        return 1;
+    }
+    std::printf("slowest_bandwidth_mhz = %.3f\nstep_cycles = %zu\n", slowest, cycles_after_step(slowest, rate));
+    return 0;
+}
+
 int agreement(const Arguments& arguments) {
     if (arguments.files.size() != 2) throw UsageError("agreement takes a parameter file and a waveform file");
     Parameters p = read_parameters(arguments.files[0], Scope::step);
@@ -232,8 +257,10 @@ int agreement(const Arguments& arguments) {
         model_settled += model.before[k] / 10;
         transistor_settled += transistor_before[k] / 10;
     }
-    double pct = response_agreement_pct(model.errors, model_settled, transistor, transistor_settled);
-    double raw = agreement_pct(model.errors, transistor);
+    // cycles 2 to N - 1 after the step, N being the run's own length
+    std::size_t last = static_cast<std::size_t>(setup.cycles_after) - 1;
+    double pct = response_agreement_pct(model.errors, model_settled, transistor, transistor_settled, 2, last);
+    double raw = agreement_pct(model.errors, transistor, 2, last);
     if (arguments.options.count("--errors")) {
         write_errors(arguments.text("--errors") + ".model", model.errors);
         write_errors(arguments.text("--errors") + ".transistor", transistor);
@@ -261,6 +288,7 @@ int main(int argc, char** argv) {
         if (command == "figures") return figures(arguments);
         if (command == "search") return search(arguments);
         if (command == "lock") return lock(arguments);
+        if (command == "step-length") return step_length(arguments);
         if (command == "agreement") return agreement(arguments);
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {

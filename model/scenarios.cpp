@@ -119,7 +119,10 @@ double lock_vctrl(const Parameters& p, int band, double rate_mhz) {
 }
 
 double bandwidth_mhz(const Parameters& p, int band, double rate_mhz) {
-    double v = lock_vctrl(p, band, rate_mhz);
+    return bandwidth_at_mhz(p, band, rate_mhz, lock_vctrl(p, band, rate_mhz));
+}
+
+double bandwidth_at_mhz(const Parameters& p, int band, double rate_mhz, double v) {
     if (std::isnan(v)) return nan;
     // small-signal pump gain from the shortest measured pulses
     double icp = (p.pump_up(v) * p.pulse_efficiency(1e-15) + p.pump_dn(v) * p.pulse_efficiency(-1e-15)) / 2;

@@ -52,6 +52,9 @@ double lock_vctrl(const Parameters& parameters, int band, double rate_mhz);
 // cannot lock inside its inner thresholds.
 double bandwidth_mhz(const Parameters& parameters, int band, double rate_mhz);
 
+// The same at a given vctrl, for a step-only file that has no inner thresholds
+double bandwidth_at_mhz(const Parameters& parameters, int band, double rate_mhz, double vctrl);
+
 using LogicFactory = std::function<std::unique_ptr<Logic>()>;
 
 struct ColdStart {

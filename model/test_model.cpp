@@ -181,6 +181,12 @@ void agreement_model_tests() {
     double score = agreement_pct(fast.errors, base.errors);
     check("twice the bandwidth scores over 20%", score > 20, "scored " + show(score) + "%");
 
+    // the bench compares four loop time constants after the step
+    std::size_t cycles = cycles_after_step(bandwidth_mhz(p, 1, 400), 400);
+    double short_score = agreement_pct(fast.errors, base.errors, 2, cycles - 1);
+    check("twice the bandwidth scores over 20% over four time constants", short_score > 20,
+          "scored " + show(short_score) + "% over cycles 2 to " + std::to_string(cycles - 1));
+
     Parameters swapped = p;
     swapped.pump_polarity = -1;
     StepResponse wrong = step_response(swapped, lock_step(swapped));
@@ -281,6 +287,14 @@ void metric_tests() {
     check_near("a static offset alone scores 0% on the response",
                response_agreement_pct(offset, 0.2 * std::fabs(transistor[2]), transistor, 0), 0, 1e-9);
     check_near("the raw figure counts the offset", agreement_pct(offset, transistor), 20, 1e-9);
+
+    // four time constants of a loop whose error shrinks by 1/e in 10 cycles end at cycle 40
+    check("four time constants of 10 cycles end at cycle 40", cycles_after_step(400 / (2 * M_PI * 10), 400) == 41);
+    check("a slower loop runs longer", cycles_after_step(400 / (2 * M_PI * 12.5), 400) == 51);
+    check_throws("no bandwidth fails", [] { cycles_after_step(0, 400); }, "positive bandwidth");
+    check_throws("a bandwidth that is not a number fails", [] { cycles_after_step(NAN, 400); }, "positive bandwidth");
+    check_throws("a window that starts after it ends fails", [&] { agreement_pct(model, transistor, 2, 1); },
+                 "first compared cycle");
 
     check_throws("too few cycles fails", [&] { agreement_pct(std::vector<double>(60), transistor); }, "need 61");
     check_throws("zero transistor error fails", [&] { agreement_pct(zero, zero); }, "zero in every compared cycle");
