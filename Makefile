@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model tables test spacing-test lock rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
+.PHONY: all model tables test spacing-test record-test lock rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
 
 all: model tables
 
@@ -15,12 +15,16 @@ model:
 tables:
 	$(MAKE) -C tables tables
 
-test: spacing-test
+test: spacing-test record-test
 	$(MAKE) -C model test
 
 # Spacing measurement on known waveforms
 spacing-test:
 	python3 tests/cases/spacing/test_spacing.py
+
+# CPU table of the CI record on a made-up clone
+record-test:
+	python3 tests/cases/record_ci/test_record_ci.py
 
 # Main command: the closed loop on transistors at one corner
 lock: model
