@@ -35,18 +35,14 @@ def split_point(name):
 
 
 def cpu_of(folder, log_text):
-    """CPU seconds of one bench run and where they were read.
-
-    cpu.txt holds one line per ngspice or model process ("name 12.3 s"), as
-    benches/lib/bench.py and the benches' sessions write it. A bench without
-    it may print cpu_s = N itself (the los_return bench). Failing both, the
-    wall time from signoff's command line to the end of its log is given,
-    marked as wall, because a bench that records nothing must not read as free.
-    """
+    """CPU seconds of one bench run and where they were read: cpu.txt, a cpu_s line, or else signoff's
+    wall time, marked as such so that a bench that records no CPU never reads as free."""
     cpu_file = Path(folder) / "cpu.txt"
     if cpu_file.exists():
         total = 0.0
         for line in cpu_file.read_text().splitlines():
+            if not line.strip():
+                continue
             match = CPU_ENTRY.match(line.strip())
             if not match:
                 raise SystemExit(f"record_ci: {cpu_file}: unreadable line '{line}'")
