@@ -29,7 +29,7 @@ Every case, corner, sample and check is kept, and no lock or settling criterion 
 
 Note that the transistor loop has a slow mode that the first-order time constant does not show. At tt the error after the step is still 4.8 ps at cycle 40 and falling by 0.06 ps a cycle, and over the ten cycles before the step it creeps from 1.1 to 2.3 ps. A first version read the start offset over those ten cycles instead, which moved step_error_pct at tt from 9.10 to 10.78%, so we kept the tail. The tail of the shorter run still holds 0.6 to 0.7 ps of the step, and that is the whole change in the figures below. It is below the figure's own numerical spread, since the same bench with its core at T/200 read 9.65% against 9.06% at T/100 (Loop model, section Agreement with transistors).
 
-**Lock.** The open-loop band run stepped through the bands until one read at or above T. It now also stops as soon as the search's walk from band 1 settles on the bands read so far, because the walk only steps back to a faster band, which the run has already read. At ff_cold this drops the band 2 segment (four periods of the core), and band2_delay_ps is no longer printed there. At tt and ss_hot the run already stopped at band 1, so their runs are the same as before.
+**Lock.** The open-loop band run stepped through the bands until one read at or above T. It now also stops as soon as the search's walk from band 1 settles on the bands read so far, because the walk only steps back to a faster band, which the run has already read. At ff_cold this drops the band 2 segment (four periods of the core), and band2_delay_ps is no longer printed there. At tt and ss_hot the run already stopped at band 1, so their runs are the same as before (rerun at tt, every lock figure the same to the last digit).
 
 | Figure | Before (CI run of 84c3c37) | After |
 |---|---|---|
@@ -49,8 +49,8 @@ The CI run had nine ngspice processes on eight cores, while our runs shared the 
 
 | Bench run | CI run of 84c3c37 (min) | Here, after (min) | After, at the CI run's cost (min) |
 |---|---|---|---|
-| lock tt | 12.3 | unchanged | 12.3 |
-| lock ss_hot | 12.1 | unchanged | 12.1 |
+| lock tt | 12.3 | 6.4 (same work) | 12.3 |
+| lock ss_hot | 12.1 | not rerun (same work) | 12.1 |
 | lock ff_cold | 18.9 | 11.1 | 17.6 |
 | agreement tt | 19.2 | 7.4 | 15.8 |
 | agreement ss_hot | 17.7 | 8.4 | 14.0 |
