@@ -15,7 +15,7 @@ Nearly every transistor bench simulates the whole of bietap_core, and its cost p
 | Newton iterations a time point | 5.1 | 6.7 |
 | Share of the transient spent loading devices | 82% | 82% |
 | Operating point (dynamic gmin stepping) | about 1 250 iterations, 10 to 12 s | about 1 980 iterations, 29 s |
-| Rate at T/100 and at T/50 (ns per CPU minute) | 22.9 and 22.2 | 15.5 at T/100 |
+| Rate at T/100 and at T/50 (ns per CPU minute) | 22.9 and 22.2 at 19:45, 55.2 and 51.3 at 21:00 | 15.5 at T/100 |
 
 The line's 18 tap nodes alone switch 36 times a period, an edge every 70 ps at 400 MHz before the receivers, gates and flip-flops are counted, so ngspice's truncation error control already holds the step near 26 ps. A maximum step of T/50 instead of T/100 saves only a sixth of the points, and the larger Newton count per point takes that back, so the 50 steps a cycle that frequency work is allowed gain nothing on this core. Raising `itl4` from 10 to 40 at ff_cold gave exactly the same points and iterations, because almost no point runs out of iterations (15 of 483 were rejected).
 
@@ -45,7 +45,7 @@ Note that the transistor loop has a slow mode that the first-order time constant
 
 ## CPU by bench run
 
-The CI run had nine ngspice processes on eight cores, while our runs shared the host with other benches at a load average of 6 to 7, so the two hosts do not time the same work alike. The lock bench's closed run at ff_cold, the same work in both, took 764.4 s in CI and 479.8 s here (10.4 against 16.6 ns per CPU minute). CPU on a shared host also moves with the load. Two runs of the agreement bench at tt with the same core transient took 550.6 and 443.7 s (core 429.9 and 340.3 s). The last column therefore takes the CI run's own cost of each piece and removes the work that was cut, which for the agreement core is in proportion to its simulated time.
+The CI run had nine ngspice processes on eight cores, while our runs shared the host with other benches at a load average of 6 to 7, so the two hosts do not time the same work alike. The lock bench's closed run at ff_cold, the same work in both, took 764.4 s in CI and 479.8 s here (10.4 against 16.6 ns per CPU minute). CPU on a shared host also moves with the load. The rate bench at tt counted the same points at 19:45 and at 21:00 and ran 2.4 times faster per CPU second at 21:00 (runs/rate.txt). Two runs of the agreement bench at tt with the same core transient took 550.6 and 443.7 s (core 429.9 and 340.3 s). The last column therefore takes the CI run's own cost of each piece and removes the work that was cut, which for the agreement core is in proportion to its simulated time.
 
 | Bench run | CI run of 84c3c37 (min) | Here, after (min) | After, at the CI run's cost (min) |
 |---|---|---|---|
