@@ -58,9 +58,18 @@ The CI run had nine ngspice processes on eight cores, while our runs shared the 
 
 ## The whole run
 
-At the CI run's cost, the lock bench comes to 42.0 CPU minutes and the agreement bench to 52.7. The model (19.4), spacing (46.9 for 20 samples) and gates (102.3) benches are unchanged here, and the los_return bench records no CPU yet (about 14 minutes by `signoff sim`). The line bench took 31.2 minutes in CI, and about half of each of its runs is the 18 kit flip-flops in the output gates (signoff/pending, line_bench_cpu). Once the output gate is rebuilt without them we estimate it at about 15.6 minutes (3.6, 2.9 and 9.1 a corner). That is an estimate, since the new gate was not there to run.
+At the CI run's cost, the lock bench comes to 42.0 CPU minutes and the agreement bench to 52.7. The line (31.2), model (19.4), spacing (46.9 for 20 samples) and gates (102.3) benches are unchanged here, and the los_return bench records no CPU yet (about 14 minutes by `signoff sim`). One whole run then comes to about 309 CPU minutes against 150, and its longest runs are gates at ff_cold and 250 MHz (28.2) and agreement at ff_cold (22.9). At the CI run's own spread over the cores (306 CPU minutes in 59 minutes of spec group), that is about 60 minutes of spec group and about 70 of wall time with the faults, against 40.
 
-So one whole run comes to about 293 CPU minutes at the CI run's cost, against 150, and its longest runs are gates at ff_cold and 250 MHz (28.2) and agreement at ff_cold (22.9). At the CI run's own spread over the cores (306 CPU minutes in 59 minutes of spec group), that is about 56 minutes of spec group and about 66 of wall time with the faults, against 40. The gates bench alone is a third of it.
+The output gate is being rebuilt with the regenerative flip-flop in place of its two kit flip-flops, and we ran the new gate from the branch that carries it (be73e52) beside the present one, at the same time on the same host:
+
+| Run at tt | Present gate | New gate | Ratio |
+|---|---|---|---|
+| line bench, `signoff sim ... line --corner tt` | 127.2 s | 366.2 s | 2.9 |
+| rate bench on bietap_core, whole run | 75.2 s | 162.3 s | 2.2 |
+| bietap_core equations | 11 406 | 20 176 | |
+| bietap_core at T/100 (ns per CPU minute) | 43.3 | 20.3 | |
+
+bietap_core on that branch does not load as committed, because gate 0's instance lacks the new backstop pin, so the rate runs used a copy with that pin tied to vss. Each gate now clocks four flip-flops in every mode, so the line bench costs about three times as much, where the plan counted on half. If the core benches follow the rate bench, lock, agreement and spacing cost about 2.2 times as much, and the whole run comes to about 540 CPU minutes with the gates bench still counted at its present 102. That is an estimate from these runs only.
 
 ## Recording CPU
 
