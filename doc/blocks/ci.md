@@ -42,10 +42,9 @@ Note that the transistor loop has a slow mode that the first-order time constant
 | lock ff_cold: band, vctrl preset, preset error | 1, 741.9 mV, 397.3 ps | 1, 741.9 mV, 397.3 ps |
 | lock ff_cold: locked, phase_error_ps, duty2_pct, power_mw | 1, 1.16, 50.38%, 9.575 | 1, 1.16, 50.38%, 9.575 |
 
-
 ## CPU by bench run
 
-The CI run had nine ngspice processes on eight cores, while our runs shared the host with other benches at a load average of 6 to 7, so the two hosts do not time the same work alike. The lock bench's closed run at ff_cold, the same work in both, took 764.4 s in CI and 479.8 s here (10.4 against 16.6 ns per CPU minute). CPU on a shared host also moves with the load. The rate bench at tt counted the same points at 19:45 and at 21:00 and ran 2.4 times faster per CPU second at 21:00 (runs/rate.txt). Two runs of the agreement bench at tt with the same core transient took 550.6 and 443.7 s (core 429.9 and 340.3 s). The last column therefore takes the CI run's own cost of each piece and removes the work that was cut, which for the agreement core is in proportion to its simulated time.
+The CI run shared its 8 cores with one more ngspice process, while our runs shared the host with other benches at a load average of 6 to 7, so the two hosts do not time the same work alike. The lock bench's closed run at ff_cold, the same work in both, took 764.4 s in CI and 479.8 s here (10.4 against 16.6 ns per CPU minute). CPU on a shared host also moves with the load. The rate bench at tt counted the same points at 19:45 and at 21:00 and ran 2.4 times faster per CPU second at 21:00 (runs/rate.txt). Two runs of the agreement bench at tt with the same core transient took 550.6 and 443.7 s (core 429.9 and 340.3 s). The last column therefore takes the CI run's own cost of each piece and removes the work that was cut, which for the agreement core is in proportion to its simulated time.
 
 | Bench run | CI run of 84c3c37 (min) | Here, after (min) | After, at the CI run's cost (min) |
 |---|---|---|---|
@@ -69,7 +68,7 @@ The output gate is being rebuilt with the regenerative flip-flop in place of its
 | bietap_core equations | 11 406 | 20 176 | |
 | bietap_core at T/100 (ns per CPU minute) | 43.3 | 20.3 | |
 
-bietap_core on that branch does not load as committed, because gate 0's instance lacks the new backstop pin, so the rate runs used a copy with that pin tied to vss. Each gate now clocks four flip-flops in every mode, so the line bench costs about three times as much, where the plan counted on half. If the core benches follow the rate bench, lock, agreement and spacing cost about 2.2 times as much, and the whole run comes to about 540 CPU minutes with the gates bench still counted at its present 102. That is an estimate from these runs only.
+bietap_core on that branch does not load as committed, because gate 0's instance lacks the new backstop pin, so the rate runs used a copy with that pin tied to vss. Each gate now clocks four flip-flops in every mode, so the line bench costs about three times as much, where the open item line_bench_cpu expected half. If the core benches follow the rate bench, lock, agreement and spacing cost about 2.2 times as much, and the whole run comes to about 540 CPU minutes with the gates bench still counted at its present 102. That is an estimate from these runs only.
 
 ## Recording CPU
 
