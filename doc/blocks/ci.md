@@ -54,6 +54,9 @@ The CI run shared its 8 cores with one more ngspice process, while our runs shar
 | agreement tt | 19.2 | 7.4 | 15.8 |
 | agreement ss_hot | 17.7 | 8.4 | 14.0 |
 | agreement ff_cold | 25.6 | 12.8 | 22.9 |
+| spacing tt, samples 1 and 2 | 2.4 and 2.3 | 1.0 and 0.9 (same work) | 2.4 and 2.3 |
+| line tt | 7.2 | 2.1 (same work) | 7.2 |
+| line ff_cold | 18.2 | 5.4 (same work) | 18.2 |
 
 ## The whole run
 
@@ -61,14 +64,15 @@ At the CI run's cost, the lock bench comes to 42.0 CPU minutes and the agreement
 
 The output gate is being rebuilt with the regenerative flip-flop in place of its two kit flip-flops, and we ran the new gate from the branch that carries it (be73e52) beside the present one, at the same time on the same host:
 
-| Run at tt | Present gate | New gate | Ratio |
+| Run | Present gate | New gate | Ratio |
 |---|---|---|---|
-| line bench, `signoff sim ... line --corner tt` | 127.2 s | 366.2 s | 2.9 |
-| rate bench on bietap_core, whole run | 75.2 s | 162.3 s | 2.2 |
+| line bench at tt, `signoff sim ... line --corner tt` | 127.2 s | 366.2 s | 2.9 |
+| line bench at ff_cold | 321.5 s | 743.4 s | 2.3 |
+| rate bench on bietap_core at tt, whole run | 75.2 s | 162.3 s | 2.2 |
 | bietap_core equations | 11 406 | 20 176 | |
 | bietap_core at T/100 (ns per CPU minute) | 43.3 | 20.3 | |
 
-bietap_core on that branch does not load as committed, because gate 0's instance lacks the new backstop pin, so the rate runs used a copy with that pin tied to vss. Each gate now clocks four flip-flops in every mode, so the line bench costs about three times as much, where the open item line_bench_cpu expected half. If the core benches follow the rate bench, lock, agreement and spacing cost about 2.2 times as much, and the whole run comes to about 540 CPU minutes with the gates bench still counted at its present 102. That is an estimate from these runs only.
+bietap_core on that branch does not load as committed, because gate 0's instance lacks the new backstop pin, so the rate runs used a copy with that pin tied to vss. Each gate now clocks four flip-flops in every mode, so the line bench costs two to three times as much, where the open item line_bench_cpu expected half. If the core benches follow the rate bench, lock, agreement and spacing cost about 2.2 times as much, and with the line bench at 2.3 to 2.9 times the whole run comes to about 530 CPU minutes with the gates bench still counted at its present 102. That is an estimate from these runs only.
 
 ## Recording CPU
 
