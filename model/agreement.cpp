@@ -42,7 +42,8 @@ std::size_t cycles_after_step(double bandwidth_mhz, double rate_mhz, double time
     if (!(bandwidth_mhz > 0) || !(rate_mhz > 0) || !std::isfinite(bandwidth_mhz) || !std::isfinite(rate_mhz))
         throw AgreementError("no loop time constant without a positive bandwidth and rate");
     double tau_cycles = rate_mhz / (2 * M_PI * bandwidth_mhz);
-    return static_cast<std::size_t>(std::ceil(time_constants * tau_cycles)) + 1;
+    // a whole number of cycles must not round up on the last bit
+    return static_cast<std::size_t>(std::ceil(time_constants * tau_cycles - 1e-9)) + 1;
 }
 
 std::vector<double> read_errors(const std::string& path) {
