@@ -69,10 +69,11 @@ The output gate is being rebuilt with the regenerative flip-flop in place of its
 | line bench at tt, `signoff sim ... line --corner tt` | 127.2 s | 366.2 s | 2.9 |
 | line bench at ff_cold | 321.5 s | 743.4 s | 2.3 |
 | rate bench on bietap_core at tt, whole run | 75.2 s | 162.3 s | 2.2 |
+| lock bench at tt (closed run 143.0 ns in both) | 319.8 s | 595.7 s | 1.9 |
 | bietap_core equations | 11 406 | 20 176 | |
 | bietap_core at T/100 (ns per CPU minute) | 43.3 | 20.3 | |
 
-bietap_core on that branch does not load as committed, because gate 0's instance lacks the new backstop pin, so the rate runs used a copy with that pin tied to vss. Each gate now clocks four flip-flops in every mode, so the line bench costs two to three times as much, where the open item line_bench_cpu expected half. If the core benches follow the rate bench, lock, agreement and spacing cost about 2.2 times as much, and with the line bench at 2.3 to 2.9 times the whole run comes to about 530 CPU minutes with the gates bench still counted at its present 102. That is an estimate from these runs only.
+bietap_core on that branch does not load as committed, because gate 0's instance lacks the new backstop pin, so the rate and lock runs used a copy with that pin tied to vss. That lock run locked with phase_error_ps 1.45 and duty2_pct 51.12, but power_mw read 13.463 against 8.777 with the present gate, over the 10 mW row. Each gate now clocks four flip-flops in every mode, so the line bench costs two to three times as much, where the open item line_bench_cpu expected half. If the core benches follow the rate and lock runs, lock, agreement and spacing cost about 1.9 to 2.2 times as much, and with the line bench at 2.3 to 2.9 times the whole run comes to about 500 CPU minutes with the gates bench still counted at its present 102. That is an estimate from these runs only.
 
 ## Recording CPU
 
