@@ -331,3 +331,30 @@ The model and the model bench are described in doc/blocks/model.md. Every figure
 | The transistors' error still moves by 0.1 ps a cycle 20 cycles after the PFD starts, even from a start within 2 ps of D = T, and comes to rest about 3 ps higher some 60 cycles later. | A slow mode of the transistor loop with a time constant of about 16 cycles (40 ns), which the model does not have. It appears in every stored core run, whatever the start. | The agreement keeps it in the figure. At tt the late cycles after the step differ by 2.4 ps, as much as cycle 2 does, and the figure reads 9.06% where the 48-cycle settle gave 8.12%. |
 | At the ss_cold crossing the model bench stopped in its line deck with "band 2: c0 did not follow the reference edge at 19.00 ns" and gave no figure. | The 500 MHz tuning ramp runs vctrl up to 0.8 vdd. Above vout_high (1.09 V there) bands 2 and 3 at 500 MHz slow stage 0 so far that c0 misses a reference edge (c0 came 3.9 ns after the edge at vctrl 1.12 V in band 2, where it comes 1.4 ns after it at 1.05 V), and the bench failed on any missed edge. | A cycle whose c0 misses its edge gives no tuning point, nor does the cycle after it, whose c0 may be the late edge, and the bench notes how many were dropped. A missed edge at any vctrl up to vout_high still fails the bench. At ss_cold one cycle in band 2 and three in band 3 were dropped, all between 1.116 and 1.229 V. The other three crossings ran before the change and missed no edge. |
 | The agreement bench read 30.39% at the ss_cold crossing, where the other crossings read 5.05 to 8.42%. The two responses differed by 7.1 ps at cycle 32 after the step, on a transistor peak of 23.4 ps. | At ss_cold the pump's offset holds the transistor loop near +15 ps from D = T, and the core started at D = T, 14.09 ps from where it settled. The 21 cycles from the PFD's start to the step did not finish that walk on either side. The model, started as far from its own lock, still had 3.6 ps to go at the step, while the transistors had overshot by about 1 ps, so each side's late response kept its own remainder. | A core run that starts more than 10 ps from the error it settles at is made once more, from the vctrl where D − T is that error by the table's gain, and the model is compared with the second run. At ss_cold the second run started 0.16 ps from its settled error and the bench read 11.11%, with the largest difference (2.8 ps) around cycle 19, where the transistors' error decays more slowly than the model's. The bench took 36 CPU minutes there instead of 18. Every recorded start at the signoff corners and the other crossings lies within 6.1 ps, so none of them is repeated. |
+| The logic bench ran on parameter files written before the detector, loop filter and divider changed, so its row rested on blocks that no longer existed. In the tt file 101 tuning-table rows, refc_ps (190.27 to 202.61 ps), the detector rows and divider_ps had moved. | Nothing tied a copied file to the circuits it was measured from. | Each file names its generator and carries a SHA-256 over circuits/*.spice (benches/lib/digest.py), the logic bench refuses a stale or missing digest, `make logic-parameters` makes the three files again, and tests/cases/logic/stale/tt.txt is kept as a file that must be refused. |
+| With four loop time constants after the step instead of 61 cycles, reading each side's offset over the ten cycles before the step moved step_error_pct at tt from 9.10 to 10.78%. | The transistor loop's slow mode: at tt the error creeps from 1.1 to 2.3 ps over the ten cycles before the step and is still 4.8 ps at cycle 40 after it. | The offset is read in the last six cycles of the shorter run, as it was in the longer one (9.22% at tt, 7.29% at ss_hot, 7.35% at ff_cold, doc/blocks/ci.md). |
+| Direct Newton with itl1=1000 found bietap_core's operating point in 1.7 s at tt instead of the 10 to 12 s of dynamic gmin stepping. | It left six kit flip-flops (divider, guard, gate 0) in the other state, 39 nodes in all. | Not adopted. T/50 on the core was also slower than T/100 per simulated ns, because truncation error already holds the step near 26 ps, and itl4=40 changed nothing. |
+| The model bench's cut of bietap_core read an inline comment (after `$`) on a loose transistor as nets and a cell name, and kept such a device as an unknown block in the wrong parts, so the bias deck's matrix was singular. | The parser split whole lines. | Each line is read up to its `$`. Only the loose dummies of the tap-0 repair (kept in the history) have such comments, so the figures of circuits/ do not move. |
+
+### Regenerative flip-flop
+
+The flip-flop and its bench are in doc/blocks/retime.md.
+
+- The first sizing (1 µm pairs, regular pfets, 4 µm heads from the NOR outputs) resolved with τ of about 93 ps at ss, 1.71 V, −40 °C in scratch runs, far short of 1000 years. The regular pfet has little overdrive at the balance point when cold, and the narrow head and tail took more of it. Wider heads and tails, 2 µm pairs and lvt pfets at 0.35 µm brought τ to 30.5 ps.
+- With the larger slave pair switched from its write enable, sb fell 244 ps after it at ss_cold, just after the pair's head turned off. The slave pair was then switched from clk_b by its own inverters.
+- The aperture read at the nominal delay plus τ lies off the logarithm, about a thousand times below the fitted line's crossing at ss_cold, because the delay bends into the nominal over tens of picoseconds. The bench takes T_w as twice the Δt where the fitted line meets the nominal, which goes with a resolution time counted from the nominal delay and gives the lower MTBF.
+- The bench's first clear check failed at ss_cold: q was at 61% of vdd 0.15 ns after a 500 ps clear. reset_b to q takes 612 ps there. The bench now holds each clear for 1.2 ns and prints clear_to_q_ps.
+- That flip-flop drew 141 µW at tt and 400 MHz, which over the 36 flip-flops of nine retimed gates would add about 4.9 mW. Fifteen nets switched every period, and their 2 fF wires alone cost up to 39 µW. A shrunk copy still took 83 µW. Only clk_b and clk_t now switch, with a pfet head per pair and no tail, which gives 37.1 µW (25.1 µW with d steady).
+- Without head or tail a latch did not take a 0 (d_b stalled at 0.29 V against the pair through the write gate) and wrote too slowly at ss_hot. Each master side now has its own driver from d, and the pfet head is off while the latch is written.
+- With 1.5 µm pairs the retime fit left a point 6 to 12 ps off the line at one corner or another. 2 µm pairs and heads and a 0.64/1.26 µm clk_t inverter fit within τ/4 everywhere (τ 33 ps at ss). How much margin the fit has there is not known.
+
+### Retimed gates and the tap-0 repair, kept in the history
+
+The fixes of design review findings 25 to 27 were built together and are kept at 3b91b02, outside circuits/. What stopped them from landing is listed in signoff/pending (glitch_free_gates, tap0_equal_loading). The failures met on the way:
+
+- Without the clear, the tap NAND's two-device stack fell 11.5 ps later than it rose (15.6 ps with the buffer). A 1.0 µm lower nfet brought the path to 2.2 ps at tt.
+- With the reference delay gone the reference NAND saw refc's slow edges and stretched the bypass pulses to 52.2% at tt. The NAND now takes ref through an inverter whose 1.3 µm pfet puts its threshold near vdd/2 (50.36% at tt). At ss_cold and 500 MHz the bypass duty is still 47.90%.
+- At T/50 a first stage at its balance point decided only 14 ps late, because a 40 ps step is far coarser than the regeneration. The gates bench's balance case forces 5 ps steps around each trial's clock edge (72.2 ps late at tt).
+- With the gates retimed, the model's shortest pulse around a loss of reference fell to 39.36% at tt and 22.68% at ss_hot. The PFD's UP, left set by the last c8, raised vctrl by up to 0.51 V before los froze the pump, and los moved band and preset at once while the gates still passed returning pulses. pulse_limit freezes the pump once up or dn has been high for t_lim, the logic takes los only through its reset synchronizer, and the row reads 50% at the three corners. A first pulse_limit that tripped at vdd/2 spread t_lim 2.09 to 1 and left ss_hot at 17.7%. Its sensing inverter now trips near the nfet threshold, which gives 1.97 to 3.72 ns over the corners and crossings.
+- The detector's backstop is masked by a delayed copy of refc so that it stays low after a stop low. At 500 MHz at ss the mask outlasts the 1 ns low phase, and backstop then followed the first returning rising edge and cut a pulse to 43.86%.
+- With the leading line stage, stage 0 is driven by pseudo-NMOS swings, and in band 2 at 500 MHz at tt tap 0 stops toggling at a line control of 0.87 V, below vout_high, where the model bench's tuning run fails. Before, the reference receiver's full swing kept tap 0 running in every band.

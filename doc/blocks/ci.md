@@ -62,7 +62,7 @@ The CI run shared its 8 cores with one more ngspice process, while our runs shar
 
 At the CI run's cost, the lock bench comes to 42.0 CPU minutes and the agreement bench to 52.7. The line (31.2), model (19.4), spacing (46.9 for 20 samples) and gates (102.3) benches are unchanged here, and the los_return bench records no CPU yet (about 14 minutes by `signoff sim`). One whole run then comes to about 309 CPU minutes against 150, and its longest runs are gates at ff_cold and 250 MHz (28.2) and agreement at ff_cold (22.9). At the CI run's own spread over the cores (306 CPU minutes in 59 minutes of spec group), that is about 60 minutes of spec group and about 70 of wall time with the faults, against 40.
 
-The output gate is being rebuilt with the regenerative flip-flop in place of its two kit flip-flops, and we ran the new gate from the branch that carries it (be73e52) beside the present one, at the same time on the same host:
+An output gate rebuilt on the regenerative flip-flop, with four of them in place of its two kit flip-flops, was run beside the present one at the same time on the same host. That gate is kept in the history (be73e52, with the flip-flop's first sizing) and is not in circuits/:
 
 | Run | Present gate | New gate | Ratio |
 |---|---|---|---|
@@ -73,7 +73,7 @@ The output gate is being rebuilt with the regenerative flip-flop in place of its
 | bietap_core equations | 11 406 | 20 176 | |
 | bietap_core at T/100 (ns per CPU minute) | 43.3 | 20.3 | |
 
-bietap_core on that branch does not load as committed, because gate 0's instance lacks the new backstop pin, so the rate and lock runs used a copy with that pin tied to vss. That lock run locked with phase_error_ps 1.45 and duty2_pct 51.12, but power_mw read 13.463 against 8.777 with the present gate, over the 10 mW row. Each gate now clocks four flip-flops in every mode, so the line bench costs two to three times as much, where the open item line_bench_cpu expected half. If the core benches follow the rate and lock runs, lock, agreement and spacing cost about 1.9 to 2.2 times as much, and with the line bench at 2.3 to 2.9 times the whole run comes to about 500 CPU minutes with the gates bench still counted at its present 102. That is an estimate from these runs only.
+bietap_core at be73e52 does not load as committed, because gate 0's instance lacks the new backstop pin, so the rate and lock runs used a copy with that pin tied to vss. That lock run locked with phase_error_ps 1.45 and duty2_pct 51.12, but power_mw read 13.463 against 8.777 with the present gate, over the 10 mW row. Each gate now clocks four flip-flops in every mode, so the line bench costs two to three times as much, where the open item line_bench_cpu expected half. If the core benches follow the rate and lock runs, lock, agreement and spacing cost about 1.9 to 2.2 times as much, and with the line bench at 2.3 to 2.9 times the whole run comes to about 500 CPU minutes with the gates bench still counted at its present 102. That is an estimate from these runs only. With the flip-flop resized for clock power (the one now in circuits/), the leading line stage and pulse_limit in one tree, the lock bench at tt took 7.6 CPU minutes (the closed run before the lock bench's cut) and read 10.774 mW.
 
 ## Recording CPU
 

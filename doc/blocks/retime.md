@@ -1,6 +1,6 @@
 # Regenerative retiming flip-flop
 
-The regenerative flip-flop is the element that orders an asynchronous event against a clock. The output gate retimes each enable with two of them in series on the falling edges of its own input, and the missing-edge detector builds its mutual exclusion from the same element (Bietap architecture, section Loss of reference and modes). The kit's sky130_fd_sc_hd__dfrtn_1 resolves with a time constant of about 0.48 ns at ss, 1.71 V, −40 °C (Bietap design review, finding 26), far too slow for an MTBF of 1000 years at 500 MHz, so we built our own.
+The regenerative flip-flop is the element that orders an asynchronous event against a clock. In the plan the output gate retimes each enable with two of them in series on the falling edges of its own input, and the missing-edge detector builds its mutual exclusion from the same element (Bietap architecture, section Loss of reference and modes). The flip-flop and its bench are in the project, but the output gate and the detector in circuits/ still use the kit flip-flop and the former arbiter: the gate built on this flip-flop put the core at 10.77 mW at tt, over the power row (see Power below and the open item retimed_gate_power). The kit's sky130_fd_sc_hd__dfrtn_1 resolves with a time constant of about 0.48 ns at ss, 1.71 V, −40 °C (Bietap design review, finding 26), far too slow for an MTBF of 1000 years at 500 MHz, so we built our own.
 
 All figures on this page are from the schematic with junction areas and estimated wire loads, and were printed by the retime bench unless a line says otherwise.
 
@@ -108,7 +108,7 @@ Every flip-flop in the output gates is clocked at the reference rate in every mo
 | clock_to_q_fall_ps | 523.8 | 708.7 | 394.9 |
 | q_edges | 2 | 2 | 2 |
 
-A run takes 4.4 to 4.5 CPU seconds. q falls 150 to 270 ps later than it rises because the slave's head is off while it is written, so the high side of sb is pulled up through its write gate alone. The output gate's bench (`benches/blocks/run output_gate CORNER` at 879a8ce) gives 0.168 mW a gate at tt in tap mode, 0.156 mW at ss_hot and 0.183 mW at ff_cold, against 0.583, 0.540 and 0.636 mW with the earlier flip-flop.
+A run takes 4.4 to 4.5 CPU seconds. q falls 150 to 270 ps later than it rises because the slave's head is off while it is written, so the high side of sb is pulled up through its write gate alone. The retimed output gate (four of these flip-flops, kept in the history at 879a8ce and not in circuits/) gives 0.168 mW a gate at tt in tap mode on its block bench, 0.156 mW at ss_hot and 0.183 mW at ff_cold, against 0.583, 0.540 and 0.636 mW with the earlier flip-flop and 0.040 mW for the present gate with its two kit flip-flops. With that gate, the leading line stage and pulse_limit in one tree, the lock bench at tt read 10.774 mW against the 10 mW row, so the gate waits for the power that a shared reference-path retimer and the line_bias diode can give back.
 
 ## Sizing
 
