@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model tables test spacing-test lock rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
+.PHONY: all model tables test spacing-test logic-parameters-test logic-parameters lock rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
 
 all: model tables
 
@@ -15,12 +15,34 @@ model:
 tables:
 	$(MAKE) -C tables tables
 
-test: spacing-test
+test: spacing-test logic-parameters-test
 	$(MAKE) -C model test
 
 # Spacing measurement on known waveforms
 spacing-test:
 	python3 tests/cases/spacing/test_spacing.py
+
+# The logic bench's refusal of stale parameter files
+logic-parameters-test:
+	python3 tests/cases/logic/test_parameters.py
+
+# The logic bench's parameter files, measured again by the model bench at its
+# three corners. A corner whose bench fails after writing its file is still
+# copied, and the target fails at the end so that the failure is seen.
+LOGIC_CORNERS := tt ss_hot ff_cold
+MODEL_RUNS := build/signoff/bietap.sim.model/spec/model
+logic-parameters: model
+	@status=0; \
+	for corner in $(LOGIC_CORNERS); do \
+	  file=$(MODEL_RUNS)/$$corner/model_parameters.txt; \
+	  rm -f $$file; \
+	  $(SIGNOFF) sim signoff/bietap.toml model --corner $$corner || status=1; \
+	  if [ ! -f $$file ]; then echo "logic-parameters: the model bench wrote no $$file" >&2; exit 1; fi; \
+	  cp $$file tests/cases/logic/$$corner.txt; \
+	done; \
+	benches/logic/run --check $(LOGIC_CORNERS:%=tests/cases/logic/%.txt) || exit 1; \
+	if [ $$status != 0 ]; then echo "logic-parameters: a model bench failed after writing its file" >&2; fi; \
+	exit $$status
 
 # Main command: the closed loop on transistors at one corner
 lock: model
