@@ -124,7 +124,7 @@ void Model::handle(const Event& e) {
         case Kind::ref_late:
             ref_late_ = e.level;
             for (int k = 1; k <= 8; ++k) {
-                if (!ref_late_ && !clear_) ref_on_[static_cast<std::size_t>(k)] = pins_.en_ref;
+                if (!ref_late_) retime_gate(ref_stages_, ref_on_, k, pins_.en_ref && !los_);
                 update_output(k);
             }
             break;
@@ -178,31 +178,37 @@ void Model::handle(const Event& e) {
                 schedule(last_refc_ + p_.detector_at(rate_mhz_).flag, Kind::los_rise);
             }
             break;
+        case Kind::backstop:
+            if (e.tag == backstop_generation_) {
+                backstop_ = true;
+                schedule(now_ + std::max(0.0, p_.gate_backstop - p_.gate_tap), Kind::gate_clear);
+            }
+            break;
         case Kind::los_rise:
             advance(now_);
             los_ = true;
             los_flags.push_back({last_ref_rise_, now_});
             logic_.asynchronous(rst_n_, los_);
             apply_pins();
-            schedule(now_ + std::max(0.0, p_.gate_clear - p_.gate_tap), Kind::gate_clear);
             break;
         case Kind::los_fall:
             advance(now_);
             los_ = false;
             los_decided_ = false;
-            clear_ = false;
             logic_.asynchronous(rst_n_, los_);
             apply_pins();
             last_refc_ = now_ - p_.detector_at(rate_mhz_).release_delay;
             schedule(last_refc_ + p_.detector_at(rate_mhz_).timeout, Kind::timeout, 0, false, ++timer_generation_);
             break;
         case Kind::gate_clear:
-            if (los_) {
-                clear_ = true;
-                for (int k = 1; k <= 8; ++k) {
-                    tap_on_[static_cast<std::size_t>(k)] = ref_on_[static_cast<std::size_t>(k)] = false;
-                    update_output(k);
-                }
+            // A backstop that has risen clears, first stage and all, each path whose
+            // input is still high when the clear arrives, even if a returning refc
+            // edge has already ended backstop
+            for (int k = 1; k <= 8; ++k) {
+                auto j = static_cast<std::size_t>(k);
+                if (tap_[j]) tap_stages_[j] = 0, tap_on_[j] = false;
+                if (ref_late_) ref_stages_[j] = 0, ref_on_[j] = false;
+                update_output(k);
             }
             break;
         case Kind::out:
@@ -312,8 +318,11 @@ void Model::on_refc(bool level) {
 
     if (++divider_ % 8 == 0) schedule(now_ + p_.divider_delay, Kind::clock);
 
-    // missing-edge detector: each edge restarts the timer until a timeout is decided
+    // missing-edge detector: each edge empties the timer, which ends a backstop
+    // and restarts its count, and restarts the timeout until one is decided
     if (p_.detector.empty()) return;
+    backstop_ = false;
+    schedule(now_ + p_.detector_at(rate_mhz_).backstop, Kind::backstop, 0, false, ++backstop_generation_);
     if (!los_decided_) {
         last_refc_ = now_;
         schedule(now_ + p_.detector_at(rate_mhz_).timeout, Kind::timeout, 0, false, ++timer_generation_);
@@ -463,12 +472,21 @@ void Model::apply_pins() {
     pins_ = next;
 }
 
-// Output gates: out = tap*qt + ref*qr, each enable retimed on a falling edge of its own input
+// Output gates: out = tap*qt + ref*qr. Each enable, with los as a disable, is
+// shifted through gate_edges stages on the falling edges of its own input, so
+// a path opens and closes only while its input is low.
 
 void Model::gate_input(int output) {
     auto k = static_cast<std::size_t>(output);
-    if (!tap_[k] && !clear_) tap_on_[k] = pins_.en_tap;
+    if (!tap_[k]) retime_gate(tap_stages_, tap_on_, output, pins_.en_tap && !los_);
     update_output(output);
+}
+
+void Model::retime_gate(std::array<unsigned, 9>& stages, std::array<bool, 9>& on, int output, bool enable) {
+    auto k = static_cast<std::size_t>(output);
+    int depth = std::max(p_.gate_edges, 1);
+    stages[k] = ((stages[k] << 1) | (enable ? 1u : 0u)) & ((1u << depth) - 1);
+    on[k] = (stages[k] >> (depth - 1)) & 1u;
 }
 
 void Model::update_output(int output) {
@@ -483,6 +501,7 @@ void Model::output_edge(int output, bool level) {
     auto k = static_cast<std::size_t>(output);
     if (out_[k] == level) return;
     out_[k] = level;
+    if (record_outputs) output_edges.push_back({now_, output, level});
     double width = unset;
     if (level) {
         if (out_fall_[k] != unset && out_rise_[k] != unset) width = now_ - out_fall_[k];

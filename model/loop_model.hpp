@@ -47,6 +47,12 @@ struct Pulse {
     bool high = true;
 };
 
+struct OutputEdge {
+    double time;
+    int output;
+    bool level;
+};
+
 struct LosFlag {
     double last_edge, flag;
 };
@@ -74,6 +80,10 @@ public:
     const Pins& pins() const { return pins_; }
     const Sense& sense() const { return sense_; }
     bool los() const { return los_; }
+    bool backstop() const { return backstop_; }
+    // Output k's tap and ref paths as its retimed enables leave them
+    bool tap_enabled(int output) const { return tap_on_.at(static_cast<std::size_t>(output)); }
+    bool ref_enabled(int output) const { return ref_on_.at(static_cast<std::size_t>(output)); }
     double period() const { return period_; }
     // Line delay at the present vctrl, band and rate
     double line_delay() const;
@@ -84,12 +94,15 @@ public:
     std::vector<double> c0_rises, c8_rises;
     std::vector<std::pair<double, bool>> locked_changes;
     std::vector<LosFlag> los_flags;
+    // Every edge of out1 to out8, kept only when asked for
+    bool record_outputs = false;
+    std::vector<OutputEdge> output_edges;
     long events = 0;
 
 private:
     enum class Kind {
         reference, refc, ref_late, tap, stage, guard, up_on, dn_on, up_off, dn_off, rearm, enable,
-        disable, clock, timeout, los_rise, los_fall, gate_clear, out, action
+        disable, clock, timeout, backstop, los_rise, los_fall, gate_clear, out, action
     };
     struct Event {
         double time;
@@ -123,6 +136,7 @@ private:
     void apply_pins();
     void update_monitor();
     void gate_input(int output);
+    void retime_gate(std::array<unsigned, 9>& stages, std::array<bool, 9>& on, int output, bool enable);
     void update_output(int output);
     void output_edge(int output, bool level);
     bool frozen() const { return pins_.hold || los_; }
@@ -168,11 +182,14 @@ private:
     // detector
     bool los_ = false, los_decided_ = false;
     double last_refc_ = 0;
-    std::uint64_t timer_generation_ = 0;
+    std::uint64_t timer_generation_ = 0, backstop_generation_ = 0;
     int returning_ = 0;
+    bool backstop_ = false;
 
-    // output gates, outputs 1 to 8
-    bool refc_ = false, ref_late_ = false, clear_ = false;
+    // output gates, outputs 1 to 8, each path's enable a shift register clocked
+    // by its own input's falling edges (bit 0 the first stage)
+    bool refc_ = false, ref_late_ = false;
+    std::array<unsigned, 9> tap_stages_{}, ref_stages_{};
     std::array<bool, 9> tap_on_{}, ref_on_{}, gate_{}, out_{};
     std::array<double, 9> out_rise_{}, out_fall_{};
     Pulse shortest_;

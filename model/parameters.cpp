@@ -32,8 +32,8 @@ const Keyword keywords[] = {
     {"pulse", 3, true, true},            {"line", 7, true, true},           {"refc_ps", 1, false, false},
     {"pfd_ps", 5, false, true},          {"pfd_t_en_ps", 1, false, true},   {"pfd_disable_ps", 1, false, true},
     {"guard", 3, true, false},           {"monitor", 3, true, false},       {"monitor_delay_ns", 1, false, false},
-    {"preset", 2, true, false},          {"detector", 5, true, false},      {"divider_ps", 1, false, false},
-    {"gate_ps", 3, false, false},
+    {"preset", 2, true, false},          {"detector", 6, true, false},      {"divider_ps", 1, false, false},
+    {"gate_ps", 3, false, false},        {"gate_edges", 1, false, false},
 };
 
 const Keyword* find_keyword(const std::string& name) {
@@ -172,8 +172,9 @@ Parameters parse_parameters(std::istream& in, const std::string& name, Scope sco
         const Line& gate = single("gate_ps");
         p.gate_tap = reader.positive(gate, 1) * ps;
         p.gate_ref = reader.positive(gate, 2) * ps;
-        p.gate_clear = reader.positive(gate, 3) * ps;
+        p.gate_backstop = reader.positive(gate, 3) * ps;
     }
+    if (given("gate_edges")) p.gate_edges = reader.whole(single("gate_edges"), 1, 1, 4);
 
     // pump currents over vctrl
     for (const Line& line : found["pump"]) {
@@ -276,9 +277,12 @@ Parameters parse_parameters(std::istream& in, const std::string& name, Scope sco
     // detector timing at each rate
     for (const Line& line : found["detector"]) {
         DetectorTiming timing{reader.positive(line, 1), reader.positive(line, 2) * ns, reader.positive(line, 3) * ns,
-                              reader.whole(line, 4, 1, 8), reader.number(line, 5) * ps};
+                              reader.whole(line, 4, 1, 8), reader.number(line, 5) * ps,
+                              reader.positive(line, 6) * ns};
         if (timing.flag < timing.timeout)
             throw ParameterError(reader.at(line) + "detector: the flag comes before the timeout");
+        if (timing.backstop <= timing.timeout)
+            throw ParameterError(reader.at(line) + "detector: backstop comes before the timeout");
         for (const auto& other : p.detector)
             if (other.rate_mhz == timing.rate_mhz)
                 throw ParameterError(reader.at(line) + "detector: second row for this rate");
@@ -321,9 +325,10 @@ void write_parameters(std::ostream& out, const Parameters& p) {
     for (const auto& row : p.preset) out << "preset " << row.start << " " << row.settle / ns << "\n";
     for (const auto& timing : p.detector)
         out << "detector " << timing.rate_mhz << " " << timing.timeout / ns << " " << timing.flag / ns << " "
-            << timing.release_edges << " " << timing.release_delay / ps << "\n";
+            << timing.release_edges << " " << timing.release_delay / ps << " " << timing.backstop / ns << "\n";
     out << "divider_ps " << p.divider_delay / ps << "\n";
-    out << "gate_ps " << p.gate_tap / ps << " " << p.gate_ref / ps << " " << p.gate_clear / ps << "\n";
+    out << "gate_ps " << p.gate_tap / ps << " " << p.gate_ref / ps << " " << p.gate_backstop / ps << "\n";
+    out << "gate_edges " << p.gate_edges << "\n";
 }
 
 // Line lookups
@@ -507,7 +512,8 @@ DetectorTiming Parameters::detector_at(double rate_mhz) const {
     return {rate_mhz, b.weight * slow.timeout + (1 - b.weight) * fast.timeout,
             b.weight * slow.flag + (1 - b.weight) * fast.flag,
             b.weight >= 0.5 ? slow.release_edges : fast.release_edges,
-            b.weight * slow.release_delay + (1 - b.weight) * fast.release_delay};
+            b.weight * slow.release_delay + (1 - b.weight) * fast.release_delay,
+            b.weight * slow.backstop + (1 - b.weight) * fast.backstop};
 }
 
 double Parameters::rate_low() const {

@@ -54,13 +54,14 @@ struct Trip {
     double centre() const { return (up + down) / 2; }
 };
 
-// Last refc edge to the timeout's decision and to los, and the returning
-// refc edge, counted from the first, after which los falls
+// Last refc edge to the timeout's decision, to los and to backstop, and the
+// returning refc edge, counted from the first, after which los falls
 struct DetectorTiming {
     double rate_mhz;
     double timeout, flag;
     int release_edges;
     double release_delay;
+    double backstop;
 };
 
 struct PresetSettling {
@@ -84,7 +85,10 @@ struct Parameters {
     std::vector<PresetSettling> preset;
     std::vector<DetectorTiming> detector;
     double divider_delay = 0;
-    double gate_tap = 0, gate_ref = 0, gate_clear = 0;
+    // Gate delays from tap, refc and backstop to out, and the falling edges of
+    // a gate's own input that an enable or los takes to reach the gate
+    double gate_tap = 0, gate_ref = 0, gate_backstop = 0;
+    int gate_edges = 0;
 
     // Not in the file. Tests set -1 to swap the pump's sign, and the drift
     // case scales every line delay as a warm-up would.

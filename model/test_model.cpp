@@ -2,6 +2,7 @@
 #include "agreement.hpp"
 #include "scenarios.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <functional>
@@ -246,6 +247,169 @@ void guard_tests() {
     check("D = 1.34 T reads above", code_at(1.34) == 'a');
 }
 
+// Output gates around a stop of the reference, at lock with the PFD off so
+// that D = T exactly. Tap k rises 800 ps + kT/8 after the reference and its
+// output 150 ps later; refc follows the reference by 100 ps, the detector
+// decides after 10.5 ns, raises backstop 21 ns after the last refc edge, and
+// backstop reaches out 250 ps later.
+struct GateRun {
+    std::vector<OutputEdge> edges;
+    std::vector<LosFlag> flags;
+    double last_rise = 0, back = 0, shortest = 0;
+};
+
+constexpr double gate_period = 2.5e-9;
+
+GateRun gate_run(const Parameters& p, bool high, double gap) {
+    Pins pins;
+    pins.band = 1;
+    pins.preset = false;
+    pins.en_tap = true;
+    HeldLogic logic(pins);
+    Model model(p, logic, 0.8);
+    model.record_outputs = true;
+    Reference reference(1e-9);
+    reference.run(400, 40);
+    GateRun run;
+    run.last_rise = reference.next_rise() - gate_period;
+    reference.stop(high, gap);
+    run.back = reference.next_rise();
+    reference.run(400, 30);
+    model.set_reference(reference.edges());
+    model.run(reference.edges().back().time + 5e-9);
+    run.edges = model.output_edges;
+    run.flags = model.los_flags;
+    run.shortest = model.shortest().fraction;
+    return run;
+}
+
+double tap_rise(int output, double reference) { return reference + 800e-12 + output * gate_period / 8; }
+
+// Pulses of one output as (rise, fall)
+std::vector<std::pair<double, double>> pulses_of(const GateRun& run, int output) {
+    std::vector<std::pair<double, double>> pulses;
+    double rise = -1;
+    for (const auto& edge : run.edges) {
+        if (edge.output != output) continue;
+        if (edge.level) rise = edge.time;
+        else if (rise >= 0) pulses.push_back({rise, edge.time}), rise = -1;
+    }
+    return pulses;
+}
+
+// Whole pulses of one output that start after the return, before the first missing one
+int passed_after(const GateRun& run, int output) {
+    int count = 0;
+    for (const auto& [rise, fall] : pulses_of(run, output)) {
+        if (rise < run.back) continue;
+        if (std::fabs(rise - (tap_rise(output, run.back + count * gate_period) + 150e-12)) > 1e-12) break;
+        if (std::fabs(fall - rise - gate_period / 2) > 1e-12) return -1;
+        ++count;
+    }
+    return count;
+}
+
+void gate_tests() {
+    Parameters p = first_order();
+
+    // A reference that stops low leaves every output low, and on its return
+    // each gate passes gate_edges whole pulses before the retimed los closes it
+    GateRun low = gate_run(p, false, 60e-9);
+    check("a stop low is flagged once", low.flags.size() == 1);
+    bool quiet = true, whole = true;
+    for (const auto& edge : low.edges)
+        if (edge.time > tap_rise(8, low.last_rise) + gate_period && edge.time < low.back) quiet = false;
+    for (int k = 1; k <= 8; ++k) {
+        int count = passed_after(low, k);
+        if (count != 2) whole = false, check("out" + std::to_string(k) + " passes 2 pulses after a stop low", false,
+                                             "passed " + std::to_string(count));
+    }
+    check("outputs stay low while the reference is stopped low", quiet);
+    check("each output passes 2 whole pulses after a stop low, then closes", whole);
+    check("no pulse under 40% around a stop low", low.shortest >= 0.4, show(low.shortest * 100) + "%");
+
+    // One that stops high keeps its outputs high through los, until backstop
+    // clears each path at 21.25 ns after the last refc edge
+    GateRun high = gate_run(p, true, 60e-9);
+    bool cleared = true;
+    std::string detail;
+    for (int k = 1; k <= 8; ++k) {
+        auto pulses = pulses_of(high, k);
+        auto last = std::find_if(pulses.begin(), pulses.end(), [&](const auto& pulse) {
+            return std::fabs(pulse.first - (tap_rise(k, high.last_rise) + 150e-12)) < 1e-12;
+        });
+        double expected = high.last_rise + 100e-12 + 21e-9 + 250e-12;
+        if (last == pulses.end() || std::fabs(last->second - expected) > 1e-12) {
+            cleared = false;
+            detail = "out" + std::to_string(k) + (last == pulses.end() ? " has no last pulse"
+                                                    : " falls at " + show((last->second - high.last_rise) * 1e9) + " ns");
+        }
+    }
+    check("backstop closes outputs stopped high 21.35 ns after the last edge", cleared, detail);
+    check("a stop high is flagged before backstop", high.flags.size() == 1 &&
+          high.flags[0].flag - high.last_rise < 12e-9);
+    bool shut = true;
+    for (int k = 1; k <= 8; ++k)
+        for (const auto& [rise, fall] : pulses_of(high, k))
+            if (rise > high.back - gate_period && rise < high.back + 2 * gate_period) shut = false;
+    check("a gate cleared by backstop stays closed on the return", shut);
+    check("no pulse under 40% around a stop high", high.shortest >= 0.4, show(high.shortest * 100) + "%");
+
+    // A stop high between the timeout and backstop: los does not cut the
+    // running pulse, which ends on the returning falling edge, and one more
+    // whole pulse passes before the gate closes
+    GateRun brief = gate_run(p, true, 15e-9);
+    bool kept = true, one = true;
+    for (int k = 1; k <= 8; ++k) {
+        auto pulses = pulses_of(brief, k);
+        double fall = tap_rise(k, brief.back) - gate_period / 2 + 150e-12;
+        if (std::none_of(pulses.begin(), pulses.end(), [&](const auto& pulse) {
+                return std::fabs(pulse.first - (tap_rise(k, brief.last_rise) + 150e-12)) < 1e-12 &&
+                       std::fabs(pulse.second - fall) < 1e-12;
+            }))
+            kept = false;
+        if (passed_after(brief, k) != 1) one = false;
+    }
+    check("los leaves a pulse running until the returning falling edge", kept);
+    check("one whole pulse passes after that return, then the gate closes", one);
+    check("no pulse under 40% around a stop shorter than backstop", brief.shortest >= 0.4,
+          show(brief.shortest * 100) + "%");
+
+    // A returning falling edge that races backstop: each output falls at the
+    // earlier of its tap's fall and backstop's clear
+    bool earlier = true;
+    double shortest = 1e9;
+    for (double gap = 19.5e-9; gap <= 22.5e-9; gap += 37e-12) {
+        GateRun race = gate_run(p, true, gap);
+        shortest = std::min(shortest, race.shortest);
+        for (int k = 1; k <= 8; ++k) {
+            auto pulses = pulses_of(race, k);
+            auto last = std::find_if(pulses.begin(), pulses.end(), [&](const auto& pulse) {
+                return std::fabs(pulse.first - (tap_rise(k, race.last_rise) + 150e-12)) < 1e-12;
+            });
+            double tap_fall = tap_rise(k, race.back) - gate_period / 2 + 150e-12;
+            // backstop rises only if the returning refc edge comes after it
+            double clear = gap > 21e-9 ? race.last_rise + 100e-12 + 21e-9 + 250e-12 : tap_fall;
+            if (last == pulses.end() || std::fabs(last->second - std::min(tap_fall, clear)) > 1e-12) {
+                earlier = false;
+                detail = "gap " + show(gap * 1e9) + " ns, out" + std::to_string(k);
+            }
+        }
+    }
+    check("a return racing backstop ends each pulse at the earlier of the two", earlier, detail);
+    check("no pulse under 40% where a return races backstop", shortest >= 0.4, show(shortest * 100) + "%");
+
+    // backstop must come after the timeout
+    std::ifstream file(cases + "/first_order.txt");
+    std::stringstream text;
+    text << file.rdbuf();
+    std::string edited = text.str();
+    edited.replace(edited.find("detector 400 10.5 10.9 3 100 21"), 31, "detector 400 10.5 10.9 3 100 10");
+    std::istringstream early(edited);
+    check_throws("a backstop before the timeout fails", [&] { parse_parameters(early, "early"); },
+                 "backstop comes before the timeout");
+}
+
 void metric_tests() {
     std::vector<double> transistor(61), model(61);
     for (std::size_t k = 0; k < 61; ++k) transistor[k] = model[k] = -300 * std::pow(0.8, static_cast<double>(k));
@@ -320,6 +484,7 @@ int main(int argc, char** argv) {
         agreement_model_tests();
         guard_tests();
         step_scope_tests();
+        gate_tests();
         metric_tests();
     } catch (const std::exception& error) {
         check("tests ran to the end", false, error.what());
