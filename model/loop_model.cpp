@@ -322,7 +322,7 @@ void Model::on_refc(bool level) {
     // and restarts its count, and restarts the timeout until one is decided
     if (p_.detector.empty()) return;
     backstop_ = false;
-    schedule(now_ + p_.detector_at(rate_mhz_).backstop, Kind::backstop, 0, false, ++backstop_generation_);
+    schedule(now_ + p_.backstop_at(rate_mhz_), Kind::backstop, 0, false, ++backstop_generation_);
     if (!los_decided_) {
         last_refc_ = now_;
         schedule(now_ + p_.detector_at(rate_mhz_).timeout, Kind::timeout, 0, false, ++timer_generation_);

@@ -32,8 +32,8 @@ const Keyword keywords[] = {
     {"pulse", 3, true, true},            {"line", 7, true, true},           {"refc_ps", 1, false, false},
     {"pfd_ps", 5, false, true},          {"pfd_t_en_ps", 1, false, true},   {"pfd_disable_ps", 1, false, true},
     {"guard", 3, true, false},           {"monitor", 3, true, false},       {"monitor_delay_ns", 1, false, false},
-    {"preset", 2, true, false},          {"detector", 6, true, false},      {"divider_ps", 1, false, false},
-    {"gate_ps", 3, false, false},        {"gate_edges", 1, false, false},
+    {"preset", 2, true, false},          {"detector", 5, true, false},      {"divider_ps", 1, false, false},
+    {"gate_ps", 3, false, false},        {"gate_edges", 1, false, false},   {"backstop", 2, true, false},
 };
 
 const Keyword* find_keyword(const std::string& name) {
@@ -277,12 +277,9 @@ Parameters parse_parameters(std::istream& in, const std::string& name, Scope sco
     // detector timing at each rate
     for (const Line& line : found["detector"]) {
         DetectorTiming timing{reader.positive(line, 1), reader.positive(line, 2) * ns, reader.positive(line, 3) * ns,
-                              reader.whole(line, 4, 1, 8), reader.number(line, 5) * ps,
-                              reader.positive(line, 6) * ns};
+                              reader.whole(line, 4, 1, 8), reader.number(line, 5) * ps};
         if (timing.flag < timing.timeout)
             throw ParameterError(reader.at(line) + "detector: the flag comes before the timeout");
-        if (timing.backstop <= timing.timeout)
-            throw ParameterError(reader.at(line) + "detector: backstop comes before the timeout");
         for (const auto& other : p.detector)
             if (other.rate_mhz == timing.rate_mhz)
                 throw ParameterError(reader.at(line) + "detector: second row for this rate");
@@ -290,6 +287,23 @@ Parameters parse_parameters(std::istream& in, const std::string& name, Scope sco
     }
     std::sort(p.detector.begin(), p.detector.end(),
               [](const DetectorTiming& a, const DetectorTiming& b) { return a.rate_mhz < b.rate_mhz; });
+
+    // backstop at each rate, after the timeout there
+    for (const Line& line : found["backstop"]) {
+        BackstopTiming timing{reader.positive(line, 1), reader.positive(line, 2) * ns};
+        for (const auto& other : p.backstop)
+            if (other.rate_mhz == timing.rate_mhz)
+                throw ParameterError(reader.at(line) + "backstop: second row for this rate");
+        p.backstop.push_back(timing);
+    }
+    std::sort(p.backstop.begin(), p.backstop.end(),
+              [](const BackstopTiming& a, const BackstopTiming& b) { return a.rate_mhz < b.rate_mhz; });
+    for (const auto& timing : p.backstop)
+        if (!p.detector.empty() && timing.time <= p.detector_at(timing.rate_mhz).flag) {
+            std::ostringstream message;
+            message << name << ": backstop at " << timing.rate_mhz << " MHz comes before los";
+            throw ParameterError(message.str());
+        }
     return p;
 }
 
@@ -325,7 +339,8 @@ void write_parameters(std::ostream& out, const Parameters& p) {
     for (const auto& row : p.preset) out << "preset " << row.start << " " << row.settle / ns << "\n";
     for (const auto& timing : p.detector)
         out << "detector " << timing.rate_mhz << " " << timing.timeout / ns << " " << timing.flag / ns << " "
-            << timing.release_edges << " " << timing.release_delay / ps << " " << timing.backstop / ns << "\n";
+            << timing.release_edges << " " << timing.release_delay / ps << "\n";
+    for (const auto& timing : p.backstop) out << "backstop " << timing.rate_mhz << " " << timing.time / ns << "\n";
     out << "divider_ps " << p.divider_delay / ps << "\n";
     out << "gate_ps " << p.gate_tap / ps << " " << p.gate_ref / ps << " " << p.gate_backstop / ps << "\n";
     out << "gate_edges " << p.gate_edges << "\n";
@@ -512,8 +527,14 @@ DetectorTiming Parameters::detector_at(double rate_mhz) const {
     return {rate_mhz, b.weight * slow.timeout + (1 - b.weight) * fast.timeout,
             b.weight * slow.flag + (1 - b.weight) * fast.flag,
             b.weight >= 0.5 ? slow.release_edges : fast.release_edges,
-            b.weight * slow.release_delay + (1 - b.weight) * fast.release_delay,
-            b.weight * slow.backstop + (1 - b.weight) * fast.backstop};
+            b.weight * slow.release_delay + (1 - b.weight) * fast.release_delay};
+}
+
+double Parameters::backstop_at(double rate_mhz) const {
+    std::vector<double> rates;
+    for (const auto& b : backstop) rates.push_back(b.rate_mhz);
+    Bracket b = bracket(rates, rate_mhz);
+    return b.weight * backstop[b.slow].time + (1 - b.weight) * backstop[b.fast].time;
 }
 
 double Parameters::rate_low() const {

@@ -54,14 +54,19 @@ struct Trip {
     double centre() const { return (up + down) / 2; }
 };
 
-// Last refc edge to the timeout's decision, to los and to backstop, and the
-// returning refc edge, counted from the first, after which los falls
+// Last refc edge to the timeout's decision and to los, and the returning
+// refc edge, counted from the first, after which los falls
 struct DetectorTiming {
     double rate_mhz;
     double timeout, flag;
     int release_edges;
     double release_delay;
-    double backstop;
+};
+
+// Last refc edge to backstop, on a reference stopped high
+struct BackstopTiming {
+    double rate_mhz;
+    double time;
 };
 
 struct PresetSettling {
@@ -84,6 +89,7 @@ struct Parameters {
     double monitor_delay = 0;
     std::vector<PresetSettling> preset;
     std::vector<DetectorTiming> detector;
+    std::vector<BackstopTiming> backstop;
     double divider_delay = 0;
     // Gate delays from tap, refc and backstop to out, and the falling edges of
     // a gate's own input that an enable or los takes to reach the gate
@@ -113,6 +119,7 @@ struct Parameters {
     double preset_tau(bool rising) const;
     GuardOffsets guard_at(double rate_mhz) const;
     DetectorTiming detector_at(double rate_mhz) const;
+    double backstop_at(double rate_mhz) const;
     double rate_low() const;
     double rate_high() const;
 };

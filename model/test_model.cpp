@@ -399,15 +399,15 @@ void gate_tests() {
     check("a return racing backstop ends each pulse at the earlier of the two", earlier, detail);
     check("no pulse under 40% where a return races backstop", shortest >= 0.4, show(shortest * 100) + "%");
 
-    // backstop must come after the timeout
+    // backstop must come after los
     std::ifstream file(cases + "/first_order.txt");
     std::stringstream text;
     text << file.rdbuf();
     std::string edited = text.str();
-    edited.replace(edited.find("detector 400 10.5 10.9 3 100 21"), 31, "detector 400 10.5 10.9 3 100 10");
+    edited.replace(edited.find("backstop 400 21"), 15, "backstop 400 10.8");
     std::istringstream early(edited);
-    check_throws("a backstop before the timeout fails", [&] { parse_parameters(early, "early"); },
-                 "backstop comes before the timeout");
+    check_throws("a backstop before los fails", [&] { parse_parameters(early, "early"); },
+                 "backstop at 400 MHz comes before los");
 }
 
 void metric_tests() {
