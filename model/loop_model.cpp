@@ -179,7 +179,8 @@ void Model::handle(const Event& e) {
             }
             break;
         case Kind::backstop:
-            if (e.tag == backstop_generation_) {
+            // The detector raises backstop only on a reference stopped high
+            if (e.tag == backstop_generation_ && refc_) {
                 backstop_ = true;
                 schedule(now_ + std::max(0.0, p_.gate_backstop - p_.gate_tap), Kind::gate_clear);
             }
@@ -314,12 +315,15 @@ void Model::on_reference(bool level, std::size_t index) {
 void Model::on_refc(bool level) {
     refc_ = level;
     schedule(now_ + p_.gate_ref - p_.gate_tap, Kind::ref_late, 0, level);
-    if (!level) return;
+    if (!level) {
+        backstop_ = false;
+        return;
+    }
 
     if (++divider_ % 8 == 0) schedule(now_ + p_.divider_delay, Kind::clock);
 
-    // missing-edge detector: each edge empties the timer, which ends a backstop
-    // and restarts its count, and restarts the timeout until one is decided
+    // missing-edge detector: each edge empties the timer and restarts the
+    // backstop count, and restarts the timeout until one is decided
     if (p_.detector.empty()) return;
     backstop_ = false;
     schedule(now_ + p_.backstop_at(rate_mhz_), Kind::backstop, 0, false, ++backstop_generation_);

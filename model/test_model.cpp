@@ -256,6 +256,7 @@ struct GateRun {
     std::vector<OutputEdge> edges;
     std::vector<LosFlag> flags;
     double last_rise = 0, back = 0, shortest = 0;
+    bool backstop_late = false;
 };
 
 constexpr double gate_period = 2.5e-9;
@@ -276,6 +277,7 @@ GateRun gate_run(const Parameters& p, bool high, double gap) {
     run.back = reference.next_rise();
     reference.run(400, 30);
     model.set_reference(reference.edges());
+    model.at(run.back - 2e-9, [&] { run.backstop_late = model.backstop(); });
     model.run(reference.edges().back().time + 5e-9);
     run.edges = model.output_edges;
     run.flags = model.los_flags;
@@ -316,6 +318,7 @@ void gate_tests() {
     // each gate passes gate_edges whole pulses before the retimed los closes it
     GateRun low = gate_run(p, false, 60e-9);
     check("a stop low is flagged once", low.flags.size() == 1);
+    check("a stop low raises no backstop", !low.backstop_late);
     bool quiet = true, whole = true;
     for (const auto& edge : low.edges)
         if (edge.time > tap_rise(8, low.last_rise) + gate_period && edge.time < low.back) quiet = false;
@@ -346,6 +349,7 @@ void gate_tests() {
         }
     }
     check("backstop closes outputs stopped high 21.35 ns after the last edge", cleared, detail);
+    check("a stop high raises backstop", high.backstop_late);
     check("a stop high is flagged before backstop", high.flags.size() == 1 &&
           high.flags[0].flag - high.last_rise < 12e-9);
     bool shut = true;
@@ -379,7 +383,7 @@ void gate_tests() {
     // earlier of its tap's fall and backstop's clear
     bool earlier = true;
     double shortest = 1e9;
-    for (double gap = 19.5e-9; gap <= 22.5e-9; gap += 37e-12) {
+    for (double gap = 20.5e-9; gap <= 24e-9; gap += 37e-12) {
         GateRun race = gate_run(p, true, gap);
         shortest = std::min(shortest, race.shortest);
         for (int k = 1; k <= 8; ++k) {
@@ -388,8 +392,8 @@ void gate_tests() {
                 return std::fabs(pulse.first - (tap_rise(k, race.last_rise) + 150e-12)) < 1e-12;
             });
             double tap_fall = tap_rise(k, race.back) - gate_period / 2 + 150e-12;
-            // backstop rises only if the returning refc edge comes after it
-            double clear = gap > 21e-9 ? race.last_rise + 100e-12 + 21e-9 + 250e-12 : tap_fall;
+            // backstop rises only if the returning falling edge comes after it
+            double clear = gap - gate_period / 2 > 21e-9 ? race.last_rise + 100e-12 + 21e-9 + 250e-12 : tap_fall;
             if (last == pulses.end() || std::fabs(last->second - std::min(tap_fall, clear)) > 1e-12) {
                 earlier = false;
                 detail = "gap " + show(gap * 1e9) + " ns, out" + std::to_string(k);
