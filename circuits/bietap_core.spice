@@ -34,14 +34,14 @@ xdetector refc ibias_timer vout_high los vdd vss missing_edge_detector
 xdivider refc clk_div8 vdd vss divide_by_8
 
 * output gates and buffers
-xgate1 c1 refc en_tap en_ref los g1 vdd vss output_gate
-xgate2 c2 refc en_tap en_ref los g2 vdd vss output_gate
-xgate3 c3 refc en_tap en_ref los g3 vdd vss output_gate
-xgate4 c4 refc en_tap en_ref los g4 vdd vss output_gate
-xgate5 c5 refc en_tap en_ref los g5 vdd vss output_gate
-xgate6 c6 refc en_tap en_ref los g6 vdd vss output_gate
-xgate7 c7 refc en_tap en_ref los g7 vdd vss output_gate
-xgate8 c8 refc en_tap en_ref los g8 vdd vss output_gate
+xgate1 c1 refc en_tap en_ref los backstop g1 vdd vss output_gate
+xgate2 c2 refc en_tap en_ref los backstop g2 vdd vss output_gate
+xgate3 c3 refc en_tap en_ref los backstop g3 vdd vss output_gate
+xgate4 c4 refc en_tap en_ref los backstop g4 vdd vss output_gate
+xgate5 c5 refc en_tap en_ref los backstop g5 vdd vss output_gate
+xgate6 c6 refc en_tap en_ref los backstop g6 vdd vss output_gate
+xgate7 c7 refc en_tap en_ref los backstop g7 vdd vss output_gate
+xgate8 c8 refc en_tap en_ref los backstop g8 vdd vss output_gate
 xbuffer1 g1 out1 vdd vss output_buffer
 xbuffer2 g2 out2 vdd vss output_buffer
 xbuffer3 g3 out3 vdd vss output_buffer
