@@ -30,7 +30,7 @@ xbias ibias_cp ibias_amp ibias_timer ibias_monitor vout_low vin_low vmid vin_hig
 * guard, monitor and loss of reference
 xguard c0 c1 c2 c3 c5 c6 q1 q2 q3 q5 q6 vdd vss lock_guard
 xmonitor vctrl vin_low vin_high vout_low vout_high inner ibias_monitor vc_low vc_high vdd vss vctrl_monitor
-xdetector refc ibias_timer vout_high los vdd vss missing_edge_detector
+xdetector refc ibias_timer vout_high los backstop vdd vss missing_edge_detector
 xdivider refc clk_div8 vdd vss divide_by_8
 
 * output gates and buffers

@@ -1,5 +1,5 @@
 * Missing-edge detector
-.subckt missing_edge_detector clk ibias vtrip los vdd vss
+.subckt missing_edge_detector clk ibias vtrip los backstop vdd vss
 
 * timer and comparator currents
 XMNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA at tt, long against channel-length modulation
@@ -120,6 +120,49 @@ XMPX2 expired_b compare_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 a
 XMNX3 expired expired_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the arbiter request
 XMPX3 expired expired_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the arbiter request
 
+* backstop timer, half the current into the same capacitor
+* The second ramp shares the precharge and vtrip with the first, so backstop
+* trips at twice the timeout with only R*C left in it.
+XMNT2 backstop_timer ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of XMNT at the same length
+XMPT2 backstop_timer charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XMPT, the ramp is half as steep
+XCT2 backstop_timer vss sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 $ matches XCT
+
+* backstop comparator, a copy of the first
+XMNWT backstop_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMNVT
+XMNWA backstop_a ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNVA
+XMNWB backstop_m_b ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNVB
+XMNW1 backstop_a backstop_timer backstop_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNV1
+XMNW2 backstop_m_b vtrip backstop_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNV2
+XMPW1 backstop_a backstop_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMPV1
+XMPW2 backstop_m_b backstop_m_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMPV2
+XMPW5 backstop_out backstop_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMPV5
+XMPW6 backstop_m backstop_m_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMPV6
+XMNW6 backstop_m backstop_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNV6
+XMNW7 backstop_out backstop_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNV7
+XMNWHA backstop_hysteresis_a ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA, as XMNHA
+XMNWSA backstop_a backstop_held backstop_hysteresis_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while the timer is above vtrip
+XMNWHB backstop_hysteresis_b ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA, as XMNHB
+XMNWSB backstop_m_b backstop_trip backstop_hysteresis_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on once tripped
+XMPWR backstop_out charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPVR, the precharge resets it
+XMNY1 backstop_trip backstop_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XMPY1 backstop_trip backstop_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMNY2 backstop_held backstop_trip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XMPY2 backstop_held backstop_trip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+
+* Backstop only while clk is high and has been for four slow inverters, so
+* it falls on a returning falling edge and never rises inside the pulse of a
+* rising edge that recharges the timer after a stop low.
+XMNE4 edge4 edge3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for delay, as the edge chain
+XMPE4 edge4 edge3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs XMNE4
+XMNZ1 backstop_b backstop_trip backstop_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
+XMNZ2 backstop_x clk backstop_y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series, clk at the middle
+XMNZ3 backstop_y edge4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
+XMPZ1 backstop_b backstop_trip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
+XMPZ2 backstop_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, a falling clk ends backstop
+XMPZ3 backstop_b edge4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
+XMNZ4 backstop backstop_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight gate pins and their wire
+XMPZ4 backstop backstop_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight gate pins and their wire
+
 * reset release, slow to rise
 * The counter leaves reset well after the edge that recharged the timer, to keep
 * clear of the removal time, so that edge is never counted.
@@ -195,4 +238,19 @@ CW47 served2 vss 2f
 CW48 served vss 2f
 CW49 served_b vss 2f
 CW50 served_x vss 2f
+CW51 backstop_timer vss 2f
+CW52 backstop_tail vss 2f
+CW53 backstop_a vss 2f
+CW54 backstop_m_b vss 2f
+CW55 backstop_out vss 2f
+CW56 backstop_m vss 2f
+CW57 backstop_hysteresis_a vss 2f
+CW58 backstop_hysteresis_b vss 2f
+CW59 backstop_trip vss 2f
+CW60 backstop_held vss 2f
+CW61 edge4 vss 2f
+CW62 backstop_b vss 2f
+CW63 backstop_x vss 2f
+CW64 backstop_y vss 2f
+CW65 backstop vss 2f
 .ends missing_edge_detector
