@@ -94,7 +94,7 @@ An external reset drops the enables and the status pins at once. halt_meta captu
 
 With the clock stopped at the time, halt_meta holds the reset until the clock returns, and the sequencer is then reset on the third edge. The gate chain is one flop longer than the sequencer's for this case, so that the gate domain never clocks the sequencer's state into locked or the enables before the sequencer has seen its reset. Both leave reset on the fourth edge.
 
-los clears the enables and the sequencer at once, since the line has stopped and the gates are cleared by los as well. Because clk_div8 stops with the reference, los also sets los_pending asynchronously, which holds it until the first edge after los falls. From there los_seen is set through a two-flop synchronizer and stays set until a 1 is written to STATUS bit 2 or rst_n is asserted. When edges return, the sequencer leaves reset on the fourth edge after los falls and starts the search from the CTRL band.
+los clears the enables and the sequencer at once. The output gates no longer clear on los. Each takes it as a disable on its own falling edges, so after a stop a gate passes whole pulses of the returning reference until the disable has reached it, while the sequencer has already moved band and preset. The model bench shows what that does to the outputs (Loop model, section Figures). Because clk_div8 stops with the reference, los also sets los_pending asynchronously, which holds it until the first edge after los falls. From there los_seen is set through a two-flop synchronizer and stays set until a 1 is written to STATUS bit 2 or rst_n is asserted. When edges return, the sequencer leaves reset on the fourth edge after los falls and starts the search from the CTRL band.
 
 ## Timing of a cold start
 
@@ -121,7 +121,7 @@ The second row is the case that the bands are designed for. Adjacent bands brack
 
 ## Logic bench
 
-The logic bench closes the logic's loops around the loop model. model/logic_bench.cpp builds the Verilated bietap_control into the event-driven model (the same model as the model bench, with the same tuning tables, pump, PFD, guard, monitor, detector and gates) and runs a set of cases at tt, ss_hot and ff_cold, each from the parameter file that the model bench wrote at that corner. The three files are committed in tests/cases/logic/ as generated copies. Every case starts from rst_n, runs a reference into the model and plays its steps (register writes, stops of the reference, rst_n, a drift of the line) against the running loop. A case is a miss when any of its checks fails, and every miss is listed by case and check on stderr and in logic.log.
+The logic bench closes the logic's loops around the loop model. model/logic_bench.cpp builds the Verilated bietap_control into the event-driven model (the same model as the model bench, with the same tuning tables, pump, PFD, guard, monitor, detector and gates) and runs a set of cases at tt, ss_hot and ff_cold, each from the parameter file that the model bench wrote at that corner. The three files are committed in tests/cases/logic/ as generated copies, and `make logic-parameters` makes them again. Each names its generator and carries a digest of circuits/, and the bench fails before running any case when a file is missing, has no digest or a digest that differs from circuits/ as they are (tests/cases/logic/README.md). Every case starts from rst_n, runs a reference into the model and plays its steps (register writes, stops of the reference, rst_n, a drift of the line) against the running loop. A case is a miss when any of its checks fails, and every miss is listed by case and check on stderr and in logic.log.
 
 The bench prints two figures.
 
@@ -136,7 +136,7 @@ These are checked after every clk_div8 edge and every asynchronous event (rst_n 
 
 - en_tap and en_ref are never high together, and neither is high unless locked is.
 - An enable rises only after both have been low for two clk_div8 cycles.
-- band, preset and pd_en change only while both enables are low and have been for two clk_div8 cycles (16 reference periods), whether a search, a register write or rst_n moves them. A change under los is allowed, because los clears the gates itself.
+- band, preset and pd_en change only while both enables are low and have been for two clk_div8 cycles (16 reference periods), whether a search, a register write or rst_n moves them. This check allows a change under los, although the gates no longer clear on los.
 - preset and pd_en are never high together.
 - hold is low whenever STATUS shows a search state (PRESET, READ, SETTLE or CONFIRM), and it rises only while locked.
 - cal_fail keeps locked and both enables low.
@@ -200,7 +200,7 @@ Four more copies of the module, built the same way but not kept as faults, were 
 | 8, the PFD release raced tap 8 | pd_en rises only at a release, on the edge where preset falls, and never while preset is high. The retiming on c5 is in the PFD, and t_en is in the model. | Sanity testbench, the logic bench's releases at both ends of the guard window and its cold starts at 500 MHz. |
 | 10, a lock near a band edge fell over with drift | inner stays high through search, release and confirmation, and falls on the edge that sets locked. | The logic bench's 5% drift either way at 250, 400 and 500 MHz. |
 | 11, an external reset made runts | Every restart goes through DISABLE and waits two cycles with both enables low. rst_n drops the enables at once and the sequencer on the third edge after. | The logic bench's order check on every clock and its reset-while-locked cases, the sanity testbench, the reset bench, and the logic fault. |
-| 12, los had no minimum width | The logic needs none. los clears the gates and the sequencer asynchronously, los_pending captures it for los_seen, and the sequencer is released through its synchronizer. | Sanity testbench (los with the clock stopped), the reset bench, the logic bench's loss cases. |
+| 12, los had no minimum width | The logic needs none. los clears the enables and the sequencer asynchronously, los_pending captures it for los_seen, and the sequencer is released through its synchronizer. | Sanity testbench (los with the clock stopped), the reset bench, the logic bench's loss cases. |
 | 13, hold survived a restart | hold is high only in LOCKED, and it is a sequencer pin, so los and rst_n clear it too. | The logic bench's hold across a stop and hold during a search, under the phase-error invariant. |
 | 18, the cold start has four band reads | The budget above counts four reads and the failed release. | Timing table above, and the logic bench's cold starts from every band. |
 

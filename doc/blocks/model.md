@@ -20,9 +20,9 @@ The line's control now comes from the line bias block, so the line does not see 
 | Preset | vctrl relaxes to vmid with one time constant for each direction, fitted so that the measured start settles to within 10 mV in the measured time | vmid, settling from 0 V and from vdd |
 | Guard | On each c0 rise, tap k reads high when its last rise before c0 + t_rise is later than its last fall before c0 + t_fall | t_rise and t_fall at 250 and 500 MHz |
 | Monitor | Two comparators with the measured trip points on rising and falling vctrl, inner or outer set as the logic selects, read through the response time | Eight trip points, response time |
-| Missing-edge detector | Each refc rise restarts the timer. A timeout decides los, which rises at the measured flag time after the last edge and falls after the measured number of returning edges. los freezes the pump, clears the gates and goes to the logic at once. | Timeout, flag, release count and delay at 250, 400 and 500 MHz |
+| Missing-edge detector | Each refc rise restarts the timer. A timeout decides los, which rises at the measured flag time after the last edge and falls after the measured number of returning edges. los freezes the pump and goes to the logic at once. backstop rises at its measured time after the last edge if refc is still high then, and a refc edge ends it. | Timeout, flag, release count and delay at 250, 400 and 500 MHz, backstop time at 250 and 400 MHz |
 | Divider | clk_div8 rises on every eighth refc rise | Divider delay |
-| Output gates | out = tap·qt + ref·qr, with qt and qr retimed on falling edges of their own inputs and cleared by los | Tap to out, refc to out, los to out |
+| Output gates | out = tap·qt + ref·qr. qt is en_tap and not los shifted through gate_edges stages on the tap's falling edges, and qr the same for en_ref on refc, so a path opens and closes only while its input is low. backstop clears both stages of each path whose input is high when the clear arrives. | Tap to out, refc to out, backstop to out, gate_edges |
 | Logic | bietap_control, clocked on clk_div8 with the guard and monitor outputs. rst_n and los act without a clock. | |
 
 Phase error in the model and on transistors is taken the way the PFD pairs edges: for each c0 rise, e = c8 - c0 with the nearest c8 rise.
@@ -33,9 +33,15 @@ The pump does not give its DC current on a lone pulse. In the charge deck at tt,
 
 The charge deck measures the net charge of single leads at vmid. At tt a lead of T/8 gives 5.22 fC against 6.23 fC for I·L, and a lead of T/32 gives 1.44 fC against 1.56 fC, so the efficiency e(L) = Q(L)/(I·L) is 0.84 and 0.92. The model reads e(L) for the sign of the lead, linear in |L| between the rows and flat beyond them, and takes the shortfall out of the overlap of that cycle's UP and DN pulses. The bandwidth figure uses e at the shortest measured lead, because the loop's corrections near lock are shorter still. About 4% of a T/8 pulse's charge reaches vctrl in the following cycle, after the pulses have cleared. It is counted in the row but lands within the overlap in the model.
 
+### Gates around a loss of reference
+
+Each gate retimes its enables on its own input, so the model keeps a small shift register for each path of each output, clocked by that input's falling edges. los enters the register as a disable and never touches a running pulse. A reference that stops low leaves every output low with its gate still open, and when it returns, each output passes gate_edges whole pulses before the disable reaches the end of the register. A reference that stops high leaves the taps and the outputs high until backstop, which the detector raises only while refc is still high, so that output's last pulse is about twice the timeout long. A returning falling edge ends backstop, and a gate it reached first stays closed through the return.
+
+As an example, with the unit tests' parameters (tap to out 150 ps, backstop 21 ns after the last refc edge and 250 ps to out, gate_edges 2) a stop high of 60 ns ends every output's last pulse 21.35 ns after the last refc edge, and a stop high of 15 ns leaves it running until the returning falling edge, after which one more whole pulse passes.
+
 ## Parameter file
 
-The bench writes `model_parameters.txt` in its run folder, one keyword a line with its fields, `#` for comments. Lines marked as rows repeat, the others appear exactly once. The reader fails on an unknown keyword, a wrong field count, a field that is not a number, a missing line, and rows that leave a band, rate or threshold out, and it names the file, line and field. The agreement bench's file leaves out refc_ps, guard, monitor, monitor_delay_ns, preset, detector, divider_ps and gate_ps, and `bietap_model lock` and `agreement` read it as a step-only file, which may lack exactly those.
+The bench writes `model_parameters.txt` in its run folder, one keyword a line with its fields, `#` for comments. It begins with two comment lines, the command that made it and the SHA-256 digest of circuits/ (tests/cases/logic/README.md gives the rule), which the logic bench checks. Lines marked as rows repeat, the others appear exactly once. The reader fails on an unknown keyword, a wrong field count, a field that is not a number, a missing line, and rows that leave a band, rate or threshold out, and it names the file, line and field. The agreement bench's file leaves out refc_ps, guard, monitor, monitor_delay_ns, preset, detector, backstop, divider_ps, gate_ps and gate_edges, and `bietap_model lock` and `agreement` read it as a step-only file, which may lack exactly those.
 
 | Keyword | Fields | Meaning |
 |---|---|---|
@@ -54,8 +60,10 @@ The bench writes `model_parameters.txt` in its run folder, one keyword a line wi
 | monitor_delay_ns | ns | Response to a 50 mV step past a threshold |
 | preset (rows) | start V, settling ns | Time to within 10 mV of vmid |
 | detector (rows) | rate MHz, timeout ns, flag ns, release edges, release ps | From the last refc rise, and the returning edge after which los falls |
+| backstop (rows) | rate MHz, ns | From the last refc rise to backstop, on a reference stopped high. It must come after los. |
 | divider_ps | ps | refc to clk_div8 |
-| gate_ps | tap, ref, clear, ps | Tap to out, refc to out (bypass), los to out |
+| gate_ps | tap, ref, backstop, ps | Tap to out, refc to out (bypass), backstop to out on a tap stopped high |
+| gate_edges | count, 1 to 4 | Falling edges of a gate's input from los to the gate's close, counted from the first edge after los |
 
 ## Measurements
 
@@ -71,7 +79,9 @@ Every deck keeps only the nodes it writes (`.save`), which took about a fifth of
 | pfd | PFD with its pump at zero lead, clocks through receiver-strength drivers; a second PFD with fb alone holds UP until pd_en falls | tcq, clears, reset release, t_en, disable |
 | monitor | Monitor with the bias generator's thresholds, vctrl ramped at 0.1 V/µs near each threshold, inner then outer, then 50 mV steps | Trip points, response time |
 | guard (250 and 500 MHz) | Guard with the logic's synchronizers as load, taps from sources through kit inverters, two cycles at D = 3.98T, then D swept to 4.06T in steps of 0.005T | t_rise, t_fall |
-| los | Reference receiver, detector, divider, bias generator and the first output gate and buffer, the other gates' pins as capacitors. Stops high and low at 250, 400 and 500 MHz, the gate passing a tap at 400 MHz and refc at 250 MHz. | Detector timing, release, divider, gate delays, ref to refc |
+| los | Reference receiver, detector, divider, bias generator and the first output gate and buffer, the other gates' pins as capacitors. Stops of 50 ns, high and low at 400 MHz, high at 250 MHz and low at 500 MHz, the gate passing a tap at 400 MHz and refc at 250 MHz, with en_tap held high through the stops at 400 MHz. | Detector timing, release, backstop, divider, gate delays, gate_edges, ref to refc |
+
+The los deck times backstop on the two stops high, where the detector raises it, and fails if it rises other than once there or before los. On the stop high at 400 MHz out1 must stay high from los until backstop, and the fall after backstop gives the backstop delay. gate_edges comes from the stop low at 400 MHz: the first returning tap pulse that out1 does not follow marks the gate's close, and the tap's falling edges from los up to that pulse are counted. The deck holds en_tap high, so the gate opens again once los has fallen, and the count needs at least one pulse to be blocked, which it fails without.
 
 Near D = 4T the nearest edge of every guard tap passes the sampling instant at once, k(D - 4T)/8 from it, a rise for taps 2 and 6 and a fall for taps 1, 3 and 5. A sweep of 17 cycles there brackets both boundaries to a few picoseconds, where a sweep of D from 0.6T to 8.6T took ten times as long. The first version swept from 3.94T and read only from 3.98T on, so its first six cycles were dropped, and the readings and boundaries are unchanged. The five samplers are one kit cell on one clock, so the model uses the same two boundaries for all of them. The window the bench prints from them is the decode's: the lower edge where tap 5's fall passes the sampling point, 0.8T + 1.6·t_fall, and the upper edge where tap 3's does, 4T/3 + 8/3·t_fall.
 
@@ -120,7 +130,7 @@ The first run at ss_cold stopped in the line deck, because near the top of the 5
 
 With the pump drawn with one source and one sink unit (tests/faults/pump_one_unit.patch, applied to a copy of the tree) the same command at tt gives 3.20 MHz for band 1 and 4.87 MHz for band 0, so the bandwidth row fails. Cold start stays at 2.01 µs.
 
-The bandwidth is f_bw = -ln(1 - Kdl·Icp/C)·fref/(2π) at the lock vctrl, with Kdl from the tuning table, Icp the mean of the two pump currents there, each times its pulse efficiency at T/32, and C from the filter deck. It is the -3 dB bandwidth of the first-order loop, and Kdl·Icp·fref/(2π·C) while Kdl·Icp/C is small. The second pole of the line bias block is not in it. The model's outputs have no duty distortion of their own, so min_pulse_pct reads 50% wherever every pulse is whole; a pulse cut by the gates' clear would show.
+The bandwidth is f_bw = -ln(1 - Kdl·Icp/C)·fref/(2π) at the lock vctrl, with Kdl from the tuning table, Icp the mean of the two pump currents there, each times its pulse efficiency at T/32, and C from the filter deck. It is the -3 dB bandwidth of the first-order loop, and Kdl·Icp·fref/(2π·C) while Kdl·Icp/C is small. The second pole of the line bias block is not in it. The model's outputs have no duty distortion of their own, so min_pulse_pct reads 50% wherever every pulse is whole and the line holds still. Below 50% it shows a pulse that the line itself shortened while a gate passed it, because the line's delay moved between the pulse's two edges.
 
 ## Agreement with transistors
 
