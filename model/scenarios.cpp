@@ -248,10 +248,14 @@ LossAndModes loss_and_modes(const Parameters& p, const LogicFactory& make_logic,
         });
     reference.run(rate_mhz, cycles_in(2.5e-6, rate_mhz));
 
-    // stops high and low, long and just longer than the timeout
+    // stops high and low, long and just longer than the timeout, and stops
+    // high whose returning falling edge comes just before or after backstop
     std::vector<std::pair<bool, double>> stops{{true, stop}, {false, stop}};
     for (double extra : {5e-12, 50e-12, 200e-12, period / 2})
         for (bool high : {false, true}) stops.push_back({high, timeout + extra});
+    double backstop = p.backstop_at(rate_mhz) + period / 2;
+    for (double extra : {-50e-12, 50e-12}) stops.push_back({true, backstop + extra});
+    stops.push_back({true, 2 * backstop});
     for (const auto& [high, gap] : stops) {
         model.at(reference.next_rise() - period, [&] { begin_case(); });
         reference.stop(high, gap);
