@@ -203,8 +203,8 @@ void Model::handle(const Event& e) {
             break;
         case Kind::gate_clear:
             // A backstop that has risen clears, first stage and all, each path whose
-            // input is still high when the clear arrives, even if a returning refc
-            // edge has already ended backstop
+            // input is still high when the clear arrives, even if a returning edge
+            // has already ended backstop
             for (int k = 1; k <= 8; ++k) {
                 auto j = static_cast<std::size_t>(k);
                 if (tap_[j]) tap_stages_[j] = 0, tap_on_[j] = false;

@@ -81,9 +81,6 @@ public:
     const Sense& sense() const { return sense_; }
     bool los() const { return los_; }
     bool backstop() const { return backstop_; }
-    // Output k's tap and ref paths as its retimed enables leave them
-    bool tap_enabled(int output) const { return tap_on_.at(static_cast<std::size_t>(output)); }
-    bool ref_enabled(int output) const { return ref_on_.at(static_cast<std::size_t>(output)); }
     double period() const { return period_; }
     // Line delay at the present vctrl, band and rate
     double line_delay() const;
