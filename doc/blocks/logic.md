@@ -164,7 +164,7 @@ The window edges depend on the rate through the guard's offsets, because the fli
 
 ### Results
 
-`benches/logic/run`, through `signoff sim signoff/bietap.toml logic --corner tt` (the bench has no corners of its own, and the corner given is only a label), with the parameter files now in tests/cases/logic/, which the model bench wrote at each corner on the present circuits:
+`benches/logic/run`, through `signoff sim signoff/bietap.toml logic --corner tt` (the bench has no corners of its own, and the corner given is only a label), with the parameter files that `make logic-parameters` wrote at commit 63cbf7f on the retimed gate and the backstop detector (circuits digest d45d3bffe6d8):
 
 | Corner | Cases | Failed checks |
 |---|---|---|
@@ -173,7 +173,7 @@ The window edges depend on the rate through the guard's offsets, because the fli
 | ff_cold | 115 | 0 |
 | Total | 327 | 0 |
 
-ss_hot runs fewer cases because more of its band-edge rates lie outside 250 to 500 MHz. The whole run takes 14 CPU seconds on the development host. `make -C model logic` builds the bench and runs it the same way.
+ss_hot runs fewer cases because more of its band-edge rates lie outside 250 to 500 MHz. The whole run took 9.4 CPU seconds. The loss cases check the flag, the enables and the relock, not the pulse widths, which the model bench judges (min_pulse_pct misses at every corner with these files, Loop model, section Pulses after a loss of reference). `make -C model logic` builds the bench and runs it the same way.
 
 The bench refuses to run when model/build/logic_bench is older than the RTL or any model source it is built from, so it never judges a stale build. Because it does not build anything itself, the logic fault's entry rebuilds it (`make -C model build/logic_bench`).
 

@@ -93,23 +93,35 @@ The table points lie 60 to 90 mV apart, and the line's gain changes by a third f
 
 The `model` bench prints these at the corner's rate (400 MHz). bandwidth_mhz is printed once for each band that can lock at 400 MHz with vctrl inside its inner thresholds, and every one is judged. Cold starts run from rst_n with the start band written to CTRL (relock) in the third clk_div8 cycle, from every band, at 250 and 500 MHz and just either side of each band's inner-range ends and guard-window ends between them. A cold start ends at the later of the locked flag and the cycle from which the phase error stays under 30 ps, and one that ends locked with D/T outside 0.5 to 1.5 counts as a harmonic lock. los_flag_ns and min_pulse_pct come from one run at each of 250, 400 and 500 MHz: lock, bypass, hold and locked again by register writes, stops high and low of 30 ns, stops of 5 ps, 50 ps, 200 ps and T/2 beyond the timeout, both levels, stops high whose returning falling edge comes 50 ps before and after backstop, one stop high of twice that, and rst_n while locked, with a relock after each. drift_unlocks counts how often locked fell while the line's delay drifted by 5% either way over 4 µs after lock (finding 10), and pump_mismatch_pct is (I_up - I_dn) over their mean at the vctrl where the search locks.
 
-All from the schematic through the model, with `signoff sim signoff/bietap.toml model --corner CORNER --out build/model/m-CORNER`:
+All from the schematic through the model, with `make logic-parameters` at commit 63cbf7f (circuits digest d45d3bffe6d8, the retimed gate and the backstop detector), which runs `signoff sim signoff/bietap.toml model --corner CORNER` at each corner:
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | bandwidth_mhz, one for each band that locks 400 MHz | 4 to 25 MHz | 10.21 (band 0), 6.31 (band 1) | 7.39 (band 0) | 14.44 (band 0), 9.08 (band 1), 5.45 (band 2) |
 | coldstart_us, worst of all starts | under 5 µs | 2.01 (80 starts) | 2.22 (64 starts) | 2.33 (80 starts) |
 | harmonic_locks | 0 | 0 | 0 | 0 |
-| los_flag_ns | under 20 ns | 11.72 | 15.96 | 8.59 |
-| min_pulse_pct | at least 40% | 50.0 | 50.0 | 50.0 |
+| los_flag_ns | under 20 ns | 11.86 | 16.17 | 8.70 |
+| min_pulse_pct | at least 40% | 39.36 (missed) | 22.68 (missed) | 33.71 (missed) |
 | drift_unlocks | | 0 | 0 | 0 |
 | Search band at 400 MHz and its lock vctrl | | 1, 0.681 V | 0, 0.794 V | 1, 0.889 V |
 | pump_mismatch_pct at that vctrl | | -0.20 | -0.33 | -0.24 |
 | C on vctrl | | 0.474 pF | 0.521 pF | 0.431 pF |
 | Line bias delay and time constants | | 2.1, 2.5, 2.1 ns | 2.8, 3.2, 2.7 ns | 1.8, 2.1, 1.3 ns |
-| Bench CPU (ngspice and model) | about 4 min, 5 at most | 263 s | 264 s | 408 s |
+| backstop after the last refc edge, 250 and 400 MHz | | 21.27 ns | 28.82, 28.79 ns | 15.60, 15.61 ns |
+| Gate: tap, refc and backstop to out, gate_edges | | 278, 439, 756 ps, 2 | 365, 578, 984 ps, 2 | 212, 344, 581 ps, 2 |
+| Bench CPU (ngspice and model) | about 4 min, 5 at most | 169 s | 193 s | 222 s |
 
-The number of cold starts differs between corners because rates closer than 0.1 MHz are run once. The CPU times were taken on a host where other ngspice jobs ran on the other cores. Every figure equals the recorded CI run's, and at tt and ff_cold the parameter file is the same line for line as the untrimmed bench's. The untrimmed bench took 339 s at tt on the same host, and 347 to 533 s a corner in the recorded CI run. The line deck takes a third of the time at tt and half at ff_cold, where each band's transient needs about twice the CPU of tt for a quarter more time points. At ff_cold every point of the bias deck's DC sweep also needs gmin stepping (38 s against 8 s at tt), so that corner stays over 5 minutes.
+The number of cold starts differs between corners because rates closer than 0.1 MHz are run once. The whole `make logic-parameters` took 587 CPU seconds (597 s of wall time). Every figure but min_pulse_pct and los_flag_ns is the same as in the run before the gates changed, as it should be, since only the gate and detector moved. los_flag_ns grew by 0.1 to 0.2 ns with the detector's new timer.
+
+### Pulses after a loss of reference
+
+min_pulse_pct misses at every corner, and the shortest pulses are not cut by a gate. They come from the line, whose delay moves while the retimed gates still pass the returning reference. The worst cases are a stop high just longer than the timeout at 250 MHz (39.4% on out4 at tt, 33.7% on out4 at ff_cold) and at 400 MHz (22.7% on out6 at ss_hot, a stop 200 ps beyond the timeout). Three things add up.
+
+1. When the reference stops, the PFD is left with UP set by the last c8 and no c0 to clear it, so the pump drives vctrl up until los freezes it. At tt at 250 MHz in band 2 this moved vctrl from 0.967 to 1.193 V in the model, which is in the range where band 2 swallows its far taps.
+2. los resets the sequencer at once, so band goes to the reset band and preset pulls vctrl back towards vmid while the reference returns.
+3. A gate closes only on falling edges of its own input. It passes gate_edges whole pulses after the return while the line's delay slides, and a tap held high by a swallowing line keeps its gate open until the line toggles again.
+
+Under the former gates los cleared every output at once, so none of this reached the outputs and min_pulse_pct read 50% at every corner. Two changes were tried in a scratch copy of the model and logic, on the former tt parameter file with backstop set to twice the timeout and gate_edges 2, and neither was kept. With the sequencer reset only through its synchronizer (band and preset held through los), the pump's correction after los falls shortened pulses to 18.7%. With pd_en also held low from los until that reset, 37.6% remained, from the taps that the first step had stuck high. The pump's drive during the stop has to be stopped before the outputs can pass a return whole.
 
 At the four crossings the bench was run by hand on the circuits of commit d9ce6d7 with `CORNER=CROSSING RUN_DIR=build/xing/model-CROSSING python3 benches/model/run` (schematic through the model). Every figure lies inside its row.
 
