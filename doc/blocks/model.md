@@ -117,7 +117,7 @@ The number of cold starts differs between corners because rates closer than 0.1 
 
 min_pulse_pct misses at every corner, and the shortest pulses are not cut by a gate. They come from the line, whose delay moves while the retimed gates still pass the returning reference. The worst cases are a stop high just longer than the timeout at 250 MHz (39.4% on out4 at tt, 33.7% on out4 at ff_cold) and at 400 MHz (22.7% on out6 at ss_hot, a stop 200 ps beyond the timeout). Three things add up.
 
-1. When the reference stops, the PFD is left with UP set by the last c8 and no c0 to clear it, so the pump drives vctrl up until los freezes it. At tt at 250 MHz in band 2 this moved vctrl from 0.967 to 1.193 V in the model, which is in the range where band 2 swallows its far taps.
+1. When the reference stops, the PFD is left with UP set by the last c8 and no c0 to clear it, so the pump drives vctrl up until los freezes it. Over the stops of the loss cases this raised vctrl by up to 0.27 V at tt (0.855 to 1.125 V in band 2 at 250 MHz, where D goes from about T to 1.7T) and up to 0.51 V at ss_hot. At ss_hot band 1 at 250 MHz reaches 1.35 V, above the 1.15 V from which its tuning table has the far taps stuck. These values were printed at each los by a scratch copy of the model on the committed tt and ss_hot files.
 2. los resets the sequencer at once, so band goes to the reset band and preset pulls vctrl back towards vmid while the reference returns.
 3. A gate closes only on falling edges of its own input. It passes gate_edges whole pulses after the return while the line's delay slides, and a tap held high by a swallowing line keeps its gate open until the line toggles again.
 
