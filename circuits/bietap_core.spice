@@ -21,7 +21,8 @@ xtap8 t8p t8n c8 vdd vss tap_receiver
 
 * loop
 xpfd c0 c8 c5 pd_en up upb dn dnb vdd vss pfd
-xfreeze hold los vss vss vdd vdd freeze sky130_fd_sc_hd__or2_1
+xlimit up dn long vdd vss pulse_limit
+xfreeze hold los long vss vss vdd vdd freeze sky130_fd_sc_hd__or3_1
 xpump up upb dn dnb freeze ibias_cp vctrl vdd vss charge_pump
 xfilter vctrl vmid preset vdd vss loop_filter
 xbias ibias_cp ibias_amp ibias_timer ibias_monitor vout_low vin_low vmid vin_high vout_high
