@@ -173,10 +173,10 @@ private:
         check("hold rises only when locked", !(pins.hold && !last_.hold && !pins.locked));
         check("cal_fail keeps the outputs off", !(pins.cal_fail && (enabled || pins.locked)));
 
-        // Band, preset and pd_en wait two clk_div8 cycles behind closed gates, los excepted
+        // Band, preset and pd_en wait two clk_div8 cycles behind closed gates
         bool analog = pins.band != last_.band || pins.preset != last_.preset || pins.pd_en != last_.pd_en;
         if (analog) last_move = now;
-        if (analog && !model.los())
+        if (analog)
             check("band, preset and pd_en change two cycles after the enables drop",
                   !enabled && !was_enabled && closed_since_ != infinity && closed >= wait,
                   format("%.1f ns after the enables dropped, at %.3f us", closed / ns, now / us));
@@ -329,7 +329,8 @@ void hold_stop_case(Tally& tally, const Parameters& p, double rate) {
             format("moved %.3f mV", (c.model.vctrl() - before) / 1e-3));
 
     c.run_to(last_edge + gap / 2);
-    c.check("hold drops with los", c.model.los() && !c.model.pins().hold);
+    // los freezes the pump itself, so hold waits for the sequencer's reset after the return
+    c.check("hold kept through los", c.model.los() && c.model.pins().hold);
     double back = last_edge + gap;
     c.run_to(back);
     c.check("relocked after the return", c.wait_locked(back + cold_start_limit));

@@ -4,8 +4,8 @@
 // From reset we preset vctrl to vmid and walk the bands from the CTRL start band on the
 // lock guard's code, release the loop in the first band that reads inside the window, and
 // confirm lock on the guard and the vctrl monitor before the output gates open. Band, preset
-// and pd_en only change after both gate enables have been low for two cycles, los aside, and
-// once locked the guard and monitor are watched for loss of lock.
+// and pd_en only change after both gate enables have been low for two cycles, after a loss of
+// reference too, and once locked the guard and monitor are watched for loss of lock.
 module bietap_control #(
   parameter int PRESET_WAIT = 6
 ) (
@@ -66,8 +66,10 @@ module bietap_control #(
   // rst_n and los clear the gate enables and status pins at once. The sequencer takes
   // the reset from halt_meta through two more flops, so band, preset and pd_en move on
   // the third edge, which is at least two whole cycles after the enables dropped however
-  // close to an edge rst_n fell. los clears the sequencer directly, because the line has
-  // stopped and the gates are already cleared by it.
+  // close to an edge rst_n or los rose. los must not clear the sequencer directly: clk_div8
+  // stops with the reference, so these edges come only after it has returned and each
+  // gate has closed on its own falling edges, and the line must not move under a gate
+  // that is still passing a pulse.
   //
   // The gates are released through a chain as long as the sequencer's, because at power-up
   // with the clock stopped under rst_n the sequencer sees its reset only on the third edge
@@ -87,9 +89,8 @@ module bietap_control #(
   assign halt_meta  = gate_sync[0];
   assign gate_run_n = gate_sync[3];
 
-  always_ff @(posedge clk or posedge los)
-    if (los) {seq_run_n, seq_wait, seq_meta} <= 3'b000;
-    else     {seq_run_n, seq_wait, seq_meta} <= {seq_wait, seq_meta, halt_meta};
+  always_ff @(posedge clk)
+    {seq_run_n, seq_wait, seq_meta} <= {seq_wait, seq_meta, halt_meta};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) {reg_run_n, reg_meta} <= 2'b00;

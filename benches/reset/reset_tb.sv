@@ -85,6 +85,22 @@ module reset_scenario #(
 
   always #1 if (!rst_n || los) unknown |= unknown_now() & RESET_PINS;
 
+  // Disable first: band, preset and pd_en move only after both enables have been low for
+  // two cycles, under rst_n and los alike
+  realtime    quiet_since = 0.0;
+  logic [3:0] last_analog = 4'bxxxx;
+  int         early = 0;
+
+  always @(en_tap or en_ref)
+    if (!en_tap && !en_ref) quiet_since = $realtime;
+    else                    quiet_since = 1.0e12;
+
+  always @(band or preset or pd_en) begin
+    if (!$isunknown(last_analog) && !(!en_tap && !en_ref && $realtime - quiet_since >= 2 * PERIOD - 0.001))
+      early++;
+    last_analog = {band, preset, pd_en};
+  end
+
   always @(clk) if (checking) begin
     #0.5;
     unknown |= unknown_now();
@@ -161,8 +177,8 @@ module reset_scenario #(
     clock_text = STOPPED ? "stopped" : "running";
     phase_text = NEAR_EDGE ? "near_edge" : "mid_cycle";
     gap_text   = SHORT ? "short" : "long";
-    $display("scenario %0d from_lock %0d order %s clock %s phase %s gap %s locked_before %0d relocked %0d unknown %0d%s",
-             ID, FROM_LOCK, order, clock_text, phase_text, gap_text, locked_before, locked, count, names);
+    $display("scenario %0d from_lock %0d order %s clock %s phase %s gap %s locked_before %0d relocked %0d early %0d unknown %0d%s",
+             ID, FROM_LOCK, order, clock_text, phase_text, gap_text, locked_before, locked, early, count, names);
     done = 1'b1;
   end
 

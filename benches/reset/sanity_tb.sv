@@ -89,9 +89,9 @@ module sanity_tb;
   end
 
   // Disable first: band, preset and pd_en move only after two cycles with both gates shut,
-  // whether a search, a register write or rst_n moved them. los is the one exception.
+  // whether a search, a register write, rst_n or los moved them
   always @(band or preset or pd_en) begin
-    if (!$isunknown(last_analog) && !los)
+    if (!$isunknown(last_analog))
       check(!en_tap && !en_ref && $realtime - quiet_since >= 2 * PERIOD - 0.001,
             $sformatf("band, preset or pd_en moved %0.1f ns after the gates shut", $realtime - quiet_since));
     last_analog = {band, preset, pd_en};
@@ -294,7 +294,8 @@ module sanity_tb;
     rst_n = 1'b1;
     wait_locked(200, taken);
 
-    // los with the clock stopped: gates and sequencer clear at once, registers stay
+    // los with the clock stopped: the gates drop at once, registers stay, and the sequencer
+    // takes its reset on the third edge after the clock returns
     write_reg(2'd2, 8'd10);
     write_reg(2'd0, ctrl(2'd1, 1'b0, 2'd1, 1'b0));
     tick(4);
@@ -304,16 +305,21 @@ module sanity_tb;
     #5;
     los = 1'b1;
     #0.1;
-    check(!en_tap && !en_ref && !locked && preset && !pd_en && band == 2'd1,
-          "los clears the gates and resets the sequencer at once");
+    check(!en_tap && !en_ref && !locked, "los drops the gates and locked at once");
+    check(band == 2'd3 && !preset && pd_en, "band, preset and pd_en held while the clock is stopped");
     read_reg(2'd2, value);
     check(value == 8'd10, "SETTLE kept through los");
     read_reg(2'd0, value);
     check(value[2:1] == 2'd1, "mode kept through los");
     #200;
+    check(band == 2'd3 && !preset && pd_en, "band, preset and pd_en held through the stop");
+    mark = edges;
     clock_on = 1'b1;
     #40;
     los = 1'b0;
+    wait (preset);
+    check(edges - mark == 3 && band == 2'd1 && !pd_en,
+          $sformatf("los reached band, preset and pd_en %0d edges after the clock returned", edges - mark));
     tick(4);
     read_reg(2'd1, value);
     check(value[2], "los_seen set");

@@ -87,14 +87,16 @@ Three synchronizers make the resets.
 | Chain | Cleared by | Clears | Released |
 |---|---|---|---|
 | gate_sync, four flops, of which halt_meta is the first and gate_run_n the last | rst_n low or los high, at once | en_tap, en_ref, locked, cal_fail and the closed-gate count | fourth edge after both are released |
-| seq_meta, seq_wait, seq_run_n | los at once, rst_n through halt_meta | the sequencer, its pins (band, preset, pd_en, hold, inner) and the input synchronizers | fourth edge after both are released |
+| seq_meta, seq_wait, seq_run_n | rst_n and los, both through halt_meta | the sequencer, its pins (band, preset, pd_en, hold, inner) and the input synchronizers | fourth edge after both are released |
 | reg_meta, reg_run_n | rst_n low, at once | the registers and los_seen | second edge after rst_n is released |
 
 An external reset drops the enables and the status pins at once. halt_meta captures even a pulse shorter than a cycle, and the sequencer takes its reset from it through seq_meta and seq_wait, so band, preset and pd_en move on the third rising edge after rst_n falls. That is at least two whole cycles (16 reference periods) after the gates were told to close, which is more than any gate needs. With rst_n falling just before an edge the wait is 2.0 cycles, and with rst_n falling mid-cycle it is 2.5. For example, in the logic bench at 258.9 MHz at tt (a 30.9 ns clk_div8 period), a reset 0.1 ns before an edge moves the line 61.9 ns after the enables dropped, and a reset mid-cycle 77.2 ns after. The first version took the reset one flop earlier and moved the line after only one to two cycles (see the design notes, Control logic).
 
 With the clock stopped at the time, halt_meta holds the reset until the clock returns, and the sequencer is then reset on the third edge. The gate chain is one flop longer than the sequencer's for this case, so that the gate domain never clocks the sequencer's state into locked or the enables before the sequencer has seen its reset. Both leave reset on the fourth edge.
 
-los clears the enables and the sequencer at once. The output gates no longer clear on los. Each takes it as a disable on its own falling edges, so after a stop a gate passes whole pulses of the returning reference until the disable has reached it, while the sequencer has already moved band and preset. The model bench shows what that does to the outputs (Loop model, section Figures). Because clk_div8 stops with the reference, los also sets los_pending asynchronously, which holds it until the first edge after los falls. From there los_seen is set through a two-flop synchronizer and stays set until a 1 is written to STATUS bit 2 or rst_n is asserted. When edges return, the sequencer leaves reset on the fourth edge after los falls and starts the search from the CTRL band.
+los drops the enables and the status pins at once, exactly as rst_n does, and it reaches the sequencer only through the same path, halt_meta, seq_meta and seq_wait. clk_div8 stops with the reference, so halt_meta holds the reset through the stop, and band, preset, pd_en, hold and inner move on the third clk_div8 edge after the reference has returned. By then each output gate has taken its disable on its own falling edges and closed. The output gates do not clear on los. They pass whole pulses of the returning reference until the disable reaches them, and the line must hold still while they do. An earlier version cleared the sequencer directly from los, so band and preset moved while the gates still passed returning pulses, which shortened them (Loop model, section Pulses after a loss of reference). hold stays high through a stop in hold mode, which does no harm because los freezes the pump itself.
+
+Because clk_div8 stops with the reference, los also sets los_pending asynchronously, which holds it until the first edge after los falls. From there los_seen is set through a two-flop synchronizer and stays set until a 1 is written to STATUS bit 2 or rst_n is asserted. When edges return, the sequencer leaves reset on the fourth edge after los falls and starts the search from the CTRL band.
 
 ## Timing of a cold start
 
@@ -136,7 +138,7 @@ These are checked after every clk_div8 edge and every asynchronous event (rst_n 
 
 - en_tap and en_ref are never high together, and neither is high unless locked is.
 - An enable rises only after both have been low for two clk_div8 cycles.
-- band, preset and pd_en change only while both enables are low and have been for two clk_div8 cycles (16 reference periods), whether a search, a register write or rst_n moves them. This check allows a change under los, although the gates no longer clear on los.
+- band, preset and pd_en change only while both enables are low and have been for two clk_div8 cycles (16 reference periods), whether a search, a register write, rst_n or los moves them.
 - preset and pd_en are never high together.
 - hold is low whenever STATUS shows a search state (PRESET, READ, SETTLE or CONFIRM), and it rises only while locked.
 - cal_fail keeps locked and both enables low.
@@ -151,7 +153,7 @@ Each case runs at every corner. The model's cold-start rates are 250 and 500 MHz
 | Cold start | the model's cold-start rates and 400 MHz, from each start band 0 to 3 (68 to 84 runs) | the search starts in the CTRL band, locked within 5 µs of the release, still locked 1 µs later, and D/T within 0.1 of 1 (no harmonic) |
 | Unreachable reference | a rate where band 0 at vmid is 1.6T and one where band 3 at vmid is 0.7T, each from band 0 and band 3 | cal_fail set and held with preset high and pd_en low, STATUS in FAIL, never locked, the enables never high and no output pulse at all |
 | Loss and return | 250, 400 and 500 MHz, the reference stopped high or low for 200 ns after lock | los raised within 20 ns of the last edge, locked and the enables low under los, relocked within 5 µs of the return, los_seen in STATUS |
-| Hold across a stop | 400 MHz | hold rises in lock, vctrl does not move in 1 µs of hold, hold falls with los, the loop relocks after the return, and hold returns once it is locked |
+| Hold across a stop | 400 MHz | hold rises in lock, vctrl does not move in 1 µs of hold, hold stays high under los until the sequencer's reset after the return, the loop relocks after the return, and hold returns once it is locked |
 | Hold during a search | 400 MHz, hold written while the search runs, then a relock with hold set | hold stays low until locked and rises after, the relock drops lock and hold and locks again |
 | Reset while locked | the rate at which band 3, 2 or 0 holds T at vmid, the first of them between 250 and 500 MHz, searching from that band (band 3 at tt and ff_cold, band 0 at ss_hot), with rst_n mid-cycle or 0.1 ns before an edge | locked away from the reset band, the enables and locked fall at once, band, preset and pd_en keep their values at that instant, CTRL and SETTLE read their reset values at once, the reset values reach band, preset, pd_en and hold within four clocks, and the loop locks again after the release |
 | Bypass | 250, 400 and 500 MHz | en_ref rises in bypass and en_tap again after it, locked stays high throughout, and no output pulse is shorter than 40% of a period |
@@ -200,8 +202,8 @@ Four more copies of the module, built the same way but not kept as faults, were 
 | 8, the PFD release raced tap 8 | pd_en rises only at a release, on the edge where preset falls, and never while preset is high. The retiming on c5 is in the PFD, and t_en is in the model. | Sanity testbench, the logic bench's releases at both ends of the guard window and its cold starts at 500 MHz. |
 | 10, a lock near a band edge fell over with drift | inner stays high through search, release and confirmation, and falls on the edge that sets locked. | The logic bench's 5% drift either way at 250, 400 and 500 MHz. |
 | 11, an external reset made runts | Every restart goes through DISABLE and waits two cycles with both enables low. rst_n drops the enables at once and the sequencer on the third edge after. | The logic bench's order check on every clock and its reset-while-locked cases, the sanity testbench, the reset bench, and the logic fault. |
-| 12, los had no minimum width | The logic needs none. los clears the enables and the sequencer asynchronously, los_pending captures it for los_seen, and the sequencer is released through its synchronizer. | Sanity testbench (los with the clock stopped), the reset bench, the logic bench's loss cases. |
-| 13, hold survived a restart | hold is high only in LOCKED, and it is a sequencer pin, so los and rst_n clear it too. | The logic bench's hold across a stop and hold during a search, under the phase-error invariant. |
+| 12, los had no minimum width | The logic needs none. los clears the enables asynchronously, halt_meta holds it for the sequencer's synchronizer and los_pending for los_seen. | Sanity testbench (los with the clock stopped), the reset bench, the logic bench's loss cases. |
+| 13, hold survived a restart | hold is high only in LOCKED, and it is a sequencer pin, so los and rst_n clear it too, through the sequencer's synchronizer. | The logic bench's hold across a stop and hold during a search, under the phase-error invariant. |
 | 18, the cold start has four band reads | The budget above counts four reads and the failed release. | Timing table above, and the logic bench's cold starts from every band. |
 
 ## Checks
@@ -209,13 +211,13 @@ Four more copies of the module, built the same way but not kept as faults, were 
 | Check | Command | Result |
 |---|---|---|
 | Lint | `verilator --lint-only -Wall`, in `make rtl` | clean, no waiver |
-| Synthesis to sky130_fd_sc_hd (tt, 25 °C, 1.8 V Liberty) | `make rtl` (rtl/synth.tcl) | 398 cells, of which 89 flip-flops (79 dfrtp_1, 10 dfstp_1), 4161 µm², no latch |
-| Sanity testbench (benches/reset/sanity_tb.sv) | `make rtl` | 113 passed, 0 failed |
+| Synthesis to sky130_fd_sc_hd (tt, 25 °C, 1.8 V Liberty) | `make rtl` (rtl/synth.tcl) | 386 cells, of which 89 flip-flops (76 dfrtp_1, 10 dfstp_1, 3 dfxtp_1 in the sequencer's synchronizer), 4083 µm², no latch |
+| Sanity testbench (benches/reset/sanity_tb.sv) | `make rtl` | 117 passed, 0 failed |
 | Reset test (benches/reset/reset_tb.sv) | `signoff sim signoff/bietap.toml reset --corner tt` | unknown_outputs = 0 over 120 scenarios |
 | Logic bench | `signoff sim signoff/bietap.toml logic --corner tt` | failures = 0, cases = 327 |
 
 The synthesis fails on any latch cell, and it runs Yosys's `check -assert` before mapping, because read_slang turns an incompletely assigned always_comb into a combinational loop rather than a latch. The lpflow and probe cells are kept out, as in the kit's own flow.
 
-The reset test runs every order of the four events rst_n falling, rst_n rising, los rising and los falling (rst_n alone, los alone and the six interleavings), from power-up and from lock, with the clock running or stopped through the events, with the events half a nanosecond before a rising edge or mid-cycle, and with 16 ns or 96 ns between them. A power-up without rst_n is left out, which leaves 120 scenarios. While rst_n is low or los is high, en_tap, en_ref, locked and cal_fail are sampled every nanosecond. From the third rising edge after the last release every output is sampled half a nanosecond after each clock edge for 150 cycles, with reg_addr stepping through all four registers. Each output of a scenario that was ever X or Z counts once. The bench also fails when a scenario started from lock was not locked, or when any scenario did not lock again.
+The reset test runs every order of the four events rst_n falling, rst_n rising, los rising and los falling (rst_n alone, los alone and the six interleavings), from power-up and from lock, with the clock running or stopped through the events, with the events half a nanosecond before a rising edge or mid-cycle, and with 16 ns or 96 ns between them. A power-up without rst_n is left out, which leaves 120 scenarios. While rst_n is low or los is high, en_tap, en_ref, locked and cal_fail are sampled every nanosecond. From the third rising edge after the last release every output is sampled half a nanosecond after each clock edge for 150 cycles, with reg_addr stepping through all four registers. Each output of a scenario that was ever X or Z counts once. The bench also fails when a scenario started from lock was not locked, when any scenario did not lock again, or when band, preset or pd_en moved while an enable was high or less than two cycles after both had dropped. With the sequencer cleared directly by los, as before, that last check fails 44 of the 120 scenarios.
 
-The sanity testbench drives the guard and monitor by hand through a normal search, vc_high and vc_low after a release, three kinds of cal_fail, loss of lock by the guard and by the monitor, bypass and hold changes, relock, enable, forced bands, reset while locked (mid-cycle and just before an edge), and los with the clock stopped. It counts the edges of each step, and it checks at every change of band, preset or pd_en that both enables had been low for two cycles, after a reset as after any other restart. Copies of the module as first written, with faults planted (no wait before a change, a reset synchronizer one stage short, hold outside lock, en_ref without the gap, q3 in the lock decode, one bad sample losing lock, no tried marks in either direction, SETTLE ignored, los_seen never set, registers cleared by los), each failed it. They have not been run again since the reset chains changed.
+The sanity testbench drives the guard and monitor by hand through a normal search, vc_high and vc_low after a release, three kinds of cal_fail, loss of lock by the guard and by the monitor, bypass and hold changes, relock, enable, forced bands, reset while locked (mid-cycle and just before an edge), and los with the clock stopped, where band, preset and pd_en must hold through the stop and move on the third edge after the clock returns. It counts the edges of each step, and it checks at every change of band, preset or pd_en that both enables had been low for two cycles, after a reset or los as after any other restart. Copies of the module as first written, with faults planted (no wait before a change, a reset synchronizer one stage short, hold outside lock, en_ref without the gap, q3 in the lock decode, one bad sample losing lock, no tried marks in either direction, SETTLE ignored, los_seen never set, registers cleared by los), each failed it. They have not been run again since the reset chains changed.
