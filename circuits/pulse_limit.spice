@@ -10,8 +10,8 @@ XMPD dn_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * timer, a NAND whose pull-up runs through the resistor
 XMPA charge up_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance small beside XRT
 XMPB charge dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance small beside XRT
-XRT charge ramp vss sky130_fd_pr__res_high_po_0p35 l=38 $ with XCT sets t_lim
-XCT ramp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ with XRT sets t_lim
+XRT charge ramp vss sky130_fd_pr__res_high_po_0p35 l=46 $ with XCT sets t_lim, 1.97 ns at ff_cold
+XCT ramp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ with XRT sets t_lim, large beside the inverter gates
 
 * The pull-down is split into two stacks in opposite order, so either input
 * alone hangs one inner node on the ramp and t_lim is the same from up and dn.
@@ -21,8 +21,11 @@ XMNC ramp dn_b discharge_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMNE discharge_b up_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ XMNB mirrored
 
 * threshold and output
-XMNS long_b ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trip near vdd/2
-XMPS long_b ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trip near vdd/2
+* The sensing inverter is ratioed to trip low, near the NMOS threshold, which
+* falls when hot and rises when slow. That takes about a tenth off the spread
+* of t_lim between ff_cold and ss_hot against a trip at vdd/2.
+XMNS long_b ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down, sets the low trip
+XMPS long_b ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, sets the low trip
 XMNO long long_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one or3 pin
 XMPO long long_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one or3 pin
 
