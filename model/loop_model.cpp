@@ -142,13 +142,15 @@ void Model::handle(const Event& e) {
         case Kind::dn_on:
             if (e.tag == pfd_generation_) {
                 advance(now_);
-                (e.kind == Kind::up_on ? up_ : dn_) = true;
+                if (e.kind == Kind::up_on) pump_inputs(true, dn_);
+                else pump_inputs(up_, true);
             }
             break;
         case Kind::up_off:
         case Kind::dn_off:
             advance(now_);
-            (e.kind == Kind::up_off ? up_ : dn_) = false;
+            if (e.kind == Kind::up_off) pump_inputs(false, dn_);
+            else pump_inputs(up_, false);
             correction_ = 0;
             break;
         case Kind::rearm:
@@ -165,8 +167,14 @@ void Model::handle(const Event& e) {
             break;
         case Kind::disable:
             advance(now_);
-            up_ = dn_ = false;
+            pump_inputs(false, false);
             correction_ = 0;
+            break;
+        case Kind::limit:
+            if (e.tag == limit_generation_) {
+                advance(now_);
+                long_ = e.level;
+            }
             break;
         case Kind::clock:
             logic_clock();
@@ -218,6 +226,21 @@ void Model::handle(const Event& e) {
         case Kind::action:
             actions_[static_cast<std::size_t>(e.index)]();
             break;
+    }
+}
+
+// pulse_limit: long rises once up or dn has been high for limit_time and falls
+// limit_reset after both are low. A pulse that starts again before long has
+// fallen finds long still high.
+void Model::pump_inputs(bool up, bool dn) {
+    bool was_busy = up_ || dn_;
+    up_ = up;
+    dn_ = dn;
+    bool busy = up_ || dn_;
+    if (busy && !was_busy) schedule(now_ + p_.limit_time, Kind::limit, 0, true, ++limit_generation_);
+    if (!busy && was_busy) {
+        ++limit_generation_;
+        if (long_) schedule(now_ + p_.limit_reset, Kind::limit, 0, false, limit_generation_);
     }
 }
 

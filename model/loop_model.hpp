@@ -81,6 +81,8 @@ public:
     const Sense& sense() const { return sense_; }
     bool los() const { return los_; }
     bool backstop() const { return backstop_; }
+    // pulse_limit's output, freezing the pump
+    bool limited() const { return long_; }
     double period() const { return period_; }
     // Line delay at the present vctrl, band and rate
     double line_delay() const;
@@ -99,7 +101,7 @@ public:
 private:
     enum class Kind {
         reference, refc, ref_late, tap, stage, guard, up_on, dn_on, up_off, dn_off, rearm, enable,
-        disable, clock, timeout, backstop, los_rise, los_fall, gate_clear, out, action
+        disable, clock, timeout, backstop, los_rise, los_fall, gate_clear, out, action, limit
     };
     struct Event {
         double time;
@@ -136,7 +138,8 @@ private:
     void retime_gate(std::array<unsigned, 9>& stages, std::array<bool, 9>& on, int output, bool enable);
     void update_output(int output);
     void output_edge(int output, bool level);
-    bool frozen() const { return pins_.hold || los_; }
+    void pump_inputs(bool up, bool dn);
+    bool frozen() const { return pins_.hold || los_ || long_; }
 
     const Parameters& p_;
     Logic& logic_;
@@ -152,6 +155,10 @@ private:
     // vctrl, pump and preset
     double v_, v_bias_, v_line_, t_v_ = 0;
     bool up_ = false, dn_ = false;
+
+    // pulse_limit
+    bool long_ = false;
+    std::uint64_t limit_generation_ = 0;
     struct Sample {
         double time, vctrl, line;
     };

@@ -34,6 +34,7 @@ const Keyword keywords[] = {
     {"guard", 3, true, false},           {"monitor", 3, true, false},       {"monitor_delay_ns", 1, false, false},
     {"preset", 2, true, false},          {"detector", 5, true, false},      {"divider_ps", 1, false, false},
     {"gate_ps", 3, false, false},        {"gate_edges", 1, false, false},   {"backstop", 2, true, false},
+    {"pulse_limit_ns", 2, false, true},
 };
 
 const Keyword* find_keyword(const std::string& name) {
@@ -163,6 +164,11 @@ Parameters parse_parameters(std::istream& in, const std::string& name, Scope sco
         throw ParameterError(reader.at(pfd) + "pfd_ps: the reset is released before UP and DN clear");
     p.t_en = reader.positive(single("pfd_t_en_ps"), 1) * ps;
     p.pfd_disable = reader.positive(single("pfd_disable_ps"), 1) * ps;
+    const Line& limit = single("pulse_limit_ns");
+    p.limit_time = reader.positive(limit, 1) * ns;
+    p.limit_reset = reader.positive(limit, 2) * ns;
+    if (p.limit_reset >= p.limit_time)
+        throw ParameterError(reader.at(limit) + "pulse_limit_ns: the reset outlasts the limit");
     if (given("monitor_delay_ns")) {
         p.monitor_delay = reader.number(single("monitor_delay_ns"), 1) * ns;
         if (p.monitor_delay < 0) throw ParameterError(reader.at(single("monitor_delay_ns")) + "negative delay");
@@ -329,6 +335,7 @@ void write_parameters(std::ostream& out, const Parameters& p) {
     out << "pfd_ps " << p.pfd_up_tcq / ps << " " << p.pfd_dn_tcq / ps << " " << p.pfd_up_clear / ps << " " << p.pfd_dn_clear / ps << " "
         << p.pfd_release / ps << "\n";
     out << "pfd_t_en_ps " << p.t_en / ps << "\npfd_disable_ps " << p.pfd_disable / ps << "\n";
+    out << "pulse_limit_ns " << p.limit_time / ns << " " << p.limit_reset / ns << "\n";
     for (const auto& guard : p.guard)
         out << "guard " << guard.rate_mhz << " " << guard.rise / ps << " " << guard.fall / ps << "\n";
     const std::pair<const char*, const Trip*> trips[] = {

@@ -84,6 +84,9 @@ struct Parameters {
     double refc_delay = 0;
     double pfd_up_tcq = 0, pfd_dn_tcq = 0, pfd_up_clear = 0, pfd_dn_clear = 0, pfd_release = 0;
     double t_en = 0, pfd_disable = 0;
+    // pulse_limit: how long up or dn may stay high before the pump freezes, and
+    // how long the freeze lasts after both have fallen
+    double limit_time = 0, limit_reset = 0;
     std::vector<GuardOffsets> guard;
     Trip vin_low, vin_high, vout_low, vout_high;
     double monitor_delay = 0;

@@ -414,6 +414,69 @@ void gate_tests() {
                  "backstop at 400 MHz comes before los");
 }
 
+// pulse_limit at lock with the PFD on (2.5 ns limit, 20 uA into 0.5 pF, so the
+// charge of t_lim moves vctrl by 0.1 V). One reference edge comes late by
+// extra, so UP runs alone for extra before c0 answers it. A stop leaves UP
+// alone until los freezes the pump 10.9 ns after the last edge.
+struct LimitRun {
+    double before = 0, after = 0;
+    bool limited = false;
+};
+
+LimitRun limit_run(const Parameters& p, double extra, bool stop) {
+    Pins pins;
+    pins.band = 1;
+    pins.preset = false;
+    pins.pd_en = true;
+    HeldLogic logic(pins);
+    Model model(p, logic, 0.8);
+    Reference reference(1e-9);
+    reference.run(400, 20);
+    double last = reference.next_rise() - gate_period;
+    reference.stop(false, stop ? 60e-9 : gate_period + extra);
+    double back = reference.next_rise();
+    reference.run(400, 10);
+    model.set_reference(reference.edges());
+    LimitRun run;
+    model.at(last - 0.5e-9, [&] { run.before = model.vctrl(); });
+    if (stop) {
+        model.at(last + 30e-9, [&] { run.after = model.vctrl(), run.limited = model.limited(); });
+    } else {
+        model.at(back + 2e-9, [&] { run.after = model.vctrl(), run.limited = model.limited(); });
+    }
+    model.run(back + 3e-9);
+    return run;
+}
+
+void limit_tests() {
+    Parameters p = first_order();
+    Parameters open = p;
+    open.limit_time = 1;
+    const double charge_v = 20e-6 * 2.5e-9 / 0.5e-12;
+
+    LimitRun late = limit_run(p, 3.5e-9, false);
+    LimitRun late_open = limit_run(open, 3.5e-9, false);
+    check_near("a 3.5 ns pulse delivers the charge of t_lim", late.after - late.before, charge_v, 1e-3);
+    check("without the limit the same pulse delivers 3.5 ns of charge", late_open.after - late_open.before > 0.138,
+          show(late_open.after - late_open.before) + " V");
+    check("long falls once the late pulse has ended", !late.limited);
+
+    LimitRun brief = limit_run(p, 2e-9, false);
+    LimitRun brief_open = limit_run(open, 2e-9, false);
+    check_near("a 2 ns pulse delivers its own charge", brief.after - brief.before, 20e-6 * 2e-9 / 0.5e-12, 1e-3);
+    check_near("a pulse shorter than t_lim is untouched", brief.after - brief.before,
+               brief_open.after - brief_open.before, 1e-9);
+
+    LimitRun stop = limit_run(p, 0, true);
+    LimitRun stop_open = limit_run(open, 0, true);
+    check("a stop leaves vctrl within the charge of t_lim",
+          stop.after - stop.before <= charge_v + 1e-3 && stop.after - stop.before >= charge_v - 1e-3,
+          "moved " + show(stop.after - stop.before) + " V");
+    check("long holds through the stop", stop.limited);
+    check("without the limit a stop moves vctrl until los", stop_open.after - stop_open.before > 2 * charge_v,
+          "moved " + show(stop_open.after - stop_open.before) + " V");
+}
+
 void metric_tests() {
     std::vector<double> transistor(61), model(61);
     for (std::size_t k = 0; k < 61; ++k) transistor[k] = model[k] = -300 * std::pow(0.8, static_cast<double>(k));
@@ -489,6 +552,7 @@ int main(int argc, char** argv) {
         guard_tests();
         step_scope_tests();
         gate_tests();
+        limit_tests();
         metric_tests();
     } catch (const std::exception& error) {
         check("tests ran to the end", false, error.what());

@@ -16,7 +16,7 @@ def first_order():
             for v in VCTRL:
                 delay = 2500 + 600 * (band - 1) + 4000 * (v - 0.8)
                 lines.append(f"line {band} {rate} {v:.2f} {delay:.1f} 800 0 TTTTTTTTT")
-    lines += ["refc_ps 100", "pfd_ps 50 50 100 100 150", "pfd_t_en_ps 350", "pfd_disable_ps 500"]
+    lines += ["refc_ps 100", "pfd_ps 50 50 100 100 150", "pfd_t_en_ps 350", "pfd_disable_ps 500", "pulse_limit_ns 2.5 0.35"]
     for rate in (250, 500):
         lines.append(f"guard {rate} 0 0")
     lines += ["monitor vin_low 560 540", "monitor vin_high 1060 1040", "monitor vout_low 460 440",
