@@ -166,7 +166,7 @@ The window edges depend on the rate through the guard's offsets, because the fli
 
 ### Results
 
-`benches/logic/run`, through `signoff sim signoff/bietap.toml logic --corner tt` (the bench has no corners of its own, and the corner given is only a label), with the parameter files that `make logic-parameters` wrote at commit 63cbf7f on the retimed gate and the backstop detector (circuits digest d45d3bffe6d8):
+`benches/logic/run`, through `signoff sim signoff/bietap.toml logic --corner tt` (the bench has no corners of its own, and the corner given is only a label), with the parameter files that `make logic-parameters` wrote at commit 811bbed with pulse_limit and the present reset order (circuits digest ac93e06e9d91):
 
 | Corner | Cases | Failed checks |
 |---|---|---|
@@ -175,13 +175,13 @@ The window edges depend on the rate through the guard's offsets, because the fli
 | ff_cold | 115 | 0 |
 | Total | 327 | 0 |
 
-ss_hot runs fewer cases because more of its band-edge rates lie outside 250 to 500 MHz. The whole run took 9.4 CPU seconds. The loss cases check the flag, the enables and the relock, not the pulse widths, which the model bench judges (min_pulse_pct misses at every corner with these files, Loop model, section Pulses after a loss of reference). `make -C model logic` builds the bench and runs it the same way.
+ss_hot runs fewer cases because more of its band-edge rates lie outside 250 to 500 MHz. The whole run took 6.4 CPU seconds. The loss cases check the flag, the enables, the order of band, preset and pd_en behind the enables, and the relock, not the pulse widths, which the model bench judges (50% at every corner with these files, Loop model, section Pulses after a loss of reference). `make -C model logic` builds the bench and runs it the same way.
 
 The bench refuses to run when model/build/logic_bench is older than the RTL or any model source it is built from, so it never judges a stale build. Because it does not build anything itself, the logic fault's entry rebuilds it (`make -C model build/logic_bench`).
 
 ### Logic fault
 
-tests/faults/logic_reset_wait.patch takes seq_wait out of the sequencer's reset chain, as the sequencer was first written. On a copy of the tree, built with `make -C model build/logic_bench` and run with `benches/logic/run`, the clean copy gave failures = 0 over 327 cases and the patched copy failures = 6. The six are the two reset-while-locked cases at each corner. At tt (258.9 MHz) band, preset and pd_en moved 46.3 ns (mid-cycle) and 31.0 ns (0.1 ns before an edge) after the enables dropped, against the 61.8 ns that two cycles take.
+tests/faults/logic_reset_wait.patch takes seq_wait out of the sequencer's reset chain, as the sequencer was first written. On a copy of the tree at commit 9aed681 with the patch applied, built with `make -C model build/logic_bench` and run with `benches/logic/run`, the bench gave failures = 6 over 327 cases, where the tree as it is gives 0. The six are the two reset-while-locked cases at each corner. At tt (267.5 MHz) band, preset and pd_en moved 44.9 ns (mid-cycle) and 30.0 ns (just before an edge) after the enables dropped, against the 59.8 ns that two cycles take. The loss cases do not catch it, because the enables drop at los and the sequencer moves only after the reference has returned, many cycles later.
 
 Four more copies of the module, built the same way but not kept as faults, were each caught. They ran on an earlier set of the three corners' parameter files, to which two neutral pulse rows were added so that the current parser reads them (332 cases):
 

@@ -14,6 +14,12 @@ The switch drives are built so that the switch that turns on always takes the cu
 
 The PMOS threshold in this kit is about 1.0 V, so neither a PMOS nor an NMOS input pair alone follows vctrl over 0.45 to 1.15 V. The amplifier therefore has an NMOS-input half and a PMOS-input half, each a five-transistor stage with its own 10 uA tail, whose outputs are summed at the dump node. A 0.2 pF MIM capacitor holds the dump node while single-sided pulses steer current through it.
 
+A small pulse limiter (pulse_limit) stops the pump when UP or DN has been high for longer than any pulse the PFD gives in normal operation. It matters when the reference stops, because the last c8 edge then sets UP and no c0 edge comes to clear it, and without the limiter the pump would drive vctrl up until los freezes it a whole timeout later (7 to 17 ns). The limiter's output long joins hold and los in a kit OR3 that drives the pump's freeze. We freeze the pump rather than reset the PFD, so a pulse longer than t_lim delivers the charge of t_lim and the detector's characteristic stays monotonic and saturating, never of the wrong sign. long falls once UP and DN are both low again.
+
+Each input drives one minimum inverter, so UP and DN carry the same 1.6 fF. The timer is a NAND of the two inverted inputs whose pull-up runs through a res_high_po resistor (46 µm of the 0.35 µm cell) into a 6 µm × 6 µm MIM capacitor, and an inverter senses the ramp. That inverter is ratioed to trip low, near the NMOS threshold, which falls when hot and rises when slow and so works against the slow corners. With a trip at vdd/2 the spread from ff_cold to ss_hot was 2.09 to one, and with the low trip it is 1.85 to one. The NAND's pull-down is split into two stacks in opposite order, so either input alone hangs one inner node on the ramp and t_lim is the same from UP and from DN. We used an RC rather than a bias current into the capacitor, because every output of the bias generator is taken and the limiter then needs no bias branch of its own. A current from the bias generator would not have been tighter either, since that current is itself a voltage over a res_high_po.
+
+t_lim must exceed the longest legitimate pulse at every corner and crossing. The largest phase error at a release inside the guard window is about 0.33T (1.33 ns at 250 MHz), and the PFD's reset overlap adds 150 to 500 ps, so 1.8 ns is the longest pulse the limiter must pass. It should also be short, so that little charge is left on vctrl when the reference stops. The resistor and the MIM move together in the kit's passive corners, so t_lim still spreads by 1.9 to one over the corners and crossings, and we sized it to 1.97 ns at ff_cold, the fastest point.
+
 The loop filter is one MIM capacitor from vctrl to vss, sized from f_bw = Kdl·Icp·fref/(2π·C). With Kdl = 2.66 ns/V at the 400 MHz lock point (line bench, band 1 as the search picks it, tt) and Icp = 20 uA, 10 MHz needed 0.34 pF. The line re-sized for mismatch reads 2.42 ns/V there, which gives 9.0 MHz, so the capacitor was kept. The model bench's bandwidth figures at each corner are in doc/blocks/model.md. A transmission gate of lvt devices connects vctrl to vmid while preset is high, and the block makes its own inverted gate drive.
 
 | Block | Ports |
@@ -21,6 +27,7 @@ The loop filter is one MIM capacitor from vctrl to vss, sized from f_bw = Kdl·I
 | pfd | ref fb retime en up upb dn dnb vdd vss |
 | charge_pump | up upb dn dnb freeze ibias vctrl vdd vss |
 | loop_filter | vctrl vmid preset vdd vss |
+| pulse_limit | up dn long vdd vss |
 
 ## Measured figures
 
@@ -81,6 +88,20 @@ The pfd bench drives every flip-flop clock pin from its own two-inverter driver 
 | dfrtp_1 clock pin, the same edges (fF) | 1.332, 1.331 | 1.323, 1.323 | 1.356, 1.356 |
 
 The overlap stays inside its 150 to 500 ps window at all three corners, with 33 ps to spare at ss_hot. The worst inner mismatch times the overlap is 0.9 ps at tt, 1.7 ps at ss_hot and 0.7 ps at ff_cold. t_en lies well inside the 0.05T to 0.55T for which the retimed enable lands between the right c8 and c0 edges. The retime pin matches a flip-flop clock pin within 0.1% on both edges, so c5 carries the same load as the other receiver outputs.
+
+### Pulse limiter
+
+The pulse_limit bench drives up and dn as logic outputs (1 kΩ, 100 ps edges) and loads long with a kit OR3 input. Each input is held high alone for 6 ns, which gives t_lim (input rise to long rise) and the reset (input fall to long fall). Then four 1.8 ns UP pulses at 250 MHz must leave long low, and a long pulse 2.2 ns after them must take the full t_lim again. The input load is the charge drawn over the first rising edge, over vdd.
+
+| Figure (pulse_limit bench) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
+|---|---|---|---|---|---|---|---|
+| t_lim from UP and from DN (ns) | 2.696 | 3.628 | 1.966 | 3.724 | 2.223 | 3.353 | 2.116 |
+| Reset, input fall to long fall (ps) | 425 | 557 | 321 | 593 | 375 | 416 | 429 |
+| Highest long during the 1.8 ns pulses (mV) | 0.2 | 0.1 | 212 | 0.1 | 8.2 | 0.1 | 5.3 |
+| t_lim right after those pulses (ns) | 2.696 | 3.628 | 1.966 | 3.724 | 2.223 | 3.353 | 2.116 |
+| Input load, UP and DN (fF) | 1.61 | 1.61 | 1.63 | 1.49 | 1.70 | 1.61 | 1.61 |
+
+These come from commit ef795dc with `benches/blocks/run pulse_limit CORNER` (schematic), about 3 CPU seconds a run. t_lim from DN agrees with t_lim from UP within 0.2 ps at every corner, and so do the input loads. At ff_cold long reaches 212 mV during the 1.8 ns pulses, short of the OR3's threshold, and the longest pulse the PFD gives there is shorter (1.33 ns and its 246 ps overlap). The model bench measures the same block with the pump and the OR3 (Loop model, section Parameter file), where the charge of a limited UP pulse is worth 2.17 ns of pump current at ff_cold, 3.94 ns at ss_hot and 3.93 ns at ss_cold, because the freeze also passes the OR3 and the pump's switch drive.
 
 ### Reference receiver
 

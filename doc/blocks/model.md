@@ -16,14 +16,15 @@ The line's control now comes from the line bias block, so the line does not see 
 | Line bias | The line reads vctrl through a delay and two first-order lags | Static map of the line's control against vctrl, step response |
 | PFD | UP is set by c8 and DN by c0, each its own clock-to-output time after the clock edge. Once both are set they clear at their own measured times after the later clock, and neither flip-flop takes a clock until the reset is released. | UP and DN clock-to-output, UP and DN clear, reset release |
 | PFD enable | pd_en passes two flip-flops on falling c5 edges, and the reset releases t_en after the second. pd_en low clears UP and DN after the disable delay. | t_en, disable delay |
-| Pump and filter | While UP or DN is on, vctrl moves at (I_up(v) - I_dn(v))/C. The pulse pair of a lead L then carries e(L)·I·L on top of a zero-lead pair, with e(L) the measured pulse efficiency, and the shortfall is taken out while UP and DN overlap. hold or los freezes it. | I_up and I_dn over vctrl, pulse charge at four leads, C on vctrl |
+| Pump and filter | While UP or DN is on, vctrl moves at (I_up(v) - I_dn(v))/C. The pulse pair of a lead L then carries e(L)·I·L on top of a zero-lead pair, with e(L) the measured pulse efficiency, and the shortfall is taken out while UP and DN overlap. hold, los or the pulse limiter freezes it. | I_up and I_dn over vctrl, pulse charge at four leads, C on vctrl |
+| Pulse limiter | long rises t_lim after UP or DN went high, if either is still high then, and falls t_reset after both are low. A pulse that starts again while long is high finds it still high. | t_lim as the charge of a limited UP pulse over the pump current, t_reset |
 | Preset | vctrl relaxes to vmid with one time constant for each direction, fitted so that the measured start settles to within 10 mV in the measured time | vmid, settling from 0 V and from vdd |
 | Guard | On each c0 rise, tap k reads high when its last rise before c0 + t_rise is later than its last fall before c0 + t_fall | t_rise and t_fall at 250 and 500 MHz |
 | Monitor | Two comparators with the measured trip points on rising and falling vctrl, inner or outer set as the logic selects, read through the response time | Eight trip points, response time |
 | Missing-edge detector | Each refc rise restarts the timer. A timeout decides los, which rises at the measured flag time after the last edge and falls after the measured number of returning edges. los freezes the pump and goes to the logic at once. backstop rises at its measured time after the last edge if refc is still high then, and a refc edge ends it. | Timeout, flag, release count and delay at 250, 400 and 500 MHz, backstop time at 250 and 400 MHz |
 | Divider | clk_div8 rises on every eighth refc rise | Divider delay |
 | Output gates | out = tap·qt + ref·qr. qt is en_tap and not los shifted through gate_edges stages on the tap's falling edges, and qr the same for en_ref on refc, so a path opens and closes only while its input is low. backstop clears both stages of each path whose input is high when the clear arrives. | Tap to out, refc to out, backstop to out, gate_edges |
-| Logic | bietap_control, clocked on clk_div8 with the guard and monitor outputs. rst_n and los act without a clock. | |
+| Logic | bietap_control, clocked on clk_div8 with the guard and monitor outputs. rst_n and los drop the enables without a clock, and reach the sequencer through its synchronizer. | |
 
 Phase error in the model and on transistors is taken the way the PFD pairs edges: for each c0 rise, e = c8 - c0 with the nearest c8 rise.
 
@@ -38,6 +39,8 @@ The charge deck measures the net charge of single leads at vmid. At tt a lead of
 Each gate retimes its enables on its own input, so the model keeps a small shift register for each path of each output, clocked by that input's falling edges. los enters the register as a disable and never touches a running pulse. A reference that stops low leaves every output low with its gate still open, and when it returns, each output passes gate_edges whole pulses before the disable reaches the end of the register. A reference that stops high leaves the taps and the outputs high until backstop, which the detector raises only while refc is still high, so that output's last pulse is about twice the timeout long. A returning falling edge ends backstop, and a gate it reached first stays closed through the return.
 
 As an example, with the unit tests' parameters (tap to out 150 ps, backstop 21 ns after the last refc edge and 250 ps to out, gate_edges 2) a stop high of 60 ns ends every output's last pulse 21.35 ns after the last refc edge, and a stop high of 15 ns leaves it running until the returning falling edge, after which one more whole pulse passes.
+
+The gates pass whole pulses only if the line holds still while they are open, and two things would move it. When the reference stops, the last c8 edge sets UP and no c0 edge answers it. The pulse limiter freezes the pump t_lim later, so vctrl rises by the charge of t_lim (Icp·t_lim/C, about 0.15 V at ss_hot) and not by the charge of a whole timeout. los then reaches the sequencer only through its synchronizer, which clk_div8 clocks once the reference is back, so band, preset and pd_en move on the third clk_div8 edge after the return, when every gate has closed.
 
 ## Parameter file
 
@@ -55,6 +58,7 @@ The bench writes `model_parameters.txt` in its run folder, one keyword a line wi
 | refc_ps | ps | ref pin to refc |
 | pfd_ps | UP tcq, DN tcq, UP clear, DN clear, release, ps | Clock to UP and to DN, then the clears and the reset release after the later clock edge |
 | pfd_t_en_ps, pfd_disable_ps | ps | Capturing c5 fall to the reset release, pd_en fall to UP cleared |
+| pulse_limit_ns | t_lim, reset, ns | The charge of a limited UP pulse as a time of full pump current, and UP falling to long falling. The reset must be shorter than t_lim. |
 | guard (rows) | rate MHz, t_rise ps, t_fall ps | Data edge times against c0 at which the guard's flip-flops change their reading |
 | monitor (rows) | name, trip on rising vctrl mV, trip on falling vctrl mV | vin_low, vin_high, vout_low, vout_high |
 | monitor_delay_ns | ns | Response to a 50 mV step past a threshold |
@@ -67,7 +71,7 @@ The bench writes `model_parameters.txt` in its run folder, one keyword a line wi
 
 ## Measurements
 
-Every deck keeps only the nodes it writes (`.save`), which took about a fifth off the line and los decks. Each deck simulates a part of bietap_core that the bench cuts out of circuits/bietap_core.spice, keeping the blocks it needs with the core's own connections, so a block whose ports change is followed without an edit to the bench. A block that the bench does not know (the line bias block, for example) is kept wherever the bias generator is. Currents come from the bias generator in every deck, the reference comes through 50 Ω with 50 ps edges, and logic pins through 1 kΩ.
+Every deck keeps only the nodes it writes (`.save`), which took about a fifth off the line and los decks. Each deck simulates a part of bietap_core that the bench cuts out of circuits/bietap_core.spice, keeping the blocks it needs with the core's own connections, so a block whose ports change is followed without an edit to the bench. A block that the bench does not know (the line bias block, for example) is kept wherever the bias generator is. pulse_limit is kept beside the pump in the filter, pump, pfd and charge decks, so UP and DN carry its load there, with long left open, and only the limit deck connects long to the pump's freeze. Currents come from the bias generator in every deck, the reference comes through 50 Ω with 50 ps edges, and logic pins through 1 kΩ.
 
 | Deck | Circuit and run | Gives |
 |---|---|---|
@@ -77,6 +81,7 @@ Every deck keeps only the nodes it writes (`.save`), which took about a fifth of
 | pump | Two pumps, UP on and DN on, each with its own bias generator, vctrl swept | I_up and I_dn over vctrl |
 | charge | PFD, pump, filter, monitor and bias block on vctrl as in the core, clocks through receiver-strength drivers, vctrl preset to vmid. One cycle at each of +T/8, -T/8, +T/32 and -T/32, five cycles apart, and the pump current read on its way to vctrl. Each lead's charge is summed over its cycle and the two after it, less the three cycles before it. | Pulse charge |
 | pfd | PFD with its pump at zero lead, clocks through receiver-strength drivers; a second PFD with fb alone holds UP until pd_en falls | tcq, clears, reset release, t_en, disable |
+| limit | pulse_limit, the core's OR3 and the pump with its bias generator, vctrl held at vmid. One 8 ns UP pulse through 1 kΩ with upb its complement. The charge into vctrl from the UP rise to its fall, over the pump current in the second half of the time before long rises. | t_lim, reset |
 | monitor | Monitor with the bias generator's thresholds, vctrl ramped at 0.1 V/µs near each threshold, inner then outer, then 50 mV steps | Trip points, response time |
 | guard (250 and 500 MHz) | Guard with the logic's synchronizers as load, taps from sources through kit inverters, two cycles at D = 3.98T, then D swept to 4.06T in steps of 0.005T | t_rise, t_fall |
 | los | Reference receiver, detector, divider, bias generator and the first output gate and buffer, the other gates' pins as capacitors. Stops of 50 ns, high and low at 400 MHz, high at 250 MHz and low at 500 MHz, the gate passing a tap at 400 MHz and refc at 250 MHz, with en_tap held high through the stops at 400 MHz. | Detector timing, release, backstop, divider, gate delays, gate_edges, ref to refc |
@@ -93,15 +98,15 @@ The table points lie 60 to 90 mV apart, and the line's gain changes by a third f
 
 The `model` bench prints these at the corner's rate (400 MHz). bandwidth_mhz is printed once for each band that can lock at 400 MHz with vctrl inside its inner thresholds, and every one is judged. Cold starts run from rst_n with the start band written to CTRL (relock) in the third clk_div8 cycle, from every band, at 250 and 500 MHz and just either side of each band's inner-range ends and guard-window ends between them. A cold start ends at the later of the locked flag and the cycle from which the phase error stays under 30 ps, and one that ends locked with D/T outside 0.5 to 1.5 counts as a harmonic lock. los_flag_ns and min_pulse_pct come from one run at each of 250, 400 and 500 MHz: lock, bypass, hold and locked again by register writes, stops high and low of 30 ns, stops of 5 ps, 50 ps, 200 ps and T/2 beyond the timeout, both levels, stops high whose returning falling edge comes 50 ps before and after backstop, one stop high of twice that, and rst_n while locked, with a relock after each. drift_unlocks counts how often locked fell while the line's delay drifted by 5% either way over 4 µs after lock (finding 10), and pump_mismatch_pct is (I_up - I_dn) over their mean at the vctrl where the search locks.
 
-All from the schematic through the model, with `make logic-parameters` at commit 63cbf7f (circuits digest d45d3bffe6d8, the retimed gate and the backstop detector), which runs `signoff sim signoff/bietap.toml model --corner CORNER` at each corner:
+All from the schematic through the model, with `make logic-parameters` at commit 811bbed (circuits digest ac93e06e9d91, with pulse_limit and los reaching the sequencer through its synchronizer), which runs `signoff sim signoff/bietap.toml model --corner CORNER` at each corner:
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| bandwidth_mhz, one for each band that locks 400 MHz | 4 to 25 MHz | 10.21 (band 0), 6.31 (band 1) | 7.39 (band 0) | 14.44 (band 0), 9.08 (band 1), 5.45 (band 2) |
+| bandwidth_mhz, one for each band that locks 400 MHz | 4 to 25 MHz | 10.15 (band 0), 6.28 (band 1) | 7.39 (band 0) | 14.46 (band 0), 9.09 (band 1), 5.46 (band 2) |
 | coldstart_us, worst of all starts | under 5 µs | 2.01 (80 starts) | 2.22 (64 starts) | 2.33 (80 starts) |
 | harmonic_locks | 0 | 0 | 0 | 0 |
 | los_flag_ns | under 20 ns | 11.86 | 16.17 | 8.70 |
-| min_pulse_pct | at least 40% | 39.36 (missed) | 22.68 (missed) | 33.71 (missed) |
+| min_pulse_pct | at least 40% | 50.00 | 50.00 | 50.00 |
 | drift_unlocks | | 0 | 0 | 0 |
 | Search band at 400 MHz and its lock vctrl | | 1, 0.681 V | 0, 0.794 V | 1, 0.889 V |
 | pump_mismatch_pct at that vctrl | | -0.20 | -0.33 | -0.24 |
@@ -109,19 +114,24 @@ All from the schematic through the model, with `make logic-parameters` at commit
 | Line bias delay and time constants | | 2.1, 2.5, 2.1 ns | 2.8, 3.2, 2.7 ns | 1.8, 2.1, 1.3 ns |
 | backstop after the last refc edge, 250 and 400 MHz | | 21.27 ns | 28.82, 28.79 ns | 15.60, 15.61 ns |
 | Gate: tap, refc and backstop to out, gate_edges | | 278, 439, 756 ps, 2 | 365, 578, 984 ps, 2 | 212, 344, 581 ps, 2 |
-| Bench CPU (ngspice and model) | about 4 min, 5 at most | 169 s | 193 s | 222 s |
+| pulse_limit: t_lim as pump charge, reset | | 2.93 ns, 452 ps | 3.93 ns, 610 ps | 2.17 ns, 333 ps |
+| Bench CPU (ngspice and model) | about 4 min, 5 at most | 139 s | 105 s | 183 s |
 
-The number of cold starts differs between corners because rates closer than 0.1 MHz are run once. The whole `make logic-parameters` took 587 CPU seconds (597 s of wall time). Every figure but min_pulse_pct and los_flag_ns is the same as in the run before the gates changed, as it should be, since only the gate and detector moved. los_flag_ns grew by 0.1 to 0.2 ns with the detector's new timer.
+The number of cold starts differs between corners because rates closer than 0.1 MHz are run once. The whole `make logic-parameters` took 428 CPU seconds (437 s of wall time). The bandwidths moved by at most 0.06 MHz from the run before the limiter, because UP and DN now carry its input load in the charge deck. Cold starts, los_flag_ns and the lock points did not move, so the limiter takes nothing from acquisition that these runs can see.
 
 ### Pulses after a loss of reference
 
-min_pulse_pct misses at every corner, and the shortest pulses are not cut by a gate. They come from the line, whose delay moves while the retimed gates still pass the returning reference. The worst cases are a stop high just longer than the timeout at 250 MHz (39.4% on out4 at tt, 33.7% on out4 at ff_cold) and at 400 MHz (22.7% on out6 at ss_hot, a stop 200 ps beyond the timeout). Three things add up.
+Every output pulse around a loss of reference is now whole (50% at every corner). Before the limiter and the new reset order, min_pulse_pct read 39.36% at tt, 22.68% at ss_hot and 33.71% at ff_cold (`make logic-parameters` at commit 63cbf7f), and the shortest pulses were not cut by a gate. They came from the line, whose delay moved while the retimed gates still passed the returning reference. Three things added up.
 
-1. When the reference stops, the PFD is left with UP set by the last c8 and no c0 to clear it, so the pump drives vctrl up until los freezes it. Over the stops of the loss cases this raised vctrl by up to 0.27 V at tt (0.855 to 1.125 V in band 2 at 250 MHz, where D goes from about T to 1.7T) and up to 0.51 V at ss_hot. At ss_hot band 1 at 250 MHz reaches 1.35 V, above the 1.15 V from which its tuning table has the far taps stuck. These values were printed at each los by a scratch copy of the model on the committed tt and ss_hot files.
-2. los resets the sequencer at once, so band goes to the reset band and preset pulls vctrl back towards vmid while the reference returns.
+1. When the reference stops, the PFD is left with UP set by the last c8 and no c0 to clear it, so the pump drove vctrl up until los froze it. At ss_hot band 1 at 250 MHz this reached 1.35 V, above the 1.15 V from which its tuning table has the far taps stuck.
+2. los reset the sequencer at once, so band went to the reset band and preset pulled vctrl back towards vmid while the reference returned.
 3. A gate closes only on falling edges of its own input. It passes gate_edges whole pulses after the return while the line's delay slides, and a tap held high by a swallowing line keeps its gate open until the line toggles again.
 
-Under the former gates los cleared every output at once, so none of this reached the outputs and min_pulse_pct read 50% at every corner. Two changes were tried in a scratch copy of the model and logic, on the former tt parameter file with backstop set to twice the timeout and gate_edges 2, and neither was kept. With the sequencer reset only through its synchronizer (band and preset held through los), the pump's correction after los falls shortened pulses to 18.7%. With pd_en also held low from los until that reset, 37.6% remained, from the taps that the first step had stuck high. The pump's drive during the stop has to be stopped before the outputs can pass a return whole.
+The pulse limiter ends the first and the new reset order the second. The third is how the gates are meant to work, and it is harmless once the line holds still. The largest rise of vctrl from the last edge to los over all the stops of the three rates is 123 mV at tt, 159 mV at ss_hot and 103 mV at ff_cold, against 354, 503 and 265 mV in the same model without the limiter. These were printed by a scratch program that runs the same cases as the model bench on the committed parameter files, once as they are and once with t_lim set to 1 µs.
+
+The ss_hot row has the least room. In the first version of the limiter, whose inverter tripped at vdd/2, the charge of a limited pulse was worth 4.47 ns of pump current at ss_hot, and min_pulse_pct read 17.7% there (out7 at 250 MHz, a stop low of the timeout plus T/2). vctrl rose by 0.18 V to about 1.11 V, where the line's far taps stick, and the returning pulses passed a line that was still sliding behind the bias block's lag. With the limit alone at 1 µs the same corner reads 34.2%, so the limit is needed there, and it must be short enough. On the committed ss_hot file the model reads 50% up to t_lim = 4.25 ns and 15.25% from 4.3 ns, against the 3.93 ns that the circuit gives (bietap_model figures on copies of the file with only pulse_limit_ns changed). tt stays at 50% up to 5 ns at least.
+
+### At the crossings
 
 At the four crossings the bench was run by hand on the circuits of commit d9ce6d7 with `CORNER=CROSSING RUN_DIR=build/xing/model-CROSSING python3 benches/model/run` (schematic through the model). Every figure lies inside its row.
 
@@ -209,3 +219,5 @@ The raw figure at ss_cold is large because the settled errors lie 22 ps apart th
 ## Tests
 
 `make test` runs test_model on the parameter files in tests/cases/loop_model/ (written by generate.py there). A first-order loop with a linear line, Kdl = 4 ns/V, 20 µA and 0.5 pF shows the step for one cycle, then a correction of Kdl·Icp/C = 0.16 of it, shrinking by 0.84 a cycle to within 0.002. Its bandwidth reads -ln(0.84)·400 MHz/2π. A 2% UP excess settles at 2% of the overlap. A model of twice the bandwidth scores over 20% against it on the agreement figure, and the same model against itself 0%. A swapped pump sign diverges and is reported so. A bias lag halves the first correction and the loop still converges. Pulses that deliver 75% of I·L at T/8 and 90% at T/32 give a first correction of 0.75·0.16 of the step, small errors that shrink by 1 - 0.9·0.16 a cycle, and a bandwidth from the 90% figure, and a pulse row whose charge has the wrong sign fails. The guard with zero offsets reads below at D = 0.79T, the window from 0.81T to 1.32T and above at 1.34T. A file that holds only what a step reads is refused as a whole model and gives the same step response as the whole file, and a model started 5 mV off its lock settles back to it before the step, or 20 ps of D away from it when asked. Missing, garbled, short and truncated parameter files fail with the line and field named.
+
+The pulse limiter has its own tests at lock with the PFD on, where the charge of t_lim (2.5 ns at 20 µA into 0.5 pF) is 0.1 V. One reference edge that comes 3.5 ns late leaves UP alone for 3.5 ns, and vctrl moves by 0.1 V within 1 mV, where the same model without the limit moves it by more than 0.138 V. An edge 2 ns late moves vctrl by its own 0.08 V, exactly as without the limit. A stop moves vctrl by 0.1 V within 1 mV and keeps long high, where without the limit it moves by more than 0.2 V before los.
