@@ -103,6 +103,15 @@ The pulse_limit bench drives up and dn as logic outputs (1 kΩ, 100 ps edges) an
 
 These come from commit ef795dc with `benches/blocks/run pulse_limit CORNER` (schematic), about 3 CPU seconds a run. t_lim from DN agrees with t_lim from UP within 0.2 ps at every corner, and so do the input loads. At ff_cold long reaches 212 mV during the 1.8 ns pulses, short of the OR3's threshold, and the longest pulse the PFD gives there is shorter (1.33 ns and its 246 ps overlap). The model bench measures the same block with the pump and the OR3 (Loop model, section Parameter file), where the charge of a limited UP pulse is worth 2.17 ns of pump current at ff_cold, 3.94 ns at ss_hot and 3.93 ns at ss_cold, because the freeze also passes the OR3 and the pump's switch drive.
 
+UP and DN each carry the limiter's 1.6 fF in the core, and their complements do not. A copy of the pfd bench with pulse_limit on each PFD's up and dn, run outside the project at tt on the circuits of commit ef795dc, shortened the UP and DN widths by 1.6 to 1.7 ps and the overlap by 1.7 ps, and moved the complement skews as below. A second pulse_limit on upb and dnb as a dummy brings the skews back within 2.5 ps of the bench without the limiter.
+
+| Skew at tt (ps) | pfd bench | with pulse_limit on up and dn | with a second pulse_limit on upb and dnb |
+|---|---|---|---|
+| up/upb, on and off | −2.9, 2.6 | −9.9, −2.8 | −0.9, 4.9 |
+| dn/dnb, on and off | 0.3, −1.7 | −6.9, −7.1 | 1.9, 0.8 |
+
+The lock bench at tt (`signoff sim signoff/bietap.toml lock --corner tt`, schematic, run on a copy of the tree with the c0 dummy gate given its missing backstop pin) locked with phase_error_ps = 4.15 at commit 811bbed, against 1.36 on the same copy of the tree before the limiter (commit b1c6a3e), and 3.49 with the dummy limiter on upb and dnb. power_mw read 11.694, 11.645 and 11.762, over the 10 mW row in all three. In the run at 811bbed the copy had no built lock_measure, so its measurement step was run by hand on the bench's lock.data with the bench's own arguments. The limiter does not act in lock, where the pulses are some 330 ps long and long stays below 1 mV in the block bench's 1.8 ns pulses at tt. The move of the static phase error comes from its load, which is within the 30 ps row but takes about a quarter of the 10 ps that the pump and the overlap have in the budget. The dummy is not in the core.
+
 ### Reference receiver
 
 The reference_receiver bench drives ref through 50 ohm with 50 ps edges and loads the receiver as the core does. ip and in drive the line on its own bias converter, fed from a bias generator at vmid in band 1, and refc carries the reference pins of the eight output gates, the missing-edge detector with its timer current and the divider.
@@ -149,6 +158,7 @@ Every figure lies inside the limits that hold at the corners, and the power, whi
 
 - The pump offset was trimmed at tt by the switch sizes and the skew of the complement outputs. It is not matched by construction. The PFD's complement skews open to about 11 ps at ss_hot and ff_cold, and the UP excess at vmid moves from 0.04 ps at tt to 3.4 ps at ss_hot and −4.1 ps at ff_cold.
 - The replica amplifier cannot supply the full 20 uA net dump current, so with UP or DN held on alone the dump node leaves vctrl (in DC it runs to the rail). During lock only overlap pulses occur and the dump capacitor holds the node within the swing shown above. During acquisition, long one-sided pulses move the dump node and add some charge sharing at the next transfer.
+- pulse_limit loads up and dn but not upb and dnb, which opens the complement skews by 5 to 7 ps at tt and moved the lock bench's phase error from 1.36 to 4.15 ps. A dummy limiter on the complements recovers part of it (3.49 ps).
 - The loop filter's preset figures use an ideal vmid. The bias ladder's output impedance adds to these settling times.
 - The ibias input of the pump sits near 0.89 V, which the bias generator's PMOS output tolerates with the margin shown above.
 - The logic and clock inputs (ref, fb, retime, en, freeze, preset) and vmid carry no wire load here, since the block that drives each net carries it. The nets driven here (up, upb, dn, dnb, vctrl) carry theirs in the driving block, and the pump also loads its ibias net with 20 fF.
