@@ -169,6 +169,12 @@ void pulse_charge_tests() {
     std::istringstream wrong_sign(edited);
     check_throws("a pulse charge against its lead fails", [&] { parse_parameters(wrong_sign, "wrong_sign"); },
                  "charge of its sign");
+
+    std::string slow_reset = text.str();
+    slow_reset.replace(slow_reset.find("pulse_limit_ns 2.5 0.35"), 23, "pulse_limit_ns 2.5 3.00");
+    std::istringstream slow(slow_reset);
+    check_throws("a limiter reset longer than its limit fails", [&] { parse_parameters(slow, "slow_reset"); },
+                 "reset outlasts the limit");
 }
 
 void agreement_model_tests() {
