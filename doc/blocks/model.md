@@ -133,22 +133,23 @@ The ss_hot row has the least room. In the first version of the limiter, whose in
 
 ### At the crossings
 
-At the four crossings the bench was run by hand on the circuits of commit d9ce6d7 with `CORNER=CROSSING RUN_DIR=build/xing/model-CROSSING python3 benches/model/run` (schematic through the model). Every figure lies inside its row.
+At the four crossings the bench was run by hand on the circuits of commit 811bbed (digest ac93e06e9d91) with `CORNER=CROSSING RUN_DIR=build/xing/model-CROSSING python3 benches/model/run` (schematic through the model). Every figure lies inside its row.
 
 | Figure | Limit | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
 |---|---|---|---|---|---|
-| bandwidth_mhz, one for each band that locks 400 MHz | 4 to 25 MHz | 5.56 | 15.54, 11.09 | 6.80 | 15.42, 10.53, 5.81 |
-| coldstart_us, worst of all starts | under 5 µs | 2.69 (56 starts) | 2.33 (80 starts) | 2.20 (56 starts) | 2.33 (80 starts) |
+| bandwidth_mhz, one for each band that locks 400 MHz | 4 to 25 MHz | 5.52 | 15.47, 11.05 | 6.77 | 15.30, 10.45, 5.77 |
+| coldstart_us, worst of all starts | under 5 µs | 2.69 (56 starts) | 2.33 (80 starts) | 2.23 (56 starts) | 2.33 (80 starts) |
 | harmonic_locks | 0 | 0 | 0 | 0 | 0 |
-| los_flag_ns | under 20 ns | 14.99 | 9.97 | 14.37 | 9.50 |
-| min_pulse_pct | at least 40% | 50.0 | 50.0 | 50.0 | 50.0 |
+| los_flag_ns | under 20 ns | 15.06 | 10.05 | 14.44 | 9.58 |
+| min_pulse_pct | at least 40% | 50.00 | 50.00 | 50.00 | 50.00 |
 | drift_unlocks | | 0 | 0 | 0 | 0 |
 | Search band at 400 MHz and its lock vctrl | | 0, 0.769 V | 1, 0.810 V | 0, 0.840 V | 1, 0.839 V |
 | pump_mismatch_pct at that vctrl | | -0.43 | -0.85 | -0.22 | -0.30 |
 | C on vctrl | | 0.522 pF | 0.435 pF | 0.518 pF | 0.434 pF |
-| Bench CPU (ngspice and model) | | 272 s | 298 s | 305 s | 278 s |
+| pulse_limit: t_lim as pump charge | | 3.93 ns | 2.50 ns | 3.58 ns | 2.35 ns |
+| Bench CPU (ngspice and model) | | 127 s | 131 s | 130 s | 138 s |
 
-The first run at ss_cold stopped in the line deck, because near the top of the 500 MHz ramp bands 2 and 3 let c0 miss a reference edge. Those cycles now give no tuning point where vctrl lies above vout_high (the design notes have the case), and the figures above come from the second run. At ss_cold the one band that locks 400 MHz gives 5.56 MHz, close to the lowest figure of the corners (5.45 MHz in band 2 at ff_cold), because the pump's current is lowest there (14.5 µA at vmid on the charge_pump block bench) and the filter sits at its high corner.
+In the first runs at the crossings (commit d9ce6d7) the bench stopped at ss_cold in the line deck, because near the top of the 500 MHz ramp bands 2 and 3 let c0 miss a reference edge. Those cycles now give no tuning point where vctrl lies above vout_high (the design notes have the case). At ss_cold the one band that locks 400 MHz gives 5.52 MHz, close to the lowest figure of the corners (5.46 MHz in band 2 at ff_cold), because the pump's current is lowest there (14.5 µA at vmid on the charge_pump block bench) and the filter sits at its high corner.
 
 With the pump drawn with one source and one sink unit (tests/faults/pump_one_unit.patch, applied to a copy of the tree) the same command at tt gives 3.20 MHz for band 1 and 4.87 MHz for band 0, so the bandwidth row fails. Cold start stays at 2.01 µs.
 
