@@ -50,7 +50,7 @@ The retime deck makes every run in one ngspice session and moves the data edge w
 2. Nineteen runs bisect the data source's delay from 400 ps before to 100 ps after the clock source's edge, which leaves the balance point known to under 1 fs.
 3. Eight runs place the data 10 ps, 3.16 ps, 1 ps and so on down to 3.16 fs ahead of the balance point and record the clock-to-output delay and the data-to-clock time at the pins.
 
-A metastable node needs small steps, so every run is limited to 2 ps. At tt, reltol 1e-5 gave the same time constant within 1% at twice the CPU, so the deck uses reltol 1e-4. At that setting the delay stops growing about 10 fs from the balance point at ss_hot and ss_cold, which is the numerical floor of the run, while the deepest points at tt and ff_cold still grow.
+A metastable node needs small steps, so every run is limited to 2 ps. At tt, reltol 1e-5 gave the same time constant within 1% at twice the CPU on the earlier version of the flip-flop (see Sizing), so the deck uses reltol 1e-4. That comparison has not been repeated on the present circuit. At this setting the points 10 fs and 3.16 fs from the balance point no longer keep to the half-decade step of the others. They gain too little or too much, or nothing at all (tt at −40 °C), which is the numerical floor of the run.
 
 The clear deck holds reset_b low for 1.2 ns twice, once from the middle of a high clk phase and once from the middle of a low phase, with d high throughout. It checks that q is high before each clear, low at its end and 0.4 ns after its release, and high again after the next falling edge, and it times reset_b to q in both phases. The bench fails if q is over 10% of vdd after a clear or under 90% where a 1 was taken.
 
@@ -108,13 +108,13 @@ Every flip-flop in the output gates is clocked at the reference rate in every mo
 | clock_to_q_fall_ps | 523.8 | 708.7 | 394.9 |
 | q_edges | 2 | 2 | 2 |
 
-A run takes 4.4 to 4.5 CPU seconds. q falls about 200 ps later than it rises because the slave's head is off while it is written, so the high side of sb is pulled up through its write gate alone. The output gate's bench (`benches/blocks/run output_gate CORNER` at 879a8ce) gives 0.168 mW a gate at tt in tap mode, 0.156 mW at ss_hot and 0.183 mW at ff_cold, against 0.583, 0.540 and 0.636 mW with the earlier flip-flop.
+A run takes 4.4 to 4.5 CPU seconds. q falls 150 to 270 ps later than it rises because the slave's head is off while it is written, so the high side of sb is pulled up through its write gate alone. The output gate's bench (`benches/blocks/run output_gate CORNER` at 879a8ce) gives 0.168 mW a gate at tt in tap mode, 0.156 mW at ss_hot and 0.183 mW at ff_cold, against 0.583, 0.540 and 0.636 mW with the earlier flip-flop.
 
 ## Sizing
 
 The first version had 1 µm pairs with regular pfets, 4 µm heads driven straight from the NOR outputs and minimum write gates. In scratch runs of the same deck at ss_cold it resolved with τ of about 93 ps (read from the slope between points, not fitted) and a nominal delay of 596 ps, far short of 1000 years. We put this down to the regular pfet, which has little overdrive at the balance point at −40 °C, and to the narrow head and tail, which took more of the pair's overdrive. Wider heads and tails brought τ to about 75 ps, 2 µm pairs to about 61 ps, and lvt pfets at 0.35 µm to 30 ps.
 
-That version switched both the head (6 µm) and the tail (4 µm) of each pair, and made its write enables from cross-coupled NORs with their own inverters for the heads and tails, so fifteen nets switched every period. It took 141 µW at tt on the block testbench (129 µW with d steady), which over the 36 flip-flops of the nine output gates was more than the power budget could carry. Halving every device of it in a scratch run gave 83 µW and τ of 39.8 ps at ss_cold, because the 2 fF of wire on each of the fifteen clocked nets alone costs about 39 µW at 400 MHz. We therefore cut the clocked nets to clk_b and clk_t.
+That version switched both the head (6 µm) and the tail (4 µm) of each pair, and made its write enables from cross-coupled NORs with their own inverters for the heads and tails, so fifteen nets switched every period. It took 141 µW at tt on the block testbench (129 µW with d steady), which over the 36 flip-flops of the nine output gates was more than the power budget could carry. Shrinking it in a scratch run (1 µm pairs, 2.5 µm heads, 1.5 µm tails and minimum clock inverters) gave 83 µW and τ of 39.8 ps at ss_cold, because the 2 fF of wire on each of the fifteen clocked nets alone costs up to 39 µW at 400 MHz. We therefore cut the clocked nets to clk_b and clk_t.
 
 Without any head or tail, the write has to beat a pair that is fully on. That cost 29 µW, but the setup time at ss_hot went past the retime bench's 400 ps search window with 1.5 µm pairs, and narrower pfets (0.5 and 0.75 µm) raised τ at ss_hot to 55 and 44 ps. A head on the pfets alone keeps the write free of a fight, and costs two gates on the clock nets.
 
