@@ -112,7 +112,7 @@ The figures below are from `signoff sim signoff/bietap.toml gates --corner tt,ss
 | ff_cold, 400 MHz | 1 (1) | −8.1 | 8.533 | 48.98 | 49.48 | | 8.36 |
 | ff_cold, 500 MHz | 1 (1) | −4.2 | 8.728 | 48.59 | 49.53 | 32.7 (6) | 11.58 |
 
-SS_COLD_LINE
+At the ss_cold crossing and 500 MHz, run outside signoff as `CORNER=ss_cold FREF_MHZ=500 benches/gates/run` at 2971f9e, the bench takes band 0 (reset run in band 0) and reads line_error_ps −7.7, los_flag_ns 15.236, min_pulse_pct 46.51, bypass_duty_pct 47.90 and balance_late_ps 110.3 on gate 7, in 6.46 CPU minutes. Its bypass duty is 1.9 points further from 50% than with the reference delay (49.82% in runs/core_crossings.txt), because the first inverter of the reference path moves its threshold against the slow refc edges at that corner.
 
 Every run gave whole pulses only and no los while the reference ran, and every stop high was closed by backstop before the reference returned. The two short pulses at 250 MHz come from the stop just longer than the timeout, where the lock band is not the reset band. The returning pulses pass each gate until its second falling edge, but the logic has already moved band and preset 1 ns after los, so those pulses come from a line whose delay is changing (out8 at ff_cold is 40.82% of a period, 3.6 ns after los). In the seven other runs the lock band is the reset band, and the same run gives 46.92 to 49.16%. This leaves 0.8 points of margin at ff_cold, and the cure is for the logic to move band and preset only once the gates have closed.
 
