@@ -83,7 +83,7 @@ The gates bench (`benches/gates/run`) checks that a loss of reference, the mode 
 
 Each deck (`benches/gates/line.spice` without the gates and buffers, and `benches/gates/gates.spice`) is loaded once into one ngspice process in pipe mode, and every run alters its sources. vctrl is set at the operating point through a 100 Ω resistor that opens before the first reference edge. The band is the one the logic's search settles in, walked from band 1 on D(vmid)/T against the window of 0.8 to 4/3, because the deck has no guard of its own. A band whose lock vctrl comes out under vin_low is then left for the faster band, as the logic leaves it once the monitor reads vctrl below its inner threshold. At ss_hot and 400 MHz that takes band 0, as the core's own guard does, because band 1 sits at D/T = 1.31 and would lock under vin_low. The lock vctrl is found by secant steps on the light deck until c8 − c0 is within T/400 of T (at least 5 ps), at most five runs of their own. Each reading starts at the fourth front, because the first fronts after the operating point read about 8 ps short. Every case run measures c8 − c0 − T itself, and the worst is printed as line_error_ps.
 
-Each case run pauses before the first reference edge and checks that the divider's three flip-flops sit at the rails. The logic moves its outputs 0.3 ns after a clk_div8 edge, and clk_div8 follows a reference edge by the divider's delay, which the band run measures. The bench places the first change 0.3 ns after the first time with that phase, which lies a whole number of periods from a real clk_div8 edge. Only the divider sees the count, so nothing else in the deck can tell the difference, and the run does not wait up to eight periods for the edge itself. The logic then waits two clk_div8 cycles at bypass entry, at exit and at reset, and one in bypass, which is 56 periods a rate. The bench waits only 4 periods at entry, exit and reset and 7 in bypass, so that the bypass duty is read over three whole periods. This is a harsher case than the logic makes, because a gate's retiming latency is at most two periods plus its buffer and clock-to-output delays (4.1 to 4.5 ns at 400 MHz in the block bench), so a gate may still be closing when the next change arrives. Every wait is a whole number of periods, so each change keeps the phase that the logic gives it, and a check after the run confirms that every change lies 0.3 ns and whole periods after a real clk_div8 edge.
+Each case run pauses before the first reference edge and checks that the divider's three flip-flops sit at the rails. The logic moves its outputs 0.3 ns after a clk_div8 edge, and clk_div8 follows a reference edge by the divider's delay, which the band run measures. The bench places the first change 0.3 ns after the first time with that phase, which lies a whole number of periods from a real clk_div8 edge. Only the divider sees the count, so nothing else in the deck can tell the difference, and the run does not wait up to eight periods for the edge itself. The logic then waits two clk_div8 cycles at bypass entry, at exit and at reset, and one in bypass, which is 56 periods a rate. The bench waits only 4 periods at entry, exit and reset and 7 in bypass, so that the bypass duty is read over three whole periods. This is a harsher case than the logic makes, because a gate's retiming latency is at most two periods plus its buffer and clock-to-output delays (4.1 to 4.5 ns at 400 MHz in the block bench), so a gate may still be closing when the next change arrives. Every wait is a whole number of periods, so each change keeps the phase that the logic gives it, and a check after the run confirms that every change lies 0.3 ns and whole periods from a real clk_div8 edge.
 
 | Run | Sequence | What it shows |
 |---|---|---|
