@@ -24,19 +24,23 @@ XMPP2 pulse_b edge3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 XMNQ request pulse_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 XMPQ request pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 
-* arbiter, timeout against a returning edge
-XMNA1 hold_time expired arb_x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall of hold_time starts los
-XMNA2 arb_x1 hold_edge vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall of hold_time starts los
-XMPA1 hold_time expired vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, arbiter
-XMPA2 hold_time hold_edge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, arbiter
-XMNB1 hold_edge clk arb_x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clk and edge3 make the edge request inside the arbiter
-XMNB2 arb_x2 edge3 arb_x3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clk and edge3 make the edge request inside the arbiter
-XMNB4 hold_edge edge_held arb_x3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ held request beside the pulse, as strong as one of its pair
-XMNB3 arb_x3 hold_time vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series, twice the time side
-XMPB1 hold_edge clk arb_y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also sources grant_time through XMPG1
-XMPB2 hold_edge edge3 arb_y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also sources grant_time through XMPG1
-XMPB4 arb_y edge_held vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times XMPB1 in series, the precharge still ends 70 ps later at tt
-XMPB3 hold_edge hold_time vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sources grant_time once the timeout wins
+* mutual exclusion, timeout against a returning edge
+* The pair is the regenerative flop's latch, with each request as its own
+* side's foot and a light pull-up that lifts the side once its request is gone.
+XMNA1 hold_time hold_edge time_foot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the flop's pair, lvt sets tau at ss_cold
+XMNA2 time_foot expired vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the flop's tail, small drop at balance
+XMPA1 hold_time hold_edge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the flop's pair, pull-up half of the loop gain
+XMPA2 hold_time expired vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while requested and light on the node
+XMNB1 hold_edge hold_time edge_foot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMNA1
+XMNB2 edge_foot edge_request vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMNA2
+XMPB1 hold_edge hold_time vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMPA1
+XMPB2 hold_edge edge_request vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPA2
+
+* edge request, the pulse or the held request
+XMNU1 edge_request pulse_b request_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair of the NAND
+XMNU2 request_x edge_held_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair of the NAND
+XMPU1 edge_request pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 1.5 um foot
+XMPU2 edge_request edge_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 1.5 um foot
 
 * Edge request latch. The pulse sets it and it holds the request until the
 * timer is being recharged, so a request that is still undecided when the
@@ -49,8 +53,8 @@ XMPH4 edge_held_b served_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 XMPH1 edge_held_b clk held_z vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, clk is refc
 XMPH2 edge_held_b edge3 held_z vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs XMPH1
 XMPH3 held_z edge_held vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback
-XMNH5 edge_held edge_held_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives XMNB4, XMPB4 and the feedback pair
-XMPH5 edge_held edge_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives XMNB4, XMPB4 and the feedback pair
+XMNH5 edge_held edge_held_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback pair only
+XMPH5 edge_held edge_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback pair only
 
 * Latch reset, once the precharge has run for three gate delays and expired
 * has fallen, so the timeout request is gone before the edge lets go. An
@@ -67,12 +71,22 @@ XMNS5 served_x expired_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 XMPS4 served_b served vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
 XMPS5 served_b expired_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on expired_b
 
-* Each grant inverter takes its pull-up from the other side of the arbiter, so
+* Each grant inverter takes its pull-up from the other side of the pair, so
 * neither grant rises while the two sides sit together in a metastable state.
-XMPG1 grant_time hold_time hold_edge vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off until the sides part by a threshold
-XMNG1 grant_time hold_time vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the grant low while undecided
-XMPG2 grant_edge hold_edge hold_time vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off until the sides part by a threshold
-XMNG2 grant_edge hold_edge vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the grant low while undecided
+XMPG1 time_grant hold_time hold_edge vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off until the sides part by a threshold
+XMNG1 time_grant hold_time vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the grant low while undecided
+XMPG2 edge_grant hold_edge hold_time vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMPG1
+XMNG2 edge_grant hold_edge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNG1
+
+* grant buffers, so los and the precharge drive load the pair with one small gate
+XMNG3 time_grant_b time_grant vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMPG3 time_grant_b time_grant vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMNG4 grant_time time_grant_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives los_b and the release
+XMPG4 grant_time time_grant_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives los_b and the release
+XMNG5 edge_grant_b edge_grant vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMPG5 edge_grant_b edge_grant vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMNG6 grant_edge edge_grant_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the precharge gate pair
+XMPG6 grant_edge edge_grant_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the precharge gate pair
 
 * precharge drive
 * An edge recharges the timer only when it holds the arbiter, or once the counter
@@ -208,8 +222,8 @@ CW17 los vss 2f
 CW18 request vss 2f
 CW19 hold_time vss 2f
 CW20 hold_edge vss 2f
-CW21 arb_x1 vss 2f
-CW22 arb_x2 vss 2f
+CW21 time_foot vss 2f
+CW22 edge_foot vss 2f
 CW23 grant_time vss 2f
 CW24 grant_edge vss 2f
 CW25 charge_b vss 2f
@@ -218,7 +232,7 @@ CW27 charge_y vss 2f
 CW28 count_low vss 2f
 CW29 los_x vss 2f
 CW30 los_b vss 2f
-CW31 arb_x3 vss 2f
+CW31 edge_request vss 2f
 CW32 vtrip vss 20f
 CW33 compare_tail vss 2f
 CW34 compare_out vss 2f
@@ -227,7 +241,7 @@ CW36 expired_b vss 2f
 CW37 compare_m vss 2f
 CW38 hysteresis_a vss 2f
 CW39 hysteresis_b vss 2f
-CW40 arb_y vss 2f
+CW40 request_x vss 2f
 CW41 edge_held vss 2f
 CW42 edge_held_b vss 2f
 CW43 held_x vss 2f
@@ -253,4 +267,8 @@ CW62 backstop_b vss 2f
 CW63 backstop_x vss 2f
 CW64 backstop_y vss 2f
 CW65 backstop vss 2f
+CW66 time_grant vss 2f
+CW67 edge_grant vss 2f
+CW68 time_grant_b vss 2f
+CW69 edge_grant_b vss 2f
 .ends missing_edge_detector
