@@ -27,20 +27,20 @@ XMPQ request pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * mutual exclusion, timeout against a returning edge
 * The pair is the regenerative flop's latch, with each request as its own
 * side's foot and a light pull-up that lifts the side once its request is gone.
-XMNA1 hold_time hold_edge time_foot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the flop's pair, lvt sets tau at ss_cold
-XMNA2 time_foot expired vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the flop's tail, small drop at balance
-XMPA1 hold_time hold_edge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the flop's pair, pull-up half of the loop gain
+XMNA1 hold_time hold_edge time_foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the flop's pair, lvt sets tau at ss_cold
+XMNA2 time_foot expired vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the flop's tail, small drop at balance
+XMPA1 hold_time hold_edge vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the flop's pair, lvt at its 0.35 um minimum
 XMPA2 hold_time expired vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while requested and light on the node
-XMNB1 hold_edge hold_time edge_foot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMNA1
-XMNB2 edge_foot edge_request vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMNA2
-XMPB1 hold_edge hold_time vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMPA1
+XMNB1 hold_edge hold_time edge_foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNA1
+XMNB2 edge_foot edge_request vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMNA2
+XMPB1 hold_edge hold_time vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPA1
 XMPB2 hold_edge edge_request vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPA2
 
 * edge request, the pulse or the held request
 XMNU1 edge_request pulse_b request_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair of the NAND
 XMNU2 request_x edge_held_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair of the NAND
-XMPU1 edge_request pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 1.5 um foot
-XMPU2 edge_request edge_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 1.5 um foot
+XMPU1 edge_request pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 4 um foot
+XMPU2 edge_request edge_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 4 um foot
 
 * Edge request latch. The pulse sets it and it holds the request until the
 * timer is being recharged, so a request that is still undecided when the

@@ -22,6 +22,11 @@ XTAMP ibias_amp ibias_amp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd
 XTMON vmon vmon 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdetector refc ibias vout_high los backstop vdd 0 missing_edge_detector
 
+* A comb of breakpoints, 2 ps apart for 1.5 ns from the returning edge, keeps
+* the step short while the pair resolves and nowhere else. It drives nothing.
+Vcomb comb 0 pulse(0 1 30n 2p 2p 0 4p 375)
+Rcomb comb 0 1k
+
 * nine gate pins, the pump freeze, the logic reset and their wiring
 Clos los 0 60f
 Cbackstop backstop 0 40f
@@ -47,6 +52,7 @@ let window = last_edge + 2n
 option reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14
 let back = last_edge + 20n
 alter @vref_back[pulse] = [ 0 $&supply $&back 50p 50p 1.2n 2.5n 3 ]
+alter @vcomb[pulse] = [ 0 1 $&back 2p 2p 0 4p 375 ]
 let stop = back + 1n
 tran 20p $&stop
 meas tran probe_expired when v(xdetector.expired)=$&mid rise=1 from=$&window
@@ -62,6 +68,7 @@ echo "probe expiry_gap $&expiry_gap nominal_grant $&nominal"
 * without a rival request.
 let back = last_edge + expiry_gap - 3n
 alter @vref_back[pulse] = [ 0 $&supply $&back 50p 50p 1.2n 2.5n 3 ]
+alter @vcomb[pulse] = [ 0 1 $&back 2p 2p 0 4p 375 ]
 let stop = back + 2.5n
 tran 20p $&stop
 meas tran early_edge when v(refc)=$&mid rise=1 from=$&window
@@ -74,20 +81,14 @@ echo "probe nominal_edge_grant $&nominal_edge"
 * Bisection from 400 ps before to 100 ps after the expiry gap, then fixed
 * distances on each side of the decision it found. Metastable trajectories
 * part at the scale of the numerical error, so these runs are ten times
-* tighter than the probes. The grant stops growing about 0.1 ps from the
-* decision at this setting, so the nearest distance is 0.3 ps.
+* tighter than the probes.
 option reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16
 let lo = expiry_gap - 400p
 let hi = expiry_gap + 100p
-let bisections = 14
-let distances = vector(6)
-let distances[0] = 0.3p
-let distances[1] = 0.7p
-let distances[2] = 1.5p
-let distances[3] = 3p
-let distances[4] = 7p
-let distances[5] = 15p
-let runs = bisections + 12
+let bisections = 19
+compose distances values 10p 3.16p 1p 316f 100f 31.6f 10f 3.16f
+let count = length(distances)
+let runs = bisections + 2*count
 let run = 1
 while run <= runs
   if run <= bisections
@@ -96,9 +97,9 @@ while run <= runs
   else
     let index = run - bisections - 1
     let side = 1
-    if index >= 6
+    if index >= count
       let side = -1
-      let index = index - 6
+      let index = index - count
     end
     let offset = side*distances[index]
     let gap = (lo + hi)/2 + offset
@@ -106,6 +107,7 @@ while run <= runs
   let back = last_edge + gap
   let stop = back + 2.5n
   alter @vref_back[pulse] = [ 0 $&supply $&back 50p 50p 1.2n 2.5n 3 ]
+  alter @vcomb[pulse] = [ 0 1 $&back 2p 2p 0 4p 375 ]
   tran 20p $&stop
 
   * both requests and both grants
