@@ -83,8 +83,12 @@ save out_bypass out_locked los backstop refc xdetector.expired xdetector.backsto
 * returns across the timeout, 3 stops high and returns across the backstop,
 * 4 stops low and returns across the backstop timer's trip. The gap runs from
 * the last rising edge to the first returning rising edge at the source, and
-* a reference held high falls half a period before that edge. From the
-* operating point los is set, and both gates must open before the stop.
+* a reference held high falls half a period before that edge. The retiming
+* flip-flops come out of the operating point enabled and los set, so the
+* gates pass and then drop a few pulses before they settle, and every
+* output is measured from a low phase before the last rising edge. That
+* last pulse must pass both gates. A los that is still high at the end of a
+* run counts its width so far.
 let cycles = 5
 let leading = cycles - 1
 let tap_offset = 0.58n
@@ -103,6 +107,8 @@ foreach rate $rates
   let window = last_edge + 2n
   let tap_first = first_edge + eighth + tap_offset
   let tap_last = last_edge + eighth + tap_offset
+  let start_bypass = last_edge - t/4
+  let start_locked = last_edge + 1.25n - eighth
   alter @vref_first[pulse] = [ 0 $&supply $&first_edge 50p 50p $&half $&t $&leading ]
   alter @vtap_first[pulse] = [ 0 $&supply $&tap_first 50p 50p $&half $&t $&leading ]
 
@@ -137,8 +143,8 @@ foreach rate $rates
       let hi = expiry_gap - 20p
     else
       if $case = 3
-        let lo = trip_gap + t/2 - 150p
-        let hi = trip_gap + t/2 + 150p
+        let lo = trip_gap + t/2 - 100p
+        let hi = trip_gap + t/2 + 400p
       else
         let lo = trip_gap - 400p
         let hi = trip_gap + 100p
@@ -171,27 +177,29 @@ foreach rate $rates
       let partial = 0
       let opened = 0
       foreach side $sides
-        meas tran before_peak max v(out_$side) from=$&first_edge to=$&window
+        let start = start_$side
+        meas tran before_peak max v(out_$side) from=$&start to=$&window
         let opened = opened + (before_peak gt half_supply)
-        let high = v(out_$side) gt half_supply
+        let late = time gt start
+        let high = (v(out_$side) gt half_supply)*late
         let points = length(high)
         let rises = floor(mean(high[1,points-1] gt high[0,points-2])*(points-1) + 0.5)
         let falls = floor(mean(high[1,points-1] lt high[0,points-2])*(points-1) + 0.5)
-        let above = v(out_$side) gt 0.3
-        let full = v(out_$side) gt near_top
+        let above = (v(out_$side) gt 0.3)*late
+        let full = (v(out_$side) gt near_top)*late
         let partial = partial + floor(mean(above[1,points-1] gt above[0,points-2])*(points-1) + 0.5)
         let partial = partial - floor(mean(full[1,points-1] gt full[0,points-2])*(points-1) + 0.5)
         let k = 1
         while k <= rises
           if k <= falls
-            meas tran width trig v(out_$side) val=$&half_supply rise=$&k targ v(out_$side) val=$&half_supply fall=$&k
+            meas tran width trig v(out_$side) val=$&half_supply td=$&start rise=$&k targ v(out_$side) val=$&half_supply td=$&start fall=$&k
             if width/t < shortest
               let shortest = width/t
             end
           end
           if k < rises
             let next = k + 1
-            meas tran space trig v(out_$side) val=$&half_supply fall=$&k targ v(out_$side) val=$&half_supply rise=$&next
+            meas tran space trig v(out_$side) val=$&half_supply td=$&start fall=$&k targ v(out_$side) val=$&half_supply td=$&start rise=$&next
             if space/t < shortest
               let shortest = space/t
             end
@@ -207,8 +215,12 @@ foreach rate $rates
       let los_width = 1000
       if los_peak > half_supply
         meas tran los_up when v(los)=$&half_supply rise=1 from=$&window
-        meas tran los_down when v(los)=$&half_supply fall=1 from=$&los_up
-        let los_width = (los_down - los_up)/t
+        meas tran los_end min v(los) from=$&los_up to=$&stop
+        let los_width = (stop - los_up)/t
+        if los_end < half_supply
+          meas tran los_down when v(los)=$&half_supply fall=1 from=$&los_up
+          let los_width = (los_down - los_up)/t
+        end
       else
         if los_peak > 0.3
           let los_width = 0

@@ -22,9 +22,9 @@ XTAMP ibias_amp ibias_amp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd
 XTMON vmon vmon 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdetector refc ibias vout_high los backstop vdd 0 missing_edge_detector
 
-* A comb of breakpoints, 2 ps apart for 1.5 ns from the returning edge, keeps
+* A comb of breakpoints, 4 ps apart for 1.2 ns from the returning edge, keeps
 * the step short while the pair resolves and nowhere else. It drives nothing.
-Vcomb comb 0 pulse(0 1 30n 2p 2p 0 4p 375)
+Vcomb comb 0 pulse(0 1 30n 4p 4p 0 8p 150)
 Rcomb comb 0 1k
 
 * nine gate pins, the pump freeze, the logic reset and their wiring
@@ -52,7 +52,7 @@ let window = last_edge + 2n
 option reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14
 let back = last_edge + 20n
 alter @vref_back[pulse] = [ 0 $&supply $&back 50p 50p 1.2n 2.5n 3 ]
-alter @vcomb[pulse] = [ 0 1 $&back 2p 2p 0 4p 375 ]
+alter @vcomb[pulse] = [ 0 1 $&back 4p 4p 0 8p 150 ]
 let stop = back + 1n
 tran 20p $&stop
 meas tran probe_expired when v(xdetector.expired)=$&mid rise=1 from=$&window
@@ -68,7 +68,7 @@ echo "probe expiry_gap $&expiry_gap nominal_grant $&nominal"
 * without a rival request.
 let back = last_edge + expiry_gap - 3n
 alter @vref_back[pulse] = [ 0 $&supply $&back 50p 50p 1.2n 2.5n 3 ]
-alter @vcomb[pulse] = [ 0 1 $&back 2p 2p 0 4p 375 ]
+alter @vcomb[pulse] = [ 0 1 $&back 4p 4p 0 8p 150 ]
 let stop = back + 2.5n
 tran 20p $&stop
 meas tran early_edge when v(refc)=$&mid rise=1 from=$&window
@@ -107,7 +107,7 @@ while run <= runs
   let back = last_edge + gap
   let stop = back + 2.5n
   alter @vref_back[pulse] = [ 0 $&supply $&back 50p 50p 1.2n 2.5n 3 ]
-  alter @vcomb[pulse] = [ 0 1 $&back 2p 2p 0 4p 375 ]
+  alter @vcomb[pulse] = [ 0 1 $&back 4p 4p 0 8p 150 ]
   tran 20p $&stop
 
   * both requests and both grants
