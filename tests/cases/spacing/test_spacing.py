@@ -409,51 +409,68 @@ def pulses(rises, high, width=40 * PS):
 
 
 class Figures(unittest.TestCase):
-    """The bench's whole measurement on a core whose line sits at D = T, so
-    nothing is referred. out k rises RISE[k] ps late and is high HIGH[k] ps
-    longer than T/2, and the gates, receivers and tap nodes lead it evenly."""
+    """The bench's whole measurement on a core whose line has equal stages.
+    out k rises RISE[k] ps late and is high HIGH[k] ps longer than T/2, while
+    the gates before it are high for T/2. Tap 1's node of the measured front
+    comes 3 ps late, which only the line figure sees."""
 
     RISE = [0, 0, 4, 1, 0, -2, 0, 0]
     HIGH = [0, 6, 0, 0, 0, 0, 0, 0]
+    RISING = [0, 4, -3, -1, -2, 2, 0, 0]
+    FALLING = [6, -2, -3, -1, -2, 2, 0, 0]
 
-    def data(self, rise, high, periods=5):
+    def data(self, rise, high, delay=T, periods=5):
         waves = {}
         for k in range(9):
-            launches = [0.4e-9 + n * T + k * T / 8 for n in range(periods)]
-            times, values = pulses([moment - 200 * PS for moment in launches], T / 2, width=120 * PS)
+            launches = [0.4e-9 + n * T + k * delay / 8 for n in range(periods)]
+            nodes = [moment - 200 * PS + (3 * PS if (k, n) == (1, 1) else 0) for n, moment in enumerate(launches)]
+            times, values = pulses(nodes, T / 2, width=120 * PS)
             waves[f"v(xcore.t{k}p)"] = (times, values)
             waves[f"v(xcore.t{k}n)"] = (times, [VDD - value for value in values])
             waves[f"v(xcore.c{k})"] = pulses(launches, T / 2)
             if k:
                 late = [moment + rise[k - 1] * PS for moment in launches]
-                waves[f"v(xcore.g{k})"] = pulses([moment + 150 * PS for moment in late], T / 2 + high[k - 1] * PS)
+                waves[f"v(xcore.g{k})"] = pulses([moment + 150 * PS for moment in late], T / 2)
                 waves[f"v(out{k})"] = pulses([moment + 300 * PS for moment in late], T / 2 + high[k - 1] * PS)
         return sampled(waves)
 
-    def measure(self, rise, high):
-        taps = [0.4e-9 + T + k * T / 8 for k in range(9)]
-        lines = bench_script().figures(self.data(rise, high), VDD, T, taps, T)
+    def measure(self, rise, high, delay=T, data=None):
+        taps = [0.4e-9 + T + k * delay / 8 for k in range(9)]
+        lines = bench_script().figures(data or self.data(rise, high, delay), VDD, T, taps, delay)
         found = {}
         for line in lines:
             name, value = line.split(" = ")
             found[name] = float(value)
         return found
 
-    def test_known_figures(self):
-        found = self.measure(self.RISE, self.HIGH)
-        rising = [0, 4, -3, -1, -2, 2, 0, 0]
-        falling = [6, -2, -3, -1, -2, 2, 0, 0]
+    def check(self, found):
         for k in range(8):
-            self.assertAlmostEqual(found[f"spacing{k + 1}_ps"], T / 8 / PS + rising[k], places=2, msg=f"spacing {k + 1}")
-            self.assertAlmostEqual(found[f"fall_spacing{k + 1}_ps"], T / 8 / PS + falling[k], places=2,
+            self.assertAlmostEqual(found[f"spacing{k + 1}_ps"], T / 8 / PS + self.RISING[k], places=2,
+                                   msg=f"spacing {k + 1}")
+            self.assertAlmostEqual(found[f"fall_spacing{k + 1}_ps"], T / 8 / PS + self.FALLING[k], places=2,
                                    msg=f"falling spacing {k + 1}")
         self.assertEqual(found["spacing_error_ps"], 4.0)
         self.assertEqual(found["worst_spacing"], 2)
         self.assertEqual(found["fall_error_ps"], 6.0)
         self.assertEqual(found["worst_fall_spacing"], 1)
         self.assertEqual(found["duty2_pct"], 50.24)
-        self.assertEqual(found["line_error_ps"], 0.0)
+        self.assertEqual(found["buffer_duty_spread_ps"], 6.0)
+        self.assertEqual(found["gate_duty_spread_ps"], 0.0)
         self.assertEqual(found["tap_clock_error_ps"], 0.0)
+
+    def test_known_figures(self):
+        found = self.measure(self.RISE, self.HIGH)
+        self.check(found)
+        self.assertEqual(found["delay_error_ps"], 0.0)
+        self.assertEqual(found["line_error_ps"], 3.0)
+        self.assertEqual(found["worst_line_stage"], 1)
+
+    def test_referred_from_a_long_line(self):
+        # every stage 2 ps long, so the outputs are measured 16 ps off T/8 in sum
+        found = self.measure(self.RISE, self.HIGH, delay=T + 16 * PS)
+        self.check(found)
+        self.assertEqual(found["delay_error_ps"], 16.0)
+        self.assertEqual(found["measured_spacing_error_ps"], 14.0)
 
     def test_duty_of_out2_only(self):
         found = self.measure([0] * 8, [9, 0, -5, 0, 0, 0, 0, 0])
@@ -465,16 +482,14 @@ class Figures(unittest.TestCase):
     def test_missing_column(self):
         data = self.data(self.RISE, self.HIGH)
         del data["v(xcore.g5)"]
-        taps = [0.4e-9 + T + k * T / 8 for k in range(9)]
         with self.assertRaises(BenchError):
-            bench_script().figures(data, VDD, T, taps, T)
+            self.measure(self.RISE, self.HIGH, data=data)
 
     def test_garbled_number(self):
         data = self.data(self.RISE, self.HIGH)
         data["v(out2)"][len(data["time"]) // 2] = float("nan")
-        taps = [0.4e-9 + T + k * T / 8 for k in range(9)]
         with self.assertRaises(BenchError):
-            bench_script().figures(data, VDD, T, taps, T)
+            self.measure(self.RISE, self.HIGH, data=data)
 
 
 class Band(unittest.TestCase):
