@@ -174,7 +174,7 @@ The line is the main cause. Each stage's rising crossing is set by its p side ri
 
 ## CPU
 
-A sample took 82 to 112 CPU seconds at tt over the 20 samples (mean 100 seconds, 1.7 minutes), against 11 to 16 minutes for the former bench. A sample spends 6 to 9 seconds loading the core, 17 to 26 seconds on the band run, and 58 to 77 seconds on the measured run, of which about 7 are the deck's re-parse and the operating point. The measured run alone costs 13.6 CPU seconds a simulated period at T/200. The falling-edge figures need the run to go on from 4.7 to 5.12 periods, which is about 6 seconds a sample. Without mismatch the bench took 94 CPU seconds at tt and 168 at ss_hot, where the first measured run had moved by 1.54 ps from the front before and was run again a period longer. At ff_cold the band run alone took 80 to 86 CPU seconds and the failed measured run 173. A second measured run costs about 75 seconds wherever the first guess lands more than 40 ps from T or the line has not settled.
+A sample took 82 to 112 CPU seconds at tt over the 20 samples (mean 100 seconds, 1.7 minutes), against 11 to 16 minutes for the former bench. A sample spends 6 to 9 seconds loading the core, 17 to 26 seconds on the band run, and 58 to 77 seconds on the measured run, of which about 7 are the deck's re-parse and the operating point. The measured run alone costs 13.6 CPU seconds a simulated period at T/200. The falling-edge figures need the run to go on from 4.7 to 5.12 periods, which is about 6 seconds a sample. The leading stage delays every output by a stage, and the run now goes on to 5.3 periods. Without mismatch the bench took 94 CPU seconds at tt and 168 at ss_hot, where the first measured run had moved by 1.54 ps from the front before and was run again a period longer. At ff_cold the band run alone took 80 to 86 CPU seconds and the failed measured run 173. A second measured run costs about 75 seconds wherever the first guess lands more than 40 ps from T or the line has not settled.
 
 The CPU figures were taken on a host running seven to nine other ngspice processes beside the bench. With attempt 2's circuits and five to eight other processes, a sample took 116 to 167 CPU seconds at tt (mean 132).
 
@@ -193,9 +193,11 @@ The CPU figures were taken on a host running seven to nine other ngspice process
 | out3_extra_pulse | fail, a spacing moves over the cycles |
 | no_out5, truncated, garbled_number, garbled_fields, not_finite, header_only, a missing file | fail |
 
-The worst spacing is picked correctly with the larger error before and after the smaller, of either sign, and at the wrap. The referral is checked on a line with unequal stages and fixed output-path offsets, scaled 16 ps short of T and 67 ps beyond it, where it must give the spacings at T exactly, keep their sum and move nothing at T. The other tests cover the line delay of fronts beyond a period, fronts in order, a front that does not arrive, the guard's three readings and a missing guard pin, high times read tap after tap into the next cycle, falling spacings from rising ones and high times, the split of a falling spacing by level in both orders and at the wrap, the crossing of the two sides of a tap node, the line and receiver figures on a synthetic line with tap 0's crossing left out and scaled from a slow line, the band window, and a trapezoidal mean.
+The worst spacing is picked correctly with the larger error before and after the smaller, of either sign, and at the wrap. The referral is checked on a line with unequal stages and fixed output-path offsets, scaled 16 ps short of T and 67 ps beyond it, where it must give the spacings at T exactly, keep their sum and move nothing at T. The other tests cover the line delay of fronts beyond a period, fronts in order, a front that does not arrive, the guard's three readings and a missing guard pin, high times read tap after tap into the next cycle, falling spacings from rising ones and high times, the split of a falling spacing by level in both orders and at the wrap, the crossing of the two sides of a tap node, the line and receiver figures on a synthetic line, with a stage 1 error at tap 0 in both orders against a later one, a missing tap 0 column and a slow line scaled back, the band window, and a trapezoidal mean.
 
-Deliberate faults were put one at a time into copies of measure.py and bench.py to check that the tests catch them. Of the 28 planted in the former measurement, 22 still apply and every one fails at least one test: T/4 for T/8, the subtraction reversed, rising and falling swapped, the worst index off by one, min for max, no absolute value, a wrong wrap, no hysteresis, the first pass through vdd/2 instead of the last, no period check, no settling check over the cycles, a plain sample mean, the wrong launch for the next front, the arrival time as the launch, the first cycle instead of the mean, the nearest band replaced by the fastest, an inclusive window, no finiteness check, the two sides of a tap node swapped, the line figure taken on the receivers' outputs, tap 0 kept in the line figure and its stages counted from 1, and a spacing dropped from a chain. The other six were in the settling and short-run helpers, which went with the former search. Thirteen more were planted in the new code: the referral's sign, its stage index, no balance on spacing 8, an equal share for every stage, the falling spacing's wrap and its rising part, the split taken cumulatively or reversed, the guard's window read from either pin and above read from q5, no check that a pulse is whole, high times not read tap after tap, and the line figure not scaled. Each fails at least one test, and `make spacing-test` passed all 49 tests. The band search in bench.py has since been changed to walk from band 1 as the logic does, with the guard's own readings where a bench has them. Five more faults were planted in copies of it: the walk's direction reversed, band 0 as the start, the guard's readings ignored, above decoded without q3, and an inclusive bottom of the window. Each fails at least one test, and `make spacing-test` now passes all 53 tests.
+Deliberate faults were put one at a time into copies of measure.py and bench.py to check that the tests catch them. Of the 28 planted in the former measurement, 22 still apply and every one fails at least one test: T/4 for T/8, the subtraction reversed, rising and falling swapped, the worst index off by one, min for max, no absolute value, a wrong wrap, no hysteresis, the first pass through vdd/2 instead of the last, no period check, no settling check over the cycles, a plain sample mean, the wrong launch for the next front, the arrival time as the launch, the first cycle instead of the mean, the nearest band replaced by the fastest, an inclusive window, no finiteness check, the two sides of a tap node swapped, the line figure taken on the receivers' outputs, tap 0 kept in the line figure and its stages counted from 1, and a spacing dropped from a chain. The other six were in the settling and short-run helpers, which went with the former search. Thirteen more were planted in the new code: the referral's sign, its stage index, no balance on spacing 8, an equal share for every stage, the falling spacing's wrap and its rising part, the split taken cumulatively or reversed, the guard's window read from either pin and above read from q5, no check that a pulse is whole, high times not read tap after tap, and the line figure not scaled. Each fails at least one test, and `make spacing-test` passed all 49 tests. The band search in bench.py has since been changed to walk from band 1 as the logic does, with the guard's own readings where a bench has them. Five more faults were planted in copies of it: the walk's direction reversed, band 0 as the start, the guard's readings ignored, above decoded without q3, and an inclusive bottom of the window. Each fails at least one test, and `make spacing-test` then passed all 53 tests.
+
+The bench's whole measurement (figures() in benches/spacing/run) is tested on a synthetic core whose equal stages lead gates and outputs with known offsets. Its outputs rise 0, 0, 4, 1, 0, −2, 0 and 0 ps late and out2 is high 6 ps longer than T/2 while its gate is not, so the rising spacings are off by 0, 4, −3, −1, −2, 2, 0 and 0 ps, the falling ones by 6, −2, −3, −1, −2, 2, 0 and 0 ps, and duty2_pct reads 50.24. The same figures must come out with the line 16 ps long, where the unreferred error reads 14 ps. A second case puts 9 ps on out1's and −5 ps on out3's high time, so out2's duty must stay at 50.00%. A missing gate column and a garbled sample on out2 must fail. duty() is also tested alone on known high times, with too few high times, an output outside 1 to 8, and a high time that is not a number, zero, negative or a whole period, each of which must fail. Seventeen faults were planted in copies of the new code: out2's duty read from the gate or from out1 or out3, the duty doubled or taken over T/2, each of its three checks removed, the falling spacings taken from the unreferred rising ones or from the line's high times, the rising spacings printed as the falling ones, the falling error taken on the rising spacings, the rising error replaced by the falling one, the spacings numbered from 0, tap 0 left out of the line figure, the line's chain started at c0, and the line figure not scaled. Each fails at least one test, and `make spacing-test` passes all 61 tests.
 
 ## Open points
 
