@@ -92,13 +92,46 @@ The falling edges do not meet 1 ps. Every stage of the line lengthens the high t
 
 ## Results at tt
 
-The 20 samples of the tap_spacing row on the present circuits are those of the CI run recorded in runs/ci.txt. The same command on the same circuits,
+With the leading stage and c0's pins corrected, the 20 samples of the tap_spacing row were run on commit 54b259b (schematic):
+
+    signoff sim signoff/bietap.toml spacing --corner tt --samples 20 -j 1 --out build/after/samples20
+
+| Sample | spacing_error_ps | Worst spacing | line_error_ps | tap_clock_error_ps | fall_error_ps | Worst falling spacing | duty2_pct | First run D − T (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 9.32 | 1 | 7.00 | 9.05 | 24.22 | 8 | 52.69 | −27.69 | 104 |
+| 2 | 15.63 | 6 | 4.17 | 11.32 | 14.98 | 7 | 50.98 | +10.03 | 104 |
+| 3 | 20.24 | 3 | 17.77 | 21.32 | 31.31 | 8 | 51.08 | −4.11 | 79 |
+| 4 | 12.91 | 6 | 13.00 | 17.04 | 13.21 | 1 | 51.60 | +12.50 | 80 |
+| 5 | 22.01 | 7 | 10.50 | 15.63 | 49.65 | 8 | 51.97 | −7.01 | 100 |
+| 6 | 19.98 | 6 | 5.44 | 7.71 | 22.29 | 2 | 50.08 | +3.39 | 89 |
+| 7 | 15.39 | 6 | 10.07 | 14.87 | 13.60 | 8 | 49.35 | −30.31 | 79 |
+| 8 | 14.97 | 8 | 6.26 | 14.47 | 31.89 | 8 | 51.91 | −38.19 | 78 |
+| 9 | 13.09 | 2 | 7.48 | 8.09 | 16.75 | 8 | 49.32 | −23.20 | 76 |
+| 10 | 20.26 | 3 | 11.78 | 17.82 | 30.20 | 8 | 51.52 | +4.84 | 68 |
+| 11 | 13.50 | 7 | 9.78 | 11.72 | 24.41 | 3 | 51.71 | −11.16 | 66 |
+| 12 | 12.52 | 7 | 5.78 | 12.77 | 26.76 | 6 | 49.68 | −4.55 | 62 |
+| 13 | 25.52 | 3 | 12.78 | 22.97 | 20.31 | 8 | 50.50 | +1.49 | 77 |
+| 14 | 5.51 | 7 | 8.05 | 7.36 | 18.06 | 8 | 51.72 | −21.06 | 82 |
+| 15 | 10.53 | 4 | 6.22 | 6.49 | 21.30 | 8 | 50.50 | −11.21 | 68 |
+| 16 | 21.16 | 6 | 12.34 | 15.59 | 22.93 | 8 | 52.00 | +12.38 | 64 |
+| 17 | 16.86 | 1 | 10.12 | 18.26 | 14.75 | 2 | 50.29 | −6.43 | 71 |
+| 18 | 24.06 | 5 | 11.47 | 17.24 | 19.87 | 1 | 54.05 | −0.69 | 65 |
+| 19 | 30.80 | 7 | 13.39 | 20.22 | 13.55 | 1 | 51.33 | −35.46 | 67 |
+| 20 | 10.44 | 4 | 7.73 | 10.12 | 74.89 | 8 | 51.67 | +0.32 | 53 |
+
+The row misses in eight samples, the worst being sample 19 at 30.80 ps, and the 160 spacings spread with a sigma of 9.47 ps about T/8 (median of the worst 15.51 ps). fall_error_ps runs from 13.21 to 74.89 ps and duty2_pct from 49.32 to 54.05% (mean 51.20%). Every sample took one measured run, 52 to 104 CPU seconds a sample (1532 in all).
+
+These samples do not draw the same values for the same devices as the runs below. Sample 1 reads D = 2819.9 ps at vmid here and 2722.9 ps on the circuits of commit 3b1015a (`signoff sim signoff/bietap.toml spacing --corner tt --samples 2`, which repeated the CI run's 21.11 and 17.08 ps), while without mismatch D at vmid moved by only 5 ps. The new devices sit early in the flattened netlist, and we take it that the draws are handed out in netlist order, so every device after the leading stage drew afresh. The two sets can therefore only be compared as a whole. Whether the rise of the sigma from 8.48 to 9.47 ps is more than two sets of draws differ by has not been tested. The repair was not meant to move the random part, which sits on the tap nodes, and a run of samples 1 to 4 alone (`--samples 4`) gave the same four figures.
+
+### Before the leading stage
+
+The 20 samples of the tap_spacing row on the circuits before the leading stage (attempt 1 below) are those of the CI run recorded in runs/ci.txt. The same command on the same circuits,
 
     signoff sim signoff/bietap.toml spacing --corner tt --samples 20 -j 3 --out build/spacing/a0
 
 gave the same 20 figures (schematic). The table gives them in its second column. The other columns are from attempt 2 below, in which the output gate's tap NAND and the buffer's first inverter were twice as wide (`--out build/spacing/a2` on those circuits), and which was not adopted. Only device sizes changed between the two, so each sample draws the same normalised values for the same devices and the two compare like with like. Every sample of attempt 2 took one measured run, placed 33 ps below to 8 ps above T by the first guess.
 
-| Sample | spacing_error_ps, present circuits | spacing_error_ps, attempt 2 | Worst spacing, attempt 2 | line_error_ps | tap_clock_error_ps | fall_error_ps | First run D − T (ps) |
+| Sample | spacing_error_ps, attempt 1 | spacing_error_ps, attempt 2 | Worst spacing, attempt 2 | line_error_ps | tap_clock_error_ps | fall_error_ps | First run D − T (ps) |
 |---|---|---|---|---|---|---|---|
 | 1 | 21.11 | 16.27 | 3 | 11.42 | 11.07 | 21.56 | +3.96 |
 | 2 | 17.08 | 15.80 | 8 | 13.66 | 14.85 | 74.13 | +6.18 |
@@ -121,9 +154,9 @@ gave the same 20 figures (schematic). The table gives them in its second column.
 | 19 | 20.40 | 22.90 | 8 | 10.41 | 19.06 | 12.02 | −29.77 |
 | 20 | 8.77 | 11.56 | 1 | 16.60 | 12.40 | 31.48 | −21.99 |
 
-On the present circuits the row misses in four samples, 7, 19, 1 and 10, which read 23.02, 20.40, 21.11 and 19.47 ps against 19 ps, and the 160 spacings spread with a sigma of 8.48 ps about T/8, against the plan's 4.5 ps. Attempt 2 misses in samples 7 and 19 (19.88 and 22.90 ps), with 7.73 ps sigma.
+On those circuits the row misses in four samples, 7, 19, 1 and 10, which read 23.02, 20.40, 21.11 and 19.47 ps against 19 ps, and the 160 spacings spread with a sigma of 8.48 ps about T/8, against the plan's 4.5 ps. Attempt 2 misses in samples 7 and 19 (19.88 and 22.90 ps), with 7.73 ps sigma.
 
-The spacings were split by where each one gains its error, using the crossings of the tap nodes (the line), the receivers' outputs c1 to c8, the gate outputs and out1 to out8 of the same front. Over spacings 1 to 7 of the 20 samples on the present circuits, the line gives 5.62 ps sigma, the tap receivers 5.17 ps, the output gates 3.21 ps and the output buffers 3.20 ps (5.62, 5.22, 2.08 and 1.38 ps in attempt 2). In sample 19 of attempt 2 the worst spacing is out8 to the next out1, which takes the sum of the other seven errors, and tap_clock_error_ps reads 19.06 ps there, so most of it is already at the receivers' outputs. The receivers' share also holds part of the line's own mismatch, because a weak pull-up slows one side's rise and the receiver switches on each side's own threshold. doc/design_notes.md has the runs with mismatch on one group of devices at a time.
+The spacings were split by where each one gains its error, using the crossings of the tap nodes (the line), the receivers' outputs c1 to c8, the gate outputs and out1 to out8 of the same front. Over spacings 1 to 7 of the 20 samples before the leading stage, the line gives 5.62 ps sigma, the tap receivers 5.17 ps, the output gates 3.21 ps and the output buffers 3.20 ps (5.62, 5.22, 2.08 and 1.38 ps in attempt 2). In sample 19 of attempt 2 the worst spacing is out8 to the next out1, which takes the sum of the other seven errors, and tap_clock_error_ps reads 19.06 ps there, so most of it is already at the receivers' outputs. The receivers' share also holds part of the line's own mismatch, because a weak pull-up slows one side's rise and the receiver switches on each side's own threshold. doc/design_notes.md has the runs with mismatch on one group of devices at a time.
 
 Without mismatch the bench takes band 0 at ss_hot, where band 1 reads above the window at vmid and band 0 inside it. At ff_cold band 1 reads inside the window at vmid (D = 2340 ps), so the measured run needs vctrl above vmid (903 mV). The first version of this bench lost vctrl there, because the operating point failed gmin and source stepping and ngspice's transient op dropped the .ic. The deck now leads the operating point with a .nodeset on vctrl beside the .ic. The tap_spacing row is judged at tt only, and the systematic spacings at every corner are given above.
 
@@ -201,6 +234,6 @@ The bench's whole measurement (figures() in benches/spacing/run) is tested on a 
 
 ## Open points
 
-The tap_spacing row is not met. On the present circuits four samples read 19.47 to 23.02 ps against 19 ps, and single spacings spread by 8.48 ps sigma against the plan's 4.5 ps. The best of the three attempts, attempt 3, misses in one sample (20.16 ps). Passing all 20 samples with some margin needs about 6 ps sigma, which means taking about 40% of today's variance away. What is left sits mostly on the tap nodes: the line's pull-ups and cross-coupled pair and the receivers' input inverters. Every fF added there costs current for the same fast end, and the line already takes 4.7 mW against its 3.0 mW share, with 1.1 mW left under the specification's 10 mW at tt. Attempt 3 shows the scale: on top of attempt 2, 2.4 times the pull-up area and 10% more current moved the sigma from 7.73 to 7.38 ps. The row is judged untrimmed, so the remedy has to come from the stage itself, for example one whose rising edge depends less on a single pull-up's threshold, and none has been designed.
+The tap_spacing row is not met. With the leading stage eight samples read 19.98 to 30.80 ps against 19 ps, and single spacings spread by 9.47 ps sigma against the plan's 4.5 ps (8.48 ps and four misses before it, on other draws). The best of the three attempts, attempt 3, misses in one sample (20.16 ps). Passing all 20 samples with some margin needs about 6 ps sigma, which means taking about 40% of today's variance away. What is left sits mostly on the tap nodes: the line's pull-ups and cross-coupled pair and the receivers' input inverters. Every fF added there costs current for the same fast end, and the line already takes 5.1 mW against its 3.0 mW share, with 0.5 mW left under the specification's 10 mW at tt in locked mode. Attempt 3 shows the scale: on top of attempt 2, 2.4 times the pull-up area and 10% more current moved the sigma from 7.73 to 7.38 ps. The row is judged untrimmed, so the remedy has to come from the stage itself, for example one whose rising edge depends less on a single pull-up's threshold, and none has been designed.
 
 The falling-edge spread is traced to the line's stage-to-stage duty walk and the receivers' duty, and it is not mended. Without mismatch falling spacing 8 reads 6.4 to 15.0 ps short of T/8 over the three corners, nearly all of it from the walk.
