@@ -222,7 +222,7 @@ The guard-window margin is 6.9 to 11.7% over the seven points, short of the plan
 
 The line takes 5.13 mW at the tt lock point with its leading stage (4.71 mW before), over the plan's 3.0 mW for the line, because the matched sizes need about 1.5 times the current and the leading stage adds a tenth. The core is at 9.50 mW in locked mode at tt, and bypass mode has not been run on it.
 
-The 20-sample run of the tap spacing row misses in four samples of the CI run recorded in runs/ci.txt (worst 23.02 ps against 19), so the row is pending. The tap spacing bench's own page gives the causes and the three recorded attempts.
+The 20-sample run of the tap spacing row misses in eight samples with the leading stage (worst 30.80 ps against 19, spacing bench on commit 54b259b) and missed in four before it (CI run recorded in runs/ci.txt), so the row is pending. The tap spacing bench's own page gives the causes and the three recorded attempts.
 
 The extracted line will be slower, by a factor that the drawn line will give. Coverage is re-measured there with the same bench. ss_hot keeps only 3% beyond 500 MHz in band 0's inner range (517 MHz).
 
