@@ -208,7 +208,7 @@ The block bench was run at tt and at the four crossings on the same commit (`ben
 | tt_passive_high | 0 | 841 | 3240 | 24.51 | −6.79 | 238.9 | 3.88 | 0.314 | 102 |
 | tt_passive_low | 1 | 841 | 3112 | 13.48 | 6.14 | 221.8 | 4.83 | 0.412 | 70 |
 
-At tt the block bench read 12.1 ps of line duty, +16.0 ps on tap 8's receiver and 4.72 mW before the leading stage. The line's duty distortion from tap 0 to tap 8 is over its 20 ps share at ss_cold (28.4 ps) and tt_passive_high (24.5 ps), both in band 0. The leading stage sits ahead of tap 0 and should not change this figure.
+At tt the block bench read 12.1 ps of line duty, +16.0 ps on tap 8's receiver and 4.72 mW before the leading stage. The line's duty distortion from tap 0 to tap 8 is over its 20 ps share at ss_cold (28.4 ps) and tt_passive_high (24.5 ps), both in band 0. It was so before the leading stage too, with 29.5 and 24.9 ps on commit 3b1015a (the same command). There tap 8's receiver read +16.8 and +0.8 ps, against +10.0 and −6.8 ps now, so the receiver's duty moves by about 7 ps with the edges that reach it, which we have not traced.
 
 ## Matching
 
