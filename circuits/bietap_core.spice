@@ -56,8 +56,8 @@ xbuffer8 g8 out8 vdd vss output_buffer
 * to 8, each real or a dummy, so that no tap is loaded more than another.
 
 * Gate 0 drives a buffer whose output carries only its wire. A pad's 100 fF
-* would reach c0 only through the buffer's and the gate's overlap capacitance,
-* and it would cost about 0.13 mW at 400 MHz.
+* there moved no spacing by more than 0.02 ps at tt, and it would cost about
+* 0.13 mW at 400 MHz.
 xgate0 c0 refc en_tap en_ref los g0 vdd vss output_gate
 xbuffer0 g0 out0 vdd vss output_buffer
 

@@ -10,7 +10,7 @@ The reference arrives through 50 ohm with 50 ps edges at the corner's fref_mhz (
 
 A sample is one ngspice session in pipe mode, so the models and the core load once (about 9 CPU seconds). Runs that need another vctrl or band change the deck's parameters with `alterparam` and `reset`, which re-parses the deck in memory. The mismatch draws survive this: the spacings of samples 1 and 2 come out within 0.2 ps of the former bench, which started a new ngspice for every run.
 
-The bench first picks the band as the logic does. From reset the logic presets vctrl to vmid, starts in band 1 and walks the bands on the lock guard's reading until one reads inside the window. The band run does the same with preset high: 2.8 periods at T/50 in one band, then the guard's five outputs are read as the logic decodes them (above when q1, q2 or q3 is set, window when q5 and q6 are). A band that reads below or above is followed by the next slower or faster band, and the bench fails when no band reads inside. The band run also gives D at vmid from its second front, which is settled to within about 7 ps and serves only as the start of the search.
+The bench first picks the band as the logic does. From reset the logic presets vctrl to vmid, starts in band 1 and walks the bands on the lock guard's reading until one reads inside the window. The band run does the same with preset high: 3.2 periods at T/50 in one band (2.8 before the leading stage delayed the line by a stage), then the guard's five outputs are read as the logic decodes them (above when q1, q2 or q3 is set, window when q5 and q6 are). A band that reads below or above is followed by the next slower or faster band, and the bench fails when no band reads inside. The band run also gives D at vmid from its second front, which is settled to within about 7 ps and serves only as the start of the search.
 
 The measured run is placed near lock from that one point. The line's pull-up current falls nearly linearly with vctrl and would reach zero close to 0.959 vdd, so 1/D is close to linear in vctrl and the first guess is
 
@@ -64,7 +64,7 @@ The eight output spacings are followed as one chain. The cycle starts at the fir
 
 Without mismatch every spacing should be T/8, 312.5 ps at 400 MHz. On the circuits of commit 3b1015a spacing 8 (out8 to the next out1) read 316.75 ps at tt, while the other seven lay within 1.2 ps of T/8. The loop holds c8 − c0 to T and no output comes from tap 0, so whatever moves c0 against c1 to c8 lands mostly on spacing 8. Three things did that. Stage 0 was driven by the reference receiver's CMOS edges, where every other stage is driven by a line tap. Output gate 0, the dummy on c0, had en_tap, en_ref and its clear on vss, so its tap NAND never switched and c0 saw another pin than c1 to c8. And c0 carried the guard's clock-buffer input where c1 to c8 carried a flip-flop data pin, about 1.3 fF more.
 
-The line now has a leading stage between the reference receiver and stage 0, loaded as every tap is (the line's own page). In bietap_core gate 0 is wired as gates 1 to 8 and drives an output buffer, and every receiver output carries both a guard data pin and the guard's clock-buffer input, real or a copy.
+The line now has a leading stage between the reference receiver and stage 0, loaded as every tap is (the line's own page). In bietap_core gate 0 is wired as gates 1 to 8 and drives an output buffer, and every receiver output carries both a guard data pin and the guard's clock-buffer input, real or a copy. Gate 0's buffer drives no pad. The same run at tt with 100 fF on that buffer's output, made on a copy of the tree with that one capacitor added, moved no spacing by more than 0.02 ps.
 
 The table gives the figures before and after at the three corners (schematic). Before is `signoff sim signoff/bietap.toml spacing --corner CORNER --samples 0` on commit 3b1015a. Its falling spacings and duty were taken afterwards from the same runs' waveforms with the present measurement code, and its line_error_ps still leaves stage 1 out. After is `signoff sim signoff/bietap.toml spacing_nominal --corner CORNER` on commit 54b259b.
 
