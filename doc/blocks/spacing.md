@@ -160,7 +160,18 @@ The spacings were split by where each one gains its error, using the crossings o
 
 Without mismatch the bench takes band 0 at ss_hot, where band 1 reads above the window at vmid and band 0 inside it. At ff_cold band 1 reads inside the window at vmid (D = 2340 ps), so the measured run needs vctrl above vmid (903 mV). The first version of this bench lost vctrl there, because the operating point failed gmin and source stepping and ngspice's transient op dropped the .ic. The deck now leads the operating point with a .nodeset on vctrl beside the .ic. The tap_spacing row is judged at tt only, and the systematic spacings at every corner are given above.
 
-At the four crossings the bench was run by hand without mismatch on the circuits of commit d9ce6d7 (`CORNER=CROSSING RUN_DIR=build/xing/spacing-CROSSING python3 benches/spacing/run`, schematic). The search took band 0 at ss_cold and tt_passive_high, where band 1 reads above the window, and band 1 at the other two. spacing_error_ps reads 0.80 ps at ss_cold, 4.68 at ff_hot_low, 3.02 at tt_passive_high and 4.38 at tt_passive_low, and fall_error_ps 20.13, 1.58, 12.34 and 2.70 ps, of which the line's duty walk gives 20.1 ps at ss_cold. A run took 2.0 to 4.1 CPU minutes, and at tt_passive_high the first measured run had not settled and was repeated a period longer.
+Before the leading stage, the bench was run by hand without mismatch at the four crossings on the circuits of commit d9ce6d7 (`CORNER=CROSSING RUN_DIR=build/xing/spacing-CROSSING python3 benches/spacing/run`, schematic). The search took band 0 at ss_cold and tt_passive_high, where band 1 reads above the window, and band 1 at the other two. spacing_error_ps reads 0.80 ps at ss_cold, 4.68 at ff_hot_low, 3.02 at tt_passive_high and 4.38 at tt_passive_low, and fall_error_ps 20.13, 1.58, 12.34 and 2.70 ps, of which the line's duty walk gives 20.1 ps at ss_cold. A run took 2.0 to 4.1 CPU minutes, and at tt_passive_high the first measured run had not settled and was repeated a period longer.
+
+With the leading stage the same runs were made on commit 54b259b, and at tt_passive_high on commit 583cb41, whose band run is 3.2 periods long. At 2.8 periods band 1 there read inside the window at vmid but its second front had not reached c8 by the end of the run, and the bench failed. Band 1 now reads D/T = 1.30 at vmid, just under the window's top, where it read above before. Its measured run sits at 523 mV, under vin_low, where the logic would move on to band 0 on the monitor's reading, so that row shows band 1 and not the band the loop would settle in.
+
+| Crossing | Band | vctrl_mv | spacing_error_ps (worst) | spacing8_ps | fall_error_ps | duty2_pct | Before: spacing_error_ps, fall_error_ps | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0 | 786.5 | 0.82 (3) | 313.07 | 19.73 | 51.53 | 0.80, 20.13 | 82 |
+| ff_hot_low | 1 | 818.0 | 0.79 (3) | 312.52 | 6.01 | 51.17 | 4.68, 1.58 | 48 |
+| tt_passive_high | 1 | 522.7 | 0.75 (3) | 312.73 | 7.22 | 51.54 | 3.02, 12.34 (band 0) | 59 |
+| tt_passive_low | 1 | 857.4 | 0.92 (3) | 312.80 | 7.54 | 51.20 | 4.38, 2.70 | 49 |
+
+Every rising spacing is within 0.92 ps of T/8 at the crossings too. The falling error is again the line's duty walk (20.1 ps from tap 1 to tap 8 at ss_cold).
 
 The trimmed bench was compared with the former one, which measured 8 cycles of a 13.5-period run found by a search to within 2 ps of T, on the first two samples.
 
