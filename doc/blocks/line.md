@@ -192,9 +192,9 @@ The line and lock benches were run once at tt on commit 54b259b (schematic):
 | lock: locked, phase_error_ps | 1, 1.99 | 1, 0.10 |
 | lock: duty2_pct | 51.35 | 51.35 |
 | lock: power_mw | 8.78 | 9.50 |
-| CPU (line, lock) | 433 s, 12.9 min | 229 s, 8.3 min |
+| CPU (line, lock) | 433 s, 12.9 min | 229 s, 4.6 min |
 
-The line bench's core loads are its own copy of the core's dummy pins, which does not yet carry the new gate 0 wiring and clock-buffer copies, so its figures include the leading stage but not the changed receiver loads. The lock bench runs bietap_core and includes both. Its measurement step failed in this run because the lock measurement tool had not been built in the run's tree. The transient ran in full, and the same tool was then run on its lock.data with the bench's own arguments, which gave the figures above. The supply figure grows because tap 2 now sits three stages behind the receiver instead of two.
+The line bench's core loads are its own copy of the core's dummy pins, which does not yet carry the new gate 0 wiring and clock-buffer copies, so its figures include the leading stage but not the changed receiver loads. The lock bench runs bietap_core and includes both. A first run stopped at its measurement step because the lock measurement tool had not been built in the run's tree. Once it was built, a second run gave the figures above, and the tool on the first run's waveforms gave the same. The second run took 4.6 CPU minutes and the first 8.2 on a busier host. The supply figure grows because tap 2 now sits three stages behind the receiver instead of two.
 
 The core takes 9.50 mW at tt in locked mode, 0.72 mW more than before, against the specification's 10 mW. About 0.42 mW of that is the leading stage (line_power_mw). The rest is gate 0 with its buffer and the eight copies of the guard's clock buffer, which now switch where gate 0 stood still before. Bypass mode was estimated at about 9.7 mW before, and with these additions it may exceed 10 mW. It has not been run.
 
