@@ -66,7 +66,7 @@ Without mismatch every spacing should be T/8, 312.5 ps at 400 MHz. On the circui
 
 The line now has a leading stage between the reference receiver and stage 0, loaded as every tap is (the line's own page). In bietap_core gate 0 is wired as gates 1 to 8 and drives an output buffer, and every receiver output carries both a guard data pin and the guard's clock-buffer input, real or a copy. Gate 0's buffer drives no pad. The same run at tt with 100 fF on that buffer's output, made on a copy of the tree with that one capacitor added, moved no spacing by more than 0.02 ps.
 
-The table gives the figures before and after at the three corners (schematic). Before is `signoff sim signoff/bietap.toml spacing --corner CORNER --samples 0` on commit 3b1015a. Its falling spacings and duty were taken afterwards from the same runs' waveforms with the present measurement code, and its line_error_ps still leaves stage 1 out. After is `signoff sim signoff/bietap.toml spacing_nominal --corner CORNER` on commit 54b259b.
+The table gives the figures before and after at the three corners (schematic). Before is `signoff sim signoff/bietap.toml spacing --corner CORNER --samples 0` on commit 3b1015a. Its falling spacings and duty were taken afterwards from the same runs' waveforms with the present measurement code, and its line_error_ps still leaves stage 1 out. After is `signoff sim signoff/bietap.toml spacing_nominal --corner CORNER` on commit 54b259b. The band run was lengthened afterwards (commit 583cb41, below), and tt gave the same figures on it to the last digit.
 
 | Corner | Circuits | Rising spacings 1 to 8 (ps) | spacing_error_ps | line_error_ps | tap_clock_error_ps | CPU (s) |
 |---|---|---|---|---|---|---|
