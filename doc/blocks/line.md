@@ -194,6 +194,17 @@ The line and lock benches were run once at tt on commit 54b259b (schematic):
 | lock: power_mw | 8.78 | 9.50 |
 | CPU (line, lock) | 433 s, 12.9 min | 229 s, 4.6 min |
 
+The line bench was also run at ss_hot (`signoff sim signoff/bietap.toml line --corner ss_hot`, 134 CPU s) and at tt_passive_high (`CORNER=tt_passive_high RUN_DIR=build/xing/line-tt_passive_high python3 benches/line/run`, 146 CPU s) on commit 583cb41, whose circuits are those of 54b259b.
+
+| Figure | ss_hot before | ss_hot with the leading stage | tt_passive_high before | tt_passive_high with the leading stage |
+|---|---|---|---|---|
+| f_low_mhz to f_high_mhz | 148 to 517 | 150 to 520 | 146 to 537 | 148 to 542 |
+| overlap_pct | 29.0 | 28.3 | 31.6 | 31.6 |
+| window_margin_pct, window_margin_500mhz_pct | 10.2, 13.0 | 10.2, 14.2 | 8.6, 12.1 | 8.8, 13.4 |
+| lock band, vctrl_lock_mv | 0, 802 | 0, 811 | 0, 842 | 0, 850 |
+| line_power_mw | 3.20 | 3.48 | 3.60 | 3.93 |
+| supply_ps_per_mv | −0.85 | −1.01 | −0.89 | −0.90 |
+
 The line bench's core loads are its own copy of the core's dummy pins, which does not yet carry the new gate 0 wiring and clock-buffer copies, so its figures include the leading stage but not the changed receiver loads. The lock bench runs bietap_core and includes both. A first run stopped at its measurement step because the lock measurement tool had not been built in the run's tree. Once it was built, a second run gave the figures above, and the tool on the first run's waveforms gave the same. The second run took 4.6 CPU minutes and the first 8.2 on a busier host. The supply figure grows because tap 2 now sits three stages behind the receiver instead of two.
 
 The core takes 9.50 mW at tt in locked mode, 0.72 mW more than before, against the specification's 10 mW. About 0.42 mW of that is the leading stage (line_power_mw). The rest is gate 0 with its buffer and the eight copies of the guard's clock buffer, which now switch where gate 0 stood still before. Bypass mode was estimated at about 9.7 mW before, and with these additions it may exceed 10 mW. It has not been run.
