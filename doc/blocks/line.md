@@ -229,7 +229,7 @@ The same method on the whole core, with the present sizes, puts the line's pull-
 
 ## Open points
 
-The guard-window margin is 6.9 to 11.7% over the seven points, short of the plan's 10% at ss_cold (6.9%, at 500 MHz in band 0) and tt_passive_high (8.6%). Band 0 spreads 1.32 times over the corners, mostly the resistor's ±14%, and at 500 MHz its slowest point sits close to the top of the window, while band 3's fastest point must stay under 250 MHz at the bottom of it. A faster line would move the shortfall to ff_cold's low end.
+The guard-window margin is 6.9 to 11.7% over the seven points, short of the plan's 10% at ss_cold (6.9%, at 500 MHz in band 0) and tt_passive_high (8.6%, and 8.8% with the leading stage). ss_cold has not been run with the leading stage. Band 0 spreads 1.32 times over the corners, mostly the resistor's ±14%, and at 500 MHz its slowest point sits close to the top of the window, while band 3's fastest point must stay under 250 MHz at the bottom of it. A faster line would move the shortfall to ff_cold's low end.
 
 The line takes 5.13 mW at the tt lock point with its leading stage (4.71 mW before), over the plan's 3.0 mW for the line, because the matched sizes need about 1.5 times the current and the leading stage adds a tenth. The core is at 9.50 mW in locked mode at tt, and bypass mode has not been run on it.
 
