@@ -59,7 +59,7 @@ xbuffer8 g8 out8 vdd vss output_buffer
 * Gate 0 drives a buffer whose output carries only its wire. A pad's 100 fF
 * there moved no spacing by more than 0.02 ps at tt, and it would cost about
 * 0.13 mW at 400 MHz.
-xgate0 c0 refc en_tap en_ref los g0 vdd vss output_gate
+xgate0 c0 refc en_tap en_ref los backstop g0 vdd vss output_gate
 xbuffer0 g0 out0 vdd vss output_buffer
 
 * PFD-type clock pins
