@@ -136,7 +136,8 @@ foreach rate $rates
   foreach case $cases
     * each case's bracket of gaps around its decision
     * After a stop high both decisions sat below a 300 ps bracket at 500 MHz
-    * at ss_hot and ss_cold, so cases 2 and 3 reach further back.
+    * at ss_hot and ss_cold, and case 2 sat above it at 250 MHz at ff_cold, so
+    * cases 2 and 3 reach further.
     let bisections = 3
     if $case = 1
       let lo = expiry_gap - 300p
@@ -144,7 +145,7 @@ foreach rate $rates
     end
     if $case = 2
       let lo = expiry_gap - 1.3n
-      let hi = expiry_gap - 20p
+      let hi = expiry_gap + 300p
       let bisections = 4
     end
     if $case = 3
