@@ -1,6 +1,6 @@
 # Reference returning at the timeout
 
-All figures are from the schematic with junction areas and estimated wire loads. Up to the section Direct clear on the tap NAND they were printed by `benches/blocks/run los_return` and `benches/blocks/run missing_edge_detector` at tt (1.8 V, 25 °C) unless a section names its corners, and they follow the attempts in order, so the earlier sections describe states that the later ones changed. Since then the timer takes its current and trip point from the bias generator (see Bias generator, vctrl monitor and missing-edge detector), the gate's reference delay is built from stacked minimum-length stages (see Lock guard, output gate, output buffer and divide-by-eight), and the gates bench runs the reference, detector, line, gates and buffers through loss of reference and the mode changes (same document, section Gates bench). The arbiter's resolution time and MTBF come last.
+All figures are from the schematic with junction areas and estimated wire loads. Up to the section Direct clear on the tap NAND they were printed by `benches/blocks/run los_return` and `benches/blocks/run missing_edge_detector` at tt (1.8 V, 25 °C) unless a section names its corners, and they follow the attempts in order, so the earlier sections describe states that the later ones changed. Since then the timer takes its current and trip point from the bias generator (see Bias generator, vctrl monitor and missing-edge detector), the gate's reference delay is built from stacked minimum-length stages (see Lock guard, output gate, output buffer and divide-by-eight), and the gates bench runs the reference, detector, line, gates and buffers through loss of reference and the mode changes (same document, section Gates bench). The arbiter's resolution time and MTBF follow, and the backstop, the mutual exclusion rebuilt from the regenerative latch and the sweep on the retimed gate come last.
 
 ## The hazard
 
@@ -439,3 +439,104 @@ We tried one detector change in a copy of the tree: nfet_01v8_lvt for the six nf
 The hazard goes away only if a late clear can never reach a gate in the middle of a pulse, which is a change to the output gate. One way is for los to close each gate on the next falling edge of its input, through the gate's own falling-edge enable flip-flops, instead of through their asynchronous reset. A late timeout then lets the pulse in flight end whole. Two cases change with it. A reference that stops low would pass one whole pulse after it returns before the gate closes, and whether the controller accepts that pulse is a question for the interface. A reference that stops high leaves the inputs high with no falling edge to come, so it still needs an asynchronous clear, which is safe only once the input has stayed high after los for longer than any half period (2 ns at 250 MHz). The change touches the output gate, its bench and the gates bench's stop cases, and it has not been tried.
 
 A different gate change was tried in another copy of the tree, on the netlists of commit 84c3c37. Each NAND takes its clear from a latch of its own that is open only while that NAND's input is low, and the NAND sees its input two inverters later, so a clear that comes during a pulse waits for the pulse to end. For a reference that stops high, a res_high_po and a MIM capacitor force both latches to clear 2.6 to 4.2 ns after clear (output_gate bench at ff_cold and ss_hot). On it `benches/blocks/run los_return CORNER` gave 48.54% at ss_cold and 49.53, 48.04 and 49.51% at tt, ss_hot and ff_cold, and the gates bench at tt and 400 MHz 11.82 ns and 48.22% (schematic). The latch has a switch point of its own, though. In a scratch deck at ss_cold and 400 MHz with the clear bisected against the tap edge, a clear within about 0.45 ps of that point still cut the pulse or left a part pulse, against about 3.5 ps of gap before. Every output also comes about 85 ps later at tt and each gate takes 0.023 mW more. The output gate at the crossings, los_return at the other crossings, the gates bench at the other corners and rates, and the lock, line, spacing and agreement benches were not run on it, so it is not in the circuits.
+
+## Backstop
+
+With the retimed output gate, los no longer clears a running gate. It enters each gate as a synchronous disable that takes effect on the gate's own falling edges, so a reference that stops high leaves its gates open with their inputs high. The detector therefore has a second output, backstop, that the gates use to clear a path whose input is still high.
+
+The backstop comes from a second timer. It has its own MIM capacitor, the same size as the first, and half the timer current (XMNT2 is half of XMNT at the same length). Both capacitors are precharged by the same charge_b, and a copy of the comparator with hysteresis compares the second ramp with the same vtrip. The second threshold is therefore crossed at about twice the timeout, and like the timeout it depends only on R·C, because the current and the trip point both come from the bias generator. We chose a second timer over a lower trip point because a trip near 0.5 V would need a comparator with a pfet input pair and would leave the mirror near the edge of saturation.
+
+backstop is the AND of the tripped comparator, clk and edge4, a fourth slow inverter behind the edge chain. It is asserted only while refc stays high, and it falls as soon as refc falls, so a reference that returns from a stop high releases it half a period before the first returning rising edge. A reference that stops low trips the second comparator as well, but backstop stays low. The edge4 term keeps backstop low through the pulse of a returning rising edge, while that edge's precharge resets the comparator, so a gate should never see backstop rise while its input is high after a return. That fails after a stop high at 500 MHz at ss_hot and ss_cold, where edge4 outlasts the low phase (section Return sweep on the retimed gate).
+
+| Device | Size (W/L in µm) | Why |
+|---|---|---|
+| XMNT2 | 2/2 | half of XMNT, so the second ramp is half as steep |
+| XMPT2 | 4/0.15 | half of XMPT, precharges the second capacitor inside the edge pulse |
+| XCT2 | 7.7 × 7.7 MIM | matches XCT |
+| XMNW*, XMPW* | as XMNV*, XMPV* | comparator copy with 1 µA of hysteresis |
+| XMNZ1 to XMNZ4 | 1/0.15, 2/0.15 pull-up at the output | three-input NAND and the driver for eight gate pins and their wire |
+
+`benches/blocks/missing_edge_detector.spice` now holds each stop for 50 ns, past the backstop at every corner, and prints the backstop time from the last rising edge, its ratio to the timeout, its release after the returning falling edge, and the highest backstop level through a stop low and its return. backstop is loaded with 40 fF. Figures are from the schematic, `benches/blocks/run missing_edge_detector CORNER` on the netlists of commit bd7b2f4, with the element of the next section. The timeout at tt is 0.43 ns longer than with the NAND element (11.21 ns with the backstop alone, commit 521efc1). The cause was not traced.
+
+| Figure (missing_edge_detector) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
+|---|---|---|---|---|---|---|---|
+| timeout_ns | 11.64 | 15.94 | 8.48 | 14.89 | 9.76 | 14.22 | 9.35 |
+| los_flag_ns | 11.93 | 16.33 | 8.71 | 15.27 | 10.03 | 14.51 | 9.64 |
+| backstop_ns | 21.63 | 29.31 | 15.87 | 28.98 | 17.12 | 26.97 | 16.91 |
+| backstop_ratio | 1.86 | 1.84 | 1.87 | 1.95 | 1.75 | 1.90 | 1.81 |
+| backstop_release_ps | 226 | 292 | 186 | 282 | 212 | 226 | 226 |
+| backstop_stop_low_peak_v | 0.0003 | 0.0003 | 0.0004 | 0.0003 | 0.0007 | 0.0003 | 0.0003 |
+| los_width_periods | 2.13 | 2.17 | 2.10 | 2.17 | 2.12 | 2.13 | 2.13 |
+| false_flags | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| power_mw (400 MHz) | 0.381 | 0.331 | 0.465 | 0.305 | 0.414 | 0.369 | 0.398 |
+| CPU (s) | 74 | 79 | 75 | 76 | 77 | 76 | 77 |
+
+The ratio drops from 1.95 at ss_cold to 1.75 at ff_hot_low. The cause has not been traced. At 125 °C junction and off-state currents on the two timer nodes are the likely cause, because the two ramps have unequal device areas on them. backstop comes 15.9 to 29.3 ns after the last edge, far more than the 40% of a 250 MHz period that the last pulse of a stop high needs.
+
+## Mutual exclusion from the regenerative latch
+
+At ss, 1.71 V and −40 °C the two cross-coupled NANDs balanced at 0.6 to 0.8 V and parted with a τ of 180 to 210 ps (section Late timeout at ss_cold). The element is now built from the latch of the regenerative flip-flop. Each side is an inverter of that latch (an nfet_01v8_lvt of 2/0.15 µm and a pfet_01v8_lvt of 2/0.35 µm), cross-coupled with the other side, and each side's request is its own foot, an nfet_01v8_lvt of 4/0.15 µm as the latch's shared tail. A minimum pfet on each request lifts a side once its request is gone, so with no request both sides sit high, as the NAND element did. The two grant inverters still take their pull-up from the other side, so neither grant rises while the sides are together, and each grant is buffered by two small inverters so that los and the precharge drive hang on the pair as a single small gate.
+
+The edge request is now one NAND of pulse_b and the held request, edge_held_b. It is high from the start of the edge pulse until the held request is served, as the pulse and the held request were before. The decision now lies 105 to 180 ps before expired rises (arbiter bench), against 13 to 46 ps with the NAND element. Nothing downstream depends on that, because los is retimed in every gate.
+
+## Arbiter bench on the rebuilt element
+
+`CORNER=NAME benches/gates/arbiter` now drives only the reference receiver, the bias generator and the detector, with refc, los and backstop loaded as in the core. The gates no longer take los asynchronously, so the clear lead that the bench used to print has no meaning. One late probe times the undisturbed time grant and the expiry gap, one early probe times the undisturbed edge grant, and then 19 bisections in one ngspice session (`alter` of the returning source) bring the returning edge onto the decision from a window of 400 ps before to 100 ps after the expiry gap. Sixteen further runs place the edge 10 ps to 3.16 fs from the decision on each side. A comb of breakpoints 4 ps apart for 1.2 ns from the returning edge keeps the step short while the pair resolves.
+
+On both sides the grant stops growing about 0.1 ps from the decision, at the same time after the returning edge. Something in the circuit, most likely the end of the edge pulse, tips the pair there. This was not traced. The bench fits each side with the retime bench's least squares, over the runs off that floor and at least one τ above the side's undisturbed grant, and requires four points over one decade. The retime bench asks for twice the excess over two decades, which this floor does not allow. The aperture is the sum of both sides' distances where the fitted line meets the undisturbed grant.
+
+The MTBF counts a decision that is still open at the next rising edge of refc as a failure, since that edge clocks the los counter and may request the precharge. The resolution time t_r is one period at 500 MHz less the later of the two undisturbed grants, and the MTBF is e^(t_r/τ)/(T_w · 500 MHz · 1 s⁻¹). A late decision in fact only delays los or the precharge, so this is a conservative count.
+
+`CORNER=NAME benches/gates/arbiter`, schematic, commit bd7b2f4, 35 runs a corner:
+
+| Figure (arbiter) | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| tau_time_ps | 19.08 | 30.28 | 13.67 | 28.68 |
+| tau_edge_ps | 21.45 | 28.29 | 15.82 | 24.45 |
+| tau_ps | 21.45 | 30.28 | 15.82 | 28.68 |
+| aperture_ps | 48.4 | 58.3 | 40.8 | 37.6 |
+| nominal_time_grant_ps | 227.3 | 308.0 | 174.3 | 297.6 |
+| nominal_edge_grant_ps | 352.7 | 472.0 | 273.9 | 476.0 |
+| resolution_ps | 1647 | 1528 | 1726 | 1524 |
+| mtbf_years | 2.9e27 | 9.0e15 | 3.8e41 | 2.0e17 |
+| decision_offset_ps (from the expiry gap) | −127.9 | −165.8 | −104.5 | −180.4 |
+| both_granted_runs | 0 | 0 | 0 | 0 |
+| CPU (s) | 192 | 210 | 263 | 191 |
+
+The NAND element had τ of 180 to 210 ps at ss_cold and 52 ps at tt. The new one has 28.7 ps at ss_cold, under the 0.1 ns the architecture asks for, and the MTBF at one loss of reference a second is above 10^15 years at every corner run. ff_hot_low and the passive crossings were not run on this bench.
+
+The fit is tested on made-up logs with a known τ and aperture in tests/cases/arbiter (`python3 tests/cases/arbiter/test_arbiter.py`), including the slower side in both orders, a missing probe, an unreadable or missing run and a bisection that saw one side only.
+
+## Return sweep on the retimed gate
+
+`benches/blocks/los_return.spice` now runs the retimed gate with backstop wired, one gate in bypass and one locked on the tap stand-in, and four cases at each rate (250, 400 and 500 MHz):
+
+| Case | Stop | Returns across | Decision |
+|---|---|---|---|
+| 1 | low | timeout | los rises past 0.3 V |
+| 2 | high | timeout | los rises past 0.3 V |
+| 3 | high | backstop | backstop rises past 0.3 V |
+| 4 | low | backstop timer | the second comparator trips |
+
+The gap runs from the last rising edge to the first returning rising edge at the source. A reference held high falls half a period before that edge. One probe a rate stops high and never returns, and times expired, the second comparator's trip and backstop. Each case then bisects its own window, three times for cases 1 and 4 and four times for cases 2 and 3, and a case whose bisection saw only one side of its decision fails the run. After a stop high the decisions at 500 MHz lay more than 300 ps below the expected gap at ss_hot and ss_cold, so the windows of cases 2 and 3 reach 1.3 and 0.7 ns back. The cause was not traced. In case 3 the run nearest the decision gives backstop a part pulse (0.72 V at tt and 250 MHz) while the tap and the gate's reference input are still high, which is the race the gate's backstop clear must survive.
+
+The retiming flip-flops come out of the operating point enabled while los is set, so the gates pass and then drop a few pulses before they settle (a 31% gap at 250 MHz from the locked gate's first pulses, in the first run of this bench). Each output is therefore measured from just before its last rise ahead of the stop, and a gate that passed no pulse there fails the run. Five cycles run before the stop and three return. A los still high at the end of a run counts its width so far, which is a lower bound. The step is T/50.
+
+`benches/blocks/run los_return CORNER`, schematic, commit 8ca8e1b, 45 transients a corner. A run that fails prints no figure, and the figures given for it are read from the per-gap lines of its log. ss_cold is the ss_hot corner at −40 °C, the point that the row los_return_pulse_cold reaches through `at`.
+
+| Figure (los_return) | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| min_pulse_pct | 49.61 | not printed, the run failed (43.86 in its log) | not printed, the run failed (49.50 in its log) | not printed, the run failed (48.07 in its log) |
+| worst case | case 3, 500 MHz | case 3, 500 MHz | case 2, 400 MHz | case 2, 400 MHz |
+| los_min_width_periods | 2.06 | 2.47 in its log | 2.61 in its log | 2.52 in its log |
+| part_pulses | 0 | 0 in its log | 0 in its log | 0 in its log |
+| decisions crossed | 12 of 12 | 11 of 12 (case 3, 500 MHz) | 11 of 12 (case 2, 250 MHz) | 11 of 12 (case 3, 500 MHz) |
+| CPU (s) | 418 | 364 | 744 | 541 |
+
+At tt every case keeps every pulse above 49.6% of a period, and in case 3 the runs nearest the decision put backstop part pulses of 0.54 and 1.11 V on both gates at 500 MHz without a part pulse at the outputs.
+
+At ss_hot the run fails. In case 3 at 500 MHz backstop rose to 1.41 V in every run, also where the reference fell 0.6 ns before the second comparator tripped, and the pulse that followed was cut to 43.9%. This is most likely backstop rising on the first returning rising edge rather than during the stop. edge4 is clk delayed by four slow inverters, and at ss_hot those take longer than the 1 ns low phase at 500 MHz, so edge4 is still high when clk rises again, and backstop follows clk until the precharge resets the comparator. The same chain most likely moves case 2's decision at 500 MHz, since the edge pulse (clk AND edge3) needs edge3 to recover within the low phase. Neither was traced, and the detector was not changed. The mask has to come from something that cannot outlast half a period, for example an arm latch that the precharge sets and a falling clk clears.
+
+At ss_cold the same case fails to cross at 500 MHz, with backstop part pulses up to 1.0 V, though no output pulse fell under 48.1%. At ff_cold every pulse stayed above 49.5%, but the decision of case 2 at 250 MHz lay above the top of its bracket, 20 ps before the expiry gap, so its bisection never saw los rise. Commit aea48b5 widens that bracket to 300 ps past the expiry gap. That bracket has not been rerun at ss_hot or ss_cold.
+
+The sweep costs 6 to 12 CPU minutes a corner on this shared host, above the 6 minutes we aimed for. ff_cold is the slowest, as in the other benches.
