@@ -537,6 +537,6 @@ At tt every case keeps every pulse above 49.6% of a period, and in case 3 the ru
 
 At ss_hot the run fails. In case 3 at 500 MHz backstop rose to 1.41 V in every run, also where the reference fell 0.6 ns before the second comparator tripped, and the pulse that followed was cut to 43.9%. This is most likely backstop rising on the first returning rising edge rather than during the stop. edge4 is clk delayed by four slow inverters, and if those take longer than the 1 ns low phase at 500 MHz, edge4 is still high when clk rises again, and backstop follows clk until the precharge resets the comparator. The same chain most likely moves case 2's decision at 500 MHz, since the edge pulse (clk AND edge3) needs edge3 to recover within the low phase. Neither was traced, and the detector was not changed. The mask has to come from something that cannot outlast half a period, for example a fast last inverter for edge4, so that the mask recovers whenever the edge pulse itself can, or an arm latch that the precharge sets and a falling clk clears. We tried the first in a copy of the tree (XMNE4 and XMPE4 at L = 0.15 µm, los_return at ss_hot and 500 MHz only): backstop on the returning rising edge fell from 1.41 V to 0.35 to 0.40 V and the shortest pulse rose to 49.6%, but that glitch still counts as a crossing at 0.3 V, so case 3 still did not cross. It was not kept.
 
-At ss_cold the same case fails to cross at 500 MHz, with backstop part pulses up to 1.0 V, though no output pulse fell under 48.1%. At ff_cold every pulse stayed above 49.5%, but the decision of case 2 at 250 MHz lay above the top of its bracket, 20 ps before the expiry gap, so its bisection never saw los rise. Commit aea48b5 widens that bracket to 300 ps past the expiry gap. That bracket has not been rerun at ss_hot or ss_cold.
+At ss_cold the same case fails to cross at 500 MHz, with backstop part pulses up to 1.0 V, though no output pulse fell under 48.1%. At ff_cold every pulse stayed above 49.5%, but the decision of case 2 at 250 MHz lay above the top of its bracket, 20 ps before the expiry gap, so its bisection never saw los rise. Commit aea48b5 widens that bracket to 300 ps past the expiry gap, and on it ff_cold passes: min_pulse_pct 49.50 (case 2, 400 MHz), 12 of 12 decisions crossed, los_min_width_periods 2.05, part_pulses 0, 754 CPU s. tt, ss_hot and ss_cold have not been rerun on that commit.
 
-The sweep costs 6 to 12 CPU minutes a corner on this shared host, above the 6 minutes we aimed for. ff_cold is the slowest, as in the other benches.
+The sweep costs 6 to 13 CPU minutes a corner on this shared host, above the 6 minutes we aimed for. ff_cold is the slowest, as in the other benches.
