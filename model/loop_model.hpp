@@ -80,6 +80,7 @@ public:
     const Pins& pins() const { return pins_; }
     const Sense& sense() const { return sense_; }
     bool los() const { return los_; }
+    bool reset_asserted() const { return !rst_n_; }
     bool backstop() const { return backstop_; }
     // pulse_limit's output, freezing the pump
     bool limited() const { return long_; }
@@ -111,23 +112,24 @@ private:
         bool level;
         std::uint64_t tag;
         double value;
+        double cycle;
         bool operator>(const Event& other) const {
             return time != other.time ? time > other.time : order > other.order;
         }
     };
 
     void schedule(double time, Kind kind, int index = 0, bool level = false, std::uint64_t tag = 0,
-                  double value = 0);
+                  double value = 0, double cycle = 0);
     void handle(const Event& event);
 
     void advance(double time);
     double vctrl_at(double time, bool line) const;
 
     void on_reference(bool level, std::size_t index);
-    void on_refc(bool level);
-    void on_tap(int tap, bool level);
-    void stage(int tap, bool level, double node, double vctrl);
-    void set_tap(int tap, bool level);
+    void on_refc(bool level, double cycle);
+    void on_tap(int tap, bool level, double cycle);
+    void stage(int tap, bool level, double node, double vctrl, double cycle);
+    void set_tap(int tap, bool level, double cycle);
     void pfd_clock(bool up, double time);
     void retime(double time);
     void guard_sample(double c0);
@@ -136,8 +138,8 @@ private:
     void update_monitor();
     void gate_input(int output);
     void retime_gate(std::array<unsigned, 9>& stages, std::array<bool, 9>& on, int output, bool enable);
-    void update_output(int output);
-    void output_edge(int output, bool level);
+    void update_output(int output, double cycle);
+    void output_edge(int output, bool level, double cycle);
     void pump_inputs(bool up, bool dn);
     bool frozen() const { return pins_.hold || los_ || long_; }
 
@@ -149,6 +151,8 @@ private:
 
     // reference and rate
     std::vector<ReferenceEdge> reference_;
+    // Period of the reference cycle each edge belongs to
+    std::vector<double> cycles_;
     double period_ = 2.5e-9, rate_mhz_ = 400, last_ref_rise_ = -1;
     std::deque<double> gaps_;
 
@@ -166,6 +170,7 @@ private:
 
     // taps, with their last few edges for the guard
     std::array<bool, 9> tap_{};
+    std::array<double, 9> tap_cycle_{};
     std::array<std::array<double, 4>, 9> rises_{}, falls_{};
 
     // PFD
@@ -193,9 +198,11 @@ private:
     // output gates, outputs 1 to 8, each path's enable a shift register clocked
     // by its own input's falling edges (bit 0 the first stage)
     bool refc_ = false, ref_late_ = false;
+    double ref_cycle_ = 0;
     std::array<unsigned, 9> tap_stages_{}, ref_stages_{};
     std::array<bool, 9> tap_on_{}, ref_on_{}, gate_{}, out_{};
     std::array<double, 9> out_rise_{}, out_fall_{};
+    std::array<double, 9> out_rise_cycle_{}, out_fall_cycle_{};
     Pulse shortest_;
 
     std::vector<std::function<void()>> actions_;

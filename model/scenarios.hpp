@@ -92,4 +92,7 @@ struct LossAndModes {
 
 LossAndModes loss_and_modes(const Parameters& parameters, const LogicFactory& make_logic, double rate_mhz);
 
+// Locked at first, stops low and high, and each return at second, then back at first
+LossAndModes rate_returns(const Parameters& parameters, const LogicFactory& make_logic, double first, double second);
+
 }  // namespace bietap
