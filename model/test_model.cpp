@@ -483,6 +483,86 @@ void limit_tests() {
           "moved " + show(stop_open.after - stop_open.before) + " V");
 }
 
+// Pulses at a return at another rate, PFD off, D = 2.5 ns. Every output is a
+// delayed copy of the reference, so each pulse is half of its own reference cycle.
+double rate_return_shortest(const Parameters& p, double first, double second, bool high) {
+    Pins pins;
+    pins.band = 1;
+    pins.preset = false;
+    pins.en_tap = true;
+    HeldLogic logic(pins);
+    Model model(p, logic, 0.8);
+    Reference reference(1e-9);
+    reference.run(first, 40);
+    reference.stop(high, 60e-9);
+    reference.run(second, 40);
+    model.set_reference(reference.edges());
+    model.run(reference.edges().back().time + 5e-9);
+    return model.shortest().fraction;
+}
+
+// The logic's rule for pd_en: rst_n and los drop it at once, and with no clock
+// here it stays low
+class DroppingLogic : public Logic {
+public:
+    explicit DroppingLogic(const Pins& pins) : held(pins) {}
+    void asynchronous(bool rst_n, bool los) override {
+        if (!rst_n || los) held.pd_en = false;
+    }
+    void clock(const Sense&, const RegisterWrite*) override {}
+    Pins pins() const override { return held; }
+
+    Pins held;
+};
+
+// Locked at 400 MHz with D = T, a stop low of 60 ns, and a return at 250 MHz,
+// where each cycle would give 1.5 ns of UP (60 mV) once los has fallen
+struct ReturnRun {
+    double at_los = 0, at_end = 0;
+    bool los_fell = false;
+};
+
+ReturnRun pfd_return_run(const Parameters& p, Logic& logic) {
+    Model model(p, logic, 0.8);
+    Reference reference(1e-9);
+    reference.run(400, 40);
+    double last = reference.next_rise() - gate_period;
+    reference.stop(false, 60e-9);
+    double back = reference.next_rise();
+    reference.run(250, 20);
+    model.set_reference(reference.edges());
+    ReturnRun run;
+    model.at(last + 20e-9, [&] { run.at_los = model.vctrl(); });
+    model.at(back + 19 * 4e-9, [&] { run.at_end = model.vctrl(), run.los_fell = !model.los(); });
+    model.run(back + 20 * 4e-9);
+    return run;
+}
+
+void rate_return_tests() {
+    Parameters p = first_order();
+    for (auto [first, second] : {std::pair{250.0, 500.0}, std::pair{500.0, 250.0}})
+        for (bool high : {false, true}) {
+            std::string name = (high ? "a stop high" : "a stop low") + std::string(" at ") + show(first) +
+                               " MHz and a return at " + show(second) + " MHz";
+            check_near(name + " gives 50% pulses", rate_return_shortest(p, first, second, high), 0.5, 1e-6);
+        }
+
+    Pins pins;
+    pins.band = 1;
+    pins.preset = false;
+    pins.pd_en = true;
+    pins.en_tap = true;
+    DroppingLogic dropping(pins);
+    HeldLogic held(pins);
+    ReturnRun reset = pfd_return_run(p, dropping);
+    ReturnRun running = pfd_return_run(p, held);
+    check("los has fallen by the end of the return", reset.los_fell && running.los_fell);
+    check("pd_en dropped by los", !dropping.held.pd_en);
+    check_near("with pd_en dropped by los, vctrl holds through the return", reset.at_end - reset.at_los, 0, 1e-9);
+    check("with pd_en kept, the return at 250 MHz pumps vctrl up", running.at_end - running.at_los > 0.1,
+          "moved " + show(running.at_end - running.at_los) + " V");
+}
+
 void metric_tests() {
     std::vector<double> transistor(61), model(61);
     for (std::size_t k = 0; k < 61; ++k) transistor[k] = model[k] = -300 * std::pow(0.8, static_cast<double>(k));
@@ -559,6 +639,7 @@ int main(int argc, char** argv) {
         step_scope_tests();
         gate_tests();
         limit_tests();
+        rate_return_tests();
         metric_tests();
     } catch (const std::exception& error) {
         check("tests ran to the end", false, error.what());
