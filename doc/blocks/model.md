@@ -24,7 +24,7 @@ The line's control now comes from the line bias block, so the line does not see 
 | Missing-edge detector | Each refc rise restarts the timer. A timeout decides los, which rises at the measured flag time after the last edge and falls after the measured number of returning edges. los freezes the pump and goes to the logic at once. backstop rises at its measured time after the last edge if refc is still high then, and a refc edge ends it. | Timeout, flag, release count and delay at 250, 400 and 500 MHz, backstop time at 250 and 400 MHz |
 | Divider | clk_div8 rises on every eighth refc rise | Divider delay |
 | Output gates | out = tap·qt + ref·qr. qt is en_tap and not los shifted through gate_edges stages on the tap's falling edges, and qr the same for en_ref on refc, so a path opens and closes only while its input is low. backstop clears both stages of each path whose input is high when the clear arrives. | Tap to out, refc to out, backstop to out, gate_edges |
-| Logic | bietap_control, clocked on clk_div8 with the guard and monitor outputs. rst_n and los drop the enables without a clock, and reach the sequencer through its synchronizer. | |
+| Logic | bietap_control, clocked on clk_div8 with the guard and monitor outputs. rst_n and los drop the enables and pd_en without a clock, and reach the sequencer through its synchronizer. | |
 
 Phase error in the model and on transistors is taken the way the PFD pairs edges: for each c0 rise, e = c8 - c0 with the nearest c8 rise.
 
@@ -40,7 +40,7 @@ Each gate retimes its enables on its own input, so the model keeps a small shift
 
 As an example, with the unit tests' parameters (tap to out 150 ps, backstop 21 ns after the last refc edge and 250 ps to out, gate_edges 2) a stop high of 60 ns ends every output's last pulse 21.35 ns after the last refc edge, and a stop high of 15 ns leaves it running until the returning falling edge, after which one more whole pulse passes.
 
-The gates pass whole pulses only if the line holds still while they are open, and two things would move it. When the reference stops, the last c8 edge sets UP and no c0 edge answers it. The pulse limiter freezes the pump t_lim later, so vctrl rises by the charge of t_lim (Icp·t_lim/C, about 0.15 V at ss_hot) and not by the charge of a whole timeout. los then reaches the sequencer only through its synchronizer, which clk_div8 clocks once the reference is back, so band, preset and pd_en move on the third clk_div8 edge after the return, when every gate has closed.
+The gates pass whole pulses only if the line holds still while they are open, and two things would move it. When the reference stops, the last c8 edge sets UP and no c0 edge answers it. The pulse limiter freezes the pump t_lim later, so vctrl rises by the charge of t_lim (Icp·t_lim/C, about 0.15 V at ss_hot) and not by the charge of a whole timeout. los then reaches the sequencer only through its synchronizer, which clk_div8 clocks once the reference is back, so band and preset move on the third clk_div8 edge after the return, when every gate has closed. pd_en falls with los and stays low until the sequencer has reset, which resets the PFD and keeps the pump off after los has fallen at the second returning edge, while the gates still pass that edge's pulse.
 
 ## Parameter file
 
@@ -96,9 +96,9 @@ The table points lie 60 to 90 mV apart, and the line's gain changes by a third f
 
 ## Figures
 
-The `model` bench prints these at the corner's rate (400 MHz). bandwidth_mhz is printed once for each band that can lock at 400 MHz with vctrl inside its inner thresholds, and every one is judged. Cold starts run from rst_n with the start band written to CTRL (relock) in the third clk_div8 cycle, from every band, at 250 and 500 MHz and just either side of each band's inner-range ends and guard-window ends between them. A cold start ends at the later of the locked flag and the cycle from which the phase error stays under 30 ps, and one that ends locked with D/T outside 0.5 to 1.5 counts as a harmonic lock. los_flag_ns and min_pulse_pct come from one run at each of 250, 400 and 500 MHz: lock, bypass, hold and locked again by register writes, stops high and low of 30 ns, stops of 5 ps, 50 ps, 200 ps and T/2 beyond the timeout, both levels, stops high whose returning falling edge comes 50 ps before and after backstop, one stop high of twice that, and rst_n while locked, with a relock after each. drift_unlocks counts how often locked fell while the line's delay drifted by 5% either way over 4 µs after lock (finding 10), and pump_mismatch_pct is (I_up - I_dn) over their mean at the vctrl where the search locks.
+The `model` bench prints these at the corner's rate (400 MHz). bandwidth_mhz is printed once for each band that can lock at 400 MHz with vctrl inside its inner thresholds, and every one is judged. Cold starts run from rst_n with the start band written to CTRL (relock) in the third clk_div8 cycle, from every band, at 250 and 500 MHz and just either side of each band's inner-range ends and guard-window ends between them. A cold start ends at the later of the locked flag and the cycle from which the phase error stays under 30 ps, and one that ends locked with D/T outside 0.5 to 1.5 counts as a harmonic lock. los_flag_ns and min_pulse_pct come from one run at each of 250, 400 and 500 MHz: lock, bypass, hold and locked again by register writes, stops high and low of 30 ns, stops of 5 ps, 50 ps, 200 ps and T/2 beyond the timeout, both levels, stops high whose returning falling edge comes 50 ps before and after backstop, one stop high of twice that, and rst_n while locked, with a relock after each. Two more runs take them into a return at another rate. One locks at 250 MHz, stops, and comes back at 500 MHz, then stops again and comes back at 250 MHz, and the other does the same from 500 MHz. Each stop is low and high, of 30 ns and of 5 ps, 200 ps and T/2 beyond the timeout of the rate that stops, which gives 16 stops in each run, every one from lock. Each output pulse is measured against the period of the reference cycle that made it, so the pulses around a change of rate are judged against their own rate. drift_unlocks counts how often locked fell while the line's delay drifted by 5% either way over 4 µs after lock (finding 10), and pump_mismatch_pct is (I_up - I_dn) over their mean at the vctrl where the search locks.
 
-All from the schematic through the model, with `make logic-parameters` at commit 811bbed (circuits digest ac93e06e9d91, with pulse_limit and los reaching the sequencer through its synchronizer), which runs `signoff sim signoff/bietap.toml model --corner CORNER` at each corner:
+All from the schematic through the model, with `make logic-parameters` at commit 0c4c8f6 (circuits digest ac93e06e9d91, with pulse_limit, los reaching the sequencer through its synchronizer, pd_en held low from los until the sequencer's reset, and the returns at another rate), which runs `signoff sim signoff/bietap.toml model --corner CORNER` at each corner:
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -106,7 +106,7 @@ All from the schematic through the model, with `make logic-parameters` at commit
 | coldstart_us, worst of all starts | under 5 µs | 2.01 (80 starts) | 2.22 (64 starts) | 2.33 (80 starts) |
 | harmonic_locks | 0 | 0 | 0 | 0 |
 | los_flag_ns | under 20 ns | 11.86 | 16.17 | 8.70 |
-| min_pulse_pct | at least 40% | 50.00 | 50.00 | 50.00 |
+| min_pulse_pct | at least 40% | 49.15 | 47.75 | 49.53 |
 | drift_unlocks | | 0 | 0 | 0 |
 | Search band at 400 MHz and its lock vctrl | | 1, 0.681 V | 0, 0.794 V | 1, 0.889 V |
 | pump_mismatch_pct at that vctrl | | -0.20 | -0.33 | -0.24 |
@@ -115,13 +115,13 @@ All from the schematic through the model, with `make logic-parameters` at commit
 | backstop after the last refc edge, 250 and 400 MHz | | 21.27 ns | 28.82, 28.79 ns | 15.60, 15.61 ns |
 | Gate: tap, refc and backstop to out, gate_edges | | 278, 439, 756 ps, 2 | 365, 578, 984 ps, 2 | 212, 344, 581 ps, 2 |
 | pulse_limit: t_lim as pump charge, reset | | 2.93 ns, 452 ps | 3.93 ns, 610 ps | 2.17 ns, 333 ps |
-| Bench CPU (ngspice and model) | about 4 min, 5 at most | 139 s | 105 s | 183 s |
+| Bench CPU (ngspice and model) | about 4 min, 5 at most | 121 s | 103 s | 180 s |
 
-The number of cold starts differs between corners because rates closer than 0.1 MHz are run once. The whole `make logic-parameters` took 428 CPU seconds (437 s of wall time). The bandwidths moved by at most 0.06 MHz from the run before the limiter, because UP and DN now carry its input load in the charge deck. Cold starts, los_flag_ns and the lock points did not move, so the limiter takes nothing from acquisition that these runs can see.
+The number of cold starts differs between corners because rates closer than 0.1 MHz are run once. The whole `make logic-parameters` took 406 CPU seconds (412 s of wall time), and it wrote the three parameter files exactly as they were at commit 811bbed. Every row but min_pulse_pct reads as it did there. min_pulse_pct falls from 50.00 because of the returns at another rate, and the runs at one rate still give 50.0% at every corner. The bandwidths moved by at most 0.06 MHz from the run before the limiter, because UP and DN now carry its input load in the charge deck. Cold starts, los_flag_ns and the lock points did not move, so the limiter takes nothing from acquisition that these runs can see.
 
 ### Pulses after a loss of reference
 
-Every output pulse around a loss of reference is now whole (50% at every corner). Before the limiter and the new reset order, min_pulse_pct read 39.36% at tt, 22.68% at ss_hot and 33.71% at ff_cold (`make logic-parameters` at commit 63cbf7f), and the shortest pulses were not cut by a gate. They came from the line, whose delay moved while the retimed gates still passed the returning reference. Three things added up.
+Every output pulse around a loss of reference with a return at the same rate is now whole (50% at every corner). Before the limiter and the new reset order, min_pulse_pct read 39.36% at tt, 22.68% at ss_hot and 33.71% at ff_cold (`make logic-parameters` at commit 63cbf7f), and the shortest pulses were not cut by a gate. They came from the line, whose delay moved while the retimed gates still passed the returning reference. Three things added up.
 
 1. When the reference stops, the PFD is left with UP set by the last c8 and no c0 to clear it, so the pump drove vctrl up until los froze it. At ss_hot band 1 at 250 MHz this reached 1.35 V, above the 1.15 V from which its tuning table has the far taps stuck.
 2. los reset the sequencer at once, so band went to the reset band and preset pulled vctrl back towards vmid while the reference returned.
@@ -130,6 +130,14 @@ Every output pulse around a loss of reference is now whole (50% at every corner)
 The pulse limiter ends the first and the new reset order the second. The third is how the gates are meant to work, and it is harmless once the line holds still. The largest rise of vctrl from the last edge to los over all the stops of the three rates is 123 mV at tt, 159 mV at ss_hot and 103 mV at ff_cold, against 354, 503 and 265 mV in the same model without the limiter. These were printed by a scratch program that runs the same cases as the model bench on the committed parameter files, once as they are and once with t_lim set to 1 µs.
 
 The ss_hot row has the least room. In the first version of the limiter, whose inverter tripped at vdd/2, the charge of a limited pulse was worth 4.47 ns of pump current at ss_hot, and min_pulse_pct read 17.7% there (out7 at 250 MHz, a stop low of the timeout plus T/2). vctrl rose by 0.18 V to about 1.11 V, where the line's far taps stick, and the returning pulses passed a line that was still sliding behind the bias block's lag. With the limit alone at 1 µs the same corner reads 34.2%, so the limit is needed there, and it must be short enough. On the committed ss_hot file the model reads 50% up to t_lim = 4.25 ns and 15.25% from 4.3 ns, against the 3.93 ns that the circuit gives (bietap_model figures on copies of the file with only pulse_limit_ns changed). tt stays at 50% up to 5 ns at least.
+
+### Returns at another rate
+
+With a return at another rate the shortest pulse is the first returning low pulse on out1 after a stop high of the timeout plus T/2 at 250 MHz, back at 500 MHz (49.15% at tt, 47.75% at ss_hot and 49.53% at ff_cold). It comes from the slide during the stop, before los. The limited UP pulse raises vctrl (at ss_hot from 0.93 V to 1.09 V in band 1), and the line is still following it through the bias block when the returning pulses pass. pd_en is already low then.
+
+The same runs with the logic as it was before pd_en was gated by gate_run_n give the same three figures (bietap_model figures on the committed parameter files, built once with each version of rtl/bietap_control.sv). There the PFD drives the pump from los's fall, which in these files comes 0.45 to 0.8 ns after the third returning edge. At ss_hot, locked at 250 MHz and back at 500 MHz after 30 ns, DN then pulled vctrl down by 56 mV within 1.4 ns while out8 still passed the second returning pulse. That pulse still read at least 49.95%, because the line sees vctrl only through the bias block's delay (1.8 to 2.8 ns at the three corners) and lags, so the slide reaches the far stages after the pulse has left them. The design review's hand count, in which the line follows vctrl at once, gave about 44% for this return. The model therefore does not show the fault that gating pd_en removes, and the gate rests on the logic's own checks.
+
+A steady new rate is taken at once, faster or slower, for the line's tables and the detector. Before that, a faster return was read through the median of the last eight periods, which kept the 250 MHz tables for four cycles at 500 MHz and then switched them while pulses were in the line. That step in D shortened the pulses to 43.8% at ss_hot on its own, with either version of the logic.
 
 ### At the crossings
 
@@ -220,5 +228,7 @@ The raw figure at ss_cold is large because the settled errors lie 22 ps apart th
 ## Tests
 
 `make test` runs test_model on the parameter files in tests/cases/loop_model/ (written by generate.py there). A first-order loop with a linear line, Kdl = 4 ns/V, 20 µA and 0.5 pF shows the step for one cycle, then a correction of Kdl·Icp/C = 0.16 of it, shrinking by 0.84 a cycle to within 0.002. Its bandwidth reads -ln(0.84)·400 MHz/2π. A 2% UP excess settles at 2% of the overlap. A model of twice the bandwidth scores over 20% against it on the agreement figure, and the same model against itself 0%. A swapped pump sign diverges and is reported so. A bias lag halves the first correction and the loop still converges. Pulses that deliver 75% of I·L at T/8 and 90% at T/32 give a first correction of 0.75·0.16 of the step, small errors that shrink by 1 - 0.9·0.16 a cycle, and a bandwidth from the 90% figure, and a pulse row whose charge has the wrong sign fails. The guard with zero offsets reads below at D = 0.79T, the window from 0.81T to 1.32T and above at 1.34T. A file that holds only what a step reads is refused as a whole model and gives the same step response as the whole file, and a model started 5 mV off its lock settles back to it before the step, or 20 ps of D away from it when asked. Missing, garbled, short and truncated parameter files fail with the line and field named.
+
+A reference at 250 MHz that stops for 60 ns, low or high, and comes back at 500 MHz, and the same from 500 to 250 MHz, with the PFD off, gives pulses of exactly 50% (within 10⁻⁶), where the median period that the model used before would read the first 500 MHz pulses as 25%. With pd_en dropped by los, the model locked at 400 MHz with D = T and back at 250 MHz after a stop low of 60 ns holds vctrl within 1 nV from los to 19 cycles after the return. With pd_en kept high it moves vctrl up by more than 0.1 V (0.26 V), because every returning cycle gives 1.5 ns of UP once los has fallen.
 
 The pulse limiter has its own tests at lock with the PFD on, where the charge of t_lim (2.5 ns at 20 µA into 0.5 pF) is 0.1 V. One reference edge that comes 3.5 ns late leaves UP alone for 3.5 ns, and vctrl moves by 0.1 V within 1 mV, where the same model without the limit moves it by more than 0.138 V. An edge 2 ns late moves vctrl by its own 0.08 V, exactly as without the limit. A stop moves vctrl by 0.1 V within 1 mV and keeps long high, where without the limit it moves by more than 0.2 V before los.
