@@ -141,7 +141,7 @@ A steady new rate is taken at once, faster or slower, for the line's tables and 
 
 ### At the crossings
 
-At the four crossings the bench was run by hand on the circuits of commit 811bbed (digest ac93e06e9d91) with `CORNER=CROSSING RUN_DIR=build/xing/model-CROSSING python3 benches/model/run` (schematic through the model). Every figure lies inside its row.
+At the four crossings the bench was run by hand at commit 0c4c8f6 on the circuits of commit 811bbed (digest ac93e06e9d91, unchanged since) with `CORNER=CROSSING RUN_DIR=build/xing/model-CROSSING python3 benches/model/run` (schematic through the model). Every figure lies inside its row, and every one but min_pulse_pct and the CPU time reads as it did at commit 811bbed, before the returns at another rate. The shortest pulse is again the first returning low pulse on out1 after a stop high at 250 MHz, back at 500 MHz.
 
 | Figure | Limit | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
 |---|---|---|---|---|---|
@@ -149,13 +149,13 @@ At the four crossings the bench was run by hand on the circuits of commit 811bbe
 | coldstart_us, worst of all starts | under 5 µs | 2.69 (56 starts) | 2.33 (80 starts) | 2.23 (56 starts) | 2.33 (80 starts) |
 | harmonic_locks | 0 | 0 | 0 | 0 | 0 |
 | los_flag_ns | under 20 ns | 15.06 | 10.05 | 14.44 | 9.58 |
-| min_pulse_pct | at least 40% | 50.00 | 50.00 | 50.00 | 50.00 |
+| min_pulse_pct | at least 40% | 49.22 | 49.31 | 49.16 | 49.56 |
 | drift_unlocks | | 0 | 0 | 0 | 0 |
 | Search band at 400 MHz and its lock vctrl | | 0, 0.769 V | 1, 0.810 V | 0, 0.840 V | 1, 0.839 V |
 | pump_mismatch_pct at that vctrl | | -0.43 | -0.85 | -0.22 | -0.30 |
 | C on vctrl | | 0.522 pF | 0.435 pF | 0.518 pF | 0.434 pF |
 | pulse_limit: t_lim as pump charge | | 3.93 ns | 2.50 ns | 3.58 ns | 2.35 ns |
-| Bench CPU (ngspice and model) | | 127 s | 131 s | 130 s | 138 s |
+| Bench CPU (ngspice and model) | | 122 s | 112 s | 128 s | 123 s |
 
 In the first runs at the crossings (commit d9ce6d7) the bench stopped at ss_cold in the line deck, because near the top of the 500 MHz ramp bands 2 and 3 let c0 miss a reference edge. Those cycles now give no tuning point where vctrl lies above vout_high (the design notes have the case). At ss_cold the one band that locks 400 MHz gives 5.52 MHz, close to the lowest figure of the corners (5.46 MHz in band 2 at ff_cold), because the pump's current is lowest there (14.5 µA at vmid on the charge_pump block bench) and the filter sits at its high corner.
 
