@@ -96,7 +96,7 @@ With the clock stopped at the time, halt_meta holds the reset until the clock re
 
 los drops the enables, the status pins and pd_en at once, exactly as rst_n does, and it reaches the sequencer only through the same path, halt_meta, seq_meta and seq_wait. clk_div8 stops with the reference, so halt_meta holds the reset through the stop, and band, preset, hold and inner move on the third clk_div8 edge after the reference has returned. By then each output gate has taken its disable on its own falling edges and closed. The output gates do not clear on los. They pass whole pulses of the returning reference until the disable reaches them, and the line must hold still while they do. An earlier version cleared the sequencer directly from los, so band and preset moved while the gates still passed returning pulses, which shortened them (Loop model, section Pulses after a loss of reference). hold stays high through a stop in hold mode, which does no harm because los freezes the pump itself.
 
-The output pin pd_en is the sequencer's registered pd_en ANDed with gate_run_n, so it falls with rst_n or los and cannot rise again before the sequencer has taken its reset. We do not wait for the gates here, because a falling pd_en only resets the PFD, which stops the pump and never shortens an output pulse. Without the AND, pd_en stayed high until the sequencer's reset, and only los and the pulse limiter held the pump. los falls at the second returning rising edge, so from there the PFD drove the pump while each gate still passed that edge's pulse (a gate closes on its second falling edge after the return). When the reference came back at another rate those pump pulses were long. For example, locked at 250 MHz (D = 4 ns) and back at 500 MHz, c0 of the second edge sets DN and c8 of the first arrives about 1.7 ns later, so the line's delay slid under the pulse still in it. gate_run_n rises on the fourth edge after the release, one edge after the sequencer's reset, when the sequencer's own pd_en is low. It changes on a clock edge only to rise, while the sequencer's pd_en is low, so the AND cannot glitch high. A low glitch would only reset the PFD once more.
+The output pin pd_en is the sequencer's registered pd_en ANDed with gate_run_n, so it falls with rst_n or los and cannot rise again before the sequencer has taken its reset. We do not wait for the gates here, because a falling pd_en only resets the PFD, which stops the pump and never shortens an output pulse. Without the AND, pd_en stayed high until the sequencer's reset, and only los and the pulse limiter held the pump. los falls a few hundred picoseconds after the third returning rising edge (the detector's release count at every corner), and a far gate closes only on its second falling edge after the return, which comes later than that when D is longer than a period. So the PFD could drive the pump while a gate still passed a returning pulse. When the reference came back at another rate those pump pulses were long. For example, locked at 250 MHz (D = 4 ns) and back at 500 MHz, each returning c0 meets a c8 about 2 ns late, and the line's delay would slide under the pulse still in it. gate_run_n rises on the fourth edge after the release, one edge after the sequencer's reset, when the sequencer's own pd_en is low. It changes on a clock edge only to rise, while the sequencer's pd_en is low, so the AND cannot glitch high. A low glitch would only reset the PFD once more.
 
 Because clk_div8 stops with the reference, los also sets los_pending asynchronously, which holds it until the first edge after los falls. From there los_seen is set through a two-flop synchronizer and stays set until a 1 is written to STATUS bit 2 or rst_n is asserted. When edges return, the sequencer leaves reset on the fourth edge after los falls and starts the search from the CTRL band.
 
