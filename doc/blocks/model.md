@@ -40,7 +40,7 @@ Each gate retimes its enables on its own input, so the model keeps a small shift
 
 As an example, with the unit tests' parameters (tap to out 150 ps, backstop 21 ns after the last refc edge and 250 ps to out, gate_edges 2) a stop high of 60 ns ends every output's last pulse 21.35 ns after the last refc edge, and a stop high of 15 ns leaves it running until the returning falling edge, after which one more whole pulse passes.
 
-The gates pass whole pulses only if the line holds still while they are open, and two things would move it. When the reference stops, the last c8 edge sets UP and no c0 edge answers it. The pulse limiter freezes the pump t_lim later, so vctrl rises by the charge of t_lim (Icp·t_lim/C, about 0.15 V at ss_hot) and not by the charge of a whole timeout. los then reaches the sequencer only through its synchronizer, which clk_div8 clocks once the reference is back, so band and preset move on the third clk_div8 edge after the return, when every gate has closed. pd_en falls with los and stays low until the sequencer has reset, which resets the PFD and keeps the pump off after los has fallen at the second returning edge, while the gates still pass that edge's pulse.
+The gates pass whole pulses only if the line holds still while they are open, and two things would move it. When the reference stops, the last c8 edge sets UP and no c0 edge answers it. The pulse limiter freezes the pump t_lim later, so vctrl rises by the charge of t_lim (Icp·t_lim/C, about 0.15 V at ss_hot) and not by the charge of a whole timeout. los then reaches the sequencer only through its synchronizer, which clk_div8 clocks once the reference is back, so band and preset move on the third clk_div8 edge after the return, when every gate has closed. pd_en falls with los and stays low until the sequencer has reset, which resets the PFD and keeps the pump off after los has fallen, while a far gate may still pass a returning pulse.
 
 ## Parameter file
 
