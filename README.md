@@ -20,6 +20,8 @@ Bietap is an eight-phase delay-locked loop for the clock and strobe timing of a 
 
 Every analog block is a transistor circuit in circuits/, and the control logic is synthesisable SystemVerilog in rtl/. The closed-loop benches drive the logic's pins as the logic would hold them, and the loop model (model/) closes the Verilated logic around block figures measured at each corner. The transistor figures below are from the schematic, with junction areas and estimated wire loads, and the model figures from the model bench, all in the CI run recorded in runs/ci.txt unless a row names another run. The delay-line layout, the logic's flow, the jitter estimates and the integration package are not built yet, and every row that waits for them is listed in signoff/pending.
 
+The regenerative flip-flop that the glitch-free output gates need is in circuits/ with its own MTBF bench, but the gates themselves still use kit flip-flops. The retimed gates, the detector's backstop, pulse_limit and the tap-0 repair are built and kept in the history at 3b91b02, outside the tree, because with them the lock bench read 10.774 mW at tt against the 10 mW row, the return sweep fails at ss_hot and at ss, 1.71 V, −40 °C, and tap 0 can stop in a swallowing band (signoff/pending, glitch_free_gates and tap0_equal_loading; doc/design_review.rst).
+
 | Figure | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | lock.locked | lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic |
@@ -35,16 +37,17 @@ Every analog block is a transistor circuit in circuits/, and the control logic i
 | model.harmonic_locks | harmonic_lock | 0 | 0 | 0 | 0 | model |
 | model.los_flag_ns | los_flag_model | under 20 ns | 11.80 | 16.06 | 8.67 | model |
 | model.min_pulse_pct | los_pulse_model | at least 40% | 50.0 | 50.0 | 50.0 | model |
-| agreement.step_error_pct | model_agreement | under 20% | 9.10 | 7.04 | 7.35 | model against schematic |
-| gates.los_flag_ns, 250/400/500 MHz | los_flag_gates | under 20 ns | 11.82, 11.81, 11.69 | 15.84, 15.81 (see below), 16.29 | 8.45, 8.48, 8.71 | schematic |
-| gates.min_pulse_pct, 250/400/500 MHz | los_pulse_gates | at least 40% | 48.64, 48.21, 47.66 | 47.90, 47.35 (see below), 46.05 | 48.90, 48.81, 48.39 | schematic |
+| agreement.step_error_pct | model_agreement | under 20% | 9.22 | 7.29 | 7.35 | model against schematic |
+| gates.los_flag_ns, 250/400/500 MHz | los_flag_gates | under 20 ns | 11.82, 11.81, 11.69 | 15.84, 15.81, 16.29 | 8.45, 8.48, 8.71 | schematic |
+| gates.min_pulse_pct, 250/400/500 MHz | los_pulse_gates | at least 40% | 48.64, 48.21, 47.66 | 47.90, 47.35, 46.05 | 48.90, 48.81, 48.39 | schematic |
 | logic.failures, logic.cases | logic_bench, logic_cases | 0, at least 10 | 0 of 327 over the three corners' parameters | | | model and logic |
 | reset.unknown_outputs | logic_reset | 0 | 0 | | | logic (Icarus) |
 | los_return.min_pulse_pct | los_return_pulse, the project's own | at least 40% | 49.29 | 48.10 | 49.25 | schematic |
+| retime.mtbf_years (tau_ps) | retime_mtbf and retime_mtbf_cold, the project's own | at least 1000 years | 7.7e19 (22.73) | 8.8e7 (33.03), and 8.4e9 (32.58) at −40 °C | 2.0e32 (17.45) | schematic |
 
-In that CI run the gates bench took band 1 at ss_hot and 400 MHz (16.72 ns, 46.19%), where the core's guard reads band 1 above and the logic takes band 0. The bench now follows the logic's monitor out of a band that would lock under vin_low, and `signoff sim signoff/bietap.toml gates -j 7` then took band 0 there and gave the 15.81 ns and 47.35% in the table, with the CI run's figures at the other eight points. The whole of CI has not been run again since that change. The power row holds at tt only, and ff_cold draws 9.58 mW. The line draws 4.7 mW at tt against its 3.0 mW design share, because it was re-sized for tap spacing under mismatch (doc/blocks/line.md). The mismatch draws of the spacing samples follow the order of the devices in the netlist, so the samples changed when the detector gained its latch, and the four misses (21.11, 23.02, 19.47 and 20.40 ps in samples 1, 7, 10 and 19) are those of the run recorded in runs/ci.txt (doc/blocks/spacing.md has an earlier set).
+The agreement bench now runs the core for four loop time constants of the slowest band after the step (41, 37 and 48 cycles at tt, ss_hot and ff_cold), which moved its figure by at most 0.25 points (doc/blocks/ci.md). The power row holds at tt only, and ff_cold draws 9.58 mW. The line draws 4.7 mW at tt against its 3.0 mW design share, because it was re-sized for tap spacing under mismatch (doc/blocks/line.md). The mismatch draws of the spacing samples follow the order of the devices in the netlist, so the samples changed when the detector gained its latch, and the four misses (21.11, 23.02, 19.47 and 20.40 ps in samples 1, 7, 10 and 19) are those of the run recorded in runs/ci.txt (doc/blocks/spacing.md has an earlier set).
 
-Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings (band 1 at tt and ff_cold, band 0 at ss_hot, where the guard reads band 1 above), starts 367 to 397 ps from lock, and stops 49 to 62 periods after release once the error has settled. ngspice ran the closed core at 14.4, 16.0 and 10.4 ns per CPU minute in that run (runs/rate.txt has the rate bench).
+Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings (band 1 at tt and ff_cold, band 0 at ss_hot, where the guard reads band 1 above), starts 367 to 397 ps from lock, and stops 49 to 62 periods after release once the error has settled. The rate bench ran bietap_core at 41.4 ns per CPU minute at tt right after that run, on a host that gave 15.6 with five benches beside it earlier the same day (runs/rate.txt).
 
 At the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low) the lock, model, spacing (without mismatch), agreement and gates benches were run by hand outside CI on the schematic, and every figure is inside its row (runs/core_crossings.txt): the loop locks with 0.52 to 11.38 ps of phase error, the model's bandwidth is 5.56 to 15.54 MHz and its cold start 2.20 to 2.69 µs, the agreement 5.05 to 11.11%, and the gates bench flags loss of reference in 9.29 to 15.33 ns with no pulse under 46.39%. Every block testbench and the line bench were run there too (runs/crossings.txt, runs/line_crossings.txt, runs/gates_crossings.txt). Two points there are open (signoff/pending): at ss_cold the return sweep cuts a locked pulse to 25.3% of a period (return_ss_cold_cut), and the line's guard-window margin is 6.9% at ss_cold and 8.6% at tt_passive_high against the plan's 10% (line_window_margin).
 
@@ -57,8 +60,9 @@ The block testbenches print their own figures (`make blocks`). doc/blocks/ descr
 | Command | What it does |
 |---|---|
 | `make lock` | Runs the lock bench at tt (`CORNER=ss_hot` for another corner) and prints its figures. |
-| `make check` | The test command. Builds everything from source, runs the unit tests and the logic's lint, synthesis and sanity testbench, then `signoff run` on each configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. CI runs it through .ci/run. Its last recorded run (runs/ci.txt) took about 64 minutes of wall time on 8 cores against a budget of 30, and ended in SIGNOFF FAIL on the agreement at ff_cold, which the bench has been mended for since. |
-| `make test` | Unit tests of the C++ measurement code, the loop model and the agreement metric, and of the spacing measurement. |
+| `make check` | The test command. Builds everything from source, runs the unit tests and the logic's lint, synthesis and sanity testbench, then `signoff run` on each configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. CI runs it through .ci/run. Its last recorded run (runs/ci.txt) took 22 minutes of wall time and 114.4 CPU minutes of benches on 8 cores with nothing else running, and ended SIGNOFF OPEN with every failing row on the pending list. |
+| `make test` | Unit tests of the C++ measurement code, the loop model and the agreement metric, the spacing measurement, the retime fit, the CI record's CPU table, and the logic bench's refusal of stale parameter files. |
+| `make logic-parameters` | Runs the model bench at tt, ss_hot and ff_cold and copies its parameter files into tests/cases/logic/, each with its generator and a digest of circuits/. The logic bench refuses a file whose digest does not match, so run it after any change to a circuit. |
 | `make rtl` | Verilator lint, Yosys synthesis to sky130_fd_sc_hd with a latch check, and the Icarus sanity testbench of the logic. |
 | `make reset` | The Icarus reset test of the logic, outside signoff. |
 | `make -C model logic` | Builds and runs the logic bench around the model. |

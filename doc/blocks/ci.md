@@ -78,3 +78,7 @@ bietap_core at be73e52 does not load as committed, because gate 0's instance lac
 ## Recording CPU
 
 Every transistor bench writes one line a process to cpu.txt in its run folder ("name 12.3 s", ngspice's and the model's CPU), through benches/lib/bench.py or its own pipe session. runs/record_ci.py tabulates each run folder of a CI clone by bench, corner and point (a mismatch sample, or an `at` such as fref_mhz_250), sums each bench by corner, and names the longest run. A bench without cpu.txt may print `cpu_s = N` in its output, which is what the los_return bench is to do. Failing both, the table gives signoff's wall time from the command's start to the end of its log and marks it as wall, as for the logic and reset benches, which run no ngspice. `make record-test` checks the table on a made-up clone with known times.
+
+## The CI run of fc24d47
+
+The clean-clone CI run of fc24d47, with these cuts and the retime bench, took 1314 s of wall time on 8 cores with nothing else running, 1134 s of it in the spec group and 147 s in the faults. Its benches used 114.4 CPU minutes: lock 17.9, line 10.1, model 5.4, agreement 20.9, spacing 18.7 for 20 samples, gates 34.8, retime 1.9, and los_return about 4.5 of signoff's wall time. The longest run was the gates bench at ff_cold and 250 MHz, at 9.2 CPU minutes. runs/ci.txt has the table by run. The rate bench gave 41.4 ns per CPU minute at tt right after it, against 15.55 with five benches beside it earlier the same day, so the same benches at that slower rate would come to about 310 CPU minutes, with the longest run near 25. The plan's budget therefore holds on a quiet host of this kind and not yet on a slow one.
