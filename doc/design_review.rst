@@ -181,7 +181,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
 Review of the glitch-free change
 --------------------------------
 
-The change that carries findings 25 to 27 (regenerative flip-flop, retimed gates, backstop, leading stage, pulse_limit on the pump, the logic's los through its reset synchronizer) was reviewed before it landed by a reviewer who read only the specification, the plan and a description of the change, and worked the cases by hand. The change is kept in the history at 3b91b02 and is not in circuits/, so each finding stays open with it.
+The change that carries findings 25 to 27 (regenerative flip-flop, retimed gates, backstop, leading stage, pulse_limit on the pump, the logic's los through its reset synchronizer) was reviewed before landing from the specification, the plan and a description of the change alone, with each case worked by hand and nothing simulated. The change is kept in the history at 3b91b02 and is not in circuits/, so each finding stays open with it.
 
 .. list-table::
    :header-rows: 1
