@@ -163,17 +163,28 @@ XMPY1 backstop_trip backstop_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0
 XMNY2 backstop_held backstop_trip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 XMPY2 backstop_held backstop_trip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 
-* Backstop only while clk is high and has been for four slow inverters, so
-* it falls on a returning falling edge and never rises inside the pulse of a
-* rising edge that recharges the timer after a stop low.
-XMNE4 edge4 edge3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for delay, as the edge chain
-XMPE4 edge4 edge3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs XMNE4
+* stopped_high flag
+* The flop takes vdd when los rises and is cleared while los is high and clk is
+* low, so the flag is set only for a reference that stopped high. At a stop low
+* it can pulse for a gate delay or two before the clear lands, which is harmless
+* because the backstop timer trips a whole timeout later.
+* The clear is clk passed by a transmission gate while los is high, one stage
+* rather than two, because the flag must fall within a 1 ns low phase at ss.
+* While los is low the clear is held off, so the flop never toggles with clk.
+XMNF1 flag_reset_b los clk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes clk low into four clear gates in the flop
+XMPF1 flag_reset_b los_b clk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes clk high, ends the clear at once
+XMPF2 flag_reset_b los vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the clear off while los is low
+XFLAG vdd los_b flag_reset_b stopped_high vdd vss regenerative_flop
+
+* backstop, the second trip while the flag is set
+* clk is kept as a third input so backstop ends on a returning falling edge
+* without waiting for the flag's clear.
 XMNZ1 backstop_b backstop_trip backstop_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
 XMNZ2 backstop_x clk backstop_y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series, clk at the middle
-XMNZ3 backstop_y edge4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
+XMNZ3 backstop_y stopped_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
 XMPZ1 backstop_b backstop_trip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
 XMPZ2 backstop_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, a falling clk ends backstop
-XMPZ3 backstop_b edge4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
+XMPZ3 backstop_b stopped_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light on the flop output, only needs to end backstop
 XMNZ4 backstop backstop_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight gate pins and their wire
 XMPZ4 backstop backstop_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight gate pins and their wire
 
@@ -262,7 +273,7 @@ CW57 backstop_hysteresis_a vss 2f
 CW58 backstop_hysteresis_b vss 2f
 CW59 backstop_trip vss 2f
 CW60 backstop_held vss 2f
-CW61 edge4 vss 2f
+CW61 stopped_high vss 2f
 CW62 backstop_b vss 2f
 CW63 backstop_x vss 2f
 CW64 backstop_y vss 2f
@@ -271,4 +282,5 @@ CW66 time_grant vss 2f
 CW67 edge_grant vss 2f
 CW68 time_grant_b vss 2f
 CW69 edge_grant_b vss 2f
+CW70 flag_reset_b vss 2f
 .ends missing_edge_detector

@@ -74,14 +74,16 @@ let gaps_run = 0
 let glitches = 0
 let decisions_crossed = 0
 let decision_count = 0
+let stop_low_backstop = 0
 set rates = ( 250 400 500 )
 set sides = ( bypass locked )
-set cases = ( 1 2 3 4 )
+set cases = ( 1 2 3 4 5 )
 save out_bypass out_locked los backstop refc xdetector.expired xdetector.backstop_trip
 
 * Cases: 1 stops low and returns across the timeout, 2 stops high and
 * returns across the timeout, 3 stops high and returns across the backstop,
-* 4 stops low and returns across the backstop timer's trip. The gap runs from
+* 4 stops low and returns across the backstop timer's trip, 5 stops low and
+* returns 2 ns after that trip, where backstop must stay low. The gap runs from
 * the last rising edge to the first returning rising edge at the source, and
 * a reference held high falls half a period before that edge. The retiming
 * flip-flops come out of the operating point enabled and los set, so the
@@ -156,6 +158,11 @@ foreach rate $rates
     if $case = 4
       let lo = trip_gap - 400p
       let hi = trip_gap + 100p
+    end
+    if $case = 5
+      let lo = trip_gap + 2n
+      let hi = trip_gap + 2n
+      let bisections = 1
     end
     let edge_seen = 0
     let threshold_seen = 0
@@ -238,6 +245,9 @@ foreach rate $rates
       if $case = 4
         let crossed = trip_peak gt half_supply
       end
+      if $case = 5
+        let crossed = backstop_peak gt 0.3
+      end
       set result = ( $&gap $&shortest $&los_width $&crossed $&partial $&backstop_peak )
       setplot const
       destroy all
@@ -268,9 +278,13 @@ foreach rate $rates
     end
 
     * A bisection that saw only one side of its decision tested nothing.
-    let decision_count = decision_count + 1
-    if edge_seen + threshold_seen = 2
-      let decisions_crossed = decisions_crossed + 1
+    if $case = 5
+      let stop_low_backstop = stop_low_backstop + threshold_seen
+    else
+      let decision_count = decision_count + 1
+      if edge_seen + threshold_seen = 2
+        let decisions_crossed = decisions_crossed + 1
+      end
     end
     let lo_ns = lo*1e9
     let hi_ns = hi*1e9
@@ -280,8 +294,13 @@ end
 
 echo "decisions_crossed = $&decisions_crossed"
 echo "gaps_run = $&gaps_run"
+echo "stop_low_backstops = $&stop_low_backstop"
 if decisions_crossed < decision_count
   echo "Error: a bisection did not cross its decision"
+  quit 1
+end
+if stop_low_backstop > 0
+  echo "Error: backstop rose after a stop low"
   quit 1
 end
 let min_pulse_pct = worst_pct

@@ -105,6 +105,13 @@ meas tran released_c when v(backstop)=0.9 fall=1 from=261.2n
 let backstop_release_ps = max(released_a - fall_a, released_c - fall_c) * 1e12
 echo "backstop_release_ps = $&backstop_release_ps"
 
+* The flag must clear within the low phase at 500 MHz, so that backstop cannot
+* follow the next rising edge while the backstop timer is still tripped.
+meas tran flag_cleared_a when v(xdut.stopped_high)=0.9 fall=1 from=88.4n
+meas tran flag_cleared_c when v(xdut.stopped_high)=0.9 fall=1 from=261.2n
+let flag_clear_ps = max(flag_cleared_a - fall_a, flag_cleared_c - fall_c) * 1e12
+echo "flag_clear_ps = $&flag_clear_ps"
+
 * A stop low trips the backstop timer but must leave backstop low, also
 * through the returning rising edge that recharges the timer.
 meas tran trip_b when v(xdut.backstop_trip)=0.9 rise=1 from=117.2n
@@ -112,6 +119,8 @@ let backstop_trip_stop_low_ns = (trip_b - edge_b) * 1e9
 echo "backstop_trip_stop_low_ns = $&backstop_trip_stop_low_ns"
 meas tran backstop_low_peak max v(backstop) from=117.2n to=185n
 echo "backstop_stop_low_peak_v = $&backstop_low_peak"
+meas tran flag_low_peak max v(xdut.stopped_high) from=125n to=185n
+echo "flag_stop_low_peak_v = $&flag_low_peak"
 
 * los width from the first returning edge, in periods
 meas tran back_b when v(clk)=0.9 rise=1 from=89.7n
