@@ -75,6 +75,7 @@ let glitches = 0
 let decisions_crossed = 0
 let decision_count = 0
 let stop_low_backstop = 0
+let bad_measures = 0
 set rates = ( 250 400 500 )
 set sides = ( bypass locked )
 set cases = ( 1 2 3 4 5 )
@@ -88,9 +89,11 @@ save out_bypass out_locked los backstop refc xdetector.expired xdetector.backsto
 * a reference held high falls half a period before that edge. The retiming
 * flip-flops come out of the operating point enabled and los set, so the
 * gates pass and then drop a few pulses before they settle. Each output is
-* measured from just before its last rise ahead of the stop, and a gate that
-* passed no pulse there fails the measure. A los that is still high at the
-* end of a run counts its width so far.
+* measured from two steps before its last rise ahead of the stop, and a gate
+* that passed no pulse there fails the measure. With 50 ps of margin alone the
+* rise at ss_cold fell in the step that holds td, where meas missed it while
+* the edge count saw it, and widths came out negative. A los that is still
+* high at the end of a run counts its width so far.
 let cycles = 5
 let leading = cycles - 1
 let tap_offset = 0.58n
@@ -139,7 +142,8 @@ foreach rate $rates
     * each case's bracket of gaps around its decision
     * After a stop high both decisions sat below a 300 ps bracket at 500 MHz
     * at ss_hot and ss_cold, and case 2 sat above it at 250 MHz at ff_cold, so
-    * cases 2 and 3 reach further.
+    * cases 2 and 3 reach further. At ss_cold case 4's decision lay below a
+    * 400 ps bracket at 400 and 500 MHz, so it reaches 700 ps back.
     let bisections = 3
     if $case = 1
       let lo = expiry_gap - 300p
@@ -156,7 +160,7 @@ foreach rate $rates
       let bisections = 4
     end
     if $case = 4
-      let lo = trip_gap - 400p
+      let lo = trip_gap - 700p
       let hi = trip_gap + 100p
     end
     if $case = 5
@@ -189,9 +193,10 @@ foreach rate $rates
       * pulses, rises past 0.3 V that never come within 0.3 V of vdd
       let shortest = 1
       let partial = 0
+      let misses = 0
       foreach side $sides
         meas tran last_rise when v(out_$side)=$&half_supply rise=last from=$&first_edge to=$&window
-        let start = last_rise - 50p
+        let start = last_rise - 50p - 2*step
         let late = time gt start
         let high = (v(out_$side) gt half_supply)*late
         let points = length(high)
@@ -204,14 +209,22 @@ foreach rate $rates
         let k = 1
         while k <= rises
           if k <= falls
+            let width = -1
             meas tran width trig v(out_$side) val=$&half_supply td=$&start rise=$&k targ v(out_$side) val=$&half_supply td=$&start fall=$&k
+            if width <= 0
+              let misses = misses + 1
+            end
             if width/t < shortest
               let shortest = width/t
             end
           end
           if k < rises
             let next = k + 1
+            let space = -1
             meas tran space trig v(out_$side) val=$&half_supply td=$&start fall=$&k targ v(out_$side) val=$&half_supply td=$&start rise=$&next
+            if space <= 0
+              let misses = misses + 1
+            end
             if space/t < shortest
               let shortest = space/t
             end
@@ -248,7 +261,7 @@ foreach rate $rates
       if $case = 5
         let crossed = backstop_peak gt 0.3
       end
-      set result = ( $&gap $&shortest $&los_width $&crossed $&partial $&backstop_peak )
+      set result = ( $&gap $&shortest $&los_width $&crossed $&partial $&backstop_peak $&misses )
       setplot const
       destroy all
 
@@ -266,6 +279,7 @@ foreach rate $rates
         let los_min = $result[3]
       end
       let glitches = glitches + $result[5]
+      let bad_measures = bad_measures + $result[7]
       let gaps_run = gaps_run + 1
       if $result[4] = 0
         let lo = gap
@@ -301,6 +315,12 @@ if decisions_crossed < decision_count
 end
 if stop_low_backstop > 0
   echo "Error: backstop rose after a stop low"
+  quit 1
+end
+
+* A failed meas keeps the value it had, so each width starts at -1.
+if bad_measures > 0
+  echo "Error: $&bad_measures pulse widths failed to measure"
   quit 1
 end
 let min_pulse_pct = worst_pct
