@@ -589,16 +589,16 @@ Against commit bd7b2f4 (section Backstop) the power fell by 0.011 to 0.015 mW at
 
 `benches/blocks/los_return.spice` gained case 5, a stop low that returns 2 ns after the backstop timer's trip, and the run fails if backstop rises past 0.3 V in it. Case 4 already returns across that trip. Two faults of the bench showed at ss_cold and were fixed on commit 823c63b. The locked output's last rise at 250 MHz fell in the step that holds td, where meas missed it while the edge count saw it, and the widths came out negative, so each output is now measured from two steps earlier, and a width that fails to measure or comes out negative fails the run. Each width is set to −1 before its meas, because ngspice 45 leaves a vector as it was when a meas fails (checked in a scratch deck). Case 4's decision lay below its 400 ps bracket at 400 and 500 MHz, so the bracket reaches 700 ps back.
 
-`benches/blocks/run los_return CORNER`, schematic, 48 transients a corner. tt ran on commit a62ea85 and the others on the bench of commit 823c63b without the guard on failed widths. No meas failed in any of the four logs.
+`benches/blocks/run los_return CORNER`, schematic, 48 transients a corner. tt and ff_cold ran on commit 823c63b. ss_hot and ss_cold ran on its bench before the guard on failed widths was added, and neither log holds a failed meas or a negative width. tt on commit a62ea85 gave the same figures.
 
 | Figure (los_return) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| min_pulse_pct | 49.46 | 49.00 | FFCOLD_MIN | 48.03 |
-| worst case | case 3, 250 MHz | case 2, 500 MHz | FFCOLD_CASE | case 3, 500 MHz |
-| los_min_width_periods | 2.58 | 2.52 | FFCOLD_LOS | 2.54 |
-| part_pulses | 0 | 0 | FFCOLD_PART | 0 |
-| decisions crossed | 12 of 12 | 12 of 12 | FFCOLD_CROSSED | 12 of 12 |
-| stop_low_backstops | 0 | 0 | 0.0004 | 0 |
-| CPU (s) | 354 | 323 | 87 | 405 |
+| min_pulse_pct | 49.46 | 49.00 | 49.38 | 48.03 |
+| worst case | case 3, 250 MHz | case 2, 500 MHz | case 2, 400 MHz | case 3, 500 MHz |
+| los_min_width_periods | 2.58 | 2.52 | 2.61 | 2.54 |
+| part_pulses | 0 | 0 | 0 | 0 |
+| decisions crossed | 12 of 12 | 12 of 12 | 12 of 12 | 12 of 12 |
+| stop_low_backstops | 0 | 0 | 0 | 0 |
+| CPU (s) | 323 | 323 | 644 | 405 |
 
-At ss_hot case 3 at 500 MHz, which cut a pulse to 43.86% with the edge4 mask, now keeps every pulse above 49.3%, and its bisection crosses at 0.3 V of backstop, between gaps 30.14 and 30.21 ns. At ss_cold the same case crosses between 29.84 and 29.91 ns. In case 5 backstop stayed under 0.8 mV at every rate and corner run. In case 3 the run nearest the decision still gives backstop part pulses (0.26 to 0.27 V below the decision and 0.79 to 0.86 V above it at ss_hot and ss_cold, 500 MHz), which is the race of a returning falling edge against the second trip, and no output pulse was cut by them.
+At ss_hot case 3 at 500 MHz, which cut a pulse to 43.86% with the edge4 mask, now keeps every pulse above 49.3%, and its bisection crosses at 0.3 V of backstop, between gaps 30.14 and 30.21 ns. At ss_cold the same case crosses between 29.84 and 29.91 ns. In case 5 backstop stayed under 0.8 mV at every rate and corner run, and at ff_cold case 3 crosses at 500 MHz between 16.73 and 16.80 ns. In case 3 the run nearest the decision still gives backstop part pulses (0.26 to 0.27 V below the decision and 0.79 to 0.86 V above it at ss_hot and ss_cold, 500 MHz), which is the race of a returning falling edge against the second trip, and no output pulse was cut by them.
