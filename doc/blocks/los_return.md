@@ -602,3 +602,19 @@ Against commit bd7b2f4 (section Backstop) the power fell by 0.011 to 0.015 mW at
 | CPU (s) | 323 | 323 | 644 | 405 |
 
 At ss_hot case 3 at 500 MHz, which cut a pulse to 43.86% with the edge4 mask, now keeps every pulse above 49.3%, and its bisection crosses at 0.3 V of backstop, between gaps 30.14 and 30.21 ns. At ss_cold the same case crosses between 29.84 and 29.91 ns. In case 5 backstop stayed under 0.8 mV at every rate and corner run, and at ff_cold case 3 crosses at 500 MHz between 16.73 and 16.80 ns. In case 3 the run nearest the decision still gives backstop part pulses (0.26 to 0.27 V below the decision and 0.79 to 0.86 V above it at ss_hot and ss_cold, 500 MHz), which is the race of a returning falling edge against the second trip, and no output pulse was cut by them.
+
+### Arbiter bench
+
+The mutual exclusion's pair and grant buffers did not change, but edge3 lost the edge4 inverter and los_b gained the flop's clock, so the arbiter bench was run once more at ss_cold. It now lists regenerative_flop among its cells. `CORNER=ss_cold benches/gates/arbiter`, schematic, commit edb71b0, 35 runs, 218 CPU s:
+
+| Figure (arbiter, ss_cold) | bd7b2f4 | Now |
+|---|---|---|
+| tau_ps | 28.68 | 28.88 |
+| aperture_ps | 37.6 | 36.7 |
+| nominal_time_grant_ps | 297.6 | 297.8 |
+| nominal_edge_grant_ps | 476.0 | 476.1 |
+| decision_offset_ps | −180.4 | −161.6 |
+| mtbf_years | 2.0e17 | 1.4e17 |
+| both_granted_runs | 0 | 0 |
+
+The decision moved about 19 ps toward the expiry gap, most likely because the edge pulse is a little shorter without the edge4 load on edge3. This was not traced. tt, ss_hot and ff_cold were not rerun on this bench.
