@@ -174,7 +174,7 @@ XMPY2 backstop_held backstop_trip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=
 XMNF1 flag_reset_b los clk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes clk low into four clear gates in the flop
 XMPF1 flag_reset_b los_b clk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes clk high, ends the clear at once
 XMPF2 flag_reset_b los vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the clear off while los is low
-XFLAG vdd los_b flag_reset_b stopped_high vdd vss regenerative_flop
+XFLAG vdd los_b flag_reset_b stopped_high vdd vss regenerative_flop $ regenerative, so an edge that races los resolves well inside the second timeout
 
 * backstop, the second trip while the flag is set
 * clk is kept as a third input so backstop ends on a returning falling edge
