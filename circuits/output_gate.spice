@@ -1,19 +1,13 @@
-* Output gate, enables retimed on each input's own falling edges into a balanced NAND-NAND
-.subckt output_gate tap ref en_tap en_ref los backstop out vdd vss
+* Output gate, tap enable retimed on the tap's own falling edges into a balanced NAND-NAND
+.subckt output_gate tap ref ref_on en_tap los backstop out vdd vss
 
-* enables closed by los
+* tap enable closed by los
 XMN1 en_tap_b en_tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sampled a period later
 XMP1 en_tap_b en_tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ minimum, sampled a period later
 XMN2 tap_want en_tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sampled a period later
 XMN3 tap_want los vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sampled a period later
 XMP2 tap_want en_tap_b tap_want_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the minimum
 XMP3 tap_want_p los vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the minimum
-XMN4 en_ref_b en_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMN1
-XMP4 en_ref_b en_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XMP1
-XMN5 ref_want en_ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMN2
-XMN6 ref_want los vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMN3
-XMP5 ref_want en_ref_b ref_want_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMP2
-XMP6 ref_want_p los vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMP3
 
 * clock buffers
 XMN7 tap_clock_b tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the dfrtn_1 clock inverter it replaces on the tap pin
@@ -22,28 +16,23 @@ XMN8 tap_clock tap_clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.18
 XMP8 tap_clock tap_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ two flip-flop clocks and the clear NAND
 XMN9 ref_clock_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMN7
 XMP9 ref_clock_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ puts the threshold near vdd/2 against the slow refc edges
-XMN10 ref_clock ref_clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as XMN8
-XMP10 ref_clock ref_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XMP8
+XMN10 ref_clock ref_clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ kept as XMN8, the bypass duty was set with it
+XMP10 ref_clock ref_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XMN10
 
-* Backstop clear, only while the path's input is high. Both stages clear, so
-* the path stays closed until its retimed enable opens it again. A returning
+* Backstop clear, only while the tap is high. Both stages clear, so the path
+* stays closed until its retimed enable opens it again. A returning
 * falling edge that races the clear leaves the output low either way, and a
 * part-cleared second stage has the low half period to settle.
 XMN11 tap_clear_b backstop tap_clear_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, clear is not timed
 XMN12 tap_clear_x tap_clock vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, clear is not timed
 XMP11 tap_clear_b backstop vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ minimum
 XMP12 tap_clear_b tap_clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ minimum
-XMN13 ref_clear_b backstop ref_clear_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMN11
-XMN14 ref_clear_x ref_clock vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMN12
-XMP13 ref_clear_b backstop vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ minimum
-XMP14 ref_clear_b ref_clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ minimum
 
-* Two-stage retiming on falling edges, so an enable moves only while its input
-* is low and the first stage has a whole period to resolve.
+* Two-stage retiming on falling edges, so tap_on moves only while the tap is
+* low and the first stage has a whole period to resolve. The reference path's
+* enable (ref_on) is retimed once for all gates in reference_enable.
 Xtap_first tap_want tap_clock tap_clear_b tap_sampled vdd vss regenerative_flop
 Xtap_second tap_sampled tap_clock tap_clear_b tap_on vdd vss regenerative_flop
-Xref_first ref_want ref_clock ref_clear_b ref_sampled vdd vss regenerative_flop
-Xref_second ref_sampled ref_clock ref_clear_b ref_on vdd vss regenerative_flop
 
 * Tap NAND, clock on the top device. The tap pin is 6.84 fF with its wire at
 * tt (output_gate bench), as the gate with the kit flip-flop was.
@@ -69,31 +58,24 @@ XMP20 out ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 p
 CW1 tap vss 2f
 CW2 ref vss 2f
 CW3 en_tap vss 2f
-CW4 en_ref vss 2f
-CW5 los vss 2f
-CW6 backstop vss 2f
-CW7 en_tap_b vss 2f
-CW8 en_ref_b vss 2f
-CW9 tap_want vss 2f
-CW10 ref_want vss 2f
-CW11 tap_want_p vss 2f
-CW12 ref_want_p vss 2f
-CW13 tap_clock_b vss 2f
-CW14 ref_clock_b vss 2f
-CW15 tap_clock vss 2f
-CW16 ref_clock vss 2f
-CW17 tap_clear_b vss 2f
-CW18 ref_clear_b vss 2f
-CW19 tap_clear_x vss 2f
-CW20 ref_clear_x vss 2f
-CW21 tap_sampled vss 2f
-CW22 ref_sampled vss 2f
-CW23 tap_on vss 2f
-CW24 ref_on vss 2f
-CW25 tap_b vss 2f
-CW26 ref_b vss 2f
-CW27 tap_x vss 2f
-CW28 ref_x vss 2f
-CW29 out_x vss 2f
-CW30 out vss 2f
+CW4 los vss 2f
+CW5 backstop vss 2f
+CW6 en_tap_b vss 2f
+CW7 tap_want vss 2f
+CW8 tap_want_p vss 2f
+CW9 tap_clock_b vss 2f
+CW10 ref_clock_b vss 2f
+CW11 tap_clock vss 2f
+CW12 ref_clock vss 2f
+CW13 tap_clear_b vss 2f
+CW14 tap_clear_x vss 2f
+CW15 tap_sampled vss 2f
+CW16 tap_on vss 2f
+CW17 ref_on vss 2f
+CW18 tap_b vss 2f
+CW19 ref_b vss 2f
+CW20 tap_x vss 2f
+CW21 ref_x vss 2f
+CW22 out_x vss 2f
+CW23 out vss 2f
 .ends

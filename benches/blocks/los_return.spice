@@ -50,10 +50,15 @@ Xdetector refc ibias vout_high los backstop vdd 0 missing_edge_detector
 Clos los 0 45f
 Cbackstop backstop 0 35f
 
-Xbypass 0 refc bypass_en_tap bypass_en_ref los backstop gate_bypass vdd 0 output_gate
+* Each gate has a reference enable of its own here, because the two run in
+* different modes. The bypass gate's ref_on carries eight more gates' pins.
+Xenable_bypass refc bypass_en_ref los backstop bypass_ref_on vdd 0 reference_enable
+Cbypass_ref_on bypass_ref_on 0 50f
+Xenable_locked refc locked_en_ref los backstop locked_ref_on vdd 0 reference_enable
+Xbypass 0 refc bypass_ref_on bypass_en_tap los backstop gate_bypass vdd 0 output_gate
 Xbuffer_bypass gate_bypass out_bypass vdd 0 output_buffer
 Cout_bypass out_bypass 0 100f
-Xlocked tap refc locked_en_tap locked_en_ref los backstop gate_locked vdd 0 output_gate
+Xlocked tap refc locked_ref_on locked_en_tap los backstop gate_locked vdd 0 output_gate
 Xbuffer_locked gate_locked out_locked vdd 0 output_buffer
 Cout_locked out_locked 0 100f
 

@@ -8,6 +8,7 @@
 
 Vdd vdd 0 {vdd}
 Vgate vgate 0 {vdd}
+Venable venable 0 {vdd}
 Vbuf vbuf 0 {vdd}
 
 * Clocks stop and restart while both are high, so the sources themselves make
@@ -31,6 +32,18 @@ Rtap tap_src tap_in 50
 Xtap1 tap_in 0 0 vdd vdd tap_mid sky130_fd_sc_hd__inv_2
 Xtap2 tap_mid 0 0 vdd vdd tap_drive sky130_fd_sc_hd__inv_2
 Vtap_sense tap_drive tap 0
+
+* The other eight gates' ref_on pins, with their clocks held low. Their ref
+* pins on refc are among the loads that Crefc stands for.
+Xload1 0 0 ref_on 0 los 0 load_out1 vdd 0 output_gate
+Xload2 0 0 ref_on 0 los 0 load_out2 vdd 0 output_gate
+Xload3 0 0 ref_on 0 los 0 load_out3 vdd 0 output_gate
+Xload4 0 0 ref_on 0 los 0 load_out4 vdd 0 output_gate
+Xload5 0 0 ref_on 0 los 0 load_out5 vdd 0 output_gate
+Xload6 0 0 ref_on 0 los 0 load_out6 vdd 0 output_gate
+Xload7 0 0 ref_on 0 los 0 load_out7 vdd 0 output_gate
+Xload8 0 0 ref_on 0 los 0 load_out8 vdd 0 output_gate
+Cref_on ref_on 0 10f
 
 * other loads on a tap-receiver output
 Xtap_pfd tap_drive 0 vdd 0 0 vdd vdd tap_pfd_q sky130_fd_sc_hd__dfrtp_1
@@ -59,7 +72,8 @@ Ren_ref en_ref_src en_ref 1k
 Rlos los_src los 1k
 Rbackstop backstop_src backstop 1k
 
-Xdut tap ref en_tap en_ref los backstop gate vgate 0 output_gate
+Xenable ref en_ref los backstop ref_on venable 0 reference_enable
+Xdut tap ref ref_on en_tap los backstop gate vgate 0 output_gate
 Xbuffer gate out vbuf 0 output_buffer
 Cload out 0 100f
 
@@ -102,7 +116,15 @@ let ref_high = ref_down - ref_up
 let tap_from = 10*t
 let ref_from = 14*t
 meas tran tap_latency trig v(en_tap) val=$&mid fall=1 td=$&tap_from targ v(xdut.tap_on) val=$&mid fall=1 td=$&tap_from
-meas tran ref_latency trig v(en_ref) val=$&mid rise=1 td=$&ref_from targ v(xdut.ref_on) val=$&mid rise=1 td=$&ref_from
+meas tran ref_latency trig v(en_ref) val=$&mid rise=1 td=$&ref_from targ v(ref_on) val=$&mid rise=1 td=$&ref_from
+
+* ref_on must settle while refc is low, so each move is timed from the
+* falling refc edge that made it.
+meas tran ref_on_up when v(ref_on)=$&mid rise=1 from=$&ref_from
+meas tran clock_up when v(ref)=$&mid fall=last to=$&ref_on_up
+let off_from = 47.3*t
+meas tran ref_on_down when v(ref_on)=$&mid fall=1 from=$&off_from
+meas tran clock_down when v(ref)=$&mid fall=last to=$&ref_on_down
 
 * The output must be low before each return, closed by backstop.
 let closed_at = t_restart - 1n
@@ -124,6 +146,8 @@ meas tran gate_current avg i(Vgate) from=$&tap_window to=$&window_end
 let bypass_start = 16*t
 let bypass_end = 24*t
 meas tran bypass_current avg i(Vgate) from=$&bypass_start to=$&bypass_end
+meas tran enable_current avg i(Venable) from=$&tap_window to=$&window_end
+meas tran enable_bypass_current avg i(Venable) from=$&bypass_start to=$&bypass_end
 
 * Every whole pulse and gap at the output once los has closed both paths. The
 * flip-flops power up in either state, so the first periods can carry tap or ref.
@@ -173,12 +197,25 @@ let tap_input_ff = tap_charge/mean(v(vdd))*1e15
 let ref_input_ff = ref_charge/mean(v(vdd))*1e15
 let gate_power_mw = -gate_current*mean(v(vgate))*1e3
 let bypass_power_mw = -bypass_current*mean(v(vgate))*1e3
+let enable_power_mw = -enable_current*mean(v(venable))*1e3
+let enable_bypass_power_mw = -enable_bypass_current*mean(v(venable))*1e3
+let gate_share_mw = gate_power_mw + enable_power_mw/9
+let bypass_share_mw = bypass_power_mw + enable_bypass_power_mw/9
+let ref_on_rise = ref_on_up - clock_up
+let ref_on_fall = ref_on_down - clock_down
+let ref_on_worst = ref_on_rise
+if ref_on_fall > ref_on_worst
+  let ref_on_worst = ref_on_fall
+end
+let ref_on_rise_ns = ref_on_rise*1e9
+let ref_on_fall_ns = ref_on_fall*1e9
+let ref_on_slack_ns = (t/2 - ref_on_worst)*1e9
 let tap_latency_ns = tap_latency*1e9
 let ref_latency_ns = ref_latency*1e9
 let tap_latency_periods = tap_latency/t
 let ref_latency_periods = ref_latency/t
 let bypass_stop_out_v = bypass_stop_out
 let tap_stop_out_v = tap_stop_out
-print pulses min_pulse_pct gate_rise_ps gate_fall_ps gate_skew_ps path_rise_ps path_fall_ps path_duty_distortion_ps bypass_rise_ps bypass_fall_ps bypass_duty_distortion_ps bypass_path_distortion_ps bypass_duty_pct tap_input_ff ref_input_ff gate_power_mw bypass_power_mw tap_latency_ns ref_latency_ns tap_latency_periods ref_latency_periods bypass_stop_out_v tap_stop_out_v
+print pulses min_pulse_pct gate_rise_ps gate_fall_ps gate_skew_ps path_rise_ps path_fall_ps path_duty_distortion_ps bypass_rise_ps bypass_fall_ps bypass_duty_distortion_ps bypass_path_distortion_ps bypass_duty_pct tap_input_ff ref_input_ff gate_power_mw bypass_power_mw enable_power_mw enable_bypass_power_mw gate_share_mw bypass_share_mw ref_on_rise_ns ref_on_fall_ns ref_on_slack_ns tap_latency_ns ref_latency_ns tap_latency_periods ref_latency_periods bypass_stop_out_v tap_stop_out_v
 .endc
 .end

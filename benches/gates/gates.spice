@@ -54,14 +54,15 @@ xdetector refc ibias_timer vout_high los backstop vdd 0 missing_edge_detector
 xdivider refc clk_div8 vdd 0 divide_by_8
 
 * output gates and buffers
-xgate1 c1 refc en_tap en_ref los backstop g1 vdd 0 output_gate
-xgate2 c2 refc en_tap en_ref los backstop g2 vdd 0 output_gate
-xgate3 c3 refc en_tap en_ref los backstop g3 vdd 0 output_gate
-xgate4 c4 refc en_tap en_ref los backstop g4 vdd 0 output_gate
-xgate5 c5 refc en_tap en_ref los backstop g5 vdd 0 output_gate
-xgate6 c6 refc en_tap en_ref los backstop g6 vdd 0 output_gate
-xgate7 c7 refc en_tap en_ref los backstop g7 vdd 0 output_gate
-xgate8 c8 refc en_tap en_ref los backstop g8 vdd 0 output_gate
+xrefenable refc en_ref los backstop ref_on vdd 0 reference_enable
+xgate1 c1 refc ref_on en_tap los backstop g1 vdd 0 output_gate
+xgate2 c2 refc ref_on en_tap los backstop g2 vdd 0 output_gate
+xgate3 c3 refc ref_on en_tap los backstop g3 vdd 0 output_gate
+xgate4 c4 refc ref_on en_tap los backstop g4 vdd 0 output_gate
+xgate5 c5 refc ref_on en_tap los backstop g5 vdd 0 output_gate
+xgate6 c6 refc ref_on en_tap los backstop g6 vdd 0 output_gate
+xgate7 c7 refc ref_on en_tap los backstop g7 vdd 0 output_gate
+xgate8 c8 refc ref_on en_tap los backstop g8 vdd 0 output_gate
 xbuffer1 g1 out1 vdd 0 output_buffer
 xbuffer2 g2 out2 vdd 0 output_buffer
 xbuffer3 g3 out3 vdd 0 output_buffer
@@ -99,6 +100,7 @@ cw_c7 c7 0 10f
 cw_c8 c8 0 10f
 cw_los los 0 10f
 cw_backstop backstop 0 10f
+cw_ref_on ref_on 0 10f
 cw_clock clk_div8 0 5f
 
 * output pins
