@@ -29,13 +29,23 @@ The input figures carry no wire, because the guard leaves the wire of its inputs
 
 ## Output gate and output buffer
 
-Each gate passes its tap in locked mode and refc in bypass, and it changes what it passes only while the input concerned is low. en_tap and en_ref are each gated by not los (an inverter and a NOR) and retimed by two stages of our regenerative flip-flop (regenerative_flop), clocked on the falling edge of the path's own input. The tap path clocks on tap and the reference path on refc, each through a two-inverter buffer. An enable or a los therefore reaches a NAND only while that NAND's clock input is low, and the first stage has a whole period to resolve before the second stage samples it. The combining gate is a NAND-NAND of our own devices with the clock on the top device of each stack. The buffer is two inverters into the external 100 fF.
+Each gate passes its tap in locked mode and refc in bypass, and it changes what it passes only while the input concerned is low. The tap path gates en_tap with not los (an inverter and a NOR) and retimes it by two stages of our regenerative flip-flop (regenerative_flop), clocked on the falling edge of the tap through a two-inverter buffer. The reference path needs the same retiming on refc, and since all nine gates (the dummy on c0 included) see the same clock and the same enable, one block does it for all of them. reference_enable gates en_ref with not los, retimes it with two flip-flops on the falling edge of refc and drives ref_on to the nine gates. An enable or a los therefore reaches a NAND only while that NAND's clock input is low, and the first stage has a whole period to resolve before the second stage samples it. The combining gate is a NAND-NAND of our own devices with the clock on the top device of each stack. The buffer is two inverters into the external 100 fF.
 
-los is a synchronous disable, so it never cuts a running pulse. A reference that stops low leaves every input low and needs nothing more. A reference that stops high leaves the taps and refc high, and the retimed disable never gets a falling edge. For that case the detector raises backstop at about twice the timeout. In each path a NAND of backstop and the buffered input drives the clear of both stages, so backstop clears a path only while its input is high. Both stages are cleared, so the path stays closed until its retimed enable opens it again. A returning falling edge that races the clear leaves the output low either way, because the input itself is falling. A second stage that is only partly cleared has the low half period and more to settle before the input rises again.
+ref_on must reach every NAND before refc rises again, so its budget is half a period from the falling refc edge. The flip-flops of reference_enable take refc directly, without the clock buffer each gate has, because that buffer cost 137 ps at tt. The two-inverter driver on ref_on is skewed towards a falling ref_on, because the flip-flop's q falls about 200 ps later than it rises (532 against 333 ps at tt). The table gives ref_on_rise_ns and ref_on_fall_ns from the falling refc edge to ref_on at the NANDs, with the eight other gates' ref_on pins on the net.
 
-The tap pin is the tap NAND's 1.3 µm pair and the buffer's first inverter (0.42/0.64 µm, the size of the dfrtn_1 clock inverter it replaces), so it stays at 6.84 fF with its wire at tt, as before. refc reaches only the first inverter of the reference buffer. Its 1.3 µm pfet puts the threshold near vdd/2 against the slow refc edges, and the reference NAND takes the buffered edge. The 0.8 ns reference delay of the earlier gate is gone, because it only served to let an asynchronous clear beat a returning edge. The ref pin is 4.12 fF with its wire (4.07 fF before). The tap NAND's lower nfet is 1.0 µm, which matches the tap rise and fall through the gate and buffer to 2.2 ps at tt.
+| Port (reference_enable) | Direction | Function |
+|---|---|---|
+| ref | in | refc, the retiming clock |
+| en_ref | in | bypass enable from the logic |
+| los | in | loss of reference, closes ref_on on the next falling edges |
+| backstop | in | clears both stages while refc is high |
+| ref_on | out | retimed reference enable to the nine gates |
 
-The testbench drives tap from a 50 Ω source through two kit inverters, with a PFD-type and a guard flip-flop clock pin on it, as a tap receiver output carries. ref comes from the reference receiver fed through 50 Ω, and refc also carries 50 fF for seven more gate ref pins, the detector and the divider. los and backstop come through 1 kΩ with 100 ps edges. los is high for the first 2.3 periods, so both paths start closed whatever state the flip-flops power up in. The sequence is tap mode, en_tap falling, en_ref rising 3.8 periods later (bypass), both clocks stopping high with los 8 ns and backstop 16 ns after the stop, and the clocks returning with backstop and los falling on the first and second rising edges. Then los rises and falls while the bypass output runs, the gate goes back to tap mode, and the same stop is repeated there. Every whole high pulse and low gap at the buffer output after three periods is measured, and the output is read 1 ns before each return, where backstop must have closed it. The latencies run from the enable edge to the second stage's output and lie between one and two periods plus the buffer and clock-to-output delays, depending on where the enable falls in the period.
+los is a synchronous disable, so it never cuts a running pulse. A reference that stops low leaves every input low and needs nothing more. A reference that stops high leaves the taps and refc high, and the retimed disable never gets a falling edge. For that case the detector raises backstop at about twice the timeout. A NAND of backstop and the path's input drives the clear of both stages, once in each gate for the tap path and once in reference_enable for ref_on, so backstop clears a path only while its input is high. Both stages are cleared, so the path stays closed until its retimed enable opens it again. A returning falling edge that races the clear leaves the output low either way, because the input itself is falling. A second stage that is only partly cleared has the low half period and more to settle before the input rises again.
+
+The tap pin is the tap NAND's 1.3 µm pair and the buffer's first inverter (0.42/0.64 µm, the size of the dfrtn_1 clock inverter it replaces), so it stays at 6.84 fF with its wire at tt, as before. refc reaches only the first inverter of the gate's reference buffer, which now drives the reference NAND alone. Its 1.3 µm pfet puts the threshold near vdd/2 against the slow refc edges, and the reference NAND takes the buffered edge. The 0.8 ns reference delay of the earlier gate is gone, because it only served to let an asynchronous clear beat a returning edge. The ref pin is 4.12 fF with its wire (4.07 fF before). reference_enable puts two flip-flop clock pins and its clear NAND on refc, 6.9 fF at tt. The tap NAND's lower nfet is 1.0 µm, which matches the tap rise and fall through the gate and buffer to 2.2 ps at tt.
+
+The testbench drives tap from a 50 Ω source through two kit inverters, with a PFD-type and a guard flip-flop clock pin on it, as a tap receiver output carries. ref comes from the reference receiver fed through 50 Ω, and refc also carries 50 fF for seven more gate ref pins, the detector and the divider. reference_enable sits on the same refc with a supply of its own, and ref_on also carries eight more gates (their clocks held low) and a 10 fF route. los and backstop come through 1 kΩ with 100 ps edges. los is high for the first 2.3 periods, so both paths start closed whatever state the flip-flops power up in. The sequence is tap mode, en_tap falling, en_ref rising 3.8 periods later (bypass), both clocks stopping high with los 8 ns and backstop 16 ns after the stop, and the clocks returning with backstop and los falling on the first and second rising edges. Then los rises and falls while the bypass output runs, the gate goes back to tap mode, and the same stop is repeated there. Every whole high pulse and low gap at the buffer output after three periods is measured, and the output is read 1 ns before each return, where backstop must have closed it. The latencies run from the enable edge to the second stage's output and lie between one and two periods plus the buffer and clock-to-output delays, depending on where the enable falls in the period. gate_power_mw is the gate alone, enable_power_mw is reference_enable, and gate_share_mw adds a ninth of the latter to the former. ref_input_ff counts the gate's and reference_enable's refc pins together.
 
 | Figure (`benches/blocks/run output_gate CORNER`, schematic, 400 MHz) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low |
 |---|---|---|---|---|---|
