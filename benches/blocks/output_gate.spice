@@ -125,6 +125,8 @@ meas tran clock_up when v(ref)=$&mid fall=last to=$&ref_on_up
 let off_from = 47.3*t
 meas tran ref_on_down when v(ref_on)=$&mid fall=1 from=$&off_from
 meas tran clock_down when v(ref)=$&mid fall=last to=$&ref_on_down
+meas tran nand_up when v(xdut.ref_clock)=$&mid rise=1 from=$&ref_on_up
+meas tran nand_down when v(xdut.ref_clock)=$&mid rise=1 from=$&ref_on_down
 
 * The output must be low before each return, closed by backstop.
 let closed_at = t_restart - 1n
@@ -210,12 +212,17 @@ end
 let ref_on_rise_ns = ref_on_rise*1e9
 let ref_on_fall_ns = ref_on_fall*1e9
 let ref_on_slack_ns = (t/2 - ref_on_worst)*1e9
+let nand_margin = nand_up - ref_on_up
+if nand_down - ref_on_down < nand_margin
+  let nand_margin = nand_down - ref_on_down
+end
+let nand_margin_ns = nand_margin*1e9
 let tap_latency_ns = tap_latency*1e9
 let ref_latency_ns = ref_latency*1e9
 let tap_latency_periods = tap_latency/t
 let ref_latency_periods = ref_latency/t
 let bypass_stop_out_v = bypass_stop_out
 let tap_stop_out_v = tap_stop_out
-print pulses min_pulse_pct gate_rise_ps gate_fall_ps gate_skew_ps path_rise_ps path_fall_ps path_duty_distortion_ps bypass_rise_ps bypass_fall_ps bypass_duty_distortion_ps bypass_path_distortion_ps bypass_duty_pct tap_input_ff ref_input_ff gate_power_mw bypass_power_mw enable_power_mw enable_bypass_power_mw gate_share_mw bypass_share_mw ref_on_rise_ns ref_on_fall_ns ref_on_slack_ns tap_latency_ns ref_latency_ns tap_latency_periods ref_latency_periods bypass_stop_out_v tap_stop_out_v
+print pulses min_pulse_pct gate_rise_ps gate_fall_ps gate_skew_ps path_rise_ps path_fall_ps path_duty_distortion_ps bypass_rise_ps bypass_fall_ps bypass_duty_distortion_ps bypass_path_distortion_ps bypass_duty_pct tap_input_ff ref_input_ff gate_power_mw bypass_power_mw enable_power_mw enable_bypass_power_mw gate_share_mw bypass_share_mw ref_on_rise_ns ref_on_fall_ns ref_on_slack_ns nand_margin_ns tap_latency_ns ref_latency_ns tap_latency_periods ref_latency_periods bypass_stop_out_v tap_stop_out_v
 .endc
 .end

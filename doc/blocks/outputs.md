@@ -31,7 +31,7 @@ The input figures carry no wire, because the guard leaves the wire of its inputs
 
 Each gate passes its tap in locked mode and refc in bypass, and it changes what it passes only while the input concerned is low. The tap path gates en_tap with not los (an inverter and a NOR) and retimes it by two stages of our regenerative flip-flop (regenerative_flop), clocked on the falling edge of the tap through a two-inverter buffer. The reference path needs the same retiming on refc, and since all nine gates (the dummy on c0 included) see the same clock and the same enable, one block does it for all of them. reference_enable gates en_ref with not los, retimes it with two flip-flops on the falling edge of refc and drives ref_on to the nine gates. An enable or a los therefore reaches a NAND only while that NAND's clock input is low, and the first stage has a whole period to resolve before the second stage samples it. The combining gate is a NAND-NAND of our own devices with the clock on the top device of each stack. The buffer is two inverters into the external 100 fF.
 
-ref_on must reach every NAND before refc rises again, so its budget is half a period from the falling refc edge. The flip-flops of reference_enable take refc directly, without the clock buffer each gate has, because that buffer cost 137 ps at tt. The two-inverter driver on ref_on is skewed towards a falling ref_on, because the flip-flop's q falls about 200 ps later than it rises (532 against 333 ps at tt). The table gives ref_on_rise_ns and ref_on_fall_ns from the falling refc edge to ref_on at the NANDs, with the eight other gates' ref_on pins on the net.
+ref_on must reach every NAND before refc rises again, so its budget is half a period from the falling refc edge. The flip-flops of reference_enable take refc directly, without the clock buffer each gate has, because that buffer cost 137 ps at tt. The two-inverter driver on ref_on is skewed towards a falling ref_on, because the flip-flop's q falls about 200 ps later than it rises (532 against 333 ps at tt). The table gives ref_on_rise_ns and ref_on_fall_ns from the falling refc edge to ref_on at the NANDs, with the eight other gates' ref_on pins on the net. Note that the retime bench clocks the flip-flop through two kit inverters, so its MTBF figures were not taken with refc's own edges.
 
 | Port (reference_enable) | Direction | Function |
 |---|---|---|
@@ -47,25 +47,41 @@ The tap pin is the tap NAND's 1.3 µm pair and the buffer's first inverter (0.42
 
 The testbench drives tap from a 50 Ω source through two kit inverters, with a PFD-type and a guard flip-flop clock pin on it, as a tap receiver output carries. ref comes from the reference receiver fed through 50 Ω, and refc also carries 50 fF for seven more gate ref pins, the detector and the divider. reference_enable sits on the same refc with a supply of its own, and ref_on also carries eight more gates (their clocks held low) and a 10 fF route. los and backstop come through 1 kΩ with 100 ps edges. los is high for the first 2.3 periods, so both paths start closed whatever state the flip-flops power up in. The sequence is tap mode, en_tap falling, en_ref rising 3.8 periods later (bypass), both clocks stopping high with los 8 ns and backstop 16 ns after the stop, and the clocks returning with backstop and los falling on the first and second rising edges. Then los rises and falls while the bypass output runs, the gate goes back to tap mode, and the same stop is repeated there. Every whole high pulse and low gap at the buffer output after three periods is measured, and the output is read 1 ns before each return, where backstop must have closed it. The latencies run from the enable edge to the second stage's output and lie between one and two periods plus the buffer and clock-to-output delays, depending on where the enable falls in the period. gate_power_mw is the gate alone, enable_power_mw is reference_enable, and gate_share_mw adds a ninth of the latter to the former. ref_input_ff counts the gate's and reference_enable's refc pins together.
 
-| Figure (`benches/blocks/run output_gate CORNER`, schematic, 400 MHz) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low |
-|---|---|---|---|---|---|
-| pulses | 28 | 28 | 28 | 28 | 28 |
-| min_pulse_pct | 49.64 | 49.37 | 49.92 | 48.83 | 49.57 |
-| gate_rise_ps, gate_fall_ps (tap to gate output) | 105.4, 104.2 | 141.5, 134.4 | 81.4, 84.6 | 136.3, 135.9 | 104.9, 101.6 |
-| gate_skew_ps | 1.15 | 7.13 | 3.19 | 0.38 | 3.25 |
-| path_duty_distortion_ps (tap to buffer output) | 2.18 | 7.36 | 5.31 | 0.97 | 1.31 |
-| bypass_rise_ps, bypass_fall_ps (ref to gate output) | 275.9, 268.5 | 368.6, 343.5 | 212.8, 211.1 | 385.4, 362.7 | 255.9, 241.4 |
-| bypass_duty_distortion_ps (ref to gate output) | 7.45 | 25.04 | 1.71 | 22.79 | 14.48 |
-| bypass_path_distortion_ps (ref to buffer output) | 6.36 | 27.12 | 1.98 | 26.13 | 11.61 |
-| bypass_duty_pct (buffer output, receiver included) | 50.36 | 50.62 | 50.01 | 48.83 | 50.43 |
-| tap_input_ff, ref_input_ff (with 2 fF wire) | 6.84, 4.12 | 6.87, 4.07 | 6.87, 4.15 | 6.53, 3.87 | 7.08, 4.25 |
-| tap_latency_ns, ref_latency_ns | 4.28, 4.25 | 4.48, 4.51 | 4.13, 4.08 | 4.52, 4.49 | 4.24, 4.21 |
-| bypass_stop_out_v, tap_stop_out_v (out before each return) | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 |
-| gate_power_mw (tap mode), bypass_power_mw | 0.583, 0.589 | 0.540, 0.547 | 0.636, 0.643 | 0.503, 0.509 | 0.590, 0.596 |
+| Figure (`benches/blocks/run output_gate CORNER`, schematic, 400 MHz) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pulses | 28 | 28 | 28 |
+| min_pulse_pct | 49.40 | 49.23 | 49.68 |
+| gate_rise_ps, gate_fall_ps (tap to gate output) | 105.4, 104.2 | 141.5, 134.4 | 81.4, 84.6 |
+| gate_skew_ps | 1.14 | 7.11 | 3.19 |
+| path_duty_distortion_ps (tap to buffer output) | 2.19 | 7.34 | 5.32 |
+| bypass_rise_ps, bypass_fall_ps (ref to gate output) | 249.4, 247.0 | 338.1, 311.6 | 188.7, 195.9 |
+| bypass_duty_distortion_ps (ref to gate output) | 2.41 | 26.52 | 7.23 |
+| bypass_path_distortion_ps (ref to buffer output) | 1.34 | 28.39 | 6.74 |
+| bypass_duty_pct (buffer output, receiver included) | 50.60 | 50.77 | 50.32 |
+| tap_input_ff, ref_input_ff (gate and reference_enable, with wire) | 6.84, 10.99 | 6.87, 10.72 | 6.87, 11.16 |
+| tap_latency_ns, ref_latency_ns | 4.32, 4.36 | 4.57, 4.65 | 4.15, 4.16 |
+| ref_on_rise_ns, ref_on_fall_ns (falling refc to ref_on) | 0.662, 0.754 | 0.881, 1.001 | 0.516, 0.576 |
+| bypass_stop_out_v, tap_stop_out_v (out before each return) | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 |
+| gate_power_mw (tap mode), bypass_power_mw | 0.114, 0.121 | 0.106, 0.112 | 0.124, 0.131 |
+| enable_power_mw (tap mode), enable_bypass_power_mw | 0.047, 0.048 | 0.044, 0.049 | 0.052, 0.052 |
+| gate_share_mw, bypass_share_mw (gate and a ninth of reference_enable) | 0.119, 0.126 | 0.111, 0.118 | 0.130, 0.137 |
 
-These runs were made at commit 83ab654 (the gate with the flip-flop of b25fd2c) and took 48.7 to 79.0 CPU seconds each. tt_passive_high and tt_passive_low give the tt figures exactly, because the gate and buffer contain no kit resistor or capacitor.
+These runs were made at commit 655059c and took 217 to 244 CPU seconds each (/usr/bin/time). The eight load gates on ref_on make the bench several times as costly as with one gate.
 
-The tap path stays within its 15 ps share of the duty budget at every corner. The reference path through the gate alone distorts the duty by up to 25 ps at ss_hot and 23 ps at ss_cold, where the first inverter's threshold moves against the slow refc edges, but the bypass output with the receiver included reads 48.83 to 50.62% (49.71 to 51.33% with the reference delay, runs/gates_crossings.txt). Note that the gate now takes 0.58 mW at tt and 400 MHz in either mode against 0.040 mW (locked) and 0.132 mW (bypass) before, because all four flip-flops are clocked by running inputs in every mode. Nine gates add about 4.9 mW over the earlier gates, so the core no longer fits the 10 mW power row (see the open items).
+At 500 MHz the half period is 1 ns, and the slow corners leave ref_on with almost nothing. The bench also prints nand_margin_ns, the time from ref_on to the next rise of the gate's buffered ref, which is the edge a late ref_on would cut. Both runs below are `FREF_MHZ=500 benches/blocks/run output_gate CORNER` at commit 655059c with this measurement added.
+
+| Figure (output_gate bench, 500 MHz) | ss_cold | ss_hot |
+|---|---|---|
+| ref_on_rise_ns, ref_on_fall_ns (falling refc to ref_on) | 0.883, 1.038 | 0.888, 1.009 |
+| ref_on_slack_ns (half period less the later of the two) | −0.038 | −0.009 |
+| nand_margin_ns (ref_on to the gate's buffered ref rising) | 0.190 | 0.150 |
+| min_pulse_pct | 49.03 | 48.99 |
+| bypass_duty_pct | 49.05 | 51.01 |
+| CPU seconds | 216.2 | 232.6 |
+
+So a falling ref_on arrives up to 38 ps after refc has risen again, but still 150 ps or more before the NAND's own ref input rises, and every pulse was whole. Of the 0.754 ns at tt, the flip-flop's falling q takes 532 ps, so the stages around it leave little to gain.
+
+The tap path stays within its 15 ps share of the duty budget at every corner. The reference path through the gate alone distorts the duty by up to 27 ps at ss_hot, where the first inverter's threshold moves against the slow refc edges, but the bypass output with the receiver included reads 50.32 to 50.77% at 400 MHz. A gate now takes 0.114 mW at tt and 400 MHz in locked mode, and reference_enable 0.047 mW for all nine, against 0.168 mW a gate when each gate retimed its own reference path.
 
 | Figure (output_buffer bench, kit inv_2 driver, 100 fF) | Value |
 |---|---|
@@ -122,6 +138,8 @@ The figures below are from `signoff sim signoff/bietap.toml gates --corner tt,ss
 | ff_cold, 400 MHz | 1 (1) | −8.1 | 8.533 | 48.98 | 49.48 | | 8.36 |
 | ff_cold, 500 MHz | 1 (1) | −4.2 | 8.728 | 48.59 | 49.53 | 32.7 (6) | 11.58 |
 
+With reference_enable in place of the nine gates' own reference retimers, tt at 500 MHz was run once more by `signoff sim signoff/bietap.toml gates --corner tt --at fref_mhz=500` at 655059c. It took band 0 (reset run in band 0) and read line_error_ps −9, los_flag_ns 12.302, min_pulse_pct 47.43, bypass_duty_pct 49.69 and balance_late_ps 159.2 on gate 5, with no part pulse and no false flag, in 2.37 CPU minutes against 8.93 before. The other eight points of the table are from the gates with their own reference retimers.
+
 At the ss_cold crossing and 500 MHz, run outside signoff as `CORNER=ss_cold FREF_MHZ=500 benches/gates/run` at 2971f9e, the bench takes band 0 (reset run in band 0) and reads line_error_ps −7.7, los_flag_ns 15.236, min_pulse_pct 46.51, bypass_duty_pct 47.90 and balance_late_ps 110.3 on gate 7, in 6.46 CPU minutes. Its bypass duty is 1.9 points further from 50% than with the reference delay (49.82% in runs/core_crossings.txt), because the first inverter of the reference path moves its threshold against the slow refc edges at that corner.
 
 Every run gave whole pulses only and no los while the reference ran, and every stop high was closed by backstop before the reference returned. The two short pulses at 250 MHz come from the stop just longer than the timeout, where the lock band is not the reset band. The returning pulses pass each gate until its second falling edge, but the logic has already moved band and preset 1 ns after los, so those pulses come from a line whose delay is changing (out8 at ff_cold is 40.82% of a period, 3.6 ns after los). In the seven other runs the lock band is the reset band, and the same run gives 46.92 to 49.16%. This leaves 0.8 points of margin at ff_cold, and the cure is for the logic to move band and preset only once the gates have closed.
@@ -132,6 +150,6 @@ The nine runs took 73.8 CPU minutes, against 102 in the CI run of 84c3c37 with t
 
 ## Not run
 
-The lock guard was run at tt, ss_hot and ff_cold, and the retimed output gate at those corners and the four crossings (the table above). The output gate figures in runs/gates_crossings.txt are from the earlier gate with the reference delay. The divider was run at the three corners and at ss_cold and ff_hot_low, and the buffer on its own at tt and the four crossings (runs/crossings.txt). With the retimed gates the gates bench was run at ss_cold at 500 MHz only. The crossing runs in runs/core_crossings.txt (los flag 9.29 to 15.33 ns, shortest pulse 46.39 to 48.79%) are from the earlier gates, and ff_hot_low, the passive crossings and ss_cold at 250 and 400 MHz have not been run with the retimed gates. The PFD, pump, guard and tap receiver block benches were run at the crossings too (runs/crossings.txt).
+The lock guard was run at tt, ss_hot and ff_cold. The output gate with reference_enable was run at tt, ss_hot and ff_cold at 400 MHz and at ss_cold and ss_hot at 500 MHz, and not at ff_hot_low or the passive crossings. The output gate figures in runs/gates_crossings.txt are from the earlier gate with the reference delay. The divider was run at the three corners and at ss_cold and ff_hot_low, and the buffer on its own at tt and the four crossings (runs/crossings.txt). With the retimed gates the gates bench was run at ss_cold at 500 MHz only. The crossing runs in runs/core_crossings.txt (los flag 9.29 to 15.33 ns, shortest pulse 46.39 to 48.79%) are from the earlier gates, and ff_hot_low, the passive crossings and ss_cold at 250 and 400 MHz have not been run with the retimed gates. The PFD, pump, guard and tap receiver block benches were run at the crossings too (runs/crossings.txt).
 
 The design failures met on the way are kept in doc/design_notes.md.
