@@ -138,7 +138,7 @@ The figures below are from `signoff sim signoff/bietap.toml gates --corner tt,ss
 | ff_cold, 400 MHz | 1 (1) | −8.1 | 8.533 | 48.98 | 49.48 | | 8.36 |
 | ff_cold, 500 MHz | 1 (1) | −4.2 | 8.728 | 48.59 | 49.53 | 32.7 (6) | 11.58 |
 
-With reference_enable in place of the nine gates' own reference retimers, tt at 500 MHz was run once more by `signoff sim signoff/bietap.toml gates --corner tt --at fref_mhz=500` at 655059c. It took band 0 (reset run in band 0) and read line_error_ps −9, los_flag_ns 12.302, min_pulse_pct 47.43, bypass_duty_pct 49.69 and balance_late_ps 159.2 on gate 5, with no part pulse and no false flag, in 2.37 CPU minutes against 8.93 before. The other eight points of the table are from the gates with their own reference retimers.
+With reference_enable in place of the nine gates' own reference retimers, tt at 500 MHz was run once more by `signoff sim signoff/bietap.toml gates --corner tt --at fref_mhz=500` at 655059c. It took band 0 (reset run in band 0) and read line_error_ps −9, los_flag_ns 12.302, min_pulse_pct 47.43, bypass_duty_pct 49.69 and balance_late_ps 159.2 on gate 5, with no part pulse and no false flag, in 2.37 CPU minutes against 8.93 before. The other eight points of the table are from the gates with their own reference retimers. The same command at ss_hot and 500 MHz stopped in the balance case, whose first trial (en_tap 0.4 periods before the clock edge) was not taken by the tap path's first stage. The case checks the tap path, which reference_enable leaves as it was, and the integ tree (3b91b02) stops there in the same way. Before the stop, the modes, reset and stop_timeout runs gave shortest pulses of 46.10, 46.36 and 46.26%, bypass duty 50.53 to 50.60% and los 16.74 ns after the last edge (46.08, 46.09, 46.02%, 50.43 to 50.51% and 16.72 ns on integ).
 
 At the ss_cold crossing and 500 MHz, run outside signoff as `CORNER=ss_cold FREF_MHZ=500 benches/gates/run` at 2971f9e, the bench takes band 0 (reset run in band 0) and reads line_error_ps −7.7, los_flag_ns 15.236, min_pulse_pct 46.51, bypass_duty_pct 47.90 and balance_late_ps 110.3 on gate 7, in 6.46 CPU minutes. Its bypass duty is 1.9 points further from 50% than with the reference delay (49.82% in runs/core_crossings.txt), because the first inverter of the reference path moves its threshold against the slow refc edges at that corner.
 
