@@ -221,6 +221,29 @@ The block bench was run at tt and at the four crossings on the same commit (`ben
 
 At tt the block bench read 12.1 ps of line duty, +16.0 ps on tap 8's receiver and 4.72 mW before the leading stage. The line's duty distortion from tap 0 to tap 8 is over its 20 ps share at ss_cold (28.4 ps) and tt_passive_high (24.5 ps), both in band 0. It was so before the leading stage too, with 29.5 and 24.9 ps on commit 3b1015a (the same command). There tap 8's receiver read +16.8 and +0.8 ps, against +10.0 and −6.8 ps now, so the receiver's duty moves by about 7 ps with the edges that reach it, which we have not traced.
 
+### Where tap 0 stops
+
+With the leading stage, stage 0 is driven by the leading stage's differential swing (up to about ±1.7 V, less at high vctrl in the slow bands) instead of the reference receiver's rail-to-rail edges. In a band too slow for the clock, stage 0's own swing then shrinks as every later stage's does, and tap 0 can stop. The leading stage itself keeps at least ±1.07 V of swing at every point of the tt run, so it is stage 0 that collapses, not the stage before it. Before the leading stage tap 0 never stopped, and tap 1 stopped first. With it, tap 0 stops at the points where tap 1 stopped before.
+
+The stop map (`benches/line/stop_map`) runs the line bench's deck with vctrl held at ten points from vin_low to vout_high (the three inner taps, vout_high, and points between them), in every band, and lists for each point the receiver outputs that swing rail to rail and rise in each of two periods after at least 12 ns. MAP_RATES and MAP_BANDS restrict a run to some rates and bands. The table gives tap 0 and the number of taps toggling at 500 MHz at tt, on the circuits without the leading stage (the landed line) and with it (commit 3b91b02). Both are from the schematic, run by hand as `CORNER=tt MAP_RATES=500 benches/line/stop_map` from an exported copy of each tree (889 and 662 CPU s, the first with 250 MHz as well).
+
+| vctrl (V) | Band 2 without | Band 2 with | Band 3 without | Band 3 with |
+|---|---|---|---|---|
+| 0.550 to 0.717 | 9 | 9 | 9 | 9 |
+| 0.800 (vmid) | 9 | 9 | 7 | 5 |
+| 0.863 | 9 | 9 | 4 | 3 |
+| 0.925 | 8 | 7 | 3 | 2 |
+| 0.988 | 4 | 3 | 1 | stopped |
+| 1.050 (vin_high) | 3 | 1 | 1 | stopped |
+| 1.100 | 1 | stopped | 1 | stopped |
+| 1.150 (vout_high) | 1 | stopped | 1 | stopped |
+
+Bands 0 and 1 toggle all nine taps at every point up to vout_high at tt and 500 MHz, except band 1 at 1.10 and 1.15 V (7 and 3 taps without the leading stage, 6 and 3 with it, tap 0 running in each). At 250 MHz and tt every tap toggles at every point without the leading stage. With it only band 0 and part of band 1 were run at 250 MHz, and every tap toggled there.
+
+At tt tap 0 stops only above vmid in bands 2 and 3 at 500 MHz, where D is already far over the guard window (the model bench's tuning run reads its last point above the window before each stop). The search reads the guard with vctrl preset to vmid, where c0 runs in every band at tt, so it reads above there and leaves the band before the loop is closed. The model bench's tuning run therefore takes a c0 that stops below vout_high as a swallow when its last point read above the window, and gives no tuning point until c0 follows again, also into the next rate of the run. A c0 that stops where the last point read inside the window still fails the bench.
+
+We tried a leading stage whose band switches stay off, so that it runs at band 0's speed in every band and drives stage 0 with a full swing. Without mismatch it put spacing 8 at 314.72 ps at tt, 2.22 ps over T/8 against the 1 ps of the systematic spacing row, because in band 1 stage 0's input edge is then faster than every other stage's (the tap spacing bench's page, Systematic spacings). The line keeps the leading stage as it was.
+
 ## Matching
 
 The tap spacing row depends on how evenly the line and the receivers place their edges under mismatch. The spacing bench gives the figure (see the tap spacing bench's own page, which also records each attempt on the row). The spread of single spacings was first traced to its devices with a small deck of four line copies, each with its receivers, in which the kit's mismatch acted on one group of devices at a time. In short, the former tap receivers gave 31 ps sigma a spacing, the line's cross-coupled pair 14 ps, its pull-downs 11 ps and its pull-ups 5 ps, which led to the present receiver and the larger pull-downs and pair.

@@ -88,6 +88,10 @@ The table gives the figures before and after at the three corners (schematic). B
 
 Every rising spacing now lies within 0.83 ps of T/8, and spacing 8 within 0.36 ps, so the systematic_spacing row is met at the three corners. The worst is spacing 3 (out3 to out4) at every corner, 0.6 to 0.8 ps short, which we have not traced. At the tap-node crossings stage 1 reads 1.46 ps off at tt and 2.11 ps at ss_hot, while the same stage at the receivers' outputs stays within 0.95 ps. The leading stage's outputs carry the input gates of a receiver as a stand-in, not a whole receiver, which may account for it. This has not been checked.
 
+On commit 3b91b02, which adds the retimed output gate, the detector's backstop and pulse_limit to these circuits, the same bench without mismatch (`CORNER=tt benches/spacing/run`, run by hand because the spacing_nominal bench's cell list there lacks regenerative_flop and pulse_limit, 82.5 CPU s) gave spacing 8 at 312.70 ps and the worst spacing 0.85 ps short (spacing 3).
+
+A leading stage with its band switches held off was tried there so that tap 0 could not stop in a slow band (the line's page, Where tap 0 stops). The same run at tt gave spacings of 312.42, 312.65, 311.57, 311.89, 311.93, 312.97, 311.87 and 314.72 ps, so spacing 8 came out 2.22 ps long (140 CPU s). In band 1 that stage drives stage 0 with faster edges than any tap gives the next stage, which moves c0 against c1 to c8 as the receiver's CMOS edges did. It was not kept.
+
 The falling edges do not meet 1 ps. Every stage of the line lengthens the high time a little (7.2 ps from tap 1 to tap 8 at tt, 15.1 ps at ss_hot), so falling spacings 1 to 7 each run about 1 ps long at tt and 2 ps at ss_hot, and spacing 8 gives it all back. The walk is the same before and after. The falling spacing 8 looked better before only because the rising spacing 8 was 4 to 6 ps long and hid part of it. Mending the walk needs a change to the line's stage, which this repair leaves as it is.
 
 ## Results at tt
