@@ -240,9 +240,19 @@ The stop map (`benches/line/stop_map`) runs the line bench's deck with vctrl hel
 
 Bands 0 and 1 toggle all nine taps at every point up to vout_high at tt and 500 MHz, except band 1 at 1.10 and 1.15 V (7 and 3 taps without the leading stage, 6 and 3 with it, tap 0 running in each). At 250 MHz and tt every tap toggles at every point without the leading stage. With it only band 0 and part of band 1 were run at 250 MHz, and every tap toggled there.
 
+At the slow corners the stop comes much closer to vmid. With the leading stage, at 500 MHz (the same command with MAP_BANDS=2,3 at ss_hot and ss_cold, 220 CPU s at ss_hot), tap 0 stops at these points, where vmid is 0.760 V:
+
+| Corner | Band 2, last point running | Band 2, first point stopped | Band 3, last point running | Band 3, first point stopped |
+|---|---|---|---|---|
+| tt | 1.050 V (1 tap) | 1.100 V | 0.925 V (2 taps) | 0.988 V |
+| ss_hot | 0.879 V (1 tap) | 0.938 V | 0.760 V (1 tap) | 0.819 V |
+| ss_cold | 0.879 V (2 taps) | 0.938 V | 0.760 V (1 tap) | 0.819 V |
+
+In band 3 at 500 MHz at ss_hot and ss_cold only c0 toggles at vmid, with tap 0's differential swing already lopsided (−1.38 to +0.29 V at ss_cold), and it stops 60 mV higher. Before the leading stage the line bench's map at vmid gave one toggling tap there at ss_hot and two at ss_cold, and the guard read below at both (table above), so this case was already on the search's wrong side (design review finding 22). Without the leading stage these two corners have not been mapped with this bench.
+
 At tt tap 0 stops only above vmid in bands 2 and 3 at 500 MHz, where D is already far over the guard window (the model bench's tuning run reads its last point above the window before each stop). The search reads the guard with vctrl preset to vmid, where c0 runs in every band at tt, so it reads above there and leaves the band before the loop is closed. The model bench's tuning run therefore takes a c0 that stops below vout_high as a swallow when its last point read above the window, and gives no tuning point until c0 follows again, also into the next rate of the run. A c0 that stops where the last point read inside the window still fails the bench.
 
-We tried a leading stage whose band switches stay off, so that it runs at band 0's speed in every band and drives stage 0 with a full swing. Without mismatch it put spacing 8 at 314.72 ps at tt, 2.22 ps over T/8 against the 1 ps of the systematic spacing row, because in band 1 stage 0's input edge is then faster than every other stage's (the tap spacing bench's page, Systematic spacings). The line keeps the leading stage as it was.
+We tried a leading stage whose band switches stay off, so that it runs at band 0's speed in every band and drives stage 0 with a full swing. Without mismatch it put spacing 8 at 314.72 ps at tt, 2.22 ps over T/8 against the 1 ps of the systematic spacing row, because in band 1 stage 0's input edge is then faster than every other stage's (the tap spacing bench's page, Systematic spacings). The stop map of that line at tt and 500 MHz (bands 2 and 3, 340 CPU s) kept tap 0 running at every point up to vout_high, with the same tap counts as the line without a leading stage. The line keeps the leading stage as it was.
 
 ## Matching
 
