@@ -248,7 +248,7 @@ At the slow corners the stop comes much closer to vmid. With the leading stage, 
 | ss_hot | 0.879 V (1 tap) | 0.938 V | 0.760 V (1 tap) | 0.819 V |
 | ss_cold | 0.879 V (2 taps) | 0.938 V | 0.760 V (1 tap) | 0.819 V |
 
-In band 3 at 500 MHz at ss_hot and ss_cold only c0 toggles at vmid, with tap 0's differential swing already lopsided (−1.38 to +0.29 V at ss_cold), and it stops 60 mV higher. Before the leading stage the line bench's map at vmid gave one toggling tap there at ss_hot and two at ss_cold, and the guard read below at both (table above), so this case was already on the search's wrong side (design review finding 22). Without the leading stage these two corners have not been mapped with this bench.
+In band 3 at 500 MHz at ss_hot and ss_cold only c0 toggles at vmid, with tap 0's differential swing already lopsided (−1.38 to +0.29 V at ss_cold), and it stops 60 mV higher. Before the leading stage the line bench's map at vmid gave one toggling tap there at ss_hot and two at ss_cold, and the guard read below at both (table above), so this case was already on the search's wrong side (design review finding 22). Without the leading stage, tap 0 runs at every point up to vout_high in bands 2 and 3 at ss_hot and 500 MHz (the same command on the landed tree), alone from vmid up in band 3. ss_cold has not been mapped without it.
 
 At tt tap 0 stops only above vmid in bands 2 and 3 at 500 MHz, where D is already far over the guard window (the model bench's tuning run reads its last point above the window before each stop). The search reads the guard with vctrl preset to vmid, where c0 runs in every band at tt, so it reads above there and leaves the band before the loop is closed. The model bench's tuning run therefore takes a c0 that stops below vout_high as a swallow when its last point read above the window, and gives no tuning point until c0 follows again, also into the next rate of the run. A c0 that stops where the last point read inside the window still fails the bench.
 
