@@ -240,13 +240,14 @@ The stop map (`benches/line/stop_map`) runs the line bench's deck with vctrl hel
 
 Bands 0 and 1 toggle all nine taps at every point up to vout_high at tt and 500 MHz, except band 1 at 1.10 and 1.15 V (7 and 3 taps without the leading stage, 6 and 3 with it, tap 0 running in each). At 250 MHz and tt every tap toggles at every point without the leading stage. With it only band 0 and part of band 1 were run at 250 MHz, and every tap toggled there.
 
-At the slow corners the stop comes much closer to vmid. With the leading stage, at 500 MHz (the same command with MAP_BANDS=2,3 at ss_hot and ss_cold, 220 CPU s at ss_hot), tap 0 stops at these points, where vmid is 0.760 V:
+At the slow corners the stop comes much closer to vmid. With the leading stage, at 500 MHz (the same command with MAP_BANDS=2,3, 220, 271 and 574 CPU s at ss_hot, ss_cold and ff_cold), tap 0 stops at these points. vmid is 0.760 V at ss_hot and ss_cold and 0.840 V at ff_cold, vout_high 1.092 and 1.207 V.
 
 | Corner | Band 2, last point running | Band 2, first point stopped | Band 3, last point running | Band 3, first point stopped |
 |---|---|---|---|---|
 | tt | 1.050 V (1 tap) | 1.100 V | 0.925 V (2 taps) | 0.988 V |
 | ss_hot | 0.879 V (1 tap) | 0.938 V | 0.760 V (1 tap) | 0.819 V |
 | ss_cold | 0.879 V (2 taps) | 0.938 V | 0.760 V (1 tap) | 0.819 V |
+| ff_cold | 1.207 V, vout_high (2 taps) | none | 1.155 V (1 tap) | 1.207 V, vout_high |
 
 In band 3 at 500 MHz at ss_hot and ss_cold only c0 toggles at vmid, with tap 0's differential swing already lopsided (−1.38 to +0.29 V at ss_cold), and it stops 60 mV higher. Before the leading stage the line bench's map at vmid gave one toggling tap there at ss_hot and two at ss_cold, and the guard read below at both (table above), so this case was already on the search's wrong side (design review finding 22). Without the leading stage, tap 0 runs at every point up to vout_high in bands 2 and 3 at ss_hot and 500 MHz (the same command on the landed tree), alone from vmid up in band 3. ss_cold has not been mapped without it.
 
