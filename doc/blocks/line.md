@@ -240,7 +240,7 @@ The stop map (`benches/line/stop_map`) runs the line bench's deck with vctrl hel
 
 Bands 0 and 1 toggle all nine taps at every point up to vout_high at tt and 500 MHz, except band 1 at 1.10 and 1.15 V (7 and 3 taps without the leading stage, 6 and 3 with it, tap 0 running in each). At 250 MHz and tt every tap toggles at every point without the leading stage. With it only band 0 and part of band 1 were run at 250 MHz, and every tap toggled there.
 
-At the slow corners the stop comes much closer to vmid. With the leading stage, at 500 MHz (the same command with MAP_BANDS=2,3, 220, 271 and 574 CPU s at ss_hot, ss_cold and ff_cold), tap 0 stops at these points. vmid is 0.760 V at ss_hot and ss_cold and 0.840 V at ff_cold, vout_high 1.092 and 1.207 V.
+At the slow corners the stop comes much closer to vmid. With the leading stage, at 500 MHz (the same command with MAP_BANDS=2,3, 220, 271 and 574 CPU s at ss_hot, ss_cold and ff_cold), tap 0 stops at the points below. At ss_hot and ss_cold vmid is 0.760 V and vout_high 1.092 V, at ff_cold 0.840 and 1.207 V.
 
 | Corner | Band 2, last point running | Band 2, first point stopped | Band 3, last point running | Band 3, first point stopped |
 |---|---|---|---|---|
