@@ -20,7 +20,7 @@ Bietap is an eight-phase delay-locked loop for the clock and strobe timing of a 
 
 Every analog block is a transistor circuit in circuits/, and the control logic is synthesisable SystemVerilog in rtl/. The closed-loop benches drive the logic's pins as the logic would hold them, and the loop model (model/) closes the Verilated logic around block figures measured at each corner. The transistor figures below are from the schematic, with junction areas and estimated wire loads, and the model figures from the model bench, all in the CI run recorded in runs/ci.txt unless a row names another run. The delay-line layout, the logic's flow, the jitter estimates and the integration package are not built yet, and every row that waits for them is listed in signoff/pending.
 
-The regenerative flip-flop that the glitch-free output gates need is in circuits/ with its own MTBF bench, but the gates themselves still use kit flip-flops. The retimed gates, the detector's backstop, pulse_limit and the tap-0 repair are built and kept in the history at 3b91b02, outside the tree, because with them the lock bench read 10.774 mW at tt against the 10 mW row, the return sweep fails at ss_hot and at ss, 1.71 V, −40 °C, and tap 0 can stop in a swallowing band (signoff/pending, glitch_free_gates and tap0_equal_loading; doc/design_review.rst).
+The regenerative flip-flop that the glitch-free output gates need is in circuits/ with its own MTBF bench, but the gates themselves still use kit flip-flops. The retimed gates, the detector's backstop, pulse_limit and the tap-0 repair are built and kept in the history at 3b91b02, outside the tree, because with them the lock bench read 10.774 mW at tt against the 10 mW row, the return sweep fails at ss_hot and at ss, 1.71 V, −40 °C, and tap 0 can stop in a swallowing band (signoff/pending, glitch_free_gates and tap0_equal_loading; doc/design_review.rst). A later step kept at f04df44 shares one reference retimer among the gates (10.344 mW at tt, still over) and arms the backstop from a stopped_high flag, with which the return sweep passes at the three corners and at ss, 1.71 V, −40 °C.
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
