@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Normalised by the whole T/8 step, a model with twice the bandwidth differed by only 16%.
      - Serious
      - Compare cycles 2 to 60 after the step, normalised by the largest transistor error in them.
-     - Now: the agreement metric's unit test, in which a model of twice the bandwidth scores over 20% (``make test``), and the agreement bench (``benches/model/run agreement``), in CI at every corner.
+     - Now: the agreement metric's unit tests, in which a model of twice the bandwidth scores over 20% over cycles 2 to 60 and over four loop time constants (``make test``), and the agreement bench (``benches/model/run agreement``), in CI at every corner. The bench now runs four time constants of the slowest band after the step, so its window is cycles 2 to N − 1 of that run.
    * - 16
      - Coverage counted vctrl beyond the monitor thresholds.
      - Minor

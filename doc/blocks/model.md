@@ -126,11 +126,11 @@ The bandwidth is f_bw = -ln(1 - Kdl·Icp/C)·fref/(2π) at the lock vctrl, with 
 
 The `agreement` bench measures only what a phase step near lock reads: the bias block, the line at the rate of its tables nearest the corner's (400 MHz, with one more settling cycle since that ramp runs alone), the filter, pump, pulse charge and PFD. The guard, monitor, preset, detector, divider and gates are left out of its parameter file, and the model runs without them, which is exact here because a step with the logic's pins held reads none of them (a unit test checks the step against the whole file). It takes the band the logic's search settles in, walked from band 1 on the tables' D(vmid)/T against the guard's window, which it measures at the rate with the same D sweep as the model bench (about 18 CPU seconds). A band inside the window whose table gives D over T at vin_low is left for the faster band, as the logic leaves it on the monitor's reading. It then takes the table's lock vctrl in that band.
 
-The tables put the transistors' lock some tens of picoseconds away (28 ps of D at tt), and the loop takes about 40 cycles to settle that. So the bench first runs bietap_core open loop for seven cycles at the table's lock vctrl, reads D - T in cycles 5 and 6, and starts the real run at the vctrl where the table's gain says D is T. That run holds the logic's pins as in a release (preset low, inner high, hold low, outputs off), raises pd_en midway between two falling c5 edges so that the PFD acts from cycle 7, steps the reference T/8 later after 28 cycles, and runs 61 cycles after the step. The core deck saves only c0, c8, vctrl and los, uses KLU and a maximum step of T/100.
+The tables put the transistors' lock some tens of picoseconds away (28 ps of D at tt), and the loop takes about 40 cycles to settle that. So the bench first runs bietap_core open loop for seven cycles at the table's lock vctrl, reads D - T in cycles 5 and 6, and starts the real run at the vctrl where the table's gain says D is T. That run holds the logic's pins as in a release (preset low, inner high, hold low, outputs off), raises pd_en midway between two falling c5 edges so that the PFD acts from cycle 7, steps the reference T/8 later after 28 cycles, and runs on after the step for four time constants of the slowest band that holds the rate, taken from the model's own bandwidth at the corner (`bietap_model step-length`: 41, 37 and 48 cycles at tt, ss_hot and ff_cold in the CI run of fc24d47). The core deck saves only c0, c8, vctrl and los, uses KLU and a maximum step of T/100.
 
-The model runs the same reference, pins and pd_en. It first finds its own settled vctrl over 400 cycles without the step, then starts as far from it, in picoseconds of D, as the core started from the error it settles at (cycles 5 and 6 against cycles 55 to 60 after the step), so that what is left of each side's start at the step is alike.
+The model runs the same reference, pins and pd_en. It first finds its own settled vctrl over 400 cycles without the step, then starts as far from it, in picoseconds of D, as the core started from the error it settles at (cycles 5 and 6 against the last six cycles after the step), so that what is left of each side's start at the step is alike.
 
-The step reaches c8 a period after c0, so the PFD sees it for one cycle only, and from then on the error is the loop's own correction decaying. The figure step_error_pct is the largest difference between the model's response and the transistors' over cycles 2 to 60 after the step, over the largest transistor response in those cycles, where each response is the error less that side's own settled error over the ten cycles before the step. A static phase error is no part of the response, and it has its own row on transistors (static_phase_error), so it is kept out of the comparison. The raw comparison of the errors themselves is printed as step_error_raw_pct, and both settled errors beside it. The C++ code that computes the figure has its own tests: a known answer, the worse difference early and late and of either sign, the largest transistor error first and last, a static offset that scores 0% on the response and 20% raw, and garbled, short and missing inputs.
+The step reaches c8 a period after c0, so the PFD sees it for one cycle only, and from then on the error is the loop's own correction decaying. The figure step_error_pct is the largest difference between the model's response and the transistors' over cycles 2 to N − 1 after the step, N being the run's own length after it, over the largest transistor response in those cycles, where each response is the error less that side's own settled error over the ten cycles before the step. A static phase error is no part of the response, and it has its own row on transistors (static_phase_error), so it is kept out of the comparison. The raw comparison of the errors themselves is printed as step_error_raw_pct, and both settled errors beside it. The C++ code that computes the figure has its own tests: a known answer, the worse difference early and late and of either sign, the largest transistor error first and last, a static offset that scores 0% on the response and 20% raw, and garbled, short and missing inputs.
 
 In the CI run recorded in runs/ci.txt (commit e233664) the bench read 9.10% at tt and 7.04% at ss_hot, and 56.58% at ff_cold. There the core's operating point failed gmin and source stepping once the missing-edge detector gained its latch, and ngspice's transient op, which it falls back to, dropped the .ic on vctrl, so the core started at 0.509 V instead of 0.895 V and had not settled at the step. Every core run now carries a .nodeset on vctrl beside its .ic, which lets dynamic gmin stepping converge, and the bench fails if a run starts more than 1 mV from the vctrl it asked for. Rerun with `signoff sim signoff/bietap.toml agreement --corner ff_cold`, ff_cold reads 7.35% (schematic, settled errors −3.97 ps in the model and −2.86 ps on transistors, 1372 CPU seconds).
 
