@@ -201,7 +201,7 @@ The change that carries findings 25 to 27 (regenerative flip-flop, retimed gates
      - After a stop low longer than twice the timeout, backstop rises with the first returning rising edge while the timer has not yet been recharged, and clears the open reference paths 0.2 to 0.6 ns into the pulse.
      - Serious
      - Arm backstop only for a reference that was high when los rose.
-     - Open. At 3b91b02 backstop is masked by a delayed copy of refc, which at 500 MHz at ss outlasts the low phase (the failing los_return case).
+     - Open in the landed tree. At 3b91b02 backstop is masked by a delayed copy of refc, which at 500 MHz at ss outlasts the low phase (the failing los_return case). At f04df44 a stopped_high flag, loaded when los rises and cleared by refc's falling edges, arms backstop in its place, and the return sweep there passes at tt, ss_hot, ff_cold and ss, 1.71 V, −40 °C, with a stop low past the second trip added.
    * - C3
      - From the second returning edge the PFD drives the pump while the gates still pass that pulse, which matters when the reference returns at another rate.
      - Serious
@@ -211,7 +211,7 @@ The change that carries findings 25 to 27 (regenerative flip-flop, retimed gates
      - Eighteen more clock buffers and thirty-six flip-flops clocked in every mode put bypass power over 10 mW.
      - Serious
      - One retiming pair on refc shared by the nine reference paths.
-     - Open. Confirmed in locked mode: 10.774 mW at tt on the lock bench at 3b91b02.
+     - Open. Confirmed in locked mode: 10.774 mW at tt on the lock bench at 3b91b02, and 10.344 mW at f04df44 with one reference retimer shared by the nine gates, still over the row.
    * - C5
      - t_lim has a floor but no ceiling, and a long t_lim shortens the pulses after a return just before the timeout.
      - Minor

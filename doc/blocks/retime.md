@@ -1,6 +1,6 @@
 # Regenerative retiming flip-flop
 
-The regenerative flip-flop is the element that orders an asynchronous event against a clock. In the plan the output gate retimes each enable with two of them in series on the falling edges of its own input, and the missing-edge detector builds its mutual exclusion from the same element (Bietap architecture, section Loss of reference and modes). The flip-flop and its bench are in the project, but the output gate and the detector in circuits/ still use the kit flip-flop and the former arbiter: the gate built on this flip-flop put the core at 10.77 mW at tt, over the power row (see Power below and the open item retimed_gate_power). The kit's sky130_fd_sc_hd__dfrtn_1 resolves with a time constant of about 0.48 ns at ss, 1.71 V, −40 °C (Bietap design review, finding 26), far too slow for an MTBF of 1000 years at 500 MHz, so we built our own.
+The regenerative flip-flop is the element that orders an asynchronous event against a clock. In the plan the output gate retimes each enable with two of them in series on the falling edges of its own input, and the missing-edge detector builds its mutual exclusion from the same element (Bietap architecture, section Loss of reference and modes). The flip-flop and its bench are in the project, but the output gate and the detector in circuits/ still use the kit flip-flop and the former arbiter: the gate built on this flip-flop put the core at 10.77 mW at tt, over the power row (see Power below and the open item glitch_free_gates in signoff/pending). The kit's sky130_fd_sc_hd__dfrtn_1 resolves with a time constant of about 0.48 ns at ss, 1.71 V, −40 °C (Bietap design review, finding 26), far too slow for an MTBF of 1000 years at 500 MHz, so we built our own.
 
 All figures on this page are from the schematic with junction areas and estimated wire loads, and were printed by the retime bench unless a line says otherwise.
 
