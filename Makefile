@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model tables test spacing-test retime-test lock rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
+.PHONY: all model tables test spacing-test retime-test logic-parameters-test logic-parameters lock rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
 
 all: model tables
 
@@ -15,7 +15,7 @@ model:
 tables:
 	$(MAKE) -C tables tables
 
-test: spacing-test retime-test
+test: spacing-test retime-test logic-parameters-test
 	$(MAKE) -C model test
 
 # Spacing measurement on known waveforms
@@ -25,6 +25,27 @@ spacing-test:
 # Retime fit on delay curves with known time constants
 retime-test:
 	python3 tests/cases/retime/test_retime.py
+
+# The logic bench's refusal of stale parameter files
+logic-parameters-test:
+	python3 tests/cases/logic/test_parameters.py
+
+# The logic bench's parameter files, measured again by the model bench at its
+# three corners. The file is written before the model runs, so a corner whose
+# model rows miss still gives its file; such corners are named at the end.
+LOGIC_CORNERS := tt ss_hot ff_cold
+MODEL_RUNS := build/signoff/bietap.sim.model/spec/model
+logic-parameters: model
+	@missed=""; \
+	for corner in $(LOGIC_CORNERS); do \
+	  file=$(MODEL_RUNS)/$$corner/model_parameters.txt; \
+	  rm -f $$file; \
+	  $(SIGNOFF) sim signoff/bietap.toml model --corner $$corner || missed="$$missed $$corner"; \
+	  if [ ! -f $$file ]; then echo "logic-parameters: the model bench wrote no $$file" >&2; exit 1; fi; \
+	  cp $$file tests/cases/logic/$$corner.txt; \
+	done; \
+	benches/logic/run --check $(LOGIC_CORNERS:%=tests/cases/logic/%.txt) || exit 1; \
+	if [ -n "$$missed" ]; then echo "logic-parameters: files written, but the model bench failed or missed a row at$$missed" >&2; fi
 
 # Main command: the closed loop on transistors at one corner
 lock: model

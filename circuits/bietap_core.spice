@@ -21,7 +21,8 @@ xtap8 t8p t8n c8 vdd vss tap_receiver
 
 * loop
 xpfd c0 c8 c5 pd_en up upb dn dnb vdd vss pfd
-xfreeze hold los vss vss vdd vdd freeze sky130_fd_sc_hd__or2_1
+xlimit up dn long vdd vss pulse_limit
+xfreeze hold los long vss vss vdd vdd freeze sky130_fd_sc_hd__or3_1
 xpump up upb dn dnb freeze ibias_cp vctrl vdd vss charge_pump
 xfilter vctrl vmid preset vdd vss loop_filter
 xbias ibias_cp ibias_amp ibias_timer ibias_monitor vout_low vin_low vmid vin_high vout_high
@@ -30,18 +31,19 @@ xbias ibias_cp ibias_amp ibias_timer ibias_monitor vout_low vin_low vmid vin_hig
 * guard, monitor and loss of reference
 xguard c0 c1 c2 c3 c5 c6 q1 q2 q3 q5 q6 vdd vss lock_guard
 xmonitor vctrl vin_low vin_high vout_low vout_high inner ibias_monitor vc_low vc_high vdd vss vctrl_monitor
-xdetector refc ibias_timer vout_high los vdd vss missing_edge_detector
+xdetector refc ibias_timer vout_high los backstop vdd vss missing_edge_detector
 xdivider refc clk_div8 vdd vss divide_by_8
 
 * output gates and buffers
-xgate1 c1 refc en_tap en_ref los g1 vdd vss output_gate
-xgate2 c2 refc en_tap en_ref los g2 vdd vss output_gate
-xgate3 c3 refc en_tap en_ref los g3 vdd vss output_gate
-xgate4 c4 refc en_tap en_ref los g4 vdd vss output_gate
-xgate5 c5 refc en_tap en_ref los g5 vdd vss output_gate
-xgate6 c6 refc en_tap en_ref los g6 vdd vss output_gate
-xgate7 c7 refc en_tap en_ref los g7 vdd vss output_gate
-xgate8 c8 refc en_tap en_ref los g8 vdd vss output_gate
+xrefenable refc en_ref los backstop ref_on vdd vss reference_enable
+xgate1 c1 refc ref_on en_tap los backstop g1 vdd vss output_gate
+xgate2 c2 refc ref_on en_tap los backstop g2 vdd vss output_gate
+xgate3 c3 refc ref_on en_tap los backstop g3 vdd vss output_gate
+xgate4 c4 refc ref_on en_tap los backstop g4 vdd vss output_gate
+xgate5 c5 refc ref_on en_tap los backstop g5 vdd vss output_gate
+xgate6 c6 refc ref_on en_tap los backstop g6 vdd vss output_gate
+xgate7 c7 refc ref_on en_tap los backstop g7 vdd vss output_gate
+xgate8 c8 refc ref_on en_tap los backstop g8 vdd vss output_gate
 xbuffer1 g1 out1 vdd vss output_buffer
 xbuffer2 g2 out2 vdd vss output_buffer
 xbuffer3 g3 out3 vdd vss output_buffer
@@ -51,20 +53,80 @@ xbuffer6 g6 out6 vdd vss output_buffer
 xbuffer7 g7 out7 vdd vss output_buffer
 xbuffer8 g8 out8 vdd vss output_buffer
 
-* Dummy pins: every receiver output carries one PFD-type clock pin, one guard
-* pin and one output-gate input pair, so no tap is loaded more than another.
-* The exception is c0, whose guard pin is the guard's clock buffer and carries
-* 1.3 fF more than a data pin (lock_guard bench).
-xgate0 c0 vss vss vss vss gdummy0 vdd vss output_gate
+* Dummy pins. Every receiver output carries one PFD-type clock pin, one guard
+* data pin, one guard clock-buffer input and one output gate wired as gates 1
+* to 8, each real or a dummy, so that no tap is loaded more than another.
+
+* Gate 0 drives a buffer whose output carries only its wire. A pad's 100 fF
+* there moved no spacing by more than 0.02 ps at tt, and it would cost about
+* 0.13 mW at 400 MHz.
+xgate0 c0 refc ref_on en_tap los backstop g0 vdd vss output_gate
+xbuffer0 g0 out0 vdd vss output_buffer
+
+* PFD-type clock pins
 xclock1 c1 vss vss vss vss vdd vdd nc1 sky130_fd_sc_hd__dfrtp_1
 xclock2 c2 vss vss vss vss vdd vdd nc2 sky130_fd_sc_hd__dfrtp_1
 xclock3 c3 vss vss vss vss vdd vdd nc3 sky130_fd_sc_hd__dfrtp_1
 xclock4 c4 vss vss vss vss vdd vdd nc4 sky130_fd_sc_hd__dfrtp_1
 xclock6 c6 vss vss vss vss vdd vdd nc6 sky130_fd_sc_hd__dfrtp_1
 xclock7 c7 vss vss vss vss vdd vdd nc7 sky130_fd_sc_hd__dfrtp_1
+
+* guard data pins
+xguard0 vss c0 vss vss vdd vdd ng0 sky130_fd_sc_hd__dfxtp_1
 xguard4 vss c4 vss vss vdd vdd ng4 sky130_fd_sc_hd__dfxtp_1
 xguard7 vss c7 vss vss vdd vdd ng7 sky130_fd_sc_hd__dfxtp_1
 xguard8 vss c8 vss vss vdd vdd ng8 sky130_fd_sc_hd__dfxtp_1
+
+* Copies of the guard's clock buffer on c1 to c8, to match the real one on c0.
+* The copies' second stages drive no flip-flops, to save their clock power.
+XGCN1 gcb1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ same as XMN1 of lock_guard
+XGCP1 gcb1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMP1 of lock_guard
+XGSN1 gcs1 gcb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMN2 of lock_guard, so gcb switches as clk_b does
+XGSP1 gcs1 gcb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ same as XMP2 of lock_guard
+CW_GCB1 gcb1 vss 2f
+CW_GCS1 gcs1 vss 2f
+XGCN2 gcb2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
+XGCP2 gcb2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
+XGSN2 gcs2 gcb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP2 gcs2 gcb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+CW_GCB2 gcb2 vss 2f
+CW_GCS2 gcs2 vss 2f
+XGCN3 gcb3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
+XGCP3 gcb3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
+XGSN3 gcs3 gcb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP3 gcs3 gcb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+CW_GCB3 gcb3 vss 2f
+CW_GCS3 gcs3 vss 2f
+XGCN4 gcb4 c4 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
+XGCP4 gcb4 c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
+XGSN4 gcs4 gcb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP4 gcs4 gcb4 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+CW_GCB4 gcb4 vss 2f
+CW_GCS4 gcs4 vss 2f
+XGCN5 gcb5 c5 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
+XGCP5 gcb5 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
+XGSN5 gcs5 gcb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP5 gcs5 gcb5 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+CW_GCB5 gcb5 vss 2f
+CW_GCS5 gcs5 vss 2f
+XGCN6 gcb6 c6 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
+XGCP6 gcb6 c6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
+XGSN6 gcs6 gcb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP6 gcs6 gcb6 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+CW_GCB6 gcb6 vss 2f
+CW_GCS6 gcs6 vss 2f
+XGCN7 gcb7 c7 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
+XGCP7 gcb7 c7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
+XGSN7 gcs7 gcb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP7 gcs7 gcb7 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+CW_GCB7 gcb7 vss 2f
+CW_GCS7 gcs7 vss 2f
+XGCN8 gcb8 c8 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
+XGCP8 gcb8 c8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
+XGSN8 gcs8 gcb8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP8 gcs8 gcb8 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+CW_GCB8 gcb8 vss 2f
+CW_GCS8 gcs8 vss 2f
 
 * Routes between blocks. Nets that a block already loads in its own file
 * (vctrl, band, bias, thresholds, refc, ip, in, up, dn) get nothing more here.
@@ -79,4 +141,5 @@ CW_C7 c7 vss 10f
 CW_C8 c8 vss 10f
 CW_FREEZE freeze vss 2f
 CW_LOS los vss 10f
+CW_REF_ON ref_on vss 10f
 .ends bietap_core

@@ -1,8 +1,17 @@
-* Delay line, ten cross-coupled pseudo-NMOS stages with switched MIM bands
+* Delay line, eleven cross-coupled pseudo-NMOS stages with switched MIM bands
 .subckt delay_line ip in t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n pbias band0 band1 vdd vss
 
+* The leading stage turns the reference receiver's CMOS edges into line edges,
+* so stage 0 is driven as every other stage is. Its outputs carry the same
+* receiver stand-in as stage 9 on top of the next stage.
+XSL ip in lp ln pbias band0 band1 vdd vss delay_line_stage
+XLP1 vdd lp vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.3 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ same as XPI1 of tap_receiver
+XLN1 vss lp vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as XNI1 of tap_receiver
+XLP2 vdd ln vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.3 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as XLP1 on the other side
+XLN2 vss ln vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as XLN1 on the other side
+
 * stages 0 to 8
-XS0 ip in t0p t0n pbias band0 band1 vdd vss delay_line_stage
+XS0 lp ln t0p t0n pbias band0 band1 vdd vss delay_line_stage
 XS1 t0p t0n t1p t1n pbias band0 band1 vdd vss delay_line_stage
 XS2 t1p t1n t2p t2n pbias band0 band1 vdd vss delay_line_stage
 XS3 t2p t2n t3p t3n pbias band0 band1 vdd vss delay_line_stage

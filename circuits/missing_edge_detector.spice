@@ -1,5 +1,5 @@
 * Missing-edge detector
-.subckt missing_edge_detector clk ibias vtrip los vdd vss
+.subckt missing_edge_detector clk ibias vtrip los backstop vdd vss
 
 * timer and comparator currents
 XMNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA at tt, long against channel-length modulation
@@ -24,19 +24,23 @@ XMPP2 pulse_b edge3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 XMNQ request pulse_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 XMPQ request pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 
-* arbiter, timeout against a returning edge
-XMNA1 hold_time expired arb_x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall of hold_time starts los
-XMNA2 arb_x1 hold_edge vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall of hold_time starts los
-XMPA1 hold_time expired vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, arbiter
-XMPA2 hold_time hold_edge vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, arbiter
-XMNB1 hold_edge clk arb_x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clk and edge3 make the edge request inside the arbiter
-XMNB2 arb_x2 edge3 arb_x3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clk and edge3 make the edge request inside the arbiter
-XMNB4 hold_edge edge_held arb_x3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ held request beside the pulse, as strong as one of its pair
-XMNB3 arb_x3 hold_time vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three in series, twice the time side
-XMPB1 hold_edge clk arb_y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also sources grant_time through XMPG1
-XMPB2 hold_edge edge3 arb_y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ also sources grant_time through XMPG1
-XMPB4 arb_y edge_held vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times XMPB1 in series, the precharge still ends 70 ps later at tt
-XMPB3 hold_edge hold_time vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sources grant_time once the timeout wins
+* mutual exclusion, timeout against a returning edge
+* The pair is the regenerative flop's latch, with each request as its own
+* side's foot and a light pull-up that lifts the side once its request is gone.
+XMNA1 hold_time hold_edge time_foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the flop's pair, lvt sets tau at ss_cold
+XMNA2 time_foot expired vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the flop's tail, small drop at balance
+XMPA1 hold_time hold_edge vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the flop's pair, lvt at its 0.35 um minimum
+XMPA2 hold_time expired vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while requested and light on the node
+XMNB1 hold_edge hold_time edge_foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNA1
+XMNB2 edge_foot edge_request vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMNA2
+XMPB1 hold_edge hold_time vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPA1
+XMPB2 hold_edge edge_request vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMPA2
+
+* edge request, the pulse or the held request
+XMNU1 edge_request pulse_b request_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair of the NAND
+XMNU2 request_x edge_held_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair of the NAND
+XMPU1 edge_request pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 4 um foot
+XMPU2 edge_request edge_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 4 um foot
 
 * Edge request latch. The pulse sets it and it holds the request until the
 * timer is being recharged, so a request that is still undecided when the
@@ -49,8 +53,8 @@ XMPH4 edge_held_b served_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 XMPH1 edge_held_b clk held_z vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, clk is refc
 XMPH2 edge_held_b edge3 held_z vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs XMPH1
 XMPH3 held_z edge_held vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback
-XMNH5 edge_held edge_held_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives XMNB4, XMPB4 and the feedback pair
-XMPH5 edge_held edge_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives XMNB4, XMPB4 and the feedback pair
+XMNH5 edge_held edge_held_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback pair only
+XMPH5 edge_held edge_held_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback pair only
 
 * Latch reset, once the precharge has run for three gate delays and expired
 * has fallen, so the timeout request is gone before the edge lets go. An
@@ -67,12 +71,22 @@ XMNS5 served_x expired_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 XMPS4 served_b served vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
 XMPS5 served_b expired_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on expired_b
 
-* Each grant inverter takes its pull-up from the other side of the arbiter, so
+* Each grant inverter takes its pull-up from the other side of the pair, so
 * neither grant rises while the two sides sit together in a metastable state.
-XMPG1 grant_time hold_time hold_edge vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off until the sides part by a threshold
-XMNG1 grant_time hold_time vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the grant low while undecided
-XMPG2 grant_edge hold_edge hold_time vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off until the sides part by a threshold
-XMNG2 grant_edge hold_edge vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the grant low while undecided
+XMPG1 time_grant hold_time hold_edge vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off until the sides part by a threshold
+XMNG1 time_grant hold_time vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the grant low while undecided
+XMPG2 edge_grant hold_edge hold_time vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMPG1
+XMNG2 edge_grant hold_edge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNG1
+
+* grant buffers, so los and the precharge drive load the pair with one small gate
+XMNG3 time_grant_b time_grant vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMPG3 time_grant_b time_grant vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMNG4 grant_time time_grant_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives los_b and the release
+XMPG4 grant_time time_grant_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives los_b and the release
+XMNG5 edge_grant_b edge_grant vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMPG5 edge_grant_b edge_grant vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMNG6 grant_edge edge_grant_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the precharge gate pair
+XMPG6 grant_edge edge_grant_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the precharge gate pair
 
 * precharge drive
 * An edge recharges the timer only when it holds the arbiter, or once the counter
@@ -120,6 +134,60 @@ XMPX2 expired_b compare_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 a
 XMNX3 expired expired_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the arbiter request
 XMPX3 expired expired_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the arbiter request
 
+* backstop timer, half the current into the same capacitor
+* The second ramp shares the precharge and vtrip with the first, so backstop
+* trips at twice the timeout with only R*C left in it.
+XMNT2 backstop_timer ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of XMNT at the same length
+XMPT2 backstop_timer charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XMPT, the ramp is half as steep
+XCT2 backstop_timer vss sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 $ matches XCT
+
+* backstop comparator, a copy of the first
+XMNWT backstop_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMNVT
+XMNWA backstop_a ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNVA
+XMNWB backstop_m_b ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNVB
+XMNW1 backstop_a backstop_timer backstop_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNV1
+XMNW2 backstop_m_b vtrip backstop_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNV2
+XMPW1 backstop_a backstop_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMPV1
+XMPW2 backstop_m_b backstop_m_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMPV2
+XMPW5 backstop_out backstop_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMPV5
+XMPW6 backstop_m backstop_m_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMPV6
+XMNW6 backstop_m backstop_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNV6
+XMNW7 backstop_out backstop_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNV7
+XMNWHA backstop_hysteresis_a ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA, as XMNHA
+XMNWSA backstop_a backstop_held backstop_hysteresis_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while the timer is above vtrip
+XMNWHB backstop_hysteresis_b ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA, as XMNHB
+XMNWSB backstop_m_b backstop_trip backstop_hysteresis_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on once tripped
+XMPWR backstop_out charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPVR, the precharge resets it
+XMNY1 backstop_trip backstop_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XMPY1 backstop_trip backstop_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMNY2 backstop_held backstop_trip vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XMPY2 backstop_held backstop_trip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+
+* stopped_high flag
+* The flop takes vdd when los rises and is cleared while los is high and clk is
+* low, so the flag is set only for a reference that stopped high. At a stop low
+* it can pulse for a gate delay or two before the clear lands, which is harmless
+* because the backstop timer trips a whole timeout later.
+* The clear is clk passed by a transmission gate while los is high, one stage
+* rather than two, because the flag must fall within a 1 ns low phase at ss.
+* While los is low the clear is held off, so the flop never toggles with clk.
+XMNF1 flag_reset_b los clk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes clk low into four clear gates in the flop
+XMPF1 flag_reset_b los_b clk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes clk high, ends the clear at once
+XMPF2 flag_reset_b los vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the clear off while los is low
+XFLAG vdd los_b flag_reset_b stopped_high vdd vss regenerative_flop $ regenerative, so an edge that races los resolves well inside the second timeout
+
+* backstop, the second trip while the flag is set
+* clk is kept as a third input so backstop ends on a returning falling edge
+* without waiting for the flag's clear.
+XMNZ1 backstop_b backstop_trip backstop_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
+XMNZ2 backstop_x clk backstop_y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series, clk at the middle
+XMNZ3 backstop_y stopped_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
+XMPZ1 backstop_b backstop_trip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up
+XMPZ2 backstop_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND pull-up, a falling clk ends backstop
+XMPZ3 backstop_b stopped_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light on the flop output, only needs to end backstop
+XMNZ4 backstop backstop_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight gate pins and their wire
+XMPZ4 backstop backstop_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight gate pins and their wire
+
 * reset release, slow to rise
 * The counter leaves reset well after the edge that recharged the timer, to keep
 * clear of the removal time, so that edge is never counted.
@@ -165,8 +233,8 @@ CW17 los vss 2f
 CW18 request vss 2f
 CW19 hold_time vss 2f
 CW20 hold_edge vss 2f
-CW21 arb_x1 vss 2f
-CW22 arb_x2 vss 2f
+CW21 time_foot vss 2f
+CW22 edge_foot vss 2f
 CW23 grant_time vss 2f
 CW24 grant_edge vss 2f
 CW25 charge_b vss 2f
@@ -175,7 +243,7 @@ CW27 charge_y vss 2f
 CW28 count_low vss 2f
 CW29 los_x vss 2f
 CW30 los_b vss 2f
-CW31 arb_x3 vss 2f
+CW31 edge_request vss 2f
 CW32 vtrip vss 20f
 CW33 compare_tail vss 2f
 CW34 compare_out vss 2f
@@ -184,7 +252,7 @@ CW36 expired_b vss 2f
 CW37 compare_m vss 2f
 CW38 hysteresis_a vss 2f
 CW39 hysteresis_b vss 2f
-CW40 arb_y vss 2f
+CW40 request_x vss 2f
 CW41 edge_held vss 2f
 CW42 edge_held_b vss 2f
 CW43 held_x vss 2f
@@ -195,4 +263,24 @@ CW47 served2 vss 2f
 CW48 served vss 2f
 CW49 served_b vss 2f
 CW50 served_x vss 2f
+CW51 backstop_timer vss 2f
+CW52 backstop_tail vss 2f
+CW53 backstop_a vss 2f
+CW54 backstop_m_b vss 2f
+CW55 backstop_out vss 2f
+CW56 backstop_m vss 2f
+CW57 backstop_hysteresis_a vss 2f
+CW58 backstop_hysteresis_b vss 2f
+CW59 backstop_trip vss 2f
+CW60 backstop_held vss 2f
+CW61 stopped_high vss 2f
+CW62 backstop_b vss 2f
+CW63 backstop_x vss 2f
+CW64 backstop_y vss 2f
+CW65 backstop vss 2f
+CW66 time_grant vss 2f
+CW67 edge_grant vss 2f
+CW68 time_grant_b vss 2f
+CW69 edge_grant_b vss 2f
+CW70 flag_reset_b vss 2f
 .ends missing_edge_detector

@@ -132,6 +132,17 @@ int figures(const Arguments& arguments) {
         flag = std::max(flag, run.worst_flag);
         shortest = std::min(shortest, run.shortest.fraction);
     }
+    for (auto [first, second] : {std::pair{250.0, 500.0}, std::pair{500.0, 250.0}}) {
+        LossAndModes run = rate_returns(p, make_control_logic, first, second);
+        std::fprintf(stderr,
+                     "locked at %.0f MHz, back at %.0f MHz and again at %.0f MHz: %d cases (%d began locked), "
+                     "flag %.2f ns, shortest pulse %.1f%% on out%d at %.3f us\n",
+                     first, second, first, run.cases, run.relocks, run.worst_flag * 1e9, run.shortest.fraction * 100,
+                     run.shortest.output, run.shortest.time * 1e6);
+        if (run.relocks != run.cases) complete = false;
+        flag = std::max(flag, run.worst_flag);
+        shortest = std::min(shortest, run.shortest.fraction);
+    }
     if (!complete) std::fprintf(stderr, "some cases began unlocked, so the pulse figure covers fewer cases\n");
     std::printf("los_flag_ns = %.3f\n", (flag + p.refc_delay) * 1e9);
     if (complete) std::printf("min_pulse_pct = %.2f\n", shortest * 100);

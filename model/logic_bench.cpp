@@ -173,10 +173,18 @@ private:
         check("hold rises only when locked", !(pins.hold && !last_.hold && !pins.locked));
         check("cal_fail keeps the outputs off", !(pins.cal_fail && (enabled || pins.locked)));
 
-        // Band, preset and pd_en wait two clk_div8 cycles behind closed gates, los excepted
+        // Band, preset and a rising pd_en wait two clk_div8 cycles behind closed gates. pd_en
+        // falls at once under rst_n or los and stays low until the sequencer has reset.
+        bool halted = model.reset_asserted() || model.los();
+        if (halted) reset_pending_ = true;
+        else if (state == idle) reset_pending_ = false;
+        check("pd_en low under rst_n and los", !(halted && pins.pd_en), format("at %.3f us", now / us));
+        check("pd_en stays low until the sequencer has reset", !(pins.pd_en && !last_.pd_en && reset_pending_),
+              format("at %.3f us", now / us));
+        bool halt_drop = halted && last_.pd_en && !pins.pd_en && pins.band == last_.band && pins.preset == last_.preset;
         bool analog = pins.band != last_.band || pins.preset != last_.preset || pins.pd_en != last_.pd_en;
         if (analog) last_move = now;
-        if (analog && !model.los())
+        if (analog && !halt_drop)
             check("band, preset and pd_en change two cycles after the enables drop",
                   !enabled && !was_enabled && closed_since_ != infinity && closed >= wait,
                   format("%.1f ns after the enables dropped, at %.3f us", closed / ns, now / us));
@@ -203,6 +211,7 @@ private:
     Pins last_;
     double closed_since_ = 0;
     int last_state_ = idle;
+    bool reset_pending_ = false;
     bool finished_ = false;
     bool armed_ = false;
 
@@ -329,7 +338,8 @@ void hold_stop_case(Tally& tally, const Parameters& p, double rate) {
             format("moved %.3f mV", (c.model.vctrl() - before) / 1e-3));
 
     c.run_to(last_edge + gap / 2);
-    c.check("hold drops with los", c.model.los() && !c.model.pins().hold);
+    // los freezes the pump itself, so hold waits for the sequencer's reset after the return
+    c.check("hold kept through los", c.model.los() && c.model.pins().hold);
     double back = last_edge + gap;
     c.run_to(back);
     c.check("relocked after the return", c.wait_locked(back + cold_start_limit));
@@ -392,8 +402,8 @@ void reset_case(Tally& tally, const Parameters& p, bool near_edge) {
     c.model.reset(true);
     Pins now = c.model.pins();
     c.check("enables and locked drop at once", !now.en_tap && !now.en_ref && !now.locked);
-    c.check("band, preset and pd_en hold at the reset",
-            now.band == before.band && now.preset == before.preset && now.pd_en == before.pd_en);
+    c.check("band and preset hold at the reset and pd_en drops",
+            now.band == before.band && now.preset == before.preset && before.pd_en && !now.pd_en);
     c.check("registers take their reset values at once",
             c.logic.read(reg_ctrl) == ctrl_reset && c.logic.read(reg_settle) == settle_reset);
 

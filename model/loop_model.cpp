@@ -75,8 +75,36 @@ Model::Model(const Parameters& parameters, Logic& logic, double vctrl)
     history_.push_back({0, v_, v_line_});
 }
 
+// A pulse is measured against the period of the reference cycle that made it. A gap
+// more than 1.5 times both its neighbours is a stop, and the cycle before it keeps
+// the period it had.
 void Model::set_reference(const std::vector<ReferenceEdge>& edges) {
     reference_ = edges;
+    std::vector<std::size_t> rises;
+    for (std::size_t k = 0; k < edges.size(); ++k)
+        if (edges[k].level) rises.push_back(k);
+    std::vector<double> gaps;
+    for (std::size_t n = 0; n + 1 < rises.size(); ++n) gaps.push_back(edges[rises[n + 1]].time - edges[rises[n]].time);
+    std::vector<double> periods(rises.size(), period_);
+    std::vector<bool> stops(rises.size(), false);
+    for (std::size_t n = 0; n < rises.size(); ++n) {
+        bool has_next = n < gaps.size(), has_before = n > 0;
+        stops[n] = has_next && has_before && gaps[n] > 1.5 * gaps[n - 1] &&
+                   (n + 1 >= gaps.size() || gaps[n] > 1.5 * gaps[n + 1]);
+        if (has_next && !stops[n]) periods[n] = gaps[n];
+        else if (has_before) periods[n] = gaps[n - 1];
+    }
+
+    // Inside a stop an edge goes with the nearer rise, so the falling edge before
+    // a return from a stop high belongs to the returning cycle
+    cycles_.assign(edges.size(), period_);
+    for (std::size_t n = 0; n < rises.size(); ++n) {
+        std::size_t end = n + 1 < rises.size() ? rises[n + 1] : edges.size();
+        for (std::size_t k = rises[n]; k < end; ++k) {
+            bool later = stops[n] && edges[rises[n + 1]].time - edges[k].time < edges[k].time - edges[rises[n]].time;
+            cycles_[k] = later ? periods[n + 1] : periods[n];
+        }
+    }
     if (!reference_.empty()) schedule(reference_[0].time, Kind::reference, 0, reference_[0].level);
 }
 
@@ -95,8 +123,8 @@ void Model::reset(bool asserted) {
 
 void Model::pins_changed() { apply_pins(); }
 
-void Model::schedule(double time, Kind kind, int index, bool level, std::uint64_t tag, double value) {
-    queue_.push({std::max(time, now_), order_++, kind, index, level, tag, value});
+void Model::schedule(double time, Kind kind, int index, bool level, std::uint64_t tag, double value, double cycle) {
+    queue_.push({std::max(time, now_), order_++, kind, index, level, tag, value, cycle});
 }
 
 void Model::run(double until) {
@@ -119,21 +147,22 @@ void Model::handle(const Event& e) {
             on_reference(e.level, static_cast<std::size_t>(e.index));
             break;
         case Kind::refc:
-            on_refc(e.level);
+            on_refc(e.level, e.cycle);
             break;
         case Kind::ref_late:
             ref_late_ = e.level;
+            ref_cycle_ = e.cycle;
             for (int k = 1; k <= 8; ++k) {
-                if (!ref_late_ && !clear_) ref_on_[static_cast<std::size_t>(k)] = pins_.en_ref;
-                update_output(k);
+                if (!ref_late_) retime_gate(ref_stages_, ref_on_, k, pins_.en_ref && !los_);
+                update_output(k, ref_cycle_);
             }
             break;
         case Kind::tap:
-            on_tap(e.index, e.level);
+            on_tap(e.index, e.level, e.cycle);
             break;
         case Kind::stage:
             advance(now_);
-            stage(e.index, e.level, e.value, v_line_);
+            stage(e.index, e.level, e.value, v_line_, e.cycle);
             break;
         case Kind::guard:
             guard_sample(e.value);
@@ -142,13 +171,15 @@ void Model::handle(const Event& e) {
         case Kind::dn_on:
             if (e.tag == pfd_generation_) {
                 advance(now_);
-                (e.kind == Kind::up_on ? up_ : dn_) = true;
+                if (e.kind == Kind::up_on) pump_inputs(true, dn_);
+                else pump_inputs(up_, true);
             }
             break;
         case Kind::up_off:
         case Kind::dn_off:
             advance(now_);
-            (e.kind == Kind::up_off ? up_ : dn_) = false;
+            if (e.kind == Kind::up_off) pump_inputs(false, dn_);
+            else pump_inputs(up_, false);
             correction_ = 0;
             break;
         case Kind::rearm:
@@ -165,8 +196,14 @@ void Model::handle(const Event& e) {
             break;
         case Kind::disable:
             advance(now_);
-            up_ = dn_ = false;
+            pump_inputs(false, false);
             correction_ = 0;
+            break;
+        case Kind::limit:
+            if (e.tag == limit_generation_) {
+                advance(now_);
+                long_ = e.level;
+            }
             break;
         case Kind::clock:
             logic_clock();
@@ -178,39 +215,61 @@ void Model::handle(const Event& e) {
                 schedule(last_refc_ + p_.detector_at(rate_mhz_).flag, Kind::los_rise);
             }
             break;
+        case Kind::backstop:
+            // The detector raises backstop only on a reference stopped high
+            if (e.tag == backstop_generation_ && refc_) {
+                backstop_ = true;
+                schedule(now_ + std::max(0.0, p_.gate_backstop - p_.gate_tap), Kind::gate_clear);
+            }
+            break;
         case Kind::los_rise:
             advance(now_);
             los_ = true;
             los_flags.push_back({last_ref_rise_, now_});
             logic_.asynchronous(rst_n_, los_);
             apply_pins();
-            schedule(now_ + std::max(0.0, p_.gate_clear - p_.gate_tap), Kind::gate_clear);
             break;
         case Kind::los_fall:
             advance(now_);
             los_ = false;
             los_decided_ = false;
-            clear_ = false;
             logic_.asynchronous(rst_n_, los_);
             apply_pins();
             last_refc_ = now_ - p_.detector_at(rate_mhz_).release_delay;
             schedule(last_refc_ + p_.detector_at(rate_mhz_).timeout, Kind::timeout, 0, false, ++timer_generation_);
             break;
         case Kind::gate_clear:
-            if (los_) {
-                clear_ = true;
-                for (int k = 1; k <= 8; ++k) {
-                    tap_on_[static_cast<std::size_t>(k)] = ref_on_[static_cast<std::size_t>(k)] = false;
-                    update_output(k);
-                }
+            // A backstop that has risen clears, first stage and all, each path whose
+            // input is still high when the clear arrives, even if a returning edge
+            // has already ended backstop
+            for (int k = 1; k <= 8; ++k) {
+                auto j = static_cast<std::size_t>(k);
+                if (tap_[j]) tap_stages_[j] = 0, tap_on_[j] = false;
+                if (ref_late_) ref_stages_[j] = 0, ref_on_[j] = false;
+                update_output(k, tap_[j] ? tap_cycle_[j] : ref_cycle_);
             }
             break;
         case Kind::out:
-            output_edge(e.index, e.level);
+            output_edge(e.index, e.level, e.cycle);
             break;
         case Kind::action:
             actions_[static_cast<std::size_t>(e.index)]();
             break;
+    }
+}
+
+// pulse_limit: long rises once up or dn has been high for limit_time and falls
+// limit_reset after both are low. A pulse that starts again before long has
+// fallen finds long still high.
+void Model::pump_inputs(bool up, bool dn) {
+    bool was_busy = up_ || dn_;
+    up_ = up;
+    dn_ = dn;
+    bool busy = up_ || dn_;
+    if (busy && !was_busy) schedule(now_ + p_.limit_time, Kind::limit, 0, true, ++limit_generation_);
+    if (!busy && was_busy) {
+        ++limit_generation_;
+        if (long_) schedule(now_ + p_.limit_reset, Kind::limit, 0, false, limit_generation_);
     }
 }
 
@@ -279,14 +338,15 @@ void Model::on_reference(bool level, std::size_t index) {
     if (level) {
         // The line's tables are read at the median period of the last eight
         // cycles, so a phase step or a single stop does not read as a new rate.
-        // A gap longer than 1.5 periods is a stop, unless the next cycle repeats it.
+        // A gap longer than 1.5 periods is a stop, unless the next cycle repeats it, and
+        // a steady gap that differs by more than 1.5 times either way is a new rate.
         std::vector<double> next;
         for (std::size_t k = index + 1; k < reference_.size() && next.size() < 2; ++k)
             if (reference_[k].level) next.push_back(reference_[k].time);
         if (!next.empty()) {
             double gap = next[0] - t;
             bool steady = next.size() == 2 && std::fabs(next[1] - next[0] - gap) < 0.01 * gap;
-            if (steady && gap > 1.5 * period_) gaps_.clear();
+            if (steady && (gap > 1.5 * period_ || 1.5 * gap < period_)) gaps_.clear();
             if (gap < 1.5 * period_ || steady || gaps_.empty()) {
                 gaps_.push_back(gap);
                 if (gaps_.size() > 8) gaps_.pop_front();
@@ -299,21 +359,28 @@ void Model::on_reference(bool level, std::size_t index) {
         last_ref_rise_ = t;
     }
     advance(t);
-    schedule(t + p_.refc_delay, Kind::refc, 0, level);
-    schedule(t + p_.c0_delay(pins_.band, rate_mhz_, v_line_), Kind::tap, 0, level);
+    double cycle = index < cycles_.size() ? cycles_[index] : period_;
+    schedule(t + p_.refc_delay, Kind::refc, 0, level, 0, 0, cycle);
+    schedule(t + p_.c0_delay(pins_.band, rate_mhz_, v_line_), Kind::tap, 0, level, 0, 0, cycle);
     if (index + 1 < reference_.size())
         schedule(reference_[index + 1].time, Kind::reference, static_cast<int>(index + 1), reference_[index + 1].level);
 }
 
-void Model::on_refc(bool level) {
+void Model::on_refc(bool level, double cycle) {
     refc_ = level;
-    schedule(now_ + p_.gate_ref - p_.gate_tap, Kind::ref_late, 0, level);
-    if (!level) return;
+    schedule(now_ + p_.gate_ref - p_.gate_tap, Kind::ref_late, 0, level, 0, 0, cycle);
+    if (!level) {
+        backstop_ = false;
+        return;
+    }
 
     if (++divider_ % 8 == 0) schedule(now_ + p_.divider_delay, Kind::clock);
 
-    // missing-edge detector: each edge restarts the timer until a timeout is decided
+    // missing-edge detector: each edge empties the timer and restarts the
+    // backstop count, and restarts the timeout until one is decided
     if (p_.detector.empty()) return;
+    backstop_ = false;
+    schedule(now_ + p_.backstop_at(rate_mhz_), Kind::backstop, 0, false, ++backstop_generation_);
     if (!los_decided_) {
         last_refc_ = now_;
         schedule(now_ + p_.detector_at(rate_mhz_).timeout, Kind::timeout, 0, false, ++timer_generation_);
@@ -322,17 +389,17 @@ void Model::on_refc(bool level) {
     }
 }
 
-void Model::on_tap(int tap, bool level) {
+void Model::on_tap(int tap, bool level, double cycle) {
     advance(now_);
     if (tap > 0 && p_.tap_state(pins_.band, rate_mhz_, v_line_, tap) != 'T') {
         // A swallowing line stops the edge here, and the far taps sit at their measured levels
         for (int k = tap; k <= 8; ++k) {
             char state = p_.tap_state(pins_.band, rate_mhz_, v_line_, k);
-            if (state != 'T') set_tap(k, state == 'H');
+            if (state != 'T') set_tap(k, state == 'H', cycle);
         }
         return;
     }
-    set_tap(tap, level);
+    set_tap(tap, level, cycle);
     if (tap == 8) return;
 
     // The edge left the tap node a receiver delay before ck, and the next stage
@@ -340,20 +407,21 @@ void Model::on_tap(int tap, bool level) {
     double node = now_ - p_.receiver_delay(pins_.band, rate_mhz_, v_line_);
     double middle = node + p_.delay(pins_.band, rate_mhz_, v_line_) / 16;
     if (middle <= now_)
-        stage(tap, level, node, vctrl_at(middle, true));
+        stage(tap, level, node, vctrl_at(middle, true), cycle);
     else
-        schedule(middle, Kind::stage, tap, level, 0, node);
+        schedule(middle, Kind::stage, tap, level, 0, node, cycle);
 }
 
-void Model::stage(int tap, bool level, double node, double vctrl) {
+void Model::stage(int tap, bool level, double node, double vctrl, double cycle) {
     double arrival = node + p_.delay(pins_.band, rate_mhz_, vctrl) / 8 + p_.receiver_delay(pins_.band, rate_mhz_, vctrl);
-    schedule(arrival, Kind::tap, tap + 1, level);
+    schedule(arrival, Kind::tap, tap + 1, level, 0, 0, cycle);
 }
 
-void Model::set_tap(int tap, bool level) {
+void Model::set_tap(int tap, bool level, double cycle) {
     auto k = static_cast<std::size_t>(tap);
     if (tap_[k] == level) return;
     tap_[k] = level;
+    tap_cycle_[k] = cycle;
     remember(level ? rises_[k] : falls_[k], now_);
 
     if (tap == 0 && level) {
@@ -463,36 +531,48 @@ void Model::apply_pins() {
     pins_ = next;
 }
 
-// Output gates: out = tap*qt + ref*qr, each enable retimed on a falling edge of its own input
+// Output gates: out = tap*qt + ref*qr. Each enable, with los as a disable, is
+// shifted through gate_edges stages on the falling edges of its own input, so
+// a path opens and closes only while its input is low.
 
 void Model::gate_input(int output) {
     auto k = static_cast<std::size_t>(output);
-    if (!tap_[k] && !clear_) tap_on_[k] = pins_.en_tap;
-    update_output(output);
+    if (!tap_[k]) retime_gate(tap_stages_, tap_on_, output, pins_.en_tap && !los_);
+    update_output(output, tap_cycle_[k]);
 }
 
-void Model::update_output(int output) {
+void Model::retime_gate(std::array<unsigned, 9>& stages, std::array<bool, 9>& on, int output, bool enable) {
+    auto k = static_cast<std::size_t>(output);
+    int depth = std::max(p_.gate_edges, 1);
+    stages[k] = ((stages[k] << 1) | (enable ? 1u : 0u)) & ((1u << depth) - 1);
+    on[k] = (stages[k] >> (depth - 1)) & 1u;
+}
+
+void Model::update_output(int output, double cycle) {
     auto k = static_cast<std::size_t>(output);
     bool value = (tap_[k] && tap_on_[k]) || (ref_late_ && ref_on_[k]);
     if (value == gate_[k]) return;
     gate_[k] = value;
-    schedule(now_ + p_.gate_tap, Kind::out, output, value);
+    schedule(now_ + p_.gate_tap, Kind::out, output, value, 0, 0, cycle);
 }
 
-void Model::output_edge(int output, bool level) {
+void Model::output_edge(int output, bool level, double cycle) {
     auto k = static_cast<std::size_t>(output);
     if (out_[k] == level) return;
     out_[k] = level;
-    double width = unset;
+    if (record_outputs) output_edges.push_back({now_, output, level});
+    double width = unset, period = period_;
     if (level) {
-        if (out_fall_[k] != unset && out_rise_[k] != unset) width = now_ - out_fall_[k];
+        if (out_fall_[k] != unset && out_rise_[k] != unset) width = now_ - out_fall_[k], period = out_fall_cycle_[k];
         out_rise_[k] = now_;
+        out_rise_cycle_[k] = cycle > 0 ? cycle : period_;
     } else {
-        if (out_rise_[k] != unset) width = now_ - out_rise_[k];
+        if (out_rise_[k] != unset) width = now_ - out_rise_[k], period = out_rise_cycle_[k];
         out_fall_[k] = now_;
+        out_fall_cycle_[k] = cycle > 0 ? cycle : period_;
     }
-    if (width != unset && width / period_ < shortest_.fraction)
-        shortest_ = {width / period_, now_, output, !level};
+    if (width != unset && width / period < shortest_.fraction)
+        shortest_ = {width / period, now_, output, !level};
 }
 
 // Phase error per cycle

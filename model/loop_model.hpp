@@ -47,6 +47,12 @@ struct Pulse {
     bool high = true;
 };
 
+struct OutputEdge {
+    double time;
+    int output;
+    bool level;
+};
+
 struct LosFlag {
     double last_edge, flag;
 };
@@ -74,6 +80,10 @@ public:
     const Pins& pins() const { return pins_; }
     const Sense& sense() const { return sense_; }
     bool los() const { return los_; }
+    bool reset_asserted() const { return !rst_n_; }
+    bool backstop() const { return backstop_; }
+    // pulse_limit's output, freezing the pump
+    bool limited() const { return long_; }
     double period() const { return period_; }
     // Line delay at the present vctrl, band and rate
     double line_delay() const;
@@ -84,12 +94,15 @@ public:
     std::vector<double> c0_rises, c8_rises;
     std::vector<std::pair<double, bool>> locked_changes;
     std::vector<LosFlag> los_flags;
+    // Every edge of out1 to out8, kept only when asked for
+    bool record_outputs = false;
+    std::vector<OutputEdge> output_edges;
     long events = 0;
 
 private:
     enum class Kind {
         reference, refc, ref_late, tap, stage, guard, up_on, dn_on, up_off, dn_off, rearm, enable,
-        disable, clock, timeout, los_rise, los_fall, gate_clear, out, action
+        disable, clock, timeout, backstop, los_rise, los_fall, gate_clear, out, action, limit
     };
     struct Event {
         double time;
@@ -99,23 +112,24 @@ private:
         bool level;
         std::uint64_t tag;
         double value;
+        double cycle;
         bool operator>(const Event& other) const {
             return time != other.time ? time > other.time : order > other.order;
         }
     };
 
     void schedule(double time, Kind kind, int index = 0, bool level = false, std::uint64_t tag = 0,
-                  double value = 0);
+                  double value = 0, double cycle = 0);
     void handle(const Event& event);
 
     void advance(double time);
     double vctrl_at(double time, bool line) const;
 
     void on_reference(bool level, std::size_t index);
-    void on_refc(bool level);
-    void on_tap(int tap, bool level);
-    void stage(int tap, bool level, double node, double vctrl);
-    void set_tap(int tap, bool level);
+    void on_refc(bool level, double cycle);
+    void on_tap(int tap, bool level, double cycle);
+    void stage(int tap, bool level, double node, double vctrl, double cycle);
+    void set_tap(int tap, bool level, double cycle);
     void pfd_clock(bool up, double time);
     void retime(double time);
     void guard_sample(double c0);
@@ -123,9 +137,11 @@ private:
     void apply_pins();
     void update_monitor();
     void gate_input(int output);
-    void update_output(int output);
-    void output_edge(int output, bool level);
-    bool frozen() const { return pins_.hold || los_; }
+    void retime_gate(std::array<unsigned, 9>& stages, std::array<bool, 9>& on, int output, bool enable);
+    void update_output(int output, double cycle);
+    void output_edge(int output, bool level, double cycle);
+    void pump_inputs(bool up, bool dn);
+    bool frozen() const { return pins_.hold || los_ || long_; }
 
     const Parameters& p_;
     Logic& logic_;
@@ -135,12 +151,18 @@ private:
 
     // reference and rate
     std::vector<ReferenceEdge> reference_;
+    // Period of the reference cycle each edge belongs to
+    std::vector<double> cycles_;
     double period_ = 2.5e-9, rate_mhz_ = 400, last_ref_rise_ = -1;
     std::deque<double> gaps_;
 
     // vctrl, pump and preset
     double v_, v_bias_, v_line_, t_v_ = 0;
     bool up_ = false, dn_ = false;
+
+    // pulse_limit
+    bool long_ = false;
+    std::uint64_t limit_generation_ = 0;
     struct Sample {
         double time, vctrl, line;
     };
@@ -148,6 +170,7 @@ private:
 
     // taps, with their last few edges for the guard
     std::array<bool, 9> tap_{};
+    std::array<double, 9> tap_cycle_{};
     std::array<std::array<double, 4>, 9> rises_{}, falls_{};
 
     // PFD
@@ -168,13 +191,18 @@ private:
     // detector
     bool los_ = false, los_decided_ = false;
     double last_refc_ = 0;
-    std::uint64_t timer_generation_ = 0;
+    std::uint64_t timer_generation_ = 0, backstop_generation_ = 0;
     int returning_ = 0;
+    bool backstop_ = false;
 
-    // output gates, outputs 1 to 8
-    bool refc_ = false, ref_late_ = false, clear_ = false;
+    // output gates, outputs 1 to 8, each path's enable a shift register clocked
+    // by its own input's falling edges (bit 0 the first stage)
+    bool refc_ = false, ref_late_ = false;
+    double ref_cycle_ = 0;
+    std::array<unsigned, 9> tap_stages_{}, ref_stages_{};
     std::array<bool, 9> tap_on_{}, ref_on_{}, gate_{}, out_{};
     std::array<double, 9> out_rise_{}, out_fall_{};
+    std::array<double, 9> out_rise_cycle_{}, out_fall_cycle_{};
     Pulse shortest_;
 
     std::vector<std::function<void()>> actions_;

@@ -33,7 +33,8 @@ const Keyword keywords[] = {
     {"pfd_ps", 5, false, true},          {"pfd_t_en_ps", 1, false, true},   {"pfd_disable_ps", 1, false, true},
     {"guard", 3, true, false},           {"monitor", 3, true, false},       {"monitor_delay_ns", 1, false, false},
     {"preset", 2, true, false},          {"detector", 5, true, false},      {"divider_ps", 1, false, false},
-    {"gate_ps", 3, false, false},
+    {"gate_ps", 3, false, false},        {"gate_edges", 1, false, false},   {"backstop", 2, true, false},
+    {"pulse_limit_ns", 2, false, true},
 };
 
 const Keyword* find_keyword(const std::string& name) {
@@ -163,6 +164,11 @@ Parameters parse_parameters(std::istream& in, const std::string& name, Scope sco
         throw ParameterError(reader.at(pfd) + "pfd_ps: the reset is released before UP and DN clear");
     p.t_en = reader.positive(single("pfd_t_en_ps"), 1) * ps;
     p.pfd_disable = reader.positive(single("pfd_disable_ps"), 1) * ps;
+    const Line& limit = single("pulse_limit_ns");
+    p.limit_time = reader.positive(limit, 1) * ns;
+    p.limit_reset = reader.positive(limit, 2) * ns;
+    if (p.limit_reset >= p.limit_time)
+        throw ParameterError(reader.at(limit) + "pulse_limit_ns: the reset outlasts the limit");
     if (given("monitor_delay_ns")) {
         p.monitor_delay = reader.number(single("monitor_delay_ns"), 1) * ns;
         if (p.monitor_delay < 0) throw ParameterError(reader.at(single("monitor_delay_ns")) + "negative delay");
@@ -172,8 +178,9 @@ Parameters parse_parameters(std::istream& in, const std::string& name, Scope sco
         const Line& gate = single("gate_ps");
         p.gate_tap = reader.positive(gate, 1) * ps;
         p.gate_ref = reader.positive(gate, 2) * ps;
-        p.gate_clear = reader.positive(gate, 3) * ps;
+        p.gate_backstop = reader.positive(gate, 3) * ps;
     }
+    if (given("gate_edges")) p.gate_edges = reader.whole(single("gate_edges"), 1, 1, 4);
 
     // pump currents over vctrl
     for (const Line& line : found["pump"]) {
@@ -286,6 +293,23 @@ Parameters parse_parameters(std::istream& in, const std::string& name, Scope sco
     }
     std::sort(p.detector.begin(), p.detector.end(),
               [](const DetectorTiming& a, const DetectorTiming& b) { return a.rate_mhz < b.rate_mhz; });
+
+    // backstop at each rate, after the timeout there
+    for (const Line& line : found["backstop"]) {
+        BackstopTiming timing{reader.positive(line, 1), reader.positive(line, 2) * ns};
+        for (const auto& other : p.backstop)
+            if (other.rate_mhz == timing.rate_mhz)
+                throw ParameterError(reader.at(line) + "backstop: second row for this rate");
+        p.backstop.push_back(timing);
+    }
+    std::sort(p.backstop.begin(), p.backstop.end(),
+              [](const BackstopTiming& a, const BackstopTiming& b) { return a.rate_mhz < b.rate_mhz; });
+    for (const auto& timing : p.backstop)
+        if (!p.detector.empty() && timing.time <= p.detector_at(timing.rate_mhz).flag) {
+            std::ostringstream message;
+            message << name << ": backstop at " << timing.rate_mhz << " MHz comes before los";
+            throw ParameterError(message.str());
+        }
     return p;
 }
 
@@ -311,6 +335,7 @@ void write_parameters(std::ostream& out, const Parameters& p) {
     out << "pfd_ps " << p.pfd_up_tcq / ps << " " << p.pfd_dn_tcq / ps << " " << p.pfd_up_clear / ps << " " << p.pfd_dn_clear / ps << " "
         << p.pfd_release / ps << "\n";
     out << "pfd_t_en_ps " << p.t_en / ps << "\npfd_disable_ps " << p.pfd_disable / ps << "\n";
+    out << "pulse_limit_ns " << p.limit_time / ns << " " << p.limit_reset / ns << "\n";
     for (const auto& guard : p.guard)
         out << "guard " << guard.rate_mhz << " " << guard.rise / ps << " " << guard.fall / ps << "\n";
     const std::pair<const char*, const Trip*> trips[] = {
@@ -322,8 +347,10 @@ void write_parameters(std::ostream& out, const Parameters& p) {
     for (const auto& timing : p.detector)
         out << "detector " << timing.rate_mhz << " " << timing.timeout / ns << " " << timing.flag / ns << " "
             << timing.release_edges << " " << timing.release_delay / ps << "\n";
+    for (const auto& timing : p.backstop) out << "backstop " << timing.rate_mhz << " " << timing.time / ns << "\n";
     out << "divider_ps " << p.divider_delay / ps << "\n";
-    out << "gate_ps " << p.gate_tap / ps << " " << p.gate_ref / ps << " " << p.gate_clear / ps << "\n";
+    out << "gate_ps " << p.gate_tap / ps << " " << p.gate_ref / ps << " " << p.gate_backstop / ps << "\n";
+    out << "gate_edges " << p.gate_edges << "\n";
 }
 
 // Line lookups
@@ -508,6 +535,13 @@ DetectorTiming Parameters::detector_at(double rate_mhz) const {
             b.weight * slow.flag + (1 - b.weight) * fast.flag,
             b.weight >= 0.5 ? slow.release_edges : fast.release_edges,
             b.weight * slow.release_delay + (1 - b.weight) * fast.release_delay};
+}
+
+double Parameters::backstop_at(double rate_mhz) const {
+    std::vector<double> rates;
+    for (const auto& b : backstop) rates.push_back(b.rate_mhz);
+    Bracket b = bracket(rates, rate_mhz);
+    return b.weight * backstop[b.slow].time + (1 - b.weight) * backstop[b.fast].time;
 }
 
 double Parameters::rate_low() const {

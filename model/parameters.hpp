@@ -63,6 +63,12 @@ struct DetectorTiming {
     double release_delay;
 };
 
+// Last refc edge to backstop, on a reference stopped high
+struct BackstopTiming {
+    double rate_mhz;
+    double time;
+};
+
 struct PresetSettling {
     double start, settle;
 };
@@ -78,13 +84,20 @@ struct Parameters {
     double refc_delay = 0;
     double pfd_up_tcq = 0, pfd_dn_tcq = 0, pfd_up_clear = 0, pfd_dn_clear = 0, pfd_release = 0;
     double t_en = 0, pfd_disable = 0;
+    // pulse_limit: how long up or dn may stay high before the pump freezes, and
+    // how long the freeze lasts after both have fallen
+    double limit_time = 0, limit_reset = 0;
     std::vector<GuardOffsets> guard;
     Trip vin_low, vin_high, vout_low, vout_high;
     double monitor_delay = 0;
     std::vector<PresetSettling> preset;
     std::vector<DetectorTiming> detector;
+    std::vector<BackstopTiming> backstop;
     double divider_delay = 0;
-    double gate_tap = 0, gate_ref = 0, gate_clear = 0;
+    // Gate delays from tap, refc and backstop to out, and the falling edges of
+    // a gate's own input that an enable or los takes to reach the gate
+    double gate_tap = 0, gate_ref = 0, gate_backstop = 0;
+    int gate_edges = 0;
 
     // Not in the file. Tests set -1 to swap the pump's sign, and the drift
     // case scales every line delay as a warm-up would.
@@ -109,6 +122,7 @@ struct Parameters {
     double preset_tau(bool rising) const;
     GuardOffsets guard_at(double rate_mhz) const;
     DetectorTiming detector_at(double rate_mhz) const;
+    double backstop_at(double rate_mhz) const;
     double rate_low() const;
     double rate_high() const;
 };

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <ctime>
 #include <limits>
+#include <tuple>
 
 namespace bietap {
 
@@ -248,10 +249,14 @@ LossAndModes loss_and_modes(const Parameters& p, const LogicFactory& make_logic,
         });
     reference.run(rate_mhz, cycles_in(2.5e-6, rate_mhz));
 
-    // stops high and low, long and just longer than the timeout
+    // stops high and low, long and just longer than the timeout, and stops
+    // high whose returning falling edge comes just before or after backstop
     std::vector<std::pair<bool, double>> stops{{true, stop}, {false, stop}};
     for (double extra : {5e-12, 50e-12, 200e-12, period / 2})
         for (bool high : {false, true}) stops.push_back({high, timeout + extra});
+    double backstop = p.backstop_at(rate_mhz) + period / 2;
+    for (double extra : {-50e-12, 50e-12}) stops.push_back({true, backstop + extra});
+    stops.push_back({true, 2 * backstop});
     for (const auto& [high, gap] : stops) {
         model.at(reference.next_rise() - period, [&] { begin_case(); });
         reference.stop(high, gap);
@@ -272,6 +277,51 @@ LossAndModes loss_and_modes(const Parameters& p, const LogicFactory& make_logic,
     model.set_reference(reference.edges());
     model.run(reference.edges().back().time + 2 * timeout);
     // The final stop of the run is not a case
+    for (const auto& flag : model.los_flags)
+        if (flag.flag < reference.edges().back().time)
+            result.worst_flag = std::max(result.worst_flag, flag.flag - flag.last_edge);
+    result.shortest = model.shortest();
+    return result;
+}
+
+// Loss of reference with a return at another rate, locked at first and back at
+// second, then stopped again and back at first
+
+LossAndModes rate_returns(const Parameters& p, const LogicFactory& make_logic, double first, double second) {
+    const double release = 40e-9, relock = 6.2e-6, stop = 30e-9;
+
+    LossAndModes result;
+    result.rate_mhz = first;
+    auto logic = make_logic();
+    Model model(p, *logic, 0.0);
+    Reference reference(5e-9);
+
+    model.at(0, [&] { model.reset(true); });
+    model.at(release, [&] { model.reset(false); });
+    reference.run(first, cycles_in(release + relock, first));
+
+    // stops low and high, long and just past the timeout of the rate that stops
+    auto stops = [&](double rate) {
+        double period = 1e-6 / rate, timeout = p.detector_at(rate).timeout;
+        std::vector<std::pair<bool, double>> list;
+        for (bool high : {false, true})
+            for (double gap : {stop, timeout + 5e-12, timeout + 200e-12, timeout + period / 2}) list.push_back({high, gap});
+        return list;
+    };
+    auto from_first = stops(first), from_second = stops(second);
+    for (std::size_t k = 0; k < from_first.size(); ++k)
+        for (auto [gone, back, gap] : {std::tuple{first, second, from_first[k]}, std::tuple{second, first, from_second[k]}}) {
+            model.at(reference.next_rise() - 1e-6 / gone, [&] {
+                ++result.cases;
+                if (model.pins().locked) ++result.relocks;
+            });
+            reference.stop(gap.first, gap.second);
+            reference.run(back, cycles_in(relock, back));
+            ++result.stops;
+        }
+
+    model.set_reference(reference.edges());
+    model.run(reference.edges().back().time + 2 * p.detector_at(first).timeout);
     for (const auto& flag : model.los_flags)
         if (flag.flag < reference.edges().back().time)
             result.worst_flag = std::max(result.worst_flag, flag.flag - flag.last_edge);

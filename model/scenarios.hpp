@@ -79,7 +79,7 @@ std::vector<double> cold_start_rates(const Parameters& parameters);
 int drift_unlocks(const Parameters& parameters, const LogicFactory& make_logic, double rate_mhz, double factor);
 
 // Lock, bypass, hold, reference stops high and low, stops just longer than
-// the timeout, and a reset while locked, at one rate
+// the timeout, stops high around backstop, and a reset while locked, at one rate
 struct LossAndModes {
     double rate_mhz = 0;
     double worst_flag = 0;         // last reference edge to los
@@ -91,5 +91,8 @@ struct LossAndModes {
 };
 
 LossAndModes loss_and_modes(const Parameters& parameters, const LogicFactory& make_logic, double rate_mhz);
+
+// Locked at first, stops low and high, and each return at second, then back at first
+LossAndModes rate_returns(const Parameters& parameters, const LogicFactory& make_logic, double first, double second);
 
 }  // namespace bietap

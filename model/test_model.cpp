@@ -2,6 +2,7 @@
 #include "agreement.hpp"
 #include "scenarios.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <functional>
@@ -168,6 +169,12 @@ void pulse_charge_tests() {
     std::istringstream wrong_sign(edited);
     check_throws("a pulse charge against its lead fails", [&] { parse_parameters(wrong_sign, "wrong_sign"); },
                  "charge of its sign");
+
+    std::string slow_reset = text.str();
+    slow_reset.replace(slow_reset.find("pulse_limit_ns 2.5 0.35"), 23, "pulse_limit_ns 2.5 3.00");
+    std::istringstream slow(slow_reset);
+    check_throws("a limiter reset longer than its limit fails", [&] { parse_parameters(slow, "slow_reset"); },
+                 "reset outlasts the limit");
 }
 
 void agreement_model_tests() {
@@ -246,6 +253,316 @@ void guard_tests() {
     check("D = 1.34 T reads above", code_at(1.34) == 'a');
 }
 
+// Output gates around a stop of the reference, at lock with the PFD off so
+// that D = T exactly. Tap k rises 800 ps + kT/8 after the reference and its
+// output 150 ps later; refc follows the reference by 100 ps, the detector
+// decides after 10.5 ns, raises backstop 21 ns after the last refc edge, and
+// backstop reaches out 250 ps later.
+struct GateRun {
+    std::vector<OutputEdge> edges;
+    std::vector<LosFlag> flags;
+    double last_rise = 0, back = 0, shortest = 0;
+    bool backstop_late = false;
+};
+
+constexpr double gate_period = 2.5e-9;
+
+GateRun gate_run(const Parameters& p, bool high, double gap) {
+    Pins pins;
+    pins.band = 1;
+    pins.preset = false;
+    pins.en_tap = true;
+    HeldLogic logic(pins);
+    Model model(p, logic, 0.8);
+    model.record_outputs = true;
+    Reference reference(1e-9);
+    reference.run(400, 40);
+    GateRun run;
+    run.last_rise = reference.next_rise() - gate_period;
+    reference.stop(high, gap);
+    run.back = reference.next_rise();
+    reference.run(400, 30);
+    model.set_reference(reference.edges());
+    model.at(run.back - 2e-9, [&] { run.backstop_late = model.backstop(); });
+    model.run(reference.edges().back().time + 5e-9);
+    run.edges = model.output_edges;
+    run.flags = model.los_flags;
+    run.shortest = model.shortest().fraction;
+    return run;
+}
+
+double tap_rise(int output, double reference) { return reference + 800e-12 + output * gate_period / 8; }
+
+// Pulses of one output as (rise, fall)
+std::vector<std::pair<double, double>> pulses_of(const GateRun& run, int output) {
+    std::vector<std::pair<double, double>> pulses;
+    double rise = -1;
+    for (const auto& edge : run.edges) {
+        if (edge.output != output) continue;
+        if (edge.level) rise = edge.time;
+        else if (rise >= 0) pulses.push_back({rise, edge.time}), rise = -1;
+    }
+    return pulses;
+}
+
+// Whole pulses of one output that start after the return, before the first missing one
+int passed_after(const GateRun& run, int output) {
+    int count = 0;
+    for (const auto& [rise, fall] : pulses_of(run, output)) {
+        if (rise < run.back) continue;
+        if (std::fabs(rise - (tap_rise(output, run.back + count * gate_period) + 150e-12)) > 1e-12) break;
+        if (std::fabs(fall - rise - gate_period / 2) > 1e-12) return -1;
+        ++count;
+    }
+    return count;
+}
+
+void gate_tests() {
+    Parameters p = first_order();
+
+    // A reference that stops low leaves every output low, and on its return
+    // each gate passes gate_edges whole pulses before the retimed los closes it
+    GateRun low = gate_run(p, false, 60e-9);
+    check("a stop low is flagged once", low.flags.size() == 1);
+    check("a stop low raises no backstop", !low.backstop_late);
+    bool quiet = true, whole = true;
+    for (const auto& edge : low.edges)
+        if (edge.time > tap_rise(8, low.last_rise) + gate_period && edge.time < low.back) quiet = false;
+    for (int k = 1; k <= 8; ++k) {
+        int count = passed_after(low, k);
+        if (count != 2) whole = false, check("out" + std::to_string(k) + " passes 2 pulses after a stop low", false,
+                                             "passed " + std::to_string(count));
+    }
+    check("outputs stay low while the reference is stopped low", quiet);
+    check("each output passes 2 whole pulses after a stop low, then closes", whole);
+    check("no pulse under 40% around a stop low", low.shortest >= 0.4, show(low.shortest * 100) + "%");
+
+    // One that stops high keeps its outputs high through los, until backstop
+    // clears each path at 21.25 ns after the last refc edge
+    GateRun high = gate_run(p, true, 60e-9);
+    bool cleared = true;
+    std::string detail;
+    for (int k = 1; k <= 8; ++k) {
+        auto pulses = pulses_of(high, k);
+        auto last = std::find_if(pulses.begin(), pulses.end(), [&](const auto& pulse) {
+            return std::fabs(pulse.first - (tap_rise(k, high.last_rise) + 150e-12)) < 1e-12;
+        });
+        double expected = high.last_rise + 100e-12 + 21e-9 + 250e-12;
+        if (last == pulses.end() || std::fabs(last->second - expected) > 1e-12) {
+            cleared = false;
+            detail = "out" + std::to_string(k) + (last == pulses.end() ? " has no last pulse"
+                                                    : " falls at " + show((last->second - high.last_rise) * 1e9) + " ns");
+        }
+    }
+    check("backstop closes outputs stopped high 21.35 ns after the last edge", cleared, detail);
+    check("a stop high raises backstop", high.backstop_late);
+    check("a stop high is flagged before backstop", high.flags.size() == 1 &&
+          high.flags[0].flag - high.last_rise < 12e-9);
+    bool shut = true;
+    for (int k = 1; k <= 8; ++k)
+        for (const auto& [rise, fall] : pulses_of(high, k))
+            if (rise > high.back - gate_period && rise < high.back + 2 * gate_period) shut = false;
+    check("a gate cleared by backstop stays closed on the return", shut);
+    check("no pulse under 40% around a stop high", high.shortest >= 0.4, show(high.shortest * 100) + "%");
+
+    // A stop high between the timeout and backstop: los does not cut the
+    // running pulse, which ends on the returning falling edge, and one more
+    // whole pulse passes before the gate closes
+    GateRun brief = gate_run(p, true, 15e-9);
+    bool kept = true, one = true;
+    for (int k = 1; k <= 8; ++k) {
+        auto pulses = pulses_of(brief, k);
+        double fall = tap_rise(k, brief.back) - gate_period / 2 + 150e-12;
+        if (std::none_of(pulses.begin(), pulses.end(), [&](const auto& pulse) {
+                return std::fabs(pulse.first - (tap_rise(k, brief.last_rise) + 150e-12)) < 1e-12 &&
+                       std::fabs(pulse.second - fall) < 1e-12;
+            }))
+            kept = false;
+        if (passed_after(brief, k) != 1) one = false;
+    }
+    check("los leaves a pulse running until the returning falling edge", kept);
+    check("one whole pulse passes after that return, then the gate closes", one);
+    check("no pulse under 40% around a stop shorter than backstop", brief.shortest >= 0.4,
+          show(brief.shortest * 100) + "%");
+
+    // A returning falling edge that races backstop: each output falls at the
+    // earlier of its tap's fall and backstop's clear
+    bool earlier = true;
+    double shortest = 1e9;
+    for (double gap = 20.5e-9; gap <= 24e-9; gap += 37e-12) {
+        GateRun race = gate_run(p, true, gap);
+        shortest = std::min(shortest, race.shortest);
+        for (int k = 1; k <= 8; ++k) {
+            auto pulses = pulses_of(race, k);
+            auto last = std::find_if(pulses.begin(), pulses.end(), [&](const auto& pulse) {
+                return std::fabs(pulse.first - (tap_rise(k, race.last_rise) + 150e-12)) < 1e-12;
+            });
+            double tap_fall = tap_rise(k, race.back) - gate_period / 2 + 150e-12;
+            // backstop rises only if the returning falling edge comes after it
+            double clear = gap - gate_period / 2 > 21e-9 ? race.last_rise + 100e-12 + 21e-9 + 250e-12 : tap_fall;
+            if (last == pulses.end() || std::fabs(last->second - std::min(tap_fall, clear)) > 1e-12) {
+                earlier = false;
+                detail = "gap " + show(gap * 1e9) + " ns, out" + std::to_string(k);
+            }
+        }
+    }
+    check("a return racing backstop ends each pulse at the earlier of the two", earlier, detail);
+    check("no pulse under 40% where a return races backstop", shortest >= 0.4, show(shortest * 100) + "%");
+
+    // backstop must come after los
+    std::ifstream file(cases + "/first_order.txt");
+    std::stringstream text;
+    text << file.rdbuf();
+    std::string edited = text.str();
+    edited.replace(edited.find("backstop 400 21"), 15, "backstop 400 10.8");
+    std::istringstream early(edited);
+    check_throws("a backstop before los fails", [&] { parse_parameters(early, "early"); },
+                 "backstop at 400 MHz comes before los");
+}
+
+// pulse_limit at lock with the PFD on (2.5 ns limit, 20 uA into 0.5 pF, so the
+// charge of t_lim moves vctrl by 0.1 V). One reference edge comes late by
+// extra, so UP runs alone for extra before c0 answers it. A stop leaves UP
+// alone until los freezes the pump 10.9 ns after the last edge.
+struct LimitRun {
+    double before = 0, after = 0;
+    bool limited = false;
+};
+
+LimitRun limit_run(const Parameters& p, double extra, bool stop) {
+    Pins pins;
+    pins.band = 1;
+    pins.preset = false;
+    pins.pd_en = true;
+    HeldLogic logic(pins);
+    Model model(p, logic, 0.8);
+    Reference reference(1e-9);
+    reference.run(400, 20);
+    double last = reference.next_rise() - gate_period;
+    reference.stop(false, stop ? 60e-9 : gate_period + extra);
+    double back = reference.next_rise();
+    reference.run(400, 10);
+    model.set_reference(reference.edges());
+    LimitRun run;
+    model.at(last - 0.5e-9, [&] { run.before = model.vctrl(); });
+    if (stop) {
+        model.at(last + 30e-9, [&] { run.after = model.vctrl(), run.limited = model.limited(); });
+    } else {
+        model.at(back + 2e-9, [&] { run.after = model.vctrl(), run.limited = model.limited(); });
+    }
+    model.run(back + 3e-9);
+    return run;
+}
+
+void limit_tests() {
+    Parameters p = first_order();
+    Parameters open = p;
+    open.limit_time = 1;
+    const double charge_v = 20e-6 * 2.5e-9 / 0.5e-12;
+
+    LimitRun late = limit_run(p, 3.5e-9, false);
+    LimitRun late_open = limit_run(open, 3.5e-9, false);
+    check_near("a 3.5 ns pulse delivers the charge of t_lim", late.after - late.before, charge_v, 1e-3);
+    check("without the limit the same pulse delivers 3.5 ns of charge", late_open.after - late_open.before > 0.138,
+          show(late_open.after - late_open.before) + " V");
+    check("long falls once the late pulse has ended", !late.limited);
+
+    LimitRun brief = limit_run(p, 2e-9, false);
+    LimitRun brief_open = limit_run(open, 2e-9, false);
+    check_near("a 2 ns pulse delivers its own charge", brief.after - brief.before, 20e-6 * 2e-9 / 0.5e-12, 1e-3);
+    check_near("a pulse shorter than t_lim is untouched", brief.after - brief.before,
+               brief_open.after - brief_open.before, 1e-9);
+
+    LimitRun stop = limit_run(p, 0, true);
+    LimitRun stop_open = limit_run(open, 0, true);
+    check("a stop leaves vctrl within the charge of t_lim",
+          stop.after - stop.before <= charge_v + 1e-3 && stop.after - stop.before >= charge_v - 1e-3,
+          "moved " + show(stop.after - stop.before) + " V");
+    check("long holds through the stop", stop.limited);
+    check("without the limit a stop moves vctrl until los", stop_open.after - stop_open.before > 2 * charge_v,
+          "moved " + show(stop_open.after - stop_open.before) + " V");
+}
+
+// Pulses at a return at another rate, PFD off, D = 2.5 ns. Every output is a
+// delayed copy of the reference, so each pulse is half of its own reference cycle.
+double rate_return_shortest(const Parameters& p, double first, double second, bool high) {
+    Pins pins;
+    pins.band = 1;
+    pins.preset = false;
+    pins.en_tap = true;
+    HeldLogic logic(pins);
+    Model model(p, logic, 0.8);
+    Reference reference(1e-9);
+    reference.run(first, 40);
+    reference.stop(high, 60e-9);
+    reference.run(second, 40);
+    model.set_reference(reference.edges());
+    model.run(reference.edges().back().time + 5e-9);
+    return model.shortest().fraction;
+}
+
+// The logic's rule for pd_en: rst_n and los drop it at once, and with no clock
+// here it stays low
+class DroppingLogic : public Logic {
+public:
+    explicit DroppingLogic(const Pins& pins) : held(pins) {}
+    void asynchronous(bool rst_n, bool los) override {
+        if (!rst_n || los) held.pd_en = false;
+    }
+    void clock(const Sense&, const RegisterWrite*) override {}
+    Pins pins() const override { return held; }
+
+    Pins held;
+};
+
+// Locked at 400 MHz with D = T, a stop low of 60 ns, and a return at 250 MHz,
+// where each cycle would give 1.5 ns of UP (60 mV) once los has fallen
+struct ReturnRun {
+    double at_los = 0, at_end = 0;
+    bool los_fell = false;
+};
+
+ReturnRun pfd_return_run(const Parameters& p, Logic& logic) {
+    Model model(p, logic, 0.8);
+    Reference reference(1e-9);
+    reference.run(400, 40);
+    double last = reference.next_rise() - gate_period;
+    reference.stop(false, 60e-9);
+    double back = reference.next_rise();
+    reference.run(250, 20);
+    model.set_reference(reference.edges());
+    ReturnRun run;
+    model.at(last + 20e-9, [&] { run.at_los = model.vctrl(); });
+    model.at(back + 19 * 4e-9, [&] { run.at_end = model.vctrl(), run.los_fell = !model.los(); });
+    model.run(back + 20 * 4e-9);
+    return run;
+}
+
+void rate_return_tests() {
+    Parameters p = first_order();
+    for (auto [first, second] : {std::pair{250.0, 500.0}, std::pair{500.0, 250.0}})
+        for (bool high : {false, true}) {
+            std::string name = (high ? "a stop high" : "a stop low") + std::string(" at ") + show(first) +
+                               " MHz and a return at " + show(second) + " MHz";
+            check_near(name + " gives 50% pulses", rate_return_shortest(p, first, second, high), 0.5, 1e-6);
+        }
+
+    Pins pins;
+    pins.band = 1;
+    pins.preset = false;
+    pins.pd_en = true;
+    pins.en_tap = true;
+    DroppingLogic dropping(pins);
+    HeldLogic held(pins);
+    ReturnRun reset = pfd_return_run(p, dropping);
+    ReturnRun running = pfd_return_run(p, held);
+    check("los has fallen by the end of the return", reset.los_fell && running.los_fell);
+    check("pd_en dropped by los", !dropping.held.pd_en);
+    check_near("with pd_en dropped by los, vctrl holds through the return", reset.at_end - reset.at_los, 0, 1e-9);
+    check("with pd_en kept, the return at 250 MHz pumps vctrl up", running.at_end - running.at_los > 0.1,
+          "moved " + show(running.at_end - running.at_los) + " V");
+}
+
 void metric_tests() {
     std::vector<double> transistor(61), model(61);
     for (std::size_t k = 0; k < 61; ++k) transistor[k] = model[k] = -300 * std::pow(0.8, static_cast<double>(k));
@@ -320,6 +637,9 @@ int main(int argc, char** argv) {
         agreement_model_tests();
         guard_tests();
         step_scope_tests();
+        gate_tests();
+        limit_tests();
+        rate_return_tests();
         metric_tests();
     } catch (const std::exception& error) {
         check("tests ran to the end", false, error.what());

@@ -4,8 +4,9 @@
 // From reset we preset vctrl to vmid and walk the bands from the CTRL start band on the
 // lock guard's code, release the loop in the first band that reads inside the window, and
 // confirm lock on the guard and the vctrl monitor before the output gates open. Band, preset
-// and pd_en only change after both gate enables have been low for two cycles, los aside, and
-// once locked the guard and monitor are watched for loss of lock.
+// and a rising pd_en only change after both gate enables have been low for two cycles, after a
+// loss of reference too. los and rst_n drop pd_en at once and keep it low until the sequencer has
+// reset, and once locked the guard and monitor are watched for loss of lock.
 module bietap_control #(
   parameter int PRESET_WAIT = 6
 ) (
@@ -63,15 +64,18 @@ module bietap_control #(
 
   // Reset synchronizers
   //
-  // rst_n and los clear the gate enables and status pins at once. The sequencer takes
-  // the reset from halt_meta through two more flops, so band, preset and pd_en move on
+  // rst_n and los clear the gate enables, pd_en and the status pins at once. The sequencer
+  // takes the reset from halt_meta through two more flops, so band and preset move on
   // the third edge, which is at least two whole cycles after the enables dropped however
-  // close to an edge rst_n fell. los clears the sequencer directly, because the line has
-  // stopped and the gates are already cleared by it.
+  // close to an edge rst_n or los rose. los must not clear the sequencer directly: clk_div8
+  // stops with the reference, so these edges come only after it has returned and each
+  // gate has closed on its own falling edges, and the line must not move under a gate
+  // that is still passing a pulse.
   //
   // The gates are released through a chain as long as the sequencer's, because at power-up
   // with the clock stopped under rst_n the sequencer sees its reset only on the third edge
-  // after the clock starts, and the gates must not act on its state before that.
+  // after the clock starts, and the gates must not act on its state before that. pd_en is
+  // held by the same chain, so it cannot rise again before the sequencer has reset.
   logic       halt;
   logic [3:0] gate_sync;
   logic       halt_meta, gate_run_n;
@@ -87,9 +91,8 @@ module bietap_control #(
   assign halt_meta  = gate_sync[0];
   assign gate_run_n = gate_sync[3];
 
-  always_ff @(posedge clk or posedge los)
-    if (los) {seq_run_n, seq_wait, seq_meta} <= 3'b000;
-    else     {seq_run_n, seq_wait, seq_meta} <= {seq_wait, seq_meta, halt_meta};
+  always_ff @(posedge clk)
+    {seq_run_n, seq_wait, seq_meta} <= {seq_wait, seq_meta, halt_meta};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) {reg_run_n, reg_meta} <= 2'b00;
@@ -174,6 +177,7 @@ module bietap_control #(
   // Sequencer
   state_t     state, state_next;
   logic [1:0] band_next;
+  logic       pd_en_q;
   logic       preset_next, pd_en_next, inner_next, hold_next;
   logic [3:0] tried, tried_next;
   logic [7:0] timer, timer_next;
@@ -201,7 +205,7 @@ module bietap_control #(
     state_next      = state;
     band_next       = band;
     preset_next     = preset;
-    pd_en_next      = pd_en;
+    pd_en_next      = pd_en_q;
     inner_next      = inner;
     tried_next      = tried;
     timer_next      = timer + 8'd1;
@@ -350,7 +354,7 @@ module bietap_control #(
       state      <= IDLE;
       band       <= RESET_BAND;
       preset     <= 1'b1;
-      pd_en      <= 1'b0;
+      pd_en_q    <= 1'b0;
       inner      <= 1'b1;
       hold       <= 1'b0;
       tried      <= 4'b0000;
@@ -364,7 +368,7 @@ module bietap_control #(
       state      <= state_next;
       band       <= band_next;
       preset     <= preset_next;
-      pd_en      <= pd_en_next;
+      pd_en_q    <= pd_en_next;
       inner      <= inner_next;
       hold       <= hold_next;
       tried      <= tried_next;
@@ -375,6 +379,15 @@ module bietap_control #(
       read_below <= read_below_next;
       from_start <= from_start_next;
     end
+
+  // PFD enable
+  //
+  // We drop pd_en with los or rst_n through gate_run_n and do not wait for the gates, because
+  // a falling pd_en resets the PFD at once and never makes a runt, so the loop cannot slide
+  // under a gate that still passes the returning pulses. gate_run_n rises only while the
+  // sequencer still holds pd_en_q low, and it never falls on a clock edge, so the AND cannot
+  // glitch high. A low glitch would only reset the PFD.
+  assign pd_en = pd_en_q && gate_run_n;
 
   // Output gates
   //

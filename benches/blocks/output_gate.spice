@@ -1,20 +1,22 @@
-* Output gate testbench, lock, bypass change and reference stop through the output buffer
+* Output gate testbench, mode changes, los and reference stops through the output buffer
 .include corner.spice
 .include cells.spice
 
 .param period={1e-6/fref_mhz}
 .param t_stop={24.375*period} t_restart={36.375*period}
+.param t_stop2={55.375*period} t_restart2={67.375*period}
 
 Vdd vdd 0 {vdd}
 Vgate vgate 0 {vdd}
+Venable venable 0 {vdd}
 Vbuf vbuf 0 {vdd}
 
 * Clocks stop and restart while both are high, so the sources themselves make
 * no partial pulse and every short pulse at the output is the gate's own.
 Vref_pulse ref_pulse 0 pulse(0 {vdd} 0 50p 50p {period/2-50p} {period})
 Vtap_pulse tap_pulse 0 pulse(0 {vdd} {period/4} 50p 50p {period/2-50p} {period})
-Bref ref_src 0 v = (time > t_stop && time < t_restart) ? vdd : v(ref_pulse)
-Btap tap_src 0 v = (time > t_stop && time < t_restart) ? vdd : v(tap_pulse)
+Bref ref_src 0 v = ((time > t_stop && time < t_restart) || (time > t_stop2 && time < t_restart2)) ? vdd : v(ref_pulse)
+Btap tap_src 0 v = ((time > t_stop && time < t_restart) || (time > t_stop2 && time < t_restart2)) ? vdd : v(tap_pulse)
 
 * clock drivers
 * ref comes from the reference receiver, whose refc also carries seven more
@@ -31,31 +33,55 @@ Xtap1 tap_in 0 0 vdd vdd tap_mid sky130_fd_sc_hd__inv_2
 Xtap2 tap_mid 0 0 vdd vdd tap_drive sky130_fd_sc_hd__inv_2
 Vtap_sense tap_drive tap 0
 
+* The other eight gates' ref_on pins, with their clocks held low. Their ref
+* pins on refc are among the loads that Crefc stands for.
+Xload1 0 0 ref_on 0 los 0 load_out1 vdd 0 output_gate
+Xload2 0 0 ref_on 0 los 0 load_out2 vdd 0 output_gate
+Xload3 0 0 ref_on 0 los 0 load_out3 vdd 0 output_gate
+Xload4 0 0 ref_on 0 los 0 load_out4 vdd 0 output_gate
+Xload5 0 0 ref_on 0 los 0 load_out5 vdd 0 output_gate
+Xload6 0 0 ref_on 0 los 0 load_out6 vdd 0 output_gate
+Xload7 0 0 ref_on 0 los 0 load_out7 vdd 0 output_gate
+Xload8 0 0 ref_on 0 los 0 load_out8 vdd 0 output_gate
+Cref_on ref_on 0 10f
+
 * other loads on a tap-receiver output
 Xtap_pfd tap_drive 0 vdd 0 0 vdd vdd tap_pfd_q sky130_fd_sc_hd__dfrtp_1
 Xtap_guard tap_drive 0 0 0 vdd vdd tap_guard_q sky130_fd_sc_hd__dfxtp_1
 
-* Logic levels through 1 kOhm. The last clear comes while the delayed
-* reference output is low, 0.15 period after a ref rising edge, since the
-* reference delay in the gate lies between a quarter and half a period.
-Ven_tap en_tap_src 0 pwl(0 {vdd} {10.3*period} {vdd} {10.3*period+100p} 0)
-Ven_ref en_ref_src 0 pwl(0 0 {14.6*period} 0 {14.6*period+100p} {vdd})
-Vclear clear_src 0 pwl(0 {vdd} 3n {vdd} {3n+100p} 0
+* Logic levels through 1 kOhm. los comes 8 ns and backstop 16 ns after each
+* stop, as the detector raises them, and both fall on the returning edges. The
+* los pulse at 43.15 periods lands while the bypass output runs.
+Ven_tap en_tap_src 0 pwl(0 {vdd} {10.3*period} {vdd} {10.3*period+100p} 0
++ {51.6*period} 0 {51.6*period+100p} {vdd})
+Ven_ref en_ref_src 0 pwl(0 0 {14.1*period} 0 {14.1*period+100p} {vdd}
++ {47.3*period} {vdd} {47.3*period+100p} 0)
+Vlos los_src 0 pwl(0 {vdd} {2.3*period} {vdd} {2.3*period+100p} 0
 + {t_stop+8n} 0 {t_stop+8n+100p} {vdd}
 + {38.08*period} {vdd} {38.08*period+100p} 0
 + {43.15*period} 0 {43.15*period+100p} {vdd}
-+ {45.3*period} {vdd} {45.3*period+100p} 0)
++ {45.3*period} {vdd} {45.3*period+100p} 0
++ {t_stop2+8n} 0 {t_stop2+8n+100p} {vdd}
++ {69.08*period} {vdd} {69.08*period+100p} 0)
+Vbackstop backstop_src 0 pwl(0 0 {t_stop+16n} 0 {t_stop+16n+100p} {vdd}
++ {37.08*period} {vdd} {37.08*period+100p} 0
++ {t_stop2+16n} 0 {t_stop2+16n+100p} {vdd}
++ {68.08*period} {vdd} {68.08*period+100p} 0)
 Ren_tap en_tap_src en_tap 1k
 Ren_ref en_ref_src en_ref 1k
-Rclear clear_src clear 1k
+Rlos los_src los 1k
+Rbackstop backstop_src backstop 1k
 
-Xdut tap ref en_tap en_ref clear gate vgate 0 output_gate
+Xenable ref en_ref los backstop ref_on venable 0 reference_enable
+Xdut tap ref ref_on en_tap los backstop gate vgate 0 output_gate
 Xbuffer gate out vbuf 0 output_buffer
 Cload out 0 100f
 
 .csparam tperiod={period}
+.csparam t_restart={t_restart}
+.csparam t_restart2={t_restart2}
 .option method=trap
-.tran {period/200} {49.7*period}
+.tran {period/200} {72*period}
 
 .control
 run
@@ -74,8 +100,7 @@ meas tran gate_fall_time trig v(gate) val=$&high80 fall=1 td=$&tap_window targ v
 meas tran path_rise trig v(tap) val=$&mid rise=1 td=$&tap_window targ v(out) val=$&mid rise=1 td=$&tap_window
 meas tran path_fall trig v(tap) val=$&mid fall=1 td=$&tap_window targ v(out) val=$&mid fall=1 td=$&tap_window
 
-* Same in bypass. The reference delay can pass half a period at ss_hot, so each
-* gate edge is taken as the first after its own ref edge.
+* same in bypass
 meas tran ref_up when v(ref)=$&mid rise=1 from=$&bypass_window
 meas tran bypass_up when v(gate)=$&mid rise=1 from=$&ref_up
 meas tran ref_down when v(ref)=$&mid fall=1 from=$&ref_up
@@ -86,6 +111,28 @@ let bypass_rise = bypass_up - ref_up
 let bypass_fall = bypass_down - ref_down
 let bypass_out_high = out_down - out_up
 let ref_high = ref_down - ref_up
+
+* retiming latencies, enable edge to the retimed enable
+let tap_from = 10*t
+let ref_from = 14*t
+meas tran tap_latency trig v(en_tap) val=$&mid fall=1 td=$&tap_from targ v(xdut.tap_on) val=$&mid fall=1 td=$&tap_from
+meas tran ref_latency trig v(en_ref) val=$&mid rise=1 td=$&ref_from targ v(ref_on) val=$&mid rise=1 td=$&ref_from
+
+* ref_on must settle while refc is low, so each move is timed from the
+* falling refc edge that made it.
+meas tran ref_on_up when v(ref_on)=$&mid rise=1 from=$&ref_from
+meas tran clock_up when v(ref)=$&mid fall=last to=$&ref_on_up
+let off_from = 47.3*t
+meas tran ref_on_down when v(ref_on)=$&mid fall=1 from=$&off_from
+meas tran clock_down when v(ref)=$&mid fall=last to=$&ref_on_down
+meas tran nand_up when v(xdut.ref_clock)=$&mid rise=1 from=$&ref_on_up
+meas tran nand_down when v(xdut.ref_clock)=$&mid rise=1 from=$&ref_on_down
+
+* The output must be low before each return, closed by backstop.
+let closed_at = t_restart - 1n
+meas tran bypass_stop_out find v(out) at=$&closed_at
+let closed_at = t_restart2 - 1n
+meas tran tap_stop_out find v(out) at=$&closed_at
 
 * input charge over one rising edge
 let edge_start = 6.25*t - 300p
@@ -101,26 +148,33 @@ meas tran gate_current avg i(Vgate) from=$&tap_window to=$&window_end
 let bypass_start = 16*t
 let bypass_end = 24*t
 meas tran bypass_current avg i(Vgate) from=$&bypass_start to=$&bypass_end
+meas tran enable_current avg i(Venable) from=$&tap_window to=$&window_end
+meas tran enable_bypass_current avg i(Venable) from=$&bypass_start to=$&bypass_end
 
-* every whole pulse and gap at the output
+* Every whole pulse and gap at the output once los has closed both paths. The
+* flip-flops power up in either state, so the first periods can carry tap or ref.
+* Out must be low at the start, or a width comes out negative.
+let start = 3*t
 let high = v(out) gt mid
+let late = time gt start
 let points = length(high)
 let before = high[0,points-2]
 let after = high[1,points-1]
-let rises = mean(after gt before)*(points-1)
-let falls = mean(after lt before)*(points-1)
+let counted = late[1,points-1]
+let rises = mean((after gt before)*counted)*(points-1)
+let falls = mean((after lt before)*counted)*(points-1)
 let shortest = 100
 let k = 1
 while k <= rises
   if k <= falls
-    meas tran width trig v(out) val=$&mid rise=$&k targ v(out) val=$&mid fall=$&k
+    meas tran width trig v(out) val=$&mid rise=$&k td=$&start targ v(out) val=$&mid fall=$&k td=$&start
     if width < shortest
       let shortest = width
     end
   end
   if k < rises
     let next = k + 1
-    meas tran gap trig v(out) val=$&mid fall=$&k targ v(out) val=$&mid rise=$&next
+    meas tran gap trig v(out) val=$&mid fall=$&k td=$&start targ v(out) val=$&mid rise=$&next td=$&start
     if gap < shortest
       let shortest = gap
     end
@@ -145,6 +199,30 @@ let tap_input_ff = tap_charge/mean(v(vdd))*1e15
 let ref_input_ff = ref_charge/mean(v(vdd))*1e15
 let gate_power_mw = -gate_current*mean(v(vgate))*1e3
 let bypass_power_mw = -bypass_current*mean(v(vgate))*1e3
-print pulses min_pulse_pct gate_rise_ps gate_fall_ps gate_skew_ps path_rise_ps path_fall_ps path_duty_distortion_ps bypass_rise_ps bypass_fall_ps bypass_duty_distortion_ps bypass_path_distortion_ps bypass_duty_pct tap_input_ff ref_input_ff gate_power_mw bypass_power_mw
+let enable_power_mw = -enable_current*mean(v(venable))*1e3
+let enable_bypass_power_mw = -enable_bypass_current*mean(v(venable))*1e3
+let gate_share_mw = gate_power_mw + enable_power_mw/9
+let bypass_share_mw = bypass_power_mw + enable_bypass_power_mw/9
+let ref_on_rise = ref_on_up - clock_up
+let ref_on_fall = ref_on_down - clock_down
+let ref_on_worst = ref_on_rise
+if ref_on_fall > ref_on_worst
+  let ref_on_worst = ref_on_fall
+end
+let ref_on_rise_ns = ref_on_rise*1e9
+let ref_on_fall_ns = ref_on_fall*1e9
+let ref_on_slack_ns = (t/2 - ref_on_worst)*1e9
+let nand_margin = nand_up - ref_on_up
+if nand_down - ref_on_down < nand_margin
+  let nand_margin = nand_down - ref_on_down
+end
+let nand_margin_ns = nand_margin*1e9
+let tap_latency_ns = tap_latency*1e9
+let ref_latency_ns = ref_latency*1e9
+let tap_latency_periods = tap_latency/t
+let ref_latency_periods = ref_latency/t
+let bypass_stop_out_v = bypass_stop_out
+let tap_stop_out_v = tap_stop_out
+print pulses min_pulse_pct gate_rise_ps gate_fall_ps gate_skew_ps path_rise_ps path_fall_ps path_duty_distortion_ps bypass_rise_ps bypass_fall_ps bypass_duty_distortion_ps bypass_path_distortion_ps bypass_duty_pct tap_input_ff ref_input_ff gate_power_mw bypass_power_mw enable_power_mw enable_bypass_power_mw gate_share_mw bypass_share_mw ref_on_rise_ns ref_on_fall_ns ref_on_slack_ns nand_margin_ns tap_latency_ns ref_latency_ns tap_latency_periods ref_latency_periods bypass_stop_out_v tap_stop_out_v
 .endc
 .end

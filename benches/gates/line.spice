@@ -38,24 +38,25 @@ xtap8 t8p t8n c8 vdd 0 tap_receiver
 
 * The divider sets the phase of the logic's changes in the case runs, and the
 * detector keeps refc loaded as there.
-xdetector refc ibias_timer vout_high los vdd 0 missing_edge_detector
+xdetector refc ibias_timer vout_high los backstop vdd 0 missing_edge_detector
 xdivider refc clk_div8 vdd 0 divide_by_8
 
 * receiver loads
-* Each tap carries its output gate's tap pin (6.80 fF with its wire, output_gate
+* Each tap carries its output gate's tap pin (6.84 fF with its wire, output_gate
 * bench), the two flip-flop pins of the case deck (3.47 fF) and its 10 fF route.
-* refc carries eight gate ref pins of 4.07 fF.
-cload_c0 c0 0 20.27f
-cload_c1 c1 0 20.27f
-cload_c2 c2 0 20.27f
-cload_c3 c3 0 20.27f
-cload_c4 c4 0 20.27f
-cload_c5 c5 0 20.27f
-cload_c6 c6 0 20.27f
-cload_c7 c7 0 20.27f
-cload_c8 c8 0 20.27f
-cload_refc refc 0 32.6f
+* refc carries eight gate ref pins of 4.12 fF.
+cload_c0 c0 0 20.31f
+cload_c1 c1 0 20.31f
+cload_c2 c2 0 20.31f
+cload_c3 c3 0 20.31f
+cload_c4 c4 0 20.31f
+cload_c5 c5 0 20.31f
+cload_c6 c6 0 20.31f
+cload_c7 c7 0 20.31f
+cload_c8 c8 0 20.31f
+cload_refc refc 0 32.9f
 cw_los los 0 10f
+cw_backstop backstop 0 10f
 cw_clock clk_div8 0 5f
 
 .option method=trap klu

@@ -1,4 +1,4 @@
-Bietap model bench: detector timeout, release, divider and output gate delays at 250, 400 and 500 MHz
+Bietap model bench: detector timeout, backstop, release, divider and output gate delays at 250, 400 and 500 MHz
 .include header.spice
 .include cells.spice
 .include parts.spice
@@ -13,23 +13,28 @@ ren_ref en_ref_drive en_ref 1k
 * receiver, detector, divider and the first output gate and buffer of the core;
 * c1 carries a tap stand-in one nanosecond behind the reference
 xtap tap_raw c1 vdd 0 clock_buffer
-xlos ref refc ip in los clk_div8 c1 en_tap en_ref out1 vdd 0 los_part
+xlos ref refc ip in los backstop clk_div8 c1 en_tap en_ref ref_on out1 vdd 0 los_part
 cout1 out1 0 100f
 
-* stage 0 on ip and in, the seven other gates' ref pins on refc, and their
-* clear pins, the freeze gate and the logic's reset on los
+* stage 0 on ip and in, and the seven other gates: their ref pins on refc
+* (4.12 fF each with the wire, output_gate bench), their los pins with the
+* freeze gate and the logic's reset on los, and their backstop pins, about
+* 3 um of gate width and 2 fF of wire each, and their ref_on pins, 3.6 um of
+* gate width and 2 fF of wire each
 cip ip 0 5f
 cin in 0 5f
-crefc refc 0 26f
+crefc refc 0 29f
 clos los 0 50f
+cbackstop backstop 0 50f
+cref_on ref_on 0 50f
 
 .option method=trap klu
-.save v(ref) v(refc) v(c1) v(los) v(xlos.xdetector.expired) v(clk_div8) v(out1)
+.save v(ref) v(refc) v(c1) v(los) v(backstop) v(xlos.xdetector.expired) v(clk_div8) v(out1)
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata los.data v(ref) v(refc) v(c1) v(los) v(xlos.xdetector.expired) v(clk_div8) v(out1)
+wrdata los.data v(ref) v(refc) v(c1) v(los) v(backstop) v(xlos.xdetector.expired) v(clk_div8) v(out1)
 .endc
 .end

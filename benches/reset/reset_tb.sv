@@ -85,6 +85,40 @@ module reset_scenario #(
 
   always #1 if (!rst_n || los) unknown |= unknown_now() & RESET_PINS;
 
+  // Disable first: band, preset and a rising pd_en move only after both enables have been
+  // low for two cycles, under rst_n and los alike. pd_en may fall at once under rst_n or los.
+  realtime    quiet_since = 0.0;
+  logic [3:0] last_analog = 4'bxxxx;
+  logic       halt_drop;
+  int         early = 0;
+
+  always @(en_tap or en_ref)
+    if (!en_tap && !en_ref) quiet_since = $realtime;
+    else                    quiet_since = 1.0e12;
+
+  always @(band or preset or pd_en) begin
+    halt_drop = {band, preset} == last_analog[3:1] && last_analog[0] && !pd_en && (!rst_n || los);
+    if (!$isunknown(last_analog) && !halt_drop
+        && !(!en_tap && !en_ref && $realtime - quiet_since >= 2 * PERIOD - 0.001))
+      early++;
+    last_analog = {band, preset, pd_en};
+  end
+
+  // pd_en drops with rst_n or los and stays low until the sequencer has taken its reset.
+  // A breach counts as early too.
+  logic reset_pending = 1'b0;
+
+  always @(rst_n or los or dut.seq_run_n)
+    if (!rst_n || los)      reset_pending = 1'b1;
+    else if (!dut.seq_run_n) reset_pending = 1'b0;
+
+  always @(posedge pd_en) if (reset_pending) early++;
+
+  always @(rst_n or los) begin
+    #0.1;
+    if ((!rst_n || los) && pd_en !== 1'b0) early++;
+  end
+
   always @(clk) if (checking) begin
     #0.5;
     unknown |= unknown_now();
@@ -161,8 +195,8 @@ module reset_scenario #(
     clock_text = STOPPED ? "stopped" : "running";
     phase_text = NEAR_EDGE ? "near_edge" : "mid_cycle";
     gap_text   = SHORT ? "short" : "long";
-    $display("scenario %0d from_lock %0d order %s clock %s phase %s gap %s locked_before %0d relocked %0d unknown %0d%s",
-             ID, FROM_LOCK, order, clock_text, phase_text, gap_text, locked_before, locked, count, names);
+    $display("scenario %0d from_lock %0d order %s clock %s phase %s gap %s locked_before %0d relocked %0d early %0d unknown %0d%s",
+             ID, FROM_LOCK, order, clock_text, phase_text, gap_text, locked_before, locked, early, count, names);
     done = 1'b1;
   end
 

@@ -88,13 +88,27 @@ module sanity_tb;
     else quiet_since = 1.0e12;
   end
 
-  // Disable first: band, preset and pd_en move only after two cycles with both gates shut,
-  // whether a search, a register write or rst_n moved them. los is the one exception.
+  // Disable first: band, preset and a rising pd_en move only after two cycles with both gates
+  // shut, whether a search, a register write, rst_n or los moved them. pd_en may fall at once
+  // under rst_n or los, because that only resets the PFD.
+  logic halt_drop;
+
   always @(band or preset or pd_en) begin
-    if (!$isunknown(last_analog) && !los)
+    halt_drop = {band, preset} == last_analog[3:1] && last_analog[0] && !pd_en && (!rst_n || los);
+    if (!$isunknown(last_analog) && !halt_drop)
       check(!en_tap && !en_ref && $realtime - quiet_since >= 2 * PERIOD - 0.001,
             $sformatf("band, preset or pd_en moved %0.1f ns after the gates shut", $realtime - quiet_since));
     last_analog = {band, preset, pd_en};
+  end
+
+  // pd_en low under rst_n and los, and not again high before the sequencer has reset
+  bit pd_en_rose = 1'b0;
+
+  always @(posedge pd_en) pd_en_rose = 1'b1;
+
+  always @(rst_n or los) begin
+    #0.1;
+    if (!rst_n || los) check(!pd_en, "rst_n and los drop pd_en at once");
   end
 
   always @(negedge clk) begin
@@ -183,9 +197,11 @@ module sanity_tb;
     check(edges - mark == 15, $sformatf("first band read took %0d edges", edges - mark));
     wait (!preset);
     release_edge = edges;
+    #0.1;
     check(band == 2'd2 && pd_en && inner, "band 2 released with inner thresholds");
     check(edges - mark == 25, $sformatf("second band read ended at edge %0d", edges - mark));
     wait (preset);
+    #0.1;
     check(band == 2'd3 && !pd_en, "vc_high moved the search to band 3");
     check(edges - release_edge == 13, $sformatf("failed release took %0d edges", edges - release_edge));
     wait_locked(200, taken);
@@ -205,6 +221,7 @@ module sanity_tb;
     check(!locked && !en_ref, "two bad samples clear locked with the taps");
     check(!preset && pd_en && band == 2'd3, "nothing moves with the enables");
     wait (preset);
+    #0.1;
     check(edges - mark == 2, $sformatf("preset rose %0d edges after the enables fell", edges - mark));
     check(band == 2'd3 && !pd_en && !hold, "search restarts in the current band");
     wait_locked(200, taken);
@@ -272,10 +289,11 @@ module sanity_tb;
     check(!en_tap && !en_ref && !locked, "reset drops the enables and locked at once");
     read_reg(2'd2, value);
     check(value == 8'd12, "registers take their reset values at once");
-    check(band == 2'd3 && !preset && pd_en, "band, preset and pd_en held at the reset");
+    check(band == 2'd3 && !preset && !pd_en, "band and preset held at the reset, pd_en dropped");
     mark = edges;
+    pd_en_rose = 1'b0;
     wait (preset);
-    check(edges - mark == 3 && band == 2'd1 && !pd_en && !hold,
+    check(edges - mark == 3 && band == 2'd1 && !pd_en && !hold && !pd_en_rose,
           $sformatf("reset reached band, preset and pd_en %0d edges later", edges - mark));
     tick(2);
     @(negedge clk);
@@ -294,7 +312,8 @@ module sanity_tb;
     rst_n = 1'b1;
     wait_locked(200, taken);
 
-    // los with the clock stopped: gates and sequencer clear at once, registers stay
+    // los with the clock stopped: the gates drop at once, registers stay, and the sequencer
+    // takes its reset on the third edge after the clock returns
     write_reg(2'd2, 8'd10);
     write_reg(2'd0, ctrl(2'd1, 1'b0, 2'd1, 1'b0));
     tick(4);
@@ -304,16 +323,23 @@ module sanity_tb;
     #5;
     los = 1'b1;
     #0.1;
-    check(!en_tap && !en_ref && !locked && preset && !pd_en && band == 2'd1,
-          "los clears the gates and resets the sequencer at once");
+    check(!en_tap && !en_ref && !locked, "los drops the gates and locked at once");
+    check(band == 2'd3 && !preset && !pd_en, "band and preset held while the clock is stopped, pd_en dropped");
     read_reg(2'd2, value);
     check(value == 8'd10, "SETTLE kept through los");
     read_reg(2'd0, value);
     check(value[2:1] == 2'd1, "mode kept through los");
     #200;
+    check(band == 2'd3 && !preset && !pd_en, "band and preset held through the stop, pd_en low");
+    mark = edges;
+    pd_en_rose = 1'b0;
     clock_on = 1'b1;
     #40;
     los = 1'b0;
+    wait (preset);
+    check(edges - mark == 3 && band == 2'd1 && !pd_en && !pd_en_rose,
+          $sformatf("los reached band and preset %0d edges after the clock returned, pd_en low throughout",
+                    edges - mark));
     tick(4);
     read_reg(2'd1, value);
     check(value[2], "los_seen set");
@@ -332,6 +358,7 @@ module sanity_tb;
     @(negedge en_tap);
     mark = edges;
     wait (preset);
+    #0.1;
     check(edges - mark == 2 && !pd_en, "disable presets two edges after the taps fell");
     tick(2);
     read_reg(2'd1, value);

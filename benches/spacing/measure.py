@@ -189,16 +189,14 @@ def tap_figures(data, vdd, period, start, cycles, scale=1.0):
     """Worst spacing error and its stage along the line, each spacing times
     scale first (T/D refers them to a line delay of exactly T).
 
-    "node" is taken at the crossings of the two sides of taps 1 to 8, so
-    stages 2 to 8. Tap 0 comes from the reference receiver's CMOS edges, and
-    its crossing sits apart from where its receiver switches, so stage 1 is
-    judged only at the receivers' outputs. "clock" is taken at c0 to c8.
+    "node" is taken at the crossings of the two sides of taps 0 to 8, which
+    is the line alone, and "clock" at c0 to c8, which adds the receivers.
     """
     times = column(data, "time")
     nodes = [edges(times, differential(column(data, f"xcore.t{k}p"), column(data, f"xcore.t{k}n"), vdd), vdd)
-             for k in range(1, 9)]
+             for k in range(9)]
     clocks = [edges(times, column(data, f"xcore.c{k}"), vdd) for k in range(9)]
-    return {"node": worst_error([scale * one for one in chain_spacings(nodes, start, cycles)], period, first=2),
+    return {"node": worst_error([scale * one for one in chain_spacings(nodes, start, cycles)], period),
             "clock": worst_error([scale * one for one in chain_spacings(clocks, start, cycles)], period)}
 
 
@@ -247,6 +245,18 @@ def falling_spacings(rising, highs):
     if len(rising) != 8 or len(highs) != 8:
         raise BenchError("falling spacings need eight rising spacings and eight high times")
     return [spacing + highs[(k + 1) % 8] - highs[k] for k, spacing in enumerate(rising)]
+
+
+def duty(highs, period, output):
+    """Duty of one output in percent, from the high times of out1 to out8."""
+    if len(highs) != 8:
+        raise BenchError(f"the duty needs the high times of out1 to out8, not {len(highs)}")
+    if output not in range(1, 9):
+        raise BenchError(f"there is no out{output}")
+    high = highs[output - 1]
+    if not 0 < high < period:
+        raise BenchError(f"out{output} is high for {high * 1e12:.1f} ps, not a pulse within the period")
+    return 100 * high / period
 
 
 def duty_split(levels, spacing):

@@ -16,13 +16,14 @@ def first_order():
             for v in VCTRL:
                 delay = 2500 + 600 * (band - 1) + 4000 * (v - 0.8)
                 lines.append(f"line {band} {rate} {v:.2f} {delay:.1f} 800 0 TTTTTTTTT")
-    lines += ["refc_ps 100", "pfd_ps 50 50 100 100 150", "pfd_t_en_ps 350", "pfd_disable_ps 500"]
+    lines += ["refc_ps 100", "pfd_ps 50 50 100 100 150", "pfd_t_en_ps 350", "pfd_disable_ps 500", "pulse_limit_ns 2.5 0.35"]
     for rate in (250, 500):
         lines.append(f"guard {rate} 0 0")
     lines += ["monitor vin_low 560 540", "monitor vin_high 1060 1040", "monitor vout_low 460 440",
               "monitor vout_high 1160 1140", "monitor_delay_ns 30", "preset 0 30", "preset 1.8 40",
               "detector 250 10.5 10.9 3 100", "detector 400 10.5 10.9 3 100",
-              "detector 500 10.5 10.9 4 100", "divider_ps 150", "gate_ps 150 900 250"]
+              "detector 500 10.5 10.9 4 100", "backstop 250 21", "backstop 400 21", "divider_ps 150",
+              "gate_ps 150 900 250", "gate_edges 2"]
     return lines
 
 
@@ -42,7 +43,7 @@ write("missing_band.txt", [line for line in base if not line.startswith("line 3 
 write("truncated.txt", base[:len(base) // 2])
 
 # what a phase step near lock reads, as the agreement bench writes it
-STEP_ONLY = ("refc_ps", "guard", "monitor", "preset", "detector", "divider_ps", "gate_ps")
+STEP_ONLY = ("refc_ps", "guard", "monitor", "preset", "detector", "divider_ps", "gate_ps", "gate_edges", "backstop")
 write("step_only.txt", [line for line in base if not line.startswith(STEP_ONLY)])
 
 # error sequences for the agreement metric

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Tests of the spacing bench's measurement on waveforms with known answers."""
+import importlib.machinery
+import importlib.util
 import sys
 import unittest
 from pathlib import Path
@@ -9,9 +11,9 @@ ROOT = HERE.parents[2]
 sys.path[:0] = [str(ROOT / "benches" / "lib"), str(ROOT / "benches" / "spacing")]
 
 from bench import BenchError, guard_reading, read_wrdata, search_band  # noqa: E402
-from measure import (chain_spacings, differential, duty_split, edges, falling_spacings, front_delays,  # noqa: E402
-                     guard_code, high_times, mean_value, output_figures, referred_spacings, spacing_error,
-                     spacings, tap_figures)
+from measure import (chain_spacings, differential, duty, duty_split, edges, falling_spacings,  # noqa: E402
+                     front_delays, guard_code, high_times, mean_value, output_figures, referred_spacings,
+                     spacing_error, spacings, tap_figures)
 
 T = 2.5e-9
 VDD = 1.8
@@ -226,13 +228,22 @@ class Taps(unittest.TestCase):
         found = tap_figures(slow, VDD, T, 0.2e-9, 4)
         self.assertAlmostEqual(found["clock"][0] / PS, 0.02 * T / 8 / PS, places=6)
 
-    def test_tap_zero_crossing_left_out(self):
-        data = self.line([-40, 0, 0, 0, 0, 0, 3, 1, 0], [7, 0, 0, 0, 0, 0, 0, 0, 0])
+    def test_stage_one_at_the_nodes(self):
+        # tap 0 is a line node like the others, in both orders of two errors
+        data = self.line([4, 0, 0, 0, 0, 0, 3, 0, 0], [0] * 9)
         found = tap_figures(data, VDD, T, 0.2e-9, 4)
-        self.assertAlmostEqual(found["node"][0] / PS, 3.0, places=6)
+        self.assertAlmostEqual(found["node"][0] / PS, 4.0, places=6)
+        self.assertEqual(found["node"][1], 1)
+        data = self.line([2, 0, 0, 0, 0, 0, 5, 0, 0], [0] * 9)
+        found = tap_figures(data, VDD, T, 0.2e-9, 4)
+        self.assertAlmostEqual(found["node"][0] / PS, 5.0, places=6)
         self.assertEqual(found["node"][1], 6)
-        self.assertAlmostEqual(found["clock"][0] / PS, 7.0, places=6)
-        self.assertEqual(found["clock"][1], 1)
+
+    def test_missing_tap_zero(self):
+        data = self.line([0] * 9, [0] * 9)
+        del data["v(xcore.t0n)"]
+        with self.assertRaises(BenchError):
+            tap_figures(data, VDD, T, 0.2e-9, 4)
 
     def test_differential_crossing(self):
         # the sides cross at 1.0 ns although neither passes vdd/2 there
@@ -359,6 +370,126 @@ class Duty(unittest.TestCase):
         self.assertEqual(duty_split(levels, 3), [-4, -1, 0, -2])
         self.assertEqual(duty_split(levels, 2), [4, 0, 0, 2])
         self.assertEqual(duty_split({"line": [1, 0, 0, 0, 0, 0, 0, 7]}, 8), [-6])
+
+
+
+class OutputDuty(unittest.TestCase):
+    HIGHS = [T / 2 + one * PS for one in (-7, 30, 0, 0, 0, 0, 0, 12)]
+
+    def test_known_duty(self):
+        self.assertAlmostEqual(duty(self.HIGHS, T, 2), 51.2, places=9)
+        self.assertAlmostEqual(duty(self.HIGHS, T, 1), 49.72, places=9)
+        self.assertAlmostEqual(duty(self.HIGHS, T, 8), 50.48, places=9)
+
+    def test_bad_input(self):
+        with self.assertRaises(BenchError):
+            duty(self.HIGHS[:7], T, 2)
+        for output in (0, 9):
+            with self.assertRaises(BenchError):
+                duty(self.HIGHS, T, output)
+        for high in (float("nan"), 0.0, -1 * PS, T, 1.5 * T):
+            with self.assertRaises(BenchError):
+                duty(self.HIGHS[:1] + [high] + self.HIGHS[2:], T, 2)
+
+
+def bench_script():
+    loader = importlib.machinery.SourceFileLoader("spacing_run", str(ROOT / "benches" / "spacing" / "run"))
+    module = importlib.util.module_from_spec(importlib.util.spec_from_loader(loader.name, loader))
+    loader.exec_module(module)
+    return module
+
+
+def pulses(rises, high, width=40 * PS):
+    """Corners of a clock with linear edges, rising at the given times and high for high."""
+    times, values = [0.0], [0.0]
+    for rise in rises:
+        times += [rise - width / 2, rise + width / 2, rise + high - width / 2, rise + high + width / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    return times, values
+
+
+class Figures(unittest.TestCase):
+    """The bench's whole measurement on a core whose line has equal stages.
+    out k rises RISE[k] ps late and is high HIGH[k] ps longer than T/2, while
+    the gates before it are high for T/2. Tap 1's node of the measured front
+    comes 3 ps late, which only the line figure sees."""
+
+    RISE = [0, 0, 4, 1, 0, -2, 0, 0]
+    HIGH = [0, 6, 0, 0, 0, 0, 0, 0]
+    RISING = [0, 4, -3, -1, -2, 2, 0, 0]
+    FALLING = [6, -2, -3, -1, -2, 2, 0, 0]
+
+    def data(self, rise, high, delay=T, periods=5):
+        waves = {}
+        for k in range(9):
+            launches = [0.4e-9 + n * T + k * delay / 8 for n in range(periods)]
+            nodes = [moment - 200 * PS + (3 * PS if (k, n) == (1, 1) else 0) for n, moment in enumerate(launches)]
+            times, values = pulses(nodes, T / 2, width=120 * PS)
+            waves[f"v(xcore.t{k}p)"] = (times, values)
+            waves[f"v(xcore.t{k}n)"] = (times, [VDD - value for value in values])
+            waves[f"v(xcore.c{k})"] = pulses(launches, T / 2)
+            if k:
+                late = [moment + rise[k - 1] * PS for moment in launches]
+                waves[f"v(xcore.g{k})"] = pulses([moment + 150 * PS for moment in late], T / 2)
+                waves[f"v(out{k})"] = pulses([moment + 300 * PS for moment in late], T / 2 + high[k - 1] * PS)
+        return sampled(waves)
+
+    def measure(self, rise, high, delay=T, data=None):
+        taps = [0.4e-9 + T + k * delay / 8 for k in range(9)]
+        lines = bench_script().figures(data or self.data(rise, high, delay), VDD, T, taps, delay)
+        found = {}
+        for line in lines:
+            name, value = line.split(" = ")
+            found[name] = float(value)
+        return found
+
+    def check(self, found):
+        for k in range(8):
+            self.assertAlmostEqual(found[f"spacing{k + 1}_ps"], T / 8 / PS + self.RISING[k], places=2,
+                                   msg=f"spacing {k + 1}")
+            self.assertAlmostEqual(found[f"fall_spacing{k + 1}_ps"], T / 8 / PS + self.FALLING[k], places=2,
+                                   msg=f"falling spacing {k + 1}")
+        self.assertEqual(found["spacing_error_ps"], 4.0)
+        self.assertEqual(found["worst_spacing"], 2)
+        self.assertEqual(found["fall_error_ps"], 6.0)
+        self.assertEqual(found["worst_fall_spacing"], 1)
+        self.assertEqual(found["duty2_pct"], 50.24)
+        self.assertEqual(found["buffer_duty_spread_ps"], 6.0)
+        self.assertEqual(found["gate_duty_spread_ps"], 0.0)
+        self.assertEqual(found["tap_clock_error_ps"], 0.0)
+
+    def test_known_figures(self):
+        found = self.measure(self.RISE, self.HIGH)
+        self.check(found)
+        self.assertEqual(found["delay_error_ps"], 0.0)
+        self.assertEqual(found["line_error_ps"], 3.0)
+        self.assertEqual(found["worst_line_stage"], 1)
+
+    def test_referred_from_a_long_line(self):
+        # every stage 2 ps long, so the outputs are measured 16 ps off T/8 in sum
+        found = self.measure(self.RISE, self.HIGH, delay=T + 16 * PS)
+        self.check(found)
+        self.assertEqual(found["delay_error_ps"], 16.0)
+        self.assertEqual(found["measured_spacing_error_ps"], 14.0)
+
+    def test_duty_of_out2_only(self):
+        found = self.measure([0] * 8, [9, 0, -5, 0, 0, 0, 0, 0])
+        self.assertEqual(found["duty2_pct"], 50.0)
+        self.assertEqual(found["fall_spacing1_ps"], round(T / 8 / PS - 9, 2))
+        self.assertEqual(found["fall_spacing2_ps"], round(T / 8 / PS - 5, 2))
+        self.assertEqual(found["fall_spacing8_ps"], round(T / 8 / PS + 9, 2))
+
+    def test_missing_column(self):
+        data = self.data(self.RISE, self.HIGH)
+        del data["v(xcore.g5)"]
+        with self.assertRaises(BenchError):
+            self.measure(self.RISE, self.HIGH, data=data)
+
+    def test_garbled_number(self):
+        data = self.data(self.RISE, self.HIGH)
+        data["v(out2)"][len(data["time"]) // 2] = float("nan")
+        with self.assertRaises(BenchError):
+            self.measure(self.RISE, self.HIGH, data=data)
 
 
 class Band(unittest.TestCase):

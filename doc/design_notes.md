@@ -331,3 +331,11 @@ The model and the model bench are described in doc/blocks/model.md. Every figure
 | The transistors' error still moves by 0.1 ps a cycle 20 cycles after the PFD starts, even from a start within 2 ps of D = T, and comes to rest about 3 ps higher some 60 cycles later. | A slow mode of the transistor loop with a time constant of about 16 cycles (40 ns), which the model does not have. It appears in every stored core run, whatever the start. | The agreement keeps it in the figure. At tt the late cycles after the step differ by 2.4 ps, as much as cycle 2 does, and the figure reads 9.06% where the 48-cycle settle gave 8.12%. |
 | At the ss_cold crossing the model bench stopped in its line deck with "band 2: c0 did not follow the reference edge at 19.00 ns" and gave no figure. | The 500 MHz tuning ramp runs vctrl up to 0.8 vdd. Above vout_high (1.09 V there) bands 2 and 3 at 500 MHz slow stage 0 so far that c0 misses a reference edge (c0 came 3.9 ns after the edge at vctrl 1.12 V in band 2, where it comes 1.4 ns after it at 1.05 V), and the bench failed on any missed edge. | A cycle whose c0 misses its edge gives no tuning point, nor does the cycle after it, whose c0 may be the late edge, and the bench notes how many were dropped. A missed edge at any vctrl up to vout_high still fails the bench. At ss_cold one cycle in band 2 and three in band 3 were dropped, all between 1.116 and 1.229 V. The other three crossings ran before the change and missed no edge. |
 | The agreement bench read 30.39% at the ss_cold crossing, where the other crossings read 5.05 to 8.42%. The two responses differed by 7.1 ps at cycle 32 after the step, on a transistor peak of 23.4 ps. | At ss_cold the pump's offset holds the transistor loop near +15 ps from D = T, and the core started at D = T, 14.09 ps from where it settled. The 21 cycles from the PFD's start to the step did not finish that walk on either side. The model, started as far from its own lock, still had 3.6 ps to go at the step, while the transistors had overshot by about 1 ps, so each side's late response kept its own remainder. | A core run that starts more than 10 ps from the error it settles at is made once more, from the vctrl where D − T is that error by the table's gain, and the model is compared with the second run. At ss_cold the second run started 0.16 ps from its settled error and the bench read 11.11%, with the largest difference (2.8 ps) around cycle 19, where the transistors' error decays more slowly than the model's. The bench took 36 CPU minutes there instead of 18. Every recorded start at the signoff corners and the other crossings lies within 6.1 ps, so none of them is repeated. |
+
+### Steps after the first integration of the retimed gates
+
+These were made on the tree that keeps the retimed gates, the backstop, pulse_limit and the tap-0 repair together, outside circuits/ of the landed product. Figures are from the schematic.
+
+- One reference retimer shared by the nine gates (circuits/reference_enable.spice, the gate taking ref_on as an input) brought the lock bench at tt from 10.774 to 10.344 mW (4.62 ps, 51.18%, locked), still over the 10 mW row. With a clock buffer in front of its flip-flops ref_on fell 1.191 ns after refc at ss_cold against the 1 ns half period at 500 MHz. With refc straight to the flip-flops it falls 1.038 ns after refc at ss_cold and 1.009 ns at ss_hot, still late by 38 and 9 ps, although every pulse stayed whole because ref_on settles 0.15 to 0.19 ns before each gate's own buffered ref rises. A quarter-size line_bias diode with its currents and filter scaled, tried in a copy and not kept, gave 10.085 mW and shifted the line's tuning.
+- The detector's backstop is now armed by a stopped_high flag, a regenerative flip-flop loaded when los rises and cleared by refc's falling edges while los is high, in place of the delayed-refc mask. The return sweep then passes at tt, ss_hot, ff_cold and ss, 1.71 V, −40 °C (49.46, 49.00, 49.38 and 48.03%, every decision crossed, no part pulse), with a stop low past the second trip added. Its first version cleared the flag through an inverter and a NAND in 841 ps at ss_cold, and a transmission gate brought that to 738 ps. The sweep measured negative widths at ss_cold when a rise fell inside the step that holds td, so each width is now measured from two steps earlier and a failed or negative width fails the run.
+- With the leading line stage tap 0 stops exactly where tap 1 stopped before: in band 2 at 500 MHz from 1.10 V at tt and 0.94 V at ss_hot and ss_cold, in band 3 from 0.99, 0.82 and 0.82 V, while without it tap 0 ran at every point mapped (benches/line/stop_map). The model bench now takes a c0 that stops after a point above the guard window as a swallow. A leading stage at band-0 speed, which cannot collapse, put spacing 8 2.22 ps long at tt and was not kept. The model's guard still assumes a clocked c0, so its cold starts do not show a guard that stops sampling.

@@ -2,9 +2,9 @@
 
 ## Delay line
 
-The line is ten identical pseudo-differential stages. Each side of a stage is a pseudo-NMOS inverter: a 1.48/0.3 nfet pull-down and a pfet_01v8_lvt 3/0.35 pull-up whose gate is pbias. A cross-coupled nfet pair (0.84/0.3, about half the pull-down) sits between the two outputs, as in "Delay-Locked Loop Offering a 112 GHz Phase Density for a Time-Interleaved Analog-to-Digital Converter", chapter 3 section 3.1.5 and chapter 4 sections 4.2 and 4.3. Each side feeds the opposite side of the next stage, so yp follows ap and the stage does not invert. Stage 9 loads tap 8, and its own outputs carry dummy gates equal to one tap receiver's input inverter.
+The line is eleven identical pseudo-differential stages. Each side of a stage is a pseudo-NMOS inverter: a 1.48/0.3 nfet pull-down and a pfet_01v8_lvt 3/0.35 pull-up whose gate is pbias. A cross-coupled nfet pair (0.84/0.3, about half the pull-down) sits between the two outputs, as in "Delay-Locked Loop Offering a 112 GHz Phase Density for a Time-Interleaved Analog-to-Digital Converter", chapter 3 section 3.1.5 and chapter 4 sections 4.2 and 4.3. Each side feeds the opposite side of the next stage, so yp follows ap and the stage does not invert. Stages 0 to 8 drive taps 0 to 8. Stage 9 loads tap 8, and its own outputs carry dummy gates equal to one tap receiver's input inverter. A leading stage sits between the reference receiver and stage 0, so that stage 0 is driven by line edges as every other stage is, and its outputs carry the same dummy gates beside stage 0's inputs.
 
-All twenty pull-ups are 1:1 mirrors of one diode in line_bias, so the line's speed is set by a current rather than by a pfet's overdrive on vctrl. In the first line the tuning pfet sat on vctrl at low overdrive and a fixed pull-up followed vdd, and a band's delay at vmid spread 2.55 times over process, supply and temperature. With a fixed pull-up current the line's own delay hardly moves with process and temperature, so what is left is the spread of the current and of the capacitors.
+All twenty-two pull-ups are 1:1 mirrors of one diode in line_bias, so the line's speed is set by a current rather than by a pfet's overdrive on vctrl. In the first line the tuning pfet sat on vctrl at low overdrive and a fixed pull-up followed vdd, and a band's delay at vmid spread 2.55 times over process, supply and temperature. With a fixed pull-up current the line's own delay hardly moves with process and temperature, so what is left is the spread of the current and of the capacitors.
 
 The pull-downs and the cross-coupled pair are twice the minimum length and width. At minimum size their threshold spread moved single tap spacings by 11 and 14 ps sigma, where the plan's tap spacing budget allows 4.5 ps sigma a spacing (see Matching below). The larger devices load the tap nodes more, and line_bias gives the pull-ups about 1.5 times the current of the minimum-size line to keep the same speed.
 
@@ -43,7 +43,7 @@ With `benches/blocks/run tap_receiver tt` (tap 4 of the present line in band 1 a
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, made by the line bench at each corner and crossing:
+Every figure below is from the schematic with junction areas and estimated wire loads, made by the line bench at each corner and crossing on the line before it had its leading stage. The runs made since are under Leading stage at the end of these results.
 
     signoff sim signoff/bietap.toml line --corner CORNER
     CORNER=CORNER RUN_DIR=build/line/k-CORNER python3 benches/line/run
@@ -171,6 +171,90 @@ The core's power at tt rose from 7.04 to 8.69 mW with the matched line (8.78 mW 
 
 The line's block bench (`benches/blocks/run delay_line tt`, 2.8 CPU minutes) runs the same line with kit-cell receiver loads, every band at the ladder taps, and the lock point at fref_mhz found by interpolating ln D between the two taps around T. At tt it gives a pull-up current of 202, 155 and 99 uA at vin_low, vmid and vin_high, 47 MHz from vctrl to pbias, band 1 at vctrl 691 mV with Kdl 2.32 ns/V, 12.1 ps of line duty distortion from tap 0 to tap 8, and on tap 8's receiver +16.0 ps of duty distortion and 214 ps of delay. The line takes 4.72 mW there, line_bias 0.43 mW and each receiver 0.062 mW.
 
+### Leading stage
+
+The leading stage was added so that stage 0 is driven by line edges. Before it, stage 0 took the reference receiver's CMOS edges, and tap 0 crossed about 40 ps earlier against the point where its receiver switches than the other taps did. Without mismatch that and c0's pins put spacing 8 (out8 to the next out1) 4.25 ps long at tt, and the spacing bench now reads every spacing within 0.83 ps of T/8 at tt, ss_hot and ff_cold (the tap spacing bench's page, Systematic spacings). The stage costs a tenth more line current, because it is loaded as every tap is.
+
+The line and lock benches were run once at tt on commit 54b259b (schematic):
+
+    signoff sim signoff/bietap.toml line --corner tt
+    signoff sim signoff/bietap.toml lock --corner tt
+
+| Figure at tt | Before (tables above, CI run for the lock bench) | With the leading stage |
+|---|---|---|
+| f_low_mhz to f_high_mhz | 179 to 593 | 181 to 596 |
+| overlap_pct | 38.6 | 38.4 |
+| window_margin_pct, window_margin_500mhz_pct | 10.3, 24.1 | 10.3, 25.5 |
+| band 1 D(vmid) (ps) | 2823 | 2787 |
+| vctrl_lock_mv, Kdl band 1 (ps/V) | 693, 2423 | 705, 2414 |
+| line_power_mw, line_bias_power_mw | 4.71, 0.426 | 5.13, 0.422 |
+| supply_ps_per_mv | −0.71 | −0.87 |
+| lock: locked, phase_error_ps | 1, 1.99 | 1, 0.10 |
+| lock: duty2_pct | 51.35 | 51.35 |
+| lock: power_mw | 8.78 | 9.50 |
+| CPU (line, lock) | 433 s, 12.9 min | 229 s, 4.6 min |
+
+The line bench was also run at ss_hot (`signoff sim signoff/bietap.toml line --corner ss_hot`, 134 CPU s) and at tt_passive_high (`CORNER=tt_passive_high RUN_DIR=build/xing/line-tt_passive_high python3 benches/line/run`, 146 CPU s) on commit 583cb41, whose circuits are those of 54b259b.
+
+| Figure | ss_hot before | ss_hot with the leading stage | tt_passive_high before | tt_passive_high with the leading stage |
+|---|---|---|---|---|
+| f_low_mhz to f_high_mhz | 148 to 517 | 150 to 520 | 146 to 537 | 148 to 542 |
+| overlap_pct | 29.0 | 28.3 | 31.6 | 31.6 |
+| window_margin_pct, window_margin_500mhz_pct | 10.2, 13.0 | 10.2, 14.2 | 8.6, 12.1 | 8.8, 13.4 |
+| lock band, vctrl_lock_mv | 0, 802 | 0, 811 | 0, 842 | 0, 850 |
+| line_power_mw | 3.20 | 3.48 | 3.60 | 3.93 |
+| supply_ps_per_mv | −0.85 | −1.01 | −0.89 | −0.90 |
+
+The line bench's core loads are its own copy of the core's dummy pins, which does not yet carry the new gate 0 wiring and clock-buffer copies, so its figures include the leading stage but not the changed receiver loads. The lock bench runs bietap_core and includes both. A first run stopped at its measurement step because the lock measurement tool had not been built in the run's tree. Once it was built, a second run gave the figures above, and the tool on the first run's waveforms gave the same. The second run took 4.6 CPU minutes and the first 8.2 on a busier host. The supply figure grows because tap 2 now sits three stages behind the receiver instead of two.
+
+The core takes 9.50 mW at tt in locked mode, 0.72 mW more than before, against the specification's 10 mW. About 0.42 mW of that is the leading stage (line_power_mw). The rest is gate 0 with its buffer and the eight copies of the guard's clock buffer, which now switch where gate 0 stood still before. Bypass mode was estimated at about 9.7 mW before, and with these additions it may exceed 10 mW. It has not been run.
+
+The block bench was run at tt and at the four crossings on the same commit (`benches/blocks/run delay_line CORNER`, schematic).
+
+| Corner | Lock band | vctrl_lock_mv | Kdl (ps/V) | Line duty, tap 0 to tap 8 (ps) | Tap 8 receiver duty (ps) | Receiver delay (ps) | line_power_mw | line_bias_power_mw | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 683 | 2326 | 12.46 | 16.71 | 216.4 | 5.13 | 0.423 | 90 |
+| ss_cold | 0 | 777 | 3445 | 28.37 | 9.95 | 263.3 | 3.47 | 0.288 | 119 |
+| ff_hot_low | 1 | 818 | 2696 | 11.79 | 16.17 | 221.7 | 4.34 | 0.371 | 132 |
+| tt_passive_high | 0 | 841 | 3240 | 24.51 | −6.79 | 238.9 | 3.88 | 0.314 | 102 |
+| tt_passive_low | 1 | 841 | 3112 | 13.48 | 6.14 | 221.8 | 4.83 | 0.412 | 70 |
+
+At tt the block bench read 12.1 ps of line duty, +16.0 ps on tap 8's receiver and 4.72 mW before the leading stage. The line's duty distortion from tap 0 to tap 8 is over its 20 ps share at ss_cold (28.4 ps) and tt_passive_high (24.5 ps), both in band 0. It was so before the leading stage too, with 29.5 and 24.9 ps on commit 3b1015a (the same command). There tap 8's receiver read +16.8 and +0.8 ps, against +10.0 and −6.8 ps now, so the receiver's duty moves by about 7 ps with the edges that reach it, which we have not traced.
+
+### Where tap 0 stops
+
+With the leading stage, stage 0 is driven by the leading stage's differential swing (up to about ±1.7 V, less at high vctrl in the slow bands) instead of the reference receiver's rail-to-rail edges. In a band too slow for the clock, stage 0's own swing then shrinks as every later stage's does, and tap 0 can stop. The leading stage itself keeps at least ±1.07 V of swing at every point of the tt run, so it is stage 0 that collapses, not the stage before it. Before the leading stage tap 0 never stopped, and tap 1 stopped first. With it, tap 0 stops at the points where tap 1 stopped before.
+
+The stop map (`benches/line/stop_map`) runs the line bench's deck with vctrl held at ten points from vin_low to vout_high (the three inner taps, vout_high, and points between them), in every band, and lists for each point the receiver outputs that swing rail to rail and rise in each of two periods after at least 12 ns. MAP_RATES and MAP_BANDS restrict a run to some rates and bands. The table gives tap 0 and the number of taps toggling at 500 MHz at tt, on the circuits without the leading stage (the landed line) and with it (commit 3b91b02). Both are from the schematic, run by hand as `CORNER=tt MAP_RATES=500 benches/line/stop_map` from an exported copy of each tree (889 and 662 CPU s, the first with 250 MHz as well).
+
+| vctrl (V) | Band 2 without | Band 2 with | Band 3 without | Band 3 with |
+|---|---|---|---|---|
+| 0.550 to 0.717 | 9 | 9 | 9 | 9 |
+| 0.800 (vmid) | 9 | 9 | 7 | 5 |
+| 0.863 | 9 | 9 | 4 | 3 |
+| 0.925 | 8 | 7 | 3 | 2 |
+| 0.988 | 4 | 3 | 1 | stopped |
+| 1.050 (vin_high) | 3 | 1 | 1 | stopped |
+| 1.100 | 1 | stopped | 1 | stopped |
+| 1.150 (vout_high) | 1 | stopped | 1 | stopped |
+
+Bands 0 and 1 toggle all nine taps at every point up to vout_high at tt and 500 MHz, except band 1 at 1.10 and 1.15 V (7 and 3 taps without the leading stage, 6 and 3 with it, tap 0 running in each). At 250 MHz and tt every tap toggles at every point without the leading stage. With it only band 0 and part of band 1 were run at 250 MHz, and every tap toggled there.
+
+At the slow corners the stop comes much closer to vmid. With the leading stage, at 500 MHz (the same command with MAP_BANDS=2,3, 220, 271 and 574 CPU s at ss_hot, ss_cold and ff_cold), tap 0 stops at the points below. At ss_hot and ss_cold vmid is 0.760 V and vout_high 1.092 V, at ff_cold 0.840 and 1.207 V.
+
+| Corner | Band 2, last point running | Band 2, first point stopped | Band 3, last point running | Band 3, first point stopped |
+|---|---|---|---|---|
+| tt | 1.050 V (1 tap) | 1.100 V | 0.925 V (2 taps) | 0.988 V |
+| ss_hot | 0.879 V (1 tap) | 0.938 V | 0.760 V (1 tap) | 0.819 V |
+| ss_cold | 0.879 V (2 taps) | 0.938 V | 0.760 V (1 tap) | 0.819 V |
+| ff_cold | 1.207 V, vout_high (2 taps) | none | 1.155 V (1 tap) | 1.207 V, vout_high |
+
+In band 3 at 500 MHz at ss_hot and ss_cold only c0 toggles at vmid, with tap 0's differential swing already lopsided (−1.38 to +0.29 V at ss_cold), and it stops 60 mV higher. Before the leading stage the line bench's map at vmid gave one toggling tap there at ss_hot and two at ss_cold, and the guard read below at both (table above), so this case was already on the search's wrong side (design review finding 22). Without the leading stage, tap 0 runs at every point up to vout_high in bands 2 and 3 at ss_hot and 500 MHz (the same command on the landed tree), alone from vmid up in band 3. ss_cold has not been mapped without it.
+
+At tt tap 0 stops only above vmid in bands 2 and 3 at 500 MHz, where D is already far over the guard window (the model bench's tuning run reads its last point above the window before each stop). The search reads the guard with vctrl preset to vmid, where c0 runs in every band at tt, so it reads above there and leaves the band before the loop is closed. The model bench's tuning run therefore takes a c0 that stops below vout_high as a swallow when its last point read above the window, and gives no tuning point until c0 follows again, also into the next rate of the run. A c0 that stops where the last point read inside the window still fails the bench.
+
+We tried a leading stage whose band switches stay off, so that it runs at band 0's speed in every band and drives stage 0 with a full swing. Without mismatch it put spacing 8 at 314.72 ps at tt, 2.22 ps over T/8 against the 1 ps of the systematic spacing row, because in band 1 stage 0's input edge is then faster than every other stage's (the tap spacing bench's page, Systematic spacings). The stop map of that line at tt and 500 MHz (bands 2 and 3, 340 CPU s) kept tap 0 running at every point up to vout_high, with the same tap counts as the line without a leading stage. The line keeps the leading stage as it was.
+
 ## Matching
 
 The tap spacing row depends on how evenly the line and the receivers place their edges under mismatch. The spacing bench gives the figure (see the tap spacing bench's own page, which also records each attempt on the row). The spread of single spacings was first traced to its devices with a small deck of four line copies, each with its receivers, in which the kit's mismatch acted on one group of devices at a time. In short, the former tap receivers gave 31 ps sigma a spacing, the line's cross-coupled pair 14 ps, its pull-downs 11 ps and its pull-ups 5 ps, which led to the present receiver and the larger pull-downs and pair.
@@ -179,18 +263,18 @@ The same method on the whole core, with the present sizes, puts the line's pull-
 
 ## Open points
 
-The guard-window margin is 6.9 to 11.7% over the seven points, short of the plan's 10% at ss_cold (6.9%, at 500 MHz in band 0) and tt_passive_high (8.6%). Band 0 spreads 1.32 times over the corners, mostly the resistor's ±14%, and at 500 MHz its slowest point sits close to the top of the window, while band 3's fastest point must stay under 250 MHz at the bottom of it. A faster line would move the shortfall to ff_cold's low end.
+The guard-window margin is 6.9 to 11.7% over the seven points, short of the plan's 10% at ss_cold (6.9%, at 500 MHz in band 0) and tt_passive_high (8.6%, and 8.8% with the leading stage). ss_cold has not been run with the leading stage. Band 0 spreads 1.32 times over the corners, mostly the resistor's ±14%, and at 500 MHz its slowest point sits close to the top of the window, while band 3's fastest point must stay under 250 MHz at the bottom of it. A faster line would move the shortfall to ff_cold's low end.
 
-The line takes 4.71 mW at the tt lock point, over the plan's 3.0 mW for the line, because the matched sizes need about 1.5 times the current.
+The line takes 5.13 mW at the tt lock point with its leading stage (4.71 mW before), over the plan's 3.0 mW for the line, because the matched sizes need about 1.5 times the current and the leading stage adds a tenth. The core is at 9.50 mW in locked mode at tt, and bypass mode has not been run on it.
 
-The 20-sample run of the tap spacing row misses in four samples of the CI run recorded in runs/ci.txt (worst 23.02 ps against 19), so the row is pending. The tap spacing bench's own page gives the causes and the three recorded attempts.
+The 20-sample run of the tap spacing row misses in eight samples with the leading stage (worst 30.80 ps against 19, spacing bench on commit 54b259b) and missed in four before it (CI run recorded in runs/ci.txt), so the row is pending. The tap spacing bench's own page gives the causes and the three recorded attempts.
 
 The extracted line will be slower, by a factor that the drawn line will give. Coverage is re-measured there with the same bench. ss_hot keeps only 3% beyond 500 MHz in band 0's inner range (517 MHz).
 
-The supply figure of -0.69 to -1.05 ps of tap 2 per mV is a static step. The stretch row on supply ripple needs a ripple run, which has not been made.
+The supply figure of -0.69 to -1.05 ps of tap 2 per mV (−0.87 at tt with the leading stage, the other points not run again) is a static step. The stretch row on supply ripple needs a ripple run, which has not been made.
 
 The line bench took 7.4, 6.0 and 19.4 CPU minutes at tt, ss_hot and ff_cold in the CI run recorded in runs/ci.txt, ff_cold's sharp edges cutting the time step, against the 3 minutes that the plan allots it. The map now runs at 250 and 500 MHz only. The core's receiver loads are most of the rest. They move D by 0.02% (runs at tt with and without them, made outside the benches), but the bench keeps them because the map reads the receiver outputs and the guard.
 
-On tap 8 the receiver's duty distortion is +16.0 ps (delay_line bench), over the plan's 15 ps for the tap receiver, and +11.2 ps on tap 4 (tap_receiver bench).
+On tap 8 the receiver's duty distortion is +16.7 ps at tt (delay_line bench), over the plan's 15 ps for the tap receiver, and +11.2 ps on tap 4 (tap_receiver bench). The line's own duty distortion from tap 0 to tap 8 is 28.4 ps at ss_cold and 24.5 ps at tt_passive_high (delay_line bench), over its 20 ps share.
 
 The design notes keep the failures met on the way, under the delay line.

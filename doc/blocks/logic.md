@@ -1,6 +1,6 @@
 # Control logic
 
-bietap_control (rtl/bietap_control.sv) is the DLL's sequencer and register block, clocked by clk_div8. From reset it presets vctrl to vmid and walks the bands from the CTRL start band, reading the lock guard at vmid in each. In the first band whose guard code lies in the window it releases the loop, lets it settle, and confirms lock on the guard and the vctrl monitor before it opens the output gates. Once locked it keeps watching both, and it drops the outputs and searches again when either reports a loss of lock. Nothing that changes the line (band, preset, pd_en) moves while an output gate may be open.
+bietap_control (rtl/bietap_control.sv) is the DLL's sequencer and register block, clocked by clk_div8. From reset it presets vctrl to vmid and walks the bands from the CTRL start band, reading the lock guard at vmid in each. In the first band whose guard code lies in the window it releases the loop, lets it settle, and confirms lock on the guard and the vctrl monitor before it opens the output gates. Once locked it keeps watching both, and it drops the outputs and searches again when either reports a loss of lock. Nothing that changes the line (band, preset, a rising pd_en) moves while an output gate may be open. rst_n and los only stop the loop, by dropping pd_en at once.
 
 The figures here come from RTL simulation in Icarus, from synthesis with Yosys, and from the logic bench, where the Verilated logic runs inside the loop model with parameters measured on the schematic. None comes from an extracted layout.
 
@@ -86,15 +86,19 @@ Three synchronizers make the resets.
 
 | Chain | Cleared by | Clears | Released |
 |---|---|---|---|
-| gate_sync, four flops, of which halt_meta is the first and gate_run_n the last | rst_n low or los high, at once | en_tap, en_ref, locked, cal_fail and the closed-gate count | fourth edge after both are released |
-| seq_meta, seq_wait, seq_run_n | los at once, rst_n through halt_meta | the sequencer, its pins (band, preset, pd_en, hold, inner) and the input synchronizers | fourth edge after both are released |
+| gate_sync, four flops, of which halt_meta is the first and gate_run_n the last | rst_n low or los high, at once | en_tap, en_ref, locked, cal_fail, the closed-gate count, and pd_en through an AND with the sequencer's own pd_en | fourth edge after both are released |
+| seq_meta, seq_wait, seq_run_n | rst_n and los, both through halt_meta | the sequencer, its pins (band, preset, pd_en, hold, inner) and the input synchronizers | fourth edge after both are released |
 | reg_meta, reg_run_n | rst_n low, at once | the registers and los_seen | second edge after rst_n is released |
 
-An external reset drops the enables and the status pins at once. halt_meta captures even a pulse shorter than a cycle, and the sequencer takes its reset from it through seq_meta and seq_wait, so band, preset and pd_en move on the third rising edge after rst_n falls. That is at least two whole cycles (16 reference periods) after the gates were told to close, which is more than any gate needs. With rst_n falling just before an edge the wait is 2.0 cycles, and with rst_n falling mid-cycle it is 2.5. For example, in the logic bench at 258.9 MHz at tt (a 30.9 ns clk_div8 period), a reset 0.1 ns before an edge moves the line 61.9 ns after the enables dropped, and a reset mid-cycle 77.2 ns after. The first version took the reset one flop earlier and moved the line after only one to two cycles (see the design notes, Control logic).
+An external reset drops the enables, the status pins and pd_en at once. halt_meta captures even a pulse shorter than a cycle, and the sequencer takes its reset from it through seq_meta and seq_wait, so band and preset move on the third rising edge after rst_n falls. That is at least two whole cycles (16 reference periods) after the gates were told to close, which is more than any gate needs. With rst_n falling just before an edge the wait is 2.0 cycles, and with rst_n falling mid-cycle it is 2.5. For example, in the logic bench at 258.9 MHz at tt (a 30.9 ns clk_div8 period), a reset 0.1 ns before an edge moves the line 61.9 ns after the enables dropped, and a reset mid-cycle 77.2 ns after. The first version took the reset one flop earlier and moved the line after only one to two cycles (see the design notes, Control logic).
 
 With the clock stopped at the time, halt_meta holds the reset until the clock returns, and the sequencer is then reset on the third edge. The gate chain is one flop longer than the sequencer's for this case, so that the gate domain never clocks the sequencer's state into locked or the enables before the sequencer has seen its reset. Both leave reset on the fourth edge.
 
-los clears the enables and the sequencer at once, since the line has stopped and the gates are cleared by los as well. Because clk_div8 stops with the reference, los also sets los_pending asynchronously, which holds it until the first edge after los falls. From there los_seen is set through a two-flop synchronizer and stays set until a 1 is written to STATUS bit 2 or rst_n is asserted. When edges return, the sequencer leaves reset on the fourth edge after los falls and starts the search from the CTRL band.
+los drops the enables, the status pins and pd_en at once, exactly as rst_n does, and it reaches the sequencer only through the same path, halt_meta, seq_meta and seq_wait. clk_div8 stops with the reference, so halt_meta holds the reset through the stop, and band, preset, hold and inner move on the third clk_div8 edge after the reference has returned. By then each output gate has taken its disable on its own falling edges and closed. The output gates do not clear on los. They pass whole pulses of the returning reference until the disable reaches them, and the line must hold still while they do. An earlier version cleared the sequencer directly from los, so band and preset moved while the gates still passed returning pulses, which shortened them (Loop model, section Pulses after a loss of reference). hold stays high through a stop in hold mode, which does no harm because los freezes the pump itself.
+
+The output pin pd_en is the sequencer's registered pd_en ANDed with gate_run_n, so it falls with rst_n or los and cannot rise again before the sequencer has taken its reset. We do not wait for the gates here, because a falling pd_en only resets the PFD, which stops the pump and never shortens an output pulse. Without the AND, pd_en stayed high until the sequencer's reset, and only los and the pulse limiter held the pump. los falls a few hundred picoseconds after the third returning rising edge (the detector's release count at every corner), and a far gate closes only on its second falling edge after the return, which comes later than that when D is longer than a period. So the PFD could drive the pump while a gate still passed a returning pulse. When the reference came back at another rate those pump pulses were long. For example, locked at 250 MHz (D = 4 ns) and back at 500 MHz, each returning c0 meets a c8 about 2 ns late, and the line's delay would slide under the pulse still in it. gate_run_n rises on the fourth edge after the release, one edge after the sequencer's reset, when the sequencer's own pd_en is low. It changes on a clock edge only to rise, while the sequencer's pd_en is low, so the AND cannot glitch high. A low glitch would only reset the PFD once more.
+
+Because clk_div8 stops with the reference, los also sets los_pending asynchronously, which holds it until the first edge after los falls. From there los_seen is set through a two-flop synchronizer and stays set until a 1 is written to STATUS bit 2 or rst_n is asserted. When edges return, the sequencer leaves reset on the fourth edge after los falls and starts the search from the CTRL band.
 
 ## Timing of a cold start
 
@@ -121,7 +125,7 @@ The second row is the case that the bands are designed for. Adjacent bands brack
 
 ## Logic bench
 
-The logic bench closes the logic's loops around the loop model. model/logic_bench.cpp builds the Verilated bietap_control into the event-driven model (the same model as the model bench, with the same tuning tables, pump, PFD, guard, monitor, detector and gates) and runs a set of cases at tt, ss_hot and ff_cold, each from the parameter file that the model bench wrote at that corner. The three files are committed in tests/cases/logic/ as generated copies. Every case starts from rst_n, runs a reference into the model and plays its steps (register writes, stops of the reference, rst_n, a drift of the line) against the running loop. A case is a miss when any of its checks fails, and every miss is listed by case and check on stderr and in logic.log.
+The logic bench closes the logic's loops around the loop model. model/logic_bench.cpp builds the Verilated bietap_control into the event-driven model (the same model as the model bench, with the same tuning tables, pump, PFD, guard, monitor, detector and gates) and runs a set of cases at tt, ss_hot and ff_cold, each from the parameter file that the model bench wrote at that corner. The three files are committed in tests/cases/logic/ as generated copies, and `make logic-parameters` makes them again. Each names its generator and carries a digest of circuits/, and the bench fails before running any case when a file is missing, has no digest or a digest that differs from circuits/ as they are (tests/cases/logic/README.md). Every case starts from rst_n, runs a reference into the model and plays its steps (register writes, stops of the reference, rst_n, a drift of the line) against the running loop. A case is a miss when any of its checks fails, and every miss is listed by case and check on stderr and in logic.log.
 
 The bench prints two figures.
 
@@ -136,7 +140,8 @@ These are checked after every clk_div8 edge and every asynchronous event (rst_n 
 
 - en_tap and en_ref are never high together, and neither is high unless locked is.
 - An enable rises only after both have been low for two clk_div8 cycles.
-- band, preset and pd_en change only while both enables are low and have been for two clk_div8 cycles (16 reference periods), whether a search, a register write or rst_n moves them. A change under los is allowed, because los clears the gates itself.
+- band, preset and a rising pd_en change only while both enables are low and have been for two clk_div8 cycles (16 reference periods), whether a search, a register write, rst_n or los moves them. pd_en may fall at once under rst_n or los.
+- pd_en is low whenever rst_n is low or los is high, and it does not rise again until the sequencer has been seen in IDLE after both were released.
 - preset and pd_en are never high together.
 - hold is low whenever STATUS shows a search state (PRESET, READ, SETTLE or CONFIRM), and it rises only while locked.
 - cal_fail keeps locked and both enables low.
@@ -151,9 +156,9 @@ Each case runs at every corner. The model's cold-start rates are 250 and 500 MHz
 | Cold start | the model's cold-start rates and 400 MHz, from each start band 0 to 3 (68 to 84 runs) | the search starts in the CTRL band, locked within 5 µs of the release, still locked 1 µs later, and D/T within 0.1 of 1 (no harmonic) |
 | Unreachable reference | a rate where band 0 at vmid is 1.6T and one where band 3 at vmid is 0.7T, each from band 0 and band 3 | cal_fail set and held with preset high and pd_en low, STATUS in FAIL, never locked, the enables never high and no output pulse at all |
 | Loss and return | 250, 400 and 500 MHz, the reference stopped high or low for 200 ns after lock | los raised within 20 ns of the last edge, locked and the enables low under los, relocked within 5 µs of the return, los_seen in STATUS |
-| Hold across a stop | 400 MHz | hold rises in lock, vctrl does not move in 1 µs of hold, hold falls with los, the loop relocks after the return, and hold returns once it is locked |
+| Hold across a stop | 400 MHz | hold rises in lock, vctrl does not move in 1 µs of hold, hold stays high under los until the sequencer's reset after the return, the loop relocks after the return, and hold returns once it is locked |
 | Hold during a search | 400 MHz, hold written while the search runs, then a relock with hold set | hold stays low until locked and rises after, the relock drops lock and hold and locks again |
-| Reset while locked | the rate at which band 3, 2 or 0 holds T at vmid, the first of them between 250 and 500 MHz, searching from that band (band 3 at tt and ff_cold, band 0 at ss_hot), with rst_n mid-cycle or 0.1 ns before an edge | locked away from the reset band, the enables and locked fall at once, band, preset and pd_en keep their values at that instant, CTRL and SETTLE read their reset values at once, the reset values reach band, preset, pd_en and hold within four clocks, and the loop locks again after the release |
+| Reset while locked | the rate at which band 3, 2 or 0 holds T at vmid, the first of them between 250 and 500 MHz, searching from that band (band 3 at tt and ff_cold, band 0 at ss_hot), with rst_n mid-cycle or 0.1 ns before an edge | locked away from the reset band, the enables, locked and pd_en fall at once, band and preset keep their values at that instant, CTRL and SETTLE read their reset values at once, the reset values reach band, preset, pd_en and hold within four clocks, and the loop locks again after the release |
 | Bypass | 250, 400 and 500 MHz | en_ref rises in bypass and en_tap again after it, locked stays high throughout, and no output pulse is shorter than 40% of a period |
 | Drift | 250, 400 and 500 MHz, every line delay scaled to 1.05 or 0.95 over 4 µs after lock, then 4 µs more | locked never falls and en_tap stays on |
 | Band at 5.45T | band 3 stretched until its delay at vmid is 5.45T, at 500 MHz and at the rate where band 2 at vmid holds T (clipped to 250 to 500 MHz) | the search starts in band 3 and moves to band 2, locks in a faster band, and not on a harmonic |
@@ -164,7 +169,7 @@ The window edges depend on the rate through the guard's offsets, because the fli
 
 ### Results
 
-`benches/logic/run`, through `signoff sim signoff/bietap.toml logic --corner tt` (the bench has no corners of its own, and the corner given is only a label), with the parameter files now in tests/cases/logic/, which the model bench wrote at each corner on the present circuits:
+`benches/logic/run`, through `signoff sim signoff/bietap.toml logic --corner tt` (the bench has no corners of its own, and the corner given is only a label), at commit 0c4c8f6 with pd_en held low from los until the sequencer's reset, on the parameter files that `make logic-parameters` wrote again at that commit (unchanged from commit 811bbed, circuits digest ac93e06e9d91):
 
 | Corner | Cases | Failed checks |
 |---|---|---|
@@ -173,13 +178,13 @@ The window edges depend on the rate through the guard's offsets, because the fli
 | ff_cold | 115 | 0 |
 | Total | 327 | 0 |
 
-ss_hot runs fewer cases because more of its band-edge rates lie outside 250 to 500 MHz. The whole run takes 14 CPU seconds on the development host. `make -C model logic` builds the bench and runs it the same way.
+ss_hot runs fewer cases because more of its band-edge rates lie outside 250 to 500 MHz. The whole run took 6.9 CPU seconds. The loss cases check the flag, the enables, the order of band, preset and pd_en behind the enables, and the relock, not the pulse widths, which the model bench judges (at least 47.75% at every corner with these files, Loop model, section Pulses after a loss of reference). The module of the last version, with pd_en held up through los, fails 36 of the 327 cases, which are every loss case, the hold across a stop, both resets while locked and the register case at each corner (a copy of rtl/ and model/ with only rtl/bietap_control.sv taken from commit 3c054b4). `make -C model logic` builds the bench and runs it the same way.
 
 The bench refuses to run when model/build/logic_bench is older than the RTL or any model source it is built from, so it never judges a stale build. Because it does not build anything itself, the logic fault's entry rebuilds it (`make -C model build/logic_bench`).
 
 ### Logic fault
 
-tests/faults/logic_reset_wait.patch takes seq_wait out of the sequencer's reset chain, as the sequencer was first written. On a copy of the tree, built with `make -C model build/logic_bench` and run with `benches/logic/run`, the clean copy gave failures = 0 over 327 cases and the patched copy failures = 6. The six are the two reset-while-locked cases at each corner. At tt (258.9 MHz) band, preset and pd_en moved 46.3 ns (mid-cycle) and 31.0 ns (0.1 ns before an edge) after the enables dropped, against the 61.8 ns that two cycles take.
+tests/faults/logic_reset_wait.patch takes seq_wait out of the sequencer's reset chain, as the sequencer was first written. On a copy of rtl/ and model/ at commit 9b1e2b2 with the patch applied, built with `make -C model build/logic_bench` and run on the three parameter files of that commit, the bench gave failures = 6 over 327 cases, where the tree as it is gives 0. The six are the two reset-while-locked cases at each corner. At tt (267.5 MHz) band and preset moved 44.9 ns (mid-cycle) and 30.0 ns (just before an edge) after the enables dropped, against the 59.8 ns that two cycles take. The loss cases do not catch it, because the enables drop at los and the sequencer moves only after the reference has returned, many cycles later.
 
 Four more copies of the module, built the same way but not kept as faults, were each caught. They ran on an earlier set of the three corners' parameter files, to which two neutral pulse rows were added so that the current parser reads them (332 cases):
 
@@ -200,8 +205,8 @@ Four more copies of the module, built the same way but not kept as faults, were 
 | 8, the PFD release raced tap 8 | pd_en rises only at a release, on the edge where preset falls, and never while preset is high. The retiming on c5 is in the PFD, and t_en is in the model. | Sanity testbench, the logic bench's releases at both ends of the guard window and its cold starts at 500 MHz. |
 | 10, a lock near a band edge fell over with drift | inner stays high through search, release and confirmation, and falls on the edge that sets locked. | The logic bench's 5% drift either way at 250, 400 and 500 MHz. |
 | 11, an external reset made runts | Every restart goes through DISABLE and waits two cycles with both enables low. rst_n drops the enables at once and the sequencer on the third edge after. | The logic bench's order check on every clock and its reset-while-locked cases, the sanity testbench, the reset bench, and the logic fault. |
-| 12, los had no minimum width | The logic needs none. los clears the gates and the sequencer asynchronously, los_pending captures it for los_seen, and the sequencer is released through its synchronizer. | Sanity testbench (los with the clock stopped), the reset bench, the logic bench's loss cases. |
-| 13, hold survived a restart | hold is high only in LOCKED, and it is a sequencer pin, so los and rst_n clear it too. | The logic bench's hold across a stop and hold during a search, under the phase-error invariant. |
+| 12, los had no minimum width | The logic needs none. los clears the enables asynchronously, halt_meta holds it for the sequencer's synchronizer and los_pending for los_seen. | Sanity testbench (los with the clock stopped), the reset bench, the logic bench's loss cases. |
+| 13, hold survived a restart | hold is high only in LOCKED, and it is a sequencer pin, so los and rst_n clear it too, through the sequencer's synchronizer. | The logic bench's hold across a stop and hold during a search, under the phase-error invariant. |
 | 18, the cold start has four band reads | The budget above counts four reads and the failed release. | Timing table above, and the logic bench's cold starts from every band. |
 
 ## Checks
@@ -209,13 +214,13 @@ Four more copies of the module, built the same way but not kept as faults, were 
 | Check | Command | Result |
 |---|---|---|
 | Lint | `verilator --lint-only -Wall`, in `make rtl` | clean, no waiver |
-| Synthesis to sky130_fd_sc_hd (tt, 25 °C, 1.8 V Liberty) | `make rtl` (rtl/synth.tcl) | 398 cells, of which 89 flip-flops (79 dfrtp_1, 10 dfstp_1), 4161 µm², no latch |
-| Sanity testbench (benches/reset/sanity_tb.sv) | `make rtl` | 113 passed, 0 failed |
+| Synthesis to sky130_fd_sc_hd (tt, 25 °C, 1.8 V Liberty) | `make rtl` (rtl/synth.tcl) | 386 cells, of which 89 flip-flops (76 dfrtp_1, 10 dfstp_1, 3 dfxtp_1 in the sequencer's synchronizer), 4083 µm², no latch |
+| Sanity testbench (benches/reset/sanity_tb.sv) | `make rtl` | 117 passed, 0 failed |
 | Reset test (benches/reset/reset_tb.sv) | `signoff sim signoff/bietap.toml reset --corner tt` | unknown_outputs = 0 over 120 scenarios |
 | Logic bench | `signoff sim signoff/bietap.toml logic --corner tt` | failures = 0, cases = 327 |
 
 The synthesis fails on any latch cell, and it runs Yosys's `check -assert` before mapping, because read_slang turns an incompletely assigned always_comb into a combinational loop rather than a latch. The lpflow and probe cells are kept out, as in the kit's own flow.
 
-The reset test runs every order of the four events rst_n falling, rst_n rising, los rising and los falling (rst_n alone, los alone and the six interleavings), from power-up and from lock, with the clock running or stopped through the events, with the events half a nanosecond before a rising edge or mid-cycle, and with 16 ns or 96 ns between them. A power-up without rst_n is left out, which leaves 120 scenarios. While rst_n is low or los is high, en_tap, en_ref, locked and cal_fail are sampled every nanosecond. From the third rising edge after the last release every output is sampled half a nanosecond after each clock edge for 150 cycles, with reg_addr stepping through all four registers. Each output of a scenario that was ever X or Z counts once. The bench also fails when a scenario started from lock was not locked, or when any scenario did not lock again.
+The reset test runs every order of the four events rst_n falling, rst_n rising, los rising and los falling (rst_n alone, los alone and the six interleavings), from power-up and from lock, with the clock running or stopped through the events, with the events half a nanosecond before a rising edge or mid-cycle, and with 16 ns or 96 ns between them. A power-up without rst_n is left out, which leaves 120 scenarios. While rst_n is low or los is high, en_tap, en_ref, locked and cal_fail are sampled every nanosecond. From the third rising edge after the last release every output is sampled half a nanosecond after each clock edge for 150 cycles, with reg_addr stepping through all four registers. Each output of a scenario that was ever X or Z counts once. The bench also fails when a scenario started from lock was not locked, when any scenario did not lock again, or when band, preset or pd_en moved out of order. In order means that band, preset and a rising pd_en move only after both enables have been low for two cycles, that pd_en is low 0.1 ns after rst_n falls or los rises, and that pd_en does not rise while the sequencer has yet to take its reset (seq_run_n low after both were released). With the sequencer cleared directly by los, as two versions ago, the order check failed 44 of the 120 scenarios, and with pd_en held up through los, as in the last version, it fails all 120.
 
-The sanity testbench drives the guard and monitor by hand through a normal search, vc_high and vc_low after a release, three kinds of cal_fail, loss of lock by the guard and by the monitor, bypass and hold changes, relock, enable, forced bands, reset while locked (mid-cycle and just before an edge), and los with the clock stopped. It counts the edges of each step, and it checks at every change of band, preset or pd_en that both enables had been low for two cycles, after a reset as after any other restart. Copies of the module as first written, with faults planted (no wait before a change, a reset synchronizer one stage short, hold outside lock, en_ref without the gap, q3 in the lock decode, one bad sample losing lock, no tried marks in either direction, SETTLE ignored, los_seen never set, registers cleared by los), each failed it. They have not been run again since the reset chains changed.
+The sanity testbench drives the guard and monitor by hand through a normal search, vc_high and vc_low after a release, three kinds of cal_fail, loss of lock by the guard and by the monitor, bypass and hold changes, relock, enable, forced bands, reset while locked (mid-cycle and just before an edge), and los with the clock stopped, where band and preset must hold through the stop and move on the third edge after the clock returns, while pd_en falls at once and stays low throughout. It counts the edges of each step, and it checks at every change of band, preset or a rising pd_en that both enables had been low for two cycles, after a reset or los as after any other restart, and that pd_en is low 0.1 ns after every rst_n or los event. The module of the last version, with pd_en held up through los, fails 7 of its checks. Copies of the module as first written, with faults planted (no wait before a change, a reset synchronizer one stage short, hold outside lock, en_ref without the gap, q3 in the lock decode, one bad sample losing lock, no tried marks in either direction, SETTLE ignored, los_seen never set, registers cleared by los), each failed it. They have not been run again since the reset chains changed.

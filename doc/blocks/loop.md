@@ -14,6 +14,12 @@ The switch drives are built so that the switch that turns on always takes the cu
 
 The PMOS threshold in this kit is about 1.0 V, so neither a PMOS nor an NMOS input pair alone follows vctrl over 0.45 to 1.15 V. The amplifier therefore has an NMOS-input half and a PMOS-input half, each a five-transistor stage with its own 10 uA tail, whose outputs are summed at the dump node. A 0.2 pF MIM capacitor holds the dump node while single-sided pulses steer current through it.
 
+A small pulse limiter (pulse_limit) stops the pump when UP or DN has been high for longer than any pulse the PFD gives in normal operation. It matters when the reference stops, because the last c8 edge then sets UP and no c0 edge comes to clear it, and without the limiter the pump would drive vctrl up until los freezes it a whole timeout later (7 to 17 ns). The limiter's output long joins hold and los in a kit OR3 that drives the pump's freeze. We freeze the pump rather than reset the PFD, so a pulse longer than t_lim delivers the charge of t_lim and the detector's characteristic stays monotonic and saturating, never of the wrong sign. long falls once UP and DN are both low again.
+
+Each input drives one minimum inverter, so UP and DN carry the same 1.6 fF. The timer is a NAND of the two inverted inputs whose pull-up runs through a res_high_po resistor (46 µm of the 0.35 µm cell) into a 6 µm × 6 µm MIM capacitor, and an inverter senses the ramp. That inverter is ratioed to trip low, near the NMOS threshold, which falls when hot and rises when slow and so works against the slow corners. With a trip at vdd/2 the spread from ff_cold to ss_hot was 2.09 to one, and with the low trip it is 1.85 to one. The NAND's pull-down is split into two stacks in opposite order, so either input alone hangs one inner node on the ramp and t_lim is the same from UP and from DN. We used an RC rather than a bias current into the capacitor, because every output of the bias generator is taken and the limiter then needs no bias branch of its own. A current from the bias generator would not have been tighter either, since that current is itself a voltage over a res_high_po.
+
+t_lim must exceed the longest legitimate pulse at every corner and crossing. The largest phase error at a release inside the guard window is about 0.33T (1.33 ns at 250 MHz), and the PFD's reset overlap adds 150 to 500 ps, so 1.8 ns is the longest pulse the limiter must pass. It should also be short, so that little charge is left on vctrl when the reference stops. The resistor and the MIM move together in the kit's passive corners, so t_lim still spreads by 1.9 to one over the corners and crossings, and we sized it to 1.97 ns at ff_cold, the fastest point.
+
 The loop filter is one MIM capacitor from vctrl to vss, sized from f_bw = Kdl·Icp·fref/(2π·C). With Kdl = 2.66 ns/V at the 400 MHz lock point (line bench, band 1 as the search picks it, tt) and Icp = 20 uA, 10 MHz needed 0.34 pF. The line re-sized for mismatch reads 2.42 ns/V there, which gives 9.0 MHz, so the capacitor was kept. The model bench's bandwidth figures at each corner are in doc/blocks/model.md. A transmission gate of lvt devices connects vctrl to vmid while preset is high, and the block makes its own inverted gate drive.
 
 | Block | Ports |
@@ -21,6 +27,7 @@ The loop filter is one MIM capacitor from vctrl to vss, sized from f_bw = Kdl·I
 | pfd | ref fb retime en up upb dn dnb vdd vss |
 | charge_pump | up upb dn dnb freeze ibias vctrl vdd vss |
 | loop_filter | vctrl vmid preset vdd vss |
+| pulse_limit | up dn long vdd vss |
 
 ## Measured figures
 
@@ -82,6 +89,29 @@ The pfd bench drives every flip-flop clock pin from its own two-inverter driver 
 
 The overlap stays inside its 150 to 500 ps window at all three corners, with 33 ps to spare at ss_hot. The worst inner mismatch times the overlap is 0.9 ps at tt, 1.7 ps at ss_hot and 0.7 ps at ff_cold. t_en lies well inside the 0.05T to 0.55T for which the retimed enable lands between the right c8 and c0 edges. The retime pin matches a flip-flop clock pin within 0.1% on both edges, so c5 carries the same load as the other receiver outputs.
 
+### Pulse limiter
+
+The pulse_limit bench drives up and dn as logic outputs (1 kΩ, 100 ps edges) and loads long with a kit OR3 input. Each input is held high alone for 6 ns, which gives t_lim (input rise to long rise) and the reset (input fall to long fall). Then four 1.8 ns UP pulses at 250 MHz must leave long low, and a long pulse 2.2 ns after them must take the full t_lim again. The input load is the charge drawn over the first rising edge, over vdd.
+
+| Figure (pulse_limit bench) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
+|---|---|---|---|---|---|---|---|
+| t_lim from UP and from DN (ns) | 2.696 | 3.628 | 1.966 | 3.724 | 2.223 | 3.353 | 2.116 |
+| Reset, input fall to long fall (ps) | 425 | 557 | 321 | 593 | 375 | 416 | 429 |
+| Highest long during the 1.8 ns pulses (mV) | 0.2 | 0.1 | 212 | 0.1 | 8.2 | 0.1 | 5.3 |
+| t_lim right after those pulses (ns) | 2.696 | 3.628 | 1.966 | 3.724 | 2.223 | 3.353 | 2.116 |
+| Input load, UP and DN (fF) | 1.61 | 1.61 | 1.63 | 1.49 | 1.70 | 1.61 | 1.61 |
+
+These come from commit ef795dc with `benches/blocks/run pulse_limit CORNER` (schematic), about 3 CPU seconds a run. t_lim from DN agrees with t_lim from UP within 0.2 ps at every corner, and so do the input loads. At ff_cold long reaches 212 mV during the 1.8 ns pulses, short of the OR3's threshold, and the longest pulse the PFD gives there is shorter (1.33 ns and its 246 ps overlap). The model bench measures the same block with the pump and the OR3 (Loop model, section Parameter file), where the charge of a limited UP pulse is worth 2.17 ns of pump current at ff_cold, 3.94 ns at ss_hot and 3.93 ns at ss_cold, because the freeze also passes the OR3 and the pump's switch drive.
+
+UP and DN each carry the limiter's 1.6 fF in the core, and their complements do not. A copy of the pfd bench with pulse_limit on each PFD's up and dn, run outside the project at tt on the circuits of commit ef795dc, shortened the UP and DN widths by 1.6 to 1.7 ps and the overlap by 1.7 ps, and moved the complement skews as below. A second pulse_limit on upb and dnb as a dummy brings the skews back within 2.5 ps of the bench without the limiter.
+
+| Skew at tt (ps) | pfd bench | with pulse_limit on up and dn | with a second pulse_limit on upb and dnb |
+|---|---|---|---|
+| up/upb, on and off | −2.9, 2.6 | −9.9, −2.8 | −0.9, 4.9 |
+| dn/dnb, on and off | 0.3, −1.7 | −6.9, −7.1 | 1.9, 0.8 |
+
+The lock bench at tt (`signoff sim signoff/bietap.toml lock --corner tt`, schematic, run on a copy of the tree with the c0 dummy gate given its missing backstop pin) locked with phase_error_ps = 4.15 at commit 811bbed, against 1.36 on the same copy of the tree before the limiter (commit b1c6a3e), and 3.49 with the dummy limiter on upb and dnb. power_mw read 11.694, 11.645 and 11.762, over the 10 mW row in all three. In the run at 811bbed the copy had no built lock_measure, so its measurement step was run by hand on the bench's lock.data with the bench's own arguments. The limiter does not act in lock, where the pulses are some 330 ps long and long stays below 1 mV in the block bench's 1.8 ns pulses at tt. The move of the static phase error comes from its load, which is within the 30 ps row but takes about a quarter of the 10 ps that the pump and the overlap have in the budget. The dummy is not in the core.
+
 ### Reference receiver
 
 The reference_receiver bench drives ref through 50 ohm with 50 ps edges and loads the receiver as the core does. ip and in drive the line on its own bias converter, fed from a bias generator at vmid in band 1, and refc carries the reference pins of the eight output gates, the missing-edge detector with its timer current and the divider.
@@ -128,6 +158,7 @@ Every figure lies inside the limits that hold at the corners, and the power, whi
 
 - The pump offset was trimmed at tt by the switch sizes and the skew of the complement outputs. It is not matched by construction. The PFD's complement skews open to about 11 ps at ss_hot and ff_cold, and the UP excess at vmid moves from 0.04 ps at tt to 3.4 ps at ss_hot and −4.1 ps at ff_cold.
 - The replica amplifier cannot supply the full 20 uA net dump current, so with UP or DN held on alone the dump node leaves vctrl (in DC it runs to the rail). During lock only overlap pulses occur and the dump capacitor holds the node within the swing shown above. During acquisition, long one-sided pulses move the dump node and add some charge sharing at the next transfer.
+- pulse_limit loads up and dn but not upb and dnb, which opens the complement skews by 5 to 7 ps at tt and moved the lock bench's phase error from 1.36 to 4.15 ps. A dummy limiter on the complements recovers part of it (3.49 ps).
 - The loop filter's preset figures use an ideal vmid. The bias ladder's output impedance adds to these settling times.
 - The ibias input of the pump sits near 0.89 V, which the bias generator's PMOS output tolerates with the margin shown above.
 - The logic and clock inputs (ref, fb, retime, en, freeze, preset) and vmid carry no wire load here, since the block that drives each net carries it. The nets driven here (up, upb, dn, dnb, vctrl) carry theirs in the driving block, and the pump also loads its ibias net with 20 fF.

@@ -1,6 +1,6 @@
 # Reference returning at the timeout
 
-All figures are from the schematic with junction areas and estimated wire loads. Up to the section Direct clear on the tap NAND they were printed by `benches/blocks/run los_return` and `benches/blocks/run missing_edge_detector` at tt (1.8 V, 25 °C) unless a section names its corners, and they follow the attempts in order, so the earlier sections describe states that the later ones changed. Since then the timer takes its current and trip point from the bias generator (see Bias generator, vctrl monitor and missing-edge detector), the gate's reference delay is built from stacked minimum-length stages (see Lock guard, output gate, output buffer and divide-by-eight), and the gates bench runs the reference, detector, line, gates and buffers through loss of reference and the mode changes (same document, section Gates bench). The arbiter's resolution time and MTBF come last.
+All figures are from the schematic with junction areas and estimated wire loads. Up to the section Direct clear on the tap NAND they were printed by `benches/blocks/run los_return` and `benches/blocks/run missing_edge_detector` at tt (1.8 V, 25 °C) unless a section names its corners, and they follow the attempts in order, so the earlier sections describe states that the later ones changed. Since then the timer takes its current and trip point from the bias generator (see Bias generator, vctrl monitor and missing-edge detector), the gate's reference delay is built from stacked minimum-length stages (see Lock guard, output gate, output buffer and divide-by-eight), and the gates bench runs the reference, detector, line, gates and buffers through loss of reference and the mode changes (same document, section Gates bench). The arbiter's resolution time and MTBF follow, and the backstop, the mutual exclusion rebuilt from the regenerative latch and the sweep on the retimed gate come last.
 
 ## The hazard
 
@@ -439,3 +439,182 @@ We tried one detector change in a copy of the tree: nfet_01v8_lvt for the six nf
 The hazard goes away only if a late clear can never reach a gate in the middle of a pulse, which is a change to the output gate. One way is for los to close each gate on the next falling edge of its input, through the gate's own falling-edge enable flip-flops, instead of through their asynchronous reset. A late timeout then lets the pulse in flight end whole. Two cases change with it. A reference that stops low would pass one whole pulse after it returns before the gate closes, and whether the controller accepts that pulse is a question for the interface. A reference that stops high leaves the inputs high with no falling edge to come, so it still needs an asynchronous clear, which is safe only once the input has stayed high after los for longer than any half period (2 ns at 250 MHz). The change touches the output gate, its bench and the gates bench's stop cases, and it has not been tried.
 
 A different gate change was tried in another copy of the tree, on the netlists of commit 84c3c37. Each NAND takes its clear from a latch of its own that is open only while that NAND's input is low, and the NAND sees its input two inverters later, so a clear that comes during a pulse waits for the pulse to end. For a reference that stops high, a res_high_po and a MIM capacitor force both latches to clear 2.6 to 4.2 ns after clear (output_gate bench at ff_cold and ss_hot). On it `benches/blocks/run los_return CORNER` gave 48.54% at ss_cold and 49.53, 48.04 and 49.51% at tt, ss_hot and ff_cold, and the gates bench at tt and 400 MHz 11.82 ns and 48.22% (schematic). The latch has a switch point of its own, though. In a scratch deck at ss_cold and 400 MHz with the clear bisected against the tap edge, a clear within about 0.45 ps of that point still cut the pulse or left a part pulse, against about 3.5 ps of gap before. Every output also comes about 85 ps later at tt and each gate takes 0.023 mW more. The output gate at the crossings, los_return at the other crossings, the gates bench at the other corners and rates, and the lock, line, spacing and agreement benches were not run on it, so it is not in the circuits.
+
+## Backstop
+
+With the retimed output gate, los no longer clears a running gate. It enters each gate as a synchronous disable that takes effect on the gate's own falling edges, so a reference that stops high leaves its gates open with their inputs high. The detector therefore has a second output, backstop, that the gates use to clear a path whose input is still high.
+
+The backstop comes from a second timer. It has its own MIM capacitor, the same size as the first, and half the timer current (XMNT2 is half of XMNT at the same length). Both capacitors are precharged by the same charge_b, and a copy of the comparator with hysteresis compares the second ramp with the same vtrip. The second threshold is therefore crossed at about twice the timeout, and like the timeout it depends only on R·C, because the current and the trip point both come from the bias generator. We chose a second timer over a lower trip point because a trip near 0.5 V would need a comparator with a pfet input pair and would leave the mirror near the edge of saturation.
+
+backstop is the AND of the tripped comparator, clk and edge4, a fourth slow inverter behind the edge chain. It is asserted only while refc stays high, and it falls as soon as refc falls, so a reference that returns from a stop high releases it half a period before the first returning rising edge. A reference that stops low trips the second comparator as well, but backstop stays low. The edge4 term keeps backstop low through the pulse of a returning rising edge, while that edge's precharge resets the comparator, so a gate should never see backstop rise while its input is high after a return. That fails after a stop high at 500 MHz at ss_hot and ss_cold, where edge4 outlasts the low phase (section Return sweep on the retimed gate).
+
+| Device | Size (W/L in µm) | Why |
+|---|---|---|
+| XMNT2 | 2/2 | half of XMNT, so the second ramp is half as steep |
+| XMPT2 | 4/0.15 | half of XMPT, precharges the second capacitor inside the edge pulse |
+| XCT2 | 7.7 × 7.7 MIM | matches XCT |
+| XMNW*, XMPW* | as XMNV*, XMPV* | comparator copy with 1 µA of hysteresis |
+| XMNZ1 to XMNZ4 | 1/0.15, 2/0.15 pull-up at the output | three-input NAND and the driver for eight gate pins and their wire |
+
+`benches/blocks/missing_edge_detector.spice` now holds each stop for 50 ns, past the backstop at every corner, and prints the backstop time from the last rising edge, its ratio to the timeout, its release after the returning falling edge, and the highest backstop level through a stop low and its return. backstop is loaded with 40 fF. Figures are from the schematic, `benches/blocks/run missing_edge_detector CORNER` on the netlists of commit bd7b2f4, with the element of the next section. The timeout at tt is 0.43 ns longer than with the NAND element (11.21 ns with the backstop alone, commit 521efc1). The cause was not traced.
+
+| Figure (missing_edge_detector) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
+|---|---|---|---|---|---|---|---|
+| timeout_ns | 11.64 | 15.94 | 8.48 | 14.89 | 9.76 | 14.22 | 9.35 |
+| los_flag_ns | 11.93 | 16.33 | 8.71 | 15.27 | 10.03 | 14.51 | 9.64 |
+| backstop_ns | 21.63 | 29.31 | 15.87 | 28.98 | 17.12 | 26.97 | 16.91 |
+| backstop_ratio | 1.86 | 1.84 | 1.87 | 1.95 | 1.75 | 1.90 | 1.81 |
+| backstop_release_ps | 226 | 292 | 186 | 282 | 212 | 226 | 226 |
+| backstop_stop_low_peak_v | 0.0003 | 0.0003 | 0.0004 | 0.0003 | 0.0007 | 0.0003 | 0.0003 |
+| los_width_periods | 2.13 | 2.17 | 2.10 | 2.17 | 2.12 | 2.13 | 2.13 |
+| false_flags | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| power_mw (400 MHz) | 0.381 | 0.331 | 0.465 | 0.305 | 0.414 | 0.369 | 0.398 |
+| CPU (s) | 74 | 79 | 75 | 76 | 77 | 76 | 77 |
+
+The ratio drops from 1.95 at ss_cold to 1.75 at ff_hot_low. The cause has not been traced. At 125 °C junction and off-state currents on the two timer nodes are the likely cause, because the two ramps have unequal device areas on them. backstop comes 15.9 to 29.3 ns after the last edge, far more than the 40% of a 250 MHz period that the last pulse of a stop high needs.
+
+## Mutual exclusion from the regenerative latch
+
+At ss, 1.71 V and −40 °C the two cross-coupled NANDs balanced at 0.6 to 0.8 V and parted with a τ of 180 to 210 ps (section Late timeout at ss_cold). The element is now built from the latch of the regenerative flip-flop. Each side is an inverter of that latch (an nfet_01v8_lvt of 2/0.15 µm and a pfet_01v8_lvt of 2/0.35 µm), cross-coupled with the other side, and each side's request is its own foot, an nfet_01v8_lvt of 4/0.15 µm as the latch's shared tail. A minimum pfet on each request lifts a side once its request is gone, so with no request both sides sit high, as the NAND element did. The two grant inverters still take their pull-up from the other side, so neither grant rises while the sides are together, and each grant is buffered by two small inverters so that los and the precharge drive hang on the pair as a single small gate.
+
+The edge request is now one NAND of pulse_b and the held request, edge_held_b. It is high from the start of the edge pulse until the held request is served, as the pulse and the held request were before. The decision now lies 105 to 180 ps before expired rises (arbiter bench), against 13 to 46 ps with the NAND element. Nothing downstream depends on that, because los is retimed in every gate.
+
+## Arbiter bench on the rebuilt element
+
+`CORNER=NAME benches/gates/arbiter` now drives only the reference receiver, the bias generator and the detector, with refc, los and backstop loaded as in the core. The gates no longer take los asynchronously, so the clear lead that the bench used to print has no meaning. One late probe times the undisturbed time grant and the expiry gap, one early probe times the undisturbed edge grant, and then 19 bisections in one ngspice session (`alter` of the returning source) bring the returning edge onto the decision from a window of 400 ps before to 100 ps after the expiry gap. Sixteen further runs place the edge 10 ps to 3.16 fs from the decision on each side. A comb of breakpoints 4 ps apart for 1.2 ns from the returning edge keeps the step short while the pair resolves.
+
+On both sides the grant stops growing about 0.1 ps from the decision, at the same time after the returning edge. Something in the circuit, most likely the end of the edge pulse, tips the pair there. This was not traced. The bench fits each side with the retime bench's least squares, over the runs off that floor and at least one τ above the side's undisturbed grant, and requires four points over one decade. The retime bench asks for twice the excess over two decades, which this floor does not allow. The aperture is the sum of both sides' distances where the fitted line meets the undisturbed grant.
+
+The MTBF counts a decision that is still open at the next rising edge of refc as a failure, since that edge clocks the los counter and may request the precharge. The resolution time t_r is one period at 500 MHz less the later of the two undisturbed grants, and the MTBF is e^(t_r/τ)/(T_w · 500 MHz · 1 s⁻¹). A late decision in fact only delays los or the precharge, so this is a conservative count.
+
+`CORNER=NAME benches/gates/arbiter`, schematic, commit bd7b2f4, 35 runs a corner:
+
+| Figure (arbiter) | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| tau_time_ps | 19.08 | 30.28 | 13.67 | 28.68 |
+| tau_edge_ps | 21.45 | 28.29 | 15.82 | 24.45 |
+| tau_ps | 21.45 | 30.28 | 15.82 | 28.68 |
+| aperture_ps | 48.4 | 58.3 | 40.8 | 37.6 |
+| nominal_time_grant_ps | 227.3 | 308.0 | 174.3 | 297.6 |
+| nominal_edge_grant_ps | 352.7 | 472.0 | 273.9 | 476.0 |
+| resolution_ps | 1647 | 1528 | 1726 | 1524 |
+| mtbf_years | 2.9e27 | 9.0e15 | 3.8e41 | 2.0e17 |
+| decision_offset_ps (from the expiry gap) | −127.9 | −165.8 | −104.5 | −180.4 |
+| both_granted_runs | 0 | 0 | 0 | 0 |
+| CPU (s) | 192 | 210 | 263 | 191 |
+
+The NAND element had τ of 180 to 210 ps at ss_cold and 52 ps at tt. The new one has 28.7 ps at ss_cold, under the 0.1 ns the architecture asks for, and the MTBF at one loss of reference a second is above 10^15 years at every corner run. ff_hot_low and the passive crossings were not run on this bench.
+
+The fit is tested on made-up logs with a known τ and aperture in tests/cases/arbiter (`python3 tests/cases/arbiter/test_arbiter.py`), including the slower side in both orders, a missing probe, an unreadable or missing run and a bisection that saw one side only.
+
+## Return sweep on the retimed gate
+
+`benches/blocks/los_return.spice` now runs the retimed gate with backstop wired, one gate in bypass and one locked on the tap stand-in, and four cases at each rate (250, 400 and 500 MHz):
+
+| Case | Stop | Returns across | Decision |
+|---|---|---|---|
+| 1 | low | timeout | los rises past 0.3 V |
+| 2 | high | timeout | los rises past 0.3 V |
+| 3 | high | backstop | backstop rises past 0.3 V |
+| 4 | low | backstop timer | the second comparator trips |
+
+The gap runs from the last rising edge to the first returning rising edge at the source. A reference held high falls half a period before that edge. One probe a rate stops high and never returns, and times expired, the second comparator's trip and backstop. Each case then bisects its own window, three times for cases 1 and 4 and four times for cases 2 and 3, and a case whose bisection saw only one side of its decision fails the run. After a stop high the decisions at 500 MHz lay more than 300 ps below the expected gap at ss_hot and ss_cold, so the windows of cases 2 and 3 reach 1.3 and 0.7 ns back. The cause was not traced. In case 3 the run nearest the decision gives backstop a part pulse (0.72 V at tt and 250 MHz) while the tap and the gate's reference input are still high, which is the race the gate's backstop clear must survive.
+
+The retiming flip-flops come out of the operating point enabled while los is set, so the gates pass and then drop a few pulses before they settle (a 31% gap at 250 MHz from the locked gate's first pulses, in the first run of this bench). Each output is therefore measured from just before its last rise ahead of the stop, and a gate that passed no pulse there fails the run. Five cycles run before the stop and three return. A los still high at the end of a run counts its width so far, which is a lower bound. The step is T/50.
+
+`benches/blocks/run los_return CORNER`, schematic, commit 8ca8e1b, 45 transients a corner. A run that fails prints no figure, and the figures given for it are read from the per-gap lines of its log. ss_cold is the ss_hot corner at −40 °C, the point that the row los_return_pulse_cold reaches through `at`.
+
+| Figure (los_return) | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| min_pulse_pct | 49.61 | not printed, the run failed (43.86 in its log) | not printed, the run failed (49.50 in its log) | not printed, the run failed (48.07 in its log) |
+| worst case | case 3, 500 MHz | case 3, 500 MHz | case 2, 400 MHz | case 2, 400 MHz |
+| los_min_width_periods | 2.06 | 2.47 in its log | 2.61 in its log | 2.52 in its log |
+| part_pulses | 0 | 0 in its log | 0 in its log | 0 in its log |
+| decisions crossed | 12 of 12 | 11 of 12 (case 3, 500 MHz) | 11 of 12 (case 2, 250 MHz) | 11 of 12 (case 3, 500 MHz) |
+| CPU (s) | 418 | 364 | 744 | 541 |
+
+At tt every case keeps every pulse above 49.6% of a period, and in case 3 the runs nearest the decision put backstop part pulses of 0.54 and 1.11 V on both gates at 500 MHz without a part pulse at the outputs.
+
+At ss_hot the run fails. In case 3 at 500 MHz backstop rose to 1.41 V in every run, also where the reference fell 0.6 ns before the second comparator tripped, and the pulse that followed was cut to 43.9%. This is most likely backstop rising on the first returning rising edge rather than during the stop. edge4 is clk delayed by four slow inverters, and if those take longer than the 1 ns low phase at 500 MHz, edge4 is still high when clk rises again, and backstop follows clk until the precharge resets the comparator. The same chain most likely moves case 2's decision at 500 MHz, since the edge pulse (clk AND edge3) needs edge3 to recover within the low phase. Neither was traced, and the detector was not changed. The mask has to come from something that cannot outlast half a period, for example a fast last inverter for edge4, so that the mask recovers whenever the edge pulse itself can, or an arm latch that the precharge sets and a falling clk clears. We tried the first in a copy of the tree (XMNE4 and XMPE4 at L = 0.15 µm, los_return at ss_hot and 500 MHz only): backstop on the returning rising edge fell from 1.41 V to 0.35 to 0.40 V and the shortest pulse rose to 49.6%, but that glitch still counts as a crossing at 0.3 V, so case 3 still did not cross. It was not kept.
+
+At ss_cold the same case fails to cross at 500 MHz, with backstop part pulses up to 1.0 V, though no output pulse fell under 48.1%. At ff_cold every pulse stayed above 49.5%, but the decision of case 2 at 250 MHz lay above the top of its bracket, 20 ps before the expiry gap, so its bisection never saw los rise. Commit aea48b5 widens that bracket to 300 ps past the expiry gap, and on it ff_cold passes: min_pulse_pct 49.50 (case 2, 400 MHz), 12 of 12 decisions crossed, los_min_width_periods 2.05, part_pulses 0, 754 CPU s. tt, ss_hot and ss_cold have not been rerun on that commit.
+
+The sweep costs 6 to 13 CPU minutes a corner on this shared host, above the 6 minutes we aimed for. ff_cold is the slowest, as in the other benches.
+
+## Backstop armed by a stopped-high flag
+
+The edge4 mask is gone. backstop now takes its level from a stopped_high flag, a regenerative_flop inside the detector that records whether refc was high when los rose. refc has then been still for a whole timeout, so the sample is clean unless a returning edge races it, and in that case the flop has until the backstop timer trips, another timeout later, to resolve. The flop's d is tied to vdd and its clock is los_b, so it loads on the falling edge of los_b, which is the rise of los. Its clear is clk, passed by a transmission gate only while los is high, so the flag falls on every refc falling edge during a loss of reference. While los is low the clear is held off and the flop never toggles with the reference.
+
+backstop is the NAND of backstop_trip, clk and stopped_high, followed by the same driver as before. clk stays in the NAND so that backstop ends on a returning falling edge without waiting for the flag, and the flag only has to fall before the next rising edge.
+
+| Stop | stopped_high | backstop |
+|---|---|---|
+| high | set when los rises | rises at the second trip, falls on the first returning falling edge |
+| low | held clear, since clk is low while los rises | stays low, also after the backstop timer has tripped and through the returning rising edge |
+| low, edge races los | may be set or metastable | stays low, because the edge recharges both timers and the next falling edge clears the flag |
+
+At a stop low the flop loads vdd a gate delay before the clear lands, so the flag could pulse briefly. The backstop timer trips a whole timeout later, so such a pulse cannot reach backstop. The detector bench read no more than 6 mV on stopped_high through its stop low.
+
+| Device | Size (W/L in µm) | Why |
+|---|---|---|
+| XMNF1, XMPF1 | 1/0.15 each | transmission gate from clk to the flop's clear, one stage so the flag falls within a 1 ns low phase at ss |
+| XMPF2 | 0.42/0.15 | holds the clear off while los is low |
+| XFLAG | regenerative_flop | the project's retiming flop, reused so the sample resolves as the gates' first stage does |
+| XMNZ3, XMPZ3 | 1/0.15, 0.42/0.15 | flag input of the backstop NAND, a minimum pull-up to keep the flop's output light |
+
+### Clear time of the flag
+
+The first version cleared the flag from a NAND of los and an inverted clk. At tt the flag then fell 604 ps after clk, and 841 ps at ss_cold, which left about 100 ps of a 1 ns low phase at 500 MHz. We traced it at tt: the inverter and the NAND took 112 ps, the flop's clear input 66 ps and the flop itself 426 ps, mostly while its clear fights the master pair and the slave's write gates. The transmission gate removed two stages and cut the clear to 525 ps at tt and 738 ps at ss_cold. The flop was not changed.
+
+### Detector bench
+
+`benches/blocks/missing_edge_detector.spice` now also prints flag_clear_ps, the later of the two stopped_high falls after a returning falling edge, and flag_stop_low_peak_v, the highest stopped_high through the stop low and its return. Figures are from the schematic, `benches/blocks/run missing_edge_detector CORNER` on commits a62ea85 (tt, ss_cold) and 823c63b (ss_hot, ff_cold), which hold the same detector.
+
+| Figure (missing_edge_detector) | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| timeout_ns | 11.61 | 15.88 | 8.48 | 14.89 |
+| backstop_ns | 21.59 | 29.24 | 15.86 | 28.98 |
+| backstop_release_ps | 238 | 309 | 194 | 298 |
+| flag_clear_ps | 525 | 710 | 387 | 738 |
+| flag_stop_low_peak_v | 0.0026 | 0.0056 | 0.0021 | 0.0012 |
+| backstop_stop_low_peak_v | 0.0004 | 0.0004 | 0.0004 | 0.0003 |
+| los_width_periods | 2.13 | 2.18 | 2.10 | 2.18 |
+| false_flags | 0 | 0 | 0 | 0 |
+| power_mw (400 MHz) | 0.368 | 0.318 | 0.450 | 0.294 |
+| CPU (s) | 82 | 79 | 87 | 82 |
+
+Against commit bd7b2f4 (section Backstop) the power fell by 0.011 to 0.015 mW at every corner run, since edge4 no longer switches and the flop is still while los is low, and backstop_release_ps rose by 8 to 17 ps. The cause of that rise was not traced.
+
+### Return sweep
+
+`benches/blocks/los_return.spice` gained case 5, a stop low that returns 2 ns after the backstop timer's trip, and the run fails if backstop rises past 0.3 V in it. Case 4 already returns across that trip. Two faults of the bench showed at ss_cold and were fixed on commit 823c63b. The locked output's last rise at 250 MHz fell in the step that holds td, where meas missed it while the edge count saw it, and the widths came out negative, so each output is now measured from two steps earlier, and a width that fails to measure or comes out negative fails the run. Each width is set to −1 before its meas, because ngspice 45 leaves a vector as it was when a meas fails (checked in a scratch deck). Case 4's decision lay below its 400 ps bracket at 400 and 500 MHz, so the bracket reaches 700 ps back.
+
+`benches/blocks/run los_return CORNER`, schematic, 48 transients a corner. tt and ff_cold ran on commit 823c63b. ss_hot and ss_cold ran on its bench before the guard on failed widths was added, and neither log holds a failed meas or a negative width. tt on commit a62ea85 gave the same figures.
+
+| Figure (los_return) | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| min_pulse_pct | 49.46 | 49.00 | 49.38 | 48.03 |
+| worst case | case 3, 250 MHz | case 2, 500 MHz | case 2, 400 MHz | case 3, 500 MHz |
+| los_min_width_periods | 2.58 | 2.52 | 2.61 | 2.54 |
+| part_pulses | 0 | 0 | 0 | 0 |
+| decisions crossed | 12 of 12 | 12 of 12 | 12 of 12 | 12 of 12 |
+| stop_low_backstops | 0 | 0 | 0 | 0 |
+| CPU (s) | 323 | 323 | 644 | 405 |
+
+At ss_hot case 3 at 500 MHz, which cut a pulse to 43.86% with the edge4 mask, now keeps every pulse above 49.3%, and its bisection crosses at 0.3 V of backstop, between gaps 30.14 and 30.21 ns. At ss_cold the same case crosses between 29.84 and 29.91 ns. In case 5 backstop stayed under 0.8 mV at every rate and corner run, and at ff_cold case 3 crosses at 500 MHz between 16.73 and 16.80 ns. In case 3 the run nearest the decision still gives backstop part pulses (0.26 to 0.27 V below the decision and 0.79 to 0.86 V above it at ss_hot and ss_cold, 500 MHz), which is the race of a returning falling edge against the second trip, and no output pulse was cut by them.
+
+### Arbiter bench
+
+The mutual exclusion's pair and grant buffers did not change, but edge3 lost the edge4 inverter and los_b gained the flop's clock, so the arbiter bench was run once more at ss_cold. It now lists regenerative_flop among its cells. `CORNER=ss_cold benches/gates/arbiter`, schematic, commit edb71b0, 35 runs, 218 CPU s:
+
+| Figure (arbiter, ss_cold) | bd7b2f4 | Now |
+|---|---|---|
+| tau_ps | 28.68 | 28.88 |
+| aperture_ps | 37.6 | 36.7 |
+| nominal_time_grant_ps | 297.6 | 297.8 |
+| nominal_edge_grant_ps | 476.0 | 476.1 |
+| decision_offset_ps | −180.4 | −161.6 |
+| mtbf_years | 2.0e17 | 1.4e17 |
+| both_granted_runs | 0 | 0 |
+
+The decision moved about 19 ps toward the expiry gap, most likely because the edge pulse is a little shorter without the edge4 load on edge3. This was not traced. tt, ss_hot and ff_cold were not rerun on this bench.

@@ -29,27 +29,59 @@ The input figures carry no wire, because the guard leaves the wire of its inputs
 
 ## Output gate and output buffer
 
-Each enable is retimed by a falling-edge kit flip-flop (dfrtn_1) on its own clock, so the tap and reference NANDs only change their enable while their clock is low. The combining gate is a NAND-NAND of our own devices, with the clock on the top device of each series stack and reset_b at the bottom, so clear closes both NANDs directly as well as through the flip-flop resets. The buffer is two inverters into the external 100 fF.
+Each gate passes its tap in locked mode and refc in bypass, and it changes what it passes only while the input concerned is low. The tap path gates en_tap with not los (an inverter and a NOR) and retimes it by two stages of our regenerative flip-flop (regenerative_flop), clocked on the falling edge of the tap through a two-inverter buffer. The reference path needs the same retiming on refc, and since all nine gates (the dummy on c0 included) see the same clock and the same enable, one block does it for all of them. reference_enable gates en_ref with not los, retimes it with two flip-flops on the falling edge of refc and drives ref_on to the nine gates. An enable or a los therefore reaches a NAND only while that NAND's clock input is low, and the first stage has a whole period to resolve before the second stage samples it. The combining gate is a NAND-NAND of our own devices with the clock on the top device of each stack. The buffer is two inverters into the external 100 fF.
 
-The reference is delayed inside the gate by about 0.85 ns at tt, so that a los raised against a returning edge closes the reference NAND before that edge arrives (doc/blocks/los_return.md). A gated input stage passes refc only while en_ref or the retimed ref_on is high, so the delay draws nothing in locked mode. Six equal stacked stages follow it, each with two 0.42 µm nfets and two 1.2 µm pfets in series at minimum length, then a 0.65/1.3 µm inverter makes ref_late, which clocks the reference flip-flop and feeds the reference NAND. The stacked stages replace two long-channel inverters whose delay depended on the slow edges they passed to one another, which left the bypass output at 43.7% duty at ss_hot. In an even chain of equal stages every edge sees the same rising and falling stages, so only the input stage and the last inverter can set the duty. The input stage's pfet (1.32 µm) puts its threshold near vdd/2, because refc arrives with slow edges from the reference receiver, which drives eight gate pins, the detector and the divider.
+ref_on must reach every NAND before refc rises again, so its budget is half a period from the falling refc edge. The flip-flops of reference_enable take refc directly, without the clock buffer each gate has, because that buffer cost 137 ps at tt. The two-inverter driver on ref_on is skewed towards a falling ref_on, because the flip-flop's q falls about 200 ps later than it rises (532 against 333 ps at tt). The table gives ref_on_rise_ns and ref_on_fall_ns from the falling refc edge to ref_on at the NANDs, with the eight other gates' ref_on pins on the net. Note that the retime bench clocks the flip-flop through two kit inverters, so its MTBF figures were not taken with refc's own edges.
 
-The gate testbench drives tap from a 50 Ω source through two kit inverters, with a PFD-type and a guard flip-flop clock pin on it, as a tap receiver output carries. ref comes from the reference receiver fed through 50 Ω, and refc also carries 50 fF for seven more gate ref pins, the detector and the divider. The sequence is tap mode, en_tap falling, en_ref rising 4.3 periods later (bypass), both clocks stopping high, clear asserted 8 ns after the stop as the missing-edge detector would, the clocks returning and clear released after the second rising edge of ref. Last, clear is asserted and released while ref runs, 0.15 period after a ref rising edge, where the delayed bypass output is low for any delay between a quarter and half a period. Every whole high pulse and low gap at the buffer output is measured. Bypass delays take each gate edge as the first after its own ref edge, because the delay passes half a period at ss_hot.
+| Port (reference_enable) | Direction | Function |
+|---|---|---|
+| ref | in | refc, the retiming clock |
+| en_ref | in | bypass enable from the logic |
+| los | in | loss of reference, closes ref_on on the next falling edges |
+| backstop | in | clears both stages while refc is high |
+| ref_on | out | retimed reference enable to the nine gates |
 
-| Figure (`benches/blocks/run output_gate`, schematic, 400 MHz) | tt | ss_hot | ff_cold |
+los is a synchronous disable, so it never cuts a running pulse. A reference that stops low leaves every input low and needs nothing more. A reference that stops high leaves the taps and refc high, and the retimed disable never gets a falling edge. For that case the detector raises backstop at about twice the timeout. A NAND of backstop and the path's input drives the clear of both stages, once in each gate for the tap path and once in reference_enable for ref_on, so backstop clears a path only while its input is high. Both stages are cleared, so the path stays closed until its retimed enable opens it again. A returning falling edge that races the clear leaves the output low either way, because the input itself is falling. A second stage that is only partly cleared has the low half period and more to settle before the input rises again.
+
+The tap pin is the tap NAND's 1.3 µm pair and the buffer's first inverter (0.42/0.64 µm, the size of the dfrtn_1 clock inverter it replaces), so it stays at 6.84 fF with its wire at tt, as before. refc reaches only the first inverter of the gate's reference buffer, which now drives the reference NAND alone. Its 1.3 µm pfet puts the threshold near vdd/2 against the slow refc edges, and the reference NAND takes the buffered edge. The 0.8 ns reference delay of the earlier gate is gone, because it only served to let an asynchronous clear beat a returning edge. The ref pin is 4.12 fF with its wire (4.07 fF before). reference_enable puts two flip-flop clock pins and its clear NAND on refc, 6.9 fF at tt. The tap NAND's lower nfet is 1.0 µm, which matches the tap rise and fall through the gate and buffer to 2.2 ps at tt.
+
+The testbench drives tap from a 50 Ω source through two kit inverters, with a PFD-type and a guard flip-flop clock pin on it, as a tap receiver output carries. ref comes from the reference receiver fed through 50 Ω, and refc also carries 50 fF for seven more gate ref pins, the detector and the divider. reference_enable sits on the same refc with a supply of its own, and ref_on also carries eight more gates (their clocks held low) and a 10 fF route. los and backstop come through 1 kΩ with 100 ps edges. los is high for the first 2.3 periods, so both paths start closed whatever state the flip-flops power up in. The sequence is tap mode, en_tap falling, en_ref rising 3.8 periods later (bypass), both clocks stopping high with los 8 ns and backstop 16 ns after the stop, and the clocks returning with backstop and los falling on the first and second rising edges. Then los rises and falls while the bypass output runs, the gate goes back to tap mode, and the same stop is repeated there. Every whole high pulse and low gap at the buffer output after three periods is measured, and the output is read 1 ns before each return, where backstop must have closed it. The latencies run from the enable edge to the second stage's output and lie between one and two periods plus the buffer and clock-to-output delays, depending on where the enable falls in the period. gate_power_mw is the gate alone, enable_power_mw is reference_enable, and gate_share_mw adds a ninth of the latter to the former. ref_input_ff counts the gate's and reference_enable's refc pins together.
+
+| Figure (`benches/blocks/run output_gate CORNER`, schematic, 400 MHz) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| pulses | 26 | 26 | 26 |
-| min_pulse_pct | 49.32 | 48.67 | 49.69 |
-| gate_rise_ps, gate_fall_ps (tap to gate output) | 103.2, 107.6 | 136.8, 138.6 | 80.5, 87.3 |
-| gate_skew_ps | 4.35 | 1.84 | 6.83 |
-| path_duty_distortion_ps (tap to buffer output, gate and buffer) | 8.02 | 2.26 | 9.06 |
-| bypass_rise_ps, bypass_fall_ps (ref to gate output) | 955.3, 956.7 | 1333, 1327 | 721.9, 728.1 |
-| bypass_duty_distortion_ps (ref to gate output) | 1.39 | 5.72 | 6.25 |
-| bypass_path_distortion_ps (ref to buffer output, gate and buffer) | 1.03 | 10.36 | 5.27 |
-| bypass_duty_pct (buffer output, receiver included) | 50.68 | 51.33 | 50.31 |
-| tap_input_ff, ref_input_ff (with 2 fF wire) | 6.80, 4.07 | 6.82, 4.03 | 6.84, 4.10 |
-| gate_power_mw (tap mode), bypass_power_mw | 0.040, 0.132 | 0.037, 0.121 | 0.044, 0.143 |
+| pulses | 28 | 28 | 28 |
+| min_pulse_pct | 49.40 | 49.23 | 49.68 |
+| gate_rise_ps, gate_fall_ps (tap to gate output) | 105.4, 104.2 | 141.5, 134.4 | 81.4, 84.6 |
+| gate_skew_ps | 1.14 | 7.11 | 3.19 |
+| path_duty_distortion_ps (tap to buffer output) | 2.19 | 7.34 | 5.32 |
+| bypass_rise_ps, bypass_fall_ps (ref to gate output) | 249.4, 247.0 | 338.1, 311.6 | 188.7, 195.9 |
+| bypass_duty_distortion_ps (ref to gate output) | 2.41 | 26.52 | 7.23 |
+| bypass_path_distortion_ps (ref to buffer output) | 1.34 | 28.39 | 6.74 |
+| bypass_duty_pct (buffer output, receiver included) | 50.60 | 50.77 | 50.32 |
+| tap_input_ff, ref_input_ff (gate and reference_enable, with wire) | 6.84, 10.99 | 6.87, 10.72 | 6.87, 11.16 |
+| tap_latency_ns, ref_latency_ns | 4.32, 4.36 | 4.57, 4.65 | 4.15, 4.16 |
+| ref_on_rise_ns, ref_on_fall_ns (falling refc to ref_on) | 0.662, 0.754 | 0.881, 1.001 | 0.516, 0.576 |
+| bypass_stop_out_v, tap_stop_out_v (out before each return) | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 |
+| gate_power_mw (tap mode), bypass_power_mw | 0.114, 0.121 | 0.106, 0.112 | 0.124, 0.131 |
+| enable_power_mw (tap mode), enable_bypass_power_mw | 0.047, 0.048 | 0.044, 0.049 | 0.052, 0.052 |
+| gate_share_mw, bypass_share_mw (gate and a ninth of reference_enable) | 0.119, 0.126 | 0.111, 0.118 | 0.130, 0.137 |
 
-Gate and buffer stay under their 15 ps share of the duty budget on both paths. The bypass duty at the output also carries the reference receiver's own distortion of refc, which with this load is 8.7 ps at tt and 48 ps at ss_hot (a scratch deck with the receiver, eight gates, the detector and the divider, not kept). That is beyond the receiver's 10 ps share and is the larger part of the bypass duty error in the core. The crossings are in runs/gates_crossings.txt.
+These runs were made at commit 655059c and took 217 to 244 CPU seconds each (/usr/bin/time). The eight load gates on ref_on make the bench several times as costly as with one gate.
+
+At 500 MHz the half period is 1 ns, and the slow corners leave ref_on with almost nothing. The bench also prints nand_margin_ns, the time from ref_on to the next rise of the gate's buffered ref, which is the edge a late ref_on would cut. Both runs below are `FREF_MHZ=500 benches/blocks/run output_gate CORNER` at commit 655059c with this measurement added.
+
+| Figure (output_gate bench, 500 MHz) | ss_cold | ss_hot |
+|---|---|---|
+| ref_on_rise_ns, ref_on_fall_ns (falling refc to ref_on) | 0.883, 1.038 | 0.888, 1.009 |
+| ref_on_slack_ns (half period less the later of the two) | −0.038 | −0.009 |
+| nand_margin_ns (ref_on to the gate's buffered ref rising) | 0.190 | 0.150 |
+| min_pulse_pct | 49.03 | 48.99 |
+| bypass_duty_pct | 49.05 | 51.01 |
+| CPU seconds | 216.2 | 232.6 |
+
+So a falling ref_on arrives up to 38 ps after refc has risen again, but still 150 ps or more before the NAND's own ref input rises, and every pulse was whole. Of the 0.754 ns at tt, the flip-flop's falling q takes 532 ps, so the stages around it leave little to gain.
+
+The tap path stays within its 15 ps share of the duty budget at every corner. The reference path through the gate alone distorts the duty by up to 27 ps at ss_hot, where the first inverter's threshold moves against the slow refc edges, but the bypass output with the receiver included reads 50.32 to 50.77% at 400 MHz. A gate now takes 0.114 mW at tt and 400 MHz in locked mode, and reference_enable 0.047 mW for all nine, against 0.168 mW a gate when each gate retimed its own reference path.
 
 | Figure (output_buffer bench, kit inv_2 driver, 100 fF) | Value |
 |---|---|
@@ -57,8 +89,6 @@ Gate and buffer stay under their 15 ps share of the duty budget on both paths. T
 | duty_distortion_ps | 3.25 |
 | rise_time_ps, fall_time_ps (20 to 80%) | 82.3, 76.0 |
 | power_mw at 400 MHz | 0.180 |
-
-clear is asynchronous. Asserted while tap or ref is high in an open gate, it cuts that pulse short. The design relies on los rising only after the 7 to 17 ns timeout, when the line has stopped, and the bench covers only that case and a clear while the output is low. A gate and buffer pair takes 0.23 mW at 400 MHz in locked mode, so nine of them take 2.03 mW, just over the 2.0 mW that the power budget gives gates and buffers. In bypass the reference delay runs, and each gate takes 0.13 mW at tt, about 1.06 mW for the eight.
 
 ## Divide-by-eight
 
@@ -75,42 +105,51 @@ The same bench gives 49.7 to 49.96% duty and all four copies started at ss_hot, 
 
 ## Gates bench
 
-The gates bench (`benches/gates/run`) checks that a loss of reference, the mode changes and a reset never leave a short pulse on out1 to out8, and times the los flag. Its deck holds the reference receiver, the bias generator, the missing-edge detector, the divide-by-eight, the line and its bias, the loop filter, the nine tap receivers, and gates 1 to 8 with their buffers into 100 fF. The PFD, pump, guard and monitor are left out, and on each receiver output their flip-flop pins are replaced by the kit's pin capacitances (dfrtp_1 CLK 1.79 fF and dfxtp_1 D 1.68 fF). The dummy gate on c0 is replaced by its tap-pin capacitance (10.27 fF with the 10 fF route). With the pump gone, the filter holds vctrl until preset rises, which is also what hold does, so a hold change is the same en_tap and en_ref handoff as bypass.
+The gates bench (`benches/gates/run`) checks that a loss of reference, the mode changes and a reset never leave a short pulse on out1 to out8, and times the los flag. Its deck holds the reference receiver, the bias generator, the missing-edge detector with its backstop wired to every gate, the divide-by-eight, the line and its bias, the loop filter, the nine tap receivers, and gates 1 to 8 with their buffers into 100 fF. The PFD, pump, guard and monitor are left out, and on each receiver output their flip-flop pins are replaced by the kit's pin capacitances (dfrtp_1 CLK 1.79 fF and dfxtp_1 D 1.68 fF). The dummy gate on c0 is replaced by its tap-pin capacitance (10.31 fF with the 10 fF route). With the pump gone, the filter holds vctrl until preset rises, which is also what hold does, so a hold change is the same en_tap and en_ref handoff as bypass.
 
-Each deck (`benches/gates/line.spice` without the gates and buffers, and `benches/gates/gates.spice`) is loaded once into one ngspice process in pipe mode, and every run alters its sources. vctrl is set at the operating point through a 100 Ω resistor that opens before the first reference edge. The band is the one the logic's search settles in, walked from band 1 on D(vmid)/T against the window of 0.8 to 4/3, because the deck has no guard of its own. A band whose lock vctrl comes out under vin_low is then left for the faster band, as the logic leaves it once the monitor reads vctrl below its inner threshold. At ss_hot and 400 MHz that takes band 0, as the core's own guard does: band 1 sits at D/T = 1.31, inside the nominal window but read above by the core's guard, and would lock at 427.5 mV, under vin_low (522 mV). The CI run of 84c3c37 (runs/ci.txt) was made before this step and ran band 1 there (16.715 ns, 46.19%). With it, `signoff sim signoff/bietap.toml gates --corner ss_hot --at fref_mhz=400 -j 1` takes band 0 and reads 15.812 ns and 47.35%, as in the CI run before the band rule changed. The whole bench at its nine points after the change (`signoff sim signoff/bietap.toml gates -j 7`, schematic) gave the CI run's figures at the other eight and 8.447 to 16.287 ns and 46.05 to 48.90% over all nine, in 5.1 to 25.7 CPU minutes a point. The lock vctrl is found by secant steps on the light deck until c8 − c0 is within T/400 of T (at least 5 ps), at most five runs of their own. Each reading starts at the fourth front, because the first fronts after the operating point read about 8 ps short. Every case run measures c8 − c0 − T itself, and the worst is printed as line_error_ps.
+Each deck (`benches/gates/line.spice` without the gates and buffers, and `benches/gates/gates.spice`) is loaded once into one ngspice process in pipe mode, and every run alters its sources. vctrl is set at the operating point through a 100 Ω resistor that opens before the first reference edge. The band is the one the logic's search settles in, walked from band 1 on D(vmid)/T against the window of 0.8 to 4/3, because the deck has no guard of its own. A band whose lock vctrl comes out under vin_low is then left for the faster band, as the logic leaves it once the monitor reads vctrl below its inner threshold. At ss_hot and 400 MHz that takes band 0, as the core's own guard does, because band 1 sits at D/T = 1.31 and would lock under vin_low. The lock vctrl is found by secant steps on the light deck until c8 − c0 is within T/400 of T (at least 5 ps), at most five runs of their own. Each reading starts at the fourth front, because the first fronts after the operating point read about 8 ps short. Every case run measures c8 − c0 − T itself, and the worst is printed as line_error_ps.
 
-Each case run pauses before the first reference edge, reads the divider's three flip-flops and places the logic's changes 0.3 ns after the clk_div8 edges that follow from that state. A check after the run confirms that every change sits just after a real clk_div8 edge.
+Each case run pauses before the first reference edge and checks that the divider's three flip-flops sit at the rails. The logic moves its outputs 0.3 ns after a clk_div8 edge, and clk_div8 follows a reference edge by the divider's delay, which the band run measures. The bench places the first change 0.3 ns after the first time with that phase, which lies a whole number of periods from a real clk_div8 edge. Only the divider sees the count, so nothing else in the deck can tell the difference, and the run does not wait up to eight periods for the edge itself. The logic then waits two clk_div8 cycles at bypass entry, at exit and at reset, and one in bypass, which is 56 periods a rate. The bench waits only 4 periods at entry, exit and reset and 7 in bypass, so that the bypass duty is read over three whole periods. This is a harsher case than the logic makes, because a gate's retiming latency is at most two periods plus its buffer and clock-to-output delays (4.1 to 4.5 ns at 400 MHz in the block bench), so a gate may still be closing when the next change arrives. Every wait is a whole number of periods, so each change keeps the phase that the logic gives it, and a check after the run confirms that every change lies 0.3 ns and whole periods from a real clk_div8 edge.
 
 | Run | Sequence | What it shows |
 |---|---|---|
-| modes | Locked, then into bypass and back in the logic's order: en_tap falls, en_ref rises two clk_div8 edges later, falls one edge after that, and en_tap rises two edges later. The reference then stops high for the low-stop flag plus 3 ns and returns. | bypass entry and exit as one sequence, the bypass duty, a high stop and the los width |
-| reset | Locked in band 3 where band 3 holds T inside the guard window, else in the lock band. en_tap falls at once, and band and preset move on the third clk_div8 edge, as the logic moves them. Then the reference stops low. | a reset while locked two bands above the reset band, and the flag of a low stop |
+| modes | Locked, then en_tap falls, en_ref rises 4 periods later, falls 7 periods after that, and en_tap rises 4 periods later. The reference then stops high. 1 ns after los the logic drops en_tap and takes its reset band and preset, and the reference returns 3 ns after backstop. | bypass entry and exit, the bypass duty, a high stop closed by backstop, and the los width |
+| reset | Locked in band 3 where band 3 holds T inside the guard window, else in the lock band. en_tap falls at once, and band and preset move 4 periods and 0.3 ns later, at the logic's phase. Then the reference stops low. | a reset while locked two bands above the reset band, and the flag of a low stop |
 | stop_timeout | A low stop exactly as long as the low-stop flag, so the returning edge meets the timeout. | pulses around a return at the decision |
+| balance (500 MHz only) | Locked, then en_tap falls once a period, with its fall bisected onto the decision of the first retiming stage of the gate whose clock edge lies nearest the logic's phase, and rises a quarter period after that edge. The first two trials, 0.4 period before and 0.1 period after the edge, must be taken low and high. After 16 bisection steps en_tap falls at the last point and stays low for three periods. | a mode change that meets a first stage at its balance point |
 
-A stop run pauses when los rises, and the logic's answer is placed 1 ns later. A run ends once los has fallen. The reset run fails unless exactly three clk_div8 edges lie between the reset and the move.
+A stop run pauses when los rises, and the logic's answer is placed 1 ns later. A high stop then runs on until backstop rises, and every output must be low 0.1 ns before the reference returns, which shows that backstop has closed every gate. A run ends once los has fallen.
 
-min_pulse_pct is the shortest whole high pulse or low gap on any output from the first fall of los to the end of each run, as a share of T, and it is 0 if any output leaves a rail by vdd/6 and turns back (a part pulse). los_flag_ns is the longest time from the last reference edge to los among the three stops. Neither figure is printed if a stop high gave no los, if a los never cleared, or if los rose while the reference ran.
+In the balance run each trial reads the first stage 0.45 period after its clock edge, and a reading between the rails would end the bisection early. In a trial run at tt with the first sizing of the flip-flop, a decision bisected to within 5 fs of the balance point came only 14 ps late at the T/50 step, because the step is far coarser than the regeneration. A pulse source of the deck (vgrid, which drives only its own resistor) therefore gets a corner every 5 ps from 25 ps before each trial's en_tap fall to 350 ps after its clock edge. The corners move with the fall, so that the breakpoints keep their order from trial to trial. balance_late_ps prints how much later the stage moved than at the ends of the bracket, and balance_gate the gate.
 
-The figures below are from `signoff sim signoff/bietap.toml gates --corner CORNER --at fref_mhz=RATE -j 1` on the schematic with estimated wire loads, before the detector's edge request was held in a latch (which lengthens the timeout by about 70 ps at tt). band is the lock band and, in brackets, the band of the reset run.
+min_pulse_pct is the shortest whole high pulse or low gap on any output from the start of the checks to the end of each run, as a share of T, and it is 0 if any output leaves a rail by vdd/6 and turns back (a part pulse). The checks start where los from the operating point falls, or at the reference's second falling edge if that comes later. The gates' flip-flops power up in either state, and los from the operating point only closes them on their second falling edge, so before that an output can carry refc and its tap together. los_flag_ns is the longest time from the last reference edge to los among the three stops. Neither figure is printed if a stop high gave no los, if a los never cleared, or if los rose while the reference ran.
 
-| Corner, rate | band (reset run) | line_error_ps | los_flag_ns | min_pulse_pct | CPU min |
-|---|---|---|---|---|---|
-| tt, 250 MHz | 2 (3) | −5.8 | 11.763 | 48.48 | 10.0 |
-| tt, 400 MHz | 1 (1) | −6.1 | 11.732 | 48.13 | 7.6 |
-| tt, 500 MHz | 0 (0) | −2.9 | 11.611 | 47.48 | 6.3 |
-| ss_hot, 250 MHz | 2 (2) | −9.0 | 16.075 | 47.60 | 6.4 |
-| ss_hot, 400 MHz | 0 (0) | −4.3 | 15.744 | 46.75 | 5.0 |
-| ss_hot, 500 MHz | 0 (0) | −1.0 | 16.141 | 46.06 | 5.0 |
-| ff_cold, 250 MHz | 3 (3) | 9.3 | 8.395 | 49.21 | 28.3 |
-| ff_cold, 400 MHz | 1 (1) | −8.8 | 8.412 | 49.04 | 14.7 |
-| ff_cold, 500 MHz | 0 (0) | −4.1 | 8.411 | 48.75 | 11.0 |
+The figures below are from `signoff sim signoff/bietap.toml gates --corner tt,ss_hot,ff_cold -j 2` on the schematic with estimated wire loads. The runs at 250 and 400 MHz and tt at 500 MHz were made at be73e52, and ss_hot and ff_cold at 500 MHz at 2971f9e, whose grid follows the en_tap fall. ss_hot at 500 MHz gave the same figures at be73e52. band is the lock band and, in brackets, the band of the reset run. The shortest pulse is marked with the run that set it.
 
-Every run gave whole pulses only and no los while the reference ran. The stop-low flag moves with how far vctrl sits below vmid when preset fires (about 2.3 ps per mV at tt, with the other sign at ff_cold), which fits the preset's charge disturbing the bias generator's ladder that also sets the detector's trip point; that has not been probed. A hand run at T/100 at tt and 500 MHz read min_pulse_pct 47.81 against 47.48 at T/50, so the bench's T/50 reads about 0.3 points low.
+| Corner, rate | band (reset run) | line_error_ps | los_flag_ns | min_pulse_pct | bypass_duty_pct | balance_late_ps (gate) | CPU min |
+|---|---|---|---|---|---|---|---|
+| tt, 250 MHz | 2 (3) | 5.2 | 11.895 | 43.29 (stop_timeout) | 49.59 | | 10.24 |
+| tt, 400 MHz | 1 (1) | −5.0 | 11.849 | 48.06 | 49.02 | | 7.45 |
+| tt, 500 MHz | 0 (0) | −3.9 | 11.736 | 47.30 | 49.97 | 72.2 (6) | 8.93 |
+| ss_hot, 250 MHz | 1 (1) | −1.7 | 15.937 | 48.29 | 49.85 | | 5.68 |
+| ss_hot, 400 MHz | 0 (0) | −4.3 | 15.897 | 47.58 | 50.59 | | 3.81 |
+| ss_hot, 500 MHz | 0 (0) | −0.9 | 16.344 | 46.27 | 50.61 | 5.3 (7) | 5.48 |
+| ff_cold, 250 MHz | 3 (3) | 9.9 | 8.500 | 40.82 (stop_timeout) | 49.56 | | 12.28 |
+| ff_cold, 400 MHz | 1 (1) | −8.1 | 8.533 | 48.98 | 49.48 | | 8.36 |
+| ff_cold, 500 MHz | 1 (1) | −4.2 | 8.728 | 48.59 | 49.53 | 32.7 (6) | 11.58 |
 
-A run takes 5 to 10 CPU minutes at tt and ss_hot and 11 to 28 at ff_cold, against the 4 a rate of the budget. The logic's own waits (two clk_div8 cycles at bypass entry, at exit and at reset, and one cycle in bypass) are 56 periods a rate that no trim removes, about 5 CPU minutes at 250 MHz at tt. A longer maximum step saves little (T/100 costs 6% more than T/50 at 250 MHz), closing the gates saves 16%, and ff_cold costs about 4.4 CPU seconds per simulated ns against 1.3 at tt.
+With reference_enable in place of the nine gates' own reference retimers, tt at 500 MHz was run once more by `signoff sim signoff/bietap.toml gates --corner tt --at fref_mhz=500` at 655059c. It took band 0 (reset run in band 0) and read line_error_ps −9, los_flag_ns 12.302, min_pulse_pct 47.43, bypass_duty_pct 49.69 and balance_late_ps 159.2 on gate 5, with no part pulse and no false flag, in 2.37 CPU minutes against 8.93 before. The other eight points of the table are from the gates with their own reference retimers. The same command at ss_hot and 500 MHz stopped in the balance case, whose first trial (en_tap 0.4 periods before the clock edge) was not taken by the tap path's first stage. The case checks the tap path, which reference_enable leaves as it was, and the integ tree (3b91b02) stops there in the same way. Before the stop, the modes, reset and stop_timeout runs gave shortest pulses of 46.10, 46.36 and 46.26%, bypass duty 50.53 to 50.60% and los 16.74 ns after the last edge (46.08, 46.09, 46.02%, 50.43 to 50.51% and 16.72 ns on integ).
+
+At the ss_cold crossing and 500 MHz, run outside signoff as `CORNER=ss_cold FREF_MHZ=500 benches/gates/run` at 2971f9e, the bench takes band 0 (reset run in band 0) and reads line_error_ps −7.7, los_flag_ns 15.236, min_pulse_pct 46.51, bypass_duty_pct 47.90 and balance_late_ps 110.3 on gate 7, in 6.46 CPU minutes. Its bypass duty is 1.9 points further from 50% than with the reference delay (49.82% in runs/core_crossings.txt), because the first inverter of the reference path moves its threshold against the slow refc edges at that corner.
+
+Every run gave whole pulses only and no los while the reference ran, and every stop high was closed by backstop before the reference returned. The two short pulses at 250 MHz come from the stop just longer than the timeout, where the lock band is not the reset band. The returning pulses pass each gate until its second falling edge, but the logic has already moved band and preset 1 ns after los, so those pulses come from a line whose delay is changing (out8 at ff_cold is 40.82% of a period, 3.6 ns after los). In the seven other runs the lock band is the reset band, and the same run gives 46.92 to 49.16%. This leaves 0.8 points of margin at ff_cold, and the cure is for the logic to move band and preset only once the gates have closed.
+
+The balance case did not reach a true balance point at ss_hot. There the outcome changed between two en_tap times 15 fs apart while the stage decided only 5.3 ps later than at the ends of the bracket, so the step in the outcome is more likely numerical than a decision of the pair. At tt and ff_cold the stage decided 72.2 and 32.7 ps late.
+
+The nine runs took 73.8 CPU minutes, against 102 in the CI run of 84c3c37 with the earlier gates. The waits cut from 56 to 19 periods a rate saved most at ff_cold (28.3 to 12.28 CPU minutes at 250 MHz), but the 32 regenerative flip-flops of the eight gates cost more per simulated ns than the kit flip-flops and reference delays before them, so tt at 250 and 400 MHz costs about the same as before. The balance case adds 1.7 to 3.5 CPU minutes at 500 MHz. The ff_cold run at 250 MHz is still over the 12 CPU minutes allowed for one run, and every run is over the plan's 4 a rate.
 
 ## Not run
 
-The lock guard and the output gate were run at tt, ss_hot and ff_cold, and the output gate also at the crossings (runs/gates_crossings.txt). The divider was run at the three corners and at ss_cold and ff_hot_low, and the buffer on its own at tt and the four crossings (runs/crossings.txt). The gates bench was run at the four crossings at 250, 400 and 500 MHz on the same netlist, outside signoff, and every run is inside both rows (los flag 9.29 to 15.33 ns, shortest pulse 46.39 to 48.79%, no part pulses and no false flags, runs/core_crossings.txt). The PFD, pump, guard and tap receiver block benches were run at the crossings too (runs/crossings.txt).
+The lock guard was run at tt, ss_hot and ff_cold. The output gate with reference_enable was run at tt, ss_hot and ff_cold at 400 MHz and at ss_cold and ss_hot at 500 MHz, and not at ff_hot_low or the passive crossings. The output gate figures in runs/gates_crossings.txt are from the earlier gate with the reference delay. The divider was run at the three corners and at ss_cold and ff_hot_low, and the buffer on its own at tt and the four crossings (runs/crossings.txt). With the retimed gates the gates bench was run at ss_cold at 500 MHz only. The crossing runs in runs/core_crossings.txt (los flag 9.29 to 15.33 ns, shortest pulse 46.39 to 48.79%) are from the earlier gates, and ff_hot_low, the passive crossings and ss_cold at 250 and 400 MHz have not been run with the retimed gates. The PFD, pump, guard and tap receiver block benches were run at the crossings too (runs/crossings.txt).
 
 The design failures met on the way are kept in doc/design_notes.md.
