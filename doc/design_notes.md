@@ -358,3 +358,11 @@ The fixes of design review findings 25 to 27 were built together and are kept at
 - With the gates retimed, the model's shortest pulse around a loss of reference fell to 39.36% at tt and 22.68% at ss_hot. The PFD's UP, left set by the last c8, raised vctrl by up to 0.51 V before los froze the pump, and los moved band and preset at once while the gates still passed returning pulses. pulse_limit freezes the pump once up or dn has been high for t_lim, the logic takes los only through its reset synchronizer, and the row reads 50% at the three corners. A first pulse_limit that tripped at vdd/2 spread t_lim 2.09 to 1 and left ss_hot at 17.7%. Its sensing inverter now trips near the nfet threshold, which gives 1.97 to 3.72 ns over the corners and crossings.
 - The detector's backstop is masked by a delayed copy of refc so that it stays low after a stop low. At 500 MHz at ss the mask outlasts the 1 ns low phase, and backstop then followed the first returning rising edge and cut a pulse to 43.86%.
 - With the leading line stage, stage 0 is driven by pseudo-NMOS swings, and in band 2 at 500 MHz at tt tap 0 stops toggling at a line control of 0.87 V, below vout_high, where the model bench's tuning run fails. Before, the reference receiver's full swing kept tap 0 running in every band.
+
+### Steps after the first integration of the retimed gates
+
+These were made on the tree that keeps the retimed gates, the backstop, pulse_limit and the tap-0 repair together, outside circuits/ of the landed product. Figures are from the schematic.
+
+- One reference retimer shared by the nine gates (circuits/reference_enable.spice, the gate taking ref_on as an input) brought the lock bench at tt from 10.774 to 10.344 mW (4.62 ps, 51.18%, locked), still over the 10 mW row. With a clock buffer in front of its flip-flops ref_on fell 1.191 ns after refc at ss_cold against the 1 ns half period at 500 MHz. With refc straight to the flip-flops it falls 1.038 ns after refc at ss_cold and 1.009 ns at ss_hot, still late by 38 and 9 ps, although every pulse stayed whole because ref_on settles 0.15 to 0.19 ns before each gate's own buffered ref rises. A quarter-size line_bias diode with its currents and filter scaled, tried in a copy and not kept, gave 10.085 mW and shifted the line's tuning.
+- The detector's backstop is now armed by a stopped_high flag, a regenerative flip-flop loaded when los rises and cleared by refc's falling edges while los is high, in place of the delayed-refc mask. The return sweep then passes at tt, ss_hot, ff_cold and ss, 1.71 V, −40 °C (49.46, 49.00, 49.38 and 48.03%, every decision crossed, no part pulse), with a stop low past the second trip added. Its first version cleared the flag through an inverter and a NAND in 841 ps at ss_cold, and a transmission gate brought that to 738 ps. The sweep measured negative widths at ss_cold when a rise fell inside the step that holds td, so each width is now measured from two steps earlier and a failed or negative width fails the run.
+- With the leading line stage tap 0 stops exactly where tap 1 stopped before: in band 2 at 500 MHz from 1.10 V at tt and 0.94 V at ss_hot and ss_cold, in band 3 from 0.99, 0.82 and 0.82 V, while without it tap 0 ran at every point mapped (benches/line/stop_map). The model bench now takes a c0 that stops after a point above the guard window as a swallow. A leading stage at band-0 speed, which cannot collapse, put spacing 8 2.22 ps long at tt and was not kept. The model's guard still assumes a clocked c0, so its cold starts do not show a guard that stops sampling.
