@@ -57,11 +57,12 @@ xbuffer8 g8 out8 vdd vss output_buffer
 * data pin, one guard clock-buffer input and one output gate wired as gates 1
 * to 8, each real or a dummy, so that no tap is loaded more than another.
 
-* Gate 0 drives a buffer whose output carries only its wire. A pad's 100 fF
-* there moved no spacing by more than 0.02 ps at tt, and it would cost about
-* 0.13 mW at 400 MHz.
+* Gate 0 drives no buffer. A capacitor as large as a buffer's input and its
+* wire stands in, which saves the 0.047 mW that a buffer into its own wire
+* drew at tt (lock bench). A pad's 100 fF on that buffer had moved no spacing
+* by more than 0.02 ps at tt, so the gate's output load does not reach c0.
 xgate0 c0 refc ref_on en_tap los backstop g0 vdd vss output_gate
-xbuffer0 g0 out0 vdd vss output_buffer
+CB0 g0 vss 8f
 
 * PFD-type clock pins
 xclock1 c1 vss vss vss vss vdd vdd nc1 sky130_fd_sc_hd__dfrtp_1
@@ -78,55 +79,49 @@ xguard7 vss c7 vss vss vdd vdd ng7 sky130_fd_sc_hd__dfxtp_1
 xguard8 vss c8 vss vss vdd vdd ng8 sky130_fd_sc_hd__dfxtp_1
 
 * Copies of the guard's clock buffer on c1 to c8, to match the real one on c0.
-* The copies' second stages drive no flip-flops, to save their clock power.
+* Each copy's second stage is kept as gate capacitance only (drains on the
+* rails), so gcb carries the load of clk_b without a switching output, which
+* saves about 0.1 mW at tt over the eight copies.
 XGCN1 gcb1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ same as XMN1 of lock_guard
 XGCP1 gcb1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMP1 of lock_guard
-XGSN1 gcs1 gcb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMN2 of lock_guard, so gcb switches as clk_b does
-XGSP1 gcs1 gcb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ same as XMP2 of lock_guard
+XGSN1 vss gcb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate of XMN2 of lock_guard, so gcb switches as clk_b does
+XGSP1 vdd gcb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ gate of XMP2 of lock_guard
 CW_GCB1 gcb1 vss 2f
-CW_GCS1 gcs1 vss 2f
 XGCN2 gcb2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
 XGCP2 gcb2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
-XGSN2 gcs2 gcb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
-XGSP2 gcs2 gcb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+XGSN2 vss gcb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP2 vdd gcb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
 CW_GCB2 gcb2 vss 2f
-CW_GCS2 gcs2 vss 2f
 XGCN3 gcb3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
 XGCP3 gcb3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
-XGSN3 gcs3 gcb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
-XGSP3 gcs3 gcb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+XGSN3 vss gcb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP3 vdd gcb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
 CW_GCB3 gcb3 vss 2f
-CW_GCS3 gcs3 vss 2f
 XGCN4 gcb4 c4 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
 XGCP4 gcb4 c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
-XGSN4 gcs4 gcb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
-XGSP4 gcs4 gcb4 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+XGSN4 vss gcb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP4 vdd gcb4 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
 CW_GCB4 gcb4 vss 2f
-CW_GCS4 gcs4 vss 2f
 XGCN5 gcb5 c5 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
 XGCP5 gcb5 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
-XGSN5 gcs5 gcb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
-XGSP5 gcs5 gcb5 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+XGSN5 vss gcb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP5 vdd gcb5 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
 CW_GCB5 gcb5 vss 2f
-CW_GCS5 gcs5 vss 2f
 XGCN6 gcb6 c6 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
 XGCP6 gcb6 c6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
-XGSN6 gcs6 gcb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
-XGSP6 gcs6 gcb6 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+XGSN6 vss gcb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP6 vdd gcb6 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
 CW_GCB6 gcb6 vss 2f
-CW_GCS6 gcs6 vss 2f
 XGCN7 gcb7 c7 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
 XGCP7 gcb7 c7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
-XGSN7 gcs7 gcb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
-XGSP7 gcs7 gcb7 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+XGSN7 vss gcb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP7 vdd gcb7 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
 CW_GCB7 gcb7 vss 2f
-CW_GCS7 gcs7 vss 2f
 XGCN8 gcb8 c8 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XGCN1
 XGCP8 gcb8 c8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGCP1
-XGSN8 gcs8 gcb8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
-XGSP8 gcs8 gcb8 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
+XGSN8 vss gcb8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGSN1
+XGSP8 vdd gcb8 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XGSP1
 CW_GCB8 gcb8 vss 2f
-CW_GCS8 gcs8 vss 2f
 
 * Routes between blocks. Nets that a block already loads in its own file
 * (vctrl, band, bias, thresholds, refc, ip, in, up, dn) get nothing more here.

@@ -141,10 +141,12 @@ XMNT2 backstop_timer ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.
 XMPT2 backstop_timer charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XMPT, the ramp is half as steep
 XCT2 backstop_timer vss sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 $ matches XCT
 
-* backstop comparator, a copy of the first
-XMNWT backstop_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMNVT
-XMNWA backstop_a ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNVA
-XMNWB backstop_m_b ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNVB
+* backstop comparator, the first one's circuit at a quarter of its currents.
+* It trips at twice the timeout and has nanoseconds to do it, so it does not
+* need the first one's speed.
+XMNWT backstop_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA, a quarter of XMNVT
+XMNWA backstop_a ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.25 uA, a quarter of XMNVA
+XMNWB backstop_m_b ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNWA
 XMNW1 backstop_a backstop_timer backstop_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNV1
 XMNW2 backstop_m_b vtrip backstop_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNV2
 XMPW1 backstop_a backstop_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMPV1
@@ -153,9 +155,9 @@ XMPW5 backstop_out backstop_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16
 XMPW6 backstop_m backstop_m_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMPV6
 XMNW6 backstop_m backstop_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNV6
 XMNW7 backstop_out backstop_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNV7
-XMNWHA backstop_hysteresis_a ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA, as XMNHA
+XMNWHA backstop_hysteresis_a ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.25 uA, the same share of the tail as XMNHA
 XMNWSA backstop_a backstop_held backstop_hysteresis_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while the timer is above vtrip
-XMNWHB backstop_hysteresis_b ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA, as XMNHB
+XMNWHB backstop_hysteresis_b ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMNWHA
 XMNWSB backstop_m_b backstop_trip backstop_hysteresis_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on once tripped
 XMPWR backstop_out charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPVR, the precharge resets it
 XMNY1 backstop_trip backstop_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter

@@ -9,14 +9,10 @@ XMN3 tap_want los vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XMP2 tap_want en_tap_b tap_want_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the minimum
 XMP3 tap_want_p los vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the minimum
 
-* clock buffers
-XMN7 tap_clock_b tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as the dfrtn_1 clock inverter it replaces on the tap pin
-XMP7 tap_clock_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ minimum, as the dfrtn_1 clock inverter it replaces on the tap pin
-XMN8 tap_clock tap_clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ two flip-flop clocks and the clear NAND
-XMP8 tap_clock tap_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ two flip-flop clocks and the clear NAND
-XMN9 ref_clock_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMN7
+* reference buffer
+XMN9 ref_clock_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMP9 ref_clock_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ puts the threshold near vdd/2 against the slow refc edges
-XMN10 ref_clock ref_clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ kept as XMN8, the bypass duty was set with it
+XMN10 ref_clock ref_clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ the bypass duty was set with it
 XMP10 ref_clock ref_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XMN10
 
 * Backstop clear, only while the tap is high. Both stages clear, so the path
@@ -24,21 +20,23 @@ XMP10 ref_clock ref_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.37
 * falling edge that races the clear leaves the output low either way, and a
 * part-cleared second stage has the low half period to settle.
 XMN11 tap_clear_b backstop tap_clear_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, clear is not timed
-XMN12 tap_clear_x tap_clock vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, clear is not timed
+XMN12 tap_clear_x tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, clear is not timed
 XMP11 tap_clear_b backstop vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ minimum
-XMP12 tap_clear_b tap_clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ minimum
+XMP12 tap_clear_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ minimum
 
 * Two-stage retiming on falling edges, so tap_on moves only while the tap is
 * low and the first stage has a whole period to resolve. The reference path's
 * enable (ref_on) is retimed once for all gates in reference_enable.
-Xtap_first tap_want tap_clock tap_clear_b tap_sampled vdd vss regenerative_flop
-Xtap_second tap_sampled tap_clock tap_clear_b tap_on vdd vss regenerative_flop
+* The flip-flops and the backstop clear take the tap itself, with no clock
+* buffer: a buffer's two nodes switch about 15 fF a period in every gate, and
+* the tap pin gains only the two 1.58 fF clock pins and the clear's gates.
+Xtap_first tap_want tap tap_clear_b tap_sampled vdd vss regenerative_flop
+Xtap_second tap_sampled tap tap_clear_b tap_on vdd vss regenerative_flop
 
-* Tap NAND, clock on the top device. The tap pin is 6.84 fF with its wire at
-* tt (output_gate bench), as the gate with the kit flip-flop was.
-XMN15 tap_b tap tap_x vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as in the former gate, so the tap pin stays as it was
+* Tap NAND, clock on the top device.
+XMN15 tap_b tap tap_x vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as in the former gate
 XMN16 tap_x tap_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow so rising and falling tap edges cross the gate alike, path distortion 2.2 ps at tt
-XMP15 tap_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as in the former gate, so the tap pin stays as it was
+XMP15 tap_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as in the former gate
 XMP16 tap_b tap_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ pull-up as XMP15
 
 * Reference NAND on the buffered ref. refc only reaches XMN9 and XMP9, 4.12 fF
@@ -63,9 +61,7 @@ CW5 backstop vss 2f
 CW6 en_tap_b vss 2f
 CW7 tap_want vss 2f
 CW8 tap_want_p vss 2f
-CW9 tap_clock_b vss 2f
 CW10 ref_clock_b vss 2f
-CW11 tap_clock vss 2f
 CW12 ref_clock vss 2f
 CW13 tap_clear_b vss 2f
 CW14 tap_clear_x vss 2f
