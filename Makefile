@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model tables test spacing-test retime-test record-test logic-parameters-test logic-parameters lock rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
+.PHONY: all model tables test spacing-test retime-test arbiter-test record-test logic-parameters-test logic-parameters lock rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
 
 all: model tables
 
@@ -15,7 +15,7 @@ model:
 tables:
 	$(MAKE) -C tables tables
 
-test: spacing-test retime-test record-test logic-parameters-test
+test: spacing-test retime-test arbiter-test record-test logic-parameters-test
 	$(MAKE) -C model test
 
 # Spacing measurement on known waveforms
@@ -25,6 +25,10 @@ spacing-test:
 # Retime fit on delay curves with known time constants
 retime-test:
 	python3 tests/cases/retime/test_retime.py
+
+# The arbiter bench's fit on made-up logs
+arbiter-test:
+	python3 tests/cases/arbiter/test_arbiter.py
 
 # CPU table of the CI record on a made-up clone
 record-test:

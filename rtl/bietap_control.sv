@@ -244,8 +244,10 @@ module bietap_control #(
             if (read_above_next) begin
               move = 1'b1;
             end else if (read_below_next) begin
+              // A line stopped in the slowest band can read below as a fast
+              // line does, so that band tries the faster one before it fails.
               move        = 1'b1;
-              move_slower = 1'b1;
+              move_slower = band != 2'd3 || faster_blocked;
             end else begin
               state_next  = SETTLE;
               timer_next  = 8'd0;
