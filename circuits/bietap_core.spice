@@ -59,8 +59,9 @@ xbuffer8 g8 out8 vdd vss output_buffer
 
 * Gate 0 drives no buffer. A capacitor as large as a buffer's input and its
 * wire stands in, which saves the 0.047 mW that a buffer into its own wire
-* drew at tt (lock bench). A pad's 100 fF on that buffer had moved no spacing
-* by more than 0.02 ps at tt, so the gate's output load does not reach c0.
+* drew at tt (power split bench). A pad's 100 fF on that buffer had moved no
+* spacing by more than 0.02 ps at tt, so the gate's output load does not
+* reach c0.
 xgate0 c0 refc ref_on en_tap los backstop g0 vdd vss output_gate
 CB0 g0 vss 8f
 
@@ -81,7 +82,7 @@ xguard8 vss c8 vss vss vdd vdd ng8 sky130_fd_sc_hd__dfxtp_1
 * Copies of the guard's clock buffer on c1 to c8, to match the real one on c0.
 * Each copy's second stage is kept as gate capacitance only (drains on the
 * rails), so gcb carries the load of clk_b without a switching output, which
-* saves about 0.1 mW at tt over the eight copies.
+* saved 0.057 mW at tt over the eight copies (power split bench).
 XGCN1 gcb1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ same as XMN1 of lock_guard
 XGCP1 gcb1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMP1 of lock_guard
 XGSN1 vss gcb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate of XMN2 of lock_guard, so gcb switches as clk_b does

@@ -34,7 +34,7 @@ XNF1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 XNF2 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=3.07 l=1 ad=0.89 as=0.89 pd=6.75 ps=6.75 $ 15.3 uA, a third of the pull-up floor that keeps the line running at the top of vctrl
 
 * pull-up diode, a third of a line pull-up at the same length
-XPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:3 with every pull-up, 0.2 mW less than 1:1; its 1/gm and the pull-ups' gates set the pole
+XPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:3 with every pull-up, 0.23 mW less than 1:1 at tt (power split bench); its 1/gm and the pull-ups' gates set the pole
 
 * No filter capacitor. The 22 pull-up gates, about 0.26 pF mostly to vdd,
 * are the filter: with the third-size diode they put the pole near where
