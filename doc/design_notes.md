@@ -348,21 +348,31 @@ The flip-flop and its bench are in doc/blocks/retime.md.
 - Without head or tail a latch did not take a 0 (d_b stalled at 0.29 V against the pair through the write gate) and wrote too slowly at ss_hot. Each master side now has its own driver from d, and the pfet head is off while the latch is written.
 - With 1.5 µm pairs the retime fit left a point 6 to 12 ps off the line at one corner or another. 2 µm pairs and heads and a 0.64/1.26 µm clk_t inverter fit within τ/4 everywhere (τ 33 ps at ss). How much margin the fit has there is not known.
 
-### Retimed gates and the tap-0 repair, kept in the history
+### Retimed gates and the tap-0 repair
 
-The fixes of design review findings 25 to 27 were built together and are kept at 3b91b02, outside circuits/. What stopped them from landing is listed in signoff/pending (glitch_free_gates, tap0_equal_loading). The failures met on the way:
+The fixes of design review findings 25 to 27 were built together, first on a tree kept in the history at 3b91b02, and landed after the steps in the next two sections. The failures met on the way:
 
 - Without the clear, the tap NAND's two-device stack fell 11.5 ps later than it rose (15.6 ps with the buffer). A 1.0 µm lower nfet brought the path to 2.2 ps at tt.
 - With the reference delay gone the reference NAND saw refc's slow edges and stretched the bypass pulses to 52.2% at tt. The NAND now takes ref through an inverter whose 1.3 µm pfet puts its threshold near vdd/2 (50.36% at tt). At ss_cold and 500 MHz the bypass duty is still 47.90%.
 - At T/50 a first stage at its balance point decided only 14 ps late, because a 40 ps step is far coarser than the regeneration. The gates bench's balance case forces 5 ps steps around each trial's clock edge (72.2 ps late at tt).
 - With the gates retimed, the model's shortest pulse around a loss of reference fell to 39.36% at tt and 22.68% at ss_hot. The PFD's UP, left set by the last c8, raised vctrl by up to 0.51 V before los froze the pump, and los moved band and preset at once while the gates still passed returning pulses. pulse_limit freezes the pump once up or dn has been high for t_lim, the logic takes los only through its reset synchronizer, and the row reads 50% at the three corners. A first pulse_limit that tripped at vdd/2 spread t_lim 2.09 to 1 and left ss_hot at 17.7%. Its sensing inverter now trips near the nfet threshold, which gives 1.97 to 3.72 ns over the corners and crossings.
-- The detector's backstop is masked by a delayed copy of refc so that it stays low after a stop low. At 500 MHz at ss the mask outlasts the 1 ns low phase, and backstop then followed the first returning rising edge and cut a pulse to 43.86%.
+- The detector's backstop was first masked by a delayed copy of refc so that it stayed low after a stop low. At 500 MHz at ss the mask outlasted the 1 ns low phase, and backstop then followed the first returning rising edge and cut a pulse to 43.86%. The stopped_high flag of the next section replaced the mask.
 - With the leading line stage, stage 0 is driven by pseudo-NMOS swings, and in band 2 at 500 MHz at tt tap 0 stops toggling at a line control of 0.87 V, below vout_high, where the model bench's tuning run fails. Before, the reference receiver's full swing kept tap 0 running in every band.
 
-### Steps after the first integration of the retimed gates
+### Shared reference retimer, stopped_high flag and where tap 0 stops
 
-These were made on the tree that keeps the retimed gates, the backstop, pulse_limit and the tap-0 repair together, outside circuits/ of the landed product. Figures are from the schematic.
+These steps were made on that tree before it landed (kept in the history at f04df44). Figures are from the schematic.
 
 - One reference retimer shared by the nine gates (circuits/reference_enable.spice, the gate taking ref_on as an input) brought the lock bench at tt from 10.774 to 10.344 mW (4.62 ps, 51.18%, locked), still over the 10 mW row. With a clock buffer in front of its flip-flops ref_on fell 1.191 ns after refc at ss_cold against the 1 ns half period at 500 MHz. With refc straight to the flip-flops it falls 1.038 ns after refc at ss_cold and 1.009 ns at ss_hot, still late by 38 and 9 ps, although every pulse stayed whole because ref_on settles 0.15 to 0.19 ns before each gate's own buffered ref rises. A quarter-size line_bias diode with its currents and filter scaled, tried in a copy and not kept, gave 10.085 mW and shifted the line's tuning.
 - The detector's backstop is now armed by a stopped_high flag, a regenerative flip-flop loaded when los rises and cleared by refc's falling edges while los is high, in place of the delayed-refc mask. The return sweep then passes at tt, ss_hot, ff_cold and ss, 1.71 V, −40 °C (49.46, 49.00, 49.38 and 48.03%, every decision crossed, no part pulse), with a stop low past the second trip added. Its first version cleared the flag through an inverter and a NAND in 841 ps at ss_cold, and a transmission gate brought that to 738 ps. The sweep measured negative widths at ss_cold when a rise fell inside the step that holds td, so each width is now measured from two steps earlier and a failed or negative width fails the run.
 - With the leading line stage tap 0 stops exactly where tap 1 stopped before: in band 2 at 500 MHz from 1.10 V at tt and 0.94 V at ss_hot and ss_cold, in band 3 from 0.99, 0.82 and 0.82 V, while without it tap 0 ran at every point mapped (benches/line/stop_map). The model bench now takes a c0 that stops after a point above the guard window as a swallow. A leading stage at band-0 speed, which cannot collapse, put spacing 8 2.22 ps long at tt and was not kept. The model's guard still assumes a clocked c0, so its cold starts do not show a guard that stops sampling.
+
+### Landing under the power row
+
+The tree with the retimed gates read 10.332 mW at tt on the lock bench (commit da618c8). doc/blocks/power.md has the split by block and the changes that brought it to 9.848 mW. Figures are from the schematic.
+
+- A quarter-size line_bias diode with a quarter of the filter capacitor would have put the vctrl-to-pbias pole near half its former frequency, because the 22 pull-up gates (about 0.26 pF) stay on pbias whatever the diode. A third-size diode with no filter capacitor keeps the pole near where it was and saves 0.23 mW at tt.
+- The narrower diode no longer tracks the pull-ups over corners. At vctrl 0.5 V the pull-up current is 1.3 % low at ss_hot and 2.2 % high at ff_cold against the 1:1 diode (DC check, doc/blocks/power.md). Diodes of half and two thirds of a pull-up were no flatter, and a full-width diode three times as long was 6 to 14 % high, so the third-size diode was kept.
+- With the new parameter files the logic bench missed one case, a 5 % drift above 500 MHz at ss_hot. The model bench's 500 MHz ramp gave its first point at 0.52 V, where band 0 needs 1945 ps against the 1905 ps of 525 MHz, and the model holds the first point's delay below it. The leading stage delays c0 by about 250 ps at ss_hot, which moved the reading of the first point 20 mV up the ramp, and the diode's ratio made the line 1 to 2 % slower there. The 500 MHz ramp now starts at 0.15 vdd, and its first point at ss_hot is 0.469 V with 1888 ps.
+- The new ramp moved the 400 MHz table's points in the bands that stop at ss_hot. The stopped taps then settled low where they had settled high, and six of the 56 cold starts at ss_hot did not settle. The four read in its log, from band 3 at 326 to 370 MHz, read below at vmid and ended in cal_fail, because band 3 has no slower band to move to. The search now lets band 3 try the faster band once when it reads below, so a line stopped in band 3 is left through band 2, and a reference truly below the range still ends in cal_fail one step later. The model bench then met its rows at the three corners with no unsettled cold start.
+- The gates bench's balance case stopped at ss_hot and 500 MHz because it read the first stage 0.45 period after the clock edge, while that stage's q falls 709 ps after its clock there (retime page) and was still above 0.2 vdd at 900 ps. The stage is now read at 0.55 period, before the next trial's enable falls, and the case passes (balance_late_ps 243.8).
