@@ -404,6 +404,19 @@ module sanity_tb;
     wait (cal_fail);
     check(band == 2'd0, "leaving the band range sets cal_fail");
 
+    // The slowest band reads below, as a line stopped in it can, and tries band 2
+    set_bands(WINDOW, WINDOW, WINDOW, BELOW, LOCKS, LOCKS, LOCKS, LOCKS);
+    write_reg(2'd0, ctrl(2'd0, 1'b0, 2'd3, 1'b1));
+    wait (!cal_fail);
+    wait_relocked(200, taken);
+    check(locked && band == 2'd2, "band 3 reading below moved the search to band 2");
+
+    // cal_fail: a reference below the range, band 3 and band 2 both below
+    set_bands(BELOW, BELOW, BELOW, BELOW, LOCKS, LOCKS, LOCKS, LOCKS);
+    write_reg(2'd0, ctrl(2'd0, 1'b0, 2'd3, 1'b1));
+    wait (cal_fail);
+    check(band == 2'd2 && preset && !pd_en, "band 3 and band 2 below set cal_fail");
+
     // cal_fail: a forced band that runs high after release
     set_bands(WINDOW, WINDOW, WINDOW, WINDOW, LOCKS, LOCKS, RUNS_HIGH, LOCKS);
     write_reg(2'd0, ctrl(2'd0, 1'b1, 2'd2, 1'b0));

@@ -62,7 +62,7 @@ The safe state is outputs off, preset high, pd_en low, hold low, inner high and 
 
 ## Search, release and lock
 
-The guard is read on two decodes. At vmid, during READ, a sample is above when any of q1, q2 and q3 is high, in the window when it is not above and both q5 and q6 are high, and below otherwise. Four samples are taken, and the band is released only if all four read the window. Any above sample moves the search to the next faster band (band − 1), and otherwise any below sample moves it to the next slower one (band + 1). A move presets vctrl again in the new band and starts a new read. The start band and every band moved to are marked as tried, and a move that would leave the range 0 to 3, reach a band already tried, or change a forced band ends the search in FAIL with cal_fail set.
+The guard is read on two decodes. At vmid, during READ, a sample is above when any of q1, q2 and q3 is high, in the window when it is not above and both q5 and q6 are high, and below otherwise. Four samples are taken, and the band is released only if all four read the window. Any above sample moves the search to the next faster band (band − 1), and otherwise any below sample moves it to the next slower one (band + 1). Band 3 is the exception: there a below reading moves the search to band 2 if band 2 has not been tried, because a line stopped in band 3 can leave its taps low and read below as a line that is too fast does. A reference truly below the range then reads below in band 2 as well and ends in FAIL one step later. A move presets vctrl again in the new band and starts a new read. The start band and every band moved to are marked as tried, and a move that would leave the range 0 to 3, reach a band already tried, or change a forced band ends the search in FAIL with cal_fail set.
 
 The release lowers preset and raises pd_en on the same edge, with inner still high. After SETTLE cycles the guard is judged on the lock decode (q1 and q2 low, q5 and q6 high). q3 is left out from here on, because at lock c3 falls only T/8 before the guard samples it. A sample is good when the guard is on the lock decode and both monitor outputs are low. In CONFIRM:
 
@@ -223,4 +223,4 @@ The synthesis fails on any latch cell, and it runs Yosys's `check -assert` befor
 
 The reset test runs every order of the four events rst_n falling, rst_n rising, los rising and los falling (rst_n alone, los alone and the six interleavings), from power-up and from lock, with the clock running or stopped through the events, with the events half a nanosecond before a rising edge or mid-cycle, and with 16 ns or 96 ns between them. A power-up without rst_n is left out, which leaves 120 scenarios. While rst_n is low or los is high, en_tap, en_ref, locked and cal_fail are sampled every nanosecond. From the third rising edge after the last release every output is sampled half a nanosecond after each clock edge for 150 cycles, with reg_addr stepping through all four registers. Each output of a scenario that was ever X or Z counts once. The bench also fails when a scenario started from lock was not locked, when any scenario did not lock again, or when band, preset or pd_en moved out of order. In order means that band, preset and a rising pd_en move only after both enables have been low for two cycles, that pd_en is low 0.1 ns after rst_n falls or los rises, and that pd_en does not rise while the sequencer has yet to take its reset (seq_run_n low after both were released). With the sequencer cleared directly by los, as two versions ago, the order check failed 44 of the 120 scenarios, and with pd_en held up through los, as in the last version, it fails all 120.
 
-The sanity testbench drives the guard and monitor by hand through a normal search, vc_high and vc_low after a release, three kinds of cal_fail, loss of lock by the guard and by the monitor, bypass and hold changes, relock, enable, forced bands, reset while locked (mid-cycle and just before an edge), and los with the clock stopped, where band and preset must hold through the stop and move on the third edge after the clock returns, while pd_en falls at once and stays low throughout. It counts the edges of each step, and it checks at every change of band, preset or a rising pd_en that both enables had been low for two cycles, after a reset or los as after any other restart, and that pd_en is low 0.1 ns after every rst_n or los event. The module of the last version, with pd_en held up through los, fails 7 of its checks. Copies of the module as first written, with faults planted (no wait before a change, a reset synchronizer one stage short, hold outside lock, en_ref without the gap, q3 in the lock decode, one bad sample losing lock, no tried marks in either direction, SETTLE ignored, los_seen never set, registers cleared by los), each failed it. They have not been run again since the reset chains changed.
+The sanity testbench drives the guard and monitor by hand through a normal search, vc_high and vc_low after a release, five kinds of cal_fail, band 3 reading below and leaving through band 2, loss of lock by the guard and by the monitor, bypass and hold changes, relock, enable, forced bands, reset while locked (mid-cycle and just before an edge), and los with the clock stopped, where band and preset must hold through the stop and move on the third edge after the clock returns, while pd_en falls at once and stays low throughout. It counts the edges of each step, and it checks at every change of band, preset or a rising pd_en that both enables had been low for two cycles, after a reset or los as after any other restart, and that pd_en is low 0.1 ns after every rst_n or los event. The module of the last version, with pd_en held up through los, fails 7 of its checks, and the present module without the band-3 exception fails the 2 checks of band 3 reading below (167 checks in all). Copies of the module as first written, with faults planted (no wait before a change, a reset synchronizer one stage short, hold outside lock, en_ref without the gap, q3 in the lock decode, one bad sample losing lock, no tried marks in either direction, SETTLE ignored, los_seen never set, registers cleared by los), each failed it. They have not been run again since the reset chains changed.
