@@ -35,15 +35,15 @@ xdetector refc ibias_timer vout_high los backstop vdd vss missing_edge_detector
 xdivider refc clk_div8 vdd vss divide_by_8
 
 * output gates and buffers
-xrefenable refc en_ref los backstop ref_on vdd vss reference_enable
-xgate1 c1 refc ref_on en_tap los backstop g1 vdd vss output_gate
-xgate2 c2 refc ref_on en_tap los backstop g2 vdd vss output_gate
-xgate3 c3 refc ref_on en_tap los backstop g3 vdd vss output_gate
-xgate4 c4 refc ref_on en_tap los backstop g4 vdd vss output_gate
-xgate5 c5 refc ref_on en_tap los backstop g5 vdd vss output_gate
-xgate6 c6 refc ref_on en_tap los backstop g6 vdd vss output_gate
-xgate7 c7 refc ref_on en_tap los backstop g7 vdd vss output_gate
-xgate8 c8 refc ref_on en_tap los backstop g8 vdd vss output_gate
+xrefenable refc en_ref los backstop ref_b vdd vss reference_enable
+xgate1 c1 ref_b en_tap los backstop g1 vdd vss output_gate
+xgate2 c2 ref_b en_tap los backstop g2 vdd vss output_gate
+xgate3 c3 ref_b en_tap los backstop g3 vdd vss output_gate
+xgate4 c4 ref_b en_tap los backstop g4 vdd vss output_gate
+xgate5 c5 ref_b en_tap los backstop g5 vdd vss output_gate
+xgate6 c6 ref_b en_tap los backstop g6 vdd vss output_gate
+xgate7 c7 ref_b en_tap los backstop g7 vdd vss output_gate
+xgate8 c8 ref_b en_tap los backstop g8 vdd vss output_gate
 xbuffer1 g1 out1 vdd vss output_buffer
 xbuffer2 g2 out2 vdd vss output_buffer
 xbuffer3 g3 out3 vdd vss output_buffer
@@ -62,7 +62,7 @@ xbuffer8 g8 out8 vdd vss output_buffer
 * drew at tt (power split bench). A pad's 100 fF on that buffer had moved no
 * spacing by more than 0.02 ps at tt, so the gate's output load does not
 * reach c0.
-xgate0 c0 refc ref_on en_tap los backstop g0 vdd vss output_gate
+xgate0 c0 ref_b en_tap los backstop g0 vdd vss output_gate
 CB0 g0 vss 8f
 
 * PFD-type clock pins
@@ -137,5 +137,5 @@ CW_C7 c7 vss 10f
 CW_C8 c8 vss 10f
 CW_FREEZE freeze vss 2f
 CW_LOS los vss 10f
-CW_REF_ON ref_on vss 10f
+CW_REF_B ref_b vss 10f
 .ends bietap_core

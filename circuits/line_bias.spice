@@ -25,20 +25,20 @@ XPC2 top_d ctrl_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=
 XPT1 top_d top_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as XPC1
 XPT2 diff top_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copies XPT1
 XND1 diff diff vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the output mirror
-XND2 pbias diff vss vss sky130_fd_pr__nfet_01v8 w=8.17 l=1 ad=2.369 as=2.369 pd=16.92 ps=16.92 $ 4.08 units, a third of a line pull-up's current into the diode of a third
+XND2 pbias diff vss vss sky130_fd_pr__nfet_01v8 w=24.5 l=1 ad=7.105 as=7.105 pd=49.58 ps=49.58 $ 12.25 units, raised with the floor to win back the speed that the larger line and receiver devices cost
 
 * Floor from the spare amplifier current of the bias generator. It keeps the
 * line running at the top of vctrl and, rising with temperature, offsets the
 * resistor's temperature coefficient.
 XNF1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode, the termination the other bias consumers use
-XNF2 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=3.07 l=1 ad=0.89 as=0.89 pd=6.75 ps=6.75 $ 15.3 uA, a third of the pull-up floor that keeps the line running at the top of vctrl
+XNF2 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=1 ad=2.668 as=2.668 pd=19.58 ps=19.58 $ 46 uA, the same share of the pull-up current as before against ff_cold and ff_hot_low running fast
 
-* pull-up diode, a third of a line pull-up at the same length
-XPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:3 with every pull-up, 0.23 mW less than 1:1 at tt (power split bench); its 1/gm and the pull-ups' gates set the pole
+* pull-up diode, the same device as each line pull-up
+XPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1:1 with every pull-up, its 1/gm sets the filter pole
 
-* No filter capacitor. The 22 pull-up gates, about 0.26 pF mostly to vdd,
-* are the filter: with the third-size diode they put the pole near where
-* the 1:1 diode and 0.5 pF had it, and they hold pbias to vdd above it.
+* Filter to vdd, so the pull-up gates follow supply ripple and converter
+* noise above the loop bandwidth does not reach the line.
+XCF pbias vdd sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF, 46 MHz from vctrl to pbias with the diode and the line, delay_line bench
 
 * wire loads
 CW1 vctrl vss 20f

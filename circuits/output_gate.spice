@@ -1,5 +1,5 @@
-* Output gate, tap enable retimed on the tap's own falling edges into a balanced NAND-NAND
-.subckt output_gate tap ref ref_on en_tap los backstop out vdd vss
+* Output gate, tap enable retimed on the tap's own falling edges into a NAND-NAND with the shared gated reference
+.subckt output_gate tap ref_b en_tap los backstop out vdd vss
 
 * tap enable closed by los
 XMN1 en_tap_b en_tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sampled a period later
@@ -8,12 +8,6 @@ XMN2 tap_want en_tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 XMN3 tap_want los vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sampled a period later
 XMP2 tap_want en_tap_b tap_want_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the minimum
 XMP3 tap_want_p los vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the minimum
-
-* reference buffer
-XMN9 ref_clock_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMP9 ref_clock_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ puts the threshold near vdd/2 against the slow refc edges
-XMN10 ref_clock ref_clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ the bypass duty was set with it
-XMP10 ref_clock ref_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XMN10
 
 * Backstop clear, only while the tap is high. Both stages clear, so the path
 * stays closed until its retimed enable opens it again. A returning
@@ -25,8 +19,8 @@ XMP11 tap_clear_b backstop vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.18
 XMP12 tap_clear_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ minimum
 
 * Two-stage retiming on falling edges, so tap_on moves only while the tap is
-* low and the first stage has a whole period to resolve. The reference path's
-* enable (ref_on) is retimed once for all gates in reference_enable.
+* low and the first stage has a whole period to resolve. The reference path is
+* retimed and gated once for all gates in reference_enable, which drives ref_b.
 * The flip-flops and the backstop clear take the tap itself, with no clock
 * buffer: a buffer's two nodes switch about 15 fF a period in every gate, and
 * the tap pin gains only the two 1.58 fF clock pins and the clear's gates.
@@ -39,13 +33,6 @@ XMN16 tap_x tap_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XMP15 tap_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as in the former gate
 XMP16 tap_b tap_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ pull-up as XMP15
 
-* Reference NAND on the buffered ref. refc only reaches XMN9 and XMP9, 4.12 fF
-* with the wire at tt (output_gate bench).
-XMN17 ref_b ref_clock ref_x vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XMN15
-XMN18 ref_x ref_on vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ stronger than XMN16, sets the bypass duty with XMP9
-XMP17 ref_b ref_clock vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XMP15
-XMP18 ref_b ref_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as XMP16
-
 * output NAND
 XMN19 out tap_b out_x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 37 ps fall at the buffer input, output_gate bench
 XMN20 out_x ref_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 37 ps fall at the buffer input, output_gate bench
@@ -54,24 +41,19 @@ XMP20 out ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 p
 
 * wire loads
 CW1 tap vss 2f
-CW2 ref vss 2f
 CW3 en_tap vss 2f
 CW4 los vss 2f
 CW5 backstop vss 2f
 CW6 en_tap_b vss 2f
 CW7 tap_want vss 2f
 CW8 tap_want_p vss 2f
-CW10 ref_clock_b vss 2f
-CW12 ref_clock vss 2f
 CW13 tap_clear_b vss 2f
 CW14 tap_clear_x vss 2f
 CW15 tap_sampled vss 2f
 CW16 tap_on vss 2f
-CW17 ref_on vss 2f
 CW18 tap_b vss 2f
 CW19 ref_b vss 2f
 CW20 tap_x vss 2f
-CW21 ref_x vss 2f
 CW22 out_x vss 2f
 CW23 out vss 2f
 .ends

@@ -14,10 +14,11 @@ Vref_back ref_source ref_held pulse(0 {vdd} 40n 50p 50p 1.2n 2.5n 3)
 Rref ref_source ref 50
 Xreceiver ref refc ip in vdd 0 reference_receiver
 
-* stage 0 inputs, seven more gate ref pins (3.6 fF each) and the divider on refc
+* Stage 0 inputs, and the divider on refc. The gates take no refc pin of
+* their own, and the second reference enable here loads refc beyond the core.
 Cip ip 0 5f
 Cin in 0 5f
-Crefc refc 0 28f
+Crefc refc 0 3f
 
 * Tap 1 stand-in. In the core c1 trails refc by stage 0 (T/8) and a tap
 * receiver (453 ps) at least, so the source runs T/8 + 0.58 ns behind the
@@ -51,14 +52,15 @@ Clos los 0 45f
 Cbackstop backstop 0 35f
 
 * Each gate has a reference enable of its own here, because the two run in
-* different modes. The bypass gate's ref_on carries eight more gates' pins.
-Xenable_bypass refc bypass_en_ref los backstop bypass_ref_on vdd 0 reference_enable
-Cbypass_ref_on bypass_ref_on 0 50f
-Xenable_locked refc locked_en_ref los backstop locked_ref_on vdd 0 reference_enable
-Xbypass 0 refc bypass_ref_on bypass_en_tap los backstop gate_bypass vdd 0 output_gate
+* different modes. The bypass gate's ref_b carries eight more gates' pins and
+* the route.
+Xenable_bypass refc bypass_en_ref los backstop bypass_ref_b vdd 0 reference_enable
+Cbypass_ref_b bypass_ref_b 0 70f
+Xenable_locked refc locked_en_ref los backstop locked_ref_b vdd 0 reference_enable
+Xbypass 0 bypass_ref_b bypass_en_tap los backstop gate_bypass vdd 0 output_gate
 Xbuffer_bypass gate_bypass out_bypass vdd 0 output_buffer
 Cout_bypass out_bypass 0 100f
-Xlocked tap refc locked_ref_on locked_en_tap los backstop gate_locked vdd 0 output_gate
+Xlocked tap locked_ref_b locked_en_tap los backstop gate_locked vdd 0 output_gate
 Xbuffer_locked gate_locked out_locked vdd 0 output_buffer
 Cout_locked out_locked 0 100f
 

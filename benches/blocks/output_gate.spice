@@ -19,31 +19,30 @@ Bref ref_src 0 v = ((time > t_stop && time < t_restart) || (time > t_stop2 && ti
 Btap tap_src 0 v = ((time > t_stop && time < t_restart) || (time > t_stop2 && time < t_restart2)) ? vdd : v(tap_pulse)
 
 * clock drivers
-* ref comes from the reference receiver, whose refc also carries seven more
-* gate ref pins, the detector and the divider, so its edges are as slow as in
-* the core. The bypass duty depends on them.
+* ref comes from the reference receiver, whose refc also carries the
+* detector and the divider, so its edges are as slow as in the core. The
+* bypass duty depends on them.
 Rref ref_src ref_in 50
 Xreceiver ref_in ref_drive receiver_ip receiver_in vdd 0 reference_receiver
 Creceiver_ip receiver_ip 0 5f
 Creceiver_in receiver_in 0 5f
-Crefc ref_drive 0 50f
+Crefc ref_drive 0 21f
 Vref_sense ref_drive ref 0
 Rtap tap_src tap_in 50
 Xtap1 tap_in 0 0 vdd vdd tap_mid sky130_fd_sc_hd__inv_2
 Xtap2 tap_mid 0 0 vdd vdd tap_drive sky130_fd_sc_hd__inv_2
 Vtap_sense tap_drive tap 0
 
-* The other eight gates' ref_on pins, with their clocks held low. Their ref
-* pins on refc are among the loads that Crefc stands for.
-Xload1 0 0 ref_on 0 los 0 load_out1 vdd 0 output_gate
-Xload2 0 0 ref_on 0 los 0 load_out2 vdd 0 output_gate
-Xload3 0 0 ref_on 0 los 0 load_out3 vdd 0 output_gate
-Xload4 0 0 ref_on 0 los 0 load_out4 vdd 0 output_gate
-Xload5 0 0 ref_on 0 los 0 load_out5 vdd 0 output_gate
-Xload6 0 0 ref_on 0 los 0 load_out6 vdd 0 output_gate
-Xload7 0 0 ref_on 0 los 0 load_out7 vdd 0 output_gate
-Xload8 0 0 ref_on 0 los 0 load_out8 vdd 0 output_gate
-Cref_on ref_on 0 10f
+* The other eight gates' ref_b pins, with their taps held low, and the route
+Xload1 0 ref_b 0 los 0 load_out1 vdd 0 output_gate
+Xload2 0 ref_b 0 los 0 load_out2 vdd 0 output_gate
+Xload3 0 ref_b 0 los 0 load_out3 vdd 0 output_gate
+Xload4 0 ref_b 0 los 0 load_out4 vdd 0 output_gate
+Xload5 0 ref_b 0 los 0 load_out5 vdd 0 output_gate
+Xload6 0 ref_b 0 los 0 load_out6 vdd 0 output_gate
+Xload7 0 ref_b 0 los 0 load_out7 vdd 0 output_gate
+Xload8 0 ref_b 0 los 0 load_out8 vdd 0 output_gate
+Cref_b ref_b 0 10f
 
 * other loads on a tap-receiver output
 Xtap_pfd tap_drive 0 vdd 0 0 vdd vdd tap_pfd_q sky130_fd_sc_hd__dfrtp_1
@@ -72,8 +71,8 @@ Ren_ref en_ref_src en_ref 1k
 Rlos los_src los 1k
 Rbackstop backstop_src backstop 1k
 
-Xenable ref en_ref los backstop ref_on venable 0 reference_enable
-Xdut tap ref ref_on en_tap los backstop gate vgate 0 output_gate
+Xenable ref en_ref los backstop ref_b venable 0 reference_enable
+Xdut tap ref_b en_tap los backstop gate vgate 0 output_gate
 Xbuffer gate out vbuf 0 output_buffer
 Cload out 0 100f
 
@@ -116,17 +115,17 @@ let ref_high = ref_down - ref_up
 let tap_from = 10*t
 let ref_from = 14*t
 meas tran tap_latency trig v(en_tap) val=$&mid fall=1 td=$&tap_from targ v(xdut.tap_on) val=$&mid fall=1 td=$&tap_from
-meas tran ref_latency trig v(en_ref) val=$&mid rise=1 td=$&ref_from targ v(ref_on) val=$&mid rise=1 td=$&ref_from
+meas tran ref_latency trig v(en_ref) val=$&mid rise=1 td=$&ref_from targ v(xenable.ref_on) val=$&mid rise=1 td=$&ref_from
 
 * ref_on must settle while refc is low, so each move is timed from the
 * falling refc edge that made it.
-meas tran ref_on_up when v(ref_on)=$&mid rise=1 from=$&ref_from
+meas tran ref_on_up when v(xenable.ref_on)=$&mid rise=1 from=$&ref_from
 meas tran clock_up when v(ref)=$&mid fall=last to=$&ref_on_up
 let off_from = 47.3*t
-meas tran ref_on_down when v(ref_on)=$&mid fall=1 from=$&off_from
+meas tran ref_on_down when v(xenable.ref_on)=$&mid fall=1 from=$&off_from
 meas tran clock_down when v(ref)=$&mid fall=last to=$&ref_on_down
-meas tran nand_up when v(xdut.ref_clock)=$&mid rise=1 from=$&ref_on_up
-meas tran nand_down when v(xdut.ref_clock)=$&mid rise=1 from=$&ref_on_down
+meas tran nand_up when v(xenable.ref_clock)=$&mid rise=1 from=$&ref_on_up
+meas tran nand_down when v(xenable.ref_clock)=$&mid rise=1 from=$&ref_on_down
 
 * The output must be low before each return, closed by backstop.
 let closed_at = t_restart - 1n

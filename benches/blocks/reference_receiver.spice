@@ -32,16 +32,16 @@ Rtap en_tap_drive en_tap 1k
 * next stages: the line on ip and in, and on refc the reference enable, the
 * nine output gates' reference pins, the missing-edge detector and the divider
 Xline ip in t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n pbias band0 band1 vdd 0 delay_line
-Xrefenable refc 0 los backstop ref_on vdd 0 reference_enable
-Xgate0 0 refc ref_on en_tap los backstop g0 vdd 0 output_gate
-Xgate1 0 refc ref_on en_tap los backstop g1 vdd 0 output_gate
-Xgate2 0 refc ref_on en_tap los backstop g2 vdd 0 output_gate
-Xgate3 0 refc ref_on en_tap los backstop g3 vdd 0 output_gate
-Xgate4 0 refc ref_on en_tap los backstop g4 vdd 0 output_gate
-Xgate5 0 refc ref_on en_tap los backstop g5 vdd 0 output_gate
-Xgate6 0 refc ref_on en_tap los backstop g6 vdd 0 output_gate
-Xgate7 0 refc ref_on en_tap los backstop g7 vdd 0 output_gate
-Xgate8 0 refc ref_on en_tap los backstop g8 vdd 0 output_gate
+Xrefenable refc 0 los backstop ref_b vdd 0 reference_enable
+Xgate0 0 ref_b en_tap los backstop g0 vdd 0 output_gate
+Xgate1 0 ref_b en_tap los backstop g1 vdd 0 output_gate
+Xgate2 0 ref_b en_tap los backstop g2 vdd 0 output_gate
+Xgate3 0 ref_b en_tap los backstop g3 vdd 0 output_gate
+Xgate4 0 ref_b en_tap los backstop g4 vdd 0 output_gate
+Xgate5 0 ref_b en_tap los backstop g5 vdd 0 output_gate
+Xgate6 0 ref_b en_tap los backstop g6 vdd 0 output_gate
+Xgate7 0 ref_b en_tap los backstop g7 vdd 0 output_gate
+Xgate8 0 ref_b en_tap los backstop g8 vdd 0 output_gate
 Xdetector refc ibias_timer vout_high los backstop vdd 0 missing_edge_detector
 Xdivider refc clk_div8 vdd 0 divide_by_8
 Cos los 0 10f

@@ -54,15 +54,15 @@ xdetector refc ibias_timer vout_high los backstop vdd 0 missing_edge_detector
 xdivider refc clk_div8 vdd 0 divide_by_8
 
 * output gates and buffers
-xrefenable refc en_ref los backstop ref_on vdd 0 reference_enable
-xgate1 c1 refc ref_on en_tap los backstop g1 vdd 0 output_gate
-xgate2 c2 refc ref_on en_tap los backstop g2 vdd 0 output_gate
-xgate3 c3 refc ref_on en_tap los backstop g3 vdd 0 output_gate
-xgate4 c4 refc ref_on en_tap los backstop g4 vdd 0 output_gate
-xgate5 c5 refc ref_on en_tap los backstop g5 vdd 0 output_gate
-xgate6 c6 refc ref_on en_tap los backstop g6 vdd 0 output_gate
-xgate7 c7 refc ref_on en_tap los backstop g7 vdd 0 output_gate
-xgate8 c8 refc ref_on en_tap los backstop g8 vdd 0 output_gate
+xrefenable refc en_ref los backstop ref_b vdd 0 reference_enable
+xgate1 c1 ref_b en_tap los backstop g1 vdd 0 output_gate
+xgate2 c2 ref_b en_tap los backstop g2 vdd 0 output_gate
+xgate3 c3 ref_b en_tap los backstop g3 vdd 0 output_gate
+xgate4 c4 ref_b en_tap los backstop g4 vdd 0 output_gate
+xgate5 c5 ref_b en_tap los backstop g5 vdd 0 output_gate
+xgate6 c6 ref_b en_tap los backstop g6 vdd 0 output_gate
+xgate7 c7 ref_b en_tap los backstop g7 vdd 0 output_gate
+xgate8 c8 ref_b en_tap los backstop g8 vdd 0 output_gate
 xbuffer1 g1 out1 vdd 0 output_buffer
 xbuffer2 g2 out2 vdd 0 output_buffer
 xbuffer3 g3 out3 vdd 0 output_buffer
@@ -77,8 +77,8 @@ xbuffer8 g8 out8 vdd 0 output_buffer
 * figures for one flip-flop clock pin and one data pin in their place (dfrtp_1
 * CLK 1.79 fF and dfxtp_1 D 1.68 fF), because 18 flip-flops would cost a quarter
 * of the run time. The dummy gate on c0 drives nothing here, so c0 carries its
-* tap pin instead (6.84 fF with its wire, output_gate bench), as on the line deck.
-cpin_c0 c0 0 10.31f
+* tap pin instead (10.44 fF with its wire, output_gate bench), as on the line deck.
+cpin_c0 c0 0 13.91f
 cpin_c1 c1 0 3.47f
 cpin_c2 c2 0 3.47f
 cpin_c3 c3 0 3.47f
@@ -100,7 +100,7 @@ cw_c7 c7 0 10f
 cw_c8 c8 0 10f
 cw_los los 0 10f
 cw_backstop backstop 0 10f
-cw_ref_on ref_on 0 10f
+cw_ref_b ref_b 0 10f
 cw_clock clk_div8 0 5f
 
 * output pins

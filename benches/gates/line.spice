@@ -42,19 +42,20 @@ xdetector refc ibias_timer vout_high los backstop vdd 0 missing_edge_detector
 xdivider refc clk_div8 vdd 0 divide_by_8
 
 * receiver loads
-* Each tap carries its output gate's tap pin (6.84 fF with its wire, output_gate
+* Each tap carries its output gate's tap pin (10.44 fF with its wire, output_gate
 * bench), the two flip-flop pins of the case deck (3.47 fF) and its 10 fF route.
-* refc carries eight gate ref pins of 4.12 fF.
-cload_c0 c0 0 20.31f
-cload_c1 c1 0 20.31f
-cload_c2 c2 0 20.31f
-cload_c3 c3 0 20.31f
-cload_c4 c4 0 20.31f
-cload_c5 c5 0 20.31f
-cload_c6 c6 0 20.31f
-cload_c7 c7 0 20.31f
-cload_c8 c8 0 20.31f
-cload_refc refc 0 32.9f
+* refc carries the reference enable's pin (9.12 fF with its wire, output_gate
+* bench).
+cload_c0 c0 0 23.91f
+cload_c1 c1 0 23.91f
+cload_c2 c2 0 23.91f
+cload_c3 c3 0 23.91f
+cload_c4 c4 0 23.91f
+cload_c5 c5 0 23.91f
+cload_c6 c6 0 23.91f
+cload_c7 c7 0 23.91f
+cload_c8 c8 0 23.91f
+cload_refc refc 0 9.12f
 cw_los los 0 10f
 cw_backstop backstop 0 10f
 cw_clock clk_div8 0 5f

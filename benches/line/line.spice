@@ -60,16 +60,16 @@ xtap8 t8p t8n c8 vip 0 tap_receiver
 * the dummy pins, with the outputs off and the PFD disabled as during the search
 xpfd c0 c8 c5 pd_en up upb dn dnb vip 0 pfd
 xguard c0 c1 c2 c3 c5 c6 q1 q2 q3 q5 q6 vip 0 lock_guard
-xgate0 c0 0 0 0 0 0 gdummy0 vip 0 output_gate
-xrefenable refc en_ref los 0 ref_on vip 0 reference_enable
-xgate1 c1 refc ref_on en_tap los 0 g1 vip 0 output_gate
-xgate2 c2 refc ref_on en_tap los 0 g2 vip 0 output_gate
-xgate3 c3 refc ref_on en_tap los 0 g3 vip 0 output_gate
-xgate4 c4 refc ref_on en_tap los 0 g4 vip 0 output_gate
-xgate5 c5 refc ref_on en_tap los 0 g5 vip 0 output_gate
-xgate6 c6 refc ref_on en_tap los 0 g6 vip 0 output_gate
-xgate7 c7 refc ref_on en_tap los 0 g7 vip 0 output_gate
-xgate8 c8 refc ref_on en_tap los 0 g8 vip 0 output_gate
+xgate0 c0 0 0 0 0 gdummy0 vip 0 output_gate
+xrefenable refc en_ref los 0 ref_b vip 0 reference_enable
+xgate1 c1 ref_b en_tap los 0 g1 vip 0 output_gate
+xgate2 c2 ref_b en_tap los 0 g2 vip 0 output_gate
+xgate3 c3 ref_b en_tap los 0 g3 vip 0 output_gate
+xgate4 c4 ref_b en_tap los 0 g4 vip 0 output_gate
+xgate5 c5 ref_b en_tap los 0 g5 vip 0 output_gate
+xgate6 c6 ref_b en_tap los 0 g6 vip 0 output_gate
+xgate7 c7 ref_b en_tap los 0 g7 vip 0 output_gate
+xgate8 c8 ref_b en_tap los 0 g8 vip 0 output_gate
 xclock1 c1 0 0 0 0 vip vip nc1 sky130_fd_sc_hd__dfrtp_1
 xclock2 c2 0 0 0 0 vip vip nc2 sky130_fd_sc_hd__dfrtp_1
 xclock3 c3 0 0 0 0 vip vip nc3 sky130_fd_sc_hd__dfrtp_1

@@ -13,20 +13,18 @@ ren_ref en_ref_drive en_ref 1k
 * receiver, detector, divider and the first output gate and buffer of the core;
 * c1 carries a tap stand-in one nanosecond behind the reference
 xtap tap_raw c1 vdd 0 clock_buffer
-xlos ref refc ip in los backstop clk_div8 c1 en_tap en_ref ref_on out1 vdd 0 los_part
+xlos ref refc ip in los backstop clk_div8 c1 en_tap en_ref ref_b out1 vdd 0 los_part
 cout1 out1 0 100f
 
-* stage 0 on ip and in, and the seven other gates: their ref pins on refc
-* (4.12 fF each with the wire, output_gate bench), their los pins with the
+* stage 0 on ip and in, and the seven other gates: their los pins with the
 * freeze gate and the logic's reset on los, and their backstop pins, about
-* 3 um of gate width and 2 fF of wire each, and their ref_on pins, 3.6 um of
-* gate width and 2 fF of wire each
+* 3 um of gate width and 2 fF of wire each, and their ref_b pins, 4.6 um of
+* gate width and 2 fF of wire each, with the 10 fF route
 cip ip 0 5f
 cin in 0 5f
-crefc refc 0 29f
 clos los 0 50f
 cbackstop backstop 0 50f
-cref_on ref_on 0 50f
+cref_b ref_b 0 70f
 
 .option method=trap klu
 .save v(ref) v(refc) v(c1) v(los) v(backstop) v(xlos.xdetector.expired) v(clk_div8) v(out1)
