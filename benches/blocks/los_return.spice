@@ -4,7 +4,7 @@ Reference returning across the detector timeout and backstop: detector, a bypass
 
 Vdd vdd 0 {vdd}
 
-* Reference through 50 ohm with 50 ps edges. Four cycles, a fifth pulse that
+* Reference through 50 ohm with 50 ps edges. Leading cycles, a last pulse that
 * ends as an ordinary one or is held high through the stop, then the returning
 * cycles. The three sources sit in series, so the control loop sets the stop
 * and the return by altering the last two alone.
@@ -99,7 +99,12 @@ save out_bypass out_locked los backstop refc xdetector.expired xdetector.backsto
 * rise at ss_cold fell in the step that holds td, where meas missed it while
 * the edge count saw it, and widths came out negative. A los that is still
 * high at the end of a run counts its width so far.
-let cycles = 5
+* Seven cycles run before the stop. los from the operating point falls on the
+* third edge, and the reference enable then needs two falling edges of refc.
+* At 500 MHz at ss_cold the enable's request rose 0.11 ns after the first, so
+* with five cycles the bypass gate had not opened by the stop, and with six it
+* opened on the last edge alone.
+let cycles = 7
 let leading = cycles - 1
 let tap_offset = 0.58n
 let probe_gap = 45n
