@@ -1,12 +1,211 @@
 # Reference returning at the timeout
 
-All figures are from the schematic with junction areas and estimated wire loads. Up to the section Direct clear on the tap NAND they were printed by `benches/blocks/run los_return` and `benches/blocks/run missing_edge_detector` at tt (1.8 V, 25 °C) unless a section names its corners, and they follow the attempts in order, so the earlier sections describe states that the later ones changed. Since then the timer takes its current and trip point from the bias generator (see Bias generator, vctrl monitor and missing-edge detector), the gate's reference delay is built from stacked minimum-length stages (see Lock guard, output gate, output buffer and divide-by-eight), and the gates bench runs the reference, detector, line, gates and buffers through loss of reference and the mode changes (same document, section Gates bench). The arbiter's resolution time and MTBF follow, and the backstop, the mutual exclusion rebuilt from the regenerative latch and the sweep on the retimed gate come last.
+When the reference stops, the missing-edge detector raises los after its timeout, and every output gate takes los as a synchronous disable on its own falling edges. A reference that stops low therefore leaves every output low, and one that returns passes whole pulses until the retimed disable closes the gate. A reference that stops high leaves its taps high with no falling edge to come, so the detector raises a second output, backstop, at about twice the timeout, and each gate clears a path whose input is still high. The hard cases are a reference that comes back just as one of these two decisions is made. The gate itself is described in Lock guard, output gate, output buffer and divide-by-eight, and the retiming flip-flop in Regenerative retiming flip-flop.
 
-## The hazard
+Figures are from the schematic with junction areas and estimated wire loads. The sections up to Results describe the circuits as they are in the tree. History keeps the earlier attempts in order, most of them on circuits that are no longer in the tree.
+
+## Detector
+
+| Part | What it does |
+|---|---|
+| Timer and comparator | Every granted rising edge of refc precharges a MIM capacitor to vdd through charge_b, and ibias from the bias generator discharges it. A comparator with about 15 mV of hysteresis trips at vtrip (23/36 of vdd) and raises expired. Current and trip point both follow vdd over a res_high_po, so only R·C is left in the timeout. |
+| Mutual exclusion | expired and the edge request are ordered by the latch of the regenerative flip-flop. Each side is one inverter of that latch, with its request as its own foot, and each grant inverter takes its pull-up from the other side, so neither grant rises while the sides are together. |
+| Held edge request | The edge pulse (clk AND edge3) sets a latch that keeps the edge request until the precharge has run for three gate delays and expired has fallen. An edge still undecided when its pulse ends keeps its request, so the timeout is granted only if it wins outright. |
+| los | grant_time raises los and resets two counting flip-flops. No edge can recharge the timer until the counter holds los, and the second rising edge after release ends it, so los is either absent or about two periods wide. |
+| Backstop timer | Half the timer current into a capacitor equal to the first, with the same precharge and vtrip, so it trips at about twice the timeout and is also R·C alone. |
+| Backstop comparator | The first comparator's circuit at a quarter of its currents. Its output is backstop_trip. |
+| stopped_high | A regenerative_flop that records whether refc was high when los rose. |
+| backstop | NAND of backstop_trip, clk and stopped_high, with a driver for eight gate pins and their wire. |
+
+### Backstop
+
+The flag flop's d is tied to vdd and its clock is los_b, so it loads on the rise of los. refc has then been still for a whole timeout, so the sample is clean unless a returning edge races it, and then the flop has until the backstop timer trips, another timeout later, to resolve. Its clear is clk, passed by a transmission gate only while los is high, so the flag falls on every refc falling edge during a loss of reference. While los is low the clear is held off and the flop never toggles with the reference, which keeps it off the power budget.
+
+clk stays in the backstop NAND so that backstop ends on a returning falling edge at once, and the flag only has to fall before the next rising edge.
+
+| Stop | stopped_high | backstop |
+|---|---|---|
+| high | set when los rises | rises at the second trip, falls on the first returning falling edge |
+| low | held clear, since clk is low while los rises | stays low, also after the backstop timer has tripped and through the returning rising edge |
+| low, edge races los | may be set or metastable | stays low, because the edge recharges both timers and the next falling edge clears the flag |
+
+At a stop low the flop loads vdd a gate delay before the clear lands, so the flag can pulse briefly. The backstop timer trips a whole timeout later, so such a pulse cannot reach backstop. The detector bench reads at most 26 mV on stopped_high through its stop low (ff_hot_low).
+
+The backstop comparator runs at a quarter of the first one's currents, because it decides at about twice the timeout and nothing downstream needs it early. A gate stopped high only has to close long after its last whole pulse. The smaller currents save 0.018 to 0.045 mW at 400 MHz, and they make backstop later by up to 2.65 ns at ss_cold (see Results).
+
+| Device | Size (W/L in µm) | Why |
+|---|---|---|
+| XMNT2 | 2/2 | half of XMNT, so the second ramp is half as steep |
+| XMPT2 | 4/0.15 | half of XMPT, precharges the second capacitor inside the edge pulse |
+| XCT2 | 7.7 × 7.7 MIM | matches XCT |
+| XMNWT | 1/2 | 2.5 µA tail, a quarter of XMNVT |
+| XMNWA, XMNWB | 0.42/8 | about 0.25 µA each, keeps the diode loads on |
+| XMNWHA, XMNWHB | 0.42/8 | about 0.25 µA of hysteresis, the same share of the tail as in the first comparator |
+| other XMNW and XMPW devices | as in the first comparator | input pair, diode loads, output mirror, hysteresis switches and precharge reset |
+| XMNF1, XMPF1 | 1/0.15 each | transmission gate from clk to the flop's clear, one stage so the flag falls within a 1 ns low phase at ss |
+| XMPF2 | 0.42/0.15 | holds the clear off while los is low |
+| XFLAG | regenerative_flop | the project's retiming flop, reused so the sample resolves as the gates' first stage does |
+| XMNZ1 to XMNZ3, XMPZ1 to XMPZ3 | 1/0.15, pull-up on the flag 0.42/0.15 | three-input NAND, a minimum pull-up to keep the flop's output light |
+| XMNZ4, XMPZ4 | 1/0.15, 2/0.15 | driver for eight gate pins and their wire |
+
+The flag's clear was first taken from a NAND of los and an inverted clk. The flag then fell 604 ps after clk at tt and 841 ps at ss_cold, which left about 100 ps of a 1 ns low phase at 500 MHz. Traced at tt, the inverter and the NAND took 112 ps, the flop's clear input 66 ps and the flop itself 426 ps, mostly while its clear fights the master pair and the slave's write gates. The transmission gate removed two stages and brought the clear to 525 ps at tt and 738 ps at ss_cold.
+
+## Testbenches
+
+### Detector bench
+
+`benches/blocks/missing_edge_detector.spice` drives refc through 50 Ω and two kit inverters and takes ibias and vtrip from the bias generator on its own supply, so power_mw is the detector's alone. backstop carries 40 fF for eight gate pins and their wire. The reference runs at 400 MHz, stops high for 50 ns, returns, stops low for 50 ns, returns at 250 MHz, stops high once more and returns. Every stop is longer than the backstop at every corner.
+
+| Figure | Meaning |
+|---|---|
+| timeout_ns | last rising edge to expired, stop high at 400 MHz |
+| los_flag_ns | last rising edge to los, the latest of the three stops |
+| backstop_ns | last rising edge to backstop, the earlier of the two stops high |
+| backstop_ratio | backstop over timeout at 400 MHz |
+| backstop_release_ps | returning falling edge to backstop falling, the later of the two |
+| flag_clear_ps | returning falling edge to stopped_high falling, the later of the two |
+| backstop_stop_low_peak_v, flag_stop_low_peak_v | highest backstop and stopped_high through the stop low and its return |
+| los_width_periods | shortest los from its rise, in periods |
+| false_flags | los above 0.9 V or backstop above 0.3 V while the reference runs, from the third edge of each burst |
+| power_mw | the detector's supply while it runs at 400 MHz |
+
+### Return sweep
+
+`benches/blocks/los_return.spice` drives the reference receiver from a 50 Ω source with 50 ps edges and the detector from the bias generator. Two retimed output gates share refc, los and backstop, each with its own reference enable and an output buffer into 100 fF. One is in bypass, and its ref_on carries eight more gates' pins. The other is locked on a tap stand-in, the reference delayed by T/8 + 0.58 ns through 50 Ω and two kit inverters. refc carries 28 fF for seven more ref pins and the divider, los 45 fF and backstop 35 fF for the other gates, the pump freeze, the logic reset and wiring.
+
+Each rate (250, 400 and 500 MHz) runs five cases:
+
+| Case | Stop | Returns across | Decision |
+|---|---|---|---|
+| 1 | low | timeout | los rises past 0.3 V |
+| 2 | high | timeout | los rises past 0.3 V |
+| 3 | high | backstop | backstop rises past 0.3 V |
+| 4 | low | backstop timer | the backstop comparator trips |
+| 5 | low | 2 ns after the backstop timer's trip | backstop must stay under 0.3 V |
+
+The gap runs from the last rising edge to the first returning rising edge at the source, and a reference held high falls half a period before that edge. A probe a rate stops high and never returns, and times expired, the backstop timer's trip and backstop. Cases 1 and 4 then bisect their window three times, cases 2 and 3 four times, and case 5 runs once. Case 2 reaches 1.3 ns below the expiry gap and 0.3 ns above it, case 3 from 0.7 ns below to 0.4 ns above the trip gap plus half a period, and case 4 from 0.7 ns below to 0.1 ns above the trip gap. These windows were widened where a decision fell outside them at one corner. A case whose bisection saw only one side of its decision fails the run, and so does a backstop above 0.3 V in case 5. That makes 48 transients a corner, at a step of T/50.
+
+For every gap the bench times every whole high pulse and low gap at both buffer outputs, from two steps before each output's last rise ahead of the stop, and counts part pulses (rises past 0.3 V that never come within 0.3 V of vdd). Seven cycles run before the stop and three return. The retiming flip-flops come out of the operating point enabled while los is set, so the gates pass and then drop a few pulses before they settle. los falls on the third edge, and each enable then needs two falling edges of its own clock, so the measurement starts well after that. Each width is set to −1 before its meas, because ngspice keeps a vector's old value when a meas fails, and a width that fails to measure or is not positive fails the run. A los still high at the end of a run counts its width so far, which is a lower bound.
+
+| Figure | Meaning |
+|---|---|
+| min_pulse_pct | shortest high pulse or low gap at either output, over every gap, as a share of the period |
+| worst_case, worst_rate_mhz, worst_gap_ns | where it was found |
+| los_min_width_periods | shortest los from its rise |
+| part_pulses | part pulses at both outputs over every gap |
+| decisions_crossed | cases 1 to 4 whose bisection saw both sides, of 12 |
+| stop_low_backstops | case 5 runs in which backstop passed 0.3 V |
+
+The row los_return_pulse holds min_pulse_pct to 40% at the three corners, and los_return_pulse_cold at ss, 1.71 V, −40 °C, which the ss_hot corner reaches through `at`. That point is the crossing ss_cold of `benches/corner`, with res and cap high.
+
+### Arbiter bench
+
+`CORNER=NAME benches/gates/arbiter` measures the resolution of the mutual exclusion. It is run by hand, outside signoff. The deck drives only the reference receiver, the bias generator and the detector, with refc, los and backstop loaded as in the core. One late probe times the undisturbed time grant and the expiry gap, one early probe times the undisturbed edge grant, and then 19 bisections in one ngspice session (`alter` of the returning source) bring the returning edge onto the decision from a window of 400 ps before to 100 ps after the expiry gap. Sixteen further runs place the edge 10 ps to 3.16 fs from the decision on each side. A comb of breakpoints 4 ps apart for 1.2 ns from the returning edge keeps the step short while the pair resolves.
+
+On both sides the grant stops growing about 0.1 ps from the decision, at the same time after the returning edge. Something in the circuit, most likely the end of the edge pulse, tips the pair there, which was not traced. The bench fits each side with the retime bench's least squares, over the runs off that floor and at least one τ above the side's undisturbed grant, and requires four points over one decade. The aperture is the sum of both sides' distances where the fitted line meets the undisturbed grant.
+
+The MTBF counts a decision still open at the next rising edge of refc as a failure, since that edge clocks the los counter and may request the precharge. The resolution time t_r is one period at 500 MHz less the later of the two undisturbed grants, and the MTBF is e^(t_r/τ)/(T_w · 500 MHz · 1 s⁻¹). A late decision in fact only delays los or the precharge, so this count is conservative. The fit is tested on made-up logs with a known τ and aperture in tests/cases/arbiter (`python3 tests/cases/arbiter/test_arbiter.py`).
+
+## Results
+
+### Detector bench
+
+`benches/blocks/run missing_edge_detector CORNER`, schematic, commit 4033f3c, with the backstop comparator at a quarter of its currents. In the second table the first figure of each pair is the same bench on commits a62ea85 (tt, ss_cold) and 823c63b (ss_hot, ff_cold), which hold the full-current comparator and the same detector otherwise.
+
+| Figure (missing_edge_detector) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
+|---|---|---|---|---|---|---|---|
+| timeout_ns | 11.60 | 15.86 | 8.47 | 14.89 | 9.70 | 14.18 | 9.31 |
+| los_flag_ns | 11.90 | 16.32 | 8.70 | 15.29 | 9.98 | 14.49 | 9.61 |
+| backstop_ns | 22.42 | 31.09 | 15.86 | 31.63 | 17.24 | 27.80 | 17.64 |
+| backstop_ratio | 1.93 | 1.96 | 1.87 | 2.12 | 1.78 | 1.96 | 1.90 |
+| backstop_release_ps | 238 | 309 | 194 | 298 | 222 | 238 | 238 |
+| flag_clear_ps | 525 | 710 | 387 | 738 | 486 | 525 | 525 |
+| flag_stop_low_peak_v | 0.0026 | 0.0056 | 0.0021 | 0.0012 | 0.0264 | 0.0026 | 0.0026 |
+| backstop_stop_low_peak_v | 0.0004 | 0.0004 | 0.0004 | 0.0003 | 0.0008 | 0.0004 | 0.0004 |
+| los_width_periods | 2.13 | 2.18 | 2.10 | 2.18 | 2.12 | 2.13 | 2.13 |
+| false_flags | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| power_mw (400 MHz) | 0.338 | 0.299 | 0.405 | 0.276 | 0.368 | 0.330 | 0.351 |
+| CPU (s) | 89 | 91 | 92 | 90 | 91 | 87 | 84 |
+
+| Figure, before and after the change | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| timeout_ns | 11.610, 11.600 | 15.883, 15.862 | 8.480, 8.470 | 14.893, 14.890 |
+| los_flag_ns | 11.903, 11.903 | 16.276, 16.317 | 8.706, 8.698 | 15.274, 15.285 |
+| backstop_ns | 21.59, 22.42 | 29.24, 31.09 | 15.86, 15.86 | 28.98, 31.63 |
+| backstop_ratio | 1.86, 1.93 | 1.84, 1.96 | 1.87, 1.87 | 1.95, 2.12 |
+| power_mw (400 MHz) | 0.368, 0.338 | 0.318, 0.299 | 0.450, 0.405 | 0.294, 0.276 |
+
+backstop_release_ps, flag_clear_ps, the two stop-low peaks, los_width_periods and false_flags did not move. The timeout is 4 to 21 ps shorter and los_flag_ns moved by −8 to +41 ps, although the first timer and comparator did not change. The backstop comparator's input pair shares vtrip with the first, so the likely path is coupling onto vtrip, but this was not traced. ff_hot_low and the passive crossings had not been run on the flag before.
+
+A probe of the first stop high at tt and ss_cold, the detector bench's netlist run to 70 ns with the time at which each timer crosses vtrip measured (a scratch deck outside the benches, 22 CPU s a run), puts the later backstop in the comparator's response. From the backstop timer's crossing of vtrip to backstop_trip at 0.9 V it took 2.12 ns at tt and 4.87 ns at ss_cold, against 1.15 and 2.05 ns with the full-current comparator, while the crossing itself came 0.14 and 0.21 ns sooner. The backstop timer falls at only 23 to 32 mV/ns there, and at a quarter of the current the comparator's nodes move four times slower, which is most likely why it needs that much longer to be driven past its threshold. The first comparator took 1.10 ns at tt and 1.72 ns at ss_cold with either backstop comparator.
+
+### Return sweep
+
+The three corners and ss, 1.71 V, −40 °C come from `signoff sim signoff/bietap.toml los_return --corner CORNER`, one corner a command. Each such command also runs the row los_return_pulse_cold at the same corner with temp = −40, so the ss_hot command gives the −40 °C point (a separate `--at temp=-40` run was not needed), and the ff_cold command runs ff_cold twice. The ff_cold command was started before the change of the bench, so its first run took the five-cycle deck, and the column gives its second. The crossings come from `benches/blocks/run los_return CORNER`. Schematic, commit 709b079, 48 transients a point. The CPU of a signoff run is its ngspice process's user and system time, read from /proc every 2 s while it ran, and each command's total from `/usr/bin/time` is 5 to 8 s above the sum of its two runs. The crossings' CPU is the user and system time from `/usr/bin/time`.
+
+| Figure (los_return) | tt | ss_hot | ff_cold | ss, 1.71 V, −40 °C | ff_hot_low | tt_passive_high | tt_passive_low |
+|---|---|---|---|---|---|---|---|
+| min_pulse_pct | 49.40 | 48.66 | 49.45 | 48.38 | 49.44 | 49.11 | 49.30 |
+| worst case, rate, gap | 2, 250 MHz, 11.56 ns | 1, 500 MHz, 15.82 ns | 3, 400 MHz, 16.81 ns | 5, 500 MHz, 33.36 ns | 2, 500 MHz, 9.64 ns | 3, 250 MHz, 29.43 ns | 2, 250 MHz, 9.28 ns |
+| los_min_width_periods | 2.57 | 2.49 | 2.60 | 2.52 | 2.04 | 2.57 | 2.57 |
+| part_pulses | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| decisions_crossed | 12 | 12 | 12 | 12 | 12 | 12 | 12 |
+| stop_low_backstops | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| CPU (s) | 446 | 441 | 889 | 578 | 373 | 538 | 384 |
+
+Every point keeps every pulse above 48% of a period with no part pulse, every bisection crosses its decision, and backstop stayed under 1 mV in every case 5 run. The shortest pulse of each point lies within 0.6% of a period of the other runs of its case, on both sides of the decision, so none of them comes from a cut. At ss, 1.71 V, −40 °C the 500 MHz pulses of cases 4 and 5 are 48.39% in every run. In case 3 the runs past the decision give backstop a part pulse of 0.40 to 1.22 V (0.40 to 0.42 V at −40 °C) while the returning falling edge races the second trip, and no output pulse is cut by it.
+
+With the quarter-current comparator the backstop timer trips later, so case 3's decision moves with it. At ss, 1.71 V, −40 °C and 500 MHz it lies between gaps 32.62 and 32.69 ns, against 29.84 and 29.91 ns with the full-current comparator, and the probe times backstop 31.86 ns after the last edge.
+
+The first runs were made on the bench at commit 4033f3c, with five cycles before the stop (table below, where a CPU marked about is the command's total less its other run, since those two runs were not sampled). At ss_hot, ff_cold and ff_hot_low they gave the same min_pulse_pct within 0.01% of a period, and los_min_width_periods differs only where the bisections landed on other gaps (2.05 against 2.60 at ff_cold). At tt the shortest pulse moved from 49.50% (case 3) to 49.40% (case 2 at 250 MHz, where the run at nearly the same gap gave 49.53% before), which was not traced. At ss, 1.71 V, −40 °C that bench failed. At 500 MHz los from the operating point falls on the third edge, 0.85 ns after it, and the reference enable's request then rose 0.11 ns after the next falling edge of refc, so the bypass gate's enable needed two more falling edges and had not opened by the stop. The measure of the bypass output found no rise, and the run failed as it should. A single probe of that run with six cycles opened the gate on the last edge, with ref_on rising 0.12 ns before refc, so the bench now runs seven.
+
+| First runs (bench of commit 4033f3c) | tt | tt at −40 °C | ss_hot | ss, 1.71 V, −40 °C | ff_cold | ff_hot_low |
+|---|---|---|---|---|---|---|
+| min_pulse_pct | 49.50 | 49.38 | 48.66 | failed (48.49 in its log, no bypass pulse at 500 MHz) | 49.45 | 49.44 |
+| CPU (s) | about 381 | 784 | about 425 | 532 | 716 | 342 |
+
+### Arbiter bench
+
+The pair and its grant buffers did not change, so the bench was run once, at ss_cold, where τ is largest. `CORNER=ss_cold benches/gates/arbiter`, schematic, commit 709b079, 35 runs, 240 CPU s. The earlier columns are the same bench on commit bd7b2f4 (the edge4 detector) and edb71b0 (the stopped_high flag with the full-current backstop comparator).
+
+| Figure (arbiter, ss_cold) | bd7b2f4 | edb71b0 | 709b079 |
+|---|---|---|---|
+| tau_ps | 28.68 | 28.88 | 27.88 |
+| aperture_ps | 37.6 | 36.67 | 39.09 |
+| nominal_time_grant_ps | 297.6 | 297.8 | 297.7 |
+| nominal_edge_grant_ps | 476.0 | 476.1 | 476.1 |
+| decision_offset_ps | −180.4 | −161.6 | −162.2 |
+| resolution_ps | 1524 | | 1523.9 |
+| mtbf_years | 2.0e17 | 1.4e17 | 8.8e17 |
+| both_granted_runs | 0 | 0 | 0 |
+
+The grants and the decision are where they were, and τ moved by 1 ps, which moves the MTBF by a factor of 6 at a resolution time of 55 τ. The cause of that 1 ps was not traced. At the other corners the last runs are those of commit bd7b2f4:
+
+| Figure (arbiter, bd7b2f4) | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| tau_time_ps | 19.08 | 30.28 | 13.67 | 28.68 |
+| tau_edge_ps | 21.45 | 28.29 | 15.82 | 24.45 |
+| tau_ps | 21.45 | 30.28 | 15.82 | 28.68 |
+| aperture_ps | 48.4 | 58.3 | 40.8 | 37.6 |
+| nominal_time_grant_ps | 227.3 | 308.0 | 174.3 | 297.6 |
+| nominal_edge_grant_ps | 352.7 | 472.0 | 273.9 | 476.0 |
+| resolution_ps | 1647 | 1528 | 1726 | 1524 |
+| mtbf_years | 2.9e27 | 9.0e15 | 3.8e41 | 2.0e17 |
+| decision_offset_ps (from the expiry gap) | −127.9 | −165.8 | −104.5 | −180.4 |
+| both_granted_runs | 0 | 0 | 0 | 0 |
+| CPU (s) | 192 | 210 | 263 | 191 |
+
+The NAND element of the History had τ of 180 to 210 ps at ss_cold and 52 ps at tt. The latch has 28 ps at ss_cold, under the 0.1 ns the architecture asks for, and the MTBF at one loss of reference a second is above 10^15 years at every corner run. ff_hot_low and the passive crossings have not been run on this bench.
+
+## History
+
+The sections below record the earlier states of the detector, the output gate and the return sweep, in the order they were built. Each is written as of its own time, so "now" in them means that state. Up to Direct clear on the tap NAND the figures were printed by `benches/blocks/run los_return` and `benches/blocks/run missing_edge_detector` at tt (1.8 V, 25 °C) unless a section names its corners. Most of the circuits they describe are gone. The arbiter of two cross-coupled NANDs became the latch of the regenerative flip-flop, the gate's delayed reference and its direct clear on the tap NAND gave way to the retimed gate, which los no longer clears asynchronously, and the edge4 mask on backstop (clk delayed by four slow inverters) was replaced by the stopped_high flag. The last two sections describe the mutual exclusion as it is and the return sweep before the flag and its case 5. Since the first sections the timer also takes its current and trip point from the bias generator (Bias generator, vctrl monitor and missing-edge detector).
+
+### The hazard with an asynchronous clear
 
 In bypass the output gates pass refc, and in locked mode they pass the taps, which trail refc. When the reference stops low the timer expires about 11 ns after the last rising edge, and los clears every gate. If the reference comes back just after the timeout, its first edge can pass through a gate that is still open, and the clear that follows cuts that pulse short. The old detector also let a late edge start to recharge the timer while the comparator was switching, so los could make a runt of a few percent of a period.
 
-## Arbitrated detector
+### Arbitrated detector
 
 The detector now orders the timeout and a returning edge in one arbiter (two cross-coupled NANDs with a metastability filter, as in a Seitz mutual-exclusion element). One side is requested by expired and the other by the edge pulse, which is clk AND edge3 taken straight into a three-input NAND to save two gate delays. Each grant inverter takes its pull-up from the other side of the arbiter, so no grant rises while the two sides are still together.
 
@@ -17,7 +216,7 @@ The detector now orders the timeout and a returning edge in one arbiter (two cro
 
 Once the counter holds los, the next edge recharges the timer, grant_time falls and the counter leaves reset slowly as before. Two more rising edges then end los. Because the timeout request can only be withdrawn after it has been granted, los is either absent or held by the counter, and the partial reset that made the old los runt can no longer happen.
 
-## Timing of the residual window
+### Timing of the residual window
 
 The arbiter decides at the timeout, so an edge that arrives just after the decision is the hard case. Its pulse is blocked only if the gate is cleared before the edge reaches the combining NAND. From one traced case (locked, 250 MHz, gap 11.1 ns) the chain is:
 
@@ -33,13 +232,13 @@ The arbiter decides at the timeout, so an edge that arrives just after the decis
 
 The gate alone needs about 235 ps from los to a closed NAND. In bypass refc reaches the gate at the same time as the detector, so any edge that loses the arbiter produces a cut pulse, and the window is the detector's own latency plus those 235 ps. In locked mode the tap's lead covers most of it at 250 MHz and less of it at 400 MHz. In the core, tap 1 trails refc by the receiver, stage 0 and a tap receiver as well as T/8, so its lead is larger than in this testbench. A clean bypass needs the gate's ref path to be slower than its clear path, for example about 0.6 ns of buffering between refc and the gates' ref pins, which the detector and the divider would not see.
 
-## Testbench
+### First testbench
 
 `benches/blocks/los_return.spice` drives the reference receiver from a 50 Ω source with 50 ps edges. refc carries 28 fF for seven more gate ref pins (3.6 fF each) and the divider, and los carries 60 fF for eight more clear inputs, the pump freeze and the logic reset. One output gate and one output buffer into 100 fF are measured. In bypass en_ref is high and the gate's ref input is refc. In locked mode en_tap is high and the tap input is a second source, the reference delayed by T/8 through 50 Ω and two kit inverters. Six cycles run, the reference stops low, and six cycles return after a gap measured from the last rising edge at the source. Each rate and mode runs a coarse sweep of the gap, then five bisection steps for the smallest gap at which los rises. The sweep was first fixed to start at 10.0 ns and now follows the detector's timeout at each corner (see Corners).
 
 For every gap the bench times every whole high pulse and low gap at the buffer output, the los pulse at vdd/2, and counts part pulses (rises past 0.3 V that never reach 1.5 V). A los that rises past 0.3 V but not vdd/2 is counted as a width of zero. The log keeps one line per gap.
 
-## Results
+### First results
 
 | Figure (los_return, tt) | Arbiter not fitted | Arbitrated detector |
 |---|---|---|
@@ -63,7 +262,7 @@ The window of bad gaps shrank from about 430 ps to 90 ps in locked mode at 250 M
 
 After this first attempt the output runt was not fixed. The los runt was, but los can be a little under two periods from its own rise when the arbiter resolves late, because the edge that lost is still the one that recharges the timer (1.89 periods at gap 10.9625 ns, locked, 250 MHz).
 
-## Detector bench after the change
+### Detector bench after the change
 
 `benches/blocks/run missing_edge_detector` at tt still passes. The timeout is about 0.4 ns longer because the precharge now goes through the arbiter, and power rose with the arbiter and the larger precharge drive.
 
@@ -76,7 +275,7 @@ After this first attempt the output runt was not fixed. The los runt was, but lo
 | timer_low_400_v, timer_low_250_v | 1.56, 1.34 | 1.57, 1.36 |
 | power_mw at 400 MHz | 0.111 | 0.198 |
 
-## Delaying the reference inside the output gate
+### Delaying the reference inside the output gate
 
 The arbitrated detector leaves a window because in bypass refc reaches a gate's ref pin as early as it reaches the detector. The gate now delays its own reference and lets clear close the reference NAND directly, so a los raised against a returning edge closes the gate before that edge gets through.
 
@@ -92,11 +291,11 @@ The timing reasons are these. Near the decision the clear (reset_b falling) came
 
 In locked mode the tap has to be later than the clear in the same way. In the core c1 trails refc by stage 0 (T/8) and a tap receiver (453 ps), plus the receiver's ip-to-refc offset. The first testbench made the tap from the source through two kit inverters, which gave a lead of only T/8 − 154 ps, shorter than in the core by more than a tap receiver. The tap source now runs T/8 + 0.58 ns behind the reference, which gives a lead of T/8 + 455 ps at the gate pins (955 ps at 250 MHz, 767 ps at 400 MHz), printed per case. That leaves out the ip-to-refc offset, so it is the earlier of the two.
 
-### Testbench changes
+#### Testbench changes
 
 refc now carries 28 fF for seven more ref pins (3.6 fF each) and the divider, since the gate's ref pin is lighter. The decision moved from 10.964 ns to 10.949 ns at 250 MHz because of that. The output gate testbench now asserts its last clear 0.9 period after a ref rising edge, where the delayed bypass output is low. At 0.7 period it fell inside the delayed high phase and cut that pulse to 45.6%. It also prints the bypass duty distortion and the supply power in bypass.
 
-### Results
+#### Results
 
 `benches/blocks/run los_return` at tt, from the schematic, with the same sweep as before (120 gaps):
 
@@ -136,9 +335,9 @@ In locked mode the eight gates draw about 0.055 mW less than before, because the
 
 The long-channel stages make the bypass duty sensitive to sizing. With L = 0.8 µm a change of the first pfet from 1.2 to 1.1 µm moved the bypass duty distortion from 1.6 to 64 ps, because each stage's delay depends strongly on the slow edge it receives. The corners are likely to show tens of picoseconds of bypass duty distortion, and they have not been run.
 
-The design failures met on the way are kept in doc/design_notes.md.
+The design failures met on the way are kept in Design notes.
 
-## Corners
+### Corners
 
 The timeout moves by more than a nanosecond across the corners, so a fixed range of gaps does not always reach the decision. With the sweep fixed at 10.0 to 11.6 ns, los never rose at ss_hot, and the bisection then worked down to gaps under one period and reported a 5.7% pulse made by the shortened input itself. At ff_cold los rose at every gap, so the decision lay below the range. Neither run tested the hazard.
 
@@ -168,7 +367,7 @@ At ss_hot the bypass outputs at 400 MHz are 43.7% high at every gap, including t
 
 At tt the figures differ slightly from the results table above because the bisection now starts from a different coarse range and lands on different gaps. The smallest clear lead at tt is 181 ps (bypass, 250 MHz, gap 10.9488 ns).
 
-## Direct clear on the tap NAND
+### Direct clear on the tap NAND
 
 The ss_hot failure came from the tap NAND, which closed only when the tap flip-flop's reset brought tap_on low. The tap NAND now has reset_b as a third series nfet at the bottom of its stack and its own pull-up, in the same way as the reference NAND, so a clear lifts tap_b without waiting for the flip-flop.
 
@@ -236,7 +435,7 @@ The leads grew by about 43 ps because the wider clear inverter brings reset_b do
 
 The lead at the gap closest to the decision is still not bounded. The arbiter resolves more slowly as the gap approaches the decision, and at 11.6632 ns it held los for 3.05 periods. A gap bisected closer than 3 ps could make the tap edge arrive before the clear. How far before it may come without cutting a pulse has not been measured.
 
-## Arbiter resolution and MTBF
+### Arbiter resolution and MTBF
 
 The arbiter has no bounded resolution time. When the returning edge and the timeout request come almost together, the two NANDs start near their balance point and part only as fast as their own loop gain lets them, so a grant comes later by about τ·ln(T_w/Δ), where Δ is the edge's distance from the decision and T_w the window inside which the arbiter is slowed at all. For one loss of reference a second with a 400 MHz reference the usual estimate is
 
@@ -266,7 +465,7 @@ That is not what limits the design. The edge request is a pulse (clk AND edge3).
 
 at tt in bypass. Locked mode was not run. There the tap skips the gate's reference delay but trails refc by the line and T/8, so its lead is different, and whether it covers the 235 ps is not known. The fix belongs in the detector: the edge request has to be held until the arbiter has granted one side (for example latched by the edge pulse and cleared by grant_edge or grant_time), so that a withdrawn request can never hand the timeout a late grant.
 
-## Cheaper return sweep
+### Cheaper return sweep
 
 The sweep above cost about 55 CPU minutes a corner, 124 transients of about 22 CPU seconds each. We timed single runs at tt with ngspice's `rusage`. The operating point takes under a second with KLU. An iteration costs about 2 ms, nearly all of it in loading some 330 devices, and the step stays at its limit of t/200 through every clocked cycle, so a run costs in proportion to the cycles it simulates. The stop itself is cheap.
 
@@ -293,7 +492,7 @@ The late runs measure the gates reopening after a full loss of reference, and ev
 
 The ss_hot column comes from an earlier form of the bench, with six bisections over a 120 ps window and a step of t/100 at every rate (21 transients). At 250 and 400 MHz the figures move by 0.05% of a period or less (2.2 ps at most), which is the change of step and of loads around the second gate.
 
-## Held edge request
+### Held edge request
 
 The detector now holds the edge request in a latch until the timeout request is gone. The edge pulse (clk AND edge3) still drives the arbiter directly and sets the latch as well, and the latch adds a third path into the edge side of the arbiter, beside the clk and edge3 pair. The latch is reset once the precharge has run for three gate delays and expired has fallen, and reset wins over set. An edge that is still undecided when its pulse ends therefore keeps its request, and the timeout can only be granted if it wins outright.
 
@@ -361,7 +560,7 @@ At the ss_cold crossing (`benches/blocks/run los_return ss_cold`, outside CI) th
 
 Both columns come from the bench of the section Cheaper return sweep, the second with the detector file before the latch. The latch makes the cut pulses wider and fewer but does not remove them. The cause is the arbiter's slow resolution at −40 °C and 1.71 V, traced in the section Late timeout at ss_cold.
 
-### Arbiter bench
+#### Arbiter bench
 
 `CORNER=NAME benches/gates/arbiter` now carries a bypass gate and a locked gate, as the return sweep does, and its deck first runs a probe that returns 20 ns late at normal tolerances. The probe gives the undisturbed grant (nominal) and the gap at which the returning edge reaches refc as expired rises. Sixteen bisections then run from 90 ps before to 30 ps after that gap at reltol = 1e−4, ten times tighter than the probe. At 1e−5, as before, one run took about 290 CPU seconds, against 33 to 48 now. At 1e−4 the grant stops growing about 0.1 ps from the decision (the plateau in the table below). We cannot tell from these runs whether that plateau is numerical or set by the end of the edge pulse, so τ is fitted to the timeout side between 30 ps and that plateau, and T_w is where the fit meets the probe's grant. t_a is the median, over the fitted runs, of each gate's clear lead over its returning edge plus the run's extra resolution time.
 
@@ -383,7 +582,7 @@ Both columns come from the bench of the section Cheaper return sweep, the second
 
 The band in which both sides were granted is gone at every corner, down to 1 fs from the decision. Note that the old band was found at 1e−5 and lay within 0.2 ps of the decision, where the runs at 1e−4 sit on their plateau, so its absence rests on the latch's logic as much as on these runs. The MTBF is now set by the arbiter's own resolution against the gate's clear path. At one loss of reference a second at 400 MHz it is 181 to 897 hours in bypass and 54 to 42 000 hours in locked mode, except in locked mode at ss_hot. There a timeout that wins by less than about 8 ps clears the locked gate after the stand-in's tap edge has reached it, by up to 213 ps on the plateau, and the fit gives 1.1 hours. At tt and ff_cold every clear still led its edge on the plateau, so those figures are the extrapolation of the fit, not runs that cut a pulse. The stand-in trails the reference by T/8 + 0.58 ns at every corner, while the core's tap 1 trails it by the receiver, stage 0 and a tap receiver, which are all slower at ss_hot, so the stand-in is the harsher case there. None of these MTBF figures reaches the years that a loss-of-reference path would normally be given, and the core's own tap lead at ss_hot has not been simulated.
 
-## Return sweep at the crossings
+### Return sweep at the crossings
 
 `benches/blocks/run los_return CORNER`, schematic, on the netlists of commit d9ce6d7 (outside CI, about 4 minutes a run):
 
@@ -399,7 +598,7 @@ The band in which both sides were granted is gone at every corner, down to 1 fs 
 
 Only ss_cold cuts a pulse. The smallest clear leads elsewhere are at 500 MHz, where the stand-in's tap comes soonest after refc.
 
-## Late timeout at ss_cold
+### Late timeout at ss_cold
 
 The cut pulses at ss_cold come from the arbiter. At 1.71 V and −40 °C with ss devices, a returning edge that comes within a few picoseconds of the decision leaves hold_time and hold_edge balanced at 0.6 to 0.8 V, where the nfets and pfets of both NANDs are barely on, so the two sides part slowly. When the timeout wins from there, grant_time, los and the clear all come late, and the locked gate is cleared after the tap edge has opened it. The comparator plays no part. expired rises once and stays high until the timeout is served, and in a failing run grant_edge stays low until the counter holds los, so no late precharge runs.
 
@@ -430,7 +629,7 @@ What moves the pulse, from these runs:
 
 The locked gate therefore sets the window. A timeout granted more than about 500 ps after the returning refc edge clears the locked gate after its tap edge. Between the −47.5 and −42.5 ps runs the grant moves by about 190 ps for each factor of e in the distance from the decision, so it passes 500 ps about 3.5 ps of gap past the decision. Any gap inside those 3.5 ps cuts a locked pulse, to any width from zero to a whole pulse depending on where the clear lands, and the bench's 25.29% is only where its five bisections stopped. With the returning edge at any phase and one loss of reference a second at 400 MHz, that is one cut pulse in about 1/(3.5 ps · 400 MHz · 1 s⁻¹) ≈ 710 s with the stand-in's tap lead.
 
-### Fixing it
+#### Fixing it
 
 A change inside the detector can narrow the window but not close it, because the arbiter has no bounded resolution time and the clear races the tap edge with only about 400 ps to spare at ss_cold. Every τ that is saved, by a faster arbiter at low supply and cold or a shorter clear path, narrows the window by a factor of e. For an MTBF of ten years at one loss a second, with a window T_w of the order of 100 ps, the spare time would have to be about 16 τ, about 3 ns at ss_cold, which no part of this path has.
 
@@ -440,7 +639,7 @@ The hazard goes away only if a late clear can never reach a gate in the middle o
 
 A different gate change was tried in another copy of the tree, on the netlists of commit 84c3c37. Each NAND takes its clear from a latch of its own that is open only while that NAND's input is low, and the NAND sees its input two inverters later, so a clear that comes during a pulse waits for the pulse to end. For a reference that stops high, a res_high_po and a MIM capacitor force both latches to clear 2.6 to 4.2 ns after clear (output_gate bench at ff_cold and ss_hot). On it `benches/blocks/run los_return CORNER` gave 48.54% at ss_cold and 49.53, 48.04 and 49.51% at tt, ss_hot and ff_cold, and the gates bench at tt and 400 MHz 11.82 ns and 48.22% (schematic). The latch has a switch point of its own, though. In a scratch deck at ss_cold and 400 MHz with the clear bisected against the tap edge, a clear within about 0.45 ps of that point still cut the pulse or left a part pulse, against about 3.5 ps of gap before. Every output also comes about 85 ps later at tt and each gate takes 0.023 mW more. The output gate at the crossings, los_return at the other crossings, the gates bench at the other corners and rates, and the lock, line, spacing and agreement benches were not run on it, so it is not in the circuits.
 
-## Backstop
+### Backstop with the edge4 mask
 
 With the retimed output gate, los no longer clears a running gate. It enters each gate as a synchronous disable that takes effect on the gate's own falling edges, so a reference that stops high leaves its gates open with their inputs high. The detector therefore has a second output, backstop, that the gates use to clear a path whose input is still high.
 
@@ -473,41 +672,13 @@ backstop is the AND of the tripped comparator, clk and edge4, a fourth slow inve
 
 The ratio drops from 1.95 at ss_cold to 1.75 at ff_hot_low. The cause has not been traced. At 125 °C junction and off-state currents on the two timer nodes are the likely cause, because the two ramps have unequal device areas on them. backstop comes 15.9 to 29.3 ns after the last edge, far more than the 40% of a 250 MHz period that the last pulse of a stop high needs.
 
-## Mutual exclusion from the regenerative latch
+### Mutual exclusion from the regenerative latch
 
 At ss, 1.71 V and −40 °C the two cross-coupled NANDs balanced at 0.6 to 0.8 V and parted with a τ of 180 to 210 ps (section Late timeout at ss_cold). The element is now built from the latch of the regenerative flip-flop. Each side is an inverter of that latch (an nfet_01v8_lvt of 2/0.15 µm and a pfet_01v8_lvt of 2/0.35 µm), cross-coupled with the other side, and each side's request is its own foot, an nfet_01v8_lvt of 4/0.15 µm as the latch's shared tail. A minimum pfet on each request lifts a side once its request is gone, so with no request both sides sit high, as the NAND element did. The two grant inverters still take their pull-up from the other side, so neither grant rises while the sides are together, and each grant is buffered by two small inverters so that los and the precharge drive hang on the pair as a single small gate.
 
 The edge request is now one NAND of pulse_b and the held request, edge_held_b. It is high from the start of the edge pulse until the held request is served, as the pulse and the held request were before. The decision now lies 105 to 180 ps before expired rises (arbiter bench), against 13 to 46 ps with the NAND element. Nothing downstream depends on that, because los is retimed in every gate.
 
-## Arbiter bench on the rebuilt element
-
-`CORNER=NAME benches/gates/arbiter` now drives only the reference receiver, the bias generator and the detector, with refc, los and backstop loaded as in the core. The gates no longer take los asynchronously, so the clear lead that the bench used to print has no meaning. One late probe times the undisturbed time grant and the expiry gap, one early probe times the undisturbed edge grant, and then 19 bisections in one ngspice session (`alter` of the returning source) bring the returning edge onto the decision from a window of 400 ps before to 100 ps after the expiry gap. Sixteen further runs place the edge 10 ps to 3.16 fs from the decision on each side. A comb of breakpoints 4 ps apart for 1.2 ns from the returning edge keeps the step short while the pair resolves.
-
-On both sides the grant stops growing about 0.1 ps from the decision, at the same time after the returning edge. Something in the circuit, most likely the end of the edge pulse, tips the pair there. This was not traced. The bench fits each side with the retime bench's least squares, over the runs off that floor and at least one τ above the side's undisturbed grant, and requires four points over one decade. The retime bench asks for twice the excess over two decades, which this floor does not allow. The aperture is the sum of both sides' distances where the fitted line meets the undisturbed grant.
-
-The MTBF counts a decision that is still open at the next rising edge of refc as a failure, since that edge clocks the los counter and may request the precharge. The resolution time t_r is one period at 500 MHz less the later of the two undisturbed grants, and the MTBF is e^(t_r/τ)/(T_w · 500 MHz · 1 s⁻¹). A late decision in fact only delays los or the precharge, so this is a conservative count.
-
-`CORNER=NAME benches/gates/arbiter`, schematic, commit bd7b2f4, 35 runs a corner:
-
-| Figure (arbiter) | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|
-| tau_time_ps | 19.08 | 30.28 | 13.67 | 28.68 |
-| tau_edge_ps | 21.45 | 28.29 | 15.82 | 24.45 |
-| tau_ps | 21.45 | 30.28 | 15.82 | 28.68 |
-| aperture_ps | 48.4 | 58.3 | 40.8 | 37.6 |
-| nominal_time_grant_ps | 227.3 | 308.0 | 174.3 | 297.6 |
-| nominal_edge_grant_ps | 352.7 | 472.0 | 273.9 | 476.0 |
-| resolution_ps | 1647 | 1528 | 1726 | 1524 |
-| mtbf_years | 2.9e27 | 9.0e15 | 3.8e41 | 2.0e17 |
-| decision_offset_ps (from the expiry gap) | −127.9 | −165.8 | −104.5 | −180.4 |
-| both_granted_runs | 0 | 0 | 0 | 0 |
-| CPU (s) | 192 | 210 | 263 | 191 |
-
-The NAND element had τ of 180 to 210 ps at ss_cold and 52 ps at tt. The new one has 28.7 ps at ss_cold, under the 0.1 ns the architecture asks for, and the MTBF at one loss of reference a second is above 10^15 years at every corner run. ff_hot_low and the passive crossings were not run on this bench.
-
-The fit is tested on made-up logs with a known τ and aperture in tests/cases/arbiter (`python3 tests/cases/arbiter/test_arbiter.py`), including the slower side in both orders, a missing probe, an unreadable or missing run and a bisection that saw one side only.
-
-## Return sweep on the retimed gate
+### Return sweep on the retimed gate
 
 `benches/blocks/los_return.spice` now runs the retimed gate with backstop wired, one gate in bypass and one locked on the tap stand-in, and four cases at each rate (250, 400 and 500 MHz):
 
@@ -540,81 +711,3 @@ At ss_hot the run fails. In case 3 at 500 MHz backstop rose to 1.41 V in every r
 At ss_cold the same case fails to cross at 500 MHz, with backstop part pulses up to 1.0 V, though no output pulse fell under 48.1%. At ff_cold every pulse stayed above 49.5%, but the decision of case 2 at 250 MHz lay above the top of its bracket, 20 ps before the expiry gap, so its bisection never saw los rise. Commit aea48b5 widens that bracket to 300 ps past the expiry gap, and on it ff_cold passes: min_pulse_pct 49.50 (case 2, 400 MHz), 12 of 12 decisions crossed, los_min_width_periods 2.05, part_pulses 0, 754 CPU s. tt, ss_hot and ss_cold have not been rerun on that commit.
 
 The sweep costs 6 to 13 CPU minutes a corner on this shared host, above the 6 minutes we aimed for. ff_cold is the slowest, as in the other benches.
-
-## Backstop armed by a stopped-high flag
-
-The edge4 mask is gone. backstop now takes its level from a stopped_high flag, a regenerative_flop inside the detector that records whether refc was high when los rose. refc has then been still for a whole timeout, so the sample is clean unless a returning edge races it, and in that case the flop has until the backstop timer trips, another timeout later, to resolve. The flop's d is tied to vdd and its clock is los_b, so it loads on the falling edge of los_b, which is the rise of los. Its clear is clk, passed by a transmission gate only while los is high, so the flag falls on every refc falling edge during a loss of reference. While los is low the clear is held off and the flop never toggles with the reference.
-
-backstop is the NAND of backstop_trip, clk and stopped_high, followed by the same driver as before. clk stays in the NAND so that backstop ends on a returning falling edge without waiting for the flag, and the flag only has to fall before the next rising edge.
-
-| Stop | stopped_high | backstop |
-|---|---|---|
-| high | set when los rises | rises at the second trip, falls on the first returning falling edge |
-| low | held clear, since clk is low while los rises | stays low, also after the backstop timer has tripped and through the returning rising edge |
-| low, edge races los | may be set or metastable | stays low, because the edge recharges both timers and the next falling edge clears the flag |
-
-At a stop low the flop loads vdd a gate delay before the clear lands, so the flag could pulse briefly. The backstop timer trips a whole timeout later, so such a pulse cannot reach backstop. The detector bench read no more than 6 mV on stopped_high through its stop low.
-
-| Device | Size (W/L in µm) | Why |
-|---|---|---|
-| XMNF1, XMPF1 | 1/0.15 each | transmission gate from clk to the flop's clear, one stage so the flag falls within a 1 ns low phase at ss |
-| XMPF2 | 0.42/0.15 | holds the clear off while los is low |
-| XFLAG | regenerative_flop | the project's retiming flop, reused so the sample resolves as the gates' first stage does |
-| XMNZ3, XMPZ3 | 1/0.15, 0.42/0.15 | flag input of the backstop NAND, a minimum pull-up to keep the flop's output light |
-
-### Clear time of the flag
-
-The first version cleared the flag from a NAND of los and an inverted clk. At tt the flag then fell 604 ps after clk, and 841 ps at ss_cold, which left about 100 ps of a 1 ns low phase at 500 MHz. We traced it at tt: the inverter and the NAND took 112 ps, the flop's clear input 66 ps and the flop itself 426 ps, mostly while its clear fights the master pair and the slave's write gates. The transmission gate removed two stages and cut the clear to 525 ps at tt and 738 ps at ss_cold. The flop was not changed.
-
-### Detector bench
-
-`benches/blocks/missing_edge_detector.spice` now also prints flag_clear_ps, the later of the two stopped_high falls after a returning falling edge, and flag_stop_low_peak_v, the highest stopped_high through the stop low and its return. Figures are from the schematic, `benches/blocks/run missing_edge_detector CORNER` on commits a62ea85 (tt, ss_cold) and 823c63b (ss_hot, ff_cold), which hold the same detector.
-
-| Figure (missing_edge_detector) | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|
-| timeout_ns | 11.61 | 15.88 | 8.48 | 14.89 |
-| backstop_ns | 21.59 | 29.24 | 15.86 | 28.98 |
-| backstop_release_ps | 238 | 309 | 194 | 298 |
-| flag_clear_ps | 525 | 710 | 387 | 738 |
-| flag_stop_low_peak_v | 0.0026 | 0.0056 | 0.0021 | 0.0012 |
-| backstop_stop_low_peak_v | 0.0004 | 0.0004 | 0.0004 | 0.0003 |
-| los_width_periods | 2.13 | 2.18 | 2.10 | 2.18 |
-| false_flags | 0 | 0 | 0 | 0 |
-| power_mw (400 MHz) | 0.368 | 0.318 | 0.450 | 0.294 |
-| CPU (s) | 82 | 79 | 87 | 82 |
-
-Against commit bd7b2f4 (section Backstop) the power fell by 0.011 to 0.015 mW at every corner run, since edge4 no longer switches and the flop is still while los is low, and backstop_release_ps rose by 8 to 17 ps. The cause of that rise was not traced.
-
-### Return sweep
-
-`benches/blocks/los_return.spice` gained case 5, a stop low that returns 2 ns after the backstop timer's trip, and the run fails if backstop rises past 0.3 V in it. Case 4 already returns across that trip. Two faults of the bench showed at ss_cold and were fixed on commit 823c63b. The locked output's last rise at 250 MHz fell in the step that holds td, where meas missed it while the edge count saw it, and the widths came out negative, so each output is now measured from two steps earlier, and a width that fails to measure or comes out negative fails the run. Each width is set to −1 before its meas, because ngspice 45 leaves a vector as it was when a meas fails (checked in a scratch deck). Case 4's decision lay below its 400 ps bracket at 400 and 500 MHz, so the bracket reaches 700 ps back.
-
-`benches/blocks/run los_return CORNER`, schematic, 48 transients a corner. tt and ff_cold ran on commit 823c63b. ss_hot and ss_cold ran on its bench before the guard on failed widths was added, and neither log holds a failed meas or a negative width. tt on commit a62ea85 gave the same figures.
-
-| Figure (los_return) | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|
-| min_pulse_pct | 49.46 | 49.00 | 49.38 | 48.03 |
-| worst case | case 3, 250 MHz | case 2, 500 MHz | case 2, 400 MHz | case 3, 500 MHz |
-| los_min_width_periods | 2.58 | 2.52 | 2.61 | 2.54 |
-| part_pulses | 0 | 0 | 0 | 0 |
-| decisions crossed | 12 of 12 | 12 of 12 | 12 of 12 | 12 of 12 |
-| stop_low_backstops | 0 | 0 | 0 | 0 |
-| CPU (s) | 323 | 323 | 644 | 405 |
-
-At ss_hot case 3 at 500 MHz, which cut a pulse to 43.86% with the edge4 mask, now keeps every pulse above 49.3%, and its bisection crosses at 0.3 V of backstop, between gaps 30.14 and 30.21 ns. At ss_cold the same case crosses between 29.84 and 29.91 ns. In case 5 backstop stayed under 0.8 mV at every rate and corner run, and at ff_cold case 3 crosses at 500 MHz between 16.73 and 16.80 ns. In case 3 the run nearest the decision still gives backstop part pulses (0.26 to 0.27 V below the decision and 0.79 to 0.86 V above it at ss_hot and ss_cold, 500 MHz), which is the race of a returning falling edge against the second trip, and no output pulse was cut by them.
-
-### Arbiter bench
-
-The mutual exclusion's pair and grant buffers did not change, but edge3 lost the edge4 inverter and los_b gained the flop's clock, so the arbiter bench was run once more at ss_cold. It now lists regenerative_flop among its cells. `CORNER=ss_cold benches/gates/arbiter`, schematic, commit edb71b0, 35 runs, 218 CPU s:
-
-| Figure (arbiter, ss_cold) | bd7b2f4 | Now |
-|---|---|---|
-| tau_ps | 28.68 | 28.88 |
-| aperture_ps | 37.6 | 36.7 |
-| nominal_time_grant_ps | 297.6 | 297.8 |
-| nominal_edge_grant_ps | 476.0 | 476.1 |
-| decision_offset_ps | −180.4 | −161.6 |
-| mtbf_years | 2.0e17 | 1.4e17 |
-| both_granted_runs | 0 | 0 |
-
-The decision moved about 19 ps toward the expiry gap, most likely because the edge pulse is a little shorter without the edge4 load on edge3. This was not traced. tt, ss_hot and ff_cold were not rerun on this bench.
