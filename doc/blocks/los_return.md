@@ -83,9 +83,9 @@ Each rate (250, 400 and 500 MHz) runs five cases:
 | 4 | low | backstop timer | the backstop comparator trips |
 | 5 | low | 2 ns after the backstop timer's trip | backstop must stay under 0.3 V |
 
-The gap runs from the last rising edge to the first returning rising edge at the source, and a reference held high falls half a period before that edge. A probe a rate stops high and never returns, and times expired, the backstop timer's trip and backstop. Cases 1 and 4 then bisect their window three times, cases 2 and 3 four times, and case 5 runs once. Case 2 reaches 1.3 ns below the expiry gap and 0.3 ns above it, case 3 from 0.7 ns below to 0.4 ns above the trip gap plus half a period, and case 4 from 0.7 ns below to 0.1 ns above the trip gap. These windows were widened where a decision fell outside them at one corner. A case whose bisection saw only one side of its decision fails the run, and so does a backstop above 0.3 V in case 5. That makes 48 transients a corner, at a step of T/50.
+The gap runs from the last rising edge to the first returning rising edge at the source, and a reference held high falls half a period before that edge. A probe a rate stops high and never returns, and times expired, the backstop timer's trip and backstop. Cases 1 and 4 then bisect their window three times, cases 2 and 3 four times, and case 5 runs once. Case 1 runs from 0.3 ns to 20 ps below the expiry gap, case 2 from 1.3 ns below to 0.3 ns above it, case 3 from 0.7 ns below to 0.4 ns above the trip gap plus half a period, and case 4 from 0.7 ns below to 0.1 ns above the trip gap. These windows were widened where a decision fell outside them at one corner. A case whose bisection saw only one side of its decision fails the run, and so does a backstop above 0.3 V in case 5. That makes 48 transients a corner, at a step of T/50.
 
-For every gap the bench times every whole high pulse and low gap at both buffer outputs, from two steps before each output's last rise ahead of the stop, and counts part pulses (rises past 0.3 V that never come within 0.3 V of vdd). Seven cycles run before the stop and three return. The retiming flip-flops come out of the operating point enabled while los is set, so the gates pass and then drop a few pulses before they settle. los falls on the third edge, and each enable then needs two falling edges of its own clock, so the measurement starts well after that. Each width is set to −1 before its meas, because ngspice keeps a vector's old value when a meas fails, and a width that fails to measure or is not positive fails the run. A los still high at the end of a run counts its width so far, which is a lower bound.
+For every gap the bench times every whole high pulse and low gap at both buffer outputs, from two steps before each output's last rise ahead of the stop, and counts part pulses (rises past 0.3 V that never come within 0.3 V of vdd). Seven cycles run before the stop and three return. The retiming flip-flops come out of the operating point enabled while los is set, so the gates pass and then drop a few pulses before they settle. los falls on the third edge, and each enable then needs two falling edges of its own clock, so with seven cycles the last pulse before the stop comes after both gates have opened at every point run. Each width is set to −1 before its meas, because ngspice keeps a vector's old value when a meas fails, and a width that fails to measure or is not positive fails the run. A los still high at the end of a run counts its width so far, which is a lower bound.
 
 | Figure | Meaning |
 |---|---|
