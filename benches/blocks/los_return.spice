@@ -64,6 +64,7 @@ Xlocked tap locked_ref_b locked_en_tap los backstop gate_locked vdd 0 output_gat
 Xbuffer_locked gate_locked out_locked vdd 0 output_buffer
 Cout_locked out_locked 0 100f
 
+.csparam rate_mhz={fref_mhz}
 .option method=trap
 
 .control
@@ -83,7 +84,9 @@ let decisions_crossed = 0
 let decision_count = 0
 let stop_low_backstop = 0
 let bad_measures = 0
-set rates = ( 250 400 500 )
+* One rate a run, the run's fref_mhz. signoff runs the rows at 250, 400 and
+* 500 MHz, and by hand FREF_MHZ sets it (400 MHz by default).
+set rates = ( $&rate_mhz )
 set sides = ( bypass locked )
 set cases = ( 1 2 3 4 5 )
 save out_bypass out_locked los backstop refc xdetector.expired xdetector.backstop_trip
