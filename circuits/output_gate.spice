@@ -28,14 +28,14 @@ XMP12 tap_clear_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as
 * low and the first stage has a whole period to resolve. The reference path's
 * enable (ref_on) is retimed once for all gates in reference_enable.
 * The flip-flops and the backstop clear take the tap itself, with no clock
-* buffer: a buffer's two nodes switch about 15 fF a period in every gate, and
-* the tap pin gains only the two 1.58 fF clock pins and the clear's gates.
+* buffer, because a buffer's two nodes switch about 15 fF a period in every
+* gate. The tap pin is 10.44 fF with its wire at tt (output_gate bench).
 Xtap_first tap_want tap tap_clear_b tap_sampled vdd vss regenerative_flop
 Xtap_second tap_sampled tap tap_clear_b tap_on vdd vss regenerative_flop
 
 * Tap NAND, clock on the top device.
 XMN15 tap_b tap tap_x vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as in the former gate
-XMN16 tap_x tap_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow so rising and falling tap edges cross the gate alike, path distortion 2.2 ps at tt
+XMN16 tap_x tap_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow so rising and falling tap edges cross the gate alike, path distortion 0.6 ps at tt
 XMP15 tap_b tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as in the former gate
 XMP16 tap_b tap_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ pull-up as XMP15
 

@@ -114,16 +114,29 @@ The lock bench at tt (`signoff sim signoff/bietap.toml lock --corner tt`, schema
 
 ### Reference receiver
 
-The reference_receiver bench drives ref through 50 ohm with 50 ps edges and loads the receiver as the core does. ip and in drive the line on its own bias converter, fed from a bias generator at vmid in band 1, and refc carries the reference pins of the eight output gates, the missing-edge detector with its timer current and the divider.
+The reference_receiver bench drives ref through 50 ohm with 50 ps edges and loads the receiver as the core does. ip and in drive the line on its own bias converter, fed from a bias generator at vmid in band 1. refc carries reference_enable, the reference pins of the nine output gates (gate 0 included), the missing-edge detector with its timer current and backstop, and the divider. Every figure is taken on the second reference edge of an 8 ns run.
 
-| Figure (reference_receiver bench) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| ip to in skew, worse edge (ps) | 8.0 | 15.5 | 3.3 |
-| Duty distortion on ip, in and refc (ps) | 16.0, 1.5, −3.4 | 18.8, −10.0, 31.6 | 11.1, 5.4, −14.5 |
-| Delay to ip and to refc (ps) | 208, 197 | 281, 243 | 165, 167 |
-| Receiver power (mW) | 0.164 | 0.153 | 0.180 |
+| Figure (`benches/blocks/run reference_receiver CORNER`, commit 4033f3c, schematic) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
+|---|---|---|---|---|---|---|---|
+| skew_ps (ip to in, worse edge) | 8.0 | 15.4 | 3.3 | 7.3 | 8.6 | 8.0 | 7.9 |
+| duty_ip_ps | 15.9 | 18.7 | 11.1 | 30.1 | 9.2 | 15.9 | 15.8 |
+| duty_in_ps | 1.5 | −10.1 | 5.4 | 19.1 | −6.6 | 1.5 | 1.5 |
+| duty_refc_ps | −8.8 | 45.4 | −14.1 | −26.3 | 17.4 | 2.4 | 2.4 |
+| delay_ip_ps, delay_refc_ps | 208, 228 | 281, 276 | 165, 195 | 265, 288 | 197, 224 | 208, 228 | 208, 228 |
+| power_mw | 0.192 | 0.178 | 0.211 | 0.167 | 0.182 | 0.192 | 0.192 |
+| CPU seconds (user and system, /usr/bin/time) | 93.7 | 102.0 | 101.6 | 106.2 | 110.5 | 112.2 | 113.4 |
 
-The receiver's budget is 10 ps of skew and of duty distortion. With the core's loads it meets that on in at every corner (10.0 ps at ss_hot), on the skew at tt and ff_cold, and on refc at tt only. ip carries 11 to 19 ps of duty distortion at the three corners, the skew reaches 15.5 ps at ss_hot, and refc 31.6 ps of duty distortion there. The same bench gave 9.6 ps on ip and 1.7 ps of skew at tt before the latest changes to the line and its bias, and the failure is kept in the design notes with the line and the receivers. The receiver circuit has not been changed for it yet.
+The receiver's budget is 10 ps of skew and of duty distortion. ip misses it at every corner and crossing but ff_hot_low, with 30.1 ps at ss_cold the worst. The skew misses it at ss_hot, and refc at every point but tt and the passive crossings. Against the bench with eight gate pins and no reference_enable on refc, ip and the skew read the same at tt, ss_hot and ff_cold, refc is 31 ps slower at tt and 33 ps at ss_hot, and the receiver takes 0.028 mW more at tt, for the heavier refc.
+
+The refc figure depends on the detector's start. los is high from the operating point and clears on an early reference edge, and the refc pulse in which it clears reads 8 to 18 ps shorter than the pulses around it. At tt it clears in the measured pulse, and at every other corner and crossing in the next. A copy of the deck run to 11 ns, with the duty measured on the second, third and fourth edges and los read at each refc edge, gives the settled refc duty on the fourth edge, after los has cleared at every point:
+
+| Settled refc duty (fourth edge, copy of the bench) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
+|---|---|---|---|---|---|---|---|
+| duty_refc_ps | 4.2 | 41.2 | −10.7 | −20.6 | 16.7 | 3.7 | 3.7 |
+| duty_refc_ps in the pulse where los clears | −8.8 | 27.2 | −22.6 | −37.0 | 3.5 | −9.3 | −9.3 |
+| CPU seconds | 144.6 | 187.7 | 181.7 | 130.3 | 132.8 | 139.6 | 148.7 |
+
+ip does not move with los (within 0.1 ps). The settled refc duty is still over its 10 ps share at ss_hot, ff_cold, ss_cold and ff_hot_low. The receiver circuit has not been changed for any of this.
 
 ### Loop filter
 

@@ -29,10 +29,9 @@ The input figures carry no wire, because the guard leaves the wire of its inputs
 
 ## Output gate and output buffer
 
-Each gate passes its tap in locked mode and refc in bypass, and it changes what it passes only while the input concerned is low. The tap path gates en_tap with not los (an inverter and a NOR) and retimes it by two stages of our regenerative flip-flop (regenerative_flop), clocked on the falling edge of the tap through a two-inverter buffer. The reference path needs the same retiming on refc, and since all nine gates (the dummy on c0 included) see the same clock and the same enable, one block does it for all of them. reference_enable gates en_ref with not los, retimes it with two flip-flops on the falling edge of refc and drives ref_on to the nine gates. An enable or a los therefore reaches a NAND only while that NAND's clock input is low, and the first stage has a whole period to resolve before the second stage samples it. The combining gate is a NAND-NAND of our own devices with the clock on the top device of each stack. The buffer is two inverters into the external 100 fF.
+Each gate passes its tap in locked mode and refc in bypass, and it changes what it passes only while the input concerned is low. The tap path gates en_tap with not los (an inverter and a NOR) and retimes it by two stages of our regenerative flip-flop (regenerative_flop), clocked by the falling edge of the tap itself. The reference path needs the same retiming on refc, and since all nine gates (the dummy on c0 included) see the same clock and the same enable, one block does it for all of them. reference_enable gates en_ref with not los, retimes it with two flip-flops on the falling edge of refc and drives ref_on to the nine gates. An enable or a los therefore reaches a NAND only while that NAND's clock input is low, and the first stage has a whole period to resolve before the second stage samples it. The combining gate is a NAND-NAND of our own devices with the clock on the top device of each stack. The buffer is two inverters into the external 100 fF.
 
-ref_on must reach every NAND before refc rises again, so its budget is half a period from the falling refc edge. The flip-flops of reference_enable take refc directly, without the clock buffer each gate has, because that buffer cost 137 ps at tt. The two-inverter driver on ref_on is skewed towards a falling ref_on, because the flip-flop's q falls about 200 ps later than it rises (532 against 333 ps at tt). The table gives ref_on_rise_ns and ref_on_fall_ns from the falling refc edge to ref_on at the NANDs, with the eight other gates' ref_on pins on the net. Note that the retime bench clocks the flip-flop through two kit inverters, so its MTBF figures were not taken with refc's own edges.
-
+ref_on must reach every NAND before refc rises again, so its budget is half a period from the falling refc edge. The flip-flops of reference_enable take refc directly, because a two-inverter clock buffer in front of them cost 137 ps at tt. The two-inverter driver on ref_on is skewed towards a falling ref_on, because the flip-flop's q falls about 200 ps later than it rises (532 against 333 ps at tt). The table gives ref_on_rise_ns and ref_on_fall_ns from the falling refc edge to ref_on at the NANDs, with the eight other gates' ref_on pins on the net. 
 | Port (reference_enable) | Direction | Function |
 |---|---|---|
 | ref | in | refc, the retiming clock |
@@ -43,45 +42,55 @@ ref_on must reach every NAND before refc rises again, so its budget is half a pe
 
 los is a synchronous disable, so it never cuts a running pulse. A reference that stops low leaves every input low and needs nothing more. A reference that stops high leaves the taps and refc high, and the retimed disable never gets a falling edge. For that case the detector raises backstop at about twice the timeout. A NAND of backstop and the path's input drives the clear of both stages, once in each gate for the tap path and once in reference_enable for ref_on, so backstop clears a path only while its input is high. Both stages are cleared, so the path stays closed until its retimed enable opens it again. A returning falling edge that races the clear leaves the output low either way, because the input itself is falling. A second stage that is only partly cleared has the low half period and more to settle before the input rises again.
 
-The tap pin is the tap NAND's 1.3 µm pair and the buffer's first inverter (0.42/0.64 µm, the size of the dfrtn_1 clock inverter it replaces), so it stays at 6.84 fF with its wire at tt, as before. refc reaches only the first inverter of the gate's reference buffer, which now drives the reference NAND alone. Its 1.3 µm pfet puts the threshold near vdd/2 against the slow refc edges, and the reference NAND takes the buffered edge. The 0.8 ns reference delay of the earlier gate is gone, because it only served to let an asynchronous clear beat a returning edge. The ref pin is 4.12 fF with its wire (4.07 fF before). reference_enable puts two flip-flop clock pins and its clear NAND on refc, 6.9 fF at tt. The tap NAND's lower nfet is 1.0 µm, which matches the tap rise and fall through the gate and buffer to 2.2 ps at tt.
+The tap path has no clock buffer. Its two flip-flops and the backstop clear NAND take the tap pin itself, because a buffer's two nodes switch about 15 fF a period in every gate. The tap pin is therefore the tap NAND's 1.3 µm pair, two flip-flop clock pins (1.58 fF each) and the clear NAND's 0.84/0.64 µm pair, 10.44 fF with its wire at tt, against 6.84 fF when the buffer's 0.42/0.64 µm first inverter stood there for the flip-flops. In exchange a gate takes 0.095 mW at tt and 400 MHz in locked mode instead of 0.114 mW. The flip-flops now see the tap receiver's own edges on the loaded tap node, and reference_enable's see refc's, while the retime bench clocks the flip-flop through two kit inverters, so its MTBF figures were taken with neither of these clocks.
+
+refc reaches only the first inverter of the gate's reference buffer, which now drives the reference NAND alone. Its 1.3 µm pfet puts the threshold near vdd/2 against the slow refc edges, and the reference NAND takes the buffered edge. The 0.8 ns reference delay of the earlier gate is gone, because it only served to let an asynchronous clear beat a returning edge. The ref pin is 4.12 fF with its wire (4.07 fF before). reference_enable puts two flip-flop clock pins and its clear NAND on refc, 6.9 fF at tt. The tap NAND's lower nfet is 1.0 µm, which matches the tap rise and fall through the gate and buffer to 0.6 ps at tt (2.2 ps with the clock buffer). At ss_hot the same path distorts the duty by 10.9 ps, against 7.3 ps with the clock buffer, which is still inside the 15 ps share of gate and buffer.
 
 The testbench drives tap from a 50 Ω source through two kit inverters, with a PFD-type and a guard flip-flop clock pin on it, as a tap receiver output carries. ref comes from the reference receiver fed through 50 Ω, and refc also carries 50 fF for seven more gate ref pins, the detector and the divider. reference_enable sits on the same refc with a supply of its own, and ref_on also carries eight more gates (their clocks held low) and a 10 fF route. los and backstop come through 1 kΩ with 100 ps edges. los is high for the first 2.3 periods, so both paths start closed whatever state the flip-flops power up in. The sequence is tap mode, en_tap falling, en_ref rising 3.8 periods later (bypass), both clocks stopping high with los 8 ns and backstop 16 ns after the stop, and the clocks returning with backstop and los falling on the first and second rising edges. Then los rises and falls while the bypass output runs, the gate goes back to tap mode, and the same stop is repeated there. Every whole high pulse and low gap at the buffer output after three periods is measured, and the output is read 1 ns before each return, where backstop must have closed it. The latencies run from the enable edge to the second stage's output and lie between one and two periods plus the buffer and clock-to-output delays, depending on where the enable falls in the period. gate_power_mw is the gate alone, enable_power_mw is reference_enable, and gate_share_mw adds a ninth of the latter to the former. ref_input_ff counts the gate's and reference_enable's refc pins together.
 
-| Figure (`benches/blocks/run output_gate CORNER`, schematic, 400 MHz) | tt | ss_hot | ff_cold |
+| Figure (`benches/blocks/run output_gate CORNER`, commit 4033f3c, schematic, 400 MHz) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| pulses | 28 | 28 | 28 |
+| pulses | 28 | 27 | 28 |
 | min_pulse_pct | 49.40 | 49.23 | 49.68 |
-| gate_rise_ps, gate_fall_ps (tap to gate output) | 105.4, 104.2 | 141.5, 134.4 | 81.4, 84.6 |
-| gate_skew_ps | 1.14 | 7.11 | 3.19 |
-| path_duty_distortion_ps (tap to buffer output) | 2.19 | 7.34 | 5.32 |
+| gate_rise_ps, gate_fall_ps (tap to gate output) | 111.2, 107.5 | 149.4, 138.8 | 85.7, 87.0 |
+| gate_skew_ps | 3.76 | 10.63 | 1.30 |
+| path_duty_distortion_ps (tap to buffer output) | 0.60 | 10.88 | 3.65 |
 | bypass_rise_ps, bypass_fall_ps (ref to gate output) | 249.4, 247.0 | 338.1, 311.6 | 188.7, 195.9 |
 | bypass_duty_distortion_ps (ref to gate output) | 2.41 | 26.52 | 7.23 |
-| bypass_path_distortion_ps (ref to buffer output) | 1.34 | 28.39 | 6.74 |
+| bypass_path_distortion_ps (ref to buffer output) | 1.35 | 28.38 | 6.73 |
 | bypass_duty_pct (buffer output, receiver included) | 50.60 | 50.77 | 50.32 |
-| tap_input_ff, ref_input_ff (gate and reference_enable, with wire) | 6.84, 10.99 | 6.87, 10.72 | 6.87, 11.16 |
-| tap_latency_ns, ref_latency_ns | 4.32, 4.36 | 4.57, 4.65 | 4.15, 4.16 |
+| tap_input_ff, ref_input_ff (gate and reference_enable, with wire) | 10.44, 10.99 | 10.47, 10.72 | 10.58, 11.16 |
+| tap_latency_ns, ref_latency_ns | 4.21, 4.36 | 4.42, 4.65 | 4.06, 4.16 |
 | ref_on_rise_ns, ref_on_fall_ns (falling refc to ref_on) | 0.662, 0.754 | 0.881, 1.001 | 0.516, 0.576 |
+| nand_margin_ns (ref_on to the gate's buffered ref rising) | 0.628 | 0.408 | 0.781 |
 | bypass_stop_out_v, tap_stop_out_v (out before each return) | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 |
-| gate_power_mw (tap mode), bypass_power_mw | 0.114, 0.121 | 0.106, 0.112 | 0.124, 0.131 |
+| gate_power_mw (tap mode), bypass_power_mw | 0.095, 0.102 | 0.089, 0.095 | 0.104, 0.111 |
 | enable_power_mw (tap mode), enable_bypass_power_mw | 0.047, 0.048 | 0.044, 0.049 | 0.052, 0.052 |
-| gate_share_mw, bypass_share_mw (gate and a ninth of reference_enable) | 0.119, 0.126 | 0.111, 0.118 | 0.130, 0.137 |
+| gate_share_mw, bypass_share_mw (gate and a ninth of reference_enable) | 0.101, 0.108 | 0.094, 0.101 | 0.110, 0.117 |
+| CPU seconds (user and system, /usr/bin/time) | 241.0 | 264.8 | 275.9 |
 
-These runs were made at commit 655059c and took 217 to 244 CPU seconds each (/usr/bin/time). The eight load gates on ref_on make the bench several times as costly as with one gate.
+The eight load gates on ref_on make the bench several times as costly as with one gate. The shortest pulse, the bypass figures and reference_enable read as they did with the tap path's clock buffer (commit 655059c). The tap path's delay through the gate grew by 2 to 8 ps with the heavier tap pin, and the gate takes 0.019 mW less at tt.
 
-At 500 MHz the half period is 1 ns, and the slow corners leave ref_on with almost nothing. The bench also prints nand_margin_ns, the time from ref_on to the next rise of the gate's buffered ref, which is the edge a late ref_on would cut. Both runs below are `FREF_MHZ=500 benches/blocks/run output_gate CORNER` at commit 655059c with this measurement added.
+The bench raises en_tap again 0.15 period before a falling tap edge, where the gate returns to tap mode. In a copy of the deck with the first stage's nodes measured, tap_want rose 283 ps before that edge at tt and 267 ps before it at ss_hot, where the flip-flop's setup time is 295 ps (the retime page). So at ss_hot the first stage takes the enable one falling edge later than at tt, the tap output returns one period later, and the run counts 27 pulses instead of 28. With the clock buffer in front of them the flip-flops sampled later (the same buffer cost 137 ps at tt in reference_enable's first version), and ss_hot counted 28. Either way the returning pulses are whole, because the retimed enable moves only while the tap is low. The copy's runs took 259.0 CPU seconds at tt and 213.1 at ss_hot.
+
+At 500 MHz the half period is 1 ns, and the slow corners leave ref_on with almost nothing. nand_margin_ns is the time from ref_on to the next rise of the gate's buffered ref, which is the edge a late ref_on would cut. Both runs below are `FREF_MHZ=500 benches/blocks/run output_gate CORNER` at commit 4033f3c.
 
 | Figure (output_gate bench, 500 MHz) | ss_cold | ss_hot |
 |---|---|---|
-| ref_on_rise_ns, ref_on_fall_ns (falling refc to ref_on) | 0.883, 1.038 | 0.888, 1.009 |
+| ref_on_rise_ns, ref_on_fall_ns (falling refc to ref_on) | 0.882, 1.038 | 0.888, 1.009 |
 | ref_on_slack_ns (half period less the later of the two) | −0.038 | −0.009 |
 | nand_margin_ns (ref_on to the gate's buffered ref rising) | 0.190 | 0.150 |
-| min_pulse_pct | 49.03 | 48.99 |
-| bypass_duty_pct | 49.05 | 51.01 |
-| CPU seconds | 216.2 | 232.6 |
+| pulses | 27 | 27 |
+| min_pulse_pct | 48.74 | 48.99 |
+| path_duty_distortion_ps (tap to buffer output) | 6.23 | 10.93 |
+| bypass_duty_pct | 49.04 | 51.01 |
+| tap_input_ff, ref_input_ff | 9.89, 10.08 | 10.48, 10.43 |
+| gate_power_mw, enable_power_mw (tap mode) | 0.104, 0.051 | 0.111, 0.055 |
+| CPU seconds (user and system, /usr/bin/time) | 290.0 | 254.6 |
 
-So a falling ref_on arrives up to 38 ps after refc has risen again, but still 150 ps or more before the NAND's own ref input rises, and every pulse was whole. Of the 0.754 ns at tt, the flip-flop's falling q takes 532 ps, so the stages around it leave little to gain.
+So a falling ref_on arrives up to 38 ps after refc has risen again, but still 150 ps or more before the NAND's own ref input rises, and every pulse was whole. reference_enable is the same block as at 655059c, and ref_on's timing and margin read the same to within 1 ps. Both runs count 27 pulses, as ss_hot does at 400 MHz, where en_tap rises 0.15 period (300 ps) before the falling tap edge. The first stage was not probed at 500 MHz. Of the 0.754 ns at tt, the flip-flop's falling q takes 532 ps, so the stages around it leave little to gain.
 
-The tap path stays within its 15 ps share of the duty budget at every corner. The reference path through the gate alone distorts the duty by up to 27 ps at ss_hot, where the first inverter's threshold moves against the slow refc edges, but the bypass output with the receiver included reads 50.32 to 50.77% at 400 MHz. A gate now takes 0.114 mW at tt and 400 MHz in locked mode, and reference_enable 0.047 mW for all nine, against 0.168 mW a gate when each gate retimed its own reference path.
+The tap path stays within its 15 ps share of the duty budget at every corner run, with 10.9 ps at ss_hot the largest. The reference path through the gate alone distorts the duty by up to 27 ps at ss_hot, where the first inverter's threshold moves against the slow refc edges, but the bypass output with the receiver included reads 50.32 to 50.77% at 400 MHz. A gate now takes 0.095 mW at tt and 400 MHz in locked mode, and reference_enable 0.047 mW for all nine, against 0.168 mW a gate when each gate retimed its own reference path and buffered its tap clock.
 
 | Figure (output_buffer bench, kit inv_2 driver, 100 fF) | Value |
 |---|---|
@@ -105,11 +114,11 @@ The same bench gives 49.7 to 49.96% duty and all four copies started at ss_hot, 
 
 ## Gates bench
 
-The gates bench (`benches/gates/run`) checks that a loss of reference, the mode changes and a reset never leave a short pulse on out1 to out8, and times the los flag. Its deck holds the reference receiver, the bias generator, the missing-edge detector with its backstop wired to every gate, the divide-by-eight, the line and its bias, the loop filter, the nine tap receivers, and gates 1 to 8 with their buffers into 100 fF. The PFD, pump, guard and monitor are left out, and on each receiver output their flip-flop pins are replaced by the kit's pin capacitances (dfrtp_1 CLK 1.79 fF and dfxtp_1 D 1.68 fF). The dummy gate on c0 is replaced by its tap-pin capacitance (10.31 fF with the 10 fF route). With the pump gone, the filter holds vctrl until preset rises, which is also what hold does, so a hold change is the same en_tap and en_ref handoff as bypass.
+The gates bench (`benches/gates/run`) checks that a loss of reference, the mode changes and a reset never leave a short pulse on out1 to out8, and times the los flag. Its deck holds the reference receiver, the bias generator, the missing-edge detector with its backstop wired to every gate, the divide-by-eight, the line and its bias, the loop filter, the nine tap receivers, and gates 1 to 8 with their buffers into 100 fF. The PFD, pump, guard and monitor are left out, and on each receiver output their flip-flop pins are replaced by the kit's pin capacitances (dfrtp_1 CLK 1.79 fF and dfxtp_1 D 1.68 fF). The dummy gate on c0 is replaced by its tap-pin capacitance (10.31 fF with the 10 fF route). Note that this capacitor, and the tap pins of the light deck (benches/gates/line.spice), still stand for the 6.84 fF tap pin of the gate with a tap clock buffer, 3.6 fF under the present pin. With the pump gone, the filter holds vctrl until preset rises, which is also what hold does, so a hold change is the same en_tap and en_ref handoff as bypass.
 
 Each deck (`benches/gates/line.spice` without the gates and buffers, and `benches/gates/gates.spice`) is loaded once into one ngspice process in pipe mode, and every run alters its sources. vctrl is set at the operating point through a 100 Ω resistor that opens before the first reference edge. The band is the one the logic's search settles in, walked from band 1 on D(vmid)/T against the window of 0.8 to 4/3, because the deck has no guard of its own. A band whose lock vctrl comes out under vin_low is then left for the faster band, as the logic leaves it once the monitor reads vctrl below its inner threshold. At ss_hot and 400 MHz that takes band 0, as the core's own guard does, because band 1 sits at D/T = 1.31 and would lock under vin_low. The lock vctrl is found by secant steps on the light deck until c8 − c0 is within T/400 of T (at least 5 ps), at most five runs of their own. Each reading starts at the fourth front, because the first fronts after the operating point read about 8 ps short. Every case run measures c8 − c0 − T itself, and the worst is printed as line_error_ps.
 
-Each case run pauses before the first reference edge and checks that the divider's three flip-flops sit at the rails. The logic moves its outputs 0.3 ns after a clk_div8 edge, and clk_div8 follows a reference edge by the divider's delay, which the band run measures. The bench places the first change 0.3 ns after the first time with that phase, which lies a whole number of periods from a real clk_div8 edge. Only the divider sees the count, so nothing else in the deck can tell the difference, and the run does not wait up to eight periods for the edge itself. The logic then waits two clk_div8 cycles at bypass entry, at exit and at reset, and one in bypass, which is 56 periods a rate. The bench waits only 4 periods at entry, exit and reset and 7 in bypass, so that the bypass duty is read over three whole periods. This is a harsher case than the logic makes, because a gate's retiming latency is at most two periods plus its buffer and clock-to-output delays (4.1 to 4.5 ns at 400 MHz in the block bench), so a gate may still be closing when the next change arrives. Every wait is a whole number of periods, so each change keeps the phase that the logic gives it, and a check after the run confirms that every change lies 0.3 ns and whole periods from a real clk_div8 edge.
+Each case run pauses before the first reference edge and checks that the divider's three flip-flops sit at the rails. The logic moves its outputs 0.3 ns after a clk_div8 edge, and clk_div8 follows a reference edge by the divider's delay, which the band run measures. The bench places the first change 0.3 ns after the first time with that phase, which lies a whole number of periods from a real clk_div8 edge. Only the divider sees the count, so nothing else in the deck can tell the difference, and the run does not wait up to eight periods for the edge itself. The logic then waits two clk_div8 cycles at bypass entry, at exit and at reset, and one in bypass, which is 56 periods a rate. The bench waits only 4 periods at entry, exit and reset and 7 in bypass, so that the bypass duty is read over three whole periods. This is a harsher case than the logic makes, because a gate's retiming latency is at most two periods plus its buffer and clock-to-output delays (4.1 to 4.7 ns at 400 MHz in the block bench), so a gate may still be closing when the next change arrives. Every wait is a whole number of periods, so each change keeps the phase that the logic gives it, and a check after the run confirms that every change lies 0.3 ns and whole periods from a real clk_div8 edge.
 
 | Run | Sequence | What it shows |
 |---|---|---|
@@ -120,7 +129,7 @@ Each case run pauses before the first reference edge and checks that the divider
 
 A stop run pauses when los rises, and the logic's answer is placed 1 ns later. A high stop then runs on until backstop rises, and every output must be low 0.1 ns before the reference returns, which shows that backstop has closed every gate. A run ends once los has fallen.
 
-In the balance run each trial reads the first stage 0.45 period after its clock edge, and a reading between the rails would end the bisection early. In a trial run at tt with the first sizing of the flip-flop, a decision bisected to within 5 fs of the balance point came only 14 ps late at the T/50 step, because the step is far coarser than the regeneration. A pulse source of the deck (vgrid, which drives only its own resistor) therefore gets a corner every 5 ps from 25 ps before each trial's en_tap fall to 350 ps after its clock edge. The corners move with the fall, so that the breakpoints keep their order from trial to trial. balance_late_ps prints how much later the stage moved than at the ends of the bracket, and balance_gate the gate.
+In the balance run each trial reads the first stage 0.55 period after its clock edge, and a reading between the rails ends the bisection early. The read was at 0.45 period until the stage's falling q at ss_hot (709 ps after the clock) was caught above 0.2 vdd at 500 MHz, which stopped the bench at the bracket's early end. In a trial run at tt with the first sizing of the flip-flop, a decision bisected to within 5 fs of the balance point came only 14 ps late at the T/50 step, because the step is far coarser than the regeneration. A pulse source of the deck (vgrid, which drives only its own resistor) therefore gets a corner every 5 ps from 25 ps before each trial's en_tap fall to 350 ps after its clock edge. The corners move with the fall, so that the breakpoints keep their order from trial to trial. balance_late_ps prints how much later the stage moved than at the ends of the bracket, and balance_gate the gate.
 
 min_pulse_pct is the shortest whole high pulse or low gap on any output from the start of the checks to the end of each run, as a share of T, and it is 0 if any output leaves a rail by vdd/6 and turns back (a part pulse). The checks start where los from the operating point falls, or at the reference's second falling edge if that comes later. The gates' flip-flops power up in either state, and los from the operating point only closes them on their second falling edge, so before that an output can carry refc and its tap together. los_flag_ns is the longest time from the last reference edge to los among the three stops. Neither figure is printed if a stop high gave no los, if a los never cleared, or if los rose while the reference ran.
 
@@ -140,6 +149,8 @@ The figures below are from `signoff sim signoff/bietap.toml gates --corner tt,ss
 
 With reference_enable in place of the nine gates' own reference retimers, tt at 500 MHz was run once more by `signoff sim signoff/bietap.toml gates --corner tt --at fref_mhz=500` at 655059c. It took band 0 (reset run in band 0) and read line_error_ps −9, los_flag_ns 12.302, min_pulse_pct 47.43, bypass_duty_pct 49.69 and balance_late_ps 159.2 on gate 5, with no part pulse and no false flag, in 2.37 CPU minutes against 8.93 before. The other eight points of the table are from the gates with their own reference retimers. The same command at ss_hot and 500 MHz stopped in the balance case, whose first trial (en_tap 0.4 periods before the clock edge) was not taken by the tap path's first stage. The case checks the tap path, which reference_enable leaves as it was, and the integ tree (3b91b02) stops there in the same way. Before the stop, the modes, reset and stop_timeout runs gave shortest pulses of 46.10, 46.36 and 46.26%, bypass duty 50.53 to 50.60% and los 16.74 ns after the last edge (46.08, 46.09, 46.02%, 50.43 to 50.51% and 16.72 ns on integ).
 
+With the tap path's clock buffer removed and the balance read moved to 0.55 period (commit 4033f3c), the same command at ss_hot and 500 MHz runs through. That run's log gives band 0 (reset run in band 0), line_error_ps 12.5, los_flag_ns 17.122, min_pulse_pct 46.30, bypass_duty_pct 50.80 and balance_late_ps 243.8 on gate 7, with no part pulse and no false flag, in 2.46 CPU minutes. Its eighth trial, the sixth bisection step, left the first stage between the rails at the read, inside a bracket 31.25 ps wide, so the bisection ended there, with the stage 243.8 ps later than at the ends of the bracket. These figures were read from the run's log and the run was not repeated. No other point of the gates bench has been run on the gate without the tap clock buffer.
+
 At the ss_cold crossing and 500 MHz, run outside signoff as `CORNER=ss_cold FREF_MHZ=500 benches/gates/run` at 2971f9e, the bench takes band 0 (reset run in band 0) and reads line_error_ps −7.7, los_flag_ns 15.236, min_pulse_pct 46.51, bypass_duty_pct 47.90 and balance_late_ps 110.3 on gate 7, in 6.46 CPU minutes. Its bypass duty is 1.9 points further from 50% than with the reference delay (49.82% in runs/core_crossings.txt), because the first inverter of the reference path moves its threshold against the slow refc edges at that corner.
 
 Every run gave whole pulses only and no los while the reference ran, and every stop high was closed by backstop before the reference returned. The two short pulses at 250 MHz come from the stop just longer than the timeout, where the lock band is not the reset band. The returning pulses pass each gate until its second falling edge, but the logic has already moved band and preset 1 ns after los, so those pulses come from a line whose delay is changing (out8 at ff_cold is 40.82% of a period, 3.6 ns after los). In the seven other runs the lock band is the reset band, and the same run gives 46.92 to 49.16%. This leaves 0.8 points of margin at ff_cold, and the cure is for the logic to move band and preset only once the gates have closed.
@@ -150,6 +161,6 @@ The nine runs took 73.8 CPU minutes, against 102 in the CI run of 84c3c37 with t
 
 ## Not run
 
-The lock guard was run at tt, ss_hot and ff_cold. The output gate with reference_enable was run at tt, ss_hot and ff_cold at 400 MHz and at ss_cold and ss_hot at 500 MHz, and not at ff_hot_low or the passive crossings. The output gate figures in runs/gates_crossings.txt are from the earlier gate with the reference delay. The divider was run at the three corners and at ss_cold and ff_hot_low, and the buffer on its own at tt and the four crossings (runs/crossings.txt). With the retimed gates the gates bench was run at ss_cold at 500 MHz only. The crossing runs in runs/core_crossings.txt (los flag 9.29 to 15.33 ns, shortest pulse 46.39 to 48.79%) are from the earlier gates, and ff_hot_low, the passive crossings and ss_cold at 250 and 400 MHz have not been run with the retimed gates. The PFD, pump, guard and tap receiver block benches were run at the crossings too (runs/crossings.txt).
+The lock guard was run at tt, ss_hot and ff_cold. The output gate without its tap clock buffer was run at tt, ss_hot and ff_cold at 400 MHz and at ss_cold and ss_hot at 500 MHz, and not at ff_hot_low or the passive crossings. The output gate figures in runs/gates_crossings.txt are from the earlier gate with the reference delay. The divider was run at the three corners and at ss_cold and ff_hot_low, and the buffer on its own at tt and the four crossings (runs/crossings.txt). With the retimed gates the gates bench was run at ss_cold at 500 MHz only. The crossing runs in runs/core_crossings.txt (los flag 9.29 to 15.33 ns, shortest pulse 46.39 to 48.79%) are from the earlier gates, and ff_hot_low, the passive crossings and ss_cold at 250 and 400 MHz have not been run with the retimed gates. The PFD, pump, guard and tap receiver block benches were run at the crossings too (runs/crossings.txt).
 
 The design failures met on the way are kept in doc/design_notes.md.
