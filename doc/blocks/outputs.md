@@ -71,7 +71,7 @@ The testbench drives tap from a 50 Ω source through two kit inverters, with a P
 
 The eight load gates on ref_on make the bench several times as costly as with one gate. The shortest pulse, the bypass figures and reference_enable read as they did with the tap path's clock buffer (commit 655059c). The tap path's delay through the gate grew by 2 to 8 ps with the heavier tap pin, and the gate takes 0.019 mW less at tt.
 
-The bench raises en_tap again 0.15 period before a falling tap edge, where the gate returns to tap mode. In a copy of the deck with the first stage's nodes measured, tap_want rose 283 ps before that edge at tt and 267 ps before it at ss_hot, where the flip-flop's setup time is 295 ps (the retime page). So at ss_hot the first stage takes the enable one falling edge later than at tt, the tap output returns one period later, and the run counts 27 pulses instead of 28. With the clock buffer in front of them the flip-flops sampled later (the same buffer cost 137 ps at tt in reference_enable's first version), and ss_hot counted 28. Either way the returning pulses are whole, because the retimed enable moves only while the tap is low. The copy's runs took 259.0 CPU seconds at tt and 213.1 at ss_hot.
+The bench raises en_tap again 0.15 period before a falling tap edge, where the gate returns to tap mode. In a copy of the deck with the first stage's nodes measured, tap_want rose 283 ps before that edge at tt and 267 ps before it at ss_hot, where the flip-flop's setup time is 295 ps (Regenerative retiming flip-flop, section Results). So at ss_hot the first stage takes the enable one falling edge later than at tt, the tap output returns one period later, and the run counts 27 pulses instead of 28. With the clock buffer in front of them the flip-flops sampled later (the same buffer cost 137 ps at tt in reference_enable's first version), and ss_hot counted 28. Either way the returning pulses are whole, because the retimed enable moves only while the tap is low. The copy's runs took 259.0 CPU seconds at tt and 213.1 at ss_hot.
 
 At 500 MHz the half period is 1 ns, and the slow corners leave ref_on with almost nothing. nand_margin_ns is the time from ref_on to the next rise of the gate's buffered ref, which is the edge a late ref_on would cut. Both runs below are `FREF_MHZ=500 benches/blocks/run output_gate CORNER` at commit 4033f3c.
 
