@@ -369,10 +369,12 @@ These steps were made on that tree before it landed (kept in the history at f04d
 
 ### Landing under the power row
 
-The tree with the retimed gates read 10.332 mW at tt on the lock bench (commit da618c8). doc/blocks/power.md has the split by block and the changes that brought it to 9.848 mW. Figures are from the schematic.
+The tree with the retimed gates read 10.332 mW at tt on the lock bench (commit da618c8). doc/blocks/power.md has the split by block and the changes that brought it under the row. Figures are from the schematic.
 
-- A quarter-size line_bias diode with a quarter of the filter capacitor would have put the vctrl-to-pbias pole near half its former frequency, because the 22 pull-up gates (about 0.26 pF) stay on pbias whatever the diode. A third-size diode with no filter capacitor keeps the pole near where it was and saves 0.23 mW at tt.
-- The narrower diode no longer tracks the pull-ups over corners. At vctrl 0.5 V the pull-up current is 1.3 % low at ss_hot and 2.2 % high at ff_cold against the 1:1 diode (DC check, doc/blocks/power.md). Diodes of half and two thirds of a pull-up were no flatter, and a full-width diode three times as long was 6 to 14 % high, so the third-size diode was kept.
-- With the new parameter files the logic bench missed one case, a 5 % drift above 500 MHz at ss_hot. The model bench's 500 MHz ramp gave its first point at 0.52 V, where band 0 needs 1945 ps against the 1905 ps of 525 MHz, and the model holds the first point's delay below it. The leading stage delays c0 by about 250 ps at ss_hot, which moved the reading of the first point 20 mV up the ramp, and the diode's ratio made the line 1 to 2 % slower there. The 500 MHz ramp now starts at 0.15 vdd, and its first point at ss_hot is 0.469 V with 1888 ps.
-- The new ramp moved the 400 MHz table's points in the bands that stop at ss_hot. The stopped taps then settled low where they had settled high, and six of the 56 cold starts at ss_hot did not settle. The four read in its log, from band 3 at 326 to 370 MHz, read below at vmid and ended in cal_fail, because band 3 has no slower band to move to. The search now lets band 3 try the faster band once when it reads below, so a line stopped in band 3 is left through band 2, and a reference truly below the range still ends in cal_fail one step later. The model bench then met its rows at the three corners with no unsettled cold start.
+- A line_bias diode at a third of a pull-up, with a third of its two currents and without the 0.5 pF filter capacitor, saved 0.23 mW and was dropped again. Without the capacitor pbias rippled 15 mV peak to peak at the tt lock point against 4.3 mV, because each edge couples charge onto it through the pull-ups' gate-drain capacitance, and the rising spacings alternated by about 1.3 ps (1.50, 1.33 and 1.86 ps at tt, ss_hot and ff_cold against the 1 ps row). With the capacitor back the spacings came to 0.74 ps at tt, but the pole from vctrl to pbias fell to 28 MHz and the line took four measured runs to settle in the spacing bench. The narrower diode also did not copy a pull-up in the same ratio at every corner: the pull-up current at vmid was 5.6 % high at ss_cold and 6.9 % low at ff_hot_low (delay_line bench). Pull-ups of three 1 µm fingers with a one-finger diode were checked in DC only, in a scratch deck: at vctrl 0.5 V they still carried 1.0 % less than the 1:1 design at tt and 2.5 % less at ss_hot, because the narrow devices' output conductance differs and the diode and the pull-ups sit at different drain voltages. The power came from the output gates and buffers instead.
+- With that diode the logic bench missed one case, a 5 % drift above 500 MHz at ss_hot. The model bench's 500 MHz ramp gave its first point at 0.52 V, where band 0 needed 1945 ps against the 1905 ps of 525 MHz, and the model holds the first point's delay below it. Part of it was the diode's ratio, and part the leading stage, which delays c0 by about 250 ps at ss_hot and so moved the reading of the first point 20 mV up the ramp. The 500 MHz ramp now starts at 0.15 vdd, so its first point lies below the control that 525 MHz needs.
+- The new ramp moved the 400 MHz table's points in the bands that stop at ss_hot. The stopped taps then settled low where they had settled high, and six of the 56 cold starts at ss_hot did not settle. The four read in its log, from band 3 at 326 to 370 MHz, read below at vmid and ended in cal_fail, because band 3 has no slower band to move to. The search now lets band 3 try the faster band once when it reads below, so a line stopped in band 3 is left through band 2, and a reference truly below the range still ends in cal_fail one step later.
+- The model bench's tuning run meant to stop counting taps after the first one that did not toggle in a front, but its test read the letters string, which always held k entries, so a later tap could still count an edge of the previous front. At tt_passive_high this stopped the bench with "band 2: c0 did not follow the reference edge". The test now reads the taps that toggled.
+- Each gate buffered refc, gated it with ref_on and drove its own output NAND, so nine reference buffers switched in locked mode, when ref_on holds every reference NAND closed. The buffer and the NAND now sit once in reference_enable, which drives ref_b into the nine output NANDs, and in locked mode nothing after that NAND switches. ref_on now drives one NAND input, and its margin to the buffered reference rose from 0.63 to 0.71 ns at tt.
 - The gates bench's balance case stopped at ss_hot and 500 MHz because it read the first stage 0.45 period after the clock edge, while that stage's q falls 709 ps after its clock there (retime page) and was still above 0.2 vdd at 900 ps. The stage is now read at 0.55 period, before the next trial's enable falls, and the case passes (balance_late_ps 243.8).
+- The return sweep failed at ss, 1.71 V, −40 °C at 500 MHz, because the bypass gate's reference enable had not opened by the stop: los from the operating point falls on the third edge, and the enable needs two more falling edges of refc. It now runs seven cycles before the stop.
