@@ -146,17 +146,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - A reference that returns at the timeout can still cut a locked pulse, because los clears each gate asynchronously while its tap may be running and the detector's arbiter resolves with a time constant of about 200 ps at ss, 1.71 V, −40 °C.
      - Serious
      - los enters each gate as a synchronous disable, retimed by two regenerative flip-flops on the gate's own falling edges, a backstop at about twice the timeout closes a path stopped high, and the detector's mutual exclusion is built from the same fast element.
-     - Pending (glitch_free_gates, return_ss_cold_cut). The regenerative flip-flop is in the project with the retime bench. The retimed gate, the backstop, the new mutual exclusion, pulse_limit and the logic's new los order are built and kept in the history at 3b91b02, outside circuits/. There the los_return sweep passes at tt and ff_cold and fails at ss_hot and at ss, 1.71 V, −40 °C, and the core is over the power row.
+     - Now: the output gates retime en_tap with not los by two regenerative flip-flops on each tap's falling edges, reference_enable does the same for the shared reference path on refc, and the detector's backstop, armed by a stopped_high flag, clears a path only while its input is high. The return sweep (``benches/blocks/run los_return``) runs at every corner and at ss, 1.71 V, −40 °C at 250, 400 and 500 MHz (rows los_return_pulse and los_return_pulse_cold), the gates bench at 250, 400 and 500 MHz, and the arbiter bench at ss_cold gives the mutual exclusion a tau of 27.88 ps. pulse_limit freezes the pump on a pulse longer than t_lim, and the logic takes los through its reset synchronizer.
    * - 26
      - The kit dfrtn_1 that retimes each gate's enables resolves with a time constant of about 0.48 ns at ss, 1.71 V, −40 °C, so a mode change can make a part pulse.
      - Serious
      - Two stages of our own regenerative flip-flop, the first given a whole period.
-     - Now: the retime bench (``benches/retime/run``) prints tau_ps, aperture_ps and mtbf_years at every corner, and the project's rows retime_mtbf and retime_mtbf_cold hold the MTBF to at least 1000 years at the three corners and at ss, 1.71 V, −40 °C (doc/blocks/retime.md). Pending with finding 25: the gate that uses it (glitch_free_gates). At 3b91b02 the gates bench's balance case bisects en_tap onto a first stage's decision at 500 MHz.
+     - Now: the retime bench (``benches/retime/run``) prints tau_ps, aperture_ps and mtbf_years at every corner, and the project's rows retime_mtbf and retime_mtbf_cold hold the MTBF to at least 1000 years at the three corners and at ss, 1.71 V, −40 °C (doc/blocks/retime.md). The gates bench at 500 MHz bisects en_tap onto a first stage's balance point and checks every pulse. Pending: retime_clock_edges (the MTBF with the product's own clock edges).
    * - 27
      - Spacing 8 (out8 to the next out1) runs 4.25 ps long at tt without mismatch, from gate 0's wiring, stage 0's CMOS drive and c0's extra guard pin.
      - Serious
      - A leading line stage, gate 0 wired as gates 1 to 8, and the same pins on c0 to c8.
-     - Pending (tap0_equal_loading). Built and kept at 3b91b02 with the spacing_nominal bench, which puts every rising spacing within 0.83 ps of T/8 at the three corners, but the leading stage lets tap 0 itself stop in a swallowing band, where the guard is clocked from c0.
+     - Now: the spacing_nominal bench prints the systematic spacings at every corner, and the project's row systematic_spacing holds each within 1 ps of T/8. Pending: tap0_guard_clock (tap 0 can stop in a swallowing band above vmid, and the guard is clocked from c0).
    * - 28
      - The logic bench ran on parameter files measured before the detector, loop filter and divider changed.
      - Serious
@@ -171,7 +171,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Power is judged in locked mode only, and bypass is near the row.
      - Minor
      - Power in both modes on the lock bench, judged on the larger, and power given back.
-     - Pending (power_every_mode).
+     - In part: power was given back in the output gates and buffers (doc/blocks/power.md), and the power split bench prints locked and bypass power by block. Pending (power_every_mode): no signoff bench judges bypass yet.
    * - 31
      - At 250 MHz the closed loop does not settle to the lock bench's spread in bands 2 and 3.
      - Minor
@@ -181,7 +181,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
 Review of the glitch-free change
 --------------------------------
 
-The change that carries findings 25 to 27 (regenerative flip-flop, retimed gates, backstop, leading stage, pulse_limit on the pump, the logic's los through its reset synchronizer) was reviewed before landing from the specification, the plan and a description of the change alone, with each case worked by hand and nothing simulated. The change is kept in the history at 3b91b02 and is not in circuits/, so each finding stays open with it.
+The change that carries findings 25 to 27 (regenerative flip-flop, retimed gates, backstop, leading stage, pulse_limit on the pump, the logic's los through its reset synchronizer) was reviewed before landing from the specification, the plan and a description of the change alone, with each case worked by hand and nothing simulated. The change has since landed, with the later steps in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -196,29 +196,29 @@ The change that carries findings 25 to 27 (regenerative flip-flop, retimed gates
      - clk_div8 stops with the reference, so a sequencer reset taken only from a two-flop sample of los misses a stop whenever no clk_div8 edge falls while los is high, and the locked state comes back with the old band.
      - Serious
      - A flag set by los at once and cleared only through the synchronizer after los falls.
-     - At 3b91b02 the logic's gate synchronizer, cleared at once by los or rst_n, is that flag. The reset test's order check and the logic bench cover it there.
+     - Closed. The logic's gate synchronizer, cleared at once by los or rst_n, is that flag. The reset test's order check and the logic bench cover it.
    * - C2
      - After a stop low longer than twice the timeout, backstop rises with the first returning rising edge while the timer has not yet been recharged, and clears the open reference paths 0.2 to 0.6 ns into the pulse.
      - Serious
      - Arm backstop only for a reference that was high when los rose.
-     - Open in the landed tree. At 3b91b02 backstop is masked by a delayed copy of refc, which at 500 MHz at ss outlasts the low phase (the failing los_return case). At f04df44 a stopped_high flag, loaded when los rises and cleared by refc's falling edges, arms backstop in its place, and the return sweep there passes at tt, ss_hot, ff_cold and ss, 1.71 V, −40 °C, with a stop low past the second trip added.
+     - Closed. A stopped_high flag, loaded when los rises and cleared by refc's falling edges, arms backstop. The return sweep's case 5 stops low and returns 2 ns after the backstop timer's trip, and backstop must stay under 0.3 V there.
    * - C3
      - From the second returning edge the PFD drives the pump while the gates still pass that pulse, which matters when the reference returns at another rate.
      - Serious
      - Hold the PFD in reset from los until the sequencer's reset.
-     - At 3b91b02 pd_en is gated by the same synchronizer. The model's return at another rate reads at least 47.75% with and without it, because line_bias delays the slide past the pulse.
+     - Closed. pd_en is gated by the same synchronizer. The model's return at another rate reads at least 47.75% with and without it, because line_bias delays the slide past the pulse.
    * - C4
      - Eighteen more clock buffers and thirty-six flip-flops clocked in every mode put bypass power over 10 mW.
      - Serious
      - One retiming pair on refc shared by the nine reference paths.
-     - Open. Confirmed in locked mode: 10.774 mW at tt on the lock bench at 3b91b02, and 10.344 mW at f04df44 with one reference retimer shared by the nine gates, still over the row.
+     - Closed in locked mode. 10.774 mW at tt on the lock bench at 3b91b02, then one reference retimer and one gated reference path shared by the nine gates, the gates' flip-flops clocked by the tap, and smaller output buffers: 9.832 mW on the lock bench at tt, and 9.902 mW in bypass on the power split bench (doc/blocks/power.md). Bypass is not yet judged by a signoff bench (power_every_mode).
    * - C5
      - t_lim has a floor but no ceiling, and a long t_lim shortens the pulses after a return just before the timeout.
      - Minor
      - Bound t_lim to about 1.9 to 3 ns, or time it from replica line stages.
-     - Open. pulse_limit at 3b91b02 gives 1.97 to 3.72 ns over the corners and crossings.
+     - Open (pulse_limit_ceiling). pulse_limit at 3b91b02 gives 1.97 to 3.72 ns over the corners and crossings.
    * - C6
      - The regenerative flip-flops power up in either state, so an output can carry refc and its tap together for two periods.
      - Minor
      - A power-on clear that acts only while the input is low, or a datasheet note.
-     - Open.
+     - Open (flop_power_up).

@@ -20,7 +20,7 @@ Bietap is an eight-phase delay-locked loop for the clock and strobe timing of a 
 
 Every analog block is a transistor circuit in circuits/, and the control logic is synthesisable SystemVerilog in rtl/. The closed-loop benches drive the logic's pins as the logic would hold them, and the loop model (model/) closes the Verilated logic around block figures measured at each corner. The transistor figures below are from the schematic, with junction areas and estimated wire loads, and the model figures from the model bench, all in the CI run recorded in runs/ci.txt unless a row names another run. The delay-line layout, the logic's flow, the jitter estimates and the integration package are not built yet, and every row that waits for them is listed in signoff/pending.
 
-The regenerative flip-flop that the glitch-free output gates need is in circuits/ with its own MTBF bench, but the gates themselves still use kit flip-flops. The retimed gates, the detector's backstop, pulse_limit and the tap-0 repair are built and kept in the history at 3b91b02, outside the tree, because with them the lock bench read 10.774 mW at tt against the 10 mW row, the return sweep fails at ss_hot and at ss, 1.71 V, −40 °C, and tap 0 can stop in a swallowing band (signoff/pending, glitch_free_gates and tap0_equal_loading; doc/design_review.rst). A later step kept at f04df44 shares one reference retimer among the gates (10.344 mW at tt, still over) and arms the backstop from a stopped_high flag, with which the return sweep passes at the three corners and at ss, 1.71 V, −40 °C.
+The outputs are glitch-free by construction. Each output gate retimes its tap enable, closed by los, through two regenerative flip-flops of our own on its tap's falling edges, and one reference_enable does the same on refc for the reference path, which it gates once for all nine gates. An enable therefore changes only while its input is low, with a whole period for the first flip-flop to resolve (MTBF on the retime bench). A reference that stops high is closed by the detector's backstop, which clears a path only while its input is still high. The line has a leading stage, and c0 carries the same gate and pins as c1 to c8, so tap 0 is driven and loaded as every other tap. What stays open from that work is in signoff/pending (tap0_guard_clock, retime_clock_edges, flop_power_up, pulse_limit_ceiling, power_every_mode), and doc/blocks/power.md has the power by block.
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
