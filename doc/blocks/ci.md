@@ -62,7 +62,7 @@ The CI run shared its 8 cores with one more ngspice process, while our runs shar
 
 At the CI run's cost, the lock bench comes to 42.0 CPU minutes and the agreement bench to 52.7. The line (31.2), model (19.4), spacing (46.9 for 20 samples) and gates (102.3) benches are unchanged here, and the los_return bench records no CPU yet (about 14 minutes by `signoff sim`). One whole run then comes to about 309 CPU minutes against 150, and its longest runs are gates at ff_cold and 250 MHz (28.2) and agreement at ff_cold (22.9). At the CI run's own spread over the cores (306 CPU minutes in 59 minutes of spec group), that is about 60 minutes of spec group and about 70 of wall time with the faults, against 40.
 
-An output gate rebuilt on the regenerative flip-flop, with four of them in place of its two kit flip-flops, was run beside the present one at the same time on the same host. That gate is kept in the history (be73e52, with the flip-flop's first sizing) and is not in circuits/:
+An output gate rebuilt on the regenerative flip-flop, with four of them in place of its two kit flip-flops, was run beside the present one at the same time on the same host. That gate, an early form of the one now in circuits/, is kept in the history (be73e52, with the flip-flop's first sizing):
 
 | Run | Present gate | New gate | Ratio |
 |---|---|---|---|

@@ -108,7 +108,7 @@ Every flip-flop in the output gates is clocked at the reference rate in every mo
 | clock_to_q_fall_ps | 523.8 | 708.7 | 394.9 |
 | q_edges | 2 | 2 | 2 |
 
-A run takes 4.4 to 4.5 CPU seconds. q falls 150 to 270 ps later than it rises because the slave's head is off while it is written, so the high side of sb is pulled up through its write gate alone. The retimed output gate (four of these flip-flops, kept in the history at 879a8ce and not in circuits/) gives 0.168 mW a gate at tt in tap mode on its block bench, 0.156 mW at ss_hot and 0.183 mW at ff_cold, against 0.583, 0.540 and 0.636 mW with the earlier flip-flop and 0.040 mW for the present gate with its two kit flip-flops. With that gate, the leading line stage and pulse_limit in one tree, the lock bench at tt read 10.774 mW against the 10 mW row, so the gate waits for the power that a shared reference-path retimer and the line_bias diode can give back.
+A run takes 4.4 to 4.5 CPU seconds. q falls 150 to 270 ps later than it rises because the slave's head is off while it is written, so the high side of sb is pulled up through its write gate alone. The output gates now carry two of these flip-flops each on the tap, and reference_enable two on refc for all nine gates (doc/blocks/outputs.md). With the tap path clocked straight from the tap, a gate takes 0.080 mW at tt in locked mode on its block bench. The retime bench clocks the flip-flop through two kit inverters, while in the core the gates' flip-flops take their tap receiver's output and reference_enable's take refc, so the aperture and MTBF with those edges are not measured (signoff/pending, retime_clock_edges).
 
 ## Sizing
 
