@@ -29,75 +29,86 @@ The input figures carry no wire, because the guard leaves the wire of its inputs
 
 ## Output gate and output buffer
 
-Each gate passes its tap in locked mode and refc in bypass, and it changes what it passes only while the input concerned is low. The tap path gates en_tap with not los (an inverter and a NOR) and retimes it by two stages of our regenerative flip-flop (regenerative_flop), clocked by the falling edge of the tap itself. The reference path needs the same retiming on refc, and since all nine gates (the dummy on c0 included) see the same clock and the same enable, one block does it for all of them. reference_enable gates en_ref with not los, retimes it with two flip-flops on the falling edge of refc and drives ref_on to the nine gates. An enable or a los therefore reaches a NAND only while that NAND's clock input is low, and the first stage has a whole period to resolve before the second stage samples it. The combining gate is a NAND-NAND of our own devices with the clock on the top device of each stack. The buffer is two inverters into the external 100 fF.
+Each gate passes its tap in locked mode and the reference in bypass, and it changes what it passes only while the input concerned is low. The gate itself now holds only the tap path and the output NAND. en_tap is gated with not los (an inverter and a NOR) and retimed by two stages of our regenerative flip-flop (regenerative_flop), clocked by the falling edge of the tap itself. The tap NAND takes the tap on its top device and the retimed tap_on below it. The output NAND combines the tap NAND's output with ref_b, so the gate gives tap·tap_on in locked mode and the gated reference in bypass. The buffer is two inverters into the external 100 fF.
 
-ref_on must reach every NAND before refc rises again, so its budget is half a period from the falling refc edge. The flip-flops of reference_enable take refc directly, because a two-inverter clock buffer in front of them cost 137 ps at tt. The two-inverter driver on ref_on is skewed towards a falling ref_on, because the flip-flop's q falls about 200 ps later than it rises (532 against 333 ps at tt). The table gives ref_on_rise_ns and ref_on_fall_ns from the falling refc edge to ref_on at the NANDs, with the eight other gates' ref_on pins on the net. 
+The reference path is the same for all nine gates (the one on c0 included), because they all see refc and en_ref. So it is gated once, in reference_enable. That block gates en_ref with not los, retimes it with two flip-flops on the falling edge of refc into ref_on, buffers refc into ref_clock, and forms ref_b as the NAND of ref_clock and ref_on. A two-inverter driver (3/8 µm at the output) takes ref_b into the nine output NANDs, about 70 fF with the route. In locked mode ref_on is low and ref_b stays high, so nothing after the shared NAND switches. Only reference_enable's flip-flop clocks and the reference buffer follow refc. The block split of the core's supply is on the Power page. In bypass the driver charges the nine NAND inputs every period, which is why reference_enable takes 0.19 to 0.25 mW in bypass against 0.05 to 0.07 mW in locked mode (table below).
+
+| Port (output_gate) | Direction | Function |
+|---|---|---|
+| tap | in | tap receiver output, the clock of the tap path |
+| ref_b | in | gated reference from reference_enable, high while the reference path is closed |
+| en_tap | in | locked-mode enable from the logic |
+| los | in | loss of reference, closes tap_on on the next falling tap edges |
+| backstop | in | clears both tap stages while the tap is high |
+| out | out | to the output buffer |
+
 | Port (reference_enable) | Direction | Function |
 |---|---|---|
-| ref | in | refc, the retiming clock |
+| ref | in | refc, the retiming clock and the reference itself |
 | en_ref | in | bypass enable from the logic |
-| los | in | loss of reference, closes ref_on on the next falling edges |
+| los | in | loss of reference, closes ref_on on the next falling refc edges |
 | backstop | in | clears both stages while refc is high |
-| ref_on | out | retimed reference enable to the nine gates |
+| ref_b | out | gated reference to the nine output NANDs |
 
-los is a synchronous disable, so it never cuts a running pulse. A reference that stops low leaves every input low and needs nothing more. A reference that stops high leaves the taps and refc high, and the retimed disable never gets a falling edge. For that case the detector raises backstop at about twice the timeout. A NAND of backstop and the path's input drives the clear of both stages, once in each gate for the tap path and once in reference_enable for ref_on, so backstop clears a path only while its input is high. Both stages are cleared, so the path stays closed until its retimed enable opens it again. A returning falling edge that races the clear leaves the output low either way, because the input itself is falling. A second stage that is only partly cleared has the low half period and more to settle before the input rises again.
-
-The tap path has no clock buffer. Its two flip-flops and the backstop clear NAND take the tap pin itself, because a buffer's two nodes switch about 15 fF a period in every gate. The tap pin is therefore the tap NAND's 1.3 µm pair, two flip-flop clock pins (1.58 fF each) and the clear NAND's 0.84/0.64 µm pair, 10.44 fF with its wire at tt, against 6.84 fF when the buffer's 0.42/0.64 µm first inverter stood there for the flip-flops. In exchange a gate takes 0.095 mW at tt and 400 MHz in locked mode instead of 0.114 mW. The flip-flops now see the tap receiver's own edges on the loaded tap node, and reference_enable's see refc's, while the retime bench clocks the flip-flop through two kit inverters, so its MTBF figures were taken with neither of these clocks.
-
-refc reaches only the first inverter of the gate's reference buffer, which now drives the reference NAND alone. Its 1.3 µm pfet puts the threshold near vdd/2 against the slow refc edges, and the reference NAND takes the buffered edge. The 0.8 ns reference delay of the earlier gate is gone, because it only served to let an asynchronous clear beat a returning edge. The ref pin is 4.12 fF with its wire (4.07 fF before). reference_enable puts two flip-flop clock pins and its clear NAND on refc, 6.9 fF at tt. The tap NAND's lower nfet is 1.0 µm, which matches the tap rise and fall through the gate and buffer to 0.6 ps at tt (2.2 ps with the clock buffer). At ss_hot the same path distorts the duty by 10.9 ps, against 7.3 ps with the clock buffer, which is still inside the 15 ps share of gate and buffer.
-
-The testbench drives tap from a 50 Ω source through two kit inverters, with a PFD-type and a guard flip-flop clock pin on it, as a tap receiver output carries. ref comes from the reference receiver fed through 50 Ω, and refc also carries 50 fF for seven more gate ref pins, the detector and the divider. reference_enable sits on the same refc with a supply of its own, and ref_on also carries eight more gates (their clocks held low) and a 10 fF route. los and backstop come through 1 kΩ with 100 ps edges. los is high for the first 2.3 periods, so both paths start closed whatever state the flip-flops power up in. The sequence is tap mode, en_tap falling, en_ref rising 3.8 periods later (bypass), both clocks stopping high with los 8 ns and backstop 16 ns after the stop, and the clocks returning with backstop and los falling on the first and second rising edges. Then los rises and falls while the bypass output runs, the gate goes back to tap mode, and the same stop is repeated there. Every whole high pulse and low gap at the buffer output after three periods is measured, and the output is read 1 ns before each return, where backstop must have closed it. The latencies run from the enable edge to the second stage's output and lie between one and two periods plus the buffer and clock-to-output delays, depending on where the enable falls in the period. gate_power_mw is the gate alone, enable_power_mw is reference_enable, and gate_share_mw adds a ninth of the latter to the former. ref_input_ff counts the gate's and reference_enable's refc pins together.
-
-| Figure (`benches/blocks/run output_gate CORNER`, commit 4033f3c, schematic, 400 MHz) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| pulses | 28 | 27 | 28 |
-| min_pulse_pct | 49.40 | 49.23 | 49.68 |
-| gate_rise_ps, gate_fall_ps (tap to gate output) | 111.2, 107.5 | 149.4, 138.8 | 85.7, 87.0 |
-| gate_skew_ps | 3.76 | 10.63 | 1.30 |
-| path_duty_distortion_ps (tap to buffer output) | 0.60 | 10.88 | 3.65 |
-| bypass_rise_ps, bypass_fall_ps (ref to gate output) | 249.4, 247.0 | 338.1, 311.6 | 188.7, 195.9 |
-| bypass_duty_distortion_ps (ref to gate output) | 2.41 | 26.52 | 7.23 |
-| bypass_path_distortion_ps (ref to buffer output) | 1.35 | 28.38 | 6.73 |
-| bypass_duty_pct (buffer output, receiver included) | 50.60 | 50.77 | 50.32 |
-| tap_input_ff, ref_input_ff (gate and reference_enable, with wire) | 10.44, 10.99 | 10.47, 10.72 | 10.58, 11.16 |
-| tap_latency_ns, ref_latency_ns | 4.21, 4.36 | 4.42, 4.65 | 4.06, 4.16 |
-| ref_on_rise_ns, ref_on_fall_ns (falling refc to ref_on) | 0.662, 0.754 | 0.881, 1.001 | 0.516, 0.576 |
-| nand_margin_ns (ref_on to the gate's buffered ref rising) | 0.628 | 0.408 | 0.781 |
-| bypass_stop_out_v, tap_stop_out_v (out before each return) | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 |
-| gate_power_mw (tap mode), bypass_power_mw | 0.095, 0.102 | 0.089, 0.095 | 0.104, 0.111 |
-| enable_power_mw (tap mode), enable_bypass_power_mw | 0.047, 0.048 | 0.044, 0.049 | 0.052, 0.052 |
-| gate_share_mw, bypass_share_mw (gate and a ninth of reference_enable) | 0.101, 0.108 | 0.094, 0.101 | 0.110, 0.117 |
-| CPU seconds (user and system, /usr/bin/time) | 241.0 | 264.8 | 275.9 |
-
-The eight load gates on ref_on make the bench several times as costly as with one gate. The shortest pulse, the bypass figures and reference_enable read as they did with the tap path's clock buffer (commit 655059c). The tap path's delay through the gate grew by 2 to 8 ps with the heavier tap pin, and the gate takes 0.019 mW less at tt.
-
-The bench raises en_tap again 0.15 period before a falling tap edge, where the gate returns to tap mode. In a copy of the deck with the first stage's nodes measured, tap_want rose 283 ps before that edge at tt and 267 ps before it at ss_hot, where the flip-flop's setup time is 295 ps (Regenerative retiming flip-flop, section Results). So at ss_hot the first stage takes the enable one falling edge later than at tt, the tap output returns one period later, and the run counts 27 pulses instead of 28. With the clock buffer in front of them the flip-flops sampled later (the same buffer cost 137 ps at tt in reference_enable's first version), and ss_hot counted 28. Either way the returning pulses are whole, because the retimed enable moves only while the tap is low. The copy's runs took 259.0 CPU seconds at tt and 213.1 at ss_hot.
-
-At 500 MHz the half period is 1 ns, and the slow corners leave ref_on with almost nothing. nand_margin_ns is the time from ref_on to the next rise of the gate's buffered ref, which is the edge a late ref_on would cut. Both runs below are `FREF_MHZ=500 benches/blocks/run output_gate CORNER` at commit 4033f3c.
-
-| Figure (output_gate bench, 500 MHz) | ss_cold | ss_hot |
+| Port (output_buffer) | Direction | Function |
 |---|---|---|
-| ref_on_rise_ns, ref_on_fall_ns (falling refc to ref_on) | 0.882, 1.038 | 0.888, 1.009 |
-| ref_on_slack_ns (half period less the later of the two) | −0.038 | −0.009 |
-| nand_margin_ns (ref_on to the gate's buffered ref rising) | 0.190 | 0.150 |
-| pulses | 27 | 27 |
-| min_pulse_pct | 48.74 | 48.99 |
-| path_duty_distortion_ps (tap to buffer output) | 6.23 | 10.93 |
-| bypass_duty_pct | 49.04 | 51.01 |
-| tap_input_ff, ref_input_ff | 9.89, 10.08 | 10.48, 10.43 |
-| gate_power_mw, enable_power_mw (tap mode) | 0.104, 0.051 | 0.111, 0.055 |
-| CPU seconds (user and system, /usr/bin/time) | 290.0 | 254.6 |
+| in | in | output gate |
+| out | out | output pin, 100 fF external load |
 
-So a falling ref_on arrives up to 38 ps after refc has risen again, but still 150 ps or more before the NAND's own ref input rises, and every pulse was whole. reference_enable is the same block as at 655059c, and ref_on's timing and margin read the same to within 1 ps. Both runs count 27 pulses, as ss_hot does at 400 MHz, where en_tap rises 0.15 period (300 ps) before the falling tap edge. The first stage was not probed at 500 MHz. Of the 0.754 ns at tt, the flip-flop's falling q takes 532 ps, so the stages around it leave little to gain.
+An enable or a los therefore reaches a NAND only while that NAND's clock input is low, and the first stage has a whole period to resolve before the second stage samples it. los is a synchronous disable, so it never cuts a running pulse. A reference that stops low leaves every input low and needs nothing more. A reference that stops high leaves the taps and refc high, and the retimed disable never gets a falling edge. For that case the detector raises backstop at about twice the timeout. A NAND of backstop and the path's input drives the clear of both stages, once in each gate for the tap path and once in reference_enable, so backstop clears a path only while its input is high. Both stages are cleared, so the path stays closed until its retimed enable opens it again. A returning falling edge that races the clear leaves the output low either way, because the input itself is falling. A second stage that is only partly cleared has the low half period and more to settle before the input rises again.
 
-The tap path stays within its 15 ps share of the duty budget at every corner run, with 10.9 ps at ss_hot the largest. The reference path through the gate alone distorts the duty by up to 27 ps at ss_hot, where the first inverter's threshold moves against the slow refc edges, but the bypass output with the receiver included reads 50.32 to 50.77% at 400 MHz. A gate now takes 0.095 mW at tt and 400 MHz in locked mode, and reference_enable 0.047 mW for all nine, against 0.168 mW a gate when each gate retimed its own reference path and buffered its tap clock.
+### Timing of ref_on
 
-| Figure (output_buffer bench, kit inv_2 driver, 100 fF) | Value |
-|---|---|
-| delay_rise_ps, delay_fall_ps | 149.72, 146.47 |
-| duty_distortion_ps | 3.25 |
-| rise_time_ps, fall_time_ps (20 to 80%) | 82.3, 76.0 |
-| power_mw at 400 MHz | 0.180 |
+ref_on moves on a falling refc edge and must settle at the reference NAND before ref_clock rises again. ref_clock follows refc through the two-inverter reference buffer, so the hard limit is half a period plus that buffer's rising delay, and we hold ref_on to the half period alone. ref_on_rise_ns and ref_on_fall_ns run from the falling refc edge to ref_on, ref_on_slack_ns is the half period less the later of the two, and nand_margin_ns runs from ref_on to the next rise of reference_enable's own ref_clock, the edge that a late ref_on would cut.
+
+The flip-flops take refc directly, because a two-inverter clock buffer in front of them cost 137 ps at tt. The flip-flop's q falls about 200 ps later than it rises (532 against 333 ps at tt), so the two inverters after it are skewed towards a falling ref_on. ref_on now drives only the reference NAND's lower pair inside the block. When it ran to the nine gates' NANDs it fell 1.038 ns after refc at ss, 1.71 V, −40 °C and 500 MHz, 38 ps after refc had risen again. It now falls 0.916 ns after refc there, 84 ps inside the half period and 265 ps before ref_clock rises.
+
+All runs below are `benches/blocks/run output_gate CORNER` at 400 MHz, and `FREF_MHZ=500 benches/blocks/run output_gate CORNER` for the two 500 MHz columns, on the circuits and benches of commit 9d4e11b (schematic).
+
+| Figure (output_gate bench) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high and _low | ss_cold, 500 MHz | ss_hot, 500 MHz |
+|---|---|---|---|---|---|---|---|---|
+| ref_on_rise_ns, ref_on_fall_ns (falling refc to ref_on) | 0.504, 0.656 | 0.684, 0.877 | 0.388, 0.497 | 0.666, 0.905 | 0.457, 0.612 | 0.504, 0.656 | 0.673, 0.916 | 0.692, 0.886 |
+| ref_on_slack_ns (half period less the later) | 0.594 | 0.373 | 0.753 | 0.345 | 0.638 | 0.594 | 0.084 | 0.114 |
+| nand_margin_ns (ref_on to ref_clock rising) | 0.711 | 0.524 | 0.844 | 0.526 | 0.737 | 0.711 | 0.265 | 0.266 |
+
+### Tap path
+
+The tap path has no clock buffer. Its two flip-flops and the backstop clear NAND take the tap pin itself, because a buffer's two nodes switch about 15 fF a period in every gate. The tap pin is therefore the tap NAND's 1.3 µm pair, two flip-flop clock pins (1.58 fF each) and the clear NAND's 0.84/0.64 µm pair, 10.44 fF with its wire at tt. The tap NAND's lower nfet is 1.0 µm, which matches the tap rise and fall through the gate and buffer to 0.3 ps at tt. The flip-flops see the tap receiver's own edges on the loaded tap node, and reference_enable's see refc's, while the retime bench clocks the flip-flop through two kit inverters, so its MTBF figures were taken with neither of these clocks.
+
+### Testbench
+
+The testbench drives tap from a 50 Ω source through two kit inverters, with a PFD-type and a guard flip-flop clock pin on it, as a tap receiver output carries. ref comes from the reference receiver fed through 50 Ω, and refc carries 21 fF for the detector and the divider besides reference_enable. ref_b carries eight more gates (their taps and en_tap held low) and a 10 fF route. reference_enable sits on a supply of its own. los and backstop come through 1 kΩ with 100 ps edges. los is high for the first 2.3 periods, so both paths start closed whatever state the flip-flops power up in. The sequence is tap mode, en_tap falling, en_ref rising 3.8 periods later (bypass), both clocks stopping high with los 8 ns and backstop 16 ns after the stop, and the clocks returning with backstop and los falling on the first and second rising edges. Then los rises and falls while the bypass output runs, the gate goes back to tap mode, and the same stop is repeated there. Every whole high pulse and low gap at the buffer output after three periods is measured, and the output is read 1 ns before each return, where backstop must have closed it.
+
+The latencies run from the enable edge to the second stage's output and lie between one and two periods plus the clock-to-output delays, depending on where the enable falls in the period. gate_power_mw is the gate alone, enable_power_mw is reference_enable, and gate_share_mw adds a ninth of the latter to the former. ref_input_ff is reference_enable's refc pin, the only reference pin left, and tap_input_ff the gate's tap pin, both with their wire. The passive crossings read the same as tt to the last digit, because neither block holds a kit resistor or capacitor.
+
+| Figure (output_gate bench) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high and _low | ss_cold, 500 MHz | ss_hot, 500 MHz |
+|---|---|---|---|---|---|---|---|---|
+| pulses | 28 | 27 | 28 | 28 | 28 | 28 | 27 | 27 |
+| min_pulse_pct | 49.63 | 49.56 | 49.72 | 48.67 | 49.65 | 49.63 | 48.33 | 49.45 |
+| gate_rise_ps, gate_fall_ps (tap to gate output) | 111.2, 107.5 | 149.4, 138.8 | 85.7, 87.0 | 145.2, 139.6 | 110.9, 104.0 | 111.2, 107.5 | 145.1, 139.6 | 149.3, 138.7 |
+| gate_skew_ps | 3.72 | 10.59 | 1.32 | 5.63 | 6.86 | 3.72 | 5.53 | 10.65 |
+| path_duty_distortion_ps (tap to buffer output) | 0.29 | 2.94 | 6.47 | 14.45 | 1.85 | 0.29 | 14.47 | 3.01 |
+| bypass_rise_ps, bypass_fall_ps (ref to gate output) | 391.1, 376.1 | 512.8, 484.8 | 309.2, 295.7 | 509.1, 491.0 | 374.6, 355.0 | 391.1, 376.1 | 509.1, 490.1 | 512.8, 483.7 |
+| bypass_duty_distortion_ps (ref to gate output) | 14.97 | 27.99 | 13.58 | 18.17 | 19.62 | 14.97 | 18.95 | 29.10 |
+| bypass_path_distortion_ps (ref to buffer output) | 13.92 | 23.13 | 10.72 | 29.39 | 13.44 | 13.92 | 30.65 | 24.68 |
+| bypass_duty_pct (buffer output, receiver included) | 49.84 | 50.03 | 49.72 | 48.85 | 50.04 | 49.84 | 48.49 | 49.96 |
+| tap_input_ff, ref_input_ff (with wire) | 10.44, 9.12 | 10.47, 9.11 | 10.58, 9.18 | 9.90, 8.59 | 10.87, 9.52 | 10.44, 9.12 | 9.89, 8.58 | 10.48, 9.10 |
+| tap_latency_ns, ref_latency_ns | 4.21, 4.13 | 4.42, 4.36 | 4.06, 3.99 | 4.42, 4.32 | 4.18, 4.09 | 4.21, 4.13 | 3.71, 3.63 | 3.70, 3.67 |
+| bypass_stop_out_v, tap_stop_out_v (out before each return) | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 |
+| gate_power_mw (tap mode), bypass_power_mw | 0.080, 0.071 | 0.075, 0.066 | 0.087, 0.077 | 0.070, 0.062 | 0.089, 0.080 | 0.080, 0.071 | 0.087, 0.077 | 0.093, 0.083 |
+| enable_power_mw (tap mode), enable_bypass_power_mw | 0.063, 0.218 | 0.059, 0.201 | 0.068, 0.239 | 0.054, 0.189 | 0.074, 0.221 | 0.063, 0.218 | 0.068, 0.237 | 0.073, 0.252 |
+| gate_share_mw, bypass_share_mw (gate and a ninth of reference_enable) | 0.087, 0.095 | 0.081, 0.089 | 0.095, 0.104 | 0.076, 0.083 | 0.097, 0.105 | 0.087, 0.095 | 0.094, 0.103 | 0.101, 0.111 |
+| CPU seconds (user and system, /usr/bin/time) | 232.8 | 204.7 | 226.5 | 217.7 | 233.5 | 213.6, 222.0 | 219.7 | 213.5 |
+
+The bench raises en_tap again 0.15 period before a falling tap edge, where the gate returns to tap mode. At ss_hot the first stage takes that enable one falling edge later than at tt, because tap_want arrives inside the flip-flop's 295 ps setup time there (Regenerative retiming flip-flop, section Results), so the run counts 27 pulses instead of 28. The 500 MHz runs count 27 for the same reason. Either way the returning pulses are whole, because the retimed enable moves only while the tap is low.
+
+Every pulse was whole at every point, with 48.33% at ss_cold and 500 MHz the shortest. The tap path stays within its 15 ps share of the duty budget everywhere, but ss_cold comes close with 14.4 ps (14.5 ps at 500 MHz). There the gate shortens the high time by 5.6 ps and the buffer by 8.8 ps (path less gate delays), where at ss_hot the two cancel to 2.9 ps. The reference path through reference_enable and the gate distorts the duty by up to 29 ps at ss_hot, and the bypass output with the receiver included reads 48.49 to 50.04% of a period.
+
+%BUFFER%
+
+### Earlier forms
+
+The first gates retimed each enable with one kit flip-flop (dfrtn_1) and were cleared by los asynchronously, so a returning reference could cut a locked pulse and an enable edge had almost no time to resolve (Bietap design review, findings 25 and 26). The next form retimed both paths in every gate with two regenerative flip-flops, delayed refc by 0.8 ns so that the clear could beat a returning edge, and buffered the tap clock. The reference retiming then moved into one reference_enable for the nine gates, the reference delay went, and the tap clock buffer was dropped, which brought a gate from 0.168 to 0.095 mW at tt and 400 MHz. Up to commit 4033f3c each gate still buffered refc and held its own reference NAND, so in locked mode nine reference buffers followed refc, and ref_on ran to the nine gates as described under Timing of ref_on.
 
 ## Divide-by-eight
 
@@ -118,7 +129,7 @@ The gates bench (`benches/gates/run`) checks that a loss of reference, the mode 
 
 Each deck (`benches/gates/line.spice` without the gates and buffers, and `benches/gates/gates.spice`) is loaded once into one ngspice process in pipe mode, and every run alters its sources. vctrl is set at the operating point through a 100 Ω resistor that opens before the first reference edge. The band is the one the logic's search settles in, walked from band 1 on D(vmid)/T against the window of 0.8 to 4/3, because the deck has no guard of its own. A band whose lock vctrl comes out under vin_low is then left for the faster band, as the logic leaves it once the monitor reads vctrl below its inner threshold. At ss_hot and 400 MHz that takes band 0, as the core's own guard does, because band 1 sits at D/T = 1.31 and would lock under vin_low. The lock vctrl is found by secant steps on the light deck until c8 − c0 is within T/400 of T (at least 5 ps), at most five runs of their own. Each reading starts at the fourth front, because the first fronts after the operating point read about 8 ps short. Every case run measures c8 − c0 − T itself, and the worst is printed as line_error_ps.
 
-Each case run pauses before the first reference edge and checks that the divider's three flip-flops sit at the rails. The logic moves its outputs 0.3 ns after a clk_div8 edge, and clk_div8 follows a reference edge by the divider's delay, which the band run measures. The bench places the first change 0.3 ns after the first time with that phase, which lies a whole number of periods from a real clk_div8 edge. Only the divider sees the count, so nothing else in the deck can tell the difference, and the run does not wait up to eight periods for the edge itself. The logic then waits two clk_div8 cycles at bypass entry, at exit and at reset, and one in bypass, which is 56 periods a rate. The bench waits only 4 periods at entry, exit and reset and 7 in bypass, so that the bypass duty is read over three whole periods. This is a harsher case than the logic makes, because a gate's retiming latency is at most two periods plus its buffer and clock-to-output delays (4.1 to 4.7 ns at 400 MHz in the block bench), so a gate may still be closing when the next change arrives. Every wait is a whole number of periods, so each change keeps the phase that the logic gives it, and a check after the run confirms that every change lies 0.3 ns and whole periods from a real clk_div8 edge.
+Each case run pauses before the first reference edge and checks that the divider's three flip-flops sit at the rails. The logic moves its outputs 0.3 ns after a clk_div8 edge, and clk_div8 follows a reference edge by the divider's delay, which the band run measures. The bench places the first change 0.3 ns after the first time with that phase, which lies a whole number of periods from a real clk_div8 edge. Only the divider sees the count, so nothing else in the deck can tell the difference, and the run does not wait up to eight periods for the edge itself. The logic then waits two clk_div8 cycles at bypass entry, at exit and at reset, and one in bypass, which is 56 periods a rate. The bench waits only 4 periods at entry, exit and reset and 7 in bypass, so that the bypass duty is read over three whole periods. This is a harsher case than the logic makes, because a gate's retiming latency is at most two periods plus its buffer and clock-to-output delays (4.0 to 4.4 ns at 400 MHz in the block bench), so a gate may still be closing when the next change arrives. Every wait is a whole number of periods, so each change keeps the phase that the logic gives it, and a check after the run confirms that every change lies 0.3 ns and whole periods from a real clk_div8 edge.
 
 | Run | Sequence | What it shows |
 |---|---|---|
