@@ -114,29 +114,32 @@ The lock bench at tt (`signoff sim signoff/bietap.toml lock --corner tt`, schema
 
 ### Reference receiver
 
-The reference_receiver bench drives ref through 50 ohm with 50 ps edges and loads the receiver as the core does. ip and in drive the line on its own bias converter, fed from a bias generator at vmid in band 1. refc carries reference_enable, the reference pins of the nine output gates (gate 0 included), the missing-edge detector with its timer current and backstop, and the divider. Every figure is taken on the second reference edge of an 8 ns run.
+The reference_receiver bench drives ref through 50 ohm with 50 ps edges and loads the receiver as the core does. ip and in drive the line on its own bias converter, fed from a bias generator at vmid in band 1. refc carries reference_enable, the missing-edge detector with its timer current and backstop, and the divider. The nine output gates hang on reference_enable's ref_b and no longer load refc. Every figure is taken on the second reference edge of an 8 ns run.
 
-| Figure (`benches/blocks/run reference_receiver CORNER`, commit 4033f3c, schematic) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
+| Figure (`benches/blocks/run reference_receiver CORNER`, commit 9d4e11b, schematic) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
 |---|---|---|---|---|---|---|---|
-| skew_ps (ip to in, worse edge) | 8.0 | 15.4 | 3.3 | 7.3 | 8.6 | 8.0 | 7.9 |
-| duty_ip_ps | 15.9 | 18.7 | 11.1 | 30.1 | 9.2 | 15.9 | 15.8 |
-| duty_in_ps | 1.5 | −10.1 | 5.4 | 19.1 | −6.6 | 1.5 | 1.5 |
-| duty_refc_ps | −8.8 | 45.4 | −14.1 | −26.3 | 17.4 | 2.4 | 2.4 |
-| delay_ip_ps, delay_refc_ps | 208, 228 | 281, 276 | 165, 195 | 265, 288 | 197, 224 | 208, 228 | 208, 228 |
-| power_mw | 0.192 | 0.178 | 0.211 | 0.167 | 0.182 | 0.192 | 0.192 |
-| CPU seconds (user and system, /usr/bin/time) | 93.7 | 102.0 | 101.6 | 106.2 | 110.5 | 112.2 | 113.4 |
+| skew_ps (ip to in, worse edge) | 8.0 | 15.5 | 3.3 | 7.4 | 8.5 | 8.1 | 8.0 |
+| duty_ip_ps | 16.0 | 18.8 | 11.1 | 30.3 | 9.2 | 16.0 | 15.9 |
+| duty_in_ps | 1.6 | −10.0 | 5.5 | 19.2 | −6.5 | 1.6 | 1.6 |
+| duty_refc_ps | −9.7 | 18.3 | −7.3 | −14.2 | 8.2 | 0.0 | 0.0 |
+| delay_ip_ps, delay_refc_ps | 208, 162 | 281, 201 | 165, 135 | 265, 201 | 197, 160 | 208, 162 | 208, 162 |
+| power_mw | 0.146 | 0.135 | 0.160 | 0.126 | 0.139 | 0.146 | 0.146 |
+| CPU seconds (user and system, /usr/bin/time) | 102.4 | 102.5 | 109.0 | 93.9 | 103.6 | 111.2 | 109.6 |
 
-The receiver's budget is 10 ps of skew and of duty distortion. ip misses it at every corner and crossing but ff_hot_low, with 30.1 ps at ss_cold the worst. The skew misses it at ss_hot, and refc at every point but tt and the passive crossings. Against the bench with eight gate pins and no reference_enable on refc, ip and the skew read the same at tt, ss_hot and ff_cold, refc is 31 ps slower at tt and 33 ps at ss_hot, and the receiver takes 0.028 mW more at tt, for the heavier refc.
+The receiver's budget is 10 ps of skew and of duty distortion. ip misses it at every point but ff_hot_low, with 30.3 ps at ss_cold the worst, and the skew misses it at ss_hot (15.5 ps). ip and the skew read as they did at commit 4033f3c, within 0.2 ps, because the line that loads them has not changed. refc has lost the nine gates' reference pins, so it is 66 ps faster at tt (162 against 228 ps) and 74 ps at ss_hot, and the receiver takes 0.046 mW less at tt.
 
-The refc figure depends on the detector's start. los is high from the operating point and clears on an early reference edge, and the refc pulse in which it clears reads 8 to 18 ps shorter than the pulses around it. At tt it clears in the measured pulse, and at every other corner and crossing in the next. A copy of the deck run to 11 ns, with the duty measured on the second, third and fourth edges and los read at each refc edge, gives the settled refc duty on the fourth edge, after los has cleared at every point:
+The refc figure depends on the detector's start. los is high from the operating point and clears on an early reference edge, and the refc pulse in which it clears reads shorter than the pulses around it. At tt it clears in the measured pulse, and at every other point in the next. A copy of the deck (not committed) run to 11 ns, with the duty measured on the second, third and fourth edges and los read at each refc edge, gives the settled refc duty on the fourth edge, after los has cleared at every point:
 
-| Settled refc duty (fourth edge, copy of the bench) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
+| Settled refc duty (fourth edge, copy of the bench, commit 9d4e11b, schematic) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
 |---|---|---|---|---|---|---|---|
-| duty_refc_ps | 4.2 | 41.2 | −10.7 | −20.6 | 16.7 | 3.7 | 3.7 |
-| duty_refc_ps in the pulse where los clears | −8.8 | 27.2 | −22.6 | −37.0 | 3.5 | −9.3 | −9.3 |
-| CPU seconds | 144.6 | 187.7 | 181.7 | 130.3 | 132.8 | 139.6 | 148.7 |
+| duty_refc_ps | 2.7 | 15.7 | −3.3 | −8.3 | 8.4 | 2.1 | 2.1 |
+| delay_refc_ps | 150 | 187 | 124 | 186 | 147 | 150 | 150 |
+| edge in whose high pulse los clears | 2 | 3 | 3 | 3 | 3 | 3 | 3 |
+| duty_refc_ps in that pulse | −9.7 | 1.6 | −14.7 | −24.0 | −4.1 | −10.3 | −10.3 |
+| duty_ip_ps, fourth edge | 16.0 | 18.8 | 11.2 | 30.3 | 9.2 | 16.0 | 15.9 |
+| CPU seconds | 160.7 | 138.0 | 109.1 | 121.4 | 128.9 | 139.5 | 124.8 |
 
-ip does not move with los (within 0.1 ps). The settled refc duty is still over its 10 ps share at ss_hot, ff_cold, ss_cold and ff_hot_low. The receiver circuit has not been changed for any of this.
+ip does not move with los (within 0.1 ps), and refc runs 11 to 15 ps faster once los is low. The settled refc duty is inside its 10 ps share at every point but ss_hot, where it reads 15.7 ps, against 41.2 ps with the gates on refc. At tt the bench's own figure (−9.7 ps) is the pulse in which los clears, 12 ps off the settled 2.7 ps. The receiver circuit has not been changed for any of this.
 
 ### Loop filter
 

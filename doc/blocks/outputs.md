@@ -31,7 +31,7 @@ The input figures carry no wire, because the guard leaves the wire of its inputs
 
 Each gate passes its tap in locked mode and the reference in bypass, and it changes what it passes only while the input concerned is low. The gate itself now holds only the tap path and the output NAND. en_tap is gated with not los (an inverter and a NOR) and retimed by two stages of our regenerative flip-flop (regenerative_flop), clocked by the falling edge of the tap itself. The tap NAND takes the tap on its top device and the retimed tap_on below it. The output NAND combines the tap NAND's output with ref_b, so the gate gives tap·tap_on in locked mode and the gated reference in bypass. The buffer is two inverters into the external 100 fF.
 
-The reference path is the same for all nine gates (the one on c0 included), because they all see refc and en_ref. So it is gated once, in reference_enable. That block gates en_ref with not los, retimes it with two flip-flops on the falling edge of refc into ref_on, buffers refc into ref_clock, and forms ref_b as the NAND of ref_clock and ref_on. A two-inverter driver (3/8 µm at the output) takes ref_b into the nine output NANDs, about 70 fF with the route. In locked mode ref_on is low and ref_b stays high, so nothing after the shared NAND switches. Only reference_enable's flip-flop clocks and the reference buffer follow refc. The block split of the core's supply is on the Power page. In bypass the driver charges the nine NAND inputs every period, which is why reference_enable takes 0.19 to 0.25 mW in bypass against 0.05 to 0.07 mW in locked mode (table below).
+The reference path is the same for all nine gates (the one on c0 included), because they all see refc and en_ref. So it is gated once, in reference_enable. That block gates en_ref with not los, retimes it with two flip-flops on the falling edge of refc into ref_on, buffers refc into ref_clock, and forms ref_b as the NAND of ref_clock and ref_on. A two-inverter driver (3/8 µm at the output) takes ref_b into the nine output NANDs, about 70 fF with the route. In locked mode ref_on is low and ref_b stays high, so nothing after the shared NAND switches. Only reference_enable's flip-flop clocks and its reference buffer switch with refc. The block split of the core's supply is on the Power page. In bypass the driver charges the nine NAND inputs every period, which is why reference_enable takes 0.19 to 0.25 mW in bypass against 0.05 to 0.07 mW in locked mode (table below).
 
 | Port (output_gate) | Direction | Function |
 |---|---|---|
@@ -100,11 +100,23 @@ The latencies run from the enable edge to the second stage's output and lie betw
 | gate_share_mw, bypass_share_mw (gate and a ninth of reference_enable) | 0.087, 0.095 | 0.081, 0.089 | 0.095, 0.104 | 0.076, 0.083 | 0.097, 0.105 | 0.087, 0.095 | 0.094, 0.103 | 0.101, 0.111 |
 | CPU seconds (user and system, /usr/bin/time) | 232.8 | 204.7 | 226.5 | 217.7 | 233.5 | 213.6, 222.0 | 219.7 | 213.5 |
 
-The bench raises en_tap again 0.15 period before a falling tap edge, where the gate returns to tap mode. At ss_hot the first stage takes that enable one falling edge later than at tt, because tap_want arrives inside the flip-flop's 295 ps setup time there (Regenerative retiming flip-flop, section Results), so the run counts 27 pulses instead of 28. The 500 MHz runs count 27 for the same reason. Either way the returning pulses are whole, because the retimed enable moves only while the tap is low.
+The bench raises en_tap again 0.15 period before a falling tap edge, where the gate returns to tap mode. In a probed copy of the bench at commit 4033f3c, tap_want rose 267 ps before that edge at ss_hot, inside the flip-flop's 295 ps setup time there (Regenerative retiming flip-flop, section Results), so the first stage took the enable one falling edge later than at tt and the run counts 27 pulses instead of 28. The 500 MHz runs also count 27, and their first stage was not probed. Either way the returning pulses are whole, because the retimed enable moves only while the tap is low.
 
-Every pulse was whole at every point, with 48.33% at ss_cold and 500 MHz the shortest. The tap path stays within its 15 ps share of the duty budget everywhere, but ss_cold comes close with 14.4 ps (14.5 ps at 500 MHz). There the gate shortens the high time by 5.6 ps and the buffer by 8.8 ps (path less gate delays), where at ss_hot the two cancel to 2.9 ps. The reference path through reference_enable and the gate distorts the duty by up to 29 ps at ss_hot, and the bypass output with the receiver included reads 48.49 to 50.04% of a period.
+Every pulse was whole at every point, with 48.33% at ss_cold and 500 MHz the shortest. The tap path stays within its 15 ps share of the duty budget everywhere, but ss_cold comes close with 14.4 ps (14.5 ps at 500 MHz). There the gate shortens the high time by 5.6 ps and the buffer by 8.8 ps (path less gate delays), where at ss_hot the two cancel to 2.9 ps. The reference path through reference_enable and the gate distorts the duty by up to 29 ps to the gate output (ss_hot) and 31 ps to the buffer output (ss_cold at 500 MHz), and the bypass output with the receiver included reads 48.49 to 50.04% of a period.
 
-%BUFFER%
+### Output buffer
+
+The buffer is two inverters, 1/2.65 µm into 3/8.25 µm, into the external 100 fF. The second inverter was 4/11 µm before it was cut to three quarters, because the eight buffers drew 0.08 mW more at that size (power split bench). Its bench drives it from a 50 Ω source through two kit inv_2 inverters and reads the eighth edges. The bench takes every crossing at 0.9 V and the edge times between 0.36 and 1.44 V, levels set for 1.8 V, so at the 1.71 V and 1.89 V points they are not exactly half and 20 and 80% of the supply.
+
+| Figure (`benches/blocks/run output_buffer CORNER`, commit 9d4e11b, schematic) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high and _low |
+|---|---|---|---|---|---|---|
+| delay_rise_ps, delay_fall_ps | 152.5, 149.7 | 197.2, 189.2 | 120.2, 124.2 | 199.6, 173.7 | 152.5, 150.0 | 152.5, 149.7 |
+| duty_distortion_ps | 2.87 | 7.98 | 4.06 | 25.91 | 2.51 | 2.87 |
+| rise_time_ps, fall_time_ps (0.36 to 1.44 V) | 103.3, 94.2 | 133.5, 135.5 | 80.2, 70.9 | 148.2, 105.3 | 112.1, 106.5 | 103.3, 94.2 |
+| power_mw at 400 MHz | 0.171 | 0.155 | 0.187 | 0.153 | 0.157 | 0.171 |
+| CPU seconds (user and system) | 0.47 | 0.51 | 0.53 | 0.46 | 0.46 | 0.51, 0.52 |
+
+At ss_cold the buffer alone distorts the duty by 25.9 ps, over the 15 ps share of gate and buffer, where its output rises 26 ps later than it falls, with a 148 ps rising edge against 105 ps falling. Driven by the gate in the output_gate bench the same buffer adds only 8.8 ps at ss_cold, and the tap path reads 14.4 ps. The two benches drive the buffer differently (two kit inverters against the gate's output NAND), and the difference has not been traced.
 
 ### Earlier forms
 
@@ -172,6 +184,6 @@ The nine runs took 73.8 CPU minutes, against 102 in the CI run of 84c3c37 with t
 
 ## Not run
 
-The lock guard was run at tt, ss_hot and ff_cold. The output gate without its tap clock buffer was run at tt, ss_hot and ff_cold at 400 MHz and at ss_cold and ss_hot at 500 MHz, and not at ff_hot_low or the passive crossings. The output gate figures in runs/gates_crossings.txt are from the earlier gate with the reference delay. The divider was run at the three corners and at ss_cold and ff_hot_low, and the buffer on its own at tt and the four crossings (runs/crossings.txt). With the retimed gates the gates bench was run at ss_cold at 500 MHz only. The crossing runs in runs/core_crossings.txt (los flag 9.29 to 15.33 ns, shortest pulse 46.39 to 48.79%) are from the earlier gates, and ff_hot_low, the passive crossings and ss_cold at 250 and 400 MHz have not been run with the retimed gates. The PFD, pump, guard and tap receiver block benches were run at the crossings too (runs/crossings.txt).
+The lock guard was run at tt, ss_hot and ff_cold. The output gate with the shared gated reference was run at the three corners and the four crossings at 400 MHz and at ss_cold and ss_hot at 500 MHz, and not at 250 MHz or at the other points at 500 MHz. The output gate figures in runs/gates_crossings.txt are from the earlier gate with the reference delay. The divider was run at the three corners and at ss_cold and ff_hot_low, and the buffer on its own at the three corners and the four crossings (the output_buffer figures in runs/crossings.txt are from an earlier buffer). With the retimed gates the gates bench was run at ss_cold at 500 MHz only. The crossing runs in runs/core_crossings.txt (los flag 9.29 to 15.33 ns, shortest pulse 46.39 to 48.79%) are from the earlier gates, and ff_hot_low, the passive crossings and ss_cold at 250 and 400 MHz have not been run with the retimed gates. The PFD, pump, guard and tap receiver block benches were run at the crossings too (runs/crossings.txt).
 
 The design failures met on the way are kept in doc/design_notes.md.
