@@ -22,12 +22,16 @@ Cload out 0 100f
 
 .control
 run
-meas tran rise_delay trig v(in) val=0.9 rise=8 targ v(out) val=0.9 rise=8
-meas tran fall_delay trig v(in) val=0.9 fall=8 targ v(out) val=0.9 fall=8
-meas tran in_high trig v(in) val=0.9 rise=8 targ v(in) val=0.9 fall=8
-meas tran out_high trig v(out) val=0.9 rise=8 targ v(out) val=0.9 fall=8
-meas tran out_rise_time trig v(out) val=0.36 rise=8 targ v(out) val=1.44 rise=8
-meas tran out_fall_time trig v(out) val=1.44 fall=8 targ v(out) val=0.36 fall=8
+* thresholds at half and 20/80 % of the corner's supply
+let mid = @vdd[dc]/2
+let low20 = @vdd[dc]*0.2
+let high80 = @vdd[dc]*0.8
+meas tran rise_delay trig v(in) val=$&mid rise=8 targ v(out) val=$&mid rise=8
+meas tran fall_delay trig v(in) val=$&mid fall=8 targ v(out) val=$&mid fall=8
+meas tran in_high trig v(in) val=$&mid rise=8 targ v(in) val=$&mid fall=8
+meas tran out_high trig v(out) val=$&mid rise=8 targ v(out) val=$&mid fall=8
+meas tran out_rise_time trig v(out) val=$&low20 rise=8 targ v(out) val=$&high80 rise=8
+meas tran out_fall_time trig v(out) val=$&high80 fall=8 targ v(out) val=$&low20 fall=8
 meas tran buffer_current avg i(Vbuf) from=10n to=30n
 let delay_rise_ps = rise_delay*1e12
 let delay_fall_ps = fall_delay*1e12

@@ -30,7 +30,8 @@ Rb1 band1_drive band1 1k
 Rtap en_tap_drive en_tap 1k
 
 * next stages: the line on ip and in, and on refc the reference enable, the
-* nine output gates' reference pins, the missing-edge detector and the divider
+* missing-edge detector and the divider. The nine output gates hang on the
+* reference enable's ref_b, not on refc.
 Xline ip in t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n pbias band0 band1 vdd 0 delay_line
 Xrefenable refc 0 los backstop ref_b vdd 0 reference_enable
 Xgate0 0 ref_b en_tap los backstop g0 vdd 0 output_gate

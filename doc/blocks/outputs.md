@@ -106,17 +106,16 @@ Every pulse was whole at every point, with 48.33% at ss_cold and 500 MHz the sho
 
 ### Output buffer
 
-The buffer is two inverters, 1/2.65 µm into 3/8.25 µm, into the external 100 fF. The second inverter was 4/11 µm before it was cut to three quarters, because the eight buffers drew 0.08 mW more at that size (power split bench). Its bench drives it from a 50 Ω source through two kit inv_2 inverters and reads the eighth edges. The bench takes every crossing at 0.9 V and the edge times between 0.36 and 1.44 V, levels set for 1.8 V, so at the 1.71 V and 1.89 V points they are not exactly half and 20 and 80% of the supply.
+The buffer is two inverters, 1/2.65 µm into 3/8.25 µm, into the external 100 fF. The second inverter was 4/11 µm before it was cut to three quarters, because the eight buffers drew 0.08 mW more at that size (power split bench). Its bench drives it from a 50 Ω source through two kit inv_2 inverters and reads the eighth edges, with every crossing at half the corner's supply and the edge times between 20 and 80 % of it. The bench first took fixed levels set for 1.8 V (0.9, 0.36 and 1.44 V), which read 25.9 ps of duty distortion at ss_cold and 7.98 ps at ss_hot, and now reads the supply.
 
-| Figure (`benches/blocks/run output_buffer CORNER`, commit 9d4e11b, schematic) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high and _low |
+| Figure (`benches/blocks/run output_buffer CORNER`, schematic, circuits of 9d4e11b) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high and _low |
 |---|---|---|---|---|---|---|
-| delay_rise_ps, delay_fall_ps | 152.5, 149.7 | 197.2, 189.2 | 120.2, 124.2 | 199.6, 173.7 | 152.5, 150.0 | 152.5, 149.7 |
-| duty_distortion_ps | 2.87 | 7.98 | 4.06 | 25.91 | 2.51 | 2.87 |
-| rise_time_ps, fall_time_ps (0.36 to 1.44 V) | 103.3, 94.2 | 133.5, 135.5 | 80.2, 70.9 | 148.2, 105.3 | 112.1, 106.5 | 103.3, 94.2 |
+| delay_rise_ps, delay_fall_ps | 152.5, 149.7 | 194.2, 193.4 | 122.0, 122.0 | 196.2, 177.0 | 150.3, 153.4 | 152.5, 149.7 |
+| duty_distortion_ps | 2.87 | 0.82 | 0.04 | 19.27 | 3.09 | 2.87 |
+| rise_time_ps, fall_time_ps (20 to 80 %) | 103.3, 94.2 | 120.4, 129.4 | 87.4, 74.5 | 134.9, 100.1 | 101.0, 101.5 | 103.3, 94.2 |
 | power_mw at 400 MHz | 0.171 | 0.155 | 0.187 | 0.153 | 0.157 | 0.171 |
-| CPU seconds (user and system) | 0.47 | 0.51 | 0.53 | 0.46 | 0.46 | 0.51, 0.52 |
 
-At ss_cold the buffer alone distorts the duty by 25.9 ps, over the 15 ps share of gate and buffer, where its output rises 26 ps later than it falls, with a 148 ps rising edge against 105 ps falling. Driven by the gate in the output_gate bench the same buffer adds only 8.8 ps at ss_cold, and the tap path reads 14.4 ps. The two benches drive the buffer differently (two kit inverters against the gate's output NAND), and the difference has not been traced.
+A run takes about half a CPU second. At ss_cold the buffer alone distorts the duty by 19.3 ps, over the 15 ps share of gate and buffer, because its weak cold pfet makes the output rise 35 ps slower than it falls. The former 4/11 µm second inverter gave 11.0 ps there in the same bench (a copy of the tree with only that file changed). Driven by the gate in the output_gate bench the buffer adds 8.8 ps at ss_cold, and the whole tap path reads 14.45 ps, inside the share. The two benches drive the buffer differently (two kit inverters against the gate's output NAND), and the difference has not been traced.
 
 ### Earlier forms
 
