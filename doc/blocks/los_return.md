@@ -71,9 +71,9 @@ The flag's clear was first taken from a NAND of los and an inverted clk. The fla
 
 ### Return sweep
 
-`benches/blocks/los_return.spice` drives the reference receiver from a 50 Ω source with 50 ps edges and the detector from the bias generator. Two retimed output gates share refc, los and backstop, each with its own reference enable and an output buffer into 100 fF. One is in bypass, and its ref_on carries eight more gates' pins. The other is locked on a tap stand-in, the reference delayed by T/8 + 0.58 ns through 50 Ω and two kit inverters. refc carries 28 fF for seven more ref pins and the divider, los 45 fF and backstop 35 fF for the other gates, the pump freeze, the logic reset and wiring.
+`benches/blocks/los_return.spice` drives the reference receiver from a 50 Ω source with 50 ps edges and the detector from the bias generator. Two retimed output gates share los and backstop, each with its own reference enable on refc and an output buffer into 100 fF. One is in bypass, and its reference enable's ref_b carries eight more gates' pins and the route (70 fF). The other is locked on a tap stand-in, the reference delayed by T/8 + 0.58 ns through 50 Ω and two kit inverters. refc carries 3 fF for the divider, because the gates no longer take refc, and the second reference enable loads it beyond what the core does. los carries 45 fF and backstop 35 fF for the other gates, the pump freeze, the logic reset and wiring.
 
-Each rate (250, 400 and 500 MHz) runs five cases:
+A run takes one rate, its fref_mhz, so signoff runs the rows at 250, 400 and 500 MHz as separate runs, and by hand `FREF_MHZ=RATE benches/blocks/run los_return CORNER` picks it (400 MHz by default). Each rate runs five cases:
 
 | Case | Stop | Returns across | Decision |
 |---|---|---|---|
