@@ -88,7 +88,7 @@ CW_C5 c5 0 10f
 CW_C6 c6 0 10f
 CW_C7 c7 0 10f
 CW_C8 c8 0 10f
-CW_REF_ON ref_on 0 10f
+CW_REF_B ref_b 0 10f
 
 * Device bypass skips the flip-flops of the loads while their nodes sit
 * still. It moves D by under 0.3% and cuts the CPU time by about a third.
