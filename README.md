@@ -49,7 +49,7 @@ The agreement bench now runs the core for four loop time constants of the slowes
 
 Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings (band 1 at tt and ff_cold, band 0 at ss_hot, where the guard reads band 1 above), starts 367 to 397 ps from lock, and stops 49 to 62 periods after release once the error has settled. The rate bench ran bietap_core at 41.4 ns per CPU minute at tt right after that run, on a host that gave 15.6 with five benches beside it earlier the same day (runs/rate.txt).
 
-At the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low) the lock, model, spacing (without mismatch), agreement and gates benches were run by hand outside CI on the schematic, and every figure is inside its row (runs/core_crossings.txt): the loop locks with 0.52 to 11.38 ps of phase error, the model's bandwidth is 5.56 to 15.54 MHz and its cold start 2.20 to 2.69 µs, the agreement 5.05 to 11.11%, and the gates bench flags loss of reference in 9.29 to 15.33 ns with no pulse under 46.39%. Every block testbench and the line bench were run there too (runs/crossings.txt, runs/line_crossings.txt, runs/gates_crossings.txt). Two points there are open (signoff/pending): at ss_cold the return sweep cuts a locked pulse to 25.3% of a period (return_ss_cold_cut), and the line's guard-window margin is 6.9% at ss_cold and 8.6% at tt_passive_high against the plan's 10% (line_window_margin).
+At the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low) the lock, model, spacing (without mismatch), line, return sweep, gates and agreement benches were run by hand outside CI on the circuits of 9d4e11b (runs/core_crossings.txt, runs/line_crossings.txt, runs/return_crossings.txt, runs/loop_crossings.txt). The loop locks everywhere with 2.53 to 15.90 ps of phase error and 50.43 to 50.95% duty on tap 2 (schematic), the systematic spacings stay within 0.72 to 0.81 ps of T/8, the line covers 136.6 to 668.3 MHz with 32.0 to 43.9% overlap, the model's bandwidth is 5.18 to 15.95 MHz and its cold start 2.23 to 2.87 µs (model), the return sweep keeps every pulse at 47.93% or more, and the gates bench flags loss of reference in 9.81 to 16.15 ns with no pulse under 41.53% (schematic). Two points there are open (signoff/pending): the agreement bench stops at ss, 1.71 V, −40 °C, where the model settles 26.59 ps from lock (agreement_crossings), and the line's guard-window margin is 8.39 to 9.22% at three crossings against the plan's 10% (line_window_margin). Every block testbench was run at the crossings earlier (runs/crossings.txt, runs/gates_crossings.txt), and those of the changed blocks again for this change (doc/blocks/).
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
