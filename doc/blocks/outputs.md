@@ -175,7 +175,7 @@ With the tap path's clock buffer removed and the balance read moved to 0.55 peri
 
 At the ss_cold crossing and 500 MHz, run outside signoff as `CORNER=ss_cold FREF_MHZ=500 benches/gates/run` at 2971f9e, the bench takes band 0 (reset run in band 0) and reads line_error_ps −7.7, los_flag_ns 15.236, min_pulse_pct 46.51, bypass_duty_pct 47.90 and balance_late_ps 110.3 on gate 7, in 6.46 CPU minutes. Its bypass duty is 1.9 points further from 50% than with the reference delay (49.82% in runs/core_crossings.txt), because the first inverter of the reference path moves its threshold against the slow refc edges at that corner.
 
-Every run gave whole pulses only and no los while the reference ran, and every stop high was closed by backstop before the reference returned. The two short pulses at 250 MHz come from the stop just longer than the timeout, where the lock band is not the reset band. The returning pulses pass each gate until its second falling edge, but the logic has already moved band and preset 1 ns after los, so those pulses come from a line whose delay is changing (out8 at ff_cold is 40.82% of a period, 3.6 ns after los). In the seven other runs the lock band is the reset band, and the same run gives 46.92 to 49.16%. This leaves 0.8 points of margin at ff_cold, and the cure is for the logic to move band and preset only once the gates have closed.
+Every run gave whole pulses only and no los while the reference ran, and every stop high was closed by backstop before the reference returned. The two short pulses at 250 MHz come from the stop just longer than the timeout, where the lock band is not the reset band. The returning pulses pass each gate until its second falling edge, but the bench's stand-in for the logic has already moved band and preset 1 ns after los, so those pulses come from a line whose delay is changing (out8 at ff_cold is 40.82% of a period, 3.6 ns after los). In the seven other runs the lock band is the reset band, and the same run gives 46.92 to 49.16%. The logic itself no longer moves band and preset at los: it takes los through its reset synchronizer and moves them on the third clk_div8 edge after the reference returns, after both gates have closed. With band and preset held, as the logic holds them, a copy of the bench outside the tree gave 48.78% at ff_cold and 250 MHz. The bench keeps the harsher stand-in for now, which leaves 0.67 points of margin at ff_cold and 250 MHz on the present circuits (signoff/pending, gates_los_reaction).
 
 The balance case did not reach a true balance point at ss_hot. There the outcome changed between two en_tap times 15 fs apart while the stage decided only 5.3 ps later than at the ends of the bracket, so the step in the outcome is more likely numerical than a decision of the pair. At tt and ff_cold the stage decided 72.2 and 32.7 ps late.
 
