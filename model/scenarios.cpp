@@ -17,10 +17,17 @@ constexpr double pi = 3.14159265358979323846;
 // Phase error that a settled loop stays under
 constexpr double settled_error = 30e-12;
 
-double mean_abs(std::vector<double>::const_iterator first, std::vector<double>::const_iterator last) {
+double mean_abs(std::vector<double>::const_iterator first, std::vector<double>::const_iterator last,
+                double about = 0) {
     double sum = 0;
-    for (auto it = first; it != last; ++it) sum += std::fabs(*it);
+    for (auto it = first; it != last; ++it) sum += std::fabs(*it - about);
     return sum / static_cast<double>(last - first);
+}
+
+double mean(const std::vector<double>& values) {
+    double sum = 0;
+    for (double value : values) sum += value;
+    return values.empty() ? 0 : sum / static_cast<double>(values.size());
 }
 
 long cycles_in(double seconds, double rate_mhz) { return static_cast<long>(std::ceil(seconds * rate_mhz * 1e6)); }
@@ -107,8 +114,12 @@ StepResponse step_response(const Parameters& p, const StepSetup& setup) {
     response.errors = step_errors(model.c0_rises, model.c8_rises, response.threshold,
                                   static_cast<std::size_t>(setup.cycles_after));
     response.before = step_errors(model.c0_rises, model.c8_rises, model.c0_rises[step - 10] - period / 2, 10);
+    // Judged about the error settled before the step, because a loop that
+    // settles away from D = T still converges back to that error
     const auto& e = response.errors;
-    response.diverged = e.size() >= 22 && mean_abs(e.end() - 10, e.end()) >= mean_abs(e.begin() + 2, e.begin() + 12);
+    double settled = mean(response.before);
+    response.diverged = e.size() >= 22 &&
+                        mean_abs(e.end() - 10, e.end(), settled) >= mean_abs(e.begin() + 2, e.begin() + 12, settled);
     response.cpu_s = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
     return response;
 }

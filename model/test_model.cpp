@@ -122,6 +122,19 @@ void first_order_tests() {
     StepResponse offset = step_response(uneven, lock_step(uneven));
     check_near("2% UP excess over a 50 ps overlap settles at +0.98 ps", offset.errors.back() * 1e12, 50 * 0.02 / 1.02,
                0.02);
+
+    // Half the UP current settles tens of picoseconds from D = T. After the
+    // step the loop comes back to that error, which is no divergence, although
+    // the late errors are larger than the early ones in absolute value.
+    Parameters weak = p;
+    for (auto& point : weak.pump) point.up *= 0.5;
+    StepResponse away = step_response(weak, lock_step(weak));
+    const auto& late = away.errors;
+    check("half the UP current settles over 10 ps from D = T", late.back() * 1e12 < -10,
+          "settled at " + show(late.back()));
+    check("and comes back to it after the step", std::fabs(late.back() - late[late.size() - 10]) < 0.5e-12,
+          "last ten from " + show(late[late.size() - 10]) + " to " + show(late.back()));
+    check("a loop settled away from D = T is not taken as diverging", !away.diverged);
 }
 
 // The line follows vctrl through the bias block's poles, so the correction

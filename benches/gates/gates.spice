@@ -113,5 +113,9 @@ cload6 out6 0 100f
 cload7 out7 0 100f
 cload8 out8 0 100f
 
+* The divider's flip-flops hold any state, and any power-up state counts. At
+* ff_cold the operating point left one of them between the rails, so they
+* start from a forced low q and settle to a rail well before the first edge.
+.ic v(xdivider.q1)=0 v(xdivider.q2)=0 v(xdivider.q3)=0
 .option method=trap klu
 .end

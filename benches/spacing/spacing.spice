@@ -41,8 +41,15 @@ cload7 out7 0 100f
 cload8 out8 0 100f
 
 * The operating point needs gmin stepping here, so the direct Newton attempt
-* is skipped; it gave the same solution in 2 s less.
+* is skipped; it gave the same solution in 2 s less. Where every gmin step
+* fails (ff_cold) the source stepping that follows dropped the .ic and put
+* vctrl 0.5 V low, so vctrl is also held through 100 ohm by a switch that
+* opens 2 ps into the run.
 .nodeset v(xcore.vctrl)={vctrl_start}
 .ic v(xcore.vctrl)={vctrl_start}
+vhold vctrl_hold 0 {vctrl_start}
+vhold_gate hold_gate 0 pwl(0 1 1p 1 2p 0)
+shold vctrl_hold xcore.vctrl hold_gate 0 vctrl_switch
+.model vctrl_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 .option method=trap klu noopiter
 .end

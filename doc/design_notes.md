@@ -378,3 +378,11 @@ The tree with the retimed gates read 10.332 mW at tt on the lock bench (commit d
 - Each gate buffered refc, gated it with ref_on and drove its own output NAND, so nine reference buffers switched in locked mode, when ref_on holds every reference NAND closed. The buffer and the NAND now sit once in reference_enable, which drives ref_b into the nine output NANDs, and in locked mode nothing after that NAND switches. ref_on now drives one NAND input, and its margin to the buffered reference rose from 0.63 to 0.71 ns at tt.
 - The gates bench's balance case stopped at ss_hot and 500 MHz because it read the first stage 0.45 period after the clock edge, while that stage's q falls 709 ps after its clock there (retime page) and was still above 0.2 vdd at 900 ps. The stage is now read at 0.55 period, before the next trial's enable falls, and the case passes (balance_late_ps 243.8).
 - The return sweep failed at ss, 1.71 V, −40 °C at 500 MHz, because the bypass gate's reference enable had not opened by the stop: los from the operating point falls on the third edge, and the enable needs two more falling edges of refc. It now runs seven cycles before the stop.
+
+### The first clean-clone CI run of the landing
+
+The CI run of commit 956d3c3 ended SIGNOFF FAIL on three benches, none of them on a figure.
+
+- The agreement bench stopped at tt on the model's divergence test. The test compared the absolute errors of the last ten cycles after the step with those of cycles 2 to 11, so a model that settles away from D = T, here −9.04 ps against −5.04 ps on transistors, read as diverging when the first cycles after the step passed near zero. The test now takes each error about the error settled before the step, and a unit test keeps a loop with half its UP current, which settles more than 10 ps early, from being taken as diverging (it failed on the old test). On that run's files the bench then reads 10.80%.
+- The gates bench at ff_cold and 400 MHz stopped because the divider's flip-flops sat between the rails before the first edge. Every gmin step failed there, and source stepping found a solution with a flip-flop in its metastable state. The flip-flops have no reset and any power-up state counts, so the deck now starts them from a forced low q with .ic, and they settle to a rail within 2 ns.
+- The spacing bench without mismatch at ff_cold stopped because the operating point put vctrl at 402 mV, not 904.8. There too every gmin step failed, and the source stepping that followed did not keep the .ic on vctrl. The deck now also holds vctrl through 100 Ω by a switch that opens 2 ps into the run.
