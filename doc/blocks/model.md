@@ -227,7 +227,7 @@ The raw figure at ss_cold is large because the settled errors lie 22 ps apart th
 
 ## Tests
 
-`make test` runs test_model on the parameter files in tests/cases/loop_model/ (written by generate.py there). A first-order loop with a linear line, Kdl = 4 ns/V, 20 µA and 0.5 pF shows the step for one cycle, then a correction of Kdl·Icp/C = 0.16 of it, shrinking by 0.84 a cycle to within 0.002. Its bandwidth reads -ln(0.84)·400 MHz/2π. A 2% UP excess settles at 2% of the overlap. A model of twice the bandwidth scores over 20% against it on the agreement figure, and the same model against itself 0%. A swapped pump sign diverges and is reported so. A bias lag halves the first correction and the loop still converges. Pulses that deliver 75% of I·L at T/8 and 90% at T/32 give a first correction of 0.75·0.16 of the step, small errors that shrink by 1 - 0.9·0.16 a cycle, and a bandwidth from the 90% figure, and a pulse row whose charge has the wrong sign fails. The guard with zero offsets reads below at D = 0.79T, the window from 0.81T to 1.32T and above at 1.34T. A file that holds only what a step reads is refused as a whole model and gives the same step response as the whole file, and a model started 5 mV off its lock settles back to it before the step, or 20 ps of D away from it when asked. Missing, garbled, short and truncated parameter files fail with the line and field named.
+`make test` runs test_model on the parameter files in tests/cases/loop_model/ (written by generate.py there). A first-order loop with a linear line, Kdl = 4 ns/V, 20 µA and 0.5 pF shows the step for one cycle, then a correction of Kdl·Icp/C = 0.16 of it, shrinking by 0.84 a cycle to within 0.002. Its bandwidth reads -ln(0.84)·400 MHz/2π. A 2% UP excess settles at 2% of the overlap. A model of twice the bandwidth scores over 20% against it on the agreement figure, and the same model against itself 0%. A swapped pump sign diverges and is reported so, while a loop with half its UP current, which settles more than 10 ps early and comes back to that error after the step, is not taken as diverging, because the test takes each error about the error settled before the step. A bias lag halves the first correction and the loop still converges. Pulses that deliver 75% of I·L at T/8 and 90% at T/32 give a first correction of 0.75·0.16 of the step, small errors that shrink by 1 - 0.9·0.16 a cycle, and a bandwidth from the 90% figure, and a pulse row whose charge has the wrong sign fails. The guard with zero offsets reads below at D = 0.79T, the window from 0.81T to 1.32T and above at 1.34T. A file that holds only what a step reads is refused as a whole model and gives the same step response as the whole file, and a model started 5 mV off its lock settles back to it before the step, or 20 ps of D away from it when asked. Missing, garbled, short and truncated parameter files fail with the line and field named.
 
 A reference at 250 MHz that stops for 60 ns, low or high, and comes back at 500 MHz, and the same from 500 to 250 MHz, with the PFD off, gives pulses of exactly 50% (within 10⁻⁶), where the median period that the model used before would read the first 500 MHz pulses as 25%. With pd_en dropped by los, the model locked at 400 MHz with D = T and back at 250 MHz after a stop low of 60 ns holds vctrl within 1 nV from los to 19 cycles after the return. With pd_en kept high it moves vctrl up by more than 0.1 V (0.26 V), because every returning cycle gives 1.5 ns of UP once los has fallen.
 
