@@ -47,9 +47,9 @@ cload8 out8 0 100f
 * opens 2 ps into the run.
 .nodeset v(xcore.vctrl)={vctrl_start}
 .ic v(xcore.vctrl)={vctrl_start}
-vhold vctrl_hold 0 {vctrl_start}
-vhold_gate hold_gate 0 pwl(0 1 1p 1 2p 0)
-shold vctrl_hold xcore.vctrl hold_gate 0 vctrl_switch
+vctrl_source vctrl_hold 0 {vctrl_start}
+vctrl_gate hold_gate 0 pwl(0 1 1p 1 2p 0)
+sctrl_hold vctrl_hold xcore.vctrl hold_gate 0 vctrl_switch
 .model vctrl_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 .option method=trap klu noopiter
 .end
