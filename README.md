@@ -25,29 +25,30 @@ The outputs are glitch-free by construction. Each output gate retimes its tap en
 | Figure | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | lock.locked | lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic |
-| lock.phase_error_ps | static_phase_error | under 30 ps | 1.99 | 2.47 | 1.16 | schematic |
-| lock.duty2_pct | tap2_duty | 47 to 53% | 51.35 | 51.73 | 50.38 | schematic |
-| lock.power_mw | power | under 10 mW at tt | 8.78 | 6.81 | 9.58 | schematic |
-| line.f_low_mhz | coverage_low | at most 250 MHz | 178.7 | 148.6 | 222.8 | schematic |
-| line.f_high_mhz | coverage_high | at least 500 MHz | 592.5 | 517.0 | 683.2 | schematic |
-| line.overlap_pct | band_overlap | at least 10% | 38.6 | 29.2 | 44.8 | schematic |
-| spacing.spacing_error_ps | tap_spacing, pending | under 19 ps in 20 samples | 6.28 to 23.02, four samples over | | | schematic |
-| model.bandwidth_mhz | bandwidth | 4 to 25 MHz | 6.31 to 10.21 | 7.39 | 5.45 to 14.44 | model |
+| lock.phase_error_ps | static_phase_error | under 30 ps | 7.03 | 8.29 | 11.32 | schematic |
+| lock.duty2_pct | tap2_duty | 47 to 53% | 50.99 | 51.70 | 50.13 | schematic |
+| lock.power_mw | power | under 10 mW at tt | 9.832 | 7.663 | 10.725 | schematic |
+| line.f_low_mhz | coverage_low | at most 250 MHz | 181.0 | 150.4 | 225.4 | schematic |
+| line.f_high_mhz | coverage_high | at least 500 MHz | 596.8 | 519.3 | 689.4 | schematic |
+| line.overlap_pct | band_overlap | at least 10% | 38.6 | 28.3 | 45.0 | schematic |
+| spacing.spacing_error_ps | tap_spacing, pending | under 19 ps in 20 samples | 8.58 to 31.66, six samples over | | | schematic |
+| spacing_nominal.spacing_error_ps | systematic_spacing, the project's own | at most 1 ps | 0.83 | 0.76 | 0.88 | schematic |
+| model.bandwidth_mhz | bandwidth | 4 to 25 MHz | 5.99 to 9.59 | 7.04 | 5.37 to 12.84 | model |
 | model.coldstart_us | cold_start | under 5 µs | 2.01 | 2.22 | 2.33 | model |
 | model.harmonic_locks | harmonic_lock | 0 | 0 | 0 | 0 | model |
-| model.los_flag_ns | los_flag_model | under 20 ns | 11.80 | 16.06 | 8.67 | model |
-| model.min_pulse_pct | los_pulse_model | at least 40% | 50.0 | 50.0 | 50.0 | model |
-| agreement.step_error_pct | model_agreement | under 20% | 9.22 | 7.29 | 7.35 | model against schematic |
-| gates.los_flag_ns, 250/400/500 MHz | los_flag_gates | under 20 ns | 11.82, 11.81, 11.69 | 15.84, 15.81, 16.29 | 8.45, 8.48, 8.71 | schematic |
-| gates.min_pulse_pct, 250/400/500 MHz | los_pulse_gates | at least 40% | 48.64, 48.21, 47.66 | 47.90, 47.35, 46.05 | 48.90, 48.81, 48.39 | schematic |
-| logic.failures, logic.cases | logic_bench, logic_cases | 0, at least 10 | 0 of 327 over the three corners' parameters | | | model and logic |
+| model.los_flag_ns | los_flag_model | under 20 ns | 12.35 | 16.81 | 9.03 | model |
+| model.min_pulse_pct | los_pulse_model | at least 40% | 50.0 | 47.4 | 49.6 | model |
+| agreement.step_error_pct | model_agreement | under 20% | 10.80 | 8.89 | 11.68 | model against schematic |
+| gates.los_flag_ns, 250/400/500 MHz | los_flag_gates | under 20 ns | 12.34, 12.33, 12.18 | 16.64, 16.53, 17.05 | 8.92, 8.93, 9.08 | schematic |
+| gates.min_pulse_pct, 250/400/500 MHz | los_pulse_gates | at least 40% | 42.50, 48.07, 47.67 | 47.94, 47.35, 46.00 | 40.57, 48.67, 48.53 | schematic |
+| logic.failures, logic.cases | logic_bench, logic_cases | 0, at least 10 | 0 of 323 over the three corners' parameters | | | model and logic |
 | reset.unknown_outputs | logic_reset | 0 | 0 | | | logic (Icarus) |
-| los_return.min_pulse_pct | los_return_pulse, the project's own | at least 40% | 49.29 | 48.10 | 49.25 | schematic |
+| los_return.min_pulse_pct, 250/400/500 MHz | los_return_pulse and los_return_pulse_cold, the project's own | at least 40% | 49.28, 49.32, 49.30 | 49.59, 49.68, 49.76, and 48.74, 48.14, 47.93 at −40 °C | 49.41, 49.19, 48.96 | schematic |
 | retime.mtbf_years (tau_ps) | retime_mtbf and retime_mtbf_cold, the project's own | at least 1000 years | 7.7e19 (22.73) | 8.8e7 (33.03), and 8.4e9 (32.58) at −40 °C | 2.0e32 (17.45) | schematic |
 
-The agreement bench now runs the core for four loop time constants of the slowest band after the step (41, 37 and 48 cycles at tt, ss_hot and ff_cold), which moved its figure by at most 0.25 points (doc/blocks/ci.md). The power row holds at tt only, and ff_cold draws 9.58 mW. The line draws 4.7 mW at tt against its 3.0 mW design share, because it was re-sized for tap spacing under mismatch (doc/blocks/line.md). The mismatch draws of the spacing samples follow the order of the devices in the netlist, so the samples changed when the detector gained its latch, and the four misses (21.11, 23.02, 19.47 and 20.40 ps in samples 1, 7, 10 and 19) are those of the run recorded in runs/ci.txt (doc/blocks/spacing.md has an earlier set).
+The power row holds at tt (9.832 mW locked), and the power split bench gives 9.902 mW in bypass there (doc/blocks/power.md); ff_cold draws 10.725 mW, where no row applies. The shortest gate-bench pulses, 40.57% at ff_cold and 42.50% at tt, both at 250 MHz, come from the bench's stand-in for the logic, which moves the band 1 ns after los while the gates still pass the returning pulse; the logic itself waits for the gates to close (signoff/pending, gates_los_reaction). The mismatch draws of the spacing samples follow the order of the devices in the netlist, so the samples changed with the retimed gates, and the six misses (26.17, 31.66, 19.01, 27.02, 21.15 and 26.47 ps in samples 10, 13, 15, 19, 3 and 5) are those of the run recorded in runs/ci.txt.
 
-Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings (band 1 at tt and ff_cold, band 0 at ss_hot, where the guard reads band 1 above), starts 367 to 397 ps from lock, and stops 49 to 62 periods after release once the error has settled. The rate bench ran bietap_core at 41.4 ns per CPU minute at tt right after that run, on a host that gave 15.6 with five benches beside it earlier the same day (runs/rate.txt).
+Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings, starts from a preset of at least T/8 and stops once the error has settled. The rate bench ran bietap_core at 39.4 ns per CPU minute at tt right after the CI run (runs/rate.txt).
 
 At the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low) the lock, model, spacing (without mismatch), line, return sweep, gates and agreement benches were run by hand outside CI on the circuits of 9d4e11b (runs/core_crossings.txt, runs/line_crossings.txt, runs/return_crossings.txt, runs/loop_crossings.txt). The loop locks everywhere with 2.53 to 15.90 ps of phase error and 50.43 to 50.95% duty on tap 2 (schematic), the systematic spacings stay within 0.72 to 0.81 ps of T/8, the line covers 136.6 to 668.3 MHz with 32.0 to 43.9% overlap, the model's bandwidth is 5.18 to 15.95 MHz and its cold start 2.23 to 2.87 µs (model), the return sweep keeps every pulse at 47.93% or more, and the gates bench flags loss of reference in 9.81 to 16.15 ns with no pulse under 41.53% (schematic). Two points there are open (signoff/pending): the agreement bench stops at ss, 1.71 V, −40 °C, where the model settles 26.59 ps from lock (agreement_crossings), and the line's guard-window margin is 8.39 to 9.22% at three crossings against the plan's 10% (line_window_margin). Every block testbench was run at the crossings earlier (runs/crossings.txt, runs/gates_crossings.txt), and those of the changed blocks again for this change (doc/blocks/).
 
@@ -60,13 +61,14 @@ The block testbenches print their own figures (`make blocks`). doc/blocks/ descr
 | Command | What it does |
 |---|---|
 | `make lock` | Runs the lock bench at tt (`CORNER=ss_hot` for another corner) and prints its figures. |
-| `make check` | The test command. Builds everything from source, runs the unit tests and the logic's lint, synthesis and sanity testbench, then `signoff run` on each configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. CI runs it through .ci/run. Its last recorded run (runs/ci.txt) took 22 minutes of wall time and 114.4 CPU minutes of benches on 8 cores with nothing else running, and ended SIGNOFF OPEN with every failing row on the pending list. |
-| `make test` | Unit tests of the C++ measurement code, the loop model and the agreement metric, the spacing measurement, the retime fit, the CI record's CPU table, and the logic bench's refusal of stale parameter files. |
+| `make check` | The test command. Builds everything from source, runs the unit tests and the logic's lint, synthesis and sanity testbench, then `signoff run` on each configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. CI runs it through .ci/run. Its last recorded run (runs/ci.txt) took 27 minutes of wall time and 154.0 CPU minutes of benches on 8 cores with nothing else running, and ended SIGNOFF OPEN with every failing row on the pending list. |
+| `make test` | Unit tests of the C++ measurement code, the loop model and the agreement metric, the spacing measurement, the retime fit, the arbiter fit, the CI record's CPU table, and the logic bench's refusal of stale parameter files. |
 | `make logic-parameters` | Runs the model bench at tt, ss_hot and ff_cold and copies its parameter files into tests/cases/logic/, each with its generator and a digest of circuits/. The logic bench refuses a file whose digest does not match, so run it after any change to a circuit. |
 | `make rtl` | Verilator lint, Yosys synthesis to sky130_fd_sc_hd with a latch check, and the Icarus sanity testbench of the logic. |
 | `make reset` | The Icarus reset test of the logic, outside signoff. |
 | `make -C model logic` | Builds and runs the logic bench around the model. |
 | `make blocks` | Every block testbench at one corner, outside CI. |
+| `benches/power/split CORNER BAND VCTRL MODE` | Supply power of bietap_core by block in locked or bypass mode, outside CI (doc/blocks/power.md). |
 | `make rate` | ngspice's rate on bietap_core at one corner, recorded in runs/rate.txt. |
 | `make crossings` | Every block testbench at the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low), into runs/crossings/. Not run in CI. |
 | `make tables` | gm/ID, current density, ft, intrinsic gain and delay tables at tt. |

@@ -82,3 +82,21 @@ Every transistor bench writes one line a process to cpu.txt in its run folder ("
 ## The CI run of fc24d47
 
 The clean-clone CI run of fc24d47, with these cuts and the retime bench, took 1314 s of wall time on 8 cores with nothing else running, 1134 s of it in the spec group and 147 s in the faults. Its benches used 114.4 CPU minutes: lock 17.9, line 10.1, model 5.4, agreement 20.9, spacing 18.7 for 20 samples, gates 34.8, retime 1.9, and los_return about 4.5 of signoff's wall time. The longest run was the gates bench at ff_cold and 250 MHz, at 9.2 CPU minutes. runs/ci.txt has the table by run. The rate bench gave 41.4 ns per CPU minute at tt right after it, against 15.55 with five benches beside it earlier the same day, so the same benches at that slower rate would come to about 310 CPU minutes, with the longest run near 25. The plan's budget therefore holds on a quiet host of this kind and not yet on a slow one.
+
+## The CI run of 94c6092
+
+This run carries the retimed output gates, the shared gated reference path, the detector's backstop, pulse_limit and the leading line stage. `.ci/run` in a clean clone with an empty HOME took 27 minutes of wall time on 8 cores with nothing else running, and the benches used 154.0 CPU minutes (runs/ci.txt). The host ran bietap_core at 39.4 ns per CPU minute at tt right after, close to the 41.4 of the run of fc24d47, so the growth from 114.4 CPU minutes is the circuits' and the benches'.
+
+| Bench | tt | ss_hot | ff_cold | Whole bench |
+|---|---|---|---|---|
+| lock | 4.7 | 4.7 | 8.5 | 17.9 |
+| line | 2.3 | 1.9 | 4.0 | 8.2 |
+| model | 2.0 | 1.8 | 3.5 | 7.2 |
+| agreement | 6.3 | 9.5 | 16.5 | 32.3 |
+| spacing, 20 samples | 24.6 | | | 24.6 |
+| spacing without mismatch | 0.8 | 1.1 | 2.5 | 4.3 |
+| gates, three rates | 5.8 | 4.5 | 13.7 | 24.1 |
+| return sweep, three rates (and three more at −40 °C under ss_hot) | 6.7 | 15.2 | 11.6 | 33.4 |
+| retime | 0.5 | 0.9 | 0.5 | 1.8 |
+
+The return sweep now runs one rate a run, so its twelve runs spread over the cores and none takes more than 4.1 CPU minutes, where one run of all three rates took 6.2 to 14.8. It grew most, because the retimed gates and the reference enable hold 56 flip-flop pairs more than the kit gates did. The agreement bench at ff_cold took 16.5 CPU minutes, over the 12 allowed for one run, because its first core run started more than 10 ps from the error it settled at and the bench ran it again. The budget is therefore missed by 4 CPU minutes and by that run, and ci_budget stays listed (signoff/pending).
