@@ -99,4 +99,4 @@ This run carries the retimed output gates, the shared gated reference path, the 
 | return sweep, three rates (and three more at −40 °C under ss_hot) | 6.7 | 15.2 | 11.6 | 33.4 |
 | retime | 0.5 | 0.9 | 0.5 | 1.8 |
 
-The return sweep now runs one rate a run, so its twelve runs spread over the cores and none takes more than 4.1 CPU minutes, where one run of all three rates took 6.2 to 14.8. It grew most, because the retimed gates and the reference enable hold 56 flip-flop pairs more than the kit gates did. The agreement bench at ff_cold took 16.5 CPU minutes, over the 12 allowed for one run, because its first core run started more than 10 ps from the error it settled at and the bench ran it again. The budget is therefore missed by 4 CPU minutes and by that run, and ci_budget stays listed (signoff/pending).
+The return sweep now runs one rate a run, so its twelve runs spread over the cores and none takes more than 4.1 CPU minutes, where one run of all three rates took 6.2 to 14.8. It grew most, from 4.5 minutes of signoff's wall time in the run of fc24d47, because the retimed gates and their reference enables cost more per simulated nanosecond than the kit-flip-flop gates did, and the sweep now runs at −40 °C as well. The agreement bench at ff_cold took 16.5 CPU minutes, over the 12 allowed for one run, because its first core run started more than 10 ps from the error it settled at and the bench ran it again. The budget is therefore missed by 4 CPU minutes and by that run, and ci_budget stays listed (signoff/pending).
