@@ -23,6 +23,8 @@ The flag flop's d is tied to vdd and its clock is los_b, so it loads on the rise
 
 clk stays in the backstop NAND so that backstop ends on a returning falling edge at once, and the flag only has to fall before the next rising edge.
 
+The race of a returning edge with the flag's sample is ordered with a stated MTBF rather than left to the sweep. The flag flop is the regenerative flip-flop of the retime bench, which in the CI run of 94c6092 (runs/ci.txt, schematic) fitted a time constant of 32.58 ps and a conservative aperture of 13.84 ns at ss, 1.71 V, −40 °C. Taking 10 ns of the timeout's 14.9 ns there as the resolution time, one loss of reference a second and a returning edge every 2 ns, MTBF = e^(t_r/τ)/(T_w · f_clk · f_event) comes to about 1e125 years. That figure is arithmetic on the retime bench's fit, which clocks the flip-flop through two kit inverters where the flag is clocked by los_b (signoff/pending, retime_clock_edges).
+
 | Stop | stopped_high | backstop |
 |---|---|---|
 | high | set when los rises | rises at the second trip, falls on the first returning falling edge |
