@@ -46,6 +46,8 @@ The outputs are glitch-free by construction. Each output gate retimes its tap en
 | los_return.min_pulse_pct, 250/400/500 MHz | los_return_pulse and los_return_pulse_cold, the project's own | at least 40% | 49.28, 49.32, 49.30 | 49.59, 49.68, 49.76, and 48.74, 48.14, 47.93 at −40 °C | 49.41, 49.19, 48.96 | schematic |
 | retime.mtbf_years (tau_ps) | retime_mtbf and retime_mtbf_cold, the project's own | at least 1000 years | 7.7e19 (22.73) | 8.8e7 (33.03), and 8.4e9 (32.58) at −40 °C | 2.0e32 (17.45) | schematic |
 
+The static phase error figures above are without device mismatch. With device mismatch the static phase error exceeds 30 ps in some samples.
+
 The power row holds at tt (9.832 mW locked), and the power split bench gives 9.902 mW in bypass there (doc/blocks/power.md); ff_cold draws 10.725 mW, where no row applies. The shortest gate-bench pulses, 40.57% at ff_cold and 42.50% at tt, both at 250 MHz, come from the bench's stand-in for the logic, which moves the band 1 ns after los while the gates still pass the returning pulse; the logic itself waits for the gates to close (signoff/pending, gates_los_reaction). The mismatch draws of the spacing samples follow the order of the devices in the netlist, so the samples changed with the retimed gates, and the six misses (26.17, 31.66, 19.01, 27.02, 21.15 and 26.47 ps in samples 10, 13, 15, 19, 3 and 5) are those of the run recorded in runs/ci.txt.
 
 Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings, starts from a preset of at least T/8 and stops once the error has settled. The rate bench ran bietap_core at 39.4 ns per CPU minute at tt right after the CI run (runs/rate.txt).

@@ -63,6 +63,8 @@ Every locked vctrl lies between the inner thresholds (vin_low to vin_high), wher
 
 The last rows come from a second part of the same bench, in which three PFDs run at zero lead, each onto a pump and a filter preset to vin_low, vmid and vin_high. The drift of vctrl over 16 cycles is the net charge of the overlap pulses, and the UP excess converts it to ps at the filter's 0.34 pF and 20 uA. The tt run still converted with the first 0.54 pF filter, so its UP excess above is recomputed from its printed drift. At tt the drift points toward the middle of the window from both ends. At ss_hot the pump leans to UP (3.4 ps at vmid, 5.1 ps at vin_low) and at ff_cold to DN (4.1 ps at vmid, 7.7 ps at vin_high). Every point stays inside the 10 ps that the static phase error budget gives the pump and the overlap, with the least room at ff_cold near vin_high.
 
+These figures are without device mismatch. With device mismatch the static phase error exceeds 30 ps in some samples.
+
 ### PFD
 
 The pfd bench drives every flip-flop clock pin from its own two-inverter driver of tap receiver strength, and loads each output pair with a pump fed from its own bias generator.
