@@ -21,13 +21,14 @@ XS6 t5p t5n t6p t6n pbias band0 band1 vdd vss delay_line_stage
 XS7 t6p t6n t7p t7n pbias band0 band1 vdd vss delay_line_stage
 XS8 t7p t7n t8p t8n pbias band0 band1 vdd vss delay_line_stage
 
-* Stage 9 loads tap 8 like any other stage. Its outputs are not ports, so a
-* gate load equal to one tap_receiver input inverter stands in for the receiver there.
-XS9 t8p t8n t9p t9n pbias band0 band1 vdd vss delay_line_stage
-XGP1 vdd t9p vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.3 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ same as XPI1 of tap_receiver
-XGN1 vss t9p vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as XNI1 of tap_receiver
-XGP2 vdd t9n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.3 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as XGP1 on the other side
-XGN2 vss t9n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as XGN1 on the other side
+* Stage 9 loads tap 8 like any other stage. It is a half-current copy of a
+* line stage, and its outputs carry half of one tap_receiver input inverter
+* in place of the receiver.
+XS9 t8p t8n t9p t9n pbias band0 band1 vdd vss delay_line_dummy_stage
+XGP1 vdd t9p vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half of XPI1 of tap_receiver
+XGN1 vss t9p vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.3 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ half of XNI1 of tap_receiver
+XGP2 vdd t9n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as XGP1 on the other side
+XGN2 vss t9n vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.3 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ as XGN1 on the other side
 
 * wire loads
 CW1 pbias vss 20f
@@ -69,3 +70,43 @@ CW4 bp1 vss 2f
 CW5 bn0 vss 2f
 CW6 bn1 vss 2f
 .ends delay_line_stage
+
+* Stage 9 at about half a line stage's current. The pull-downs keep a line
+* stage's size, since they are tap 8's load, and all else is halved but the
+* pull-ups' width. Each output edge couples charge onto pbias through its
+* pull-up's gate-drain overlap, so the pull-ups keep a line stage's width at
+* twice its length (at 1.5/0.35 spacing 3 moved by 0.24 ps). Names and order
+* follow delay_line_stage, so that the kit's mismatch draws land on the same
+* devices.
+.subckt delay_line_dummy_stage ap an yp yn pbias band0 band1 vdd vss
+
+* pull-downs
+XN1 yp an vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=0.3 ad=0.4292 as=0.4292 pd=3.54 ps=3.54 $ the same as a line stage's, it is tap 8's load
+XN2 yn ap vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=0.3 ad=0.4292 as=0.4292 pd=3.54 ps=3.54 $ as XN1
+
+* pull-ups, mirrors of the line_bias diode
+XP1 yp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about half of a line pull-up's current, and its full width so that the output edges couple the same charge onto pbias
+XP2 yn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XP1
+
+* cross-coupled pair
+XX1 yp yn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of a line stage's XX1
+XX2 yn yp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XX1
+
+* band capacitors
+XMP0 yp bp0 sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66 $ 6.55 fF at tt, half of a line stage's XMP0
+XMP1 yp bp1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58 $ 14.9 fF, half of a line stage's XMP1
+XMN0 yn bn0 sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66 $ as XMP0
+XMN1 yn bn1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58 $ as XMP1
+XSP0 bp0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.565 l=0.15 ad=0.1639 as=0.1639 pd=1.71 ps=1.71 $ half of a line stage's XSP0, the same time constant with XMP0
+XSP1 bp1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.285 l=0.15 ad=0.3727 as=0.3727 pd=3.15 ps=3.15 $ half of a line stage's XSP1
+XSN0 bn0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.565 l=0.15 ad=0.1639 as=0.1639 pd=1.71 ps=1.71 $ as XSP0
+XSN1 bn1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.285 l=0.15 ad=0.3727 as=0.3727 pd=3.15 ps=3.15 $ as XSP1
+
+* wire loads, half of a line stage's
+CW1 yp vss 5f
+CW2 yn vss 5f
+CW3 bp0 vss 1f
+CW4 bp1 vss 1f
+CW5 bn0 vss 1f
+CW6 bn1 vss 1f
+.ends delay_line_dummy_stage

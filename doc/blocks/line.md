@@ -2,9 +2,9 @@
 
 ## Delay line
 
-The line is eleven identical pseudo-differential stages. Each side of a stage is a pseudo-NMOS inverter: a 1.48/0.3 nfet pull-down and a pfet_01v8_lvt 3/0.35 pull-up whose gate is pbias. A cross-coupled nfet pair (0.84/0.3, about half the pull-down) sits between the two outputs, as in "Delay-Locked Loop Offering a 112 GHz Phase Density for a Time-Interleaved Analog-to-Digital Converter", chapter 3 section 3.1.5 and chapter 4 sections 4.2 and 4.3. Each side feeds the opposite side of the next stage, so yp follows ap and the stage does not invert. Stages 0 to 8 drive taps 0 to 8. Stage 9 loads tap 8, and its own outputs carry dummy gates equal to one tap receiver's input inverter. A leading stage sits between the reference receiver and stage 0, so that stage 0 is driven by line edges as every other stage is, and its outputs carry the same dummy gates beside stage 0's inputs.
+The line is eleven pseudo-differential stages, and the first ten are identical. Each side of a stage is a pseudo-NMOS inverter: a 1.48/0.3 nfet pull-down and a pfet_01v8_lvt 3/0.35 pull-up whose gate is pbias. A cross-coupled nfet pair (0.84/0.3, about half the pull-down) sits between the two outputs, as in "Delay-Locked Loop Offering a 112 GHz Phase Density for a Time-Interleaved Analog-to-Digital Converter", chapter 3 section 3.1.5 and chapter 4 sections 4.2 and 4.3. Each side feeds the opposite side of the next stage, so yp follows ap and the stage does not invert. Stages 0 to 8 drive taps 0 to 8. Stage 9 only loads tap 8 and runs at about half a line stage's current (Stage 9 at half current, below). A leading stage sits between the reference receiver and stage 0, so that stage 0 is driven by line edges as every other stage is, and its outputs carry the same dummy gates beside stage 0's inputs.
 
-All twenty-two pull-ups are 1:1 mirrors of one diode in line_bias, so the line's speed is set by a current rather than by a pfet's overdrive on vctrl. In the first line the tuning pfet sat on vctrl at low overdrive and a fixed pull-up followed vdd, and a band's delay at vmid spread 2.55 times over process, supply and temperature. With a fixed pull-up current the line's own delay hardly moves with process and temperature, so what is left is the spread of the current and of the capacitors.
+The twenty pull-ups of the leading stage and stages 0 to 8 are 1:1 mirrors of one diode in line_bias, so the line's speed is set by a current rather than by a pfet's overdrive on vctrl. In the first line the tuning pfet sat on vctrl at low overdrive and a fixed pull-up followed vdd, and a band's delay at vmid spread 2.55 times over process, supply and temperature. With a fixed pull-up current the line's own delay hardly moves with process and temperature, so what is left is the spread of the current and of the capacitors.
 
 The pull-downs and the cross-coupled pair are twice the minimum length and width. At minimum size their threshold spread moved single tap spacings by 11 and 14 ps sigma, where the plan's tap spacing budget allows 4.5 ps sigma a spacing (see Matching below). The larger devices load the tap nodes more, and line_bias gives the pull-ups about 1.5 times the current of the minimum-size line to keep the same speed.
 
@@ -255,6 +255,50 @@ At tt tap 0 stops only above vmid in bands 2 and 3 at 500 MHz, where D is alread
 
 We tried a leading stage whose band switches stay off, so that it runs at band 0's speed in every band and drives stage 0 with a full swing. Without mismatch it put spacing 8 at 314.72 ps at tt, 2.22 ps over T/8 against the 1 ps of the systematic spacing row, because in band 1 stage 0's input edge is then faster than every other stage's (the tap spacing bench's page, Systematic spacings). The stop map of that line at tt and 500 MHz (bands 2 and 3, 340 CPU s) kept tap 0 running at every point up to vout_high, with the same tap counts as the line without a leading stage. The line keeps the leading stage as it was.
 
+### Stage 9 at half current
+
+Stage 9 only loads tap 8, so it is a stage of its own, delay_line_dummy_stage. Its pull-downs are a line stage's 1.48/0.3, since their gates are tap 8's load. The pair, the band capacitors and their switches, the wire loads and the receiver stand-in on its outputs are half of a line stage's. The pull-ups are pfet_01v8_lvt 3/0.7, which carry a little under half a line pull-up's current and keep its width. Each output edge couples charge onto pbias through its pull-up's gate-drain overlap, and pbias is shared by the whole line, so a narrower pull-up changes the ripple that every stage sees. Pull-ups at 1.5/0.35 put spacing 3 0.15 to 0.26 ps shorter, which took the worst error to 0.98, 1.02 and 1.12 ps at tt, ss_hot and ff_cold, and a run of the bench outside signoff with twice its time steps gave the same shift (worst error 0.70 ps before and 0.94 ps after at tt), so the shift is the circuit's and not the step's.
+
+Against a line stage's, the outputs now swing from vdd to 0.05 V instead of 0.12 V, rise from 0.5 to 1.3 V about 12% slower and fall about 1.8 times faster, because the full pull-downs fight half the current into half the capacitance. In a deck of the line with its receivers at tt, vctrl at vmid and each band near its own rate, tap 8's receiver switched within 0.6 ps of where it did before in every band. A stage 9 at a quarter of the current fell 2.4 times faster, and the earlier gate charge of its pull-downs delayed tap 8's clock by 0.9 ps at tt in the spacing bench.
+
+The spacing bench without mismatch (`signoff sim signoff/bietap.toml spacing_nominal --corner CORNER`, schematic) before the change (CI run in runs/ci.txt, whose circuits are those of commit 01b6d23) and after it:
+
+| Spacing (ps) | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| 1, out1 to out2 | 312.98 | 312.70 | 312.76 | 312.48 | 312.96 | 312.68 |
+| 2 | 312.83 | 312.98 | 312.80 | 312.89 | 313.01 | 313.00 |
+| 3 | 311.67 | 311.87 | 311.74 | 311.98 | 311.62 | 311.94 |
+| 4 | 312.30 | 312.03 | 312.39 | 312.16 | 312.16 | 312.13 |
+| 5 | 312.54 | 312.25 | 313.02 | 312.68 | 312.91 | 312.56 |
+| 6 | 313.21 | 313.32 | 312.31 | 312.32 | 312.74 | 312.62 |
+| 7, out7 to out8 | 312.11 | 312.74 | 312.21 | 313.05 | 311.95 | 312.73 |
+| 8, out8 to the next out1 | 312.55 | 312.35 | 313.11 | 312.59 | 312.66 | 312.38 |
+| worst error | 0.83 | 0.82 | 0.76 | 0.55 | 0.88 | 0.56 |
+| CPU (s) | 49 | 77 | 63 | 125 | 149 | 225 |
+
+Spacing 7 (c7 to c8) grows by 0.6 to 0.8 ps at every corner and spacing 3, the shortest before, by 0.2 to 0.3 ps, while spacings 1, 4, 5 and 8 shorten by 0.2 to 0.5 ps. Every spacing stays within 1 ps of T/8. The before column's CPU is the CI host's.
+
+The line bench (`signoff sim signoff/bietap.toml line --corner CORNER`), the lock bench at tt and the block bench at tt (`benches/blocks/run delay_line tt`), before and after, on the schematic:
+
+| Figure | Before | After |
+|---|---|---|
+| line tt: f_low_mhz to f_high_mhz | 181.0 to 596.8 | 181.2 to 597.4 |
+| line tt: overlap_pct, window_margin_pct, window_margin_500mhz_pct | 38.6, 10.5, 25.5 | 38.3, 10.4, 25.6 |
+| line tt: kdl_ps_per_v, line_power_mw, supply_ps_per_mv | 2577, 5.13, −0.95 | 2461, 4.87, −0.92 |
+| line ff_cold: f_low_mhz to f_high_mhz | 225.4 to 689.4 | 225.4 to 690.1 |
+| line ff_cold: overlap_pct, window_margin_pct, window_margin_500mhz_pct | 45.0, 10.9, 14.5 | 45.1, 10.9, 14.4 |
+| line ff_cold: kdl_ps_per_v, line_power_mw | 3132, 5.52 | 3094, 5.22 |
+| lock tt: locked, phase_error_ps, duty2_pct | 1, 7.03, 50.99 | 1, 7.00, 51.00 |
+| lock tt: power_mw | 9.832 | 9.573 |
+| block tt: vctrl to pbias (MHz) | 46.4 | 46.1 |
+| block tt: Kdl (ps/V), line_power_mw | 2326, 5.13 | 2328, 4.88 |
+| block tt: line duty, tap 0 to tap 8 (ps) | 12.46 | 13.38 |
+| block tt: tap 8 receiver duty, delay (ps) | 16.71, 216.4 | 16.34, 216.7 |
+
+The before figures of the line and lock benches are from the CI run in runs/ci.txt, and the block bench's from a run on commit 01b6d23. The after runs took 184 and 360 CPU s for the line bench at tt and ff_cold, 404 s for the lock bench and 62 s for the block bench. The line bench's Kdl moves by 4% at tt while the block bench's does not, so we read that as the bench's fit over ±20 mV rather than the line. pbias now carries 20 pull-up gates of 3/0.35 and two of 3/0.7, and the pole from vctrl to pbias moves from 46.4 to 46.1 MHz. The power saved is on the power page (Power, section Stage 9 at half current).
+
+The 20-sample mismatch run at tt (`signoff sim signoff/bietap.toml spacing --corner tt -j 3`, 29 CPU minutes) gave 8.47 to 31.31 ps with five samples over 19 ps, against 8.58 to 31.66 ps with six in the CI run in runs/ci.txt. Stage 9 keeps its devices' names and order, so each sample draws the same mismatch as before, and every sample moved by under 0.7 ps. Sample 15 went from 19.01 to 18.71 ps. The row is still missed.
+
 ## Matching
 
 The tap spacing row depends on how evenly the line and the receivers place their edges under mismatch. The spacing bench gives the figure (see the tap spacing bench's own page, which also records each attempt on the row). The spread of single spacings was first traced to its devices with a small deck of four line copies, each with its receivers, in which the kit's mismatch acted on one group of devices at a time. In short, the former tap receivers gave 31 ps sigma a spacing, the line's cross-coupled pair 14 ps, its pull-downs 11 ps and its pull-ups 5 ps, which led to the present receiver and the larger pull-downs and pair.
@@ -265,7 +309,7 @@ The same method on the whole core, with the present sizes, puts the line's pull-
 
 The guard-window margin is 6.9 to 11.7% over the seven points, short of the plan's 10% at ss_cold (6.9%, at 500 MHz in band 0) and tt_passive_high (8.6%, and 8.8% with the leading stage). ss_cold has not been run with the leading stage. Band 0 spreads 1.32 times over the corners, mostly the resistor's ±14%, and at 500 MHz its slowest point sits close to the top of the window, while band 3's fastest point must stay under 250 MHz at the bottom of it. A faster line would move the shortfall to ff_cold's low end.
 
-The line takes 5.13 mW at the tt lock point with its leading stage (4.71 mW before), over the plan's 3.0 mW for the line, because the matched sizes need about 1.5 times the current and the leading stage adds a tenth. The core is at 9.50 mW in locked mode at tt, and bypass mode has not been run on it.
+The line takes 4.88 mW at the tt lock point with its leading stage and stage 9 at half current (block bench), over the plan's 3.0 mW for the line, because the matched sizes need about 1.5 times the current and the leading stage adds a tenth. The core is at 9.573 mW in locked mode at tt (lock bench) and 9.642 mW in bypass (split bench).
 
 The 20-sample run of the tap spacing row misses in eight samples with the leading stage (worst 30.80 ps against 19, spacing bench on commit 54b259b) and missed in four before it (CI run recorded in runs/ci.txt), so the row is pending. The tap spacing bench's own page gives the causes and the three recorded attempts.
 

@@ -47,3 +47,16 @@ In locked mode ref_on holds every reference NAND closed, yet each gate's referen
 The smaller second inverter of the output buffer gives 94 and 103 ps fall and rise into 100 fF at tt instead of 76 and 82 ps, with 2.87 ps of duty distortion (output_buffer bench). The first inverter, which sets most of the buffer's mismatch in the spacing samples (doc/blocks/spacing.md), was kept.
 
 A line_bias diode at a third of a pull-up saved another 0.23 mW but was dropped, because the line then rippled, settled slowly and did not keep its ratio over the corners (doc/design_notes.md, Landing under the power row).
+
+## Stage 9 at half current
+
+Stage 9 of the line drives no tap. It is there so that tap 8 carries the same load as every other tap, and that load is the gate of its two pull-downs. It is now a copy of a line stage with its pull-downs kept and the rest at about half the current (Delay line, line bias, reference receiver and tap receivers, section Stage 9 at half current). The split bench at tt in band 1 from 0.70 V, before on the circuits of commit 01b6d23 and after on this change (schematic, 3.5 to 3.8 CPU minutes a run):
+
+| Block | Locked before (mW) | Locked after (mW) | Bypass before (mW) | Bypass after (mW) |
+|---|---|---|---|---|
+| delay line | 5.157 | 4.897 | 5.159 | 4.899 |
+| line_bias | 0.425 | 0.425 | 0.425 | 0.426 |
+| every other block | 4.252 | 4.252 | 4.318 | 4.317 |
+| total | 9.834 | 9.574 | 9.902 | 9.642 |
+
+The change saves 0.260 mW in both modes, a little over half of one stage's 0.47 mW. The lock bench reads 9.573 mW at tt against 9.832 mW before (`signoff sim signoff/bietap.toml lock --corner tt`). That is less than half of the 0.6 mW that the kit cells' layout parasitics and the control logic are expected to add. A stage 9 at a quarter of the current saved 0.333 mW (9.501 mW locked, 9.569 mW bypass) but put tap 8's clock late, and it was not kept.
