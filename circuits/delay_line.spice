@@ -2,13 +2,14 @@
 .subckt delay_line ip in t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n pbias band0 band1 vdd vss
 
 * The leading stage turns the reference receiver's CMOS edges into line edges,
-* so stage 0 is driven as every other stage is. Its outputs carry the same
-* receiver stand-in as stage 9 on top of the next stage.
-XSL ip in lp ln pbias band0 band1 vdd vss delay_line_stage
-XLP1 vdd lp vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.3 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ same as XPI1 of tap_receiver
-XLN1 vss lp vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as XNI1 of tap_receiver
-XLP2 vdd ln vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.3 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as XLP1 on the other side
-XLN2 vss ln vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as XLN1 on the other side
+* so stage 0 is driven as every other stage is. It is a half-size stage with
+* half of the receiver stand-in that stage 9 carries, so that lp and ln carry
+* half of a tap's charge at half of its current.
+XSL ip in lp ln pbias band0 band1 vdd vss delay_line_leading_stage
+XLP1 vdd lp vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half of XPI1 of tap_receiver
+XLN1 vss lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kit minimum, because stage 0's full-size XN2 already gives lp more than half of a tap's nfet gate load
+XLP2 vdd ln vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as XLP1 on the other side
+XLN2 vss ln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XLN1 on the other side
 
 * stages 0 to 8
 XS0 lp ln t0p t0n pbias band0 band1 vdd vss delay_line_stage
@@ -69,3 +70,40 @@ CW4 bp1 vss 2f
 CW5 bn0 vss 2f
 CW6 bn1 vss 2f
 .ends delay_line_stage
+
+* The leading stage, delay_line_stage at half its widths, capacitors and wire,
+* with the same devices in the same order.
+.subckt delay_line_leading_stage ap an yp yn pbias band0 band1 vdd vss
+
+* pull-downs
+XN1 yp an vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.3 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ half of the stage's XN1
+XN2 yn ap vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.3 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ as XN1
+
+* pull-ups, mirrors of the line_bias diode
+XP1 yp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of a line pull-up, the same length so that it copies the diode at half the current
+XP2 yn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XP1
+
+* cross-coupled pair
+XX1 yp yn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of the stage's pair, at the kit's minimum width
+XX2 yn yp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XX1
+
+* band capacitors
+XMP0 yp bp0 sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66 $ 6.6 fF at tt, half of the stage's XMP0 with its perimeter
+XMP1 yp bp1 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 $ 14.9 fF, half of the stage's XMP1
+XMN0 yn bn0 sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66 $ as XMP0
+XMN1 yn bn1 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 $ as XMP1
+XSP0 bp0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.565 l=0.15 ad=0.1639 as=0.1639 pd=1.71 ps=1.71 $ half of the stage's XSP0 for half the capacitor
+XSP1 bp1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.285 l=0.15 ad=0.3727 as=0.3727 pd=3.15 ps=3.15 $ half of the stage's XSP1
+XSN0 bn0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.565 l=0.15 ad=0.1639 as=0.1639 pd=1.71 ps=1.71 $ as XSP0
+XSN1 bn1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.285 l=0.15 ad=0.3727 as=0.3727 pd=3.15 ps=3.15 $ as XSP1
+
+* Wire loads. The outputs carry 1 fF less than half of a tap's 10 fF, which
+* takes back the overlap and Miller load of stage 0's full-size inputs, so
+* lp and ln rise as they did with a full leading stage.
+CW1 yp vss 4f
+CW2 yn vss 4f
+CW3 bp0 vss 1f
+CW4 bp1 vss 1f
+CW5 bn0 vss 1f
+CW6 bn1 vss 1f
+.ends delay_line_leading_stage
