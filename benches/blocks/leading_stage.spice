@@ -3,7 +3,6 @@
 .include cells.spice
 
 .csparam supply={vdd}
-.csparam fref={fref_mhz}
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -2,9 +2,9 @@
 
 ## Delay line
 
-The line is eleven identical pseudo-differential stages. Each side of a stage is a pseudo-NMOS inverter: a 1.48/0.3 nfet pull-down and a pfet_01v8_lvt 3/0.35 pull-up whose gate is pbias. A cross-coupled nfet pair (0.84/0.3, about half the pull-down) sits between the two outputs, as in "Delay-Locked Loop Offering a 112 GHz Phase Density for a Time-Interleaved Analog-to-Digital Converter", chapter 3 section 3.1.5 and chapter 4 sections 4.2 and 4.3. Each side feeds the opposite side of the next stage, so yp follows ap and the stage does not invert. Stages 0 to 8 drive taps 0 to 8. Stage 9 loads tap 8, and its own outputs carry dummy gates equal to one tap receiver's input inverter. A leading stage sits between the reference receiver and stage 0, so that stage 0 is driven by line edges as every other stage is, and its outputs carry the same dummy gates beside stage 0's inputs.
+The line is eleven pseudo-differential stages, the last ten of them identical. Each side of a stage is a pseudo-NMOS inverter: a 1.48/0.3 nfet pull-down and a pfet_01v8_lvt 3/0.35 pull-up whose gate is pbias. A cross-coupled nfet pair (0.84/0.3, about half the pull-down) sits between the two outputs, as in "Delay-Locked Loop Offering a 112 GHz Phase Density for a Time-Interleaved Analog-to-Digital Converter", chapter 3 section 3.1.5 and chapter 4 sections 4.2 and 4.3. Each side feeds the opposite side of the next stage, so yp follows ap and the stage does not invert. Stages 0 to 8 drive taps 0 to 8. Stage 9 loads tap 8, and its own outputs carry dummy gates equal to one tap receiver's input inverter. A leading stage sits between the reference receiver and stage 0, so that stage 0 is driven by line edges as every other stage is. It is the same stage at half its widths, capacitors and wire, and its outputs carry half of the same dummy gates beside stage 0's full-size inputs (Half-size leading stage, below).
 
-All twenty-two pull-ups are 1:1 mirrors of one diode in line_bias, so the line's speed is set by a current rather than by a pfet's overdrive on vctrl. In the first line the tuning pfet sat on vctrl at low overdrive and a fixed pull-up followed vdd, and a band's delay at vmid spread 2.55 times over process, supply and temperature. With a fixed pull-up current the line's own delay hardly moves with process and temperature, so what is left is the spread of the current and of the capacitors.
+The twenty pull-ups of stages 0 to 9 are 1:1 mirrors of one diode in line_bias, and the leading stage's two are half-width copies of it, so the line's speed is set by a current rather than by a pfet's overdrive on vctrl. In the first line the tuning pfet sat on vctrl at low overdrive and a fixed pull-up followed vdd, and a band's delay at vmid spread 2.55 times over process, supply and temperature. With a fixed pull-up current the line's own delay hardly moves with process and temperature, so what is left is the spread of the current and of the capacitors.
 
 The pull-downs and the cross-coupled pair are twice the minimum length and width. At minimum size their threshold spread moved single tap spacings by 11 and 14 ps sigma, where the plan's tap spacing budget allows 4.5 ps sigma a spacing (see Matching below). The larger devices load the tap nodes more, and line_bias gives the pull-ups about 1.5 times the current of the minimum-size line to keep the same speed.
 
@@ -221,6 +221,64 @@ The block bench was run at tt and at the four crossings on the same commit (`ben
 
 At tt the block bench read 12.1 ps of line duty, +16.0 ps on tap 8's receiver and 4.72 mW before the leading stage. The line's duty distortion from tap 0 to tap 8 is over its 20 ps share at ss_cold (28.4 ps) and tt_passive_high (24.5 ps), both in band 0. It was so before the leading stage too, with 29.5 and 24.9 ps on commit 3b1015a (the same command). There tap 8's receiver read +16.8 and +0.8 ps, against +10.0 and −6.8 ps now, so the receiver's duty moves by about 7 ps with the edges that reach it, which we have not traced.
 
+### Half-size leading stage
+
+The leading stage's own delay does not matter, because c0 is taken after stage 0. Only the shape of lp and ln at stage 0's inputs does, so the stage is now delay_line_stage at half its widths, MIM capacitors, band switches and wire (delay_line_leading_stage), with half of the receiver stand-in on its outputs. Its pull-ups are 1.5/0.35 copies of the line_bias diode and carry 0.494 of a full pull-up's current at tt (a DC operating point with the drains at vdd/2). It has as many devices as a full stage, in the same order and under the same names, and the stand-in devices keep their places, so a mismatch sample draws the same values for the same devices as before.
+
+Stage 0's inputs stay full size, so lp and ln are relatively heavier than a half copy of a tap node would be. Stage 0's pull-down gates alone give lp more nfet gate load than half of what a tap carries, so the stand-in's nfets are at the kit's minimum (0.42/0.15) and only its pfets are halved. With 5 fF of wire, half of a tap's, lp still rose about 6% slower than with the full stage (239.5 against 226.6 ps in band 0), which is the overlap and Miller load of stage 0's inputs. The stage therefore has 4 fF on each output.
+
+The leading stage bench drives the line at vmid in each band at that band's period (D(vmid) at tt) and gives the 20/80 times of lp, tap 0 and tap 1 and the level at which each pair's two sides cross on the rising front:
+
+    benches/blocks/run leading_stage tt
+
+Both runs are from the schematic, the full stage on commit 01b6d23 and the half stage on commit 2ca04b8 (about 15 CPU s each). The n side of each pair reads within 2.2 ps of the p side, and tap 1 moved by at most 0.7 ps.
+
+| Band | lp rise (ps) | lp fall (ps) | t0p rise (ps) | t0p fall (ps) | t1p rise, fall (ps) | lp/ln crossing (mV) | tap 0 crossing (mV) |
+|---|---|---|---|---|---|---|---|
+| 0 | 226.6 → 225.2 | 127.6 → 122.0 | 257.7 → 258.1 | 169.0 → 169.6 | 254.3, 173.2 | 646 → 623 | 788 → 789 |
+| 1 | 304.0 → 303.3 | 167.3 → 162.2 | 351.1 → 351.7 | 227.5 → 228.6 | 346.2, 231.9 | 642 → 623 | 796 → 798 |
+| 2 | 413.8 → 414.9 | 224.3 → 219.2 | 478.6 → 479.3 | 310.1 → 311.3 | 471.2, 314.7 | 636 → 618 | 800 → 801 |
+| 3 | 489.6 → 490.9 | 264.0 → 258.7 | 566.9 → 567.6 | 367.9 → 369.3 | 557.2, 372.1 | 634 → 617 | 801 → 802 |
+
+The low level of lp rose by at most 1.0 mV (115.7 mV in band 3) and that of tap 0 moved by at most 0.6 mV. Note that lp does not rise and fall like tap 0, with either stage. It rises 13 to 14% and falls 28 to 30% faster than t0p, and its two sides cross 165 to 185 mV lower, because the stage's pull-downs are driven by the receiver's rail-to-rail edges. We kept the full stage's lp rather than aiming at tap 0's. The 5 fF version, whose lp was slower and so nearer tap 0's, slowed tap 0 itself by 3 to 5 ps and raised its crossing by 5 to 9 mV. In the spacing bench without mismatch at tt (`signoff sim signoff/bietap.toml spacing_nominal --corner tt`) that doubled the line's own error at stage 1 (line_error_ps 3.05 against 1.46 ps) and gave a worst spacing of 0.91 ps.
+
+The figures below are from the schematic. The full stage's are those of the CI run of commit 94c6092, whose circuits are those of 01b6d23, except the delay_line block bench rows, which were run on 01b6d23. The half stage's were run on commit 2ca04b8.
+
+| Figure | Full leading stage | Half-size leading stage |
+|---|---|---|
+| spacing_nominal at tt: worst spacing (ps), spacing 1, spacing 8 | 0.83, 312.98, 312.55 | 0.86, 312.94, 312.20 |
+| spacing_nominal at tt: line_error_ps, tap_clock_error_ps | 1.46, 0.61 | 1.90, 0.84 |
+| spacing_nominal at ss_hot: worst spacing (ps), spacing 1, spacing 8 | 0.76, 312.76, 313.11 | 0.52, 312.60, 312.84 |
+| spacing_nominal at ff_cold: worst spacing (ps), spacing 1, spacing 8 | 0.88, 312.96, 312.66 | 0.78, 312.70, 312.40 |
+| lock at tt: locked, phase_error_ps, duty2_pct | 1, 7.03, 50.99 | 1, 4.93, 51.05 |
+| lock at tt: power_mw | 9.832 | 9.586 |
+| line at tt: f_low_mhz to f_high_mhz, overlap_pct | 181.0 to 596.8, 38.6 | 181.1 to 596.7, 38.3 |
+| line at tt: window_margin_pct, window_margin_500mhz_pct | 10.48, 25.53 | 10.26, 25.56 |
+| line at tt: kdl_ps_per_v, line_power_mw, supply_ps_per_mv | 2577, 5.13, −0.95 | 2464, 4.89, −0.86 |
+| line at ff_cold: f_low_mhz to f_high_mhz, overlap_pct | 225.4 to 689.4, 45.0 | 225.5 to 690.3, 45.0 |
+| line at ff_cold: window_margin_pct, window_margin_500mhz_pct | 10.93, 14.47 | 10.85, 14.66 |
+| line at ff_cold: kdl_ps_per_v, line_power_mw, supply_ps_per_mv | 3132, 5.52, −10.89 | 3172, 5.27, −1.01 |
+| delay_line block bench at tt: vctrl to pbias (MHz) | 46.4 | 46.6 |
+| delay_line block bench at tt: line_power_mw | 5.13 | 4.89 |
+| CPU (spacing_nominal at tt, ss_hot, ff_cold) | 49, 63, 149 s | 76, 80, 218 s |
+| CPU (lock at tt, line at tt and ff_cold) | 283, 136, 240 s | 376, 190, 391 s |
+
+With two pull-up gates at half width, pbias carries a little less gate capacitance, and the pole from vctrl to pbias moved from 46.4 to 46.6 MHz. The pull-up current at the three ladder taps is set by the diode and did not change (202, 155 and 99 uA). D at the ladder taps moved by less than 3 ps in every band, and the block bench's Kdl at its lock point from 2326 to 2312 ps/V. The line bench's Kdl at tt read 2464 ps/V at 705 mV, against 2577 ps/V in the CI run and 2414 ps/V at 705 mV on commit 54b259b (Leading stage, above). Every systematic spacing stays within 1 ps of T/8. At tt the worst is spacing 6 (313.36 ps), which the leading stage does not set, and the line's error at stage 1 rose from 1.46 to 1.90 ps. The supply figure at ff_cold of −10.89 ps/mV in the CI run is far from every other point's (−0.69 to −1.05), and we have not traced it.
+
+The 20 fixed-seed samples of the tap spacing row at tt (`signoff sim signoff/bietap.toml spacing --corner tt -j 2`, commit 2ca04b8, schematic, 2147 CPU s in all) draw the same values for the same devices as the CI run of commit 94c6092, and every sample moved by 0.44 ps or less. The worst is still sample 13, at 31.43 ps against 31.66 ps, and five samples are over 19 ps against six, because sample 15 went from 19.01 to 18.89 ps.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| full stage (ps) | 15.51 | 13.98 | 21.15 | 14.46 | 26.47 | 8.58 | 14.88 | 15.96 | 13.53 | 26.17 |
+| half stage (ps) | 15.34 | 14.15 | 20.83 | 14.51 | 26.42 | 8.51 | 15.02 | 16.40 | 13.92 | 26.28 |
+
+| Sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| full stage (ps) | 17.08 | 10.52 | 31.66 | 18.25 | 19.01 | 17.63 | 18.86 | 15.13 | 27.02 | 17.79 |
+| half stage (ps) | 16.98 | 10.41 | 31.43 | 18.39 | 18.89 | 17.82 | 18.81 | 15.00 | 27.00 | 17.42 |
+
+We also tried the stage at a third and a quarter of the current in the leading stage bench. At a quarter the kit's minimum widths and stage 0's full-size inputs leave lp about a third slower (301.9 against 226.6 ps in band 0) even with 1 fF of wire. At a third, with 1 fF of wire and the stand-in at the kit's minimum, lp rises as before but tap 0 falls 4 ps slower and crosses 6 mV higher, as with the 5 fF half stage, for another 0.07 mW of line power. Neither was run in the spacing bench. The stop map (Where tap 0 stops, below) has not been run with the half-size stage.
+
 ### Where tap 0 stops
 
 With the leading stage, stage 0 is driven by the leading stage's differential swing (up to about ±1.7 V, less at high vctrl in the slow bands) instead of the reference receiver's rail-to-rail edges. In a band too slow for the clock, stage 0's own swing then shrinks as every later stage's does, and tap 0 can stop. The leading stage itself keeps at least ±1.07 V of swing at every point of the tt run, so it is stage 0 that collapses, not the stage before it. Before the leading stage tap 0 never stopped, and tap 1 stopped first. With it, tap 0 stops at the points where tap 1 stopped before.
@@ -265,7 +323,7 @@ The same method on the whole core, with the present sizes, puts the line's pull-
 
 The guard-window margin is 6.9 to 11.7% over the seven points, short of the plan's 10% at ss_cold (6.9%, at 500 MHz in band 0) and tt_passive_high (8.6%, and 8.8% with the leading stage). ss_cold has not been run with the leading stage. Band 0 spreads 1.32 times over the corners, mostly the resistor's ±14%, and at 500 MHz its slowest point sits close to the top of the window, while band 3's fastest point must stay under 250 MHz at the bottom of it. A faster line would move the shortfall to ff_cold's low end.
 
-The line takes 5.13 mW at the tt lock point with its leading stage (4.71 mW before), over the plan's 3.0 mW for the line, because the matched sizes need about 1.5 times the current and the leading stage adds a tenth. The core is at 9.50 mW in locked mode at tt, and bypass mode has not been run on it.
+The line takes 4.89 mW at the tt lock point with its half-size leading stage (5.13 mW with a full one and 4.71 mW without), over the plan's 3.0 mW for the line, because the matched sizes need about 1.5 times the current and the leading stage adds a twentieth. The core is at 9.586 mW in locked mode at tt on the lock bench, and the split bench puts bypass at 9.650 mW (the power page, Half-size leading stage).
 
 The 20-sample run of the tap spacing row misses in eight samples with the leading stage (worst 30.80 ps against 19, spacing bench on commit 54b259b) and missed in four before it (CI run recorded in runs/ci.txt), so the row is pending. The tap spacing bench's own page gives the causes and the three recorded attempts.
 

@@ -47,3 +47,16 @@ In locked mode ref_on holds every reference NAND closed, yet each gate's referen
 The smaller second inverter of the output buffer gives 94 and 103 ps fall and rise into 100 fF at tt instead of 76 and 82 ps, with 2.87 ps of duty distortion (output_buffer bench). The first inverter, which sets most of the buffer's mismatch in the spacing samples (doc/blocks/spacing.md), was kept.
 
 A line_bias diode at a third of a pull-up saved another 0.23 mW but was dropped, because the line then rippled, settled slowly and did not keep its ratio over the corners (doc/design_notes.md, Landing under the power row).
+
+## Half-size leading stage
+
+The line's leading stage now runs at half the current of a line stage (the line's page, Half-size leading stage). The split bench at tt in band 1 from 0.70 V, on commit 01b6d23 with the full stage and on commit 2ca04b8 with the half stage (schematic, 3.3 to 3.7 CPU minutes a run):
+
+| Block | Locked, full stage (mW) | Locked, half stage (mW) | Bypass, full stage (mW) | Bypass, half stage (mW) |
+|---|---|---|---|---|
+| delay line | 5.157 | 4.913 | 5.159 | 4.913 |
+| reference receiver | 0.135 | 0.130 | 0.135 | 0.130 |
+| total | 9.834 | 9.585 | 9.902 | 9.650 |
+
+No other block moved by more than 0.001 mW. The line gives 0.244 mW back and the reference receiver, with half the gate load on ip and in, another 0.005 mW. The lock bench at tt reads 9.586 mW in locked mode, against 9.832 mW before.
+
