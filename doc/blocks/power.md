@@ -60,3 +60,16 @@ Stage 9 of the line drives no tap. It is there so that tap 8 carries the same lo
 | total | 9.834 | 9.574 | 9.902 | 9.642 |
 
 The change saves 0.260 mW in both modes, a little over half of one stage's 0.47 mW. The lock bench reads 9.573 mW at tt against 9.832 mW before (`signoff sim signoff/bietap.toml lock --corner tt`). That is less than half of the 0.6 mW that the kit cells' layout parasitics and the control logic are expected to add. A stage 9 at a quarter of the current saved 0.333 mW (9.501 mW locked, 9.569 mW bypass) but put tap 8's clock late, and it was not kept.
+
+## Half-size leading stage
+
+The line's leading stage now runs at half the current of a line stage (the line's page, Half-size leading stage). The split bench at tt in band 1 from 0.70 V, on commit 01b6d23 with the full stage and on commit 2ca04b8 with the half stage (schematic, 3.3 to 3.7 CPU minutes a run):
+
+| Block | Locked, full stage (mW) | Locked, half stage (mW) | Bypass, full stage (mW) | Bypass, half stage (mW) |
+|---|---|---|---|---|
+| delay line | 5.157 | 4.913 | 5.159 | 4.913 |
+| reference receiver | 0.135 | 0.130 | 0.135 | 0.130 |
+| total | 9.834 | 9.585 | 9.902 | 9.650 |
+
+No other block moved by more than 0.001 mW. The line gives 0.244 mW back and the reference receiver, with half the gate load on ip and in, another 0.005 mW. The lock bench at tt reads 9.586 mW in locked mode, against 9.832 mW before.
+
