@@ -5,9 +5,16 @@ CORNER ?= tt
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model tables test spacing-test retime-test arbiter-test record-test logic-parameters-test logic-parameters lock rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
+.PHONY: all model tables kit-cells test spacing-test retime-test arbiter-test record-test logic-parameters-test logic-parameters lock rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
 
-all: model tables
+all: model tables kit-cells
+
+# Kit cells extracted from their layouts, for the power bench
+KIT_CELLS := build/kit/sky130_fd_sc_hd.spice
+kit-cells: $(KIT_CELLS)
+
+$(KIT_CELLS): benches/kit/extract $(wildcard circuits/*.spice)
+	benches/kit/extract
 
 model:
 	$(MAKE) -C model all

@@ -25,9 +25,10 @@ class Run:
 
     Under signoff the folder, header and netlist are signoff's. Run by hand,
     CORNER names a corner of benches/corner and the cells come from circuits/.
+    kit_cells replaces the kit's plain standard-cell netlist.
     """
 
-    def __init__(self, bench, cells, core=False):
+    def __init__(self, bench, cells, core=False, kit_cells=None):
         self.bench = bench
         if "SIGNOFF_DIR" in os.environ:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -47,7 +48,7 @@ class Run:
             self.temp = float(re.search(r"\.temp (\S+)", header)[1])
             self.fref_mhz = float(os.environ.get("FREF_MHZ", "400"))
         self.folder.mkdir(parents=True, exist_ok=True)
-        netlist += f"\n.include {os.environ['PDK_ROOT']}/{KIT_CELLS}\n"
+        netlist += f"\n.include {kit_cells or Path(os.environ['PDK_ROOT']) / KIT_CELLS}\n"
         if core:
             netlist += (ROOT / "circuits" / "bietap_core.spice").read_text()
         (self.folder / "header.spice").write_text(header)
