@@ -20,7 +20,7 @@ Bietap is an eight-phase delay-locked loop for the clock and strobe timing of a 
 
 Every analog block is a transistor circuit in circuits/, and the control logic is synthesisable SystemVerilog in rtl/. The closed-loop benches drive the logic's pins as the logic would hold them, and the loop model (model/) closes the Verilated logic around block figures measured at each corner. The transistor figures below are from the schematic, with junction areas and estimated wire loads, and the model figures from the model bench, all in the CI run recorded in runs/ci.txt unless a row names another run. The delay-line layout, the logic's flow, the jitter estimates and the integration package are not built yet, and every row that waits for them is listed in signoff/pending.
 
-The outputs are glitch-free by construction. Each output gate retimes its tap enable, closed by los, through two regenerative flip-flops of our own on its tap's falling edges, and one reference_enable does the same on refc for the reference path, which it gates once for all nine gates. An enable therefore changes only while its input is low, with a whole period for the first flip-flop to resolve (MTBF on the retime bench). A reference that stops high is closed by the detector's backstop, which clears a path only while its input is still high. The line has a leading stage, and c0 carries the same gate and pins as c1 to c8, so tap 0 is driven and loaded as every other tap. What stays open from that work is in signoff/pending (tap0_guard_clock, retime_clock_edges, flop_power_up, pulse_limit_ceiling, power_every_mode), and doc/blocks/power.md has the power by block.
+The outputs are glitch-free by construction. Each output gate retimes its tap enable, closed by los, through two regenerative flip-flops of our own on its tap's falling edges, and one reference_enable does the same on refc for the reference path, which it gates once for all nine gates. An enable therefore changes only while its input is low, with a whole period for the first flip-flop to resolve (MTBF on the retime bench). A reference that stops high is closed by the detector's backstop, which clears a path only while its input is still high. The line has a leading stage, and c0 carries the same gate and pins as c1 to c8, so tap 0 is driven and loaded as every other tap. What stays open from that work is in signoff/pending (tap0_guard_clock, retime_clock_edges, flop_power_up, pulse_limit_ceiling, and the power_modes row), and doc/blocks/power.md has the power by block.
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -28,6 +28,7 @@ The outputs are glitch-free by construction. Each output gate retimes its tap en
 | lock.phase_error_ps | static_phase_error | under 30 ps | 7.03 | 8.29 | 11.32 | schematic |
 | lock.duty2_pct | tap2_duty | 47 to 53% | 50.99 | 51.70 | 50.13 | schematic |
 | lock.power_mw | power | under 10 mW at tt | 9.832 | 7.663 | 10.725 | schematic |
+| power.worst_mw | power_modes, pending | under 10 mW at tt | 10.385 (bypass) | | | schematic, kit cells from layout |
 | line.f_low_mhz | coverage_low | at most 250 MHz | 181.0 | 150.4 | 225.4 | schematic |
 | line.f_high_mhz | coverage_high | at least 500 MHz | 596.8 | 519.3 | 689.4 | schematic |
 | line.overlap_pct | band_overlap | at least 10% | 38.6 | 28.3 | 45.0 | schematic |
@@ -68,7 +69,8 @@ The block testbenches print their own figures (`make blocks`). doc/blocks/ descr
 | `make reset` | The Icarus reset test of the logic, outside signoff. |
 | `make -C model logic` | Builds and runs the logic bench around the model. |
 | `make blocks` | Every block testbench at one corner, outside CI. |
-| `benches/power/split CORNER BAND VCTRL MODE` | Supply power of bietap_core by block in locked or bypass mode, outside CI (doc/blocks/power.md). |
+| `make kit-cells` | Extracts the kit cells that circuits/ uses, and buf_2, from their Magic layouts into build/kit/ for the power bench. Part of `make all`. |
+| `benches/power/split [--extracted] CORNER BAND VCTRL MODE` | Supply power of bietap_core by block in locked or bypass mode, with the kit's plain cell netlist or the extracted cells, outside CI (doc/blocks/power.md). |
 | `make rate` | ngspice's rate on bietap_core at one corner, recorded in runs/rate.txt. |
 | `make crossings` | Every block testbench at the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low), into runs/crossings/. Not run in CI. |
 | `make tables` | gm/ID, current density, ft, intrinsic gain and delay tables at tt. |
@@ -76,4 +78,4 @@ The block testbenches print their own figures (`make blocks`). doc/blocks/ descr
 
 ## Tools
 
-The project needs ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), g++ with C++17, GNU make, python3 with numpy, Verilator, Yosys with read_slang, Icarus Verilog, patch, and `signoff`, the project's sign-off command. `signoff run signoff/bietap.toml` judges every row of the specification at the tt, ss_hot and ff_cold corners. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is the state of the project until the whole specification is built.
+The project needs ngspice 45, Magic, OpenSTA (sta), the SKY130 kit under `PDK_ROOT` (sky130A), g++ with C++17, GNU make, python3 with numpy, Verilator, Yosys with read_slang, Icarus Verilog, patch, and `signoff`, the project's sign-off command. `signoff run signoff/bietap.toml` judges every row of the specification at the tt, ss_hot and ff_cold corners. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, which is the state of the project until the whole specification is built.

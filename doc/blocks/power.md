@@ -27,7 +27,47 @@ It runs bietap_core closed from the given vctrl with the pump on, and averages t
 | vctrl monitor | 0.009 | 0.009 |
 | total | 9.834 | 9.902 |
 
-Bypass draws 0.068 mW more than locked mode, because the shared reference driver then switches the nine output NANDs' reference inputs. Hold mode was not run, and bypass is not yet printed by any signoff bench.
+Bypass draws 0.068 mW more than locked mode, because the shared reference driver then switches the nine output NANDs' reference inputs.
+
+## Every mode, with the kit cells from their layouts
+
+The kit's plain cell netlist carries no junction areas and no wire capacitance, so the flip-flops and gates that we take from sky130_fd_sc_hd (the PFD, the guard, the dummy pins on c0 to c8, the divider and detector cells, the freeze gate) draw less on the lock bench than they will on silicon. `make kit-cells` (part of `make all`) runs benches/kit/extract, which extracts every kit cell that circuits/ instantiates, and buf_2, from the kit's Magic views with junction areas and coupling capacitance but no resistance. Each cell keeps the plain netlist's name, port order, device models and sizes, and the script stops on a missing cell, an unmapped port or a device count or size that differs from the plain netlist. Only the power bench and `benches/power/split --extracted` use them.
+
+The power bench (`signoff sim signoff/bietap.toml power --corner tt`, row power_modes) runs bietap_core at the corner in one transient at T/100:
+
+1. Preset at vmid in band 1, the logic's reset band, for 4 periods. The bench stops unless the guard reads band 1 inside the window there, since the search would otherwise move on.
+2. Released (preset low, pd_en high) and closed for 40 periods. This takes band 1's error at vmid (about 290 ps at tt) to within a few ps.
+3. Locked: inner low and en_tap high.
+4. Bypass: en_tap low, and en_ref high two clk_div8 cycles (16 periods) later.
+5. Hold: hold high and en_ref low, and en_tap high two clk_div8 cycles later.
+
+Every logic pin is driven by an extracted buf_2 on a supply of its own, the reference comes from 50 ohm with 100 ps edges, and out1 to out8 drive 100 fF each. The core's supply is averaged over the last 20 ns of each mode, 4 periods after its last pin change. The loop still runs in bypass, so the bench fails if the mean c8 error there differs from locked mode's by more than 2 ps (it moved by 1.17 ps).
+
+benches/power/logic gives the control logic's own power. It synthesizes rtl/bietap_control.sv with rtl/synth.tcl on the tt Liberty, runs the netlist in Icarus on the kit's functional Verilog models with unit delays through reset, the search and lock into each mode (bypass and hold entered through the CTRL register, in that order), and dumps 256 clk_div8 cycles of each settled mode with every input still. OpenSTA reads each VCD at a 20 ns clock (400 MHz reference) and reports the power, and the script fails if any pin has no activity from the VCD.
+
+The run below is the power bench at tt on the circuits of commit 01b6d23 (schematic, kit cells extracted from layout).
+
+| Mode | Core (mW) | Logic (mW) | Sum (mW) |
+|---|---|---|---|
+| locked | 10.134 | 0.192 | 10.326 |
+| bypass | 10.193 | 0.192 | 10.385 |
+| hold | 10.042 | 0.192 | 10.234 |
+
+The row takes the hungriest core mode with its logic power, 10.385 mW in bypass, which is over 10 mW, so power_modes is open in signoff/pending. The logic's figure hardly moves with the mode because its sequencer timer counts on every cycle once locked, and 96% of it is the flip-flops' internal power. The transient took 20.3 CPU minutes on a host busy with other benches, against about 8 that we aimed at.
+
+The split bench with `--extracted` places the extra 0.3 mW (tt, band 1 from 0.70 V, circuits of commit 01b6d23).
+
+| Block | Plain cells, locked (mW) | Extracted cells, locked (mW) | Extracted cells, bypass (mW) |
+|---|---|---|---|
+| PFD | 0.169 | 0.248 | 0.248 |
+| dummy pins on c0 to c8 | 0.157 | 0.239 | 0.239 |
+| lock guard | 0.083 | 0.147 | 0.147 |
+| divider | 0.043 | 0.076 | 0.076 |
+| missing-edge detector | 0.338 | 0.359 | 0.359 |
+| tap receivers, nine | 0.778 | 0.795 | 0.783 |
+| total | 9.834 | 10.135 | 10.200 |
+
+The rest of the blocks read as on the plain cells within 0.005 mW.
 
 ## Getting under 10 mW
 
