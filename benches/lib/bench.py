@@ -48,6 +48,9 @@ class Run:
             self.temp = float(re.search(r"\.temp (\S+)", header)[1])
             self.fref_mhz = float(os.environ.get("FREF_MHZ", "400"))
         self.folder.mkdir(parents=True, exist_ok=True)
+        if kit_cells:
+            # signoff's netlist carries the plain kit cells it uses, and ngspice keeps the first definition
+            netlist = re.sub(r"(?ims)^\.subckt\s+sky130_fd_sc_hd__.*?^\.ends\b[^\n]*\n?", "", netlist)
         netlist += f"\n.include {kit_cells or Path(os.environ['PDK_ROOT']) / KIT_CELLS}\n"
         if core:
             netlist += (ROOT / "circuits" / "bietap_core.spice").read_text()
