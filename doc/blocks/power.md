@@ -53,7 +53,7 @@ The run below is `signoff sim signoff/bietap.toml power --corner tt` at commit b
 | bypass | 10.193 | 0.192 | 10.385 |
 | hold | 10.042 | 0.192 | 10.234 |
 
-The row takes the hungriest core mode with its logic power, 10.385 mW in bypass, which is over 10 mW, so power_modes is open in signoff/pending. On the kit's plain cell netlist the same transient read 9.832, 9.891 and 9.736 mW for locked, bypass and hold (signoff sim at tt, commit 29d05ce, whose netlist from signoff still carried the plain cells ahead of the extracted ones), so the logic alone would take bypass to 10.083 mW. signoff's netlist brings the plain definitions of the kit cells it uses, and ngspice keeps the first definition of a subcircuit, so Run drops them when it is given the extracted cells, and the bench fails on any redefinition of a kit cell in its log. The logic's figure hardly moves with the mode because its sequencer timer counts on every cycle once locked, and 96% of it is the flip-flops' internal power. The transient took 18.3 CPU minutes on a host busy with other benches, against about 8 that we aimed at. The same host ran bietap_core at 26.0 ns per CPU minute at T/100 then (make rate), against 39.4 on the quiet host of the recorded CI run, where the bench's 290 ns would take about 12 minutes at the core's plain rate. That is an estimate, and the closed loop and extracted cells may cost more.
+The row takes the hungriest core mode with its logic power, 10.385 mW in bypass, which is over 10 mW, so power_modes is open in signoff/pending. On the kit's plain cell netlist the same transient read 9.832, 9.891 and 9.736 mW for locked, bypass and hold (signoff sim at tt, commit 29d05ce, whose netlist from signoff still carried the plain cells ahead of the extracted ones), so the logic alone would take bypass to 10.083 mW. signoff's netlist brings the plain definitions of the kit cells it uses, and ngspice keeps the first definition of a subcircuit, so Run drops them when it is given the extracted cells, and the bench fails on any redefinition of a kit cell in its log. The logic's figure hardly moves with the mode because its sequencer timer counts on every cycle once locked, and 96% of it is the flip-flops' internal power. The transient took 18.3 CPU minutes on a host busy with other benches, against about 8 that we aimed at. Beside the bench's previous run the host ran the open core at 26.0 ns per CPU minute at T/100 (make rate), so the bench's 290 ns cost about 1.6 times the open core's rate. At the 39.4 ns per CPU minute of the quiet host of the recorded CI run that would be about 12 CPU minutes, an estimate that no run has confirmed.
 
 The split bench with `--extracted` places the extra 0.3 mW (tt, band 1 from 0.70 V, circuits of commit 01b6d23).
 
