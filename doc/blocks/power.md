@@ -36,7 +36,7 @@ The kit's plain cell netlist carries no junction areas and no wire capacitance, 
 The power bench (`signoff sim signoff/bietap.toml power --corner tt`, row power_modes) runs bietap_core at the corner in one transient at T/100:
 
 1. Preset at vmid in band 1, the logic's reset band, for 4 periods. The bench stops unless the guard reads band 1 inside the window there, since the search would otherwise move on.
-2. Released (preset low, pd_en high) and closed for 40 periods. This takes band 1's error at vmid (about 290 ps at tt) to within a few ps.
+2. Released (preset low, pd_en high) and closed for 40 periods. This takes band 1's error at vmid (about 290 ps at tt) close enough to lock for the drift test below.
 3. Locked: inner low and en_tap high.
 4. Bypass: en_tap low, and en_ref high two clk_div8 cycles (16 periods) later.
 5. Hold: hold high and en_ref low, and en_tap high two clk_div8 cycles later.
@@ -55,7 +55,7 @@ The run below is `signoff sim signoff/bietap.toml power --corner tt` at commit b
 
 The row takes the hungriest core mode with its logic power, 10.385 mW in bypass, which is over 10 mW, so power_modes is open in signoff/pending. On the kit's plain cell netlist the same transient read 9.832, 9.891 and 9.736 mW for locked, bypass and hold (signoff sim at tt, commit 29d05ce, whose netlist from signoff still carried the plain cells ahead of the extracted ones), so the logic alone would take bypass to 10.083 mW. signoff's netlist brings the plain definitions of the kit cells it uses, and ngspice keeps the first definition of a subcircuit, so Run drops them when it is given the extracted cells, and the bench fails on any redefinition of a kit cell in its log. The logic's figure hardly moves with the mode because its sequencer timer counts on every cycle once locked, and 96% of it is the flip-flops' internal power. The transient took 18.3 CPU minutes on a host busy with other benches, against about 8 that we aimed at. Beside the bench's previous run the host ran the open core at 26.0 ns per CPU minute at T/100 (make rate), so the bench's 290 ns cost about 1.6 times the open core's rate. At the 39.4 ns per CPU minute of the quiet host of the recorded CI run that would be about 12 CPU minutes, an estimate that no run has confirmed.
 
-The split bench with `--extracted` places the extra 0.3 mW (tt, band 1 from 0.70 V, circuits of commit 01b6d23).
+The split bench with `--extracted` places the extra 0.3 mW (tt, band 1 from 0.70 V, circuits of commit 01b6d23, which are those of 9d4e11b, so the plain column is the locked run above).
 
 | Block | Plain cells, locked (mW) | Extracted cells, locked (mW) | Extracted cells, bypass (mW) |
 |---|---|---|---|
