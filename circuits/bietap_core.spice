@@ -66,18 +66,42 @@ xgate0 c0 ref_b en_tap los backstop g0 vdd vss output_gate
 CB0 g0 vss 8f
 
 * PFD-type clock pins
-xclock1 c1 vss vss vss vss vdd vdd nc1 sky130_fd_sc_hd__dfrtp_1
-xclock2 c2 vss vss vss vss vdd vdd nc2 sky130_fd_sc_hd__dfrtp_1
-xclock3 c3 vss vss vss vss vdd vdd nc3 sky130_fd_sc_hd__dfrtp_1
-xclock4 c4 vss vss vss vss vdd vdd nc4 sky130_fd_sc_hd__dfrtp_1
-xclock6 c6 vss vss vss vss vdd vdd nc6 sky130_fd_sc_hd__dfrtp_1
-xclock7 c7 vss vss vss vss vdd vdd nc7 sky130_fd_sc_hd__dfrtp_1
+* Each is a dfrtp_1's clock inverter alone, with its wire. The charge that a
+* gate pin draws over a whole edge depends only on the node voltages before
+* and after it, so the tap sees the kit pin without the cell's second clock
+* inverter and clocked pass gates, which cost power and nothing else.
+XPCN1 ckb1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dfrtp_1 clock inverter, 1.331 fF at tt as the kit pin, pin_replicas bench
+XPCP1 ckb1 c1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XPCN1
+CW_CKB1 ckb1 vss 2f
+XPCN2 ckb2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPCN1
+XPCP2 ckb2 c2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XPCP1
+CW_CKB2 ckb2 vss 2f
+XPCN3 ckb3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPCN1
+XPCP3 ckb3 c3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XPCP1
+CW_CKB3 ckb3 vss 2f
+XPCN4 ckb4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPCN1
+XPCP4 ckb4 c4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XPCP1
+CW_CKB4 ckb4 vss 2f
+XPCN6 ckb6 c6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPCN1
+XPCP6 ckb6 c6 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XPCP1
+CW_CKB6 ckb6 vss 2f
+XPCN7 ckb7 c7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPCN1
+XPCP7 ckb7 c7 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XPCP1
+CW_CKB7 ckb7 vss 2f
 
-* guard data pins
-xguard0 vss c0 vss vss vdd vdd ng0 sky130_fd_sc_hd__dfxtp_1
-xguard4 vss c4 vss vss vdd vdd ng4 sky130_fd_sc_hd__dfxtp_1
-xguard7 vss c7 vss vss vdd vdd ng7 sky130_fd_sc_hd__dfxtp_1
-xguard8 vss c8 vss vss vdd vdd ng8 sky130_fd_sc_hd__dfxtp_1
+* guard data pins, each a dfxtp_1's data inverter alone
+XGDN0 db0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dfxtp_1 data inverter, 1.090 fF at tt as the kit pin, pin_replicas bench
+XGDP0 db0 c0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGDN0
+CW_DB0 db0 vss 2f
+XGDN4 db4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGDN0
+XGDP4 db4 c4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGDP0
+CW_DB4 db4 vss 2f
+XGDN7 db7 c7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGDN0
+XGDP7 db7 c7 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGDP0
+CW_DB7 db7 vss 2f
+XGDN8 db8 c8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGDN0
+XGDP8 db8 c8 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XGDP0
+CW_DB8 db8 vss 2f
 
 * Copies of the guard's clock buffer on c1 to c8, to match the real one on c0.
 * Each copy's second stage is kept as gate capacitance only (drains on the
