@@ -87,3 +87,65 @@ In locked mode ref_on holds every reference NAND closed, yet each gate's referen
 The smaller second inverter of the output buffer gives 94 and 103 ps fall and rise into 100 fF at tt instead of 76 and 82 ps, with 2.87 ps of duty distortion (output_buffer bench). The first inverter, which sets most of the buffer's mismatch in the spacing samples (doc/blocks/spacing.md), was kept.
 
 A line_bias diode at a third of a pull-up saved another 0.23 mW but was dropped, because the line then rippled, settled slowly and did not keep its ratio over the corners (doc/design_notes.md, Landing under the power row).
+
+## Replica pins on the receiver outputs
+
+Every receiver output carries one PFD-type clock pin, one guard data pin, one guard clock-buffer input and one output gate. Where the real pin is missing, a dummy stands in: a clock pin on c1, c2, c3, c4, c6 and c7, and a guard data pin on c0, c4, c7 and c8. The dummies were whole kit flip-flops (dfrtp_1 clocked by the tap, dfxtp_1 with the tap on D), so their internal clock inverters and latch nodes switched every period. Each is now the kit cell's own input inverter with a 2 fF wire on its output:
+
+| Dummy | Devices |
+|---|---|
+| dfrtp_1 CLK (XPCN/XPCP on c1, c2, c3, c4, c6, c7) | nfet 0.42/0.15, hvt pfet 0.64/0.15 |
+| dfxtp_1 D (XGDN/XGDP on c0, c4, c7, c8) | nfet 0.42/0.15, hvt pfet 0.42/0.15 |
+
+The inverter carries nothing of the cell behind it. The charge that a gate pin draws over a whole edge is the gate charge after the edge less the charge before it, and both are set by the settled node voltages, so the load on the inverter's output does not reach the tap. A trial deck at tt with the dfrtp_1's second clock inverter and four clocked pass-gate gates as gate-only devices on the replica's output read the same pin charge within 0.005%, crossed 0.15 ps later than the kit pin on the rising edge (0.01 ps without them) and drew 7.9 µW against 4.0 µW.
+
+The pin_replicas bench (`benches/blocks/run pin_replicas CORNER`) drives each replica, the kit pin it stands for and the same kit pin extracted from layout (build/kit, `make kit-cells`) from drivers of its own, each with a tap receiver's output stage, and integrates the current into the pin over the fourth rising and falling edges. The kit pins are wired as the dummies were, the dfrtp_1 with D and RESET_B on vss and the dfxtp_1 with CLK on vss. The figures below are on the circuits of commit 2e14b93 (schematic, kit cells plain unless marked extracted). The passive crossings read as tt, since none of these pins holds a kit resistor or capacitor.
+
+| Corner | Clock pin, kit (fF, rise) | Replica/kit, rise and fall | Data pin, kit (fF, rise) | Replica/kit, rise and fall |
+|---|---|---|---|---|
+| tt | 1.331 | 1.00005, 1.00001 | 1.090 | 1.00028, 1.00002 |
+| ss_hot | 1.322 | 1.00019, 1.00002 | 1.070 | 0.99969, 1.00047 |
+| ff_cold | 1.356 | 1.00003, 0.99999 | 1.122 | 0.99965, 1.00004 |
+| ss_cold | 1.232 | 0.99996, 1.00000 | 1.015 | 1.00003, 1.00032 |
+| ff_hot_low | 1.421 | 0.99990, 1.00006 | 1.158 | 1.00028, 1.00008 |
+| tt_passive_high, tt_passive_low | 1.331 | 1.00005, 1.00001 | 1.090 | 1.00028, 1.00002 |
+
+Every replica is within 0.05% of its kit pin. Its pin crosses half supply at most 0.03 ps (clock) and 0.17 ps (data, rising, at ss_cold) after the kit pin's. At tt a clock replica draws 4.00 µW from its supply against 6.90 µW for the plain kit cell and 17.38 µW for the extracted one, and a data replica 3.77 µW against 7.13 and 12.19 µW.
+
+The extracted kit pins are heavier than the plain ones, by 0.74 fF at tt (2.071 against 1.331 fF for the clock pin, 1.829 against 1.090 fF for the data pin), which is 1.52 to 1.60 times the plain clock pin and 1.64 to 1.73 times the plain data pin over the seven corners. It is the wiring of the CLK or D net inside the cell, 0.27 fF (clock) and 0.52 fF (data) to the rails and to nodes that stand still, and 0.24 and 0.11 fF to the inverter's own output, which counts twice because it swings the other way. Into a lone driver of tap receiver strength the extracted pin crosses 1.6 to 2.7 ps (clock) and 2.1 to 3.4 ps (data) later than the plain one. The PFD's clock pins on c0 and c8 and the guard's data pins on c1, c2, c3, c5 and c6 are real kit cells and will carry this on silicon, while c4 and c7 now carry replicas for both pins. When the core is drawn, each replica must therefore carry its kit pin's layout charge (2.07 and 1.83 fF at tt), or c4 and c7 will run early against their neighbours, by about 2 ps going by the shifts above. Before this change the same held for c5, whose retime pin in the PFD is a replica too.
+
+The split bench with `--extracted` at tt in band 1 from 0.70 V, before (commit bf1b96e) and after (commit 2e14b93), schematic:
+
+| Block | Locked, before (mW) | Locked, after (mW) | Bypass, before (mW) | Bypass, after (mW) |
+|---|---|---|---|---|
+| dummy pins on c0 to c8 | 0.239 | 0.126 | 0.239 | 0.126 |
+| tap receivers, nine | 0.795 | 0.785 | 0.783 | 0.773 |
+| total | 10.135 | 10.012 | 10.200 | 10.077 |
+
+The other blocks moved by 0.001 mW or less. The replicas save 0.123 mW in both modes, 0.113 mW in the pins' own supply and 0.010 mW in the tap receivers, which no longer drive the extracted cells' pin wiring. The split run took 162 CPU seconds against 213 before, since ten flip-flops fewer are simulated.
+
+The replicas hold the tap loads as they were. The spacing bench without mismatch (`signoff sim signoff/bietap.toml spacing_nominal --corner C`, schematic) gives the rising spacings below, before (commit bf1b96e) and after (commit 2e14b93), in ps against T/8 = 312.5 ps.
+
+| Spacing | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| 1 | 312.98 | 312.98 | 312.76 | 312.77 | 312.96 | 312.95 |
+| 2 | 312.83 | 312.83 | 312.80 | 312.80 | 313.01 | 313.03 |
+| 3 | 311.67 | 311.62 | 311.74 | 311.64 | 311.62 | 311.63 |
+| 4 | 312.30 | 312.34 | 312.39 | 312.50 | 312.16 | 312.12 |
+| 5 | 312.54 | 312.54 | 313.02 | 313.00 | 312.91 | 312.90 |
+| 6 | 313.21 | 313.16 | 312.31 | 312.20 | 312.74 | 312.81 |
+| 7 | 312.11 | 312.10 | 312.21 | 312.22 | 311.95 | 311.89 |
+| 8 | 312.55 | 312.61 | 313.11 | 313.21 | 312.66 | 312.70 |
+| worst against T/8 | 0.83 | 0.88 | 0.76 | 0.86 | 0.88 | 0.87 |
+
+No spacing moved by more than 0.11 ps, and the row systematic_spacing still holds every rising spacing within 1 ps of T/8, with 0.88 ps at worst. The falling spacings moved by 0.12 ps at most. The lock bench at tt (`signoff sim signoff/bietap.toml lock --corner tt`, schematic, commit 2e14b93) locks with phase_error_ps 7.36, duty2_pct 50.99 and power_mw 9.802, against 7.03 ps, 50.99% and 9.832 mW in the CI run of commit 94c6092 (runs/ci.txt), whose circuits are those of bf1b96e.
+
+The power bench at tt (`signoff sim signoff/bietap.toml power --corner tt`, schematic) read the figures below on a copy of commit bf1b96e and on commit 2e14b93.
+
+| Mode | Core before (mW) | Core after (mW) | Sum with logic, after (mW) |
+|---|---|---|---|
+| locked | 9.832 | 9.801 | 9.993 |
+| bypass | 9.891 | 9.860 | 10.052 |
+| hold | 9.736 | 9.706 | 9.898 |
+
+These are not the extracted figures of the table above. signoff's netlist already holds the plain kit cells that the blocks use, and ngspice keeps the first definition of a subcircuit, so the extracted dfrtp_1, dfxtp_1, dfxbp_1, nand2_1 and and2_1 that the bench includes after it are ignored ("redefinition of .subckt ... ignored" in power.log). Only or3_1 and buf_2 come from layout. The core's locked figure therefore equals the lock bench's 9.832 mW before the change, and the bench shows the plain saving of 0.031 mW where the extracted split shows 0.123 mW. The transient took 1018 CPU seconds after the change against 1146 before.
