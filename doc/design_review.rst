@@ -171,7 +171,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - Power is judged in locked mode only, and bypass is near the row.
      - Minor
      - Power in both modes on the lock bench, judged on the larger, and power given back.
-     - In part: power was given back in the output gates and buffers (doc/blocks/power.md), and the power split bench prints locked and bypass power by block. Pending (power_every_mode): no signoff bench judges bypass yet.
+     - Now: the power bench (power_modes) judges the worst of locked, bypass and hold at tt with layout-extracted kit cells and the logic, 9.759 mW, after the line's end stages and dummy pins gave power back.
    * - 31
      - At 250 MHz the closed loop does not settle to the lock bench's spread in bands 2 and 3.
      - Minor
@@ -211,7 +211,7 @@ The change that carries findings 25 to 27 (regenerative flip-flop, retimed gates
      - Eighteen more clock buffers and thirty-six flip-flops clocked in every mode put bypass power over 10 mW.
      - Serious
      - One retiming pair on refc shared by the nine reference paths.
-     - Closed in locked mode. 10.774 mW at tt on the lock bench at 3b91b02, then one reference retimer and one gated reference path shared by the nine gates, the gates' flip-flops clocked by the tap, and smaller output buffers: 9.832 mW on the lock bench at tt, and 9.902 mW in bypass on the power split bench (doc/blocks/power.md). Bypass is not yet judged by a signoff bench (power_every_mode).
+     - Closed in locked mode. 10.774 mW at tt on the lock bench at 3b91b02, then one reference retimer and one gated reference path shared by the nine gates, the gates' flip-flops clocked by the tap, and smaller output buffers: 9.832 mW on the lock bench at tt, and 9.902 mW in bypass on the power split bench (doc/blocks/power.md). Bypass is now judged on the power bench (finding 30).
    * - C5
      - t_lim has a floor but no ceiling, and a long t_lim shortens the pulses after a return just before the timeout.
      - Minor

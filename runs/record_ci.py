@@ -10,7 +10,7 @@ import re
 import sys
 from pathlib import Path
 
-BENCHES = ["lock", "line", "model", "agreement", "spacing", "spacing_nominal", "gates", "los_return", "retime", "logic", "reset"]
+BENCHES = ["lock", "power", "line", "model", "agreement", "spacing", "spacing_nominal", "gates", "los_return", "retime", "logic", "reset"]
 LOS_RETURN = ("cases_crossed", "gaps_run", "min_pulse_pct", "worst_gap_ns", "worst_case",
               "los_min_width_periods", "part_pulses", "clear_lead_ps")
 SPACING = ("spacing_error_ps", "fall_error_ps", "line_error_ps", "tap_clock_error_ps", "band")

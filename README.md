@@ -18,42 +18,42 @@ Bietap is an eight-phase delay-locked loop for the clock and strobe timing of a 
 
 ## Results
 
-Every analog block is a transistor circuit in circuits/, and the control logic is synthesisable SystemVerilog in rtl/. The closed-loop benches drive the logic's pins as the logic would hold them, and the loop model (model/) closes the Verilated logic around block figures measured at each corner. The transistor figures below are from the schematic, with junction areas and estimated wire loads, and the model figures from the model bench, all in the CI run recorded in runs/ci.txt unless a row names another run. The delay-line layout, the logic's flow, the jitter estimates and the integration package are not built yet, and every row that waits for them is listed in signoff/pending.
+Every analog block is a transistor circuit in circuits/, and the control logic is synthesisable SystemVerilog in rtl/. The closed-loop benches drive the logic's pins as the logic would hold them, and the loop model (model/) closes the Verilated logic around block figures measured at each corner. The transistor figures below are from the schematic, with junction areas and estimated wire loads (the kit's standard cells from their plain netlists, except on the power bench, signoff/pending kit_pin_layout_charge), and the model figures from the model bench, all in the CI run recorded in runs/ci.txt unless a row names another run. The delay-line layout, the logic's flow, the jitter estimates and the integration package are not built yet, and every row that waits for them is listed in signoff/pending.
 
-The outputs are glitch-free by construction. Each output gate retimes its tap enable, closed by los, through two regenerative flip-flops of our own on its tap's falling edges, and one reference_enable does the same on refc for the reference path, which it gates once for all nine gates. An enable therefore changes only while its input is low, with a whole period for the first flip-flop to resolve (MTBF on the retime bench). A reference that stops high is closed by the detector's backstop, which clears a path only while its input is still high. The line has a leading stage, and c0 carries the same gate and pins as c1 to c8, so tap 0 is driven and loaded as every other tap. What stays open from that work is in signoff/pending (tap0_guard_clock, retime_clock_edges, flop_power_up, pulse_limit_ceiling, and the power_modes row), and doc/blocks/power.md has the power by block.
+The outputs are glitch-free by construction. Each output gate retimes its tap enable, closed by los, through two regenerative flip-flops of our own on its tap's falling edges, and one reference_enable does the same on refc for the reference path, which it gates once for all nine gates. An enable therefore changes only while its input is low, with a whole period for the first flip-flop to resolve (MTBF on the retime bench). A reference that stops high is closed by the detector's backstop, which clears a path only while its input is still high. The line has a leading stage, and c0 carries the same gate and pins as c1 to c8, so tap 0 is driven and loaded as every other tap. What stays open from that work is in signoff/pending (tap0_guard_clock, retime_clock_edges, flop_power_up, pulse_limit_ceiling), and doc/blocks/power.md has the power by block.
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | lock.locked | lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic |
-| lock.phase_error_ps | static_phase_error | under 30 ps | 7.03 | 8.29 | 11.32 | schematic |
-| lock.duty2_pct | tap2_duty | 47 to 53% | 50.99 | 51.70 | 50.13 | schematic |
-| lock.power_mw | power | under 10 mW at tt | 9.832 | 7.663 | 10.725 | schematic |
-| power.worst_mw | power_modes, pending | under 10 mW at tt | 10.385 (bypass) | | | schematic, kit cells from layout |
-| line.f_low_mhz | coverage_low | at most 250 MHz | 181.0 | 150.4 | 225.4 | schematic |
-| line.f_high_mhz | coverage_high | at least 500 MHz | 596.8 | 519.3 | 689.4 | schematic |
-| line.overlap_pct | band_overlap | at least 10% | 38.6 | 28.3 | 45.0 | schematic |
-| spacing.spacing_error_ps | tap_spacing, pending | under 19 ps in 20 samples | 8.58 to 31.66, six samples over | | | schematic |
-| spacing_nominal.spacing_error_ps | systematic_spacing, the project's own | at most 1 ps | 0.83 | 0.76 | 0.88 | schematic |
-| model.bandwidth_mhz | bandwidth | 4 to 25 MHz | 5.99 to 9.59 | 7.04 | 5.37 to 12.84 | model |
+| lock.phase_error_ps | static_phase_error | under 30 ps | 5.36 | 8.88 | 11.07 | schematic |
+| lock.duty2_pct | tap2_duty | 47 to 53% | 51.05 | 51.72 | 50.09 | schematic |
+| lock.power_mw | power | under 10 mW at tt | 9.297 | 7.304 | 10.127 | schematic |
+| power.worst_mw | power_modes, the project's own | under 10 mW at tt | 9.759 (bypass) | | | schematic, kit cells from layout, logic from its netlist |
+| line.f_low_mhz | coverage_low | at most 250 MHz | 181.3 | 150.4 | 225.7 | schematic |
+| line.f_high_mhz | coverage_high | at least 500 MHz | 597.9 | 519.4 | 691.1 | schematic |
+| line.overlap_pct | band_overlap | at least 10% | 38.2 | 28.2 | 45.0 | schematic |
+| spacing.spacing_error_ps | tap_spacing, pending | under 19 ps in 20 samples | 8.93 to 31.10, five samples over | | | schematic |
+| spacing_nominal.spacing_error_ps | systematic_spacing, the project's own | at most 1 ps | 0.91 | 0.83 | 0.82 | schematic |
+| model.bandwidth_mhz | bandwidth | 4 to 25 MHz | 5.94 to 9.36 | 6.45 | 5.19 to 12.95 | model |
 | model.coldstart_us | cold_start | under 5 µs | 2.01 | 2.22 | 2.33 | model |
 | model.harmonic_locks | harmonic_lock | 0 | 0 | 0 | 0 | model |
 | model.los_flag_ns | los_flag_model | under 20 ns | 12.35 | 16.81 | 9.03 | model |
-| model.min_pulse_pct | los_pulse_model | at least 40% | 50.0 | 47.4 | 49.6 | model |
-| agreement.step_error_pct | model_agreement | under 20% | 10.80 | 8.89 | 11.68 | model against schematic |
-| gates.los_flag_ns, 250/400/500 MHz | los_flag_gates | under 20 ns | 12.34, 12.33, 12.18 | 16.64, 16.53, 17.05 | 8.92, 8.93, 9.08 | schematic |
-| gates.min_pulse_pct, 250/400/500 MHz | los_pulse_gates | at least 40% | 42.50, 48.07, 47.67 | 47.94, 47.35, 46.00 | 40.57, 48.67, 48.53 | schematic |
-| logic.failures, logic.cases | logic_bench, logic_cases | 0, at least 10 | 0 of 323 over the three corners' parameters | | | model and logic |
+| model.min_pulse_pct | los_pulse_model | at least 40% | 50.0 | 47.0 | 49.6 | model |
+| agreement.step_error_pct | model_agreement | under 20% | 11.52 | 16.85 | 9.24 | model against schematic |
+| gates.los_flag_ns, 250/400/500 MHz | los_flag_gates | under 20 ns | 12.35, 12.30, 12.18 | 16.53, 16.50, 16.95 | 8.86, 8.94, 9.08 | schematic |
+| gates.min_pulse_pct, 250/400/500 MHz | los_pulse_gates | at least 40% | 43.60, 48.11, 47.61 | 47.65, 47.29, 45.72 | 40.43, 48.51, 48.46 | schematic |
+| logic.failures, logic.cases | logic_bench, logic_cases | 0, at least 10 | 0 of 327 over the three corners' parameters | | | model and logic |
 | reset.unknown_outputs | logic_reset | 0 | 0 | | | logic (Icarus) |
 | los_return.min_pulse_pct, 250/400/500 MHz | los_return_pulse and los_return_pulse_cold, the project's own | at least 40% | 49.28, 49.32, 49.30 | 49.59, 49.68, 49.76, and 48.74, 48.14, 47.93 at −40 °C | 49.41, 49.19, 48.96 | schematic |
 | retime.mtbf_years (tau_ps) | retime_mtbf and retime_mtbf_cold, the project's own | at least 1000 years | 7.7e19 (22.73) | 8.8e7 (33.03), and 8.4e9 (32.58) at −40 °C | 2.0e32 (17.45) | schematic |
 
 The static phase error figures above are without device mismatch. With device mismatch the static phase error exceeds 30 ps in some samples.
 
-The power row holds at tt (9.832 mW locked), and the power split bench gives 9.902 mW in bypass there (doc/blocks/power.md); ff_cold draws 10.725 mW, where no row applies. The shortest gate-bench pulses, 40.57% at ff_cold and 42.50% at tt, both at 250 MHz, come from the bench's stand-in for the logic, which moves the band 1 ns after los while the gates still pass the returning pulse; the logic itself waits for the gates to close (signoff/pending, gates_los_reaction). The mismatch draws of the spacing samples follow the order of the devices in the netlist, so the samples changed with the retimed gates, and the six misses (26.17, 31.66, 19.01, 27.02, 21.15 and 26.47 ps in samples 10, 13, 15, 19, 3 and 5) are those of the run recorded in runs/ci.txt.
+The power bench judges the worst of locked, bypass and hold with the kit cells extracted from their layouts and the control logic's power from its synthesized netlist: 9.508, 9.567 and 9.414 mW for the core and 0.192 mW for the logic at tt, so 9.759 mW in bypass (doc/blocks/power.md). The lock bench, on the kit's plain cell netlist, reads 9.297 mW locked, and ff_cold draws 10.127 mW there, where no row applies. The shortest gate-bench pulses, 40.43% at ff_cold and 43.60% at tt, both at 250 MHz, come from the bench's stand-in for the logic, which moves the band 1 ns after los while the gates still pass the returning pulse; the logic itself waits for the gates to close (signoff/pending, gates_los_reaction). The mismatch draws of the spacing samples follow the order of the devices in the netlist, and the five misses (31.10, 26.41, 26.34, 26.08 and 19.93 ps in samples 13, 19, 10, 5 and 3) are those of the run recorded in runs/ci.txt. The model's agreement at ss_hot reads 16.85% against 8.89% in the CI run before the line's end stages were halved, with its core run twice because the first run started over 10 ps from its settled error; that move is not traced.
 
-Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings, starts from a preset of at least T/8 and stops once the error has settled. The rate bench ran bietap_core at 39.4 ns per CPU minute at tt right after the CI run (runs/rate.txt).
+Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings, starts from a preset of at least T/8 and stops once the error has settled. The rate bench ran bietap_core at 31.6 ns per CPU minute at tt right after the CI run, with five other ngspice runs beside it (runs/rate.txt).
 
-At the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low) the lock, model, spacing (without mismatch), line, return sweep, gates and agreement benches were run by hand outside CI on the circuits of 9d4e11b (runs/core_crossings.txt, runs/line_crossings.txt, runs/return_crossings.txt, runs/loop_crossings.txt). The loop locks everywhere with 2.53 to 15.90 ps of phase error and 50.43 to 50.95% duty on tap 2 (schematic), the systematic spacings stay within 0.72 to 0.81 ps of T/8, the line covers 136.6 to 668.3 MHz with 32.0 to 43.9% overlap, the model's bandwidth is 5.18 to 15.95 MHz and its cold start 2.23 to 2.87 µs (model), the return sweep keeps every pulse at 47.93% or more, and the gates bench flags loss of reference in 9.81 to 16.15 ns with no pulse under 41.53% (schematic). Two points there are open (signoff/pending): the agreement bench stops at ss, 1.71 V, −40 °C, where the model settles 26.59 ps from lock (agreement_crossings), and the line's guard-window margin is 8.39 to 9.22% at three crossings against the plan's 10% (line_window_margin). Every block testbench was run at the crossings earlier (runs/crossings.txt, runs/gates_crossings.txt), and those of the changed blocks again for this change (doc/blocks/).
+At the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low) the lock, model, spacing (without mismatch), line, return sweep, gates and agreement benches were run by hand outside CI on the circuits of 9d4e11b (runs/core_crossings.txt, runs/line_crossings.txt, runs/return_crossings.txt, runs/loop_crossings.txt). The loop locks everywhere with 2.53 to 15.90 ps of phase error and 50.43 to 50.95% duty on tap 2 (schematic), the systematic spacings stay within 0.72 to 0.81 ps of T/8, the line covers 136.6 to 668.3 MHz with 32.0 to 43.9% overlap, the model's bandwidth is 5.18 to 15.95 MHz and its cold start 2.23 to 2.87 µs (model), the return sweep keeps every pulse at 47.93% or more, and the gates bench flags loss of reference in 9.81 to 16.15 ns with no pulse under 41.53% (schematic). Two points there are open (signoff/pending): the agreement bench stops at ss, 1.71 V, −40 °C, where the model settles 26.59 ps from lock (agreement_crossings), and the line's guard-window margin is 8.39 to 9.22% at three crossings against the plan's 10% (line_window_margin). Every block testbench was run at the crossings earlier (runs/crossings.txt, runs/gates_crossings.txt), and those of the changed blocks again for this change (doc/blocks/). On the present circuits, with the line's end stages at half current and the replica pins, the lock and spacing benches and the line's block benches were run again at the crossings (runs/line_ends_crossings.txt): the loop locks everywhere with 0.08 to 13.99 ps of phase error and 50.49 to 50.96% duty on tap 2, and the systematic spacings are 0.48 to 0.84 ps except 1.13 ps at ff, 1.71 V, 125 °C, which is listed (spacing_nominal_ff_hot_low).
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -64,7 +64,7 @@ The block testbenches print their own figures (`make blocks`). doc/blocks/ descr
 | Command | What it does |
 |---|---|
 | `make lock` | Runs the lock bench at tt (`CORNER=ss_hot` for another corner) and prints its figures. |
-| `make check` | The test command. Builds everything from source, runs the unit tests and the logic's lint, synthesis and sanity testbench, then `signoff run` on each configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. CI runs it through .ci/run. Its last recorded run (runs/ci.txt) took 27 minutes of wall time and 154.0 CPU minutes of benches on 8 cores with nothing else running, and ended SIGNOFF OPEN with every failing row on the pending list. |
+| `make check` | The test command. Builds everything from source, runs the unit tests and the logic's lint, synthesis and sanity testbench, then `signoff run` on each configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. CI runs it through .ci/run. Its last recorded run (runs/ci.txt) took 44 minutes of wall time and 217.6 CPU minutes of benches on 8 cores, with other ngspice runs beside it for parts of it, and ended SIGNOFF OPEN with every failing row on the pending list. |
 | `make test` | Unit tests of the C++ measurement code, the loop model and the agreement metric, the spacing measurement, the retime fit, the arbiter fit, the CI record's CPU table, and the logic bench's refusal of stale parameter files. |
 | `make logic-parameters` | Runs the model bench at tt, ss_hot and ff_cold and copies its parameter files into tests/cases/logic/, each with its generator and a digest of circuits/. The logic bench refuses a file whose digest does not match, so run it after any change to a circuit. |
 | `make rtl` | Verilator lint, Yosys synthesis to sky130_fd_sc_hd with a latch check, and the Icarus sanity testbench of the logic. |

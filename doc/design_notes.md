@@ -386,3 +386,13 @@ The CI run of commit 956d3c3 ended SIGNOFF FAIL on three benches, none of them o
 - The agreement bench stopped at tt on the model's divergence test. The test compared the absolute errors of the last ten cycles after the step with those of cycles 2 to 11, so a model that settles away from D = T, here −9.04 ps against −5.04 ps on transistors, read as diverging when the first cycles after the step passed near zero. The test now takes each error about the error settled before the step, and a unit test keeps a loop with half its UP current, which settles more than 10 ps early, from being taken as diverging (it failed on the old test). On that run's files the bench then reads 10.80%.
 - The gates bench at ff_cold and 400 MHz stopped because the divider's flip-flops sat between the rails before the first edge. Every gmin step failed there, and source stepping found a solution with a flip-flop in its metastable state. The flip-flops have no reset and any power-up state counts, so the deck now starts them from a forced low q with .ic, and they settle to a rail within 2 ns.
 - The spacing bench without mismatch at ff_cold stopped because the operating point put vctrl at 402 mV, not 904.8. There too every gmin step failed, and the source stepping that followed did not keep the .ic on vctrl. The deck now also holds vctrl through 100 Ω by a switch that opens 2 ps into the run.
+
+### Power with the kit cells' layouts and the logic
+
+The lock bench read 9.832 mW locked at tt and passed the power row, but it took the kit cells from the kit's plain netlist, without junction areas or wire capacitance, and no bench counted the control logic. With the cells extracted from their layouts and the logic's power from its synthesized netlist (power bench, commit b7afe21 on the circuits of 01b6d23), the core read 10.134, 10.193 and 10.042 mW locked, in bypass and in hold, and 10.385 mW in bypass with the logic's 0.192 mW. The budget had left 0.17 mW of margin, less than the kit cells' own layouts add (PFD 0.248 against 0.169 mW, guard 0.147 against 0.083, dummy pins 0.239 against 0.157, divider 0.076 against 0.043). The power bench now judges that figure (row power_modes), and three changes gave back 0.63 mW (9.759 mW in bypass with the logic, schematic, the power bench on commit a9f0c0e).
+
+- The leading stage and stage 9 drive no tap, and each drew as much as a line stage, about 0.47 mW at tt. Each now runs at about half the current, 0.25 and 0.26 mW less on the split bench. A stage 9 at a quarter of the current saved 0.33 mW but its full-size pull-downs, fighting a quarter of the current into a quarter of the capacitance, fell 2.4 times faster and took their gate charge from tap 8 earlier, so tap 8's clock came 0.9 ps late and the worst systematic spacing read 1.11 and 1.22 ps at tt and ss_hot. Stage 9 at half current with 1.5/0.35 pull-ups put spacing 3 0.15 to 0.26 ps shorter at every corner (worst 1.12 ps at ff_cold), which we take to be the halved gate-drain charge that each edge puts on the shared pbias, so its pull-ups keep the full width at twice the length.
+- The first half-size leading stage had half of a tap's 5 fF of wire on each output. Stage 0's full-size inputs made lp rise 6% slower than with the full stage, tap 0's edges slowed by 3 to 5 ps, and the line's own error at stage 1 doubled (line_error_ps 3.05 against 1.46 ps, worst spacing 0.91 ps at tt). With 4 fF lp rises as before. A leading stage with 3/0.7 pull-ups, tried for the same pbias charge as stage 9's, carried less current and put spacing 8 at 310.82 ps at tt.
+- The dummy kit flip-flops on c0 to c8 became their own input inverters (doc/blocks/power.md, Replica pins), 0.12 mW less with the extracted cells. The extracted kit pins are 0.74 fF heavier than the plain ones, so the replicas will have to carry that charge once the benches take the extracted cells (signoff/pending, kit_pin_layout_charge).
+- Together the two half-current ends shorten spacing 4 at ff, 1.71 V, 125 °C to 311.37 ps, 1.13 ps from T/8, where each alone gives 0.93 to 0.95 ps (spacing bench without mismatch, copies of commit a9f0c0e). It is listed (spacing_nominal_ff_hot_low).
+- signoff's netlist carries the plain definitions of the kit cells, and ngspice keeps the first definition of a subcircuit and ignores the rest with a warning, so the first power bench silently simulated the plain cells. The bench now drops them before including the extracted ones and fails on a redefinition warning.

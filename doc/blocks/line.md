@@ -223,61 +223,24 @@ At tt the block bench read 12.1 ps of line duty, +16.0 ps on tap 8's receiver an
 
 ### Half-size leading stage
 
-The leading stage's own delay does not matter, because c0 is taken after stage 0. Only the shape of lp and ln at stage 0's inputs does, so the stage is now delay_line_stage at half its widths, MIM capacitors, band switches and wire (delay_line_leading_stage), with half of the receiver stand-in on its outputs. Its pull-ups are 1.5/0.35 copies of the line_bias diode and carry 0.494 of a full pull-up's current at tt (a DC operating point with the drains at vdd/2). It has as many devices as a full stage, in the same order and under the same names, and the stand-in devices keep their places, so a mismatch sample draws the same values for the same devices as before.
+The leading stage's own delay does not matter, because c0 is taken after stage 0. Only the shape of lp and ln at stage 0's inputs does, so the stage is delay_line_stage at half its widths, MIM capacitors, band switches and wire (delay_line_leading_stage), with half of the receiver stand-in on its outputs. Its pull-ups are 1.5/0.35 copies of the line_bias diode and carry 0.494 of a full pull-up's current at tt (a DC operating point with the drains at vdd/2). It has as many devices as a full stage, in the same order and under the same names, and the stand-in devices keep their places, so a mismatch sample draws the same values for the same devices as a full stage did.
 
-Stage 0's inputs stay full size, so lp and ln are relatively heavier than a half copy of a tap node would be. Stage 0's pull-down gates alone give lp more nfet gate load than half of what a tap carries, so the stand-in's nfets are at the kit's minimum (0.42/0.15) and only its pfets are halved. With 5 fF of wire, half of a tap's, lp still rose about 6% slower than with the full stage (239.5 against 226.6 ps in band 0), which is the overlap and Miller load of stage 0's inputs. The stage therefore has 4 fF on each output.
+Stage 0's inputs stay full size, so lp and ln are relatively heavier than a half copy of a tap node would be. Stage 0's pull-down gates alone give lp more nfet gate load than half of what a tap carries, so the stand-in's nfets are at the kit's minimum (0.42/0.15) and only its pfets are halved, and each output has 4 fF of wire rather than half of a tap's 10 fF, which takes back the overlap and Miller load of stage 0's inputs.
 
 The leading stage bench drives the line at vmid in each band at that band's period (D(vmid) at tt) and gives the 20/80 times of lp, tap 0 and tap 1 and the level at which each pair's two sides cross on the rising front:
 
     benches/blocks/run leading_stage tt
 
-Both runs are from the schematic, the full stage on commit 01b6d23 and the half stage on commit 2ca04b8 (about 15 CPU s each). The n side of each pair reads within 2.2 ps of the p side, and tap 1 moved by at most 0.7 ps.
+On commit 2ca04b8 (schematic, about 15 CPU s) it gives the figures below. The n side of each pair reads within 2.2 ps of the p side.
 
 | Band | lp rise (ps) | lp fall (ps) | t0p rise (ps) | t0p fall (ps) | t1p rise, fall (ps) | lp/ln crossing (mV) | tap 0 crossing (mV) |
 |---|---|---|---|---|---|---|---|
-| 0 | 226.6 → 225.2 | 127.6 → 122.0 | 257.7 → 258.1 | 169.0 → 169.6 | 254.3, 173.2 | 646 → 623 | 788 → 789 |
-| 1 | 304.0 → 303.3 | 167.3 → 162.2 | 351.1 → 351.7 | 227.5 → 228.6 | 346.2, 231.9 | 642 → 623 | 796 → 798 |
-| 2 | 413.8 → 414.9 | 224.3 → 219.2 | 478.6 → 479.3 | 310.1 → 311.3 | 471.2, 314.7 | 636 → 618 | 800 → 801 |
-| 3 | 489.6 → 490.9 | 264.0 → 258.7 | 566.9 → 567.6 | 367.9 → 369.3 | 557.2, 372.1 | 634 → 617 | 801 → 802 |
+| 0 | 225.2 | 122.0 | 258.1 | 169.6 | 254.3, 173.2 | 623 | 789 |
+| 1 | 303.3 | 162.2 | 351.7 | 228.6 | 346.2, 231.9 | 623 | 798 |
+| 2 | 414.9 | 219.2 | 479.3 | 311.3 | 471.2, 314.7 | 618 | 801 |
+| 3 | 490.9 | 258.7 | 567.6 | 369.3 | 557.2, 372.1 | 617 | 802 |
 
-The low level of lp rose by at most 1.0 mV (115.7 mV in band 3) and that of tap 0 moved by at most 0.6 mV. Note that lp does not rise and fall like tap 0, with either stage. It rises 13 to 14% and falls 28 to 30% faster than t0p, and its two sides cross 165 to 185 mV lower, because the stage's pull-downs are driven by the receiver's rail-to-rail edges. We kept the full stage's lp rather than aiming at tap 0's. The 5 fF version, whose lp was slower and so nearer tap 0's, slowed tap 0 itself by 3 to 5 ps and raised its crossing by 5 to 9 mV. In the spacing bench without mismatch at tt (`signoff sim signoff/bietap.toml spacing_nominal --corner tt`) that doubled the line's own error at stage 1 (line_error_ps 3.05 against 1.46 ps) and gave a worst spacing of 0.91 ps.
-
-The figures below are from the schematic. The full stage's are those of the CI run of commit 94c6092, whose circuits are those of 01b6d23, except the delay_line block bench rows, which were run on 01b6d23. The half stage's were run on commit 2ca04b8.
-
-| Figure | Full leading stage | Half-size leading stage |
-|---|---|---|
-| spacing_nominal at tt: worst spacing (ps), spacing 1, spacing 8 | 0.83, 312.98, 312.55 | 0.86, 312.94, 312.20 |
-| spacing_nominal at tt: line_error_ps, tap_clock_error_ps | 1.46, 0.61 | 1.90, 0.84 |
-| spacing_nominal at ss_hot: worst spacing (ps), spacing 1, spacing 8 | 0.76, 312.76, 313.11 | 0.52, 312.60, 312.84 |
-| spacing_nominal at ff_cold: worst spacing (ps), spacing 1, spacing 8 | 0.88, 312.96, 312.66 | 0.78, 312.70, 312.40 |
-| lock at tt: locked, phase_error_ps, duty2_pct | 1, 7.03, 50.99 | 1, 4.93, 51.05 |
-| lock at tt: power_mw | 9.832 | 9.586 |
-| line at tt: f_low_mhz to f_high_mhz, overlap_pct | 181.0 to 596.8, 38.6 | 181.1 to 596.7, 38.3 |
-| line at tt: window_margin_pct, window_margin_500mhz_pct | 10.48, 25.53 | 10.26, 25.56 |
-| line at tt: kdl_ps_per_v, line_power_mw, supply_ps_per_mv | 2577, 5.13, −0.95 | 2464, 4.89, −0.86 |
-| line at ff_cold: f_low_mhz to f_high_mhz, overlap_pct | 225.4 to 689.4, 45.0 | 225.5 to 690.3, 45.0 |
-| line at ff_cold: window_margin_pct, window_margin_500mhz_pct | 10.93, 14.47 | 10.85, 14.66 |
-| line at ff_cold: kdl_ps_per_v, line_power_mw, supply_ps_per_mv | 3132, 5.52, −10.89 | 3172, 5.27, −1.01 |
-| delay_line block bench at tt: vctrl to pbias (MHz) | 46.4 | 46.6 |
-| delay_line block bench at tt: line_power_mw | 5.13 | 4.89 |
-| CPU (spacing_nominal at tt, ss_hot, ff_cold) | 49, 63, 149 s | 76, 80, 218 s |
-| CPU (lock at tt, line at tt and ff_cold) | 283, 136, 240 s | 376, 190, 391 s |
-
-With two pull-up gates at half width, pbias carries a little less gate capacitance, and the pole from vctrl to pbias moved from 46.4 to 46.6 MHz. The pull-up current at the three ladder taps is set by the diode and did not change (202, 155 and 99 uA). D at the ladder taps moved by less than 3 ps in every band, and the block bench's Kdl at its lock point from 2326 to 2312 ps/V. The line bench's Kdl at tt read 2464 ps/V at 705 mV, against 2577 ps/V in the CI run and 2414 ps/V at 705 mV on commit 54b259b (Leading stage, above). Every systematic spacing stays within 1 ps of T/8. At tt the worst is spacing 6 (313.36 ps), which the leading stage does not set, and the line's error at stage 1 rose from 1.46 to 1.90 ps. The supply figure at ff_cold of −10.89 ps/mV in the CI run is far from every other point's (−0.69 to −1.05), and we have not traced it.
-
-The 20 fixed-seed samples of the tap spacing row at tt (`signoff sim signoff/bietap.toml spacing --corner tt -j 2`, commit 2ca04b8, schematic, 2147 CPU s in all) draw the same values for the same devices as the CI run of commit 94c6092, and every sample moved by 0.44 ps or less. The worst is still sample 13, at 31.43 ps against 31.66 ps, and five samples are over 19 ps against six, because sample 15 went from 19.01 to 18.89 ps.
-
-| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| full stage (ps) | 15.51 | 13.98 | 21.15 | 14.46 | 26.47 | 8.58 | 14.88 | 15.96 | 13.53 | 26.17 |
-| half stage (ps) | 15.34 | 14.15 | 20.83 | 14.51 | 26.42 | 8.51 | 15.02 | 16.40 | 13.92 | 26.28 |
-
-| Sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| full stage (ps) | 17.08 | 10.52 | 31.66 | 18.25 | 19.01 | 17.63 | 18.86 | 15.13 | 27.02 | 17.79 |
-| half stage (ps) | 16.98 | 10.41 | 31.43 | 18.39 | 18.89 | 17.82 | 18.81 | 15.00 | 27.00 | 17.42 |
-
-We also tried the stage at a third and a quarter of the current in the leading stage bench. At a quarter the kit's minimum widths and stage 0's full-size inputs leave lp about a third slower (301.9 against 226.6 ps in band 0) even with 1 fF of wire. At a third, with 1 fF of wire and the stand-in at the kit's minimum, lp rises as before but tap 0 falls 4 ps slower and crosses 6 mV higher, as with the 5 fF half stage, for another 0.07 mW of line power. Neither was run in the spacing bench. The stop map (Where tap 0 stops, below) has not been run with the half-size stage.
+lp does not rise and fall like tap 0. It rises 13 to 14% and falls 28 to 30% faster than t0p, and its two sides cross 165 to 185 mV lower, because the stage's pull-downs are driven by the receiver's rail-to-rail edges. The stage is sized to give the lp of a full leading stage (within 1.5 ps on the rise and 5.6 ps faster on the fall), not tap 0's, because an lp nearer tap 0's slowed tap 0 itself and doubled the line's own error at stage 1 (doc/design_notes.md).
 
 ### Where tap 0 stops
 
@@ -315,47 +278,19 @@ We tried a leading stage whose band switches stay off, so that it runs at band 0
 
 ### Stage 9 at half current
 
-Stage 9 only loads tap 8, so it is a stage of its own, delay_line_dummy_stage. Its pull-downs are a line stage's 1.48/0.3, since their gates are tap 8's load. The pair, the band capacitors and their switches, the wire loads and the receiver stand-in on its outputs are half of a line stage's. The pull-ups are pfet_01v8_lvt 3/0.7, which carry a little under half a line pull-up's current and keep its width. Each output edge couples charge onto pbias through its pull-up's gate-drain overlap, and pbias is shared by the whole line, so a narrower pull-up changes the ripple that every stage sees. Pull-ups at 1.5/0.35 put spacing 3 0.15 to 0.26 ps shorter, which took the worst error to 0.98, 1.02 and 1.12 ps at tt, ss_hot and ff_cold, and a run of the bench outside signoff with twice its time steps gave the same shift (worst error 0.70 ps before and 0.94 ps after at tt), so the shift is the circuit's and not the step's.
+Stage 9 only loads tap 8, so it is a stage of its own, delay_line_dummy_stage. Its pull-downs are a line stage's 1.48/0.3, since their gates are tap 8's load. The pair, the band capacitors and their switches, the wire loads and the receiver stand-in on its outputs are half of a line stage's. The pull-ups are pfet_01v8_lvt 3/0.7, which carry a little under half a line pull-up's current and keep its width. Each output edge couples charge onto pbias through its pull-up's gate-drain overlap, and pbias is shared by the whole line, so a narrower pull-up changes the ripple that every stage sees (1.5/0.35 pull-ups put spacing 3 0.15 to 0.26 ps shorter). The devices keep a line stage's names and order, so the mismatch samples draw as before.
 
-Against a line stage's, the outputs now swing from vdd to 0.05 V instead of 0.12 V, rise from 0.5 to 1.3 V about 12% slower and fall about 1.8 times faster, because the full pull-downs fight half the current into half the capacitance. In a deck of the line with its receivers at tt, vctrl at vmid and each band near its own rate, tap 8's receiver switched within 0.6 ps of where it did before in every band. A stage 9 at a quarter of the current fell 2.4 times faster, and the earlier gate charge of its pull-downs delayed tap 8's clock by 0.9 ps at tt in the spacing bench.
+Against a line stage's, the outputs swing from vdd to 0.05 V instead of 0.12 V, rise from 0.5 to 1.3 V about 12% slower and fall about 1.8 times faster, because the full pull-downs fight half the current into half the capacitance. In a deck of the line with its receivers at tt, vctrl at vmid and each band near its own rate, tap 8's receiver switched within 0.6 ps of where it did with a full stage 9 in every band. A stage 9 at a quarter of the current fell 2.4 times faster and put tap 8's clock 0.9 ps late.
 
-The spacing bench without mismatch (`signoff sim signoff/bietap.toml spacing_nominal --corner CORNER`, schematic) before the change (CI run in runs/ci.txt, whose circuits are those of commit 01b6d23) and after it:
+### The line with both ends at half current
 
-| Spacing (ps) | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
-|---|---|---|---|---|---|---|
-| 1, out1 to out2 | 312.98 | 312.70 | 312.76 | 312.48 | 312.96 | 312.68 |
-| 2 | 312.83 | 312.98 | 312.80 | 312.89 | 313.01 | 313.00 |
-| 3 | 311.67 | 311.87 | 311.74 | 311.98 | 311.62 | 311.94 |
-| 4 | 312.30 | 312.03 | 312.39 | 312.16 | 312.16 | 312.13 |
-| 5 | 312.54 | 312.25 | 313.02 | 312.68 | 312.91 | 312.56 |
-| 6 | 313.21 | 313.32 | 312.31 | 312.32 | 312.74 | 312.62 |
-| 7, out7 to out8 | 312.11 | 312.74 | 312.21 | 313.05 | 311.95 | 312.73 |
-| 8, out8 to the next out1 | 312.55 | 312.35 | 313.11 | 312.59 | 312.66 | 312.38 |
-| worst error | 0.83 | 0.82 | 0.76 | 0.55 | 0.88 | 0.56 |
-| CPU (s) | 49 | 77 | 63 | 125 | 149 | 225 |
+With the leading stage at half size and stage 9 at half current, the line takes 4.66 mW at tt near the lock point (split bench, doc/blocks/power.md), pbias carries eighteen pull-up gates of 3/0.35, two of 1.5/0.35 and two of 3/0.7, and the pole from vctrl to pbias stays at 46 MHz (delay_line block bench at tt). The spacing bench without mismatch (`signoff sim signoff/bietap.toml spacing_nominal --corner CORNER`, and `CORNER=CROSSING python3 benches/spacing/run` at the crossings) gives these rising spacings on the circuits of commit a9f0c0e (schematic):
 
-Spacing 7 (c7 to c8) grows by 0.6 to 0.8 ps at every corner and spacing 3, the shortest before, by 0.2 to 0.3 ps, while spacings 1, 4, 5 and 8 shorten by 0.2 to 0.5 ps. Every spacing stays within 1 ps of T/8. The before column's CPU is the CI host's.
+| Spacing (ps) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | tt_passive_high | tt_passive_low |
+|---|---|---|---|---|---|---|---|
+| worst error against T/8 | 0.91 | 0.83 | 0.82 | 0.48 | 1.13 | 0.84 | 0.78 |
 
-The line bench (`signoff sim signoff/bietap.toml line --corner CORNER`), the lock bench at tt and the block bench at tt (`benches/blocks/run delay_line tt`), before and after, on the schematic:
-
-| Figure | Before | After |
-|---|---|---|
-| line tt: f_low_mhz to f_high_mhz | 181.0 to 596.8 | 181.2 to 597.4 |
-| line tt: overlap_pct, window_margin_pct, window_margin_500mhz_pct | 38.6, 10.5, 25.5 | 38.3, 10.4, 25.6 |
-| line tt: kdl_ps_per_v, line_power_mw, supply_ps_per_mv | 2577, 5.13, −0.95 | 2461, 4.87, −0.92 |
-| line ff_cold: f_low_mhz to f_high_mhz | 225.4 to 689.4 | 225.4 to 690.1 |
-| line ff_cold: overlap_pct, window_margin_pct, window_margin_500mhz_pct | 45.0, 10.9, 14.5 | 45.1, 10.9, 14.4 |
-| line ff_cold: kdl_ps_per_v, line_power_mw | 3132, 5.52 | 3094, 5.22 |
-| lock tt: locked, phase_error_ps, duty2_pct | 1, 7.03, 50.99 | 1, 7.00, 51.00 |
-| lock tt: power_mw | 9.832 | 9.573 |
-| block tt: vctrl to pbias (MHz) | 46.4 | 46.1 |
-| block tt: Kdl (ps/V), line_power_mw | 2326, 5.13 | 2328, 4.88 |
-| block tt: line duty, tap 0 to tap 8 (ps) | 12.46 | 13.38 |
-| block tt: tap 8 receiver duty, delay (ps) | 16.71, 216.4 | 16.34, 216.7 |
-
-The before figures of the line and lock benches are from the CI run in runs/ci.txt, and the block bench's from a run on commit 01b6d23. The after runs took 184 and 360 CPU s for the line bench at tt and ff_cold, 404 s for the lock bench and 62 s for the block bench. The line bench's Kdl moves by 4% at tt while the block bench's does not, so we read that as the bench's fit over ±20 mV rather than the line. pbias now carries 20 pull-up gates of 3/0.35 and two of 3/0.7, and the pole from vctrl to pbias moves from 46.4 to 46.1 MHz. The power saved is on the power page (Power, section Stage 9 at half current).
-
-The 20-sample mismatch run at tt (`signoff sim signoff/bietap.toml spacing --corner tt -j 3`, 29 CPU minutes) gave 8.47 to 31.31 ps with five samples over 19 ps, against 8.58 to 31.66 ps with six in the CI run in runs/ci.txt. Stage 9 keeps its devices' names and order, so each sample draws the same mismatch as before, and every sample moved by under 0.7 ps. Sample 15 went from 19.01 to 18.71 ps. The row is still missed.
+At ff, 1.71 V, 125 °C spacing 4 reads 311.37 ps, over the 1 ps of the systematic spacing row, where the full line ends gave 0.81 ps. Each half-current end alone gives 0.93 to 0.95 ps there, so it is the two together (signoff/pending, spacing_nominal_ff_hot_low). The lock bench locks at every corner and crossing, with the figures in README.md and runs/.
 
 ## Matching
 
