@@ -1,6 +1,6 @@
 # CI budget
 
-One `signoff run signoff/bietap.toml` on the schematic must take under 150 CPU minutes, with no single bench run over 12, so that CI stays under 40 minutes of wall time on 8 cores and the drawn line, the logic's flow and the last two faults still fit its two hours. The plan gives each corner lock 10, agreement 12, model 4, line 3 and gates 4 a rate, and spacing 1.5 a sample at typical. The recorded CI run of 84c3c37 (runs/ci.txt) took 306 CPU minutes. This page says where that time goes on bietap_core, what has been cut, and what is left.
+One `signoff run signoff/bietap.toml` on the schematic must take under 150 CPU minutes, with no single bench run over 12, so that CI stays under 40 minutes of wall time on 8 cores and the drawn line, the logic's flow and the last two faults still fit its two hours. The plan gives each corner lock 10, agreement 12, model 4, line 3 and gates 4 a rate, and spacing 1.5 a sample at typical. The power bench, which judges power in every mode with the kit cells from their layouts, runs once at tt and took 16.9 CPU minutes in the CI run of a9f0c0e (runs/ci.txt), which used 217.6 CPU minutes in all. The recorded CI run of 84c3c37 (runs/ci.txt) took 306 CPU minutes. This page says where that time goes on bietap_core, what has been cut, and what is left.
 
 ## Where ngspice spends its time
 
