@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model tables kit-cells test spacing-test retime-test arbiter-test record-test logic-parameters-test logic-parameters lock rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
+.PHONY: all model tables kit-cells test spacing-test retime-test arbiter-test record-test logic-parameters-test logic-parameters lock startup rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
 
 all: model tables kit-cells
 
@@ -66,6 +66,17 @@ logic-parameters: model
 # Main command: the closed loop on transistors at one corner
 lock: model
 	$(SIGNOFF) sim signoff/bietap.toml lock --corner $(CORNER)
+
+# Cold start from a supply ramp with the logic in co-simulation, at the
+# slow corners and both ends of the range, outside CI (runs/startup.txt)
+STARTUP_OUT := build/signoff/startup
+STARTUP_JOBS ?= 1
+startup:
+	@mkdir -p build/signoff; status=0; \
+	$(SIGNOFF) run benches/startup/startup.toml -j $(STARTUP_JOBS) --out $(STARTUP_OUT) > $(STARTUP_OUT).log 2>&1 || status=$$?; \
+	cat $(STARTUP_OUT).log; \
+	python3 runs/record_startup.py $(STARTUP_OUT) $(STARTUP_OUT).log runs/startup.txt || exit 1; \
+	exit $$status
 
 # ngspice's rate on bietap_core at one corner (folder build/rate/CORNER)
 rate:
