@@ -10,6 +10,8 @@ vref ref_drive 0 pulse(0 {vdd} {period/4} 100p 100p {period/2-100p} {period})
 rref ref_drive ref 50
 vrst rst_n 0 pwl(0 0 {release-50p} 0 {release+50p} {vdd})
 
+* bietap_core without its output gates, buffers and reference_enable, which
+* the search does not use (search.spice, cut from the core by the run script)
 xcore ref band0 band1 preset pd_en hold inner clk_div8 los q1 q2 q3 q5 q6 vc_low vc_high vdd 0 bietap_search
 
 * Logic inputs, read at vdd/2
