@@ -22,7 +22,8 @@ def point(folder):
     if not log.exists():
         sys.exit(f"record_startup: no {log}")
     text = log.read_text(errors="replace")
-    figures = dict(re.findall(r"(?m)^startup\.(\w+) = (\S+)$", text))
+    # The first runs printed their figures as startup.NAME
+    figures = dict(re.findall(r"(?m)^(?:startup\.)?(hold_us|locked|cal_fail|band|lock_us) = (\S+)$", text))
     cpu = folder / "cpu.txt"
     seconds = sum(float(value) for value in re.findall(r"(?m) ([0-9.]+) s$", cpu.read_text())) if cpu.exists() else None
     notes = [line for line in text.splitlines() if line.startswith("startup bench: cal_fail")]
