@@ -396,3 +396,10 @@ The lock bench read 9.832 mW locked at tt and passed the power row, but it took 
 - The dummy kit flip-flops on c0 to c8 became their own input inverters (doc/blocks/power.md, Replica pins), 0.12 mW less with the extracted cells. The extracted kit pins are 0.74 fF heavier than the plain ones, so the replicas will have to carry that charge once the benches take the extracted cells (signoff/pending, kit_pin_layout_charge).
 - Together the two half-current ends shorten spacing 4 at ff, 1.71 V, 125 °C to 311.37 ps, 1.13 ps from T/8, where each alone gives 0.93 to 0.95 ps (spacing bench without mismatch, copies of commit a9f0c0e). It is listed (spacing_nominal_ff_hot_low).
 - signoff's netlist carries the plain definitions of the kit cells, and ngspice keeps the first definition of a subcircuit and ignores the rest with a warning, so the first power bench silently simulated the plain cells. The bench now drops them before including the extracted ones and fails on a redefinition warning.
+
+### Cold start from a supply ramp
+
+The startup bench (benches/startup) runs the search blocks on transistors from a supply ramped from 0 V in 10 ns, with the shipped logic in co-simulation, the reference running from the start and rst_n released a set hold after the ramp. At ss_hot and 500 MHz a release 100 ns after the ramp ended in cal_fail 0.387 µs after rst_n: band 1 read above, and so did band 0, the only band that holds 500 MHz there (schematic, search blocks, 12 CPU minutes). line_bias filters its top reference through 200 kΩ and 1 pF, 0.31 µs at ss_hot with high passives as fitted from the run, so the line's pull-up current was still 13% low 1 µs after the ramp, while band 0 at vmid sits only about 5% under the guard window's top. A release 1 µs after the ramp locked in band 0, 0.847 µs after rst_n, with the current still 4 to 6% low at the band 0 read (44 CPU minutes). The logic does not wait for the bias, so the fix is a minimum reset hold after the supply is in range and the reference runs, still to be found at ss, 1.71 V, −40 °C and at 250 MHz (signoff/pending, startup_run).
+
+- A co-simulation that could not load its module left ngspice exiting 0 with "Unable to open input file", so the bench now fails on that and on a port count mismatch, and also if preset is low at the release.
+- signoff reads a command bench's figures by their bare names, so the first version's startup.locked lines were read as no figure at all.
