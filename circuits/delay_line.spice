@@ -3,8 +3,8 @@
 
 * The leading stage turns the reference receiver's CMOS edges into line edges,
 * so stage 0 is driven as every other stage is. It is a half-size stage with
-* half of the receiver stand-in that stage 9 carries, so that lp and ln carry
-* half of a tap's charge at half of its current.
+* half of a receiver's input pfets as a stand-in, so that lp and ln carry
+* about half of a tap's charge at half of its current.
 XSL ip in lp ln pbias band0 band1 vdd vss delay_line_leading_stage
 XLP1 vdd lp vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half of XPI1 of tap_receiver
 XLN1 vss lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kit minimum, because stage 0's full-size XN2 already gives lp more than half of a tap's nfet gate load
