@@ -173,7 +173,7 @@ The line's block bench (`benches/blocks/run delay_line tt`, 2.8 CPU minutes) run
 
 ### Leading stage
 
-The leading stage was added so that stage 0 is driven by line edges. Before it, stage 0 took the reference receiver's CMOS edges, and tap 0 crossed about 40 ps earlier against the point where its receiver switches than the other taps did. Without mismatch that and c0's pins put spacing 8 (out8 to the next out1) 4.25 ps long at tt, and the spacing bench now reads every spacing within 0.83 ps of T/8 at tt, ss_hot and ff_cold (the tap spacing bench's page, Systematic spacings). The stage costs a tenth more line current, because it is loaded as every tap is.
+The leading stage was added so that stage 0 is driven by line edges. Before it, stage 0 took the reference receiver's CMOS edges, and tap 0 crossed about 40 ps earlier against the point where its receiver switches than the other taps did. Without mismatch that and c0's pins put spacing 8 (out8 to the next out1) 4.25 ps long at tt, and the spacing bench then read every spacing within 0.83 ps of T/8 at tt, ss_hot and ff_cold (the tap spacing bench's page, Systematic spacings). The stage costs a tenth more line current, because it is loaded as every tap is.
 
 The line and lock benches were run once at tt on commit 54b259b (schematic):
 
