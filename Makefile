@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.spice)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all model tables kit-cells test spacing-test retime-test arbiter-test record-test logic-parameters-test logic-parameters lock startup rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
+.PHONY: all model tables kit-cells test spacing-test retime-test arbiter-test record-test logic-parameters-test logic-parameters lock startup startup-hold rate blocks $(BLOCK_BENCHES) crossings rtl reset check plots clean
 
 all: model tables kit-cells
 
@@ -77,6 +77,24 @@ startup:
 	cat $(STARTUP_OUT).log; \
 	python3 runs/record_startup.py $(STARTUP_OUT) $(STARTUP_OUT).log runs/startup.txt || exit 1; \
 	exit $$status
+
+# The shortest reset hold: the startup bench at ss, 1.71 V, 125 C and -40 C and
+# 500 MHz, where the line bias is slowest, with rst_n released 0.1, 0.5 and
+# 1 us after the supply ramp, outside CI (runs/startup_hold.txt). A point that
+# does not lock is a finding of the search, so signoff's verdict is recorded,
+# not taken as the target's status; a point that did not run fails the record.
+STARTUP_HOLD_OUT := build/signoff/startup_hold
+STARTUP_HOLDS := 100 500 1000
+STARTUP_HOLD_TEMPS := 125 -40
+startup-hold:
+	@mkdir -p $(STARTUP_HOLD_OUT); \
+	for hold in $(STARTUP_HOLDS); do for temp in $(STARTUP_HOLD_TEMPS); do \
+	  echo "h$${hold}_t$${temp}_f500 $$hold $$temp"; \
+	done; done | xargs -P $(STARTUP_JOBS) -L 1 sh -c \
+	  '$(SIGNOFF) sim benches/startup/startup.toml startup --corner ss_hot --at temp=$$2 --at fref_mhz=500 \
+	   -D hold_ns=$$1 -j 1 --out $(STARTUP_HOLD_OUT)/$$0 > $(STARTUP_HOLD_OUT)/$$0.log 2>&1; true'; \
+	python3 runs/record_startup.py --holds runs/startup_hold.txt \
+	  $(foreach hold,$(STARTUP_HOLDS),$(foreach temp,$(STARTUP_HOLD_TEMPS),$(STARTUP_HOLD_OUT)/h$(hold)_t$(temp)_f500))
 
 # ngspice's rate on bietap_core at one corner (folder build/rate/CORNER)
 rate:

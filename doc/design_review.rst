@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The logic needs 42 clk_div8 cycles to enable the outputs, longer than the 400 ns lock run, so out2 never toggles and duty and power go unmeasured.
      - Serious
      - The closed-loop benches drive the logic pins as the logic holds them, with the outputs on from the start, and the lock bench fails when out2 gives fewer than 20 whole cycles.
-     - Now: lock bench (``benches/lock/run``) and the measurement test ``out2 with 19 whole cycles``. Pending with the logic: the recorded ``make startup`` run.
+     - Now: lock bench (``benches/lock/run``) and the measurement test ``out2 with 19 whole cycles``. The logic's own search on the search blocks: the recorded ``make startup`` run (``runs/startup.txt``), which leaves the output gates out.
    * - 2
      - A signed mean of c8 - c0 - T of -5 ps meets a lone maximum by its sign alone.
      - Serious
@@ -222,3 +222,8 @@ The change that carries findings 25 to 27 (regenerative flip-flop, retimed gates
      - Minor
      - A power-on clear that acts only while the input is low, or a datasheet note.
      - Open (flop_power_up).
+   * - C7
+     - rst_n released 100 ns after the supply ramp ends the search in cal_fail at 500 MHz at ss, 1.71 V, before line_bias settles.
+     - Serious
+     - Hold rst_n low 2 µs after supply and reference.
+     - Closed. The startup bench, runs/startup.txt.

@@ -49,6 +49,8 @@ The outputs are glitch-free by construction. Each output gate retimes its tap en
 
 The static phase error figures above are without device mismatch. With device mismatch the static phase error exceeds 30 ps in some samples.
 
+rst_n must be held low for at least 2 µs after vdd is within its range and the reference runs, and the cold-start figures (model.coldstart_us above and the logic's cold-start timing in doc/blocks/logic.md) are timed from its release. Until line_bias has settled the line runs slow, and at 500 MHz at the slow corners, where band 0 alone holds the rate, a slow line reads above the guard window and the search ends in cal_fail. The startup bench (search blocks on transistors from a 10 ns supply ramp, the logic in co-simulation, schematic, outside CI) ends in cal_fail with a release 0.1 or 0.5 µs after the ramp and locks with 1 µs at ss, 1.71 V, 125 °C and −40 °C, 500 MHz (runs/startup_hold.txt, `make startup-hold`), and with the stated 2 µs it locks at both temperatures at 250 and 500 MHz, 0.84 µs (500 MHz) and 1.35 to 1.37 µs (250 MHz) after the release (runs/startup.txt, `make startup`).
+
 The power bench judges the worst of locked, bypass and hold with the kit cells extracted from their layouts and the control logic's power from its synthesized netlist: 9.508, 9.567 and 9.414 mW for the core and 0.192 mW for the logic at tt, so 9.759 mW in bypass (doc/blocks/power.md). The lock bench, on the kit's plain cell netlist, reads 9.297 mW locked, and ff_cold draws 10.127 mW there, where no row applies. The shortest gate-bench pulses, 40.43% at ff_cold and 43.60% at tt, both at 250 MHz, come from the bench's stand-in for the logic, which moves the band 1 ns after los while the gates still pass the returning pulse; the logic itself waits for the gates to close (signoff/pending, gates_los_reaction). The mismatch draws of the spacing samples follow the order of the devices in the netlist, and the five misses (31.10, 26.41, 26.34, 26.08 and 19.93 ps in samples 13, 19, 10, 5 and 3) are those of the run recorded in runs/ci.txt. The model's agreement at ss_hot reads 16.85% against 8.89% in the CI run before the line's end stages were halved, with its core run twice because the first run started over 10 ps from its settled error; that move is not traced.
 
 Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings, starts from a preset of at least T/8 and stops once the error has settled. The rate bench ran bietap_core at 31.6 ns per CPU minute at tt right after the CI run, with five other ngspice runs beside it (runs/rate.txt).
@@ -74,6 +76,8 @@ The block testbenches print their own figures (`make blocks`). doc/blocks/ descr
 | `make kit-cells` | Extracts the kit cells that circuits/ uses, and buf_2, from their Magic layouts into build/kit/ for the power bench. Part of `make all`. |
 | `benches/power/split [--extracted] CORNER BAND VCTRL MODE` | Supply power of bietap_core by block in locked or bypass mode, with the kit's plain cell netlist or the extracted cells, outside CI (doc/blocks/power.md). |
 | `make rate` | ngspice's rate on bietap_core at one corner, recorded in runs/rate.txt. |
+| `make startup` | The startup bench (search blocks from a supply ramp, the logic in co-simulation) with the stated 2 µs hold at ss, 1.71 V, 125 °C and −40 °C, 250 and 500 MHz, outside CI, recorded in runs/startup.txt (`STARTUP_JOBS=4` runs the points in parallel, about 70 to 80 CPU minutes each). |
+| `make startup-hold` | The same bench at ss, 1.71 V, 125 °C and −40 °C and 500 MHz with holds of 0.1, 0.5 and 1 µs, outside CI, recorded in runs/startup_hold.txt. |
 | `make crossings` | Every block testbench at the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low), into runs/crossings/. Not run in CI. |
 | `make tables` | gm/ID, current density, ft, intrinsic gain and delay tables at tt. |
 | `make plots RUN=...` | The lock transient plot from the last `make lock` (needs matplotlib, which CI does not use). |

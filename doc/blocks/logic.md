@@ -102,6 +102,8 @@ Because clk_div8 stops with the reference, los also sets los_pending asynchronou
 
 ## Timing of a cold start
 
+rst_n must be held low for at least 2 µs after vdd is within its range and the reference runs, and every time in this section is counted from its release. The logic does not wait for line_bias, whose top reference settles through 200 kΩ and 1 pF (0.31 µs at ss_hot with high passives, fitted to vtop on the startup bench), and a line read before then runs slow. At 500 MHz at ss, 1.71 V, where band 0 alone holds the rate and its delay at vmid lies only a few percent under the guard window's top, band 0 then reads above and the search ends in cal_fail. On the startup bench that happens with a release 0.1 or 0.5 µs after the supply ramp at 125 °C and −40 °C, a release after 1 µs locks there, and one after 2 µs locks at both temperatures at 250 and 500 MHz (schematic, runs/startup_hold.txt and runs/startup.txt). 2 µs is 6.5 time constants of that filter, against 3.2 at 1 µs.
+
 The chosen values are PRESET_WAIT = 6 cycles, SETTLE = 12 and LOCKCNT = 16. The guard and monitor reach the state machine through two flip-flops, so the sample used on an edge was taken from the line two cycles earlier.
 
 - Preset wait. vmid settles to 10 mV within 39.6 ns after a preset from vdd at tt (bias_generator bench, 0.54 pF filter). The first guard sample that a read uses was taken 5 cycles after the band and preset changed, which is 80 ns at 500 MHz and 160 ns at 250 MHz. The settling at ss_hot and ff_cold has not been measured.
@@ -199,7 +201,7 @@ Four more copies of the module, built the same way but not kept as faults, were 
 
 | Finding | How the logic meets it | Covered by |
 |---|---|---|
-| 1, the logic's sequence outlasts the lock run | The best cold start is 43 cycles (0.86 µs at 400 MHz), so the closed-loop benches go on driving the logic pins. | Sanity testbench timing. The recorded `make startup` run is still to come. |
+| 1, the logic's sequence outlasts the lock run | The best cold start is 43 cycles (0.86 µs at 400 MHz), so the closed-loop benches go on driving the logic pins. | Sanity testbench timing, and the logic's search on the search blocks from a supply ramp in the recorded `make startup` run (runs/startup.txt), which leaves the output gates out. |
 | 6, the guard read a very slow line as fast | READ uses above = q1, q2 or q3, window = not above with q5 and q6, below otherwise, over four samples. | Sanity testbench (below, window and above codes in every direction), the logic bench's band at 5.45T. |
 | 7, no setup margin on q3 in lock | CONFIRM and LOCKED judge q1, q2, q5 and q6 only. | The sanity testbench's guard reads q3 high in lock, and a copy of the module with q3 in the lock decode failed it. |
 | 8, the PFD release raced tap 8 | pd_en rises only at a release, on the edge where preset falls, and never while preset is high. The retiming on c5 is in the PFD, and t_en is in the model. | Sanity testbench, the logic bench's releases at both ends of the guard window and its cold starts at 500 MHz. |
