@@ -399,7 +399,7 @@ The lock bench read 9.832 mW locked at tt and passed the power row, but it took 
 
 ### Cold start from a supply ramp
 
-The startup bench (benches/startup) runs the search blocks on transistors from a supply ramped from 0 V in 10 ns, with the shipped logic in co-simulation, the reference running from the start and rst_n released a set hold after the ramp. At ss_hot and 500 MHz a release 100 ns after the ramp ended in cal_fail 0.387 µs after rst_n: band 1 read above, and so did band 0, the only band that holds 500 MHz there (schematic, search blocks, 12 CPU minutes). line_bias filters its top reference through 200 kΩ and 1 pF, 0.31 µs at ss_hot with high passives as fitted from the run, so the line's pull-up current was still 13% low 1 µs after the ramp, while band 0 at vmid sits only a few percent under the guard window's top. A release 1 µs after the ramp locked in band 0, 0.847 µs after rst_n, with the current still 4 to 6% low at the band 0 read (44 CPU minutes). The logic does not wait for the bias, so the fix is a minimum reset hold after the supply is in range and the reference runs. At ss, 1.71 V and 500 MHz a hold of 0.1 or 0.5 µs ends in cal_fail and 1 µs locks, at 125 °C and at −40 °C alike (runs/startup_hold.txt). The stated hold is 2 µs, 6.5 time constants of the filter against 3.2 at 1 µs, and with it the bench locks at both temperatures at 250 and 500 MHz (runs/startup.txt). The circuits are unchanged.
+The startup bench (benches/startup) runs the search blocks on transistors from a supply ramped from 0 V in 10 ns, with the shipped logic in co-simulation, the reference running from the start and rst_n released a set hold after the ramp. At ss_hot and 500 MHz a release 100 ns after the ramp ended in cal_fail 0.387 µs after rst_n: band 1 read above, and so did band 0, the only band that holds 500 MHz there (schematic, search blocks, signoff sim of the bench as it was written on the circuits of a9f0c0e, 12 CPU minutes). line_bias filters its top reference through 200 kΩ and 1 pF, 0.31 µs at ss_hot with high passives as fitted to vtop in that run, so the line's pull-up current was still 13% low 1 µs after the ramp, while band 0 at vmid sits only a few percent under the guard window's top. A release 1 µs after the ramp locked in band 0, 0.847 µs after rst_n, with the current still 4 to 6% low at the band 0 read (the same bench and circuits, 44 CPU minutes). The logic does not wait for the bias, so the fix is a minimum reset hold after the supply is in range and the reference runs. At ss, 1.71 V and 500 MHz a hold of 0.1 or 0.5 µs ends in cal_fail and 1 µs locks, at 125 °C and at −40 °C alike (runs/startup_hold.txt). The stated hold is 2 µs, 6.5 time constants of the filter against 3.2 at 1 µs, and with it the bench locks at both temperatures at 250 and 500 MHz (runs/startup.txt). The circuits are unchanged.
 
 - A co-simulation that could not load its module left ngspice exiting 0 with "Unable to open input file", so the bench now fails on that and on a port count mismatch, and also if preset is low at the release.
 - signoff reads a command bench's figures by their bare names, so the first version's startup.locked lines were read as no figure at all.

@@ -102,7 +102,7 @@ Because clk_div8 stops with the reference, los also sets los_pending asynchronou
 
 ## Timing of a cold start
 
-rst_n must be held low for at least 2 µs after vdd is within its range and the reference runs, and every time in this section is counted from its release. The logic does not wait for line_bias, whose top reference settles through 200 kΩ and 1 pF (0.31 µs at ss_hot with high passives, fitted to vtop on the startup bench), and a line read before then runs slow. At 500 MHz at ss, 1.71 V, where band 0 alone holds the rate and its delay at vmid lies only a few percent under the guard window's top, band 0 then reads above and the search ends in cal_fail. On the startup bench that happens with a release 0.1 or 0.5 µs after the supply ramp at 125 °C and −40 °C, a release after 1 µs locks there, and one after 2 µs locks at both temperatures at 250 and 500 MHz (schematic, runs/startup_hold.txt and runs/startup.txt). 2 µs is 6.5 time constants of that filter, against 3.2 at 1 µs.
+rst_n must be held low for at least 2 µs after vdd is within its range and the reference runs, and every time in this section is counted from its release. The logic does not wait for line_bias, whose top reference settles through 200 kΩ and 1 pF (0.31 µs at ss_hot with high passives, fitted to vtop in a startup bench run with a 100 ns hold on the circuits of a9f0c0e, schematic), and a line read before then runs slow. At 500 MHz at ss, 1.71 V, where band 0 alone holds the rate and its delay at vmid lies only a few percent under the guard window's top, band 0 then reads above and the search ends in cal_fail. On the startup bench that happens with a release 0.1 or 0.5 µs after the supply ramp at 125 °C and −40 °C, a release after 1 µs locks there, and one after 2 µs locks at both temperatures at 250 and 500 MHz (schematic, runs/startup_hold.txt and runs/startup.txt). 2 µs is 6.5 time constants of that filter, against 3.2 at 1 µs.
 
 The chosen values are PRESET_WAIT = 6 cycles, SETTLE = 12 and LOCKCNT = 16. The guard and monitor reach the state machine through two flip-flops, so the sample used on an edge was taken from the line two cycles earlier.
 
