@@ -53,7 +53,7 @@ rst_n must be held low for at least 2 µs after vdd is within its range and the 
 
 The power bench judges the worst of locked, bypass and hold with the kit cells extracted from their layouts and the control logic's power from its synthesized netlist: 9.508, 9.567 and 9.414 mW for the core and 0.192 mW for the logic at tt, so 9.759 mW in bypass (doc/blocks/power.md). The lock bench, on the kit's plain cell netlist, reads 9.297 mW locked, and ff_cold draws 10.127 mW there, where no row applies. The shortest gate-bench pulses, 40.43% at ff_cold and 43.60% at tt, both at 250 MHz, come from the bench's stand-in for the logic, which moves the band 1 ns after los while the gates still pass the returning pulse; the logic itself waits for the gates to close (signoff/pending, gates_los_reaction). The mismatch draws of the spacing samples follow the order of the devices in the netlist, and the five misses (31.10, 26.41, 26.34, 26.08 and 19.93 ps in samples 13, 19, 10, 5 and 3) are those of the run recorded in runs/ci.txt. The model's agreement at ss_hot reads 16.85% against 8.89% in the CI run before the line's end stages were halved, with its core run twice because the first run started over 10 ps from its settled error; that move is not traced.
 
-Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings, starts from a preset of at least T/8 and stops once the error has settled. The rate bench ran bietap_core at 31.6 ns per CPU minute at tt right after the CI run, with five other ngspice runs beside it (runs/rate.txt).
+Each lock run picks its band at vmid as the logic's search does, walking from band 1 on the core's own guard readings, starts from a preset of at least T/8 and stops once the error has settled. The rate bench ran bietap_core at 34.8 ns per CPU minute at tt right after the CI run, with nothing else running (runs/rate.txt).
 
 At the four crossings (ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, tt with passives high and low) the lock, model, spacing (without mismatch), line, return sweep, gates and agreement benches were run by hand outside CI on the circuits of 9d4e11b (runs/core_crossings.txt, runs/line_crossings.txt, runs/return_crossings.txt, runs/loop_crossings.txt). The loop locks everywhere with 2.53 to 15.90 ps of phase error and 50.43 to 50.95% duty on tap 2 (schematic), the systematic spacings stay within 0.72 to 0.81 ps of T/8, the line covers 136.6 to 668.3 MHz with 32.0 to 43.9% overlap, the model's bandwidth is 5.18 to 15.95 MHz and its cold start 2.23 to 2.87 µs (model), the return sweep keeps every pulse at 47.93% or more, and the gates bench flags loss of reference in 9.81 to 16.15 ns with no pulse under 41.53% (schematic). Two points there are open (signoff/pending): the agreement bench stops at ss, 1.71 V, −40 °C, where the model settles 26.59 ps from lock (agreement_crossings), and the line's guard-window margin is 8.39 to 9.22% at three crossings against the plan's 10% (line_window_margin). Every block testbench was run at the crossings earlier (runs/crossings.txt, runs/gates_crossings.txt), and those of the changed blocks again for this change (doc/blocks/). On the present circuits, with the line's end stages at half current and the replica pins, the lock and spacing benches and the line's block benches were run again at the crossings (runs/line_ends_crossings.txt): the loop locks everywhere with 0.08 to 13.99 ps of phase error and 50.49 to 50.96% duty on tap 2, and the systematic spacings are 0.48 to 0.84 ps except 1.13 ps at ff, 1.71 V, 125 °C, which is listed (spacing_nominal_ff_hot_low).
 
@@ -66,7 +66,7 @@ The block testbenches print their own figures (`make blocks`). doc/blocks/ descr
 | Command | What it does |
 |---|---|
 | `make lock` | Runs the lock bench at tt (`CORNER=ss_hot` for another corner) and prints its figures. |
-| `make check` | The test command. Builds everything from source, runs the unit tests and the logic's lint, synthesis and sanity testbench, then `signoff run` on each configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. CI runs it through .ci/run. Its last recorded run (runs/ci.txt) took 44 minutes of wall time and 217.6 CPU minutes of benches on 8 cores, with other ngspice runs beside it for parts of it, and ended SIGNOFF OPEN with every failing row on the pending list. |
+| `make check` | The test command. Builds everything from source, runs the unit tests and the logic's lint, synthesis and sanity testbench, then `signoff run` on each configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. CI runs it through .ci/run. Its last recorded run (runs/ci.txt, commit ed115f3) took 52 minutes of wall time and 277.1 CPU minutes of benches on 8 cores with nothing else running, over the plan's 40 minutes and 150 CPU minutes (signoff/pending, ci_budget), and ended SIGNOFF OPEN with every failing row on the pending list. |
 | `make test` | Unit tests of the C++ measurement code, the loop model and the agreement metric, the spacing measurement, the retime fit, the arbiter fit, the CI record's CPU table, and the logic bench's refusal of stale parameter files. |
 | `make logic-parameters` | Runs the model bench at tt, ss_hot and ff_cold and copies its parameter files into tests/cases/logic/, each with its generator and a digest of circuits/. The logic bench refuses a file whose digest does not match, so run it after any change to a circuit. |
 | `make rtl` | Verilator lint, Yosys synthesis to sky130_fd_sc_hd with a latch check, and the Icarus sanity testbench of the logic. |

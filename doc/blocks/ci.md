@@ -1,6 +1,6 @@
 # CI budget
 
-One `signoff run signoff/bietap.toml` on the schematic must take under 150 CPU minutes, with no single bench run over 12, so that CI stays under 40 minutes of wall time on 8 cores and the drawn line, the logic's flow and the last two faults still fit its two hours. The plan gives each corner lock 10, agreement 12, model 4, line 3 and gates 4 a rate, and spacing 1.5 a sample at typical. The power bench, which judges power in every mode with the kit cells from their layouts, runs once at tt and took 16.9 CPU minutes in the CI run of a9f0c0e (runs/ci.txt), which used 217.6 CPU minutes in all. The recorded CI run of 84c3c37 (runs/ci.txt) took 306 CPU minutes. This page says where that time goes on bietap_core, what has been cut, and what is left.
+One `signoff run signoff/bietap.toml` on the schematic must take under 150 CPU minutes, with no single bench run over 12, so that CI stays under 40 minutes of wall time on 8 cores and the drawn line, the logic's flow and the last two faults still fit its two hours. The plan gives each corner lock 10, agreement 12, model 4, line 3 and gates 4 a rate, and spacing 1.5 a sample at typical. The power bench, which judges power in every mode with the kit cells from their layouts, runs once at tt and took 18.9 CPU minutes in the CI run of ed115f3 (runs/ci.txt), which used 277.1 CPU minutes in all. runs/ci.txt holds the last recorded CI run, and the earlier runs that this page names by commit are in its history. The CI run of 84c3c37 took 306 CPU minutes. This page says where that time goes on bietap_core, what has been cut, and what is left.
 
 ## Where ngspice spends its time
 
@@ -100,3 +100,22 @@ This run carries the retimed output gates, the shared gated reference path, the 
 | retime | 0.5 | 0.9 | 0.5 | 1.8 |
 
 The return sweep now runs one rate a run, so its twelve runs spread over the cores and none takes more than 4.1 CPU minutes, where one run of all three rates took 6.2 to 14.8. It grew most, from 4.5 minutes of signoff's wall time in the run of fc24d47, because the retimed gates and their reference enables cost more per simulated nanosecond than the kit-flip-flop gates did, and the sweep now runs at −40 °C as well. The agreement bench at ff_cold took 16.5 CPU minutes, over the 12 allowed for one run, because its first core run started more than 10 ps from the error it settled at and the bench ran it again. The budget is therefore missed by 4 CPU minutes and by that run, and ci_budget stays listed (signoff/pending).
+
+## The CI runs of a9f0c0e and ed115f3
+
+These carry the power bench, the line's end stages at half current and the replica pins. ed115f3 has the same circuits as a9f0c0e apart from one comment, and every figure of the two runs is the same. The run of a9f0c0e took 44 minutes of wall time and 217.6 CPU minutes, with up to three other ngspice runs on the host for parts of it. The run of ed115f3, a clean clone with a copy of ../shared beside it, an empty HOME and CI=true, took 52 minutes and 277.1 CPU minutes with nothing else running (runs/ci.txt). The rate bench then gave 34.8 ns per CPU minute at tt, against 31.6 after the run of a9f0c0e (runs/rate.txt). The same work thus cost a quarter more CPU in the second run. The rate bench does not show this, and the cause was not traced.
+
+| Bench | tt | ss_hot | ff_cold | Whole bench |
+|---|---|---|---|---|
+| lock | 7.3 | 7.3 | 11.7 | 26.3 |
+| power | 18.9 | | | 18.9 |
+| line | 4.9 | 4.3 | 10.4 | 19.6 |
+| model | 2.9 | 2.5 | 5.2 | 10.6 |
+| agreement | 8.8 | 14.4 | 24.8 | 48.0 |
+| spacing, 20 samples | 39.2 | | | 39.2 |
+| spacing without mismatch | 1.1 | 1.3 | 3.7 | 6.0 |
+| gates, three rates | 11.7 | 9.4 | 25.2 | 46.3 |
+| return sweep, three rates (and three more at −40 °C under ss_hot), signoff's wall time | 12.8 | 26.7 | 20.3 | 59.8 |
+| retime | 0.6 | 1.0 | 0.6 | 2.1 |
+
+The run of ed115f3 misses the budget by 127 CPU minutes and 12 minutes of wall time, and its agreement run at ff_cold (24.8, with the core run twice) and gates run at ff_cold and 250 MHz (10.9) are the longest. ci_budget, line_bench_cpu and gates_bench_cpu stay listed (signoff/pending). The drawn line will add to every bench of the loop, so this budget has to be cut before the line is drawn, not after.

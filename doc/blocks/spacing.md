@@ -86,7 +86,7 @@ The table gives the figures before and after at the three corners (schematic). B
 | ff_cold | before | 313.33, 313.80, 313.00, 312.66, 313.47, 313.65, 313.22, 306.93 | 5.57 (8) | 6.65 | 50.34 |
 | ff_cold | after | 313.35, 314.08, 312.99, 312.78, 314.36, 313.65, 312.86, 306.07 | 6.43 (8) | 6.65 | 50.27 |
 
-On those circuits every rising spacing lay within 0.83 ps of T/8, and spacing 8 within 0.36 ps, so the systematic_spacing row was met at the three corners. With the line's end stages at half current and the replica pins the worst is 0.91, 0.83 and 0.82 ps at tt, ss_hot and ff_cold (CI run of a9f0c0e, runs/ci.txt), and 1.13 ps at ff, 1.71 V, 125 °C (runs/line_ends_crossings.txt, listed in signoff/pending). The worst is spacing 3 (out3 to out4) at every corner, 0.6 to 0.8 ps short, which we have not traced. At the tap-node crossings stage 1 reads 1.46 ps off at tt and 2.11 ps at ss_hot, while the same stage at the receivers' outputs stays within 0.95 ps. The leading stage's outputs carry the input gates of a receiver as a stand-in, not a whole receiver, which may account for it. This has not been checked.
+On those circuits every rising spacing lay within 0.83 ps of T/8, and spacing 8 within 0.36 ps, so the systematic_spacing row was met at the three corners. With the line's end stages at half current and the replica pins the worst is 0.91, 0.83 and 0.82 ps at tt, ss_hot and ff_cold (CI runs of a9f0c0e and ed115f3, runs/ci.txt holds the second), and 1.13 ps at ff, 1.71 V, 125 °C (runs/line_ends_crossings.txt, listed in signoff/pending). The worst is spacing 3 (out3 to out4) at every corner, 0.6 to 0.8 ps short, which we have not traced. At the tap-node crossings stage 1 reads 1.46 ps off at tt and 2.11 ps at ss_hot, while the same stage at the receivers' outputs stays within 0.95 ps. The leading stage's outputs carry the input gates of a receiver as a stand-in, not a whole receiver, which may account for it. This has not been checked.
 
 On commit 3b91b02, which adds the retimed output gate, the detector's backstop and pulse_limit to these circuits, the same bench without mismatch (`CORNER=tt benches/spacing/run`, run by hand because the spacing_nominal bench's cell list there lacks regenerative_flop and pulse_limit, 82.5 CPU s) gave spacing 8 at 312.70 ps and the worst spacing 0.85 ps short (spacing 3).
 
